@@ -1,0 +1,29 @@
+# GUASH build: netlists from xschem, the sequencer for d_cosim, tests and sign-off.
+# `make` runs the main track-and-hold bench at tt; `make test` is what CI runs.
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCH      := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
+PYTHON   ?= python3
+
+.PHONY: all netlists rtl test unit signoff clean
+all: netlists rtl
+	signoff sim signoff/guash.toml tran --corner tt
+
+netlists: $(NETLISTS)
+
+# One schematic, one subcircuit; the port order is the order of the pins in the file.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o build/xschem $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# The sequencer, compiled for ngspice's d_cosim through Icarus (ivlng).
+rtl: build/rtl/guash_seq.vvp
+build/rtl/guash_seq.vvp: rtl/guash_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+clean:
+	rm -rf build

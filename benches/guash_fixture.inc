@@ -1,0 +1,31 @@
+* Bench fixture of the whole-circuit decks (tran, ac, startup, selftest, offset): the references, the
+* source impedances and the output loads. The deck itself defines the supply source VDD (node vdd), the
+* signal sources ck_s (clock), ip_s / in_s (input), test_s (TEST), each through 50 ohm here, and the
+* circuit: guash_th (with benches/guash_th.inc), or its blocks one by one (ac).
+.include $ROOT/spice/guash_core.spice
+.include $ROOT/spice/guash_seq.spice
+.include $ROOT/spice/guash_th.spice
+
+* Bench references, as fractions of the supply (datasheet, "Bench references"): VCMI from a divider buffer,
+* so that it follows a supply ramp; window VTHL..VTHH for VCTRL; size reference VSZH - VSZL.
+.param fvcmi=0.47 fthl=0.40 fthh=0.87 fszl=0.47 fszh=0.51
+ECM  vcm_s 0 vdd 0 {fvcmi}
+RCM  vcm_s vcmi 50
+ETHL thl_s 0 vdd 0 {fthl}
+RTHL thl_s vthl 50
+ETHH thh_s 0 vdd 0 {fthh}
+RTHH thh_s vthh 50
+ESZL szl_s 0 vdd 0 {fszl}
+RSZL szl_s vszl 50
+ESZH szh_s 0 vdd 0 {fszh}
+RSZH szh_s vszh 50
+
+* Signals through 50 ohm.
+RCK ck_s clk 50
+RIP ip_s inp 50
+RIN in_s inn 50
+RTS test_s test 50
+
+* Load: the next stage on each output.
+CLP outp 0 300f
+CLN outn 0 300f

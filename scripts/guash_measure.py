@@ -1,0 +1,338 @@
+#!/usr/bin/env python3
+"""GUASH bench measurements: read what a deck wrote (ngspice wrdata), print `name = value` figures.
+
+Used as a bench's `post` script: `python3 scripts/guash_measure.py BENCH` runs in the project's root after
+each run of the deck, reads $SIGNOFF_DIR/BENCH.dat and takes the supply from $SIGNOFF_VDD.
+Every function raises MeasureError on a missing, short or garbled input; main() then exits non-zero,
+so a figure that cannot be measured is never printed as a pass.
+
+Definitions (the datasheet's):
+  tran      held output OUTP-OUTN read 8.5 ns after P2 rises (50 %) in the last two regular holds (one of each
+            polarity); each polarity's final value is the same hold stretched, read 60 ns after P2 rises.
+            settle_err_pct = worst |read - final| / |final|; gain = final / sampled input, signed;
+            gain_err_pct = worst |1 - gain|; power_mw = supply power over 10 regular cycles.
+  startup   VCTRL at each hold's end (P2 falling), cycles counted from the end of the supply ramp. The final
+            value is the mean of cycles 100-119 and must agree with cycles 80-99 within 0.1 %; settle_cycles
+            is the first cycle after which VCTRL never leaves +-1 % of it. Then the circuit must be alive:
+            two held samples of known, opposite inputs give a signed gain within 6 % of +1 and an output
+            common mode within 30 mV of VCMI.
+  selftest  CKD rising edges from TEST rising to DONE rising; pass_ok = PASS high and FAIL low 1 ns after DONE.
+  offset    held OUTP-OUTN with the input at VCMI, divided by the nominal gain of 1, in mV.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The input cannot give the figure (missing, short, garbled or inconsistent)."""
+
+
+# ---------------------------------------------------------------- reading
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    Returns {name: array} for 'time' and each of `names` (matched case-insensitively against the header).
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"no data file {path}")
+    with open(path) as f:
+        header = f.readline().split()
+        if not header:
+            raise MeasureError(f"{path}: empty file")
+        rows = []
+        for n, line in enumerate(f, start=2):
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != len(header):
+                raise MeasureError(f"{path}:{n}: {len(parts)} columns, header has {len(header)}")
+            try:
+                rows.append([float(x) for x in parts])
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: not a number: {line.strip()[:60]}")
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: only {len(rows)} data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    lower = [h.lower() for h in header]
+    out = {"time": data[:, 0]}
+    if np.any(np.diff(out["time"]) < 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    for name in names:
+        if name.lower() not in lower:
+            raise MeasureError(f"{path}: no column {name} (have {', '.join(header)})")
+        out[name] = data[:, lower.index(name.lower())]
+    return out
+
+
+# ---------------------------------------------------------------- waveform helpers
+
+def crossings(t, v, level, direction):
+    """Times at which v crosses `level` going 'rise' or 'fall' (linear interpolation)."""
+    if direction not in ("rise", "fall"):
+        raise ValueError(direction)
+    above = v > level
+    if direction == "rise":
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(t, v, tq):
+    """v at time tq (linear interpolation); tq must lie inside the record."""
+    if tq < t[0] or tq > t[-1]:
+        raise MeasureError(f"time {tq:.4g} s lies outside the record ({t[0]:.4g} .. {t[-1]:.4g} s)")
+    return float(np.interp(tq, t, v))
+
+
+def mean_over(t, v, t0, t1):
+    """Time average of v over [t0, t1] (trapezoids on the simulator's own points)."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s lies outside the record")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    vals = np.interp(grid, t, v)
+    return float(np.sum((vals[1:] + vals[:-1]) * np.diff(grid)) / 2 / (t1 - t0))
+
+
+def holds(t, p2, vdd):
+    """The holds as (rise, fall_start, fall) times of P2: 50 % crossings, and where its fall starts (90 %)."""
+    rises = crossings(t, p2, 0.5 * vdd, "rise")
+    falls = crossings(t, p2, 0.5 * vdd, "fall")
+    starts = crossings(t, p2, 0.9 * vdd, "fall")
+    out = []
+    for r in rises:
+        f = falls[falls > r]
+        s = starts[starts > r]
+        if len(f) == 0 or len(s) == 0:
+            break
+        out.append((r, s[0], f[0]))
+    return out
+
+
+# ---------------------------------------------------------------- tran
+
+READ_NS = 8.5
+FINAL_NS = 60.0
+
+
+def tran_figures(d, vdd):
+    """Figures of the tran bench from its record d (time, p2, p1e, outp, outn, inp, inn, vcmi, vctrl, idd, vp, vn)."""
+    t = d["time"]
+    hs = holds(t, d["p2"], vdd)
+    durations = [f - r for r, _, f in hs]
+    stretched = [i for i, dur in enumerate(durations) if dur > (FINAL_NS + 2) * 1e-9]
+    if len(stretched) < 2:
+        raise MeasureError(f"need two stretched holds (> {FINAL_NS + 2:g} ns), found {len(stretched)}")
+    c, dd = stretched[0], stretched[1]
+    if dd != c + 1 or c < 11:
+        raise MeasureError("the stretched holds must follow at least 11 regular holds, back to back")
+    a, b = c - 2, c - 1
+    for i in (a, b):
+        if durations[i] > 20e-9:
+            raise MeasureError(f"hold {i} should be a regular one")
+    p1e_falls = crossings(t, d["p1e"], 0.5 * vdd, "fall")
+    od = d["outp"] - d["outn"]
+    vin = d["inp"] - d["inn"]
+
+    def sampled_input(i):
+        before = p1e_falls[p1e_falls < hs[i][0]]
+        if len(before) == 0:
+            raise MeasureError(f"no P1E fall before hold {i}")
+        return value_at(t, vin, before[-1])
+
+    vin_a, vin_b, vin_c, vin_d = (sampled_input(i) for i in (a, b, c, dd))
+    for x in (vin_a, vin_b, vin_c, vin_d):
+        if abs(x) < 0.1:
+            raise MeasureError(f"sampled input {x:.4f} V is not a full-scale step")
+    if not (math.copysign(1, vin_a) == math.copysign(1, vin_c) != math.copysign(1, vin_b) == math.copysign(1, vin_d)):
+        raise MeasureError("the read holds and the stretched holds must sample the same two opposite inputs")
+    read_a = value_at(t, od, hs[a][0] + READ_NS * 1e-9)
+    read_b = value_at(t, od, hs[b][0] + READ_NS * 1e-9)
+    fin_c = value_at(t, od, hs[c][0] + FINAL_NS * 1e-9)
+    fin_d = value_at(t, od, hs[dd][0] + FINAL_NS * 1e-9)
+    if hs[c][1] < hs[c][0] + FINAL_NS * 1e-9 or hs[dd][1] < hs[dd][0] + FINAL_NS * 1e-9:
+        raise MeasureError("a stretched hold ends before its final read")
+    if fin_c == 0 or fin_d == 0:
+        raise MeasureError("a final value is zero")
+    settle = max(abs(read_a - fin_c) / abs(fin_c), abs(read_b - fin_d) / abs(fin_d)) * 100
+    g_pos, g_neg = fin_c / vin_c, fin_d / vin_d
+    if a < 9:
+        raise MeasureError("need ten regular cycles for the power")
+    power = -mean_over(t, d["idd"], hs[a - 9][0], hs[b][0]) * vdd * 1e3
+    ocm = [value_at(t, (d["outp"] + d["outn"]) / 2 - d["vcmi"], hs[i][0] + READ_NS * 1e-9) for i in (a, b)]
+    t_read = hs[a][0] + READ_NS * 1e-9
+    slope = np.abs(np.gradient(od, t))
+    early = (t > hs[a][0]) & (t < hs[a][0] + 3e-9)
+    return {
+        "settle_err_pct": settle,
+        "gain_err_pct": max(abs(1 - g_pos), abs(1 - g_neg)) * 100,
+        "gain": (g_pos + g_neg) / 2,
+        "gain_pos": g_pos,
+        "gain_neg": g_neg,
+        "power_mw": power,
+        "read_margin_ns": min(hs[i][1] - hs[i][0] - READ_NS * 1e-9 for i in (a, b)) * 1e9,
+        "p2_width_ns": min(hs[i][2] - hs[i][0] for i in (a, b)) * 1e9,
+        "ocm_err_mv": max(ocm, key=abs) * 1e3,
+        "vctrl_mv": value_at(t, d["vctrl"], t_read) * 1e3,
+        "vcr_p_drop_mv": (vdd - value_at(t, d["vp"], t_read)) * 1e3,
+        "vcr_n_drop_mv": value_at(t, d["vn"], t_read) * 1e3,
+        "slew_v_per_ns": float(np.max(slope[early])) * 1e-9 if np.any(early) else float("nan"),
+    }
+
+
+# ---------------------------------------------------------------- startup
+
+def settle_cycles(v, final_from=100, final_to=120, check_from=80, band=0.01, agree=0.001):
+    """First cycle after which v (one value per cycle, cycle 0 first) never leaves +-band of its final value.
+
+    The final value is the mean of cycles final_from..final_to-1 and must agree with the mean of
+    check_from..final_from-1 within `agree` (relative): a trace cut short or still drifting fails.
+    """
+    v = np.asarray(v, dtype=float)
+    if len(v) < final_to:
+        raise MeasureError(f"trace has {len(v)} cycles, needs {final_to}")
+    final = float(np.mean(v[final_from:final_to]))
+    early = float(np.mean(v[check_from:final_from]))
+    if final == 0 or abs(final - early) > agree * abs(final):
+        raise MeasureError(f"not settled: mean of cycles {check_from}-{final_from - 1} is {early:.6g}, "
+                           f"of {final_from}-{final_to - 1} is {final:.6g}")
+    outside = np.nonzero(np.abs(v[:final_to] - final) > band * abs(final))[0]
+    return (int(outside[-1]) + 1 if len(outside) else 0), final
+
+
+def alive_figures(read_pos, read_neg, vin_pos, vin_neg, ocm_pos, ocm_neg):
+    """Gain and common mode of two held samples of opposite known inputs after start-up (issue: dead state)."""
+    if vin_pos <= 0.1 or vin_neg >= -0.1:
+        raise MeasureError("the alive check needs one clearly positive and one clearly negative input")
+    g = ((read_pos / vin_pos) + (read_neg / vin_neg)) / 2
+    return {"alive_gain": g, "alive_gain_err_pct": abs(1 - g) * 100,
+            "alive_ocm_mv": max((ocm_pos, ocm_neg), key=abs) * 1e3}
+
+
+def startup_figures(d, vdd, ramp_end):
+    t = d["time"]
+    hs = holds(t, d["p2"], vdd)
+    ends = [f for _, _, f in hs if f > ramp_end]
+    if len(ends) < 124:
+        raise MeasureError(f"only {len(ends)} holds after the ramp, need 124")
+    v = [value_at(t, d["vctrl"], te - 0.05e-9) for te in ends[:120]]
+    n, final = settle_cycles(v)
+    # Holds 121 and 122 (after cycle 120) hold a known input of each polarity; read 8.5 ns after P2 rises.
+    rises = [r for r, _, f in hs if f > ramp_end]
+    od = d["outp"] - d["outn"]
+    ocm = (d["outp"] + d["outn"]) / 2 - d["vcmi"]
+    vin = d["inp"] - d["inn"]
+    p1e_falls = crossings(t, d["p1e"], 0.5 * vdd, "fall")
+    reads = []
+    for i in (121, 122):
+        before = p1e_falls[p1e_falls < rises[i]]
+        tr = rises[i] + READ_NS * 1e-9
+        reads.append((value_at(t, od, tr), value_at(t, vin, before[-1]), value_at(t, ocm, tr)))
+    pos = max(reads, key=lambda r: r[1])
+    neg = min(reads, key=lambda r: r[1])
+    out = {"settle_cycles": n, "vctrl_final_mv": final * 1e3}
+    out.update(alive_figures(pos[0], neg[0], pos[1], neg[1], pos[2], neg[2]))
+    return out
+
+
+# ---------------------------------------------------------------- selftest
+
+def selftest_figures(d, vdd):
+    t = d["time"]
+    test_rise = crossings(t, d["test"], 0.5 * vdd, "rise")
+    if len(test_rise) != 1:
+        raise MeasureError(f"TEST must rise once, rose {len(test_rise)} times")
+    done_rise = crossings(t, d["done"], 0.5 * vdd, "rise")
+    done_rise = done_rise[done_rise > test_rise[0]]
+    ckd = crossings(t, d["ckd"], 0.5 * vdd, "rise")
+    out = {"vctrl_mv": value_at(t, d["vctrl"], test_rise[0]) * 1e3}
+    if len(done_rise) == 0:
+        out.update({"done_cycles": float(np.sum(ckd > test_rise[0])) + 1, "pass_ok": 0})
+        out["done_seen"] = 0
+        return out
+    td = done_rise[0]
+    out["done_cycles"] = int(np.sum((ckd > test_rise[0]) & (ckd <= td)))
+    tq = td + 1e-9
+    ok = value_at(t, d["pass"], tq) > 0.5 * vdd and value_at(t, d["fail"], tq) < 0.5 * vdd
+    out["pass_ok"] = 1 if ok else 0
+    out["done_seen"] = 1
+    return out
+
+
+# ---------------------------------------------------------------- offset
+
+def offset_figures(d, vdd):
+    t = d["time"]
+    hs = holds(t, d["p2"], vdd)
+    if len(hs) < 3:
+        raise MeasureError(f"need three holds, found {len(hs)}")
+    r = hs[2][0] + READ_NS * 1e-9
+    od = value_at(t, d["outp"] - d["outn"], r)
+    return {"offset_mv": od * 1e3, "vctrl_mv": value_at(t, d["vctrl"], r) * 1e3}
+
+
+# ---------------------------------------------------------------- main
+
+COLUMNS = {
+    "tran": {"p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
+             "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(xth.vctrl)", "idd": "i(vdd)",
+             "vp": "v(xth.xcore.xamp.vp)", "vn": "v(xth.xcore.xamp.vn)"},
+    "startup": {"p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
+                "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(xth.vctrl)"},
+    "selftest": {"test": "v(test)", "done": "v(done)", "pass": "v(pass)", "fail": "v(fail)",
+                 "ckd": "v(xth.ckd)", "vctrl": "v(xth.vctrl)"},
+    "offset": {"p2": "v(xth.p2)", "outp": "v(outp)", "outn": "v(outn)", "vctrl": "v(xth.vctrl)"},
+}
+
+
+def load(bench, path):
+    cols = COLUMNS[bench]
+    raw = read_wrdata(path, list(cols.values()))
+    d = {"time": raw["time"]}
+    for key, col in cols.items():
+        d[key] = raw[col]
+    return d
+
+
+def figures(bench, d, vdd, **kw):
+    if bench == "tran":
+        return tran_figures(d, vdd)
+    if bench == "startup":
+        return startup_figures(d, vdd, kw["ramp_end"])
+    if bench == "selftest":
+        return selftest_figures(d, vdd)
+    if bench == "offset":
+        return offset_figures(d, vdd)
+    raise MeasureError(f"unknown bench {bench}")
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in COLUMNS:
+        print(f"usage: {argv[0]} {{{'|'.join(COLUMNS)}}} [--ramp-end SECONDS]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    kw = {}
+    if "--ramp-end" in argv:
+        kw["ramp_end"] = float(argv[argv.index("--ramp-end") + 1])
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        d = load(bench, os.path.join(folder, f"{bench}.dat"))
+        figs = figures(bench, d, vdd, **kw)
+    except (MeasureError, KeyError, ValueError) as e:
+        print(f"guash_measure {bench}: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

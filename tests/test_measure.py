@@ -1,0 +1,262 @@
+"""Tests of scripts/guash_measure.py on synthetic records with known answers.
+
+Each record imitates what a deck writes (ngspice wrdata, one time column, the deck's column names), built
+here from closed-form waveforms, so that every figure has an exact expected value.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import guash_measure as gm  # noqa: E402
+
+VDD = 1.8
+VCM = 0.47 * VDD
+NS = 1e-9
+
+
+def trapezoid(t, windows, high, edge=0.1 * NS):
+    """A logic waveform: `high` inside each (start, end) window, 100 ps linear edges centred on the times."""
+    v = np.zeros_like(t)
+    for a, b in windows:
+        up = np.clip((t - a) / edge + 0.5, 0, 1)
+        down = np.clip((b - t) / edge + 0.5, 0, 1)
+        v = np.maximum(v, high * np.minimum(up, down))
+    return v
+
+
+def tran_record(tau_pos=1.5 * NS, tau_neg=1.5 * NS, g=0.97, swap=False, idd=-100e-6, stretched=2, g_neg=None):
+    """The tran schedule: 12 regular cycles, then `stretched` holds of 70 ns; the held output settles
+    exponentially from 0 (outputs equalised in track) to g * sampled input, with one tau per polarity."""
+    t = np.arange(0, 410 * NS, 0.01 * NS)
+    starts = [20 * k * NS for k in range(12)] + [240 * NS, 320 * NS][:stretched]
+    tracks = [(s + 0.3 * NS, s + 9.8 * NS) for s in starts]
+    hold_len = [9.3 * NS] * 12 + [69.3 * NS] * stretched
+    holds = [(s + 10.5 * NS, s + 10.5 * NS + L) for s, L in zip(starts, hold_len)]
+    p1e = trapezoid(t, tracks, VDD)
+    p2 = trapezoid(t, holds, VDD)
+    vin = np.zeros_like(t)
+    od = np.zeros_like(t)
+    for k, ((ts, te), (hr, hf)) in enumerate(zip(tracks, holds)):
+        s = 0.5 if k % 2 == 0 else -0.5
+        vin[(t >= ts - 5 * NS) & (t < hf + 5 * NS)] = s
+        tau = tau_pos if s > 0 else tau_neg
+        gain = g if (s > 0 or g_neg is None) else g_neg
+        m = (t >= hr) & (t <= hf)
+        od[m] = gain * s * (1 - np.exp(-(t[m] - hr) / tau))
+    if swap:
+        od = -od
+    cols = {
+        "v(xth.p2)": p2, "v(xth.p1e)": p1e, "v(outp)": VCM + od / 2, "v(outn)": VCM - od / 2,
+        "v(inp)": VCM + vin / 2, "v(inn)": VCM - vin / 2, "v(vcmi)": np.full_like(t, VCM),
+        "v(xth.vctrl)": np.full_like(t, 1.0), "i(VDD)": np.full_like(t, idd),
+        "v(xth.xcore.xamp.vp)": np.full_like(t, VDD - 0.1), "v(xth.xcore.xamp.vn)": np.full_like(t, 0.08),
+    }
+    return t, cols
+
+
+def write(path, t, cols):
+    names = ["time"] + list(cols)
+    data = np.column_stack([t] + list(cols.values()))
+    with open(path, "w") as f:
+        f.write(" " + " ".join(f"{n:<14s}" for n in names) + "\n")
+        np.savetxt(f, data, fmt="%.7e")
+    return str(path)
+
+
+def tran_figs(tmp_path, **kw):
+    t, cols = tran_record(**kw)
+    d = gm.load("tran", write(tmp_path / "tran.dat", t, cols))
+    return gm.tran_figures(d, VDD)
+
+
+# ------------------------------------------------------------------ tran
+
+def test_tran_known_settling_gain_and_power(tmp_path):
+    f = tran_figs(tmp_path)
+    expected = math.exp(-8.5 / 1.5) * 100  # error relative to the final value read at 60 ns (e^-40 ~ 0)
+    assert f["settle_err_pct"] == pytest.approx(expected, rel=0.02)
+    assert f["gain"] == pytest.approx(0.97, abs=1e-4)
+    assert f["gain_err_pct"] == pytest.approx(3.0, abs=0.01)
+    assert f["power_mw"] == pytest.approx(0.18, rel=1e-3)
+    assert f["read_margin_ns"] == pytest.approx(9.3 - 8.5 - 0.05, abs=0.02)
+
+
+@pytest.mark.parametrize("slow, fast", [("pos", "neg"), ("neg", "pos")])
+def test_tran_settling_takes_the_worse_polarity_in_either_order(tmp_path, slow, fast):
+    taus = {slow: 2.0 * NS, fast: 1.0 * NS}
+    f = tran_figs(tmp_path, tau_pos=taus["pos"], tau_neg=taus["neg"])
+    assert f["settle_err_pct"] == pytest.approx(math.exp(-8.5 / 2.0) * 100, rel=0.02)
+
+
+@pytest.mark.parametrize("g_pos, g_neg", [(0.97, 0.94), (0.94, 0.97)])
+def test_tran_gain_error_takes_the_worse_polarity_in_either_order(tmp_path, g_pos, g_neg):
+    f = tran_figs(tmp_path, g=g_pos, g_neg=g_neg)
+    assert f["gain_err_pct"] == pytest.approx(6.0, abs=0.01)
+    assert f["gain_pos"] == pytest.approx(g_pos, abs=1e-4)
+    assert f["gain_neg"] == pytest.approx(g_neg, abs=1e-4)
+    assert f["gain"] == pytest.approx(0.955, abs=1e-4)
+
+
+def test_tran_swapped_outputs_give_a_negative_gain(tmp_path):
+    f = tran_figs(tmp_path, swap=True)
+    assert f["gain"] == pytest.approx(-0.97, abs=1e-4)
+    assert f["gain_err_pct"] > 190
+
+
+def test_tran_power_of_a_doubled_current_doubles(tmp_path):
+    assert tran_figs(tmp_path, idd=-200e-6)["power_mw"] == pytest.approx(0.36, rel=1e-3)
+
+
+def test_tran_without_stretched_holds_fails(tmp_path):
+    with pytest.raises(gm.MeasureError, match="stretched"):
+        tran_figs(tmp_path, stretched=1)
+
+
+def test_missing_column_fails(tmp_path):
+    t, cols = tran_record()
+    del cols["v(outn)"]
+    with pytest.raises(gm.MeasureError, match="no column"):
+        gm.load("tran", write(tmp_path / "tran.dat", t, cols))
+
+
+def test_garbled_file_fails(tmp_path):
+    t, cols = tran_record()
+    path = write(tmp_path / "tran.dat", t, cols)
+    lines = open(path).read().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    open(path, "w").write("\n".join(lines) + "\n")
+    with pytest.raises(gm.MeasureError, match="not a number"):
+        gm.load("tran", path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(gm.MeasureError, match="no data file"):
+        gm.load("tran", str(tmp_path / "nothing.dat"))
+
+
+def test_main_exits_nonzero_on_a_missing_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert gm.main(["guash_measure.py", "tran"]) == 1
+    assert "settle_err_pct" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------ startup
+
+def loop_trace(tau, cycles=130, final=1.0, start_error=0.343):
+    n = np.arange(cycles)
+    return final * (1 - start_error * np.exp(-n / tau))
+
+
+def test_startup_tau_15_settles_at_53():
+    n, final = gm.settle_cycles(loop_trace(15))
+    assert abs(n - 53) <= 1
+    assert final == pytest.approx(1.0, abs=1e-3)
+
+
+def test_startup_tau_3_settles_at_11():
+    n, _ = gm.settle_cycles(loop_trace(3))
+    assert abs(n - 11) <= 1
+
+
+def test_startup_trace_cut_short_fails():
+    with pytest.raises(gm.MeasureError, match="cycles"):
+        gm.settle_cycles(loop_trace(3, cycles=110))
+
+
+def test_startup_still_drifting_fails():
+    drift = 1.0 + 0.0002 * np.arange(130)  # 0.4 % between the two windows
+    with pytest.raises(gm.MeasureError, match="not settled"):
+        gm.settle_cycles(drift)
+
+
+def test_startup_late_excursion_counts():
+    v = loop_trace(3)
+    v[90] = 1.015  # leaves the 1 % band once, late (and moves the 80-99 mean by only 0.075 %)
+    n, _ = gm.settle_cycles(v)
+    assert n == 91
+
+
+def test_alive_check_of_a_working_circuit():
+    f = gm.alive_figures(0.485, -0.485, 0.5, -0.5, 0.010, -0.004)
+    assert f["alive_gain"] == pytest.approx(0.97)
+    assert f["alive_gain_err_pct"] == pytest.approx(3.0)
+    assert f["alive_ocm_mv"] == pytest.approx(10.0)
+
+
+def test_alive_check_of_a_dead_circuit_reads_no_gain():
+    # both outputs at the same rail in every phase: no differential output, common mode far from VCMI
+    f = gm.alive_figures(0.0, 0.0, 0.5, -0.5, 0.95, 0.95)
+    assert f["alive_gain_err_pct"] == pytest.approx(100.0)
+    assert f["alive_ocm_mv"] == pytest.approx(950.0)
+
+
+def test_alive_check_of_an_inverting_circuit_fails_its_gain():
+    f = gm.alive_figures(-0.485, 0.485, 0.5, -0.5, 0.0, 0.0)
+    assert f["alive_gain"] == pytest.approx(-0.97)
+    assert f["alive_gain_err_pct"] > 190
+
+
+def test_alive_check_needs_both_polarities():
+    with pytest.raises(gm.MeasureError):
+        gm.alive_figures(0.485, 0.485, 0.5, 0.5, 0.0, 0.0)
+
+
+# ------------------------------------------------------------------ selftest
+
+def selftest_record(done_edge=10, pass_high=True, done=True):
+    t = np.arange(0, 400 * NS, 0.02 * NS)
+    ckd_windows = [(20 * k * NS + 1 * NS, 20 * k * NS + 10 * NS) for k in range(20)]
+    test_rise = 50 * NS
+    edges = [a for a, _ in ckd_windows if a > test_rise]
+    t_done = edges[done_edge - 1] + 0.35 * NS
+    cols = {
+        "v(test)": trapezoid(t, [(test_rise, 1)], VDD),
+        "v(done)": trapezoid(t, [(t_done, 1)], VDD) if done else np.zeros_like(t),
+        "v(pass)": trapezoid(t, [(t_done, 1)], VDD) if pass_high else np.zeros_like(t),
+        "v(fail)": np.zeros_like(t) if pass_high else trapezoid(t, [(t_done, 1)], VDD),
+        "v(xth.ckd)": trapezoid(t, ckd_windows, VDD),
+        "v(xth.vctrl)": np.full_like(t, 1.06),
+    }
+    return t, cols
+
+
+def selftest_figs(tmp_path, **kw):
+    t, cols = selftest_record(**kw)
+    return gm.selftest_figures(gm.load("selftest", write(tmp_path / "selftest.dat", t, cols)), VDD)
+
+
+def test_selftest_counts_edges_to_done_and_reads_pass(tmp_path):
+    f = selftest_figs(tmp_path)
+    assert f["done_cycles"] == 10
+    assert f["pass_ok"] == 1
+    assert f["vctrl_mv"] == pytest.approx(1060)
+
+
+def test_selftest_fail_flag_reads_as_not_passed(tmp_path):
+    f = selftest_figs(tmp_path, done_edge=7, pass_high=False)
+    assert f["done_cycles"] == 7
+    assert f["pass_ok"] == 0
+
+
+def test_selftest_without_done_counts_past_the_record(tmp_path):
+    f = selftest_figs(tmp_path, done=False)
+    assert f["pass_ok"] == 0
+    assert f["done_seen"] == 0
+    assert f["done_cycles"] > 15
+
+
+# ------------------------------------------------------------------ offset
+
+def test_offset_reads_the_third_hold_in_mv(tmp_path):
+    t, cols = tran_record()
+    # the offset bench's output difference is constant: +3 mV everywhere
+    cols["v(outp)"] = np.full_like(t, VCM + 0.0015)
+    cols["v(outn)"] = np.full_like(t, VCM - 0.0015)
+    keep = {k: cols[k] for k in ("v(xth.p2)", "v(outp)", "v(outn)", "v(xth.vctrl)")}
+    d = gm.load("offset", write(tmp_path / "offset.dat", t, keep))
+    assert gm.offset_figures(d, VDD)["offset_mv"] == pytest.approx(3.0, abs=1e-6)

@@ -1,0 +1,10 @@
+#!/bin/sh
+# Icarus-only test of the self-test sequencer (rtl/guash_seq.sv): reset,
+# pass, fail and unknown-input sequences. Exits non-zero on any miss.
+set -eu
+cd "$(dirname "$0")/.."
+mkdir -p build/tests
+iverilog -g2012 -Wall -o build/tests/seq_reset_tb.vvp rtl/guash_seq.sv tests/seq_reset_tb.sv
+out=$(vvp -n build/tests/seq_reset_tb.vvp)
+echo "$out"
+echo "$out" | grep -q '^seq_reset_tb: [1-9][0-9]* passed, 0 failed$'

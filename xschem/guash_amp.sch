@@ -1,0 +1,72 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {guash_amp: two CMOS inverters between a shared PMOS VCR (MVP) and a shared NMOS VCR (MVN).
+Both VCR gates are VCTRL, the common-mode loop's state (guash_cmfb). OUTP is driven by the inverter on AIN,
+OUTN by the inverter on AIP (polarity table in the datasheet). Differential gain = gm/gds of one inverter;
+the VCRs are AC ground for a differential signal and set the trip point for the common mode.
+Operating point (exploration deck, VCMI = 0.47 VDD, inputs at VCMI): VCTRL 0.74 V (ss_cold) .. 1.65 V (ff_hot).} -560 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MVP W=60 L=0.35 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MVP 60/0.35: shared PMOS VCR. Wide so that its drop VDD-VP stays <= 0.15 V at the slow corners
+(it carries both inverters' current); short L for headroom. Its gate is most of VCTRL's memory capacitance.} 40 -360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=VCTRL}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 lab=VP}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -150 0 0 {name=MP1 W=16 L=0.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MP1 16/0.8: twice MN1's width for a trip point near 0.47 VDD; L = 0.8 for gm/gds >= 40 (A0 >= 32 dB);
+body on VP (own n-well) so the stack loses no headroom to body effect.} -560 -210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -180 -180 0 0 {name=l5 lab=VP}
+C {devices/lab_pin.sym} -220 -150 0 0 {name=l6 lab=AIN}
+C {devices/lab_pin.sym} -180 -120 0 0 {name=l7 lab=OUTP}
+C {devices/lab_pin.sym} -180 -150 0 0 {name=l8 lab=VP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 0 {name=MN1 W=8 L=0.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MN1 8/0.8: sized with MP1 for gm = 0.7 mS per inverter at ss (tau <= 0.9 ns into ~0.5 pF at beta 0.77);
+same L as MP1 so gm/gds matches.} -560 20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -180 -30 0 0 {name=l9 lab=OUTP}
+C {devices/lab_pin.sym} -220 0 0 0 {name=l10 lab=AIN}
+C {devices/lab_pin.sym} -180 30 0 0 {name=l11 lab=VN}
+C {devices/lab_pin.sym} -180 0 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -150 0 0 {name=MP2 W=16 L=0.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MP2 = MP1 (the AIP half)} 240 -200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -180 0 0 {name=l13 lab=VP}
+C {devices/lab_pin.sym} 180 -150 0 0 {name=l14 lab=AIP}
+C {devices/lab_pin.sym} 220 -120 0 0 {name=l15 lab=OUTN}
+C {devices/lab_pin.sym} 220 -150 0 0 {name=l16 lab=VP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN2 W=8 L=0.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MN2 = MN1 (the AIP half)} 240 20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l17 lab=OUTN}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l18 lab=AIP}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l19 lab=VN}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MVN W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MVN 8/0.35: shared NMOS VCR. In triode at every corner (its gate sits well above Vtn when MVP is
+at its edge); its drop VN stays 0.05-0.10 V. Small, so VCTRL's capacitance is mostly MVP.} 40 170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 120 0 0 {name=l21 lab=VN}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l22 lab=VCTRL}
+C {devices/lab_pin.sym} 20 180 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l24 lab=VSS}
+C {devices/capa.sym} 420 -150 0 0 {name=Cw1 m=1 value=8f footprint=1206 device="estimated wire load"}
+T {Cw1, Cw2: estimated wire load of each output (route to Cs, CMFB and the next stage)} 460 -170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 -180 0 0 {name=l25 lab=OUTP}
+C {devices/lab_pin.sym} 420 -120 0 0 {name=l26 lab=VSS}
+C {devices/capa.sym} 420 0 0 0 {name=Cw2 m=1 value=8f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l27 lab=OUTN}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l28 lab=VSS}
+C {devices/capa.sym} 560 -150 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="estimated wire load"}
+T {Cw3, Cw4: estimated wire load of each summing node (short, shielded)} 600 -110 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 560 -180 0 0 {name=l29 lab=AIP}
+C {devices/lab_pin.sym} 560 -120 0 0 {name=l30 lab=VSS}
+C {devices/capa.sym} 560 0 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 560 -30 0 0 {name=l31 lab=AIN}
+C {devices/lab_pin.sym} 560 30 0 0 {name=l32 lab=VSS}
+C {devices/iopin.sym} -520 -440 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -520 -420 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -520 -400 0 0 {name=p3 lab=AIP}
+C {devices/ipin.sym} -520 -380 0 0 {name=p4 lab=AIN}
+C {devices/opin.sym} -520 -360 0 0 {name=p5 lab=OUTP}
+C {devices/opin.sym} -520 -340 0 0 {name=p6 lab=OUTN}
+C {devices/ipin.sym} -520 -320 0 0 {name=p7 lab=VCTRL}

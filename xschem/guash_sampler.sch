@@ -1,0 +1,411 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {guash_sampler: flip-around, bottom-plate sampling, one side per row (INP side on top, INN side below).
+Track (P1): INP (or VCMI when the latched TSEL is high) charges CSA's top plate TA through the mux and sampling TGs,
+while P1E holds CSA's bottom plate AIN at VCMI. P1E opens first (bottom-plate sampling), then P1.
+Hold (P2): TA flips to OUTP. The amplifier drives OUTP from AIN, so OUTP - OUTN = +(INP - INN) sampled.
+Test: the latched TSTEP raises DA (Ct on AIP) at a P2 rising edge and lowers it only while P1E closes the bottom
+plates, so AIP gains Ct*VDD against AIN and OUTP - OUTN rises by Ct*VDD/Cs (~117 mV at 1.8 V). DB, the driven
+plate of AIN's Ct, stays at VSS: in normal mode both driven plates rest at VSS and supply bounce is common mode.
+TSEL and TSTEP are re-latched at P2's rising edge, so the mux changes only in hold.} -900 -1000 0 0 0.22 0.22 {}
+C {devices/iopin.sym} -880 -740 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -880 -720 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -880 -700 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -880 -680 0 0 {name=p4 lab=INN}
+C {devices/ipin.sym} -880 -660 0 0 {name=p5 lab=VCMI}
+C {devices/iopin.sym} -880 -640 0 0 {name=p6 lab=AIP}
+C {devices/iopin.sym} -880 -620 0 0 {name=p7 lab=AIN}
+C {devices/iopin.sym} -880 -600 0 0 {name=p8 lab=OUTP}
+C {devices/iopin.sym} -880 -580 0 0 {name=p9 lab=OUTN}
+C {devices/ipin.sym} -880 -560 0 0 {name=p10 lab=P1}
+C {devices/ipin.sym} -880 -540 0 0 {name=p11 lab=P1B}
+C {devices/ipin.sym} -880 -520 0 0 {name=p12 lab=P1E}
+C {devices/ipin.sym} -880 -500 0 0 {name=p13 lab=P1EB}
+C {devices/ipin.sym} -880 -480 0 0 {name=p14 lab=P2}
+C {devices/ipin.sym} -880 -460 0 0 {name=p15 lab=P2B}
+C {devices/ipin.sym} -880 -440 0 0 {name=p16 lab=TSEL}
+C {devices/ipin.sym} -880 -420 0 0 {name=p17 lab=TSTEP}
+T {Mux (static, set in hold): 20/0.15 n lvt + 40/0.15 p, ~120 ohm at VCMI+-0.25 V at ss_cold. In series with the
+sampling TG, so the track path (50 ohm + mux + sampling + bottom TG) gives tau <= 0.3 ns on Cs = 0.52 pF.} -600 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -500 0 0 {name=MN_MXA_IN W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -580 -530 0 0 {name=l18a lab=INP}
+C {devices/lab_pin.sym} -620 -500 0 0 {name=l18b lab=TSQB}
+C {devices/lab_pin.sym} -580 -470 0 0 {name=l18c lab=MXA}
+C {devices/lab_pin.sym} -580 -500 0 0 {name=l18d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -500 0 0 {name=MP_MXA_IN W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -480 -530 0 0 {name=l19a lab=MXA}
+C {devices/lab_pin.sym} -520 -500 0 0 {name=l19b lab=TSQ}
+C {devices/lab_pin.sym} -480 -470 0 0 {name=l19c lab=INP}
+C {devices/lab_pin.sym} -480 -500 0 0 {name=l19d lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -350 -500 0 0 {name=MN_MXA_CM W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -330 -530 0 0 {name=l20a lab=VCMI}
+C {devices/lab_pin.sym} -370 -500 0 0 {name=l20b lab=TSQ}
+C {devices/lab_pin.sym} -330 -470 0 0 {name=l20c lab=MXA}
+C {devices/lab_pin.sym} -330 -500 0 0 {name=l20d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -250 -500 0 0 {name=MP_MXA_CM W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -230 -530 0 0 {name=l21a lab=MXA}
+C {devices/lab_pin.sym} -270 -500 0 0 {name=l21b lab=TSQB}
+C {devices/lab_pin.sym} -230 -470 0 0 {name=l21c lab=VCMI}
+C {devices/lab_pin.sym} -230 -500 0 0 {name=l21d lab=VDD}
+T {Sampling TG (P1): 20/0.15 n lvt + 40/0.15 p; lvt n for conduction at mid-rail at 1.62 V, -40 C.} -100 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -500 0 0 {name=MN_SA W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -80 -530 0 0 {name=l22a lab=MXA}
+C {devices/lab_pin.sym} -120 -500 0 0 {name=l22b lab=P1}
+C {devices/lab_pin.sym} -80 -470 0 0 {name=l22c lab=TA}
+C {devices/lab_pin.sym} -80 -500 0 0 {name=l22d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP_SA W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -530 0 0 {name=l23a lab=TA}
+C {devices/lab_pin.sym} -20 -500 0 0 {name=l23b lab=P1B}
+C {devices/lab_pin.sym} 20 -470 0 0 {name=l23c lab=MXA}
+C {devices/lab_pin.sym} 20 -500 0 0 {name=l23d lab=VDD}
+T {CSA 16x16 um (0.52 pF): kT/C noise 89 uV rms diff and beta = Cs/(Cs+Cin) ~ 0.77; metal3 plate (c1) on TA,
+the driven side; the capm plate on the summing node AIN.} 150 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=XCSA W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -530 0 0 {name=l24a lab=AIN}
+C {devices/lab_pin.sym} 200 -470 0 0 {name=l24b lab=TA}
+T {Bottom-plate TG (P1E): 20/0.15 n lvt + 40/0.15 p, at VCMI (mid-rail, the worst place for a TG).} 300 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -500 0 0 {name=MN_BA W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -530 0 0 {name=l25a lab=AIN}
+C {devices/lab_pin.sym} 280 -500 0 0 {name=l25b lab=P1E}
+C {devices/lab_pin.sym} 320 -470 0 0 {name=l25c lab=VCMI}
+C {devices/lab_pin.sym} 320 -500 0 0 {name=l25d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MP_BA W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -530 0 0 {name=l26a lab=VCMI}
+C {devices/lab_pin.sym} 380 -500 0 0 {name=l26b lab=P1EB}
+C {devices/lab_pin.sym} 420 -470 0 0 {name=l26c lab=AIN}
+C {devices/lab_pin.sym} 420 -500 0 0 {name=l26d lab=VDD}
+T {Flip TG (P2): 10/0.15 n lvt + 20/0.15 p; its ~250 ohm with Cs puts a zero far above the loop's unity gain.} 550 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 -500 0 0 {name=MN_FA W=10 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 570 -530 0 0 {name=l27a lab=TA}
+C {devices/lab_pin.sym} 530 -500 0 0 {name=l27b lab=P2}
+C {devices/lab_pin.sym} 570 -470 0 0 {name=l27c lab=OUTP}
+C {devices/lab_pin.sym} 570 -500 0 0 {name=l27d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 650 -500 0 0 {name=MP_FA W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 -530 0 0 {name=l28a lab=OUTP}
+C {devices/lab_pin.sym} 630 -500 0 0 {name=l28b lab=P2B}
+C {devices/lab_pin.sym} 670 -470 0 0 {name=l28c lab=TA}
+C {devices/lab_pin.sym} 670 -500 0 0 {name=l28d lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -300 0 0 {name=MN_MXB_IN W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -580 -330 0 0 {name=l29a lab=INN}
+C {devices/lab_pin.sym} -620 -300 0 0 {name=l29b lab=TSQB}
+C {devices/lab_pin.sym} -580 -270 0 0 {name=l29c lab=MXB}
+C {devices/lab_pin.sym} -580 -300 0 0 {name=l29d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -300 0 0 {name=MP_MXB_IN W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -480 -330 0 0 {name=l30a lab=MXB}
+C {devices/lab_pin.sym} -520 -300 0 0 {name=l30b lab=TSQ}
+C {devices/lab_pin.sym} -480 -270 0 0 {name=l30c lab=INN}
+C {devices/lab_pin.sym} -480 -300 0 0 {name=l30d lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -350 -300 0 0 {name=MN_MXB_CM W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -330 -330 0 0 {name=l31a lab=VCMI}
+C {devices/lab_pin.sym} -370 -300 0 0 {name=l31b lab=TSQ}
+C {devices/lab_pin.sym} -330 -270 0 0 {name=l31c lab=MXB}
+C {devices/lab_pin.sym} -330 -300 0 0 {name=l31d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -250 -300 0 0 {name=MP_MXB_CM W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -230 -330 0 0 {name=l32a lab=MXB}
+C {devices/lab_pin.sym} -270 -300 0 0 {name=l32b lab=TSQB}
+C {devices/lab_pin.sym} -230 -270 0 0 {name=l32c lab=VCMI}
+C {devices/lab_pin.sym} -230 -300 0 0 {name=l32d lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -300 0 0 {name=MN_SB W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -80 -330 0 0 {name=l33a lab=MXB}
+C {devices/lab_pin.sym} -120 -300 0 0 {name=l33b lab=P1}
+C {devices/lab_pin.sym} -80 -270 0 0 {name=l33c lab=TB}
+C {devices/lab_pin.sym} -80 -300 0 0 {name=l33d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP_SB W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l34a lab=TB}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l34b lab=P1B}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l34c lab=MXB}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l34d lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=XCSB W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -330 0 0 {name=l35a lab=AIP}
+C {devices/lab_pin.sym} 200 -270 0 0 {name=l35b lab=TB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MN_BB W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=l36a lab=AIP}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l36b lab=P1E}
+C {devices/lab_pin.sym} 320 -270 0 0 {name=l36c lab=VCMI}
+C {devices/lab_pin.sym} 320 -300 0 0 {name=l36d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MP_BB W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l37a lab=VCMI}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l37b lab=P1EB}
+C {devices/lab_pin.sym} 420 -270 0 0 {name=l37c lab=AIP}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l37d lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 -300 0 0 {name=MN_FB W=10 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 570 -330 0 0 {name=l38a lab=TB}
+C {devices/lab_pin.sym} 530 -300 0 0 {name=l38b lab=P2}
+C {devices/lab_pin.sym} 570 -270 0 0 {name=l38c lab=OUTN}
+C {devices/lab_pin.sym} 570 -300 0 0 {name=l38d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 650 -300 0 0 {name=MP_FB W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 -330 0 0 {name=l39a lab=OUTN}
+C {devices/lab_pin.sym} 630 -300 0 0 {name=l39b lab=P2B}
+C {devices/lab_pin.sym} 670 -270 0 0 {name=l39c lab=TB}
+C {devices/lab_pin.sym} 670 -300 0 0 {name=l39d lab=VDD}
+T {Ct 4x4 um (34 fF) on each summing node: a step of Ct*VDD/Cs = 117 mV at 1.8 V, twice the size check's threshold.
+XCTB (on AIP) is the stepped one; XCTA (on AIN) is its parked twin, so both summing nodes carry equal load.} 800 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -500 0 0 {name=XCTB W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 850 -530 0 0 {name=l40a lab=AIP}
+C {devices/lab_pin.sym} 850 -470 0 0 {name=l40b lab=DA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -300 0 0 {name=XCTA W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 850 -330 0 0 {name=l41a lab=AIN}
+C {devices/lab_pin.sym} 850 -270 0 0 {name=l41b lab=DB}
+C {devices/capa.sym} 1000 -500 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1000 -530 0 0 {name=l42a lab=TA}
+C {devices/lab_pin.sym} 1000 -470 0 0 {name=l42b lab=VSS}
+C {devices/capa.sym} 1000 -300 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1000 -330 0 0 {name=l43a lab=TB}
+C {devices/lab_pin.sym} 1000 -270 0 0 {name=l43b lab=VSS}
+T {Cw1, Cw2: estimated wire load of the Cs top plates (plus the MIM's own bottom-plate parasitic, 10 fF, not in its model)} 1050 -520 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1150 -500 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1150 -530 0 0 {name=l44a lab=TA}
+C {devices/lab_pin.sym} 1150 -470 0 0 {name=l44b lab=VSS}
+C {devices/capa.sym} 1150 -300 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1150 -330 0 0 {name=l45a lab=TB}
+C {devices/lab_pin.sym} 1150 -270 0 0 {name=l45b lab=VSS}
+T {Re-latch flops: D flip-flops on P2's rising edge (master open while P2 is low). TSEL and TSTEP from the sequencer
+change early in a hold and are taken at the next P2 rise. Minimum 0.5/1 um devices: they drive only small gates.} -600 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 0 0 0 {name=MN_FSM1 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -580 -30 0 0 {name=l46a lab=TSEL}
+C {devices/lab_pin.sym} -620 0 0 0 {name=l46b lab=P2B}
+C {devices/lab_pin.sym} -580 30 0 0 {name=l46c lab=FSM}
+C {devices/lab_pin.sym} -580 0 0 0 {name=l46d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -500 0 0 0 {name=MP_FSM1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -480 -30 0 0 {name=l47a lab=FSM}
+C {devices/lab_pin.sym} -520 0 0 0 {name=l47b lab=P2}
+C {devices/lab_pin.sym} -480 30 0 0 {name=l47c lab=TSEL}
+C {devices/lab_pin.sym} -480 0 0 0 {name=l47d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -350 0 0 0 {name=MP_FSM2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -330 -30 0 0 {name=l48a lab=VDD}
+C {devices/lab_pin.sym} -370 0 0 0 {name=l48b lab=FSM}
+C {devices/lab_pin.sym} -330 30 0 0 {name=l48c lab=FSMB}
+C {devices/lab_pin.sym} -330 0 0 0 {name=l48d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -350 80 0 0 {name=MN_FSM2 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -330 50 0 0 {name=l49a lab=FSMB}
+C {devices/lab_pin.sym} -370 80 0 0 {name=l49b lab=FSM}
+C {devices/lab_pin.sym} -330 110 0 0 {name=l49c lab=VSS}
+C {devices/lab_pin.sym} -330 80 0 0 {name=l49d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=MP_FSM3 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 -30 0 0 {name=l50a lab=VDD}
+C {devices/lab_pin.sym} -220 0 0 0 {name=l50b lab=FSMB}
+C {devices/lab_pin.sym} -180 30 0 0 {name=l50c lab=FSMF}
+C {devices/lab_pin.sym} -180 0 0 0 {name=l50d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 80 0 0 {name=MN_FSM3 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 50 0 0 {name=l51a lab=FSMF}
+C {devices/lab_pin.sym} -220 80 0 0 {name=l51b lab=FSMB}
+C {devices/lab_pin.sym} -180 110 0 0 {name=l51c lab=VSS}
+C {devices/lab_pin.sym} -180 80 0 0 {name=l51d lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 200 0 0 {name=MN_FSM4 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -580 170 0 0 {name=l52a lab=FSMF}
+C {devices/lab_pin.sym} -620 200 0 0 {name=l52b lab=P2}
+C {devices/lab_pin.sym} -580 230 0 0 {name=l52c lab=FSM}
+C {devices/lab_pin.sym} -580 200 0 0 {name=l52d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -500 200 0 0 {name=MP_FSM4 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -480 170 0 0 {name=l53a lab=FSM}
+C {devices/lab_pin.sym} -520 200 0 0 {name=l53b lab=P2B}
+C {devices/lab_pin.sym} -480 230 0 0 {name=l53c lab=FSMF}
+C {devices/lab_pin.sym} -480 200 0 0 {name=l53d lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -50 0 0 0 {name=MN_FSS1 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -30 -30 0 0 {name=l54a lab=FSMB}
+C {devices/lab_pin.sym} -70 0 0 0 {name=l54b lab=P2}
+C {devices/lab_pin.sym} -30 30 0 0 {name=l54c lab=FSS}
+C {devices/lab_pin.sym} -30 0 0 0 {name=l54d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 50 0 0 0 {name=MP_FSS1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 70 -30 0 0 {name=l55a lab=FSS}
+C {devices/lab_pin.sym} 30 0 0 0 {name=l55b lab=P2B}
+C {devices/lab_pin.sym} 70 30 0 0 {name=l55c lab=FSMB}
+C {devices/lab_pin.sym} 70 0 0 0 {name=l55d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP_FSS2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l56a lab=VDD}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l56b lab=FSS}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l56c lab=TSQI}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l56d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 80 0 0 {name=MN_FSS2 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 50 0 0 {name=l57a lab=TSQI}
+C {devices/lab_pin.sym} 180 80 0 0 {name=l57b lab=FSS}
+C {devices/lab_pin.sym} 220 110 0 0 {name=l57c lab=VSS}
+C {devices/lab_pin.sym} 220 80 0 0 {name=l57d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 350 0 0 0 {name=MP_FSS3 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 -30 0 0 {name=l58a lab=VDD}
+C {devices/lab_pin.sym} 330 0 0 0 {name=l58b lab=TSQI}
+C {devices/lab_pin.sym} 370 30 0 0 {name=l58c lab=FSSF}
+C {devices/lab_pin.sym} 370 0 0 0 {name=l58d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 350 80 0 0 {name=MN_FSS3 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 50 0 0 {name=l59a lab=FSSF}
+C {devices/lab_pin.sym} 330 80 0 0 {name=l59b lab=TSQI}
+C {devices/lab_pin.sym} 370 110 0 0 {name=l59c lab=VSS}
+C {devices/lab_pin.sym} 370 80 0 0 {name=l59d lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -50 200 0 0 {name=MN_FSS4 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -30 170 0 0 {name=l60a lab=FSSF}
+C {devices/lab_pin.sym} -70 200 0 0 {name=l60b lab=P2B}
+C {devices/lab_pin.sym} -30 230 0 0 {name=l60c lab=FSS}
+C {devices/lab_pin.sym} -30 200 0 0 {name=l60d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 50 200 0 0 {name=MP_FSS4 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 70 170 0 0 {name=l61a lab=FSS}
+C {devices/lab_pin.sym} 30 200 0 0 {name=l61b lab=P2}
+C {devices/lab_pin.sym} 70 230 0 0 {name=l61c lab=FSSF}
+C {devices/lab_pin.sym} 70 200 0 0 {name=l61d lab=VDD}
+T {TSQ buffers: 2/0.15 n + 4/0.15 p drive the mux gates (~0.2 pF); the mux may take a few hundred ps, well inside a hold.} 500 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP_TSB W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l62a lab=VDD}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l62b lab=TSQI}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l62c lab=TSQB}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l62d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 80 0 0 {name=MN_TSB W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 50 0 0 {name=l63a lab=TSQB}
+C {devices/lab_pin.sym} 480 80 0 0 {name=l63b lab=TSQI}
+C {devices/lab_pin.sym} 520 110 0 0 {name=l63c lab=VSS}
+C {devices/lab_pin.sym} 520 80 0 0 {name=l63d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 650 0 0 0 {name=MP_TSQ W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 -30 0 0 {name=l64a lab=VDD}
+C {devices/lab_pin.sym} 630 0 0 0 {name=l64b lab=TSQB}
+C {devices/lab_pin.sym} 670 30 0 0 {name=l64c lab=TSQ}
+C {devices/lab_pin.sym} 670 0 0 0 {name=l64d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 650 80 0 0 {name=MN_TSQ W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 50 0 0 {name=l65a lab=TSQ}
+C {devices/lab_pin.sym} 630 80 0 0 {name=l65b lab=TSQB}
+C {devices/lab_pin.sym} 670 110 0 0 {name=l65c lab=VSS}
+C {devices/lab_pin.sym} 670 80 0 0 {name=l65d lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 400 0 0 {name=MN_FTM1 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -580 370 0 0 {name=l66a lab=TSTEP}
+C {devices/lab_pin.sym} -620 400 0 0 {name=l66b lab=P2B}
+C {devices/lab_pin.sym} -580 430 0 0 {name=l66c lab=FTM}
+C {devices/lab_pin.sym} -580 400 0 0 {name=l66d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -500 400 0 0 {name=MP_FTM1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -480 370 0 0 {name=l67a lab=FTM}
+C {devices/lab_pin.sym} -520 400 0 0 {name=l67b lab=P2}
+C {devices/lab_pin.sym} -480 430 0 0 {name=l67c lab=TSTEP}
+C {devices/lab_pin.sym} -480 400 0 0 {name=l67d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -350 400 0 0 {name=MP_FTM2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -330 370 0 0 {name=l68a lab=VDD}
+C {devices/lab_pin.sym} -370 400 0 0 {name=l68b lab=FTM}
+C {devices/lab_pin.sym} -330 430 0 0 {name=l68c lab=FTMB}
+C {devices/lab_pin.sym} -330 400 0 0 {name=l68d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -350 480 0 0 {name=MN_FTM2 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -330 450 0 0 {name=l69a lab=FTMB}
+C {devices/lab_pin.sym} -370 480 0 0 {name=l69b lab=FTM}
+C {devices/lab_pin.sym} -330 510 0 0 {name=l69c lab=VSS}
+C {devices/lab_pin.sym} -330 480 0 0 {name=l69d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -200 400 0 0 {name=MP_FTM3 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 370 0 0 {name=l70a lab=VDD}
+C {devices/lab_pin.sym} -220 400 0 0 {name=l70b lab=FTMB}
+C {devices/lab_pin.sym} -180 430 0 0 {name=l70c lab=FTMF}
+C {devices/lab_pin.sym} -180 400 0 0 {name=l70d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 480 0 0 {name=MN_FTM3 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 450 0 0 {name=l71a lab=FTMF}
+C {devices/lab_pin.sym} -220 480 0 0 {name=l71b lab=FTMB}
+C {devices/lab_pin.sym} -180 510 0 0 {name=l71c lab=VSS}
+C {devices/lab_pin.sym} -180 480 0 0 {name=l71d lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 600 0 0 {name=MN_FTM4 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -580 570 0 0 {name=l72a lab=FTMF}
+C {devices/lab_pin.sym} -620 600 0 0 {name=l72b lab=P2}
+C {devices/lab_pin.sym} -580 630 0 0 {name=l72c lab=FTM}
+C {devices/lab_pin.sym} -580 600 0 0 {name=l72d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -500 600 0 0 {name=MP_FTM4 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -480 570 0 0 {name=l73a lab=FTM}
+C {devices/lab_pin.sym} -520 600 0 0 {name=l73b lab=P2B}
+C {devices/lab_pin.sym} -480 630 0 0 {name=l73c lab=FTMF}
+C {devices/lab_pin.sym} -480 600 0 0 {name=l73d lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -50 400 0 0 {name=MN_FTS1 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -30 370 0 0 {name=l74a lab=FTMB}
+C {devices/lab_pin.sym} -70 400 0 0 {name=l74b lab=P2}
+C {devices/lab_pin.sym} -30 430 0 0 {name=l74c lab=FTS}
+C {devices/lab_pin.sym} -30 400 0 0 {name=l74d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 50 400 0 0 {name=MP_FTS1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 70 370 0 0 {name=l75a lab=FTS}
+C {devices/lab_pin.sym} 30 400 0 0 {name=l75b lab=P2B}
+C {devices/lab_pin.sym} 70 430 0 0 {name=l75c lab=FTMB}
+C {devices/lab_pin.sym} 70 400 0 0 {name=l75d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP_FTS2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l76a lab=VDD}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l76b lab=FTS}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l76c lab=TSTQ}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l76d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MN_FTS2 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 450 0 0 {name=l77a lab=TSTQ}
+C {devices/lab_pin.sym} 180 480 0 0 {name=l77b lab=FTS}
+C {devices/lab_pin.sym} 220 510 0 0 {name=l77c lab=VSS}
+C {devices/lab_pin.sym} 220 480 0 0 {name=l77d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 350 400 0 0 {name=MP_FTS3 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 370 0 0 {name=l78a lab=VDD}
+C {devices/lab_pin.sym} 330 400 0 0 {name=l78b lab=TSTQ}
+C {devices/lab_pin.sym} 370 430 0 0 {name=l78c lab=FTSF}
+C {devices/lab_pin.sym} 370 400 0 0 {name=l78d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 350 480 0 0 {name=MN_FTS3 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 450 0 0 {name=l79a lab=FTSF}
+C {devices/lab_pin.sym} 330 480 0 0 {name=l79b lab=TSTQ}
+C {devices/lab_pin.sym} 370 510 0 0 {name=l79c lab=VSS}
+C {devices/lab_pin.sym} 370 480 0 0 {name=l79d lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -50 600 0 0 {name=MN_FTS4 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -30 570 0 0 {name=l80a lab=FTSF}
+C {devices/lab_pin.sym} -70 600 0 0 {name=l80b lab=P2B}
+C {devices/lab_pin.sym} -30 630 0 0 {name=l80c lab=FTS}
+C {devices/lab_pin.sym} -30 600 0 0 {name=l80d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 50 600 0 0 {name=MP_FTS4 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 70 570 0 0 {name=l81a lab=FTS}
+C {devices/lab_pin.sym} 30 600 0 0 {name=l81b lab=P2}
+C {devices/lab_pin.sym} 70 630 0 0 {name=l81c lab=FTSF}
+C {devices/lab_pin.sym} 70 600 0 0 {name=l81d lab=VDD}
+T {Ct driver: DA = TSTQ and not P1E, so DA rises with the latched TSTEP at P2's rise and falls when P1E closes the
+bottom plates. NAND 1/0.15 n (series) + 1/0.15 p, driver 1/0.15 n + 2/0.15 p into 34 fF: ~100 ps edges.
+The DB driver is an identical copy with its TSTQ input tied low: DB rests at VSS through the same impedance.} 500 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MPNA1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 370 0 0 {name=l82a lab=VDD}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l82b lab=TSTQ}
+C {devices/lab_pin.sym} 520 430 0 0 {name=l82c lab=NA}
+C {devices/lab_pin.sym} 520 400 0 0 {name=l82d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 650 400 0 0 {name=MPNA2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 370 0 0 {name=l83a lab=VDD}
+C {devices/lab_pin.sym} 630 400 0 0 {name=l83b lab=P1EB}
+C {devices/lab_pin.sym} 670 430 0 0 {name=l83c lab=NA}
+C {devices/lab_pin.sym} 670 400 0 0 {name=l83d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 520 0 0 {name=MNNA1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 490 0 0 {name=l84a lab=NA}
+C {devices/lab_pin.sym} 480 520 0 0 {name=l84b lab=TSTQ}
+C {devices/lab_pin.sym} 520 550 0 0 {name=l84c lab=NAX}
+C {devices/lab_pin.sym} 520 520 0 0 {name=l84d lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 650 520 0 0 {name=MNNA2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 490 0 0 {name=l85a lab=NAX}
+C {devices/lab_pin.sym} 630 520 0 0 {name=l85b lab=P1EB}
+C {devices/lab_pin.sym} 670 550 0 0 {name=l85c lab=VSS}
+C {devices/lab_pin.sym} 670 520 0 0 {name=l85d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MP_DRA W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l86a lab=VDD}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l86b lab=NA}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l86c lab=DA}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l86d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=MN_DRA W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l87a lab=DA}
+C {devices/lab_pin.sym} 780 480 0 0 {name=l87b lab=NA}
+C {devices/lab_pin.sym} 820 510 0 0 {name=l87c lab=VSS}
+C {devices/lab_pin.sym} 820 480 0 0 {name=l87d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 700 0 0 {name=MPNB1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 670 0 0 {name=l88a lab=VDD}
+C {devices/lab_pin.sym} 480 700 0 0 {name=l88b lab=VSS}
+C {devices/lab_pin.sym} 520 730 0 0 {name=l88c lab=NB}
+C {devices/lab_pin.sym} 520 700 0 0 {name=l88d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 650 700 0 0 {name=MPNB2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 670 0 0 {name=l89a lab=VDD}
+C {devices/lab_pin.sym} 630 700 0 0 {name=l89b lab=P1EB}
+C {devices/lab_pin.sym} 670 730 0 0 {name=l89c lab=NB}
+C {devices/lab_pin.sym} 670 700 0 0 {name=l89d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 820 0 0 {name=MNNB1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 790 0 0 {name=l90a lab=NB}
+C {devices/lab_pin.sym} 480 820 0 0 {name=l90b lab=VSS}
+C {devices/lab_pin.sym} 520 850 0 0 {name=l90c lab=NBX}
+C {devices/lab_pin.sym} 520 820 0 0 {name=l90d lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 650 820 0 0 {name=MNNB2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 790 0 0 {name=l91a lab=NBX}
+C {devices/lab_pin.sym} 630 820 0 0 {name=l91b lab=P1EB}
+C {devices/lab_pin.sym} 670 850 0 0 {name=l91c lab=VSS}
+C {devices/lab_pin.sym} 670 820 0 0 {name=l91d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=MP_DRB W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 670 0 0 {name=l92a lab=VDD}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l92b lab=NB}
+C {devices/lab_pin.sym} 820 730 0 0 {name=l92c lab=DB}
+C {devices/lab_pin.sym} 820 700 0 0 {name=l92d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 780 0 0 {name=MN_DRB W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 750 0 0 {name=l93a lab=DB}
+C {devices/lab_pin.sym} 780 780 0 0 {name=l93b lab=NB}
+C {devices/lab_pin.sym} 820 810 0 0 {name=l93c lab=VSS}
+C {devices/lab_pin.sym} 820 780 0 0 {name=l93d lab=VSS}
