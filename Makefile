@@ -6,7 +6,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl test unit signoff clean
+.PHONY: all netlists rtl test unit signoff sizing clean
 all: netlists rtl
 	signoff sim signoff/guash.toml tran --corner tt
 
@@ -24,6 +24,24 @@ rtl: build/rtl/guash_seq.vvp
 build/rtl/guash_seq.vvp: rtl/guash_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# The project's own tests: the measurement code and the sequencer's reset test.
+unit: rtl
+	$(PYTHON) -m pytest -q tests
+	bash tests/test_seq_reset.sh
+
+# Sign-off: every configuration in signoff/, whole. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
+# that every failing item is on signoff/pending.
+signoff: netlists rtl
+	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; done
+
+# What CI runs.
+test: unit signoff
+
+# Sizing benches (gm/Id over L, switch on-resistance) at the slow and fast corners; see docs/sizing.md.
+sizing: netlists
+	signoff sim signoff/guash.toml gmid switch --corner ss_cold,ff_hot,ss_hot -j 3 --out build/sizing
 
 clean:
 	rm -rf build

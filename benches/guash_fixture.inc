@@ -8,7 +8,7 @@
 
 * Bench references, as fractions of the supply (datasheet, "Bench references"): VCMI from a divider buffer,
 * so that it follows a supply ramp; window VTHL..VTHH for VCTRL; size reference VSZH - VSZL.
-.param fvcmi=0.47 fthl=0.40 fthh=0.87 fszl=0.47 fszh=0.51
+.param fvcmi=0.47 fthl=0.40 fthh=0.87 fszl=0.47 fszh=0.52
 ECM  vcm_s 0 vdd 0 {fvcmi}
 RCM  vcm_s vcmi 50
 ETHL thl_s 0 vdd 0 {fthl}

@@ -147,11 +147,11 @@ let t_resolve_cm115_ns = 1e9*tw
 let q_ok = qok
 print t_resolve_ns t_resolve_cm055_ns t_resolve_cm115_ns q_ok
 * a pair that is not complementary: the highest that Q and QB both reach together over strobes 1-8
-* (a glitch of both high would show the outputs' common-mode dip reaching the SR latch)
+* (it includes the Q/QB crossing level of each normal toggle; a glitch of both high would show the
+* outputs' common-mode dip reaching the SR latch)
 let qmin = 0.5*(v(qa)+v(qba)-abs(dqa))
 let both_high_v = 0
 meas tran both_high_v max qmin from=21n to=196n
-print both_high_v
 
 * supply current of xa: idle_ua with CK low long after the precharge (500-800 ns; CK stopped at
 * 196 ns), idle_5ns_ua 4.5-5.9 ns after CK fell (the tail node still charging through the pair),

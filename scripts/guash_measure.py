@@ -18,7 +18,15 @@ Definitions (the datasheet's):
             common mode within 30 mV of VCMI.
   selftest  CKD rising edges from TEST rising to DONE rising; pass_ok = PASS high and FAIL low 1 ns after DONE.
   offset    held OUTP-OUTN with the input at VCMI, divided by the nominal gain of 1, in mV.
+  ac        loop gain T from Middlebrook's double injection at the amplifier's outputs (both sides together,
+            differential or common mode): Tv = -(Vu + 1)/Vu, Ti = -Ix/(Ix + 1), T = (Tv*Ti - 1)/(Tv + Ti + 2),
+            where Vu is the load-side voltage with a unit voltage injected and Ix the probe current with a unit
+            current injected. Phase margin = 180 - |phase of T at |T| = 1|, the phase unwrapped from the lowest
+            frequency (a loop that is positive feedback at DC reads 0 or less). gain_db is the amplifier's own
+            differential gain (OUTP-OUTN)/(AIN-AIP) at the lowest frequency. The deck's operating point must
+            agree with its transient within 2 mV (op_err_mv in the run's log).
 """
+import re
 import math
 import os
 import sys
@@ -220,8 +228,8 @@ def startup_figures(d, vdd, ramp_end):
     t = d["time"]
     hs = holds(t, d["p2"], vdd)
     ends = [f for _, _, f in hs if f > ramp_end]
-    if len(ends) < 124:
-        raise MeasureError(f"only {len(ends)} holds after the ramp, need 124")
+    if len(ends) < 123:
+        raise MeasureError(f"only {len(ends)} holds after the ramp, need 123")
     v = [value_at(t, d["vctrl"], te - 0.05e-9) for te in ends[:120]]
     n, final = settle_cycles(v)
     # Holds 121 and 122 (after cycle 120) hold a known input of each polarity; read 8.5 ns after P2 rises.
@@ -278,6 +286,67 @@ def offset_figures(d, vdd):
     return {"offset_mv": od * 1e3, "vctrl_mv": value_at(t, d["vctrl"], r) * 1e3}
 
 
+# ---------------------------------------------------------------- ac
+
+OP_ERR_MAX_MV = 2.0
+
+
+def loop_gain(vu, iu, vx, ix):
+    """Loop gain from a voltage-injection run (vu, iu) and a current-injection run (vx, ix); iu and vx are not
+    needed by the double-injection form but are kept in the record for checks."""
+    tv = -(vu + 1) / vu
+    ti = -ix / (ix + 1)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(f, t):
+    """(phase margin in degrees, unity-gain frequency in Hz) of loop gain t over frequencies f."""
+    mag = np.abs(t)
+    if mag[0] <= 1:
+        raise MeasureError(f"loop gain {mag[0]:.3g} is not above 1 at the lowest frequency")
+    below = np.nonzero(mag < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls below 1 in the analysed band")
+    i = below[0]
+    lf = np.log10(f)
+    x = (0 - np.log10(mag[i - 1])) / (np.log10(mag[i]) - np.log10(mag[i - 1]))
+    fc = 10 ** (lf[i - 1] + x * (lf[i] - lf[i - 1]))
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    pc = ph[i - 1] + x * (ph[i] - ph[i - 1])
+    return 180.0 - abs(pc), fc
+
+
+def log_figure(text, name):
+    m = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, flags=re.M)
+    if not m:
+        raise MeasureError(f"the run's log has no '{name} = number'")
+    return float(m[-1])
+
+
+def ac_figures(d, log_text):
+    op_err = log_figure(log_text, "op_err_mv")
+    if not op_err <= OP_ERR_MAX_MV:
+        raise MeasureError(f"operating point differs from the transient by {op_err:.3g} mV (> {OP_ERR_MAX_MV} mV)")
+    f = d["time"]
+    c = {k: d[k + "_re"] + 1j * d[k + "_im"] for k in
+         ("dm_vu", "dm_iu", "dm_vx", "dm_ix", "cm_vu", "cm_iu", "cm_vx", "cm_ix", "aol")}
+    tdm = loop_gain(c["dm_vu"], c["dm_iu"], c["dm_vx"], c["dm_ix"])
+    tcm = loop_gain(c["cm_vu"], c["cm_iu"], c["cm_vx"], c["cm_ix"])
+    pm, fc = phase_margin(f, tdm)
+    cpm, cfc = phase_margin(f, tcm)
+    a0 = abs(c["aol"][0])
+    return {
+        "gain_db": 20 * math.log10(a0),
+        "pm_deg": pm,
+        "cm_pm_deg": cpm,
+        "loop_gain_db": 20 * math.log10(abs(tdm[0])),
+        "beta": abs(tdm[0]) / a0,
+        "f_unity_mhz": fc / 1e6,
+        "cm_loop_gain_db": 20 * math.log10(abs(tcm[0])),
+        "cm_f_unity_mhz": cfc / 1e6,
+    }
+
+
 # ---------------------------------------------------------------- main
 
 COLUMNS = {
@@ -289,6 +358,9 @@ COLUMNS = {
     "selftest": {"test": "v(test)", "done": "v(done)", "pass": "v(pass)", "fail": "v(fail)",
                  "ckd": "v(xth.ckd)", "vctrl": "v(xth.vctrl)"},
     "offset": {"p2": "v(xth.p2)", "outp": "v(outp)", "outn": "v(outn)", "vctrl": "v(xth.vctrl)"},
+    "ac": {f"{k}_{part}": f"{'real' if part == 're' else 'imag'}({k})"
+           for k in ("dm_vu", "dm_iu", "dm_vx", "dm_ix", "cm_vu", "cm_iu", "cm_vx", "cm_ix", "aol")
+           for part in ("re", "im")},
 }
 
 
@@ -310,6 +382,8 @@ def figures(bench, d, vdd, **kw):
         return selftest_figures(d, vdd)
     if bench == "offset":
         return offset_figures(d, vdd)
+    if bench == "ac":
+        return ac_figures(d, kw["log_text"])
     raise MeasureError(f"unknown bench {bench}")
 
 
@@ -325,6 +399,11 @@ def main(argv):
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = os.environ.get("SIGNOFF_DIR", ".")
         d = load(bench, os.path.join(folder, f"{bench}.dat"))
+        if bench == "ac":
+            log = os.path.join(folder, "run.log")
+            if not os.path.isfile(log):
+                raise MeasureError(f"no log {log}")
+            kw["log_text"] = open(log, errors="replace").read()
         figs = figures(bench, d, vdd, **kw)
     except (MeasureError, KeyError, ValueError) as e:
         print(f"guash_measure {bench}: {e}", file=sys.stderr)

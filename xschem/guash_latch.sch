@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} -180 270 0 0 {name=l5 lab=XP}
 C {devices/lab_pin.sym} -180 330 0 0 {name=l6 lab=TAIL}
 C {devices/lab_pin.sym} -220 300 0 0 {name=l7 lab=INP}
 C {devices/lab_pin.sym} -180 300 0 0 {name=l8 lab=VSS}
-T {5/0.35 LVT: input pair. WL=1.75 um2: pair sigma 7.7/sqrt(WL)=5.8 mV (kit Avt 5.46 mV um); short L for current at low CM, LVT for CM down to 0.55 V; own instance} -140 280 0 0 0.2 0.2 {}
+T {5/0.35 LVT: input pair. WL=1.75 um2: pair sigma 7.7/sqrt(WL)=5.8 mV (kit Avt 5.46 mV um); L 0.35 for current (speed) at CM 0.8 V, LVT for the low CM; own instance} -140 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M2 W=5 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l9 lab=XN}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l10 lab=TAIL}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 820 -130 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l46 lab=SET}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l47 lab=OXP}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l48 lab=VDD}
-T {0.84/0.15 against 2/0.15 nmos: skewed inverter, trip ~0.6 V, so the common-mode dip of OXP/OXN (to ~1 V) never sets the latch} 860 -120 0 0 0.2 0.2 {}
+T {0.84/0.15 against 2/0.15 nmos: skewed inverter, trip 0.77 V at tt (0.71 V ss_cold), below the common-mode dip of OXP/OXN (to ~1 V), so a pending decision never sets the latch} 860 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 50 0 0 {name=MIPN W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 20 0 0 {name=l49 lab=SET}
 C {devices/lab_pin.sym} 820 80 0 0 {name=l50 lab=VSS}

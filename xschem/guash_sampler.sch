@@ -29,35 +29,37 @@ C {devices/ipin.sym} -880 -480 0 0 {name=p14 lab=P2}
 C {devices/ipin.sym} -880 -460 0 0 {name=p15 lab=P2B}
 C {devices/ipin.sym} -880 -440 0 0 {name=p16 lab=TSEL}
 C {devices/ipin.sym} -880 -420 0 0 {name=p17 lab=TSTEP}
-T {Mux (static, set in hold): 20/0.15 n lvt + 40/0.15 p, ~120 ohm at VCMI+-0.25 V at ss_cold. In series with the
-sampling TG, so the track path (50 ohm + mux + sampling + bottom TG) gives tau <= 0.3 ns on Cs = 0.52 pF.} -600 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -500 0 0 {name=MN_MXA_IN W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Mux (static, set in hold): 40/0.15 n lvt + 160/0.35 p lvt, <= 160 ohm over VCMI+-0.25 V at ss_cold (switch bench).
+A regular pfet_01v8 is nearly off above VCMI at 1.62 V, -40 C (4-6 kohm): every analog TG here has an lvt PMOS.
+Static gate, so its size costs no clock power.} -600 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -500 0 0 {name=MN_MXA_IN W=40 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -580 -530 0 0 {name=l18a lab=INP}
 C {devices/lab_pin.sym} -620 -500 0 0 {name=l18b lab=TSQB}
 C {devices/lab_pin.sym} -580 -470 0 0 {name=l18c lab=MXA}
 C {devices/lab_pin.sym} -580 -500 0 0 {name=l18d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -500 0 0 {name=MP_MXA_IN W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -500 0 0 {name=MP_MXA_IN W=160 L=0.35 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -480 -530 0 0 {name=l19a lab=MXA}
 C {devices/lab_pin.sym} -520 -500 0 0 {name=l19b lab=TSQ}
 C {devices/lab_pin.sym} -480 -470 0 0 {name=l19c lab=INP}
 C {devices/lab_pin.sym} -480 -500 0 0 {name=l19d lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -350 -500 0 0 {name=MN_MXA_CM W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -350 -500 0 0 {name=MN_MXA_CM W=40 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -330 -530 0 0 {name=l20a lab=VCMI}
 C {devices/lab_pin.sym} -370 -500 0 0 {name=l20b lab=TSQ}
 C {devices/lab_pin.sym} -330 -470 0 0 {name=l20c lab=MXA}
 C {devices/lab_pin.sym} -330 -500 0 0 {name=l20d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -250 -500 0 0 {name=MP_MXA_CM W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -500 0 0 {name=MP_MXA_CM W=160 L=0.35 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -230 -530 0 0 {name=l21a lab=MXA}
 C {devices/lab_pin.sym} -270 -500 0 0 {name=l21b lab=TSQB}
 C {devices/lab_pin.sym} -230 -470 0 0 {name=l21c lab=VCMI}
 C {devices/lab_pin.sym} -230 -500 0 0 {name=l21d lab=VDD}
-T {Sampling TG (P1): 20/0.15 n lvt + 40/0.15 p; lvt n for conduction at mid-rail at 1.62 V, -40 C.} -100 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -500 0 0 {name=MN_SA W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Sampling TG (P1): 20/0.15 n lvt + 80/0.35 p lvt: <= 320 ohm at ss_cold; track path (50 ohm + mux + sampling +
+bottom TG, ~0.8 kohm) gives tau ~0.4 ns on Cs = 0.52 pF, 20 tau in the track.} -100 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -500 0 0 {name=MN_SA W=20 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -530 0 0 {name=l22a lab=MXA}
 C {devices/lab_pin.sym} -120 -500 0 0 {name=l22b lab=P1}
 C {devices/lab_pin.sym} -80 -470 0 0 {name=l22c lab=TA}
 C {devices/lab_pin.sym} -80 -500 0 0 {name=l22d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP_SA W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=MP_SA W=80 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -530 0 0 {name=l23a lab=TA}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l23b lab=P1B}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l23c lab=MXA}
@@ -67,54 +69,54 @@ the driven side; the capm plate on the summing node AIN.} 150 -620 0 0 0.2 0.2 {
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=XCSA W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l24a lab=AIN}
 C {devices/lab_pin.sym} 200 -470 0 0 {name=l24b lab=TA}
-T {Bottom-plate TG (P1E): 20/0.15 n lvt + 40/0.15 p, at VCMI (mid-rail, the worst place for a TG).} 300 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -500 0 0 {name=MN_BA W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Bottom-plate TG (P1E): 20/0.15 n lvt + 80/0.35 p lvt, ~250 ohm at VCMI (mid-rail, the worst place for a TG) at ss_cold.} 300 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -500 0 0 {name=MN_BA W=20 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l25a lab=AIN}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l25b lab=P1E}
 C {devices/lab_pin.sym} 320 -470 0 0 {name=l25c lab=VCMI}
 C {devices/lab_pin.sym} 320 -500 0 0 {name=l25d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MP_BA W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=MP_BA W=80 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -530 0 0 {name=l26a lab=VCMI}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l26b lab=P1EB}
 C {devices/lab_pin.sym} 420 -470 0 0 {name=l26c lab=AIN}
 C {devices/lab_pin.sym} 420 -500 0 0 {name=l26d lab=VDD}
-T {Flip TG (P2): 10/0.15 n lvt + 20/0.15 p; its ~250 ohm with Cs puts a zero far above the loop's unity gain.} 550 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 -500 0 0 {name=MN_FA W=10 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Flip TG (P2): 16/0.15 n lvt + 64/0.35 p lvt; ~400 ohm worst with Cs puts its pole near 0.8 GHz, above the loop's unity gain.} 550 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 -500 0 0 {name=MN_FA W=16 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 570 -530 0 0 {name=l27a lab=TA}
 C {devices/lab_pin.sym} 530 -500 0 0 {name=l27b lab=P2}
 C {devices/lab_pin.sym} 570 -470 0 0 {name=l27c lab=OUTP}
 C {devices/lab_pin.sym} 570 -500 0 0 {name=l27d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 650 -500 0 0 {name=MP_FA W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 -500 0 0 {name=MP_FA W=64 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 670 -530 0 0 {name=l28a lab=OUTP}
 C {devices/lab_pin.sym} 630 -500 0 0 {name=l28b lab=P2B}
 C {devices/lab_pin.sym} 670 -470 0 0 {name=l28c lab=TA}
 C {devices/lab_pin.sym} 670 -500 0 0 {name=l28d lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -300 0 0 {name=MN_MXB_IN W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -300 0 0 {name=MN_MXB_IN W=40 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -580 -330 0 0 {name=l29a lab=INN}
 C {devices/lab_pin.sym} -620 -300 0 0 {name=l29b lab=TSQB}
 C {devices/lab_pin.sym} -580 -270 0 0 {name=l29c lab=MXB}
 C {devices/lab_pin.sym} -580 -300 0 0 {name=l29d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -300 0 0 {name=MP_MXB_IN W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -300 0 0 {name=MP_MXB_IN W=160 L=0.35 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -480 -330 0 0 {name=l30a lab=MXB}
 C {devices/lab_pin.sym} -520 -300 0 0 {name=l30b lab=TSQ}
 C {devices/lab_pin.sym} -480 -270 0 0 {name=l30c lab=INN}
 C {devices/lab_pin.sym} -480 -300 0 0 {name=l30d lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -350 -300 0 0 {name=MN_MXB_CM W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -350 -300 0 0 {name=MN_MXB_CM W=40 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -330 -330 0 0 {name=l31a lab=VCMI}
 C {devices/lab_pin.sym} -370 -300 0 0 {name=l31b lab=TSQ}
 C {devices/lab_pin.sym} -330 -270 0 0 {name=l31c lab=MXB}
 C {devices/lab_pin.sym} -330 -300 0 0 {name=l31d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -250 -300 0 0 {name=MP_MXB_CM W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -300 0 0 {name=MP_MXB_CM W=160 L=0.35 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -230 -330 0 0 {name=l32a lab=MXB}
 C {devices/lab_pin.sym} -270 -300 0 0 {name=l32b lab=TSQB}
 C {devices/lab_pin.sym} -230 -270 0 0 {name=l32c lab=VCMI}
 C {devices/lab_pin.sym} -230 -300 0 0 {name=l32d lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -300 0 0 {name=MN_SB W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -300 0 0 {name=MN_SB W=20 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -330 0 0 {name=l33a lab=MXB}
 C {devices/lab_pin.sym} -120 -300 0 0 {name=l33b lab=P1}
 C {devices/lab_pin.sym} -80 -270 0 0 {name=l33c lab=TB}
 C {devices/lab_pin.sym} -80 -300 0 0 {name=l33d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP_SB W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MP_SB W=80 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l34a lab=TB}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l34b lab=P1B}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l34c lab=MXB}
@@ -122,22 +124,22 @@ C {devices/lab_pin.sym} 20 -300 0 0 {name=l34d lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=XCSB W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l35a lab=AIP}
 C {devices/lab_pin.sym} 200 -270 0 0 {name=l35b lab=TB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MN_BB W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MN_BB W=20 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l36a lab=AIP}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l36b lab=P1E}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l36c lab=VCMI}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l36d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MP_BB W=40 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MP_BB W=80 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l37a lab=VCMI}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l37b lab=P1EB}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l37c lab=AIP}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l37d lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 -300 0 0 {name=MN_FB W=10 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 -300 0 0 {name=MN_FB W=16 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 570 -330 0 0 {name=l38a lab=TB}
 C {devices/lab_pin.sym} 530 -300 0 0 {name=l38b lab=P2}
 C {devices/lab_pin.sym} 570 -270 0 0 {name=l38c lab=OUTN}
 C {devices/lab_pin.sym} 570 -300 0 0 {name=l38d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 650 -300 0 0 {name=MP_FB W=20 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 -300 0 0 {name=MP_FB W=64 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 670 -330 0 0 {name=l39a lab=OUTN}
 C {devices/lab_pin.sym} 630 -300 0 0 {name=l39b lab=P2B}
 C {devices/lab_pin.sym} 670 -270 0 0 {name=l39c lab=TB}
@@ -245,23 +247,23 @@ C {devices/lab_pin.sym} 70 170 0 0 {name=l61a lab=FSS}
 C {devices/lab_pin.sym} 30 200 0 0 {name=l61b lab=P2}
 C {devices/lab_pin.sym} 70 230 0 0 {name=l61c lab=FSSF}
 C {devices/lab_pin.sym} 70 200 0 0 {name=l61d lab=VDD}
-T {TSQ buffers: 2/0.15 n + 4/0.15 p drive the mux gates (~0.2 pF); the mux may take a few hundred ps, well inside a hold.} 500 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP_TSB W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {TSQ buffers: 4/0.15 n + 8/0.15 p drive the mux gates (~1.1 pF): under 1 ns, well inside the hold in which TSEL changes.} 500 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP_TSB W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l62a lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l62b lab=TSQI}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l62c lab=TSQB}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l62d lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 80 0 0 {name=MN_TSB W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 80 0 0 {name=MN_TSB W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 50 0 0 {name=l63a lab=TSQB}
 C {devices/lab_pin.sym} 480 80 0 0 {name=l63b lab=TSQI}
 C {devices/lab_pin.sym} 520 110 0 0 {name=l63c lab=VSS}
 C {devices/lab_pin.sym} 520 80 0 0 {name=l63d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 650 0 0 0 {name=MP_TSQ W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 650 0 0 0 {name=MP_TSQ W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -30 0 0 {name=l64a lab=VDD}
 C {devices/lab_pin.sym} 630 0 0 0 {name=l64b lab=TSQB}
 C {devices/lab_pin.sym} 670 30 0 0 {name=l64c lab=TSQ}
 C {devices/lab_pin.sym} 670 0 0 0 {name=l64d lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 650 80 0 0 {name=MN_TSQ W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 650 80 0 0 {name=MN_TSQ W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 50 0 0 {name=l65a lab=TSQ}
 C {devices/lab_pin.sym} 630 80 0 0 {name=l65b lab=TSQB}
 C {devices/lab_pin.sym} 670 110 0 0 {name=l65c lab=VSS}
