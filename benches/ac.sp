@@ -85,6 +85,17 @@ print op_err_mv
 let op_vctrl_mv = 1000 * v(vctrl)
 let op_ocm_err_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcmi))
 print op_vctrl_mv op_ocm_err_mv
+* the stack at the operating point: overdrive |Vgs| - |Vt| and |Vds| of each device, in mV
+let mvp_vov_mv = 1000 * (abs(@m.xamp.xmvp.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xamp.xmvp.msky130_fd_pr__pfet_01v8_lvt[vth]))
+let mvp_vds_mv = 1000 * abs(@m.xamp.xmvp.msky130_fd_pr__pfet_01v8_lvt[vds])
+let mp1_vov_mv = 1000 * (abs(@m.xamp.xmp1.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xamp.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth]))
+let mp1_vds_mv = 1000 * abs(@m.xamp.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds])
+let mn1_vov_mv = 1000 * (@m.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[vth])
+let mn1_vds_mv = 1000 * @m.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds]
+let mvn_vov_mv = 1000 * (@m.xamp.xmvn.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xamp.xmvn.msky130_fd_pr__nfet_01v8_lvt[vth])
+let mvn_vds_mv = 1000 * @m.xamp.xmvn.msky130_fd_pr__nfet_01v8_lvt[vds]
+let amp_ua = 1000000 * abs(@m.xamp.xmvn.msky130_fd_pr__nfet_01v8_lvt[id])
+print mvp_vov_mv mvp_vds_mv mp1_vov_mv mp1_vds_mv mn1_vov_mv mn1_vds_mv mvn_vov_mv mvn_vds_mv amp_ua
 * differential, voltage injection
 alter vprp acmag = 1
 alter vprn acmag = 1

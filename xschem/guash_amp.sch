@@ -19,15 +19,15 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 lab=VP}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -150 0 0 {name=MP1 W=24 L=0.8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {MP1 24/0.8: with MN1 18/0.5, the inverters' own trip point (VCTRL = VCMI) sits near VCMI = 0.47 VDD;
-L = 0.8 because the lvt pfet has the lower gm/gds (33 at L = 0.8, gm/Id = 15, gmid bench) and sets A0;
+L = 0.8 because the lvt pfet has the lower gm/gds (32 at L = 0.8, Vds 0.4, gm/Id = 12, gmid at tt) and sets A0;
 body on VP (own n-well) so the stack loses no headroom to body effect.} -560 -210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 -180 0 0 {name=l5 lab=VP}
 C {devices/lab_pin.sym} -220 -150 0 0 {name=l6 lab=AIN}
 C {devices/lab_pin.sym} -180 -120 0 0 {name=l7 lab=OUTP}
 C {devices/lab_pin.sym} -180 -150 0 0 {name=l8 lab=VP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 0 {name=MN1 W=18 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {MN1 18/0.5: the fast device (f_T 3.2 GHz at L = 0.5 against the pfet's 0.19 GHz at 0.8, gmid bench)
-carries most of the gm; L = 0.5 keeps its gm/gds at 64. Width sets the current for settling to 0.2 %
+T {MN1 18/0.5: the fast device (f_T 4.5 GHz at L = 0.5 against the pfet's 0.34 GHz at 0.8, gm/Id = 12, gmid at tt)
+carries most of the gm; L = 0.5 keeps its gm/gds at 54. Width sets the current for settling to 0.2 %
 at ss_cold (loop unity gain 180 MHz there, ac bench).} -560 20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 -30 0 0 {name=l9 lab=OUTP}
 C {devices/lab_pin.sym} -220 0 0 0 {name=l10 lab=AIN}

@@ -1,0 +1,58 @@
+# Design failures
+
+Each failure met while building GUASH, with its cause and fix. Figures name the run that showed them (all on
+the schematic netlists, `signoff sim signoff/guash.toml BENCH --corner C`). The block notes
+(`docs/notes_clkgen.md`, `docs/notes_latch.md`, `docs/notes_seq.md`) hold the blocks' own failures in more
+detail; the main ones are repeated here.
+
+## Whole circuit
+
+1. **Hold common mode 27 mV above VCMI at tt; the CMFB's fixed point follows VCTRL.** `tran` at tt (first
+   sizing: inverters 8/0.8 n, 16/0.8 p; VCRs 60/0.35 p, 8/0.35 n) read `ocm_err_mv` = +26.7 with VCTRL at
+   1.07 V. Cause: the switched-capacitor CMFB is passive, so its fixed point is VCTRL - VCMI = Vo_track -
+   Vo_hold; the track output sits near VCTRL and the hold error is roughly (VCTRL - VCMI)/(A*beta) plus charge
+   injection. With the inverters' own trip point above VCMI, VCTRL settled 0.22 V above VCMI. Fix: re-ratioed
+   inverters and a narrower PMOS VCR, so that the inverters' trip point with VCTRL = VCMI sits at VCMI; VCTRL -
+   VCMI fell to +0.04 V at tt and the hold error to -15 mV (`ac`, tt, `op_ocm_err_mv`).
+2. **Gain 0.77 and settling error 2.5 % at ss_cold.** `tran` at ss_cold: the top plate reached only 79 % of the
+   input step by the end of track. Cause: the transmission gates' regular pfet_01v8 is nearly off above VCMI at
+   1.62 V, -40 C (4.4-6.2 kohm in the switch bench) while the lvt nfet is off there too; the mux and sampling
+   TGs in series never finished tracking, and the flip TG left a slow tail in hold. Fix: every analog TG's PMOS
+   is pfet_01v8_lvt (L = 0.35); the static mux is made wide. Switch bench at ss_cold: <= 375 ohm over VCMI
+   +- 0.25 V. After the fix: gain error 2.7 %.
+3. **Settling error 0.37 % at ss_cold** (limit 0.2 %), after fix 2. `tran` at ss_cold showed a clean
+   exponential with tau ~ 1.5 ns. Cause: too little gm at ss_cold (the self-biased stack runs on ~60 uA there)
+   and the pfet's low f_T (0.34 GHz at L = 0.8, Vds 0.4 V, gm/Id = 12, `gmid` at tt). Fix: NMOS at L = 0.5 (f_T 4.5 GHz)
+   carries the gm, inverters and VCR scaled up 1.5x (18/0.5 n, 24/0.8 p, PMOS VCR 45/0.35). Loop unity gain at
+   ss_cold 117 -> 179 MHz (`ac`); settling error 0.046 % (`tran`, ss_cold, scratch run of the same netlist).
+4. **Self-test judged VCTRL out of its window in one mismatch sample.** `selftest --samples 10` at tt, sample
+   7: latch A read VCTRL < VTHL with VCTRL at 0.88 V and VTHL at 0.72 V. Cause: the latch's kickback dragged the
+   VCTRL sampling node (20 fF) from 0.88 V to 0.61 V during evaluation, while its other input, VTHL, was a stiff
+   50 ohm source: the kickback, common mode by design, became differential through unequal impedances. Fix:
+   every latch input has its own sampling capacitor, matched in pairs; the mux now chooses what each capacitor
+   samples instead of switching the latch inputs. The size check's shift is enabled only in the step phase.
+   After the fix: PASS at tt (the mismatch run is in the table of results).
+
+## Benches and measurements
+
+5. **`ac` at ss_cold refused its operating point (52.5 mV off the transient).** The op was taken 8.5 ns into a
+   hold, where ss_cold was still settling; with AIP and AIN held, the amplifier's open-loop gain magnified the
+   residual. The 2 mV check caught it. Fix: the transient ends 40 ns into a stretched hold. After the fix:
+   0.03 mV at ss_cold, <= 0.5 mV at every corner.
+6. **`tran` found only one stretched hold.** The last hold ran to the end of the record without a P2 fall, so
+   the measurement could not pair it. Fix: the clock rises again at 400 ns and the record runs to 410 ns.
+7. **A test of the start-up measure failed on its own design.** A 5 % excursion at cycle 90 also moved the mean
+   of cycles 80-99 by 0.25 %, which the drift check rightly refuses. Fix: the test uses a 1.5 % excursion, which
+   leaves the 1 % band and stays inside the 0.1 % agreement.
+
+## Blocks (from the block notes)
+
+8. **Clock generator:** four gate stages from P1 to P2 gave lead plus non-overlap of 0.97 ns at ss_cold with
+   large drivers; the latch NAND now drives the P2 pair directly (2 stages). Asymmetric drivers doubled the skew
+   spread over temperature; replaced by symmetric ones. Open: pair skew 71 ps at ss_cold (budget 60 ps) and
+   0.5-0.9 ns edges, which the 0.35 mW budget forces for the loads it was sized for.
+9. **Latch:** no decision within 2.4 ns at an input common mode of 0.55 V at tt: the lvt pair is near
+   threshold there. The self-test's comparisons sit at 0.7 V or higher; open: 11.9 ns at 0.55 V, ss_cold.
+10. **Sequencer:** the 0.3/0.7 VDD band on CKD made every edge 0 -> X -> 1, two rising edges in Verilog, and the
+   sequence ran twice as fast; CKD and TEST now have one threshold at VDD/2. A latch output stuck at VDD/2
+   passed through two buffer inverters as a clean level; the bridges now read the pins themselves.
