@@ -6,7 +6,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl test unit signoff sizing clean
+.PHONY: all netlists rtl test unit signoff sizing blocks clean
 all: netlists rtl
 	signoff sim signoff/guash.toml tran --corner tt
 
@@ -42,6 +42,11 @@ test: unit signoff
 # Sizing benches (gm/Id over L, switch on-resistance) at the slow and fast corners; see docs/sizing.md.
 sizing: netlists
 	signoff sim signoff/guash.toml gmid switch --corner ss_cold,ff_hot,ss_hot -j 3 --out build/sizing
+
+# Block benches (clock generator, latch, sequencer smoke bench) at the five corners; no row uses them, so
+# `signoff run` does not run them.
+blocks: netlists rtl
+	signoff sim signoff/guash.toml clkgen latch seq --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/blocks
 
 clean:
 	rm -rf build
