@@ -6,7 +6,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl test unit signoff sizing blocks clean
+.PHONY: all netlists rtl test unit signoff sizing blocks coverage clean
 all: netlists rtl
 	signoff sim signoff/guash.toml tran --corner tt
 
@@ -47,6 +47,10 @@ sizing: netlists
 # `signoff run` does not run them.
 blocks: netlists rtl
 	signoff sim signoff/guash.toml clkgen latch seq --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/blocks
+
+# Self-test coverage (outside CI): PASS on the good circuit, FAIL on each broken copy in tests/faults/selftest_*.
+coverage:
+	bash scripts/selftest_coverage.sh tt
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ XMUX a bmux vdd tgpair wn=40 wp=160 nfn=4 nfp=8
 VSMP bsmp a 1m
 XSMP a bsmp vdd tgpair wn=20 wp=80 nfn=2 nfp=4
 VBOT bbot a 1m
-XBOT a bbot vdd tgpair wn=20 wp=80 nfn=2 nfp=4
+XBOT a bbot vdd tgpair wn=30 wp=60 nfn=4 nfp=4
 VFLP bflp a 1m
 XFLP a bflp vdd tgpair wn=16 wp=64 nfn=2 nfp=4
 VCMF bcmf a 1m

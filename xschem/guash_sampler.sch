@@ -69,13 +69,16 @@ the driven side; the capm plate on the summing node AIN.} 150 -620 0 0 0.2 0.2 {
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=XCSA W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l24a lab=AIN}
 C {devices/lab_pin.sym} 200 -470 0 0 {name=l24b lab=TA}
-T {Bottom-plate TG (P1E): 20/0.15 n lvt + 80/0.35 p lvt, ~250 ohm at VCMI (mid-rail, the worst place for a TG) at ss_cold.} 300 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -500 0 0 {name=MN_BA W=20 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Bottom-plate TG (P1E): 30/0.15 n lvt + 60/0.35 p lvt. Sized for charge balance: when P1E opens, the n and p
+channel charges left on AIN nearly cancel, which holds the hold common mode within 25 mV of VCMI at every corner
+(20/80 left -36 mV at ff_hot; 40/40 overshot to +35 mV and, through its signal-dependent split, 6.3 % of gain
+error). ~250 ohm at VCMI at ss_cold.} 300 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -500 0 0 {name=MN_BA W=30 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l25a lab=AIN}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l25b lab=P1E}
 C {devices/lab_pin.sym} 320 -470 0 0 {name=l25c lab=VCMI}
 C {devices/lab_pin.sym} 320 -500 0 0 {name=l25d lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=MP_BA W=80 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=MP_BA W=60 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -530 0 0 {name=l26a lab=VCMI}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l26b lab=P1EB}
 C {devices/lab_pin.sym} 420 -470 0 0 {name=l26c lab=AIN}
@@ -124,12 +127,12 @@ C {devices/lab_pin.sym} 20 -300 0 0 {name=l34d lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=XCSB W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l35a lab=AIP}
 C {devices/lab_pin.sym} 200 -270 0 0 {name=l35b lab=TB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MN_BB W=20 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MN_BB W=30 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l36a lab=AIP}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l36b lab=P1E}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l36c lab=VCMI}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l36d lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MP_BB W=80 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MP_BB W=60 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l37a lab=VCMI}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l37b lab=P1EB}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l37c lab=AIP}

@@ -33,26 +33,38 @@ detail; the main ones are repeated here.
    samples instead of switching the latch inputs. The size check's shift is enabled only in the step phase.
    After the fix: PASS at tt (the mismatch run is in the table of results).
 
+5. **Hold common mode -36 mV at ff_hot** (the architecture's budget is +-30 mV at every corner; the own row
+   `startup_alive_cm` caught it in the first whole run: -36.0 mV at ff_hot). `tran` over the corners read +15
+   (ss_cold) to -36 mV (ff_hot). Cause: the bottom-plate TG (20/0.15 n, 80/0.35 p) left the PMOS's channel
+   charge on AIN when P1E opened; with the PMOS's overdrive growing towards the fast corners, the injected charge
+   moved the hold common mode down by a corner-dependent amount, on top of the passive CMFB's (VCTRL -
+   VCMI)/(A*beta). Attempts (`tran` at ss_cold, tt, ff_hot on scratch copies of the same netlist):
+   A, VCMI 0.48 VDD: -22 mV at tt, -44 mV at ff_hot, worse. B, bottom TG 40 n / 40 p: +32 to +35 mV everywhere
+   (the spread collapsed, so injection dominates), but 6.3 % of gain error at ff_hot from the signal-dependent
+   split of the larger NMOS charge. D, 25 n / 70 p: +20, -4, -28.5 mV (and -14 mV ff_cold), gain error <= 4.1 %.
+   C, 30 n / 60 p: +25, +8, -12.6 mV (ff_cold +2.8, ss_hot +7.6), gain error <= 5.0 %. Fix: C, for margin on
+   both sides of the common-mode budget.
+
 ## Benches and measurements
 
-5. **`ac` at ss_cold refused its operating point (52.5 mV off the transient).** The op was taken 8.5 ns into a
+6. **`ac` at ss_cold refused its operating point (52.5 mV off the transient).** The op was taken 8.5 ns into a
    hold, where ss_cold was still settling; with AIP and AIN held, the amplifier's open-loop gain magnified the
    residual. The 2 mV check caught it. Fix: the transient ends 40 ns into a stretched hold. After the fix:
    0.03 mV at ss_cold, <= 0.5 mV at every corner.
-6. **`tran` found only one stretched hold.** The last hold ran to the end of the record without a P2 fall, so
+7. **`tran` found only one stretched hold.** The last hold ran to the end of the record without a P2 fall, so
    the measurement could not pair it. Fix: the clock rises again at 400 ns and the record runs to 410 ns.
-7. **A test of the start-up measure failed on its own design.** A 5 % excursion at cycle 90 also moved the mean
+8. **A test of the start-up measure failed on its own design.** A 5 % excursion at cycle 90 also moved the mean
    of cycles 80-99 by 0.25 %, which the drift check rightly refuses. Fix: the test uses a 1.5 % excursion, which
    leaves the 1 % band and stays inside the 0.1 % agreement.
 
 ## Blocks (from the block notes)
 
-8. **Clock generator:** four gate stages from P1 to P2 gave lead plus non-overlap of 0.97 ns at ss_cold with
+9. **Clock generator:** four gate stages from P1 to P2 gave lead plus non-overlap of 0.97 ns at ss_cold with
    large drivers; the latch NAND now drives the P2 pair directly (2 stages). Asymmetric drivers doubled the skew
    spread over temperature; replaced by symmetric ones. Open: pair skew 71 ps at ss_cold (budget 60 ps) and
    0.5-0.9 ns edges, which the 0.35 mW budget forces for the loads it was sized for.
-9. **Latch:** no decision within 2.4 ns at an input common mode of 0.55 V at tt: the lvt pair is near
+10. **Latch:** no decision within 2.4 ns at an input common mode of 0.55 V at tt: the lvt pair is near
    threshold there. The self-test's comparisons sit at 0.7 V or higher; open: 11.9 ns at 0.55 V, ss_cold.
-10. **Sequencer:** the 0.3/0.7 VDD band on CKD made every edge 0 -> X -> 1, two rising edges in Verilog, and the
+11. **Sequencer:** the 0.3/0.7 VDD band on CKD made every edge 0 -> X -> 1, two rising edges in Verilog, and the
    sequence ran twice as fast; CKD and TEST now have one threshold at VDD/2. A latch output stuck at VDD/2
    passed through two buffer inverters as a clean level; the bridges now read the pins themselves.

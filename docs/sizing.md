@@ -32,13 +32,14 @@ drops below, the stack keeps Vds >= 0.4 V at 1.62 V (next table).
 |---|---|---|---|
 | mux TG (40/0.15 n lvt + 160/0.35 p lvt), worst over VCMI +- 0.25 V | 187 ohm | 85 ohm | 34 ohm |
 | sampling TG (20/0.15 + 80/0.35), worst | 375 ohm | 171 ohm | 69 ohm |
-| bottom-plate TG (20/0.15 + 80/0.35), at VCMI | 248 ohm | 153 ohm | 59 ohm |
+| bottom-plate TG (30/0.15 + 60/0.35), at VCMI | 179 ohm | 134 ohm | 49 ohm |
 | flip TG (16/0.15 + 64/0.35), worst | 470 ohm | 214 ohm | 86 ohm |
 | CMFB TG (1/0.15 + 2/0.35), worst | 16.7 kohm | 7.2 kohm | 2.2 kohm |
-| track tau estimate, (50 ohm + mux + sampling + bottom) * 0.52 pF | 0.45 ns | 0.24 ns | 0.11 ns |
+| track tau estimate, (50 ohm + mux + sampling + bottom) * 0.52 pF | 0.41 ns | 0.23 ns | 0.11 ns |
 
 A regular pfet_01v8 in these TGs was 4.4-6.2 kohm above VCMI at ss_cold (the first cut; docs/failures.md, 2):
-every analog TG's PMOS is lvt. The track tau at ss_cold is 0.45 ns against the architecture's 0.3 ns budget;
+every analog TG's PMOS is lvt. The bottom-plate TG is sized for charge balance rather than resistance (docs/failures.md,
+5). The track tau at ss_cold is 0.41 ns against the architecture's 0.3 ns budget;
 the track (about 9 ns) still holds 20 tau, so sampling completes (gain error 3.0 % at ss_cold in tran), but the
 budget exists for input bandwidth near Nyquist and is not met (pending `track_tau_budget`).
 
@@ -67,9 +68,12 @@ What it means for closing the corners:
   The self-biased loop fixes the trip point, not the current. Ways to close it next: a longer pfet (L = 1.0
   raises its gm/gds from 31 to 42 at ff_hot) with the width to keep f_T's share small, or a VCR that limits the
   current at the fast corners.
-- **Output CM at ff_hot, -32.5 mV**, just past the +-30 mV budget. The passive CMFB's fixed point leaves an error
-  of about (VCTRL - VCMI)/(A*beta) plus charge injection; VCTRL - VCMI is +0.34 V at ff_hot. Moving VCMI's
-  fraction up, or the inverters' ratio, centres VCTRL better over the corners.
+- **Output CM.** The op in the table above is from the bottom-plate TG of the first cut (20/80): -32.5 mV at
+  ff_hot, just past the +-30 mV budget. The passive CMFB's fixed point leaves about (VCTRL - VCMI)/(A*beta),
+  with VCTRL - VCMI = +0.34 V at ff_hot, but the switch's charge injection turned out to dominate: with the
+  charge-balanced bottom-plate TG (30/60) the hold CM is +25 (ss_cold) to -12.6 mV (ff_hot) in tran
+  (docs/failures.md, 5). Centring VCTRL over the corners (VCMI's fraction, the inverters' ratio) is still open;
+  VCMI = 0.48 VDD made it worse.
 - **Settling** is 0.046 % at ss_cold (tran), four times inside the limit, with the loop's unity gain at 179 MHz
   (beta * GBW just under the architecture's 180 MHz budget). The stack at ss_cold is close to weak inversion
   (MN1 41 mV): more speed there costs current at the fast corners (power 1.2 mW at ff_hot, where no limit
