@@ -21,8 +21,8 @@ Definitions (the datasheet's):
   ac        loop gain T from Middlebrook's double injection at the amplifier's outputs (both sides together,
             differential or common mode): Tv = -(Vu + 1)/Vu, Ti = -Ix/(Ix + 1), T = (Tv*Ti - 1)/(Tv + Ti + 2),
             where Vu is the load-side voltage with a unit voltage injected and Ix the probe current with a unit
-            current injected. Phase margin = 180 - |phase of T at |T| = 1|, the phase unwrapped from the lowest
-            frequency (a loop that is positive feedback at DC reads 0 or less). gain_db is the amplifier's own
+            current injected. Phase margin = 180 + (phase of T at |T| = 1 - phase at the lowest frequency), less 180
+            where T is negative at the lowest frequency (positive feedback reads 0 or less). gain_db is the amplifier's own
             differential gain (OUTP-OUTN)/(AIN-AIP) at the lowest frequency. The deck's operating point must
             agree with its transient within 2 mV (op_err_mv in the run's log).
 """
@@ -313,7 +313,12 @@ def phase_margin(f, t):
     fc = 10 ** (lf[i - 1] + x * (lf[i] - lf[i - 1]))
     ph = np.degrees(np.unwrap(np.angle(t)))
     pc = ph[i - 1] + x * (ph[i] - ph[i - 1])
-    return 180.0 - abs(pc), fc
+    # the phase lost from the lowest frequency to the crossover; a loop that is positive feedback there
+    # (T < 0) starts 180 degrees short
+    margin = 180.0 + (pc - ph[0])
+    if t[0].real < 0:
+        margin -= 180.0
+    return margin, fc
 
 
 def log_figure(text, name):

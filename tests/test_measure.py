@@ -260,3 +260,74 @@ def test_offset_reads_the_third_hold_in_mv(tmp_path):
     keep = {k: cols[k] for k in ("v(xth.p2)", "v(outp)", "v(outn)", "v(xth.vctrl)")}
     d = gm.load("offset", write(tmp_path / "offset.dat", t, keep))
     assert gm.offset_figures(d, VDD)["offset_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+# ------------------------------------------------------------------ ac
+
+def single_pole(t0, fp, f):
+    return t0 / (1 + 1j * f / fp)
+
+
+def test_phase_margin_of_a_single_pole_loop_is_90():
+    f = np.logspace(3, 10, 400)
+    pm, fc = gm.phase_margin(f, single_pole(100, 1e6, f))
+    assert pm == pytest.approx(90.6, abs=0.3)  # 180 - (90 - atan(1/100))
+    assert fc == pytest.approx(100e6, rel=0.01)
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    f = np.logspace(3, 10, 2000)
+    t = single_pole(100, 1e6, f) / (1 + 1j * f / 100e6)  # second pole at the crossover: PM ~ 180-90-52 = 38
+    pm, fc = gm.phase_margin(f, t)
+    fc_exact = 1e8 * math.sqrt((math.sqrt(5) - 1) / 2)  # |T| = 1: x^2 (1 + x^2) = 1, x = fc / 1e8 (first pole far below)
+    assert fc == pytest.approx(fc_exact, rel=0.01)
+    exact = 180 - math.degrees(math.atan(fc_exact / 1e6)) - math.degrees(math.atan(fc_exact / 1e8))
+    assert pm == pytest.approx(exact, abs=0.5)
+    assert 50 < pm < 55
+
+
+def test_positive_feedback_at_dc_reads_no_margin():
+    f = np.logspace(3, 10, 400)
+    pm, _ = gm.phase_margin(f, -single_pole(100, 1e6, f))
+    assert pm <= 1
+
+
+def test_loop_gain_below_one_fails():
+    f = np.logspace(3, 10, 100)
+    with pytest.raises(gm.MeasureError, match="not above 1"):
+        gm.phase_margin(f, single_pole(0.5, 1e6, f))
+
+
+def test_double_injection_matches_the_known_loop(tmp_path):
+    import shutil
+    import subprocess
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = os.path.join(os.path.dirname(__file__), "cases", "tian_known_loop.sp")
+    subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, check=True, capture_output=True)
+    d = np.loadtxt(tmp_path / "tian_known_loop.dat", skiprows=1)
+    f = d[:, 0]
+    vu, iu, vx, ix = (d[:, k] + 1j * d[:, k + 1] for k in (1, 3, 5, 7))
+    t = gm.loop_gain(vu, iu, vx, ix)
+    g, r1, c1, r2, r3, cy = 2e-3, 20e3, 1e-12, 10e3, 10e3, 0.5e-12
+    s = 2j * np.pi * f
+    z3 = 1 / (1 / r3 + s * cy)
+    z = r2 + z3
+    t_exact = g / (1 / r1 + s * c1 + 1 / z) * z3 / z
+    assert abs(t[0]) == pytest.approx(10.0, rel=1e-4)  # gm * (R1 || (R2 + R3)) * R3 / (R2 + R3) = 2m * 10k * 0.5
+    assert np.max(np.abs(t - t_exact) / np.abs(t_exact)) < 1e-3
+    pm, _ = gm.phase_margin(f, t)
+    pm_exact, _ = gm.phase_margin(f, t_exact)
+    assert pm == pytest.approx(pm_exact, abs=0.2)
+
+
+def test_ac_figures_refuse_an_operating_point_off_the_transient(tmp_path):
+    f = np.logspace(4, 10, 200)
+    rec = {"time": f}
+    for k in ("dm_vu", "dm_iu", "dm_vx", "dm_ix", "cm_vu", "cm_iu", "cm_vx", "cm_ix", "aol"):
+        rec[k + "_re"] = np.ones_like(f)
+        rec[k + "_im"] = np.zeros_like(f)
+    with pytest.raises(gm.MeasureError, match="differs from the transient"):
+        gm.ac_figures(rec, "op_err_mv = 2.5\n")
+    with pytest.raises(gm.MeasureError, match="no 'op_err_mv"):
+        gm.ac_figures(rec, "nothing here\n")

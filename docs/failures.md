@@ -53,18 +53,22 @@ detail; the main ones are repeated here.
    0.03 mV at ss_cold, <= 0.5 mV at every corner.
 7. **`tran` found only one stretched hold.** The last hold ran to the end of the record without a P2 fall, so
    the measurement could not pair it. Fix: the clock rises again at 400 ns and the record runs to 410 ns.
-8. **A test of the start-up measure failed on its own design.** A 5 % excursion at cycle 90 also moved the mean
+8. **The phase margin read 89 deg for a loop that is positive feedback at DC.** Found by its own test (a
+   single-pole loop with T(0) = -100): the margin was 180 - |phase at crossover|, which loses where the phase
+   started. Fix: the margin is 180 + the phase lost from the lowest frequency to the crossover, less 180 where
+   T is negative at the lowest frequency. On GUASH's loops the figure moved by 0.06 deg (ac at tt).
+9. **A test of the start-up measure failed on its own design.** A 5 % excursion at cycle 90 also moved the mean
    of cycles 80-99 by 0.25 %, which the drift check rightly refuses. Fix: the test uses a 1.5 % excursion, which
    leaves the 1 % band and stays inside the 0.1 % agreement.
 
 ## Blocks (from the block notes)
 
-9. **Clock generator:** four gate stages from P1 to P2 gave lead plus non-overlap of 0.97 ns at ss_cold with
+10. **Clock generator:** four gate stages from P1 to P2 gave lead plus non-overlap of 0.97 ns at ss_cold with
    large drivers; the latch NAND now drives the P2 pair directly (2 stages). Asymmetric drivers doubled the skew
    spread over temperature; replaced by symmetric ones. Open: pair skew 71 ps at ss_cold (budget 60 ps) and
    0.5-0.9 ns edges, which the 0.35 mW budget forces for the loads it was sized for.
-10. **Latch:** no decision within 2.4 ns at an input common mode of 0.55 V at tt: the lvt pair is near
+11. **Latch:** no decision within 2.4 ns at an input common mode of 0.55 V at tt: the lvt pair is near
    threshold there. The self-test's comparisons sit at 0.7 V or higher; open: 11.9 ns at 0.55 V, ss_cold.
-11. **Sequencer:** the 0.3/0.7 VDD band on CKD made every edge 0 -> X -> 1, two rising edges in Verilog, and the
+12. **Sequencer:** the 0.3/0.7 VDD band on CKD made every edge 0 -> X -> 1, two rising edges in Verilog, and the
    sequence ran twice as fast; CKD and TEST now have one threshold at VDD/2. A latch output stuck at VDD/2
    passed through two buffer inverters as a clean level; the bridges now read the pins themselves.

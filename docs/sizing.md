@@ -5,8 +5,8 @@ device models in ngspice on the schematic netlists (no layout exists yet), from 
 
 - `gmid`: `make sizing` (`signoff sim signoff/guash.toml gmid --corner ...`), W = 4 um devices, one per L and Vds.
 - `switch`: `make sizing`, each analog TG at its schematic size, 1 mV across it, swept over VCMI +- 0.25 V.
-- `ac`: `signoff sim signoff/guash.toml ac --corner ss_cold,ff_hot`, the whole circuit's operating point 40 ns
-  into a stretched hold with the input at VCMI (the same op the ac rows use).
+- `ac`: the whole circuit's operating point 40 ns into a stretched hold with the input at VCMI (the same op the
+  ac rows use), from the whole run named below.
 
 ## The two lvt devices (gmid)
 
@@ -45,17 +45,19 @@ budget exists for input bandwidth near Nyquist and is not met (pending `track_ta
 
 ## The stack at its operating point (ac)
 
+From the whole run at commit d0d1cc0 (`.ci/run` in a clean clone, schematic netlists; the bench logs of `ac`):
+
 | figure | ss_cold | ff_hot |
 |---|---|---|
-| VCTRL | 751 mV | 1268 mV |
-| output CM - VCMI (hold) | +16.2 mV | -32.5 mV |
+| VCTRL | 751 mV | 1264 mV |
+| output CM - VCMI (hold, input at VCMI) | +26.5 mV | -9.6 mV |
 | amplifier current (both inverters) | 70.5 uA | 511 uA |
-| MVP (PMOS VCR): Vsg - abs(Vt) / Vsd | 273 / 29 mV | 667 / 193 mV |
-| MP1 (inverter pfet): Vsg - abs(Vt) / Vsd | 157 / 811 mV | 688 / 869 mV |
-| MN1 (inverter nfet): Vgs - Vt / Vds | 41 / 671 mV | 285 / 691 mV |
-| MVN (NMOS VCR): Vgs - Vt / Vds | 130 / 104 mV | 830 / 186 mV |
-| A0 (gain_db) | 36.45 dB | 32.17 dB |
-| loop unity gain / beta | 179 MHz / 0.52 | 325 MHz / 0.50 |
+| MVP (PMOS VCR): Vsg - abs(Vt) / Vsd | 273 / 29 mV | 671 / 191 mV |
+| MP1 (inverter pfet): Vsg - abs(Vt) / Vsd | 157 / 801 mV | 689 / 848 mV |
+| MN1 (inverter nfet): Vgs - Vt / Vds | 40 / 681 mV | 285 / 712 mV |
+| MVN (NMOS VCR): Vgs - Vt / Vds | 130 / 104 mV | 826 / 188 mV |
+| A0 (gain_db) | 36.45 dB | 31.99 dB |
+| loop unity gain / beta | 178 MHz / 0.52 | 325 MHz / 0.50 |
 
 What it means for closing the corners:
 
@@ -63,18 +65,18 @@ What it means for closing the corners:
   need Vtn + abs(Vtp) + 2 Vov = VDD, about 1.5 V of thresholds for 0.15 V of overdrive each; the lvt pair has
   about 0.9 V. The loop instead keeps both drops small (<= 0.13 V at the slow corners in tran; 0.19-0.20 V at
   ff_hot) and the gain is the inverters' gm/gds, as the technique intends.
-- **Gain spread 4.3 dB (goal 3 dB).** The inverters' inversion level moves with the corner: the nfet sits at
-  41 mV of overdrive at ss_cold and 285 mV at ff_hot, the pfet at 157 and 688 mV; the current goes 70 -> 511 uA.
+- **Gain spread 4.46 dB (goal 3 dB).** The inverters' inversion level moves with the corner: the nfet sits at
+  40 mV of overdrive at ss_cold and 285 mV at ff_hot, the pfet at 157 and 689 mV; the current goes 70 -> 511 uA.
   The self-biased loop fixes the trip point, not the current. Ways to close it next: a longer pfet (L = 1.0
   raises its gm/gds from 31 to 42 at ff_hot) with the width to keep f_T's share small, or a VCR that limits the
   current at the fast corners.
-- **Output CM.** The op in the table above is from the bottom-plate TG of the first cut (20/80): -32.5 mV at
-  ff_hot, just past the +-30 mV budget. The passive CMFB's fixed point leaves about (VCTRL - VCMI)/(A*beta),
-  with VCTRL - VCMI = +0.34 V at ff_hot, but the switch's charge injection turned out to dominate: with the
-  charge-balanced bottom-plate TG (30/60) the hold CM is +25 (ss_cold) to -12.6 mV (ff_hot) in tran
-  (docs/failures.md, 5). Centring VCTRL over the corners (VCMI's fraction, the inverters' ratio) is still open;
+- **Output CM.** With the bottom-plate TG of the first cut (20/80) the hold CM was -32.5 mV at ff_hot (ac),
+  past the +-30 mV budget. The passive CMFB's fixed point leaves about (VCTRL - VCMI)/(A*beta), with VCTRL -
+  VCMI = +0.33 V at ff_hot, but the switch's charge injection turned out to dominate: with the charge-balanced
+  bottom-plate TG (30/60) the hold CM is +26.5 (ss_cold) and -9.6 mV (ff_hot) in the table above, and +25.0 to
+  -12.6 mV with full-scale signals in tran (docs/failures.md, 5). Centring VCTRL over the corners (VCMI's fraction, the inverters' ratio) is still open;
   VCMI = 0.48 VDD made it worse.
-- **Settling** is 0.046 % at ss_cold (tran), four times inside the limit, with the loop's unity gain at 179 MHz
+- **Settling** is 0.049 % at ss_cold (tran, same run), four times inside the limit, with the loop's unity gain at 178 MHz
   (beta * GBW just under the architecture's 180 MHz budget). The stack at ss_cold is close to weak inversion
-  (MN1 41 mV): more speed there costs current at the fast corners (power 1.2 mW at ff_hot, where no limit
-  applies; 0.63 mW at tt).
+  (MN1 40 mV): more speed there costs current at the fast corners (power 1.21 mW at ff_hot, where no limit
+  applies; 0.62 mW at tt).
