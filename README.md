@@ -38,35 +38,6 @@ guash_selftest), levels above in `spice/` (guash_core, guash_th, the sequencer's
 sequencer in `rtl/`, benches in `benches/`, measurements in `scripts/` (tested in `tests/`), the sign-off
 configuration in `signoff/`, and design notes in `docs/`: sizing.md, failures.md, review.md and the block notes.
 
-## Using it
-
-| port | what |
-|---|---|
-| VDD, VSS | 1.62-1.98 V |
-| INP, INN | 1.0 Vpp differential (+-0.25 V a side) about VCMI |
-| VCMI | 0.47 VDD (bench divider through 50 ohm) |
-| CLK | 50 MHz, 0-VDD; high = track, low = hold |
-| TEST | low: normal operation; rising: start the self-test |
-| VTHL, VTHH | self-test window for VCTRL: 0.40 VDD and 0.87 VDD |
-| VSZL, VSZH | self-test size reference: 0.47 VDD and 0.52 VDD |
-| OUTP, OUTN | held output; OUTP - OUTN = +(INP - INN) sampled |
-| PASS, FAIL, DONE | self-test flags, held until TEST falls |
-
-## Commands
-
-- `make` builds the netlists and the sequencer, then runs the main track-and-hold bench (`tran`) at tt and
-  prints the settling error.
-- `make test` is what CI runs. It runs the project's own tests (the measurements' tests and the sequencer's
-  Icarus reset test), then `signoff run` whole on each configuration in `signoff/`.
-- `make sizing` runs the gm/Id and switch benches at the slow and fast corners (docs/sizing.md).
-
-The project needs `signoff`, the sign-off command installed on this machine. It judges the circuit: it runs the
-benches at the locked corners and mismatch samples, holds each figure to the specification, and plants the
-faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list. The project also needs ngspice (with d_cosim and Icarus's ivlng), xschem
-with the SKY130 kit under PDK_ROOT, Icarus Verilog, and Python 3 with NumPy and pytest (`.ci/run` installs the
-Python packages).
-
 ## Results
 
 <!-- results:begin -->
@@ -121,6 +92,35 @@ digits.
 The open-loop gain spread over the corners is 4.46 dB against the goal of 3 dB (pending). `docs/sizing.md`
 has the stack's operating point and what the figures mean for closing the corners. `docs/review.md` maps each
 design-review finding to its run, and `docs/failures.md` lists the design failures met so far.
+
+## Using it
+
+| port | what |
+|---|---|
+| VDD, VSS | 1.62-1.98 V |
+| INP, INN | 1.0 Vpp differential (+-0.25 V a side) about VCMI |
+| VCMI | 0.47 VDD (bench divider through 50 ohm) |
+| CLK | 50 MHz, 0-VDD; high = track, low = hold |
+| TEST | low: normal operation; rising: start the self-test |
+| VTHL, VTHH | self-test window for VCTRL: 0.40 VDD and 0.87 VDD |
+| VSZL, VSZH | self-test size reference: 0.47 VDD and 0.52 VDD |
+| OUTP, OUTN | held output; OUTP - OUTN = +(INP - INN) sampled |
+| PASS, FAIL, DONE | self-test flags, held until TEST falls |
+
+## Commands
+
+- `make` builds the netlists and the sequencer, then runs the main track-and-hold bench (`tran`) at tt and
+  prints the settling error.
+- `make test` is what CI runs. It runs the project's own tests (the measurements' tests and the sequencer's
+  Icarus reset test), then `signoff run` whole on each configuration in `signoff/`.
+- `make sizing` runs the gm/Id and switch benches at the slow and fast corners (docs/sizing.md).
+
+The project needs `signoff`, the sign-off command installed on this machine. It judges the circuit: it runs the
+benches at the locked corners and mismatch samples, holds each figure to the specification, and plants the
+faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list. The project also needs ngspice (with d_cosim and Icarus's ivlng), xschem
+with the SKY130 kit under PDK_ROOT, Icarus Verilog, and Python 3 with NumPy and pytest (`.ci/run` installs the
+Python packages).
 
 ## Not built yet
 
