@@ -132,5 +132,5 @@ listed misses (docs/review.md).
 ## CI time
 
 `.ci/run` in a clean clone with an empty HOME, on this machine: 600 s on 8 cores (commit 9bd2335); on 2 cores
-(`taskset -c 0,1`, same commit): not measured yet, its run is under way. `startup` is the longest bench: 3.45 us
+(`taskset -c 0,1`, same commit): 1834 s. Both runs ended SIGNOFF OPEN with exit code 0. `startup` is the longest bench: 3.45 us
 of whole-circuit time at each corner.
