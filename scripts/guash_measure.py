@@ -291,9 +291,9 @@ def offset_figures(d, vdd):
 OP_ERR_MAX_MV = 2.0
 
 
-def loop_gain(vu, iu, vx, ix):
-    """Loop gain from a voltage-injection run (vu, iu) and a current-injection run (vx, ix); iu and vx are not
-    needed by the double-injection form but are kept in the record for checks."""
+def loop_gain(vu, ix):
+    """Loop gain from the load-side voltage vu of the voltage-injection run and the probe current ix of the
+    current-injection run (the record also holds iu and vx, which this form does not need)."""
     tv = -(vu + 1) / vu
     ti = -ix / (ix + 1)
     return (tv * ti - 1) / (tv + ti + 2)
@@ -335,8 +335,8 @@ def ac_figures(d, log_text):
     f = d["time"]
     c = {k: d[k + "_re"] + 1j * d[k + "_im"] for k in
          ("dm_vu", "dm_iu", "dm_vx", "dm_ix", "cm_vu", "cm_iu", "cm_vx", "cm_ix", "aol")}
-    tdm = loop_gain(c["dm_vu"], c["dm_iu"], c["dm_vx"], c["dm_ix"])
-    tcm = loop_gain(c["cm_vu"], c["cm_iu"], c["cm_vx"], c["cm_ix"])
+    tdm = loop_gain(c["dm_vu"], c["dm_ix"])
+    tcm = loop_gain(c["cm_vu"], c["cm_ix"])
     pm, fc = phase_margin(f, tdm)
     cpm, cfc = phase_margin(f, tcm)
     a0 = abs(c["aol"][0])

@@ -23,6 +23,7 @@ run_case() {
 for c in "${cases[@]}"; do run_case "$c" & done
 wait
 status=0
+table=$out/results.md
 {
   echo "| case | expected | pass_ok | done_seen | VCTRL at TEST (mV) | result |"
   echo "|---|---|---|---|---|---|"
@@ -36,5 +37,6 @@ status=0
     [ "$ok" = as-expected ] || status=1
     echo "| $c | $exp | ${p:--} | ${d:--} | ${v:--} | $ok |"
   done
-} | tee "$out/results.md"
+} > "$table"
+cat "$table"
 exit $status

@@ -307,8 +307,8 @@ def test_double_injection_matches_the_known_loop(tmp_path):
     subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, check=True, capture_output=True)
     d = np.loadtxt(tmp_path / "tian_known_loop.dat", skiprows=1)
     f = d[:, 0]
-    vu, iu, vx, ix = (d[:, k] + 1j * d[:, k + 1] for k in (1, 3, 5, 7))
-    t = gm.loop_gain(vu, iu, vx, ix)
+    vu, ix = (d[:, k] + 1j * d[:, k + 1] for k in (1, 7))
+    t = gm.loop_gain(vu, ix)
     g, r1, c1, r2, r3, cy = 2e-3, 20e3, 1e-12, 10e3, 10e3, 0.5e-12
     s = 2j * np.pi * f
     z3 = 1 / (1 / r3 + s * cy)
