@@ -60,15 +60,19 @@ detail; the main ones are repeated here.
 9. **A test of the start-up measure failed on its own design.** A 5 % excursion at cycle 90 also moved the mean
    of cycles 80-99 by 0.25 %, which the drift check rightly refuses. Fix: the test uses a 1.5 % excursion, which
    leaves the 1 % band and stays inside the 0.1 % agreement.
+10. **`make coverage` exited 0 with misses in its table.** The table was written inside `{ ... } | tee`, so the
+   status the loop set stayed in the pipe's subshell. Found by reading the script. Fix: the table goes to its
+   file first, then is printed, and the script exits with its status. `make coverage` at tt after the fix (commit
+   d68799a): the same table, three listed misses, exit status 1 (the run is outside CI).
 
 ## Blocks (from the block notes)
 
-10. **Clock generator:** four gate stages from P1 to P2 gave lead plus non-overlap of 0.97 ns at ss_cold with
+11. **Clock generator:** four gate stages from P1 to P2 gave lead plus non-overlap of 0.97 ns at ss_cold with
    large drivers; the latch NAND now drives the P2 pair directly (2 stages). Asymmetric drivers doubled the skew
    spread over temperature; replaced by symmetric ones. Open: pair skew 71 ps at ss_cold (budget 60 ps) and
    0.5-0.9 ns edges, which the 0.35 mW budget forces for the loads it was sized for.
-11. **Latch:** no decision within 2.4 ns at an input common mode of 0.55 V at tt: the lvt pair is near
+12. **Latch:** no decision within 2.4 ns at an input common mode of 0.55 V at tt: the lvt pair is near
    threshold there. The self-test's comparisons sit at 0.7 V or higher; open: 11.9 ns at 0.55 V, ss_cold.
-12. **Sequencer:** the 0.3/0.7 VDD band on CKD made every edge 0 -> X -> 1, two rising edges in Verilog, and the
+13. **Sequencer:** the 0.3/0.7 VDD band on CKD made every edge 0 -> X -> 1, two rising edges in Verilog, and the
    sequence ran twice as fast; CKD and TEST now have one threshold at VDD/2. A latch output stuck at VDD/2
    passed through two buffer inverters as a clean level; the bridges now read the pins themselves.
