@@ -39,7 +39,7 @@ signoff: netlists rtl
 # What CI runs.
 test: unit signoff
 
-# Sizing benches (gm/Id over L, switch on-resistance) at the slow and fast corners; see docs/sizing.md.
+# Sizing benches (gm/Id over L, switch on-resistance) at the slow and fast corners; see doc/sizing.md.
 sizing: netlists
 	signoff sim signoff/guash.toml gmid switch --corner ss_cold,ff_hot,ss_hot -j 3 --out build/sizing
 

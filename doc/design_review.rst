@@ -2,7 +2,7 @@ Design review cases that held for the plan
 ==========================================
 
 The cases of the plan's second review that held for GUASH as built, each briefly, with what now answers it.
-The project's review table (docs/review.md) holds every review finding with its run.
+The project's review table (doc/design_review.rst) holds every review finding with its run.
 
 1. A dead start-up could pass the start-up row
 ----------------------------------------------
@@ -18,4 +18,4 @@ within 30 mV of VCMI (own row ``startup_alive_cm``). The measurement's tests inc
 differential output, common mode at a rail), which reads 100 % gain error, and an inverting one.
 
 In the first whole run, the common-mode row also caught a live circuit's real fault: the hold common mode was
--36 mV at ff_hot. The bottom-plate switches were resized for charge balance (docs/failures.md, 5).
+-36 mV at ff_hot. The bottom-plate switches were resized for charge balance (doc/failures.md, 5).

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Self-test coverage run (make coverage; outside CI, results recorded in docs/review.md):
+# Self-test coverage run (make coverage; outside CI, results recorded in doc/design_review.rst):
 # the good circuit must PASS; each deliberate broken copy (tests/faults/selftest_*.patch) must end in FAIL
 # with DONE raised. One copy of the project per case under build/coverage/, one ngspice run each, at the
 # corner given (default tt). Prints a table and writes it to build/coverage/results.md.

@@ -36,7 +36,7 @@ This is a first cut at transistor level. Every block is a schematic, with no lay
 Files: leaves in `xschem/` (guash_amp, guash_cmfb, guash_sampler, guash_clkgen, guash_latch,
 guash_selftest), levels above in `spice/` (guash_core, guash_th, the sequencer's wrapper guash_seq), the
 sequencer in `rtl/`, benches in `benches/`, measurements in `scripts/` (tested in `tests/`), the sign-off
-configuration in `signoff/`, and design notes in `docs/`: sizing.md, failures.md, review.md and the block notes.
+configuration in `signoff/`, and design notes in `doc/`: sizing.md, failures.md, review.md and the block notes.
 
 ## Results
 
@@ -89,9 +89,9 @@ digits.
 | loop unity gain / beta (ac) | 287 MHz / 0.49 | 178 MHz / 0.52 | 187 MHz / 0.53 | 439 MHz / 0.46 | 325 MHz / 0.50 |
 | VCTRL at TEST / cycles to DONE (selftest) | 958 mV / 10 | 755 mV / 10 | 946 mV / 10 | 995 mV / 10 | 1189 mV / 10 |
 
-The open-loop gain spread over the corners is 4.46 dB against the goal of 3 dB (pending). `docs/sizing.md`
-has the stack's operating point and what the figures mean for closing the corners. `docs/review.md` maps each
-design-review finding to its run, and `docs/failures.md` lists the design failures met so far.
+The open-loop gain spread over the corners is 4.46 dB against the goal of 3 dB (pending). `doc/sizing.md`
+has the stack's operating point and what the figures mean for closing the corners. `doc/design_review.rst` maps each
+design-review finding to its run, and `doc/failures.md` lists the design failures met so far.
 
 ## Using it
 
@@ -113,7 +113,7 @@ design-review finding to its run, and `docs/failures.md` lists the design failur
   prints the settling error.
 - `make test` is what CI runs. It runs the project's own tests (the measurements' tests and the sequencer's
   Icarus reset test), then `signoff run` whole on each configuration in `signoff/`.
-- `make sizing` runs the gm/Id and switch benches at the slow and fast corners (docs/sizing.md).
+- `make sizing` runs the gm/Id and switch benches at the slow and fast corners (doc/sizing.md).
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges the circuit: it runs the
 benches at the locked corners and mismatch samples, holds each figure to the specification, and plants the
@@ -127,7 +127,7 @@ Python packages).
 The drawn core (Magic), its extraction and re-simulation, the real-number model, the sequencer's self-checking
 bench, reset bench and OpenROAD flow, the datasheet, and the faults that come with those parts. These are listed
 with their reasons in `signoff/pending`, which CI prints. The self-test coverage run (`make coverage`) has three
-listed misses (docs/review.md).
+listed misses (doc/design_review.rst).
 
 ## CI time
 

@@ -13,11 +13,11 @@ table of results.
 | O3 (L2) the ac bench had no DC operating point | `ac`: transient to 40 ns into a stretched hold, bench-only DC fixtures (source through 1 GH, switched in after the transient), op compared with the transient (op_err_mv <= 2 or the post fails), double-injection probes at the amplifier outputs | op_err_mv <= 0.5 mV at all five corners; the check refused an op taken 8.5 ns into a hold at ss_cold (52.5 mV), see failures 6. The A0 cross-check against the transient's held values (within 1 dB) is not printed yet: pending `ac_a0_crosscheck` |
 | O4 polarity not stated | polarity table in guash_sampler, guash_amp and guash_th; `tran` reports the signed gain; the measurement's test with OUTP/OUTN swapped reads a gain of -0.97 and a gain error over 190 % (tests/test_measure.py) | signed gain positive at every corner (`tran`). A dead amplifier (no bias current) gives FAIL, and so does an inverted step (`make coverage`); an amplifier with only its PMOS half working (gain 0.78) still PASSes: listed miss |
 | O5 start-up final value inside the judged interval | scripts/guash_measure.py settle_cycles: cycles from the ramp's end, final value the mean of cycles 100-119 checked against 80-99 within 0.1 % | unit tests: tau = 15 cycles reads 53 +- 1, tau = 3 reads 11 +- 1, a short or drifting trace fails (tests/test_measure.py) |
-| L1 PMOS half starves at ss_cold | live VCTRL free to move below VDD/2 (0.75 V at ss_cold, `ac`); VCMI = 0.47 VDD; `tran` prints the VCR drops (vcr_p_drop_mv, vcr_n_drop_mv) and the output CM error; settling at ss_cold | settle at ss_cold within the limit after failures 2 and 3 (table of results); `ac` prints each stack device's Vgs - Vt and Vds (docs/sizing.md: at ss_cold MN1 41 mV, MP1 157 mV of overdrive). The sf crossing belongs to the corner work: pending `crossings`. Start-up from all nodes at 0 V (so VCTRL = 0) at ss_cold and ff_cold: `startup` at every corner |
+| L1 PMOS half starves at ss_cold | live VCTRL free to move below VDD/2 (0.75 V at ss_cold, `ac`); VCMI = 0.47 VDD; `tran` prints the VCR drops (vcr_p_drop_mv, vcr_n_drop_mv) and the output CM error; settling at ss_cold | settle at ss_cold within the limit after failures 2 and 3 (table of results); `ac` prints each stack device's Vgs - Vt and Vds (doc/sizing.md: at ss_cold MN1 41 mV, MP1 157 mV of overdrive). The sf crossing belongs to the corner work: pending `crossings`. Start-up from all nodes at 0 V (so VCTRL = 0) at ss_cold and ff_cold: `startup` at every corner |
 | L3 latches judged live nodes at their reset edge | sampled latch inputs with matched capacitors (failures 4); strobe in the next track; the sequencer counts a non-complementary or unknown Q/QB as FAIL (seq bench case 3: QA at VDD/2 gives FAIL, no X) | `seq` at all five corners: FAIL for a stuck and an unresolved latch, `seq_x` = 0. Selftest at ff_cold, ff_hot, ss_cold: in the whole run (table of results); latch input difference at the strobe not printed yet: pending `selftest_timing_figures` |
 | L4 entering and leaving TEST timed by the sequencer's clock | step applied at P2's rise, withdrawn with P1E high; TSEL re-latched at P2's rise; reset asserts at once and releases through two flops | the test-exit bench (TEST dropped at six points of the period) is not built: pending `test_exit_bench` |
 | L5 a fixed window cannot pass every good part and fail a stuck VCTRL | live VCTRL (O1); window 0.40-0.87 VDD from the spread of VCTRL over the corners (0.75-1.27 V, `ac`) | `make coverage`: VCTRL at VSS gives FAIL; VCTRL shorted to VCMI gives PASS at tt, where the amplifier still works with it (listed miss, pending `selftest_coverage`: a live-VCTRL check is the next step) |
-| B1 A0, beta and speed with Cs <= 300 fF | joint sizing from the gm/Id bench (docs/sizing.md); Cs = 0.52 pF a side; `ac` prints gain_db, beta, f_unity_mhz | A0 >= 32.2 dB at every corner; beta 0.46-0.53; loop unity gain 179 MHz at ss_cold (beta*GBW just under the 180 MHz budget, settling met) |
+| B1 A0, beta and speed with Cs <= 300 fF | joint sizing from the gm/Id bench (doc/sizing.md); Cs = 0.52 pF a side; `ac` prints gain_db, beta, f_unity_mhz | A0 >= 32.2 dB at every corner; beta 0.46-0.53; loop unity gain 179 MHz at ss_cold (beta*GBW just under the 180 MHz budget, settling met) |
 | B2 TGs at mid-rail barely conduct at 1.62 V | switch bench (`switch`, make sizing) at the slow corners; lvt PMOS in every analog TG (failures 2) | <= 375 ohm over VCMI +- 0.25 V at ss_cold; track tau estimate 0.45 ns against the 0.3 ns budget: pending `track_tau_budget` |
 | B3 settling left out slewing; read near P2's fall | `tran` prints slew_v_per_ns, read_margin_ns and p2_width_ns; `clkgen` prints the clock budget figures | read margin >= 1.2 ns at every corner run (tran); P2 >= 9.45 ns (clkgen) |
 | B4 gain error on small-signal A0 | `tran` measures gain_err_pct large-signal, both polarities, with the real hold CM | within 6 % at every corner (table of results). The DC transfer bench (gain at 0 and +-0.25 V a side) comes with the model: pending `model` |

@@ -37,8 +37,8 @@ drops below, the stack keeps Vds >= 0.4 V at 1.62 V (next table).
 | CMFB TG (1/0.15 + 2/0.35), worst | 16.7 kohm | 7.2 kohm | 2.2 kohm |
 | track tau estimate, (50 ohm + mux + sampling + bottom) * 0.52 pF | 0.41 ns | 0.23 ns | 0.11 ns |
 
-A regular pfet_01v8 in these TGs was 4.4-6.2 kohm above VCMI at ss_cold (the first cut; docs/failures.md, 2):
-every analog TG's PMOS is lvt. The bottom-plate TG is sized for charge balance rather than resistance (docs/failures.md,
+A regular pfet_01v8 in these TGs was 4.4-6.2 kohm above VCMI at ss_cold (the first cut; doc/failures.md, 2):
+every analog TG's PMOS is lvt. The bottom-plate TG is sized for charge balance rather than resistance (doc/failures.md,
 5). The track tau at ss_cold is 0.41 ns against the architecture's 0.3 ns budget;
 the track (about 9 ns) still holds 20 tau, so sampling completes (gain error 3.0 % at ss_cold in tran), but the
 budget exists for input bandwidth near Nyquist and is not met (pending `track_tau_budget`).
@@ -74,7 +74,7 @@ What it means for closing the corners:
   past the +-30 mV budget. The passive CMFB's fixed point leaves about (VCTRL - VCMI)/(A*beta), with VCTRL -
   VCMI = +0.33 V at ff_hot, but the switch's charge injection turned out to dominate: with the charge-balanced
   bottom-plate TG (30/60) the hold CM is +26.5 (ss_cold) and -9.6 mV (ff_hot) in the table above, and +25.0 to
-  -12.6 mV with full-scale signals in tran (docs/failures.md, 5). Centring VCTRL over the corners (VCMI's fraction, the inverters' ratio) is still open;
+  -12.6 mV with full-scale signals in tran (doc/failures.md, 5). Centring VCTRL over the corners (VCMI's fraction, the inverters' ratio) is still open;
   VCMI = 0.48 VDD made it worse.
 - **Settling** is 0.049 % at ss_cold (tran, same run), four times inside the limit, with the loop's unity gain at 178 MHz
   (beta * GBW just under the architecture's 180 MHz budget). The stack at ss_cold is close to weak inversion

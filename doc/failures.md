@@ -2,7 +2,7 @@
 
 Each failure met while building GUASH, with its cause and fix. Figures name the run that showed them (all on
 the schematic netlists, `signoff sim signoff/guash.toml BENCH --corner C`). The block notes
-(`docs/notes_clkgen.md`, `docs/notes_latch.md`, `docs/notes_seq.md`) hold the blocks' own failures in more
+(`doc/notes_clkgen.md`, `doc/notes_latch.md`, `doc/notes_seq.md`) hold the blocks' own failures in more
 detail; the main ones are repeated here.
 
 ## Whole circuit
