@@ -1,7 +1,9 @@
 * ac: the hold-phase loops of GUASH at one corner, from the operating point of a transient in this deck.
 *
-* The blocks are instantiated one by one (as in guash_th) so that a probe can sit between the amplifier's
-* outputs and everything they drive. 1) A transient of 14 cycles with the input at VCMI, then a hold stretched
+* The blocks are instantiated one by one (as in guash_th) so that a probe can sit between the flip switches'
+* side of TA/TB (the sampler) and the core's switched capacitor plates: in hold that is the only path of both
+* the differential and the common-mode loop through the flipped Cs (the CMFB's capacitors sit on VCMI in
+* hold). 1) A transient of 14 cycles with the input at VCMI, then a hold stretched
 * to 45 ns, ends 40 ns into that hold (t_op), where the loop has settled. 2) Bench-only DC fixtures (a source through 1 GH, switched in only now) hold AIP, AIN and VCTRL
 * at their values at t_op; the clock source sits at its DC value, low (hold). 3) The operating point must
 * agree with the transient at t_op within 2 mV on AIP, AIN, VCTRL, OUTP and OUTN (op_err_mv; the post fails
@@ -11,7 +13,6 @@
 
 VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc
-.include $ROOT/spice/guash_core.spice
 
 * 14 regular cycles, then a hold stretched to 45 ns so that the loop is settled at t_op (40 ns into it).
 VCKP ckp 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
@@ -31,9 +32,8 @@ RSB strb_s strben 50
 VTE test_s 0 0
 
 xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ckd guash_clkgen
-xsmp  vdd 0 inp inn vcmi aip ain outp outn p1 p1b p1e p1eb p2 p2b tsel tstep guash_sampler
-xamp  vdd 0 aip ain oap oan vctrl guash_amp
-xcmfb vdd 0 outp outn vcmi vctrl p1 p1b p2 p2b guash_cmfb
+xsmp  vdd 0 inp inn vcmi aip ain tas tbs outp outn p1 p1b p1e p1eb p2 p2b tsel tstep guash_sampler
+xcore vdd 0 aip ain ta tb outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
 xst   vdd 0 vctrl vthl vthh vszl vszh outp outn p2e p1 tsel sel strben qa qan qb qbn guash_selftest
 * the sequencer's input load on CKD and on the latch outputs
 CCK ckd 0 2f
@@ -42,11 +42,12 @@ CQAN qan 0 2f
 CQB qb 0 2f
 CQBN qbn 0 2f
 
-* Probes: V(amplifier side) - V(load side) = vpr; current injected into the load side.
-VPRP oap outp dc 0 ac 0
-IIP 0 outp dc 0 ac 0
-VPRN oan outn dc 0 ac 0
-IIN 0 outn dc 0 ac 0
+* Probes: V(driving side) - V(load side) = vpr; current injected into the load side. The driving side is the
+* flip switch's end of TA (driven by OUTP in hold), the load side the core's switched plate of CSA.
+VPRP tas ta dc 0 ac 0
+IIP 0 ta dc 0 ac 0
+VPRN tbs tb dc 0 ac 0
+IIN 0 tb dc 0 ac 0
 
 * DC fixtures, off during the transient.
 .model fixsw sw vt=0.5 vh=0.1 ron=1 roff=1e15
@@ -62,7 +63,7 @@ LFC fc fc2 1e9
 SFC fc2 vctrl swc 0 fixsw
 
 .ic v(vctrl)={0.6*vdd}
-.save v(aip) v(ain) v(vctrl) v(outp) v(outn) v(oap) v(oan) v(vcmi) i(vprp) i(vprn)
+.save v(aip) v(ain) v(vctrl) v(outp) v(outn) v(ta) v(tb) v(vcmi) v(vp) v(vn) v(vdd) i(vprp) i(vprn)
 .control
 tran 20p 330n
 meas tran aip_t find v(aip) at=330n
@@ -85,17 +86,10 @@ print op_err_mv
 let op_vctrl_mv = 1000 * v(vctrl)
 let op_ocm_err_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcmi))
 print op_vctrl_mv op_ocm_err_mv
-* the stack at the operating point: overdrive |Vgs| - |Vt| and |Vds| of each device, in mV
-let mvp_vov_mv = 1000 * (abs(@m.xamp.xmvp.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xamp.xmvp.msky130_fd_pr__pfet_01v8_lvt[vth]))
-let mvp_vds_mv = 1000 * abs(@m.xamp.xmvp.msky130_fd_pr__pfet_01v8_lvt[vds])
-let mp1_vov_mv = 1000 * (abs(@m.xamp.xmp1.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xamp.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth]))
-let mp1_vds_mv = 1000 * abs(@m.xamp.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds])
-let mn1_vov_mv = 1000 * (@m.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[vth])
-let mn1_vds_mv = 1000 * @m.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds]
-let mvn_vov_mv = 1000 * (@m.xamp.xmvn.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xamp.xmvn.msky130_fd_pr__nfet_01v8_lvt[vth])
-let mvn_vds_mv = 1000 * @m.xamp.xmvn.msky130_fd_pr__nfet_01v8_lvt[vds]
-let amp_ua = 1000000 * abs(@m.xamp.xmvn.msky130_fd_pr__nfet_01v8_lvt[id])
-print mvp_vov_mv mvp_vds_mv mp1_vov_mv mp1_vds_mv mn1_vov_mv mn1_vds_mv mvn_vov_mv mvn_vds_mv amp_ua
+* the stack from node voltages (VCR drops; the device figures are in the sizing run, benches/stack.sp)
+let vcrp_drop_mv = 1000 * (v(vdd) - v(vp))
+let vcrn_drop_mv = 1000 * v(vn)
+print vcrp_drop_mv vcrn_drop_mv
 * differential, voltage injection
 alter vprp acmag = 1
 alter vprn acmag = 1
@@ -122,15 +116,15 @@ alter iip acmag = 1
 alter iin acmag = 1
 alter iin acphase = 0
 ac dec 20 10k 20G
-let dm_vu = (ac1.v(outp) - ac1.v(outn)) / 2
+let dm_vu = (ac1.v(ta) - ac1.v(tb)) / 2
 let dm_iu = (ac1.i(vprp) - ac1.i(vprn)) / 2
-let dm_vx = (ac2.v(outp) - ac2.v(outn)) / 2
+let dm_vx = (ac2.v(ta) - ac2.v(tb)) / 2
 let dm_ix = (ac2.i(vprp) - ac2.i(vprn)) / 2
-let cm_vu = (ac3.v(outp) + ac3.v(outn)) / 2
+let cm_vu = (ac3.v(ta) + ac3.v(tb)) / 2
 let cm_iu = (ac3.i(vprp) + ac3.i(vprn)) / 2
-let cm_vx = (ac4.v(outp) + ac4.v(outn)) / 2
+let cm_vx = (ac4.v(ta) + ac4.v(tb)) / 2
 let cm_ix = (ac4.i(vprp) + ac4.i(vprn)) / 2
-let aol = (ac1.v(oap) - ac1.v(oan)) / (ac1.v(ain) - ac1.v(aip))
+let aol = (ac1.v(outp) - ac1.v(outn)) / (ac1.v(ain) - ac1.v(aip))
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -2,7 +2,6 @@
 * source impedances and the output loads. The deck itself defines the supply source VDD (node vdd), the
 * signal sources ck_s (clock), ip_s / in_s (input), test_s (TEST), each through 50 ohm here, and the
 * circuit: guash_th (with benches/guash_th.inc), or its blocks one by one (ac).
-.include $ROOT/spice/guash_core.spice
 .include $ROOT/spice/guash_seq.spice
 .include $ROOT/spice/guash_th.spice
 

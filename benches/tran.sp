@@ -29,12 +29,12 @@ VTS test_s 0 0
 
 .ic v(xth.vctrl)={0.6*vdd}
 .save v(xth.p2) v(xth.p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(xth.vctrl) i(VDD)
-+ v(xth.xcore.xamp.vp) v(xth.xcore.xamp.vn)
++ v(xth.vp) v(xth.vn)
 .control
 tran 10p 410n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata tran.dat v(xth.p2) v(xth.p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(xth.vctrl) i(VDD) v(xth.xcore.xamp.vp) v(xth.xcore.xamp.vn)
+wrdata tran.dat v(xth.p2) v(xth.p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(xth.vctrl) i(VDD) v(xth.vp) v(xth.vn)
 .endc
 .end

@@ -357,7 +357,7 @@ def ac_figures(d, log_text):
 COLUMNS = {
     "tran": {"p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
              "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(xth.vctrl)", "idd": "i(vdd)",
-             "vp": "v(xth.xcore.xamp.vp)", "vn": "v(xth.xcore.xamp.vn)"},
+             "vp": "v(xth.vp)", "vn": "v(xth.vn)"},
     "startup": {"p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
                 "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(xth.vctrl)"},
     "selftest": {"test": "v(test)", "done": "v(done)", "pass": "v(pass)", "fail": "v(fail)",

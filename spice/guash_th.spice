@@ -1,15 +1,16 @@
 * guash_th: the whole GUASH track-and-hold with its self-test.
-* Benches .include this file together with spice/guash_core.spice and spice/guash_seq.spice;
-* the leaf cells (guash_amp, guash_cmfb, guash_sampler, guash_clkgen, guash_latch, guash_selftest)
-* come from their xschem netlists.
+* Benches .include this file together with spice/guash_seq.spice; the leaf cells (guash_core with the amplifier,
+* the CMFB and the sampling capacitors; guash_sampler, guash_clkgen, guash_latch, guash_selftest) come from
+* their xschem netlists, or guash_core from its extracted layout.
 *
 * Ports: supply; the differential input about VCMI; the clock (high = track) and TEST; the self-test's bench
 * thresholds (window VTHL..VTHH for VCTRL, size reference VSZH - VSZL); the held output; the flags.
 * OUTP - OUTN = +(INP - INN) sampled.
+* The core's VCTRL (the CMFB's state node) and VCTRLG (the VCR gates) are one net here.
 .subckt guash_th VDD VSS INP INN VCMI CLK TEST VTHL VTHH VSZL VSZH OUTP OUTN PASS FAIL DONE
 xclk  VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CKD guash_clkgen
-xsmp  VDD VSS INP INN VCMI AIP AIN OUTP OUTN P1 P1B P1E P1EB P2 P2B TSEL TSTEP guash_sampler
-xcore VDD VSS AIP AIN OUTP OUTN VCMI VCTRL P1 P1B P2 P2B guash_core
+xsmp  VDD VSS INP INN VCMI AIP AIN TA TB OUTP OUTN P1 P1B P1E P1EB P2 P2B TSEL TSTEP guash_sampler
+xcore VDD VSS AIP AIN TA TB OUTP OUTN VCMI VCTRL VCTRL VP VN P1 P1B P2 P2B guash_core
 xst   VDD VSS VCTRL VTHL VTHH VSZL VSZH OUTP OUTN P2E P1 TSEL SEL STRBEN QA QAN QB QBN guash_selftest
 xseq  VDD VSS CKD TEST QA QAN QB QBN TSEL TSTEP STRBEN SEL PASS FAIL DONE guash_seq
 .ends guash_th

@@ -53,7 +53,7 @@ def tran_record(tau_pos=1.5 * NS, tau_neg=1.5 * NS, g=0.97, swap=False, idd=-100
         "v(xth.p2)": p2, "v(xth.p1e)": p1e, "v(outp)": VCM + od / 2, "v(outn)": VCM - od / 2,
         "v(inp)": VCM + vin / 2, "v(inn)": VCM - vin / 2, "v(vcmi)": np.full_like(t, VCM),
         "v(xth.vctrl)": np.full_like(t, 1.0), "i(VDD)": np.full_like(t, idd),
-        "v(xth.xcore.xamp.vp)": np.full_like(t, VDD - 0.1), "v(xth.xcore.xamp.vn)": np.full_like(t, 0.08),
+        "v(xth.vp)": np.full_like(t, VDD - 0.1), "v(xth.vn)": np.full_like(t, 0.08),
     }
     return t, cols
 

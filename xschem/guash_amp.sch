@@ -73,3 +73,5 @@ C {devices/ipin.sym} -520 -380 0 0 {name=p4 lab=AIN}
 C {devices/opin.sym} -520 -360 0 0 {name=p5 lab=OUTP}
 C {devices/opin.sym} -520 -340 0 0 {name=p6 lab=OUTN}
 C {devices/ipin.sym} -520 -320 0 0 {name=p7 lab=VCTRL}
+C {devices/iopin.sym} -520 -300 0 0 {name=p8 lab=VP}
+C {devices/iopin.sym} -520 -280 0 0 {name=p9 lab=VN}

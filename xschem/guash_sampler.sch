@@ -7,6 +7,7 @@ E {}
 T {guash_sampler: flip-around, bottom-plate sampling, one side per row (INP side on top, INN side below).
 Track (P1): INP (or VCMI when the latched TSEL is high) charges CSA's top plate TA through the mux and sampling TGs,
 while P1E holds CSA's bottom plate AIN at VCMI. P1E opens first (bottom-plate sampling), then P1.
+The sampling capacitors CSA (AIN-TA) and CSB (AIP-TB) are drawn in guash_core; this block keeps the switches.
 Hold (P2): TA flips to OUTP. The amplifier drives OUTP from AIN, so OUTP - OUTN = +(INP - INN) sampled.
 Test: the latched TSTEP raises DA (Ct on AIP) at a P2 rising edge and lowers it only while P1E closes the bottom
 plates, so AIP gains Ct*VDD against AIN and OUTP - OUTN rises by Ct*VDD/Cs (~117 mV at 1.8 V). DB, the driven
@@ -19,6 +20,8 @@ C {devices/ipin.sym} -880 -680 0 0 {name=p4 lab=INN}
 C {devices/ipin.sym} -880 -660 0 0 {name=p5 lab=VCMI}
 C {devices/iopin.sym} -880 -640 0 0 {name=p6 lab=AIP}
 C {devices/iopin.sym} -880 -620 0 0 {name=p7 lab=AIN}
+C {devices/iopin.sym} -980 -640 0 0 {name=p7a lab=TA}
+C {devices/iopin.sym} -980 -620 0 0 {name=p7b lab=TB}
 C {devices/iopin.sym} -880 -600 0 0 {name=p8 lab=OUTP}
 C {devices/iopin.sym} -880 -580 0 0 {name=p9 lab=OUTN}
 C {devices/ipin.sym} -880 -560 0 0 {name=p10 lab=P1}
@@ -64,11 +67,6 @@ C {devices/lab_pin.sym} 20 -530 0 0 {name=l23a lab=TA}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l23b lab=P1B}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l23c lab=MXA}
 C {devices/lab_pin.sym} 20 -500 0 0 {name=l23d lab=VDD}
-T {CSA 16x16 um (0.52 pF): kT/C noise 89 uV rms diff and beta = Cs/(Cs+Cin) ~ 0.77; metal3 plate (c1) on TA,
-the driven side; the capm plate on the summing node AIN.} 150 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=XCSA W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -530 0 0 {name=l24a lab=AIN}
-C {devices/lab_pin.sym} 200 -470 0 0 {name=l24b lab=TA}
 T {Bottom-plate TG (P1E): 30/0.15 n lvt + 60/0.35 p lvt. Sized for charge balance: when P1E opens, the n and p
 channel charges left on AIN nearly cancel, which holds the hold common mode within 25 mV of VCMI at every corner
 (20/80 left -36 mV at ff_hot; 40/40 overshot to +35 mV and, through its signal-dependent split, 6.3 % of gain
@@ -124,9 +122,6 @@ C {devices/lab_pin.sym} 20 -330 0 0 {name=l34a lab=TB}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l34b lab=P1B}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l34c lab=MXB}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l34d lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=XCSB W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -330 0 0 {name=l35a lab=AIP}
-C {devices/lab_pin.sym} 200 -270 0 0 {name=l35b lab=TB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MN_BB W=30 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l36a lab=AIP}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l36b lab=P1E}

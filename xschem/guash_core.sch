@@ -1,0 +1,60 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {guash_core: the drawn core of GUASH, one leaf for LVS: the amplifier (xamp), its common-mode loop (xcmfb)
+and the two sampling capacitors. The sampler's switches stay outside (guash_sampler).
+Polarity: INP is sampled on CSA, whose summing-node plate is AIN; AIN drives OUTP (guash_amp), and in hold
+the flip switch returns CSA's switched plate TA to OUTP. Likewise INN -> CSB (AIP) -> OUTN -> TB.
+VCTRL is the common-mode loop's state on the CMFB side; VCTRLG is the VCR gates. The level above joins them
+(guash_th); the ac bench breaks the track-phase common-mode loop there. VP and VN are the stack nodes, labelled
+in the layout so that benches read the VCR drops from node voltages on the extracted core too.} -560 -760 0 0 0.25 0.25 {}
+T {CSA, CSB: 16 x 16 um cap_mim_m3_1, 0.52 pF a side (about 2 fF/um2): kT/C 89 uV rms differential, well under
+the 7-bit LSB (7.8 mV); beta = Cs/(Cs + Cin + Cp) sets the gain error with A0. Top plate (c0, capm) on the
+summing node, so the met3 plate's parasitic to the substrate sits on the driven plate TA/TB.} -560 260 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -520 -560 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -520 -540 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -520 -520 0 0 {name=p3 lab=AIP}
+C {devices/iopin.sym} -520 -500 0 0 {name=p4 lab=AIN}
+C {devices/iopin.sym} -520 -480 0 0 {name=p5 lab=TA}
+C {devices/iopin.sym} -520 -460 0 0 {name=p6 lab=TB}
+C {devices/iopin.sym} -520 -440 0 0 {name=p7 lab=OUTP}
+C {devices/iopin.sym} -520 -420 0 0 {name=p8 lab=OUTN}
+C {devices/ipin.sym} -520 -400 0 0 {name=p9 lab=VCMI}
+C {devices/iopin.sym} -520 -380 0 0 {name=p10 lab=VCTRL}
+C {devices/ipin.sym} -520 -360 0 0 {name=p11 lab=VCTRLG}
+C {devices/iopin.sym} -520 -340 0 0 {name=p12 lab=VP}
+C {devices/iopin.sym} -520 -320 0 0 {name=p13 lab=VN}
+C {devices/ipin.sym} -520 -300 0 0 {name=p14 lab=P1}
+C {devices/ipin.sym} -520 -280 0 0 {name=p15 lab=P1B}
+C {devices/ipin.sym} -520 -260 0 0 {name=p16 lab=P2}
+C {devices/ipin.sym} -520 -240 0 0 {name=p17 lab=P2B}
+C {guash_amp.sym} 0 -300 0 0 {name=xamp}
+C {devices/lab_pin.sym} -100 -400 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -100 -380 0 0 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} -100 -360 0 0 {name=l3 lab=AIP}
+C {devices/lab_pin.sym} -100 -340 0 0 {name=l4 lab=AIN}
+C {devices/lab_pin.sym} -100 -320 0 0 {name=l5 lab=VCTRLG}
+C {devices/lab_pin.sym} 100 -400 0 0 {name=l6 lab=OUTP}
+C {devices/lab_pin.sym} 100 -380 0 0 {name=l7 lab=OUTN}
+C {devices/lab_pin.sym} 100 -360 0 0 {name=l8 lab=VP}
+C {devices/lab_pin.sym} 100 -340 0 0 {name=l9 lab=VN}
+C {guash_cmfb.sym} 0 0 0 0 {name=xcmfb}
+C {devices/lab_pin.sym} -100 -140 0 0 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} -100 -120 0 0 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} -100 -100 0 0 {name=l12 lab=VCMI}
+C {devices/lab_pin.sym} -100 -80 0 0 {name=l13 lab=P1}
+C {devices/lab_pin.sym} -100 -60 0 0 {name=l14 lab=P1B}
+C {devices/lab_pin.sym} -100 -40 0 0 {name=l15 lab=P2}
+C {devices/lab_pin.sym} -100 -20 0 0 {name=l16 lab=P2B}
+C {devices/lab_pin.sym} 100 -140 0 0 {name=l17 lab=OUTP}
+C {devices/lab_pin.sym} 100 -120 0 0 {name=l18 lab=OUTN}
+C {devices/lab_pin.sym} 100 -100 0 0 {name=l19 lab=VCTRL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=XCSA W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 120 0 0 {name=l20 lab=AIN}
+C {devices/lab_pin.sym} 300 180 0 0 {name=l21 lab=TA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 150 0 0 {name=XCSB W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 120 0 0 {name=l22 lab=AIP}
+C {devices/lab_pin.sym} 450 180 0 0 {name=l23 lab=TB}
