@@ -6,7 +6,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl test unit signoff sizing blocks coverage clean
+.PHONY: all netlists layout layout-png rtl test unit signoff sizing blocks coverage clean
 all: netlists rtl
 	signoff sim signoff/guash.toml tran --corner tt
 
@@ -18,6 +18,23 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# guash_core's netlist holds the amplifier and the CMFB subcircuits: it is rebuilt when they change.
+build/xschem/guash_core.spice: xschem/guash_amp.sch xschem/guash_cmfb.sch
+
+# The drawn core: Magic Tcl with the kit's device generators; writes build/layout/guash_core.mag (+ the
+# generated device cells) and build/layout/guash_core.gds.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/guash_core.gds
+build/layout/guash_core.gds: layout/guash_core.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/magic_layout.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no GDS from $<; see build/magic_layout.log"; exit 1; }
+
+# The layout's picture for the documents (committed): a plain layer view of the GDS.
+PYTHON_EXE ?= python3
+layout-png: build/layout/guash_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/guash_core.gds doc/guash_core_layout.png
 
 # The sequencer, compiled for ngspice's d_cosim through Icarus (ivlng).
 rtl: build/rtl/guash_seq.vvp

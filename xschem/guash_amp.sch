@@ -52,20 +52,6 @@ C {devices/lab_pin.sym} 20 120 0 0 {name=l21 lab=VN}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l22 lab=VCTRL}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l24 lab=VSS}
-C {devices/capa.sym} 420 -150 0 0 {name=Cw1 m=1 value=8f footprint=1206 device="estimated wire load"}
-T {Cw1, Cw2: estimated wire load of each output (route to Cs, CMFB and the next stage)} 460 -170 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 -180 0 0 {name=l25 lab=OUTP}
-C {devices/lab_pin.sym} 420 -120 0 0 {name=l26 lab=VSS}
-C {devices/capa.sym} 420 0 0 0 {name=Cw2 m=1 value=8f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l27 lab=OUTN}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l28 lab=VSS}
-C {devices/capa.sym} 560 -150 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="estimated wire load"}
-T {Cw3, Cw4: estimated wire load of each summing node (short, shielded)} 600 -110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 560 -180 0 0 {name=l29 lab=AIP}
-C {devices/lab_pin.sym} 560 -120 0 0 {name=l30 lab=VSS}
-C {devices/capa.sym} 560 0 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 560 -30 0 0 {name=l31 lab=AIN}
-C {devices/lab_pin.sym} 560 30 0 0 {name=l32 lab=VSS}
 C {devices/iopin.sym} -520 -440 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -520 -420 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -520 -400 0 0 {name=p3 lab=AIP}

@@ -81,10 +81,6 @@ C {devices/lab_pin.sym} 520 -130 0 0 {name=l41 lab=OUTP}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l42 lab=P1B}
 C {devices/lab_pin.sym} 520 -70 0 0 {name=l43 lab=OUTN}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l44 lab=VDD}
-C {devices/capa.sym} 650 -100 0 0 {name=Cw1 m=1 value=4f footprint=1206 device="estimated wire load"}
-T {Cw1: estimated wire load of VCTRL (route to both VCR gates and the self-test's sampling switch)} 690 -120 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 650 -130 0 0 {name=l45 lab=VCTRL}
-C {devices/lab_pin.sym} 650 -70 0 0 {name=l46 lab=VSS}
 C {devices/iopin.sym} -680 -440 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -680 -420 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -680 -400 0 0 {name=p3 lab=OUTP}
