@@ -25,15 +25,16 @@ build/xschem/guash_core.spice: xschem/guash_amp.sch xschem/guash_cmfb.sch
 # The drawn core: Magic Tcl with the kit's device generators; writes build/layout/guash_core.mag (+ the
 # generated device cells) and build/layout/guash_core.gds.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/guash_core.gds
-build/layout/guash_core.gds: layout/guash_core.tcl
+# Always redrawn (one second): a patched copy of the script must never meet an older GDS that looks newer.
+layout:
 	rm -rf build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/magic_layout.log 2>&1 < /dev/null
-	@test -s $@ || { echo "no GDS from $<; see build/magic_layout.log"; exit 1; }
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/guash_core.tcl > build/magic_layout.log 2>&1 < /dev/null
+	@test -s build/layout/guash_core.gds || { echo "no GDS from layout/guash_core.tcl; see build/magic_layout.log"; exit 1; }
 
 # The layout's picture for the documents (committed): a plain layer view of the GDS.
 PYTHON_EXE ?= python3
-layout-png: build/layout/guash_core.gds
+layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/guash_core.gds doc/guash_core_layout.png
 
 # The sequencer, compiled for ngspice's d_cosim through Icarus (ivlng).
