@@ -24,7 +24,9 @@ set TG5N_W 2; set TG5P_W 4                                 ;# TG5, the output eq
 set CCM_W 5;  set CCM_L 5                                  ;# CCMP, CCMN
 set CS_U 8;   set CS_N 4   ;# Cs unit MIM 8x8 um, 4 units a side (2 * 4 in one common-centroid row)
 set DUM_L 2.5              ;# height of the dummy strips above and below the Cs row
+set DGAP 1.2               ;# plate gap between the Cs row and the dummy strips (2.0 saved only 0.2 fF on AIN)
 set PITCH 1.9              ;# finger pitch of the inverter rows (the wider p finger plus spacing)
+set BUS 1.0                ;# pitch of the VN/VP and output buses: 0.7 um between them keeps OUTP-OUTN coupling low
 
 if {$MN_NF != $MP_NF} { error "the n and p inverter rows share their gate stubs: MN_NF must equal MP_NF" }
 
@@ -140,8 +142,8 @@ lassign [lindex [strips $cN] 0] nsx0 nsy1 nsy2
 set nsx1 [lindex [lindex [strips $cN] 1] 0]
 lassign [lindex [gates $cN] 0] ngx ngy
 set yVN  [expr {$yN + $nsy1 - 0.6}]
-set yOP1 [expr {$yVN - 0.75}]
-set yON1 [expr {$yOP1 - 0.75}]
+set yOP1 [expr {$yVN - $BUS}]
+set yON1 [expr {$yOP1 - $BUS}]
 set yVSS [expr {$yON1 - 1.1}]
 set yAIN [expr {$yN + $ngy + 0.85}]
 set yAIP [expr {$yAIN + 0.8}]
@@ -151,8 +153,8 @@ set psx1 [lindex [lindex [strips $cP] 1] 0]
 lassign [lindex [gates $cP] 0] pgx pgy
 set yP [expr {$yAIP + 0.85 - $pgy}]
 set yVP  [expr {$yP + $psy2 + 0.6}]
-set yOP2 [expr {$yVP + 0.75}]
-set yON2 [expr {$yOP2 + 0.75}]
+set yOP2 [expr {$yVP + $BUS}]
+set yON2 [expr {$yOP2 + $BUS}]
 set yNT  [expr {$yON2 + 1.1}]
 
 for {set c 0} {$c < $NCOL} {incr c} {
@@ -209,7 +211,7 @@ R nwell [expr {$XL - 0.3}] [expr {$yP + $pny1}] [expr {$XR + 0.3}] $nwTop
 set xOP [expr {$XR + 0.8}]
 set xON [expr {$xOP + 0.9}]
 set xIN [expr {$xON + 1.2}]   ;# AIN, AIP leave to the right, to the Cs array
-set xIP [expr {$xIN + 1.2}]
+set xIP [expr {$xIN + 2.5}]
 HW m2 $xb1 $xOP $yOP1 0.3;  HW m2 $xb1 $xOP $yOP2 0.3
 HW m2 $xb1 $xON $yON1 0.3;  HW m2 $xb1 $xON $yON2 0.3
 Vv2 $xOP $yOP1; Vv2 $xOP $yOP2; VW m3 $xOP $yOP1 $yOP2 0.4
@@ -318,14 +320,15 @@ proc tgrow {name cn cp y netL netR ckn ckp} {
   set yL [expr {$y - 0.21}]; set yR [expr {$y + 0.21}]
   foreach {xo yo xs} [list $xTGN $yn $nx0 $xTGP $yp $px0] { Vv1 [expr {$xo+$xs}] $yL }
   foreach {xo yo xs} [list $xTGN $yn $nx1 $xTGP $yp $px1] { Vv1 [expr {$xo+$xs}] $yR }
+  lappend ::span($netL) $yL; lappend ::span($netR) $yR
   HW m2 [expr {$xTGN+$nx0}] $xNET($netL) $yL 0.26; Vv2 $xNET($netL) $yL
   HW m2 [expr {$xTGN+$nx1}] $xNET($netR) $yR 0.26; Vv2 $xNET($netR) $yR
   if {$xNET($netL) < $xTGP || $xNET($netR) < $xTGP} { error "tgrow $name: the net lines must lie right of the TG column" }
   # gates to the clock lines
   lassign [lindex [gates $cn] 0] gx gy; set gx [expr {$xTGN+$gx}]; set gy [expr {$yn+$gy}]
-  Vv1h $gx $gy; HW m2 $xCK($ckn) $gx $gy 0.26; Vv2 $xCK($ckn) $gy
+  Vv1h $gx $gy; HW m2 $xCK($ckn) $gx $gy 0.26; Vv2 $xCK($ckn) $gy; lappend ::span($ckn) $gy
   lassign [lindex [gates $cp] 0] gx gy; set gx [expr {$xTGP+$gx}]; set gy [expr {$yp+$gy}]
-  Vv1h $gx $gy; HW m2 $xCK($ckp) $gx $gy 0.26; Vv2 $xCK($ckp) $gy
+  Vv1h $gx $gy; HW m2 $xCK($ckp) $gx $gy 0.26; Vv2 $xCK($ckp) $gy; lappend ::span($ckp) $gy
   # guard rings: n to the VSS line on the left, p to the VDD line on the right
   lassign [ringleft $cn] rx ry1 ry2; set ry [expr {$yn + ($ry1+$ry2)/2.0}]
   Vmcon [expr {$xTGN+$rx}] $ry; HW m1 $xVSSl [expr {$xTGN+$rx}] $ry 0.23
@@ -362,11 +365,13 @@ foreach c [list $cTP $cT5P] { lassign [ext $c nwell] b1 b2 b3 b4
 R nwell $nwx1 $nwb $nwx2 $r2
 set yTGtop $ytop
 # the net lines (metal3) and the supply lines of the TG column
-VW m3 $xNET(VCMI)  $yTG $yTGtop 0.4
-VW m3 $xNET(VCTRL) $yTG $yTGtop 0.4
-foreach n {BP BN} { VW m3 $xNET($n) [expr {$yCMtop + 1.6}] $yTGtop 0.4 }
-foreach n {OUTP OUTN} { VW m3 $xNET($n) [expr {$yCMtop - 0.3}] $yTGtop 0.4 }
-foreach k {P1 P1B P2 P2B} { VW m3 $xCK($k) $yTG $yTGtop 0.4 }
+# each line only as long as the rows it serves (short VCTRL: its wiring loads the loop's state)
+proc top {n} { return [expr {[tcl::mathfunc::max {*}$::span($n)] + 0.6}] }
+proc bot {n} { return [expr {[tcl::mathfunc::min {*}$::span($n)] - 0.6}] }
+foreach n {VCMI VCTRL} { VW m3 $xNET($n) [bot $n] [top $n] 0.4 }
+foreach n {BP BN} { VW m3 $xNET($n) [expr {$yCMtop + 1.6}] [top $n] 0.4 }
+foreach n {OUTP OUTN} { VW m3 $xNET($n) [expr {$yCMtop - 0.3}] [top $n] 0.4 }
+foreach k {P1 P1B P2 P2B} { VW m3 $xCK($k) [bot $k] [expr {$yTGtop}] 0.4 }
 # caps: top plates from BP/BN on metal4
 foreach n {BP BN} xo [list $xCMP $xCMN] {
   set yv [expr {$yCMtop + 1.6}]
@@ -391,7 +396,7 @@ lassign [ext $cU metal3] u1 u2 u3 u4
 lassign [lindex [rects $cU mimcapcontact] 0] t1 t2 t3 t4
 lassign [ext $cUD metal3] d1 d2 d3 d4
 lassign [lindex [rects $cUD mimcapcontact] 0] e1 e2 e3 e4
-set UG 2.2                                   ;# gap between unit plates: one metal3 and one metal4 tap
+set UG 3.0                                   ;# gap between unit plates: one metal3 and one metal4 tap, ~1 um apart
 set UP [expr {$u3 - $u1 + $UG}]
 set NU [expr {2*$CS_N}]
 set CC {A B B A B A A B}
@@ -399,12 +404,12 @@ if {$NU != 8} { error "the common-centroid order is written for 4 units a side" 
 set yLow [expr {min($yCM + $m3y1, $yMVN + [lindex [ext $cVN psubdiff] 1]) - 3.0}]
 # lines above the array (under everything else): AIP, AIN (metal5), TB, TA (metal3)
 set yIP5 [expr {$yLow - 1.0}]
-set yIN5 [expr {$yIP5 - 3.3}]
+set yIN5 [expr {$yIP5 - 8.0}]                                  ;# AIN, AIP lines 6.4 um apart: low coupling
 set yTB  [expr {$yIN5 - 2.0}]
 set yTA  [expr {$yTB - 1.1}]
 set yDT [expr {$yTA - 1.6 - $d4}]                              ;# top dummy row origin
-set yU  [expr {$yDT + $d2 - 1.2 - $u4}]                        ;# active row origin
-set yDB [expr {$yU + $u2 - 1.2 - $d4}]                         ;# bottom dummy row origin
+set yU  [expr {$yDT + $d2 - $DGAP - $u4}]                        ;# active row origin
+set yDB [expr {$yU + $u2 - $DGAP - $d4}]                         ;# bottom dummy row origin
 set xU0 [expr {($xIN + $xIP)/2.0 - 4*$UP}]   ;# the summing-node verticals land on unit 4's middle, clear of the taps
 set xDV [expr {([lindex [ext $cU mimcap] 2] + [lindex [ext $cU via3] 0]) / 2.0}]   ;# a dummy's via2: clear of capm and via3
 proc ux {i} { return [expr {$::xU0 + $i*$::UP}] }
@@ -433,16 +438,20 @@ set xLa [expr {[ux 0] + $u1 - 1.5}]
 set xLb [expr {[ux [expr {$NU-1}]] + $u3 + 1.5}]
 HW m3 $xLa $xLb $yTA 0.5
 HW m3 $xLa $xLb $yTB 0.5
-HW m5 $xLa [expr {max($xLb, $xIP + 0.8)}] $yIN5 1.6
-HW m5 $xLa [expr {max($xLb, $xIP + 0.8)}] $yIP5 1.6
+# the summing-node lines span only their own taps and the vertical from the amplifier
+set xa {}; set xb {}
+for {set i 0} {$i < $NU} {incr i} { set xt [expr {[ux $i] + $u1 - 1.0}]; if {[lindex $CC $i] == "A"} { lappend xa $xt } else { lappend xb $xt } }
+lappend xa $xIN; lappend xb $xIP
+HW m5 [expr {[tcl::mathfunc::min {*}$xa] - 0.8}] [expr {[tcl::mathfunc::max {*}$xa] + 0.8}] $yIN5 1.6
+HW m5 [expr {[tcl::mathfunc::min {*}$xb] - 0.8}] [expr {[tcl::mathfunc::max {*}$xb] + 0.8}] $yIP5 1.6
 for {set i 0} {$i < $NU} {incr i} {
   set t [lindex $CC $i]; set x [ux $i]
   place $cU xcs_$i $x $yU
   # bottom plate (metal3) out of its right side, up the gap
-  set xm3 [expr {$x + $u3 + 0.7}]
+  set xm3 [expr {$x + $u3 + 0.9}]
   R m3 [expr {$x + $u3 - 0.2}] [expr {$yU + $u4 - 1.5}] [expr {$xm3 + 0.25}] [expr {$yU + $u4 - 0.7}]
   # top plate (metal4) out of its left side, up the gap
-  set xm4 [expr {$x + $u1 - 0.7}]
+  set xm4 [expr {$x + $u1 - 1.0}]
   R m4 [expr {$xm4 - 0.25}] [expr {$yU + $u4 - 1.5}] [expr {$x + $t1 + 0.5}] [expr {$yU + $u4 - 0.7}]
   if {$t == "A"} {
     VW m3 $xm3 [expr {$yU + $u4 - 1.5}] $yTA 0.5
@@ -470,8 +479,8 @@ plabel TA   m3 $xLa $yTA
 plabel TB   m3 $xLa $yTB
 plabel OUTP m3 $xOP [expr {($yOP1+$yOP2)/2.0}]
 plabel OUTN m3 $xON [expr {($yON1+$yON2)/2.0}]
-plabel VCMI m3 $xNET(VCMI) [expr {$yTGtop - 0.3}]
-plabel VCTRL m3 $xNET(VCTRL) [expr {$yTGtop - 0.3}]
+plabel VCMI m3 $xNET(VCMI) [expr {[top VCMI] - 0.3}]
+plabel VCTRL m3 $xNET(VCTRL) [expr {[top VCTRL] - 0.3}]
 plabel VCTRLG m3 $xVG [expr {($yVGn+$yVGp)/2.0}]
 plabel VP   m2 $xb2 $yVP
 plabel VN   m2 $xb2 $yVN
