@@ -14,21 +14,25 @@
 #            B = XCSB: AIP/TB), with a ring of shorted dummy MIMs tied to VSS; all taps go up, the summing
 #            nodes on metal5 lines, the switched plates on metal3 lines.
 
-# ---------------------------------------------------------------- sizes (from the schematics)
-set MN_W 18;  set MN_L 0.5;  set MN_NF 6   ;# MN1, MN2 (guash_amp): one finger = MN_W/MN_NF
-set MP_W 24;  set MP_L 0.8;  set MP_NF 6   ;# MP1, MP2: body VP in their own n-well
+# ---------------------------------------------------------------- sizes
+# Devices: the schematics' sizes (their reasons are beside the devices in xschem/guash_amp.sch and guash_cmfb.sch);
+# a resize is a change of these numbers. The kit generator's w is the width of ONE finger.
+set MN_W 18;  set MN_L 0.5;  set MN_NF 6   ;# MN1, MN2: drawn as 2*NF single fingers W/NF, ABBA, so NF must be even
+set MP_W 24;  set MP_L 0.8;  set MP_NF 6   ;# MP1, MP2: the same; body VP in their own n-well
 set MVN_W 8;  set MVN_L 0.35; set MVN_NF 2 ;# NMOS VCR
 set MVP_W 45; set MVP_L 0.35; set MVP_NF 5 ;# PMOS VCR
 set TGN_W 1;  set TGN_L 0.15; set TGP_W 2; set TGP_L 0.35   ;# TG1-TG4 (guash_cmfb)
 set TG5N_W 2; set TG5P_W 4                                 ;# TG5, the output equaliser
 set CCM_W 5;  set CCM_L 5                                  ;# CCMP, CCMN
-set CS_U 8;   set CS_N 4   ;# Cs unit MIM 8x8 um, 4 units a side (2 * 4 in one common-centroid row)
+set CS_U 8;   set CS_N 4   ;# Cs unit MIM 8x8 um, 4 units a side: the schematic's 16x16 um area (LVS merges the
+                           ;# four), the fewest units that give each side a common centroid in one row
 set DUM_L 2.5              ;# height of the dummy strips above and below the Cs row
 set DGAP 1.2               ;# plate gap between the Cs row and the dummy strips (2.0 saved only 0.2 fF on AIN)
 set PITCH 1.9              ;# finger pitch of the inverter rows (the wider p finger plus spacing)
 set BUS 1.0                ;# pitch of the VN/VP and output buses: 0.7 um between them keeps OUTP-OUTN coupling low
 
 if {$MN_NF != $MP_NF} { error "the n and p inverter rows share their gate stubs: MN_NF must equal MP_NF" }
+if {$MN_NF % 2} { error "ABBA over 2*NF fingers is common-centroid only for an even NF" }
 
 # ---------------------------------------------------------------- helpers (um)
 proc g {v} { return [expr {round($v*200.0)/200.0}] }
@@ -191,8 +195,7 @@ set xb1 [expr {[colx 1] - 0.5}]
 set xb2 [expr {[colx [expr {$NCOL-2}]] + 0.5}]
 # buses (metal2)
 HW m2 $xb1 $xb2 $yVN 0.3
-HW m2 $xb1 $xb2 $yVP 0.3
-HW m2 [expr {[colx 0]}] [expr {[colx [expr {$NCOL-1}]]}] $yVP 0.3
+HW m2 [colx 0] [colx [expr {$NCOL-1}]] $yVP 0.3   ;# VP reaches the dummy columns, tied to the n-tap rail
 # tap rails: VSS (p tap) under the n row, VP (n tap) over the p row, inside the p row's own n-well
 proc taprail {diff cont x1 x2 y} {
   R $diff $x1 [expr {$y-0.25}] $x2 [expr {$y+0.25}]
@@ -308,7 +311,6 @@ set xNET(BP) $xBP; set xNET(OUTP) $xOPl; set xNET(BN) $xBN; set xNET(OUTN) $xONl
 set xNET(VCMI) $xVCMI; set xNET(VCTRL) $xVCTRL
 
 set yTG [expr {$yOP1 + 1.4}]
-set tgtop $yTG
 proc tgrow {name cn cp y netL netR ckn ckp} {
   global xTGN xTGP xNET xCK xVSSl xVDDl
   # align both devices' contact strips on y (their centres)
@@ -347,13 +349,11 @@ set rows {
   tg3 cTN  cTP  BP   VCMI P2 P2B
 }
 set ytop $yTG
-set first 1
 foreach {nm cn cp nl nr ckn ckp} $rows {
   set cn [set $cn]; set cp [set $cp]
   lassign [ext $cp nwell] b1 b2 b3 b4
   lassign [lindex [strips $cp] 0] px0 py1 py2
   set yc [expr {$ytop + 0.2 + (($py1+$py2)/2.0 - $b2)}]
-  if {$first} { set ybot [expr {$yc + $b2 - ($py1+$py2)/2.0}]; set first 0 }
   lassign [tgrow $nm $cn $cp $yc $nl $nr $ckn $ckp] r1 r2
   if {![info exists nwb]} { set nwb $r1 }
   set ytop [expr {$r2 + 0.6}]
