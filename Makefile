@@ -50,7 +50,7 @@ unit: rtl
 
 # Sign-off: every configuration in signoff/, whole. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
 # that every failing item is on signoff/pending.
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 

@@ -63,8 +63,8 @@ centroid in one row, and the four units have the area of the schematic's single 
 
 ## Checks (runs)
 
-`signoff run signoff/guash_core.toml` (the whole run, with the fault), 2026-12-25 15:0x UTC, at the commit that
-carries this report:
+`signoff run signoff/guash_core.toml` (the whole run, with the fault), 2026-12-25 15:09 UTC, at 17d0172
+(layout unchanged since 77bc2df):
 
 ```
 PASS  lock     2 of 2
@@ -76,7 +76,10 @@ PASS  faults   1 of 1        layout_swapped_gates caught by lvs
 SIGNOFF PASS guash_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-The same run also passed at f14c4b8 + c13e57e, the first layout (7686 um²), before the wiring changes below.
+The same run also passed at c13e57e, the first layout (7686 um²), before the wiring changes below. From a clean
+copy of the tracked files, `make netlists rtl layout` followed by `signoff run signoff/guash_core.toml` also
+ends SIGNOFF PASS (lock is N/A there, with no ../shared beside the copy). `make signoff` now builds the layout
+first, and .ci/run requires magic.
 
 **core_ac on the extracted core** (`signoff sim signoff/guash_core.toml ac --corner ...`, the same figures as the
 run above). op_err is the operating point's difference from the transient, and ocm_err is the output common mode
