@@ -11,7 +11,7 @@ the flip switch returns CSA's switched plate TA to OUTP. Likewise INN -> CSB (AI
 VCTRL is the common-mode loop's state on the CMFB side; VCTRLG is the VCR gates. The level above joins them
 (guash_th); the ac bench breaks the track-phase common-mode loop there. VP and VN are the stack nodes, labelled
 in the layout so that benches read the VCR drops from node voltages on the extracted core too.} -560 -760 0 0 0.25 0.25 {}
-T {CSA, CSB: 16 x 16 um cap_mim_m3_1, 0.52 pF a side (about 2 fF/um2): kT/C 89 uV rms differential, well under
+T {CSA, CSB: four 8 x 8 um cap_mim_m3_1 units a side (0.54 pF), drawn as one common-centroid row of 8 units in a dummy ring: kT/C 89 uV rms differential, well under
 the 7-bit LSB (7.8 mV); beta = Cs/(Cs + Cin + Cp) sets the gain error with A0. Top plate (c0, capm) on the
 summing node, so the met3 plate's parasitic to the substrate sits on the driven plate TA/TB.} -560 260 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -520 -560 0 0 {name=p1 lab=VDD}
@@ -52,9 +52,9 @@ C {devices/lab_pin.sym} -100 -20 0 0 {name=l16 lab=P2B}
 C {devices/lab_pin.sym} 100 -140 0 0 {name=l17 lab=OUTP}
 C {devices/lab_pin.sym} 100 -120 0 0 {name=l18 lab=OUTN}
 C {devices/lab_pin.sym} 100 -100 0 0 {name=l19 lab=VCTRL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=XCSA W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=XCSA W=8 L=8 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 120 0 0 {name=l20 lab=AIN}
 C {devices/lab_pin.sym} 300 180 0 0 {name=l21 lab=TA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 150 0 0 {name=XCSB W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 150 0 0 {name=XCSB W=8 L=8 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 120 0 0 {name=l22 lab=AIP}
 C {devices/lab_pin.sym} 450 180 0 0 {name=l23 lab=TB}
