@@ -6,7 +6,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl test unit signoff sizing blocks coverage clean
+.PHONY: all netlists rtl test unit signoff sizing blocks coverage crossings clean
 all: netlists rtl
 	signoff sim signoff/guash.toml tran --corner tt
 
@@ -47,6 +47,12 @@ sizing: netlists
 # `signoff run` does not run them.
 blocks: netlists rtl
 	signoff sim signoff/guash.toml clkgen latch seq --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/blocks
+
+# Crossings (outside CI; results recorded in doc/): the whole-circuit benches at the crossings of
+# benches/crossings.toml (sf, fs at both ends; ff at low supply and hot; passives against the MOS corner).
+CROSSINGS := sf_cold_lv,fs_cold_lv,sf_hot_hv,fs_hot_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh
+crossings: netlists rtl
+	signoff sim benches/crossings.toml tran ac startup --corner $(CROSSINGS) -j 2 --out build/crossings
 
 # Self-test coverage (outside CI): PASS on the good circuit, FAIL on each broken copy in tests/faults/selftest_*.
 coverage:

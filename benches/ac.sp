@@ -1,25 +1,41 @@
-* ac: the hold-phase loops of GUASH at one corner, from the operating point of a transient in this deck.
+* ac: the loops of GUASH at one corner, from operating points of a transient in this deck.
 *
-* The blocks are instantiated one by one (as in guash_th) so that a probe can sit between the flip switches'
-* side of TA/TB (the sampler) and the core's switched capacitor plates: in hold that is the only path of both
-* the differential and the common-mode loop through the flipped Cs (the CMFB's capacitors sit on VCMI in
-* hold). 1) A transient of 14 cycles with the input at VCMI, then a hold stretched
-* to 45 ns, ends 40 ns into that hold (t_op), where the loop has settled. 2) Bench-only DC fixtures (a source through 1 GH, switched in only now) hold AIP, AIN and VCTRL
-* at their values at t_op; the clock source sits at its DC value, low (hold). 3) The operating point must
-* agree with the transient at t_op within 2 mV on AIP, AIN, VCTRL, OUTP and OUTN (op_err_mv; the post fails
-* otherwise). 4) Four AC runs through the two probes (voltage and current injection, differential and common
-* mode, the two sides broken together) give the loop gains (Middlebrook's double injection) and the
-* amplifier's own differential gain with its real loads. scripts/guash_measure.py ac computes the figures.
+* The blocks are instantiated one by one (as in guash_th) so that probes can sit between the flip switches'
+* side of TA/TB (the sampler) and the core's switched capacitor plates, and between the CMFB's state node
+* VCTRL and the VCR gates VCTRLG (the core's two ports that guash_th joins).
+* Hold loops: in hold the flipped Cs carry both the differential and the common-mode loop (the CMFB's
+* capacitors sit on VCMI in hold). Track loop: in track the CMFB capacitors couple the equalised outputs onto
+* VCTRL and VCTRL drives the outputs back through the VCRs (design review R2).
+* 1) A transient, input at VCMI: 14 regular cycles, a hold stretched to t_op = 330 ns (the hold op), a track
+* stretched to t_trk = 369.5 ns (the track op); then two held full-scale inputs, +FS sampled at 380-390 ns and
+* held to 429.5 ns, -FS sampled at 430-440 ns and held to 479.5 ns, for the A0 cross-check (design review O3).
+* 2) Hold op: bench-only DC fixtures (a source through 1 GH, switched in only now) hold AIP, AIN and VCTRL at
+* their values at t_op, the clock sits low. 3) It must agree with the transient within 2 mV on AIP, AIN,
+* VCTRL, OUTP and OUTN (op_err_mv; the post fails otherwise). 4) Four AC runs through the TA/TB probes
+* (voltage and current injection, differential and common mode, both sides broken together) give the hold
+* loop gains (Middlebrook's double injection) and the amplifier's own differential gain with its real loads.
+* 5) Track op: the clock sits high, only VCTRL is held (AIP and AIN sit on VCMI through the bottom-plate
+* switches), checked against the transient at t_trk within 2 mV (op_track_err_mv). 6) Two AC runs through the
+* VCTRL/VCTRLG probe give the track-phase common-mode loop gain.
+* The held full-scale values are printed (hold_od_*_mv = OUTP - OUTN, hold_id_*_mv = AIN - AIP, at t_op for
+* zero input and at the two full-scale holds). scripts/guash_measure.py ac computes the figures.
 
 VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc
 
-* 14 regular cycles, then a hold stretched to 45 ns so that the loop is settled at t_op (40 ns into it).
+* 14 regular cycles, then a hold stretched to 50 ns so that the loop is settled at t_op (330 ns); then the
+* stretched track (330-370 ns), a regular hold, and the two full-scale samples, each held for 40 ns (VCKX).
+* VCKT is the clock's DC level for the track op (0 in the transient).
+.param vhi={fvcmi*vdd+0.25} vlo={fvcmi*vdd-0.25}
 VCKP ckp 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 VCKG ckg 0 PWL(0 1 289.9n 1 290n 0)
-BCK ck_s 0 V = v(ckp) * v(ckg)
-VIP ip_s 0 {fvcmi*vdd}
-VIN in_s 0 {fvcmi*vdd}
+VCKX ckx 0 PWL(0 0 330n 0 330.1n 1 370n 1 370.1n 0 380n 0 380.1n 1 390n 1 390.1n 0 430n 0 430.1n 1 440n 1
++ 440.1n 0)
+VCKT ckt 0 0
+BCK ck_s 0 V = v(ckp) * v(ckg) + {vdd} * (v(ckx) + v(ckt))
+* Input at VCMI, then +FS from 375 ns (in the hold before its track) and -FS from 415 ns (in the +FS hold).
+VIP ip_s 0 PWL(0 {fvcmi*vdd} 375n {fvcmi*vdd} 375.1n {vhi} 415n {vhi} 415.1n {vlo})
+VIN in_s 0 PWL(0 {fvcmi*vdd} 375n {fvcmi*vdd} 375.1n {vlo} 415n {vlo} 415.1n {vhi})
 * Normal mode: the sequencer's outputs low (the logic is not in this deck).
 VTS tsel_s 0 0
 RTSL tsel_s tsel 50
@@ -33,7 +49,7 @@ VTE test_s 0 0
 
 xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ckd guash_clkgen
 xsmp  vdd 0 inp inn vcmi aip ain tas tbs outp outn p1 p1b p1e p1eb p2 p2b tsel tstep guash_sampler
-xcore vdd 0 aip ain ta tb outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
+xcore vdd 0 aip ain ta tb outp outn vcmi vctrl vctrlg vp vn p1 p1b p2 p2b guash_core
 xst   vdd 0 vctrl vthl vthh vszl vszh outp outn p2e p1 tsel sel strben qa qan qb qbn guash_selftest
 * the sequencer's input load on CKD and on the latch outputs
 CCK ckd 0 2f
@@ -48,10 +64,14 @@ VPRP tas ta dc 0 ac 0
 IIP 0 ta dc 0 ac 0
 VPRN tbs tb dc 0 ac 0
 IIN 0 tb dc 0 ac 0
+* Track-loop probe: the driving side is the CMFB's state node VCTRL, the load side the VCR gates VCTRLG.
+VPRC vctrl vctrlg dc 0 ac 0
+IIC 0 vctrlg dc 0 ac 0
 
 * DC fixtures, off during the transient.
 .model fixsw sw vt=0.5 vh=0.1 ron=1 roff=1e15
 VSWC swc 0 0
+VSWV swv 0 0
 VFA fa 0 0
 LFA fa fa2 1e9
 SFA fa2 aip swc 0 fixsw
@@ -60,21 +80,44 @@ LFN fn fn2 1e9
 SFN fn2 ain swc 0 fixsw
 VFC fc 0 0
 LFC fc fc2 1e9
-SFC fc2 vctrl swc 0 fixsw
+SFC fc2 vctrl swv 0 fixsw
 
 .ic v(vctrl)={0.6*vdd}
-.save v(aip) v(ain) v(vctrl) v(outp) v(outn) v(ta) v(tb) v(vcmi) v(vp) v(vn) v(vdd) i(vprp) i(vprn)
+.save v(aip) v(ain) v(vctrl) v(vctrlg) v(outp) v(outn) v(ta) v(tb) v(vcmi) v(vp) v(vn) v(vdd) i(vprp) i(vprn) i(vprc)
 .control
-tran 20p 330n
+tran 20p 480n
 meas tran aip_t find v(aip) at=330n
 meas tran ain_t find v(ain) at=330n
 meas tran vctrl_t find v(vctrl) at=330n
 meas tran outp_t find v(outp) at=330n
 meas tran outn_t find v(outn) at=330n
+meas tran aip_k find v(aip) at=369.5n
+meas tran ain_k find v(ain) at=369.5n
+meas tran vctrl_k find v(vctrl) at=369.5n
+meas tran outp_k find v(outp) at=369.5n
+meas tran outn_k find v(outn) at=369.5n
+meas tran aip_p find v(aip) at=429.5n
+meas tran ain_p find v(ain) at=429.5n
+meas tran outp_p find v(outp) at=429.5n
+meas tran outn_p find v(outn) at=429.5n
+meas tran aip_m find v(aip) at=479.5n
+meas tran ain_m find v(ain) at=479.5n
+meas tran outp_m find v(outp) at=479.5n
+meas tran outn_m find v(outn) at=479.5n
+* the held transfer of the amplifier (A0 cross-check): output and summing-node differences, mV
+let hold_od_zero_mv = 1000 * (outp_t - outn_t)
+let hold_id_zero_mv = 1000 * (ain_t - aip_t)
+let hold_od_pos_mv = 1000 * (outp_p - outn_p)
+let hold_id_pos_mv = 1000 * (ain_p - aip_p)
+let hold_od_neg_mv = 1000 * (outp_m - outn_m)
+let hold_id_neg_mv = 1000 * (ain_m - aip_m)
+print hold_od_zero_mv hold_id_zero_mv hold_od_pos_mv hold_id_pos_mv hold_od_neg_mv hold_id_neg_mv
+* the hold op
 alter vfa dc = $&aip_t
 alter vfn dc = $&ain_t
 alter vfc dc = $&vctrl_t
 alter vswc dc = 1
+alter vswv dc = 1
 op
 let e1 = abs(v(aip) - tran1.aip_t)
 let e2 = abs(v(ain) - tran1.ain_t)
@@ -86,7 +129,7 @@ print op_err_mv
 let op_vctrl_mv = 1000 * v(vctrl)
 let op_ocm_err_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcmi))
 print op_vctrl_mv op_ocm_err_mv
-* the stack from node voltages (VCR drops; the device figures are in the sizing run, benches/stack.sp)
+* the stack from node voltages (VCR drops; the device figures are in the sizing run)
 let vcrp_drop_mv = 1000 * (v(vdd) - v(vp))
 let vcrn_drop_mv = 1000 * v(vn)
 print vcrp_drop_mv vcrn_drop_mv
@@ -116,6 +159,31 @@ alter iip acmag = 1
 alter iin acmag = 1
 alter iin acphase = 0
 ac dec 20 10k 20G
+alter iip acmag = 0
+alter iin acmag = 0
+* the track op: clock high, AIP and AIN free (on VCMI through the bottom-plate switches), VCTRL held
+setplot tran1
+alter vswc dc = 0
+alter vfc dc = $&vctrl_k
+alter vckt dc = 1
+op
+let k1 = abs(v(aip) - tran1.aip_k)
+let k2 = abs(v(ain) - tran1.ain_k)
+let k3 = abs(v(vctrl) - tran1.vctrl_k)
+let k4 = abs(v(outp) - tran1.outp_k)
+let k5 = abs(v(outn) - tran1.outn_k)
+let op_track_err_mv = 1000 * max(max(max(k1, k2), max(k3, k4)), k5)
+print op_track_err_mv
+let op_track_vctrl_mv = 1000 * v(vctrl)
+let op_track_ocm_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcmi))
+print op_track_vctrl_mv op_track_ocm_mv
+* track common mode, voltage injection
+alter vprc acmag = 1
+ac dec 20 10k 20G
+* track common mode, current injection
+alter vprc acmag = 0
+alter iic acmag = 1
+ac dec 20 10k 20G
 let dm_vu = (ac1.v(ta) - ac1.v(tb)) / 2
 let dm_iu = (ac1.i(vprp) - ac1.i(vprn)) / 2
 let dm_vx = (ac2.v(ta) - ac2.v(tb)) / 2
@@ -125,9 +193,11 @@ let cm_iu = (ac3.i(vprp) + ac3.i(vprn)) / 2
 let cm_vx = (ac4.v(ta) + ac4.v(tb)) / 2
 let cm_ix = (ac4.i(vprp) + ac4.i(vprn)) / 2
 let aol = (ac1.v(outp) - ac1.v(outn)) / (ac1.v(ain) - ac1.v(aip))
+let tk_vu = ac5.v(vctrlg)
+let tk_ix = ac6.i(vprc)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata ac.dat real(dm_vu) imag(dm_vu) real(dm_iu) imag(dm_iu) real(dm_vx) imag(dm_vx) real(dm_ix) imag(dm_ix) real(cm_vu) imag(cm_vu) real(cm_iu) imag(cm_iu) real(cm_vx) imag(cm_vx) real(cm_ix) imag(cm_ix) real(aol) imag(aol)
+wrdata ac.dat real(dm_vu) imag(dm_vu) real(dm_iu) imag(dm_iu) real(dm_vx) imag(dm_vx) real(dm_ix) imag(dm_ix) real(cm_vu) imag(cm_vu) real(cm_iu) imag(cm_iu) real(cm_vx) imag(cm_vx) real(cm_ix) imag(cm_ix) real(aol) imag(aol) real(tk_vu) imag(tk_vu) real(tk_ix) imag(tk_ix)
 .endc
 .end

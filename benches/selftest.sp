@@ -1,10 +1,12 @@
 * selftest: GUASH whole circuit runs its production self-test at one corner (or one mismatch sample).
 *
-* Set state: VCTRL at 0.52 VDD (the middle of its range over the corners), three cycles of pre-roll in normal
-* mode with the input at VCMI, then TEST rises at 65 ns (mid-track). The sequencer ties the input to VCMI,
-* judges VCTRL's window, steps the test capacitor, judges the step's sign and size, and raises PASS or FAIL,
-* then DONE. scripts/guash_measure.py selftest prints done_cycles (CKD edges from TEST rising to DONE),
-* pass_ok (PASS high and FAIL low 1 ns after DONE) and VCTRL in mV when TEST rises.
+* Set state: VCTRL preset near its settled value, then normal mode with the input at VCMI until VCTRL has
+* settled: eight cycles, the loop's own pull-in (three cycles) and the five cycles over which the drift is
+* judged. TEST rises at 165 ns (mid-track). The
+* sequencer ties the input to VCMI, judges VCTRL's window, steps the test capacitor, judges the step's sign
+* and size, and raises PASS or FAIL, then DONE. scripts/guash_measure.py selftest prints done_cycles (CKD
+* edges from TEST rising to DONE), pass_ok (PASS high and FAIL low 1 ns after DONE), VCTRL in mV when TEST
+* rises, and vctrl_drift_pct: VCTRL's spread over the last six hold ends before TEST (five cycles), relative.
 
 VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc
@@ -13,13 +15,24 @@ VDD vdd 0 {vdd}
 VCK ck_s 0 PULSE(0 {vdd} 0 100p 100p 9.9n 20n)
 VIP ip_s 0 {fvcmi*vdd}
 VIN in_s 0 {fvcmi*vdd}
-VTS test_s 0 PWL(0 0 65n 0 65.1n {vdd})
+VTS test_s 0 PWL(0 0 165n 0 165.1n {vdd})
 
-.ic v(xth.vctrl)={0.52*vdd}
+* The preset: a bench-only switch holds VCTRL (reached by its flattened name, xth.vctrl) at VPRE through the
+* initial operating point and the first track, and opens at 9.5 ns, before the first hold: the CMFB
+* capacitors then start from the track state that belongs to VPRE. (Opened at 0.5 ns, in the middle of the
+* first track, it let the outputs' settling from the initial operating point drag VCTRL 240 mV low at ff_hot.)
+* VPRE follows the settled VCTRL of today's sizes over supply and temperature (ac's hold op, schematic: 751,
+* 974, 1002, 1000, 1264 mV at ss_cold, tt, ss_hot, ff_cold, ff_hot; this line within 0.9 % of each). From a
+* preset 12-18 % off, ff_hot needed ten cycles to settle within 1 % (scratch run): a stale preset shows as
+* vctrl_drift_pct, which the own row selftest_settled judges.
+BPRE vpre 0 V = 0.977 + 0.711 * ({vdd} - 1.8) + 1.56e-3 * (temper - 27)
+VPRS prs 0 PWL(0 1 9.5n 1 9.6n 0)
+.model presw sw vt=0.5 vh=0.1 ron=1 roff=1e15
+SPRE vpre xth.vctrl prs 0 presw
 .save v(test) v(done) v(pass) v(fail) v(xth.ckd) v(xth.vctrl) v(outp) v(outn)
 + v(xth.qa) v(xth.qan) v(xth.qb) v(xth.qbn) v(xth.tsel) v(xth.sel) v(xth.tstep) v(xth.strben)
 .control
-tran 20p 330n
+tran 20p 430n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -6,10 +6,30 @@
 * read 8.5 ns after P2 rises; holds 12 (+FS) and 13 (-FS) are stretched to 70 ns and give each polarity's
 * final value 55 ns after P2 rises. scripts/guash_measure.py (post) reads tran.dat and prints the figures.
 * Start: VCTRL set to 0.6 VDD (mid-range over the corners), every other node from the first time point.
+*
+* Power split (architecture, "Power budget"): the blocks are instantiated one by one, as in guash_th, each
+* on its own zero-volt source from the bench supply (VDD, whose current stays the total): the core (the
+* amplifier's stack; the CMFB's wells), the clock generator (with the switches' gate charge), the sampler
+* (the test capacitor's driver), the self-test (idle) and the sequencer's pin buffers. The measurement prints
+* each block's power over the same 10 regular cycles as power_mw, and the stack current.
 
 VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc
-.include $ROOT/benches/guash_th.inc
+
+VSCORE vdd vdd_core 0
+VSCLK  vdd vdd_clk 0
+VSSMP  vdd vdd_smp 0
+VSST   vdd vdd_st 0
+VSSEQ  vdd vdd_seq 0
+xclk  vdd_clk 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ckd guash_clkgen
+xsmp  vdd_smp 0 inp inn vcmi aip ain ta tb outp outn p1 p1b p1e p1eb p2 p2b tsel tstep guash_sampler
+xcore vdd_core 0 aip ain ta tb outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
+xst   vdd_st 0 vctrl vthl vthh vszl vszh outp outn p2e p1 tsel sel strben qa qan qb qbn guash_selftest
+xseq  vdd_seq 0 ckd test qa qan qb qbn tsel tstep strben sel pass fail done guash_seq
+* a digital input on each flag (as benches/guash_th.inc)
+CFP pass 0 20f
+CFF fail 0 20f
+CFD done 0 20f
 
 .param vhi={fvcmi*vdd+0.25} vlo={fvcmi*vdd-0.25}
 VCK ck_s 0 PWL(
@@ -27,14 +47,14 @@ VIN in_s 0 PWL(0 {vlo} 15n {vlo} 15.1n {vhi} 35n {vhi} 35.1n {vlo} 55n {vlo} 55.
 + 175.1n {vhi} 195n {vhi} 195.1n {vlo} 215n {vlo} 215.1n {vhi} 235n {vhi} 235.1n {vlo} 290n {vlo} 290.1n {vhi})
 VTS test_s 0 0
 
-.ic v(xth.vctrl)={0.6*vdd}
-.save v(xth.p2) v(xth.p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(xth.vctrl) i(VDD)
-+ v(xth.vp) v(xth.vn)
+.ic v(vctrl)={0.6*vdd}
+.save v(p2) v(p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(vctrl) i(VDD)
++ v(vp) v(vn) i(vscore) i(vsclk) i(vssmp) i(vsst) i(vsseq)
 .control
 tran 10p 410n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata tran.dat v(xth.p2) v(xth.p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(xth.vctrl) i(VDD) v(xth.vp) v(xth.vn)
+wrdata tran.dat v(p2) v(p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(vctrl) i(VDD) v(vp) v(vn) i(vscore) i(vsclk) i(vssmp) i(vsst) i(vsseq)
 .endc
 .end

@@ -10,13 +10,19 @@ Definitions (the datasheet's):
   tran      held output OUTP-OUTN read 8.5 ns after P2 rises (50 %) in the last two regular holds (one of each
             polarity); each polarity's final value is the same hold stretched, read 60 ns after P2 rises.
             settle_err_pct = worst |read - final| / |final|; gain = final / sampled input, signed;
-            gain_err_pct = worst |1 - gain|; power_mw = supply power over 10 regular cycles.
+            gain_err_pct = worst |1 - gain|; power_mw = supply power over 10 regular cycles; power_core_mw,
+            power_clk_mw = the core's and the clock generator's share from its own zero-volt
+            source over the same cycles (they must add up to power_mw within 1 %; the sampler, self-test and
+            sequencer in uW: power_smp_uw, power_st_uw, power_seq_uw); stack_ua = the core's mean
+            supply current (the amplifier's stack; the CMFB draws only well leakage from VDD).
   startup   VCTRL at each hold's end (P2 falling), cycles counted from the end of the supply ramp. The final
             value is the mean of cycles 100-119 and must agree with cycles 80-99 within 0.1 %; settle_cycles
             is the first cycle after which VCTRL never leaves +-1 % of it. Then the circuit must be alive:
             two held samples of known, opposite inputs give a signed gain within 6 % of +1 and an output
             common mode within 30 mV of VCMI.
-  selftest  CKD rising edges from TEST rising to DONE rising; pass_ok = PASS high and FAIL low 1 ns after DONE.
+  selftest  CKD rising edges from TEST rising to DONE rising; pass_ok = PASS high and FAIL low 1 ns after DONE;
+            vctrl_drift_pct = VCTRL's spread (max - min) over the last six hold ends (CKD falling) before TEST,
+            i.e. over five cycles, relative to the last one: the self-test starts from a settled loop.
   offset    held OUTP-OUTN with the input at VCMI, divided by the nominal gain of 1, in mV.
   ac        loop gain T from Middlebrook's double injection at the amplifier's outputs (both sides together,
             differential or common mode): Tv = -(Vu + 1)/Vu, Ti = -Ix/(Ix + 1), T = (Tv*Ti - 1)/(Tv + Ti + 2),
@@ -25,6 +31,15 @@ Definitions (the datasheet's):
             where T is negative at the lowest frequency (positive feedback reads 0 or less). gain_db is the amplifier's own
             differential gain (OUTP-OUTN)/(AIN-AIP) at the lowest frequency. The deck's operating point must
             agree with its transient within 2 mV (op_err_mv in the run's log).
+            cm_track_pm_deg: the same for the track-phase common-mode loop, broken between VCTRL (the CMFB's
+            state node, driving side) and VCTRLG (the VCR gates, load side), at an op taken at the end of a
+            stretched track (op_track_err_mv within 2 mV of the transient). Where that loop's gain stays
+            below 1 over the whole band it has no crossover and its margin reads 180 (no unity frequency).
+            a0_fs_db: the amplifier's held large-signal gain -(delta (OUTP-OUTN)) / (delta (AIN-AIP)) between a
+            held +FS and a held -FS sample (+-0.25 V a side) of the deck's transient (the values printed in the
+            log as hold_od_pos_mv, hold_id_pos_mv, ...), i.e. A0 averaged over the swing; a0_check_db =
+            |gain_db - a0_fs_db| (design review O3). a0_fs_db is also the architecture's A0 averaged over the
+            swing (>= 30 dB).
 """
 import re
 import math
@@ -130,8 +145,32 @@ READ_NS = 8.5
 FINAL_NS = 60.0
 
 
+BLOCKS = ("core", "clk", "smp", "st", "seq")
+SPLIT_AGREE = 0.01
+
+
+def power_split(t, d, vdd, t0, t1):
+    """Supply power over [t0, t1] in mW, total and by block. ngspice's source current flows from + to - through
+    the source: the supply VDD (vdd to 0) reads negative while it delivers, each block's zero-volt source (vdd
+    to the block's VDD) positive while its block draws. The blocks must add up to the total within
+    SPLIT_AGREE."""
+    total = -mean_over(t, d["idd"], t0, t1) * vdd * 1e3
+    parts = {b: mean_over(t, d["i_" + b], t0, t1) * vdd * 1e3 for b in BLOCKS}
+    if not total > 0:
+        raise MeasureError(f"supply power {total:.4g} mW is not positive")
+    if abs(sum(parts.values()) - total) > SPLIT_AGREE * total:
+        raise MeasureError(f"the blocks' power adds up to {sum(parts.values()):.4g} mW, the supply's is {total:.4g} mW")
+    out = {"power_mw": total}
+    for b, v in parts.items():
+        # the small blocks in uW, so that their figures keep their size in the table
+        out.update({f"power_{b}_mw": v} if b in ("core", "clk") else {f"power_{b}_uw": v * 1e3})
+    out["stack_ua"] = parts["core"] / vdd * 1e3
+    return out
+
+
 def tran_figures(d, vdd):
-    """Figures of the tran bench from its record d (time, p2, p1e, outp, outn, inp, inn, vcmi, vctrl, idd, vp, vn)."""
+    """Figures of the tran bench from its record d (time, p2, p1e, outp, outn, inp, inn, vcmi, vctrl, idd, vp, vn,
+    and each block's supply current i_core, i_clk, i_smp, i_st, i_seq)."""
     t = d["time"]
     hs = holds(t, d["p2"], vdd)
     durations = [f - r for r, _, f in hs]
@@ -173,7 +212,7 @@ def tran_figures(d, vdd):
     g_pos, g_neg = fin_c / vin_c, fin_d / vin_d
     if a < 9:
         raise MeasureError("need ten regular cycles for the power")
-    power = -mean_over(t, d["idd"], hs[a - 9][0], hs[b][0]) * vdd * 1e3
+    power = power_split(t, d, vdd, hs[a - 9][0], hs[b][0])
     ocm = [value_at(t, (d["outp"] + d["outn"]) / 2 - d["vcmi"], hs[i][0] + READ_NS * 1e-9) for i in (a, b)]
     t_read = hs[a][0] + READ_NS * 1e-9
     slope = np.abs(np.gradient(od, t))
@@ -184,7 +223,6 @@ def tran_figures(d, vdd):
         "gain": (g_pos + g_neg) / 2,
         "gain_pos": g_pos,
         "gain_neg": g_neg,
-        "power_mw": power,
         "read_margin_ns": min(hs[i][1] - hs[i][0] - READ_NS * 1e-9 for i in (a, b)) * 1e9,
         "p2_width_ns": min(hs[i][2] - hs[i][0] for i in (a, b)) * 1e9,
         "ocm_err_mv": max(ocm, key=abs) * 1e3,
@@ -192,6 +230,7 @@ def tran_figures(d, vdd):
         "vcr_p_drop_mv": (vdd - value_at(t, d["vp"], t_read)) * 1e3,
         "vcr_n_drop_mv": value_at(t, d["vn"], t_read) * 1e3,
         "slew_v_per_ns": float(np.max(slope[early])) * 1e-9 if np.any(early) else float("nan"),
+        **power,
     }
 
 
@@ -252,15 +291,31 @@ def startup_figures(d, vdd, ramp_end):
 
 # ---------------------------------------------------------------- selftest
 
+DRIFT_HOLDS = 6
+
+
+def vctrl_drift_pct(t, ckd, vctrl, vdd, t_test):
+    """VCTRL's spread over the last DRIFT_HOLDS hold ends before t_test, relative to the last, in %. Hold ends
+    are CKD's falls that follow a rise (CKD is the buffered P2), read 50 ps before the fall."""
+    ends = [f for _, _, f in holds(t, ckd, vdd) if f < t_test]
+    if len(ends) < DRIFT_HOLDS:
+        raise MeasureError(f"only {len(ends)} hold ends before TEST, need {DRIFT_HOLDS}")
+    v = np.array([value_at(t, vctrl, te - 0.05e-9) for te in ends[-DRIFT_HOLDS:]])
+    if v[-1] <= 0:
+        raise MeasureError(f"VCTRL reads {v[-1]:.4g} V before TEST")
+    return float((v.max() - v.min()) / v[-1] * 100)
+
+
 def selftest_figures(d, vdd):
     t = d["time"]
     test_rise = crossings(t, d["test"], 0.5 * vdd, "rise")
     if len(test_rise) != 1:
         raise MeasureError(f"TEST must rise once, rose {len(test_rise)} times")
+    drift = vctrl_drift_pct(t, d["ckd"], d["vctrl"], vdd, test_rise[0])
     done_rise = crossings(t, d["done"], 0.5 * vdd, "rise")
     done_rise = done_rise[done_rise > test_rise[0]]
     ckd = crossings(t, d["ckd"], 0.5 * vdd, "rise")
-    out = {"vctrl_mv": value_at(t, d["vctrl"], test_rise[0]) * 1e3}
+    out = {"vctrl_mv": value_at(t, d["vctrl"], test_rise[0]) * 1e3, "vctrl_drift_pct": drift}
     if len(done_rise) == 0:
         out.update({"done_cycles": float(np.sum(ckd > test_rise[0])) + 1, "pass_ok": 0})
         out["done_seen"] = 0
@@ -321,6 +376,19 @@ def phase_margin(f, t):
     return margin, fc
 
 
+NO_CROSSING_PM = 180.0
+
+
+def margin_or_no_crossing(f, t):
+    """phase_margin(f, t), except for a loop whose gain stays below 1 over the whole band: it has no unity-gain
+    crossing and cannot oscillate whatever its phase, so its margin reads NO_CROSSING_PM and its unity-gain
+    frequency None. A gain that starts below 1 and rises above it is not such a loop and fails."""
+    mag = np.abs(t)
+    if np.all(mag < 1):
+        return NO_CROSSING_PM, None
+    return phase_margin(f, t)
+
+
 def log_figure(text, name):
     m = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, flags=re.M)
     if not m:
@@ -328,20 +396,46 @@ def log_figure(text, name):
     return float(m[-1])
 
 
+A0_FS_MIN_SWING_V = 0.2
+
+
+def held_gain_figures(od_pos, id_pos, od_neg, id_neg):
+    """Open-loop gain of the amplifier between a held +FS and a held -FS sample: od is OUTP - OUTN, id is
+    AIN - AIP, in volts. The amplifier inverts (AIN drives OUTP), so the gain is -delta od / delta id."""
+    if not od_pos - od_neg > A0_FS_MIN_SWING_V:
+        raise MeasureError(f"held outputs +FS {od_pos:.4g} V and -FS {od_neg:.4g} V are not a full-scale pair "
+                           f"of the right sign")
+    if id_pos == id_neg:
+        raise MeasureError("the summing nodes did not move between the two held samples")
+    a = -(od_pos - od_neg) / (id_pos - id_neg)
+    if not a > 0:
+        raise MeasureError(f"held gain {a:.4g}: the summing nodes move with the output (sign swapped)")
+    return 20 * math.log10(a)
+
+
 def ac_figures(d, log_text):
     op_err = log_figure(log_text, "op_err_mv")
     if not op_err <= OP_ERR_MAX_MV:
         raise MeasureError(f"operating point differs from the transient by {op_err:.3g} mV (> {OP_ERR_MAX_MV} mV)")
+    op_trk = log_figure(log_text, "op_track_err_mv")
+    if not op_trk <= OP_ERR_MAX_MV:
+        raise MeasureError(f"track operating point differs from the transient by {op_trk:.3g} mV "
+                           f"(> {OP_ERR_MAX_MV} mV)")
+    held = [log_figure(log_text, f"hold_{q}_{w}_mv") * 1e-3 for w in ("pos", "neg") for q in ("od", "id")]
     f = d["time"]
     c = {k: d[k + "_re"] + 1j * d[k + "_im"] for k in
          ("dm_vu", "dm_iu", "dm_vx", "dm_ix", "cm_vu", "cm_iu", "cm_vx", "cm_ix", "aol")}
     tdm = loop_gain(c["dm_vu"], c["dm_ix"])
     tcm = loop_gain(c["cm_vu"], c["cm_ix"])
+    ttk = loop_gain(d["tk_vu_re"] + 1j * d["tk_vu_im"], d["tk_ix_re"] + 1j * d["tk_ix_im"])
     pm, fc = phase_margin(f, tdm)
     cpm, cfc = phase_margin(f, tcm)
+    tpm, tfc = margin_or_no_crossing(f, ttk)
     a0 = abs(c["aol"][0])
-    return {
-        "gain_db": 20 * math.log10(a0),
+    gain_db = 20 * math.log10(a0)
+    a0_fs_db = held_gain_figures(*held)
+    out = {
+        "gain_db": gain_db,
         "pm_deg": pm,
         "cm_pm_deg": cpm,
         "loop_gain_db": 20 * math.log10(abs(tdm[0])),
@@ -349,22 +443,30 @@ def ac_figures(d, log_text):
         "f_unity_mhz": fc / 1e6,
         "cm_loop_gain_db": 20 * math.log10(abs(tcm[0])),
         "cm_f_unity_mhz": cfc / 1e6,
+        "cm_track_pm_deg": tpm,
+        "cm_track_loop_gain_db": 20 * math.log10(abs(ttk[0])),
     }
+    if tfc is not None:
+        out["cm_track_f_unity_mhz"] = tfc / 1e6
+    out["a0_fs_db"] = a0_fs_db
+    out["a0_check_db"] = abs(gain_db - a0_fs_db)
+    return out
 
 
 # ---------------------------------------------------------------- main
 
 COLUMNS = {
-    "tran": {"p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
-             "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(xth.vctrl)", "idd": "i(vdd)",
-             "vp": "v(xth.vp)", "vn": "v(xth.vn)"},
+    "tran": {"p2": "v(p2)", "p1e": "v(p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
+             "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(vctrl)", "idd": "i(vdd)",
+             "vp": "v(vp)", "vn": "v(vn)", "i_core": "i(vscore)", "i_clk": "i(vsclk)", "i_smp": "i(vssmp)",
+             "i_st": "i(vsst)", "i_seq": "i(vsseq)"},
     "startup": {"p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
                 "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(xth.vctrl)"},
     "selftest": {"test": "v(test)", "done": "v(done)", "pass": "v(pass)", "fail": "v(fail)",
                  "ckd": "v(xth.ckd)", "vctrl": "v(xth.vctrl)"},
     "offset": {"p2": "v(xth.p2)", "outp": "v(outp)", "outn": "v(outn)", "vctrl": "v(xth.vctrl)"},
     "ac": {f"{k}_{part}": f"{'real' if part == 're' else 'imag'}({k})"
-           for k in ("dm_vu", "dm_iu", "dm_vx", "dm_ix", "cm_vu", "cm_iu", "cm_vx", "cm_ix", "aol")
+           for k in ("dm_vu", "dm_iu", "dm_vx", "dm_ix", "cm_vu", "cm_iu", "cm_vx", "cm_ix", "aol", "tk_vu", "tk_ix")
            for part in ("re", "im")},
 }
 

@@ -28,7 +28,11 @@ def trapezoid(t, windows, high, edge=0.1 * NS):
     return v
 
 
-def tran_record(tau_pos=1.5 * NS, tau_neg=1.5 * NS, g=0.97, swap=False, idd=-100e-6, stretched=2, g_neg=None):
+SPLIT = {"i(vscore)": 0.55, "i(vsclk)": 0.35, "i(vssmp)": 0.06, "i(vsst)": 0.03, "i(vsseq)": 0.01}
+
+
+def tran_record(tau_pos=1.5 * NS, tau_neg=1.5 * NS, g=0.97, swap=False, idd=-100e-6, stretched=2, g_neg=None,
+                split=None):
     """The tran schedule: 12 regular cycles, then `stretched` holds of 70 ns; the held output settles
     exponentially from 0 (outputs equalised in track) to g * sampled input, with one tau per polarity."""
     t = np.arange(0, 410 * NS, 0.01 * NS)
@@ -50,11 +54,14 @@ def tran_record(tau_pos=1.5 * NS, tau_neg=1.5 * NS, g=0.97, swap=False, idd=-100
     if swap:
         od = -od
     cols = {
-        "v(xth.p2)": p2, "v(xth.p1e)": p1e, "v(outp)": VCM + od / 2, "v(outn)": VCM - od / 2,
+        "v(p2)": p2, "v(p1e)": p1e, "v(outp)": VCM + od / 2, "v(outn)": VCM - od / 2,
         "v(inp)": VCM + vin / 2, "v(inn)": VCM - vin / 2, "v(vcmi)": np.full_like(t, VCM),
-        "v(xth.vctrl)": np.full_like(t, 1.0), "i(VDD)": np.full_like(t, idd),
-        "v(xth.vp)": np.full_like(t, VDD - 0.1), "v(xth.vn)": np.full_like(t, 0.08),
+        "v(vctrl)": np.full_like(t, 1.0), "i(VDD)": np.full_like(t, idd),
+        "v(vp)": np.full_like(t, VDD - 0.1), "v(vn)": np.full_like(t, 0.08),
     }
+    # each block's zero-volt source carries its share of the supply's current, with the opposite sign
+    for name, share in (split or SPLIT).items():
+        cols[name] = np.full_like(t, -idd * share)
     return t, cols
 
 
@@ -109,6 +116,36 @@ def test_tran_swapped_outputs_give_a_negative_gain(tmp_path):
 
 def test_tran_power_of_a_doubled_current_doubles(tmp_path):
     assert tran_figs(tmp_path, idd=-200e-6)["power_mw"] == pytest.approx(0.36, rel=1e-3)
+
+
+def test_tran_power_split_by_block(tmp_path):
+    f = tran_figs(tmp_path, idd=-200e-6)  # 0.36 mW in all
+    assert f["power_core_mw"] == pytest.approx(0.55 * 0.36, rel=1e-3)
+    assert f["power_clk_mw"] == pytest.approx(0.35 * 0.36, rel=1e-3)
+    assert f["power_smp_uw"] == pytest.approx(0.06 * 360, rel=1e-3)
+    assert f["power_st_uw"] == pytest.approx(0.03 * 360, rel=1e-3)
+    assert f["power_seq_uw"] == pytest.approx(0.01 * 360, rel=1e-3)
+    assert f["stack_ua"] == pytest.approx(0.55 * 200, rel=1e-3)
+
+
+def test_tran_power_split_that_misses_a_block_fails(tmp_path):
+    split = dict(SPLIT, **{"i(vsclk)": 0.0})
+    with pytest.raises(gm.MeasureError, match="adds up"):
+        tran_figs(tmp_path, split=split)
+
+
+def test_tran_power_split_with_a_reversed_source_fails(tmp_path):
+    # a block source read with the supply's sign (a block that would deliver power) breaks the sum
+    split = dict(SPLIT, **{"i(vscore)": -0.55})
+    with pytest.raises(gm.MeasureError, match="adds up"):
+        tran_figs(tmp_path, split=split)
+
+
+def test_tran_missing_block_current_fails(tmp_path):
+    t, cols = tran_record()
+    del cols["i(vsst)"]
+    with pytest.raises(gm.MeasureError, match="no column"):
+        gm.load("tran", write(tmp_path / "tran.dat", t, cols))
 
 
 def test_tran_without_stretched_holds_fails(tmp_path):
@@ -208,10 +245,11 @@ def test_alive_check_needs_both_polarities():
 
 # ------------------------------------------------------------------ selftest
 
-def selftest_record(done_edge=10, pass_high=True, done=True):
+def selftest_record(done_edge=10, pass_high=True, done=True, vctrl=None, test_rise=155 * NS):
+    """CKD high 1-10 ns of each 20 ns cycle (the holds), TEST rising mid-track after seven holds; VCTRL a
+    function of time (constant 1.06 V unless given)."""
     t = np.arange(0, 400 * NS, 0.02 * NS)
     ckd_windows = [(20 * k * NS + 1 * NS, 20 * k * NS + 10 * NS) for k in range(20)]
-    test_rise = 50 * NS
     edges = [a for a, _ in ckd_windows if a > test_rise]
     t_done = edges[done_edge - 1] + 0.35 * NS
     cols = {
@@ -220,7 +258,7 @@ def selftest_record(done_edge=10, pass_high=True, done=True):
         "v(pass)": trapezoid(t, [(t_done, 1)], VDD) if pass_high else np.zeros_like(t),
         "v(fail)": np.zeros_like(t) if pass_high else trapezoid(t, [(t_done, 1)], VDD),
         "v(xth.ckd)": trapezoid(t, ckd_windows, VDD),
-        "v(xth.vctrl)": np.full_like(t, 1.06),
+        "v(xth.vctrl)": np.full_like(t, 1.06) if vctrl is None else vctrl(t),
     }
     return t, cols
 
@@ -237,6 +275,39 @@ def test_selftest_counts_edges_to_done_and_reads_pass(tmp_path):
     assert f["vctrl_mv"] == pytest.approx(1060)
 
 
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_selftest_vctrl_drift_of_a_known_settling_loop(tmp_path, sign):
+    # VCTRL settling from either side with a one-cycle time constant; the last six hold ends before TEST
+    # (155 ns) are at 50, 70, ..., 150 ns, read 50 ps early
+    def v(t):
+        return 1.06 - sign * 0.1 * np.exp(-t / (20 * NS))
+    f = selftest_figs(tmp_path, vctrl=v)
+    first, last = v(49.95 * NS), v(149.95 * NS)
+    assert f["vctrl_drift_pct"] == pytest.approx(abs(last - first) / last * 100, rel=0.01)
+    assert 0.7 < f["vctrl_drift_pct"] < 0.85
+
+
+def test_selftest_drift_of_a_settled_loop_is_zero_and_its_vctrl_reads_in_mv(tmp_path):
+    f = selftest_figs(tmp_path)
+    assert f["vctrl_drift_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert f["vctrl_mv"] == pytest.approx(1060)
+
+
+def test_selftest_drift_takes_the_spread_not_the_ends(tmp_path):
+    # a ringing VCTRL that ends where it was five cycles before still drifts: 20 mV peak in the window
+    def v(t):
+        return 1.0 + 0.02 * np.exp(-((t - 100 * NS) / (15 * NS)) ** 2)
+    f = selftest_figs(tmp_path, vctrl=v)
+    samples = [v((50 + 20 * k - 0.05) * NS) for k in range(6)]
+    assert f["vctrl_drift_pct"] == pytest.approx((max(samples) - min(samples)) / samples[-1] * 100, rel=1e-3)
+    assert f["vctrl_drift_pct"] > 1.2
+
+
+def test_selftest_with_test_too_early_fails(tmp_path):
+    with pytest.raises(gm.MeasureError, match="hold ends before TEST"):
+        selftest_figs(tmp_path, test_rise=75 * NS)
+
+
 def test_selftest_fail_flag_reads_as_not_passed(tmp_path):
     f = selftest_figs(tmp_path, done_edge=7, pass_high=False)
     assert f["done_cycles"] == 7
@@ -247,7 +318,7 @@ def test_selftest_without_done_counts_past_the_record(tmp_path):
     f = selftest_figs(tmp_path, done=False)
     assert f["pass_ok"] == 0
     assert f["done_seen"] == 0
-    assert f["done_cycles"] > 15
+    assert f["done_cycles"] == 13  # the 12 CKD edges left in the record after TEST, plus one
 
 
 # ------------------------------------------------------------------ offset
@@ -257,7 +328,8 @@ def test_offset_reads_the_third_hold_in_mv(tmp_path):
     # the offset bench's output difference is constant: +3 mV everywhere
     cols["v(outp)"] = np.full_like(t, VCM + 0.0015)
     cols["v(outn)"] = np.full_like(t, VCM - 0.0015)
-    keep = {k: cols[k] for k in ("v(xth.p2)", "v(outp)", "v(outn)", "v(xth.vctrl)")}
+    keep = {"v(xth.p2)": cols["v(p2)"], "v(outp)": cols["v(outp)"], "v(outn)": cols["v(outn)"],
+            "v(xth.vctrl)": cols["v(vctrl)"]}
     d = gm.load("offset", write(tmp_path / "offset.dat", t, keep))
     assert gm.offset_figures(d, VDD)["offset_mv"] == pytest.approx(3.0, abs=1e-6)
 
@@ -331,3 +403,119 @@ def test_ac_figures_refuse_an_operating_point_off_the_transient(tmp_path):
         gm.ac_figures(rec, "op_err_mv = 2.5\n")
     with pytest.raises(gm.MeasureError, match="no 'op_err_mv"):
         gm.ac_figures(rec, "nothing here\n")
+
+
+def probe_pair(t, ti=1e6):
+    """Voltage- and current-injection records (vu, ix) of a probe whose loop gain is exactly t: the current
+    injection reads a large Ti, and Tv is solved from Middlebrook's combination so that T = t."""
+    tv = (t * (ti + 2) + 1) / (ti - t)
+    return -1 / (tv + 1), np.full_like(t, -ti / (ti + 1))
+
+
+def ac_record(f, t_dm, t_cm, t_tk, aol):
+    rec = {"time": f}
+    vu, ix = probe_pair(t_dm)
+    cvu, cix = probe_pair(t_cm)
+    kvu, kix = probe_pair(t_tk)
+    for k, v in (("dm_vu", vu), ("dm_ix", ix), ("cm_vu", cvu), ("cm_ix", cix), ("tk_vu", kvu), ("tk_ix", kix),
+                 ("dm_iu", vu), ("dm_vx", vu), ("cm_iu", vu), ("cm_vx", vu), ("aol", aol)):
+        rec[k + "_re"] = np.real(v) * np.ones_like(f)
+        rec[k + "_im"] = np.imag(v) * np.ones_like(f)
+    return rec
+
+
+def ac_log(op=0.1, op_track=0.3, od=(482.9, -482.9), idd=(-8.544, 8.544)):
+    return (f"op_err_mv = {op}\nop_track_err_mv = {op_track}\n"
+            f"hold_od_pos_mv = {od[0]}\nhold_id_pos_mv = {idd[0]}\n"
+            f"hold_od_neg_mv = {od[1]}\nhold_id_neg_mv = {idd[1]}\n")
+
+
+def ac_known(f=None):
+    f = np.logspace(4, 10, 1200) if f is None else f
+    t_dm = single_pole(30, 10e6, f)
+    t_cm = single_pole(25, 5e6, f)
+    t_tk = single_pole(10, 5e6, f) / (1 + 1j * f / 50e6)  # second pole at the crossover: ~52 deg
+    return f, ac_record(f, t_dm, t_cm, t_tk, np.full_like(f, -60.0))
+
+
+def test_ac_track_loop_known_margin_and_a0_check():
+    f, rec = ac_known()
+    out = gm.ac_figures(rec, ac_log())
+    assert out["pm_deg"] == pytest.approx(90 + math.degrees(math.atan(1 / 30)), abs=0.3)
+    assert out["cm_track_loop_gain_db"] == pytest.approx(20.0, abs=0.01)
+    fc = 50e6 * math.sqrt((math.sqrt(5) - 1) / 2)  # as in the two-pole test: first pole at T0 * fp = crossover
+    assert out["cm_track_f_unity_mhz"] == pytest.approx(fc / 1e6, rel=0.02)
+    exact = 180 - math.degrees(math.atan(fc / 5e6)) - math.degrees(math.atan(fc / 50e6))
+    assert out["cm_track_pm_deg"] == pytest.approx(exact, abs=0.5)
+    assert out["gain_db"] == pytest.approx(20 * math.log10(60), abs=1e-6)
+    a0_fs = 20 * math.log10(965.8 / 17.088)
+    assert out["a0_fs_db"] == pytest.approx(a0_fs, abs=1e-6)
+    assert out["a0_check_db"] == pytest.approx(20 * math.log10(60) - a0_fs, abs=1e-6)
+
+
+def test_ac_track_loop_in_positive_feedback_reads_no_margin():
+    f = np.logspace(4, 10, 400)
+    rec = ac_record(f, single_pole(30, 10e6, f), single_pole(25, 5e6, f), -single_pole(10, 5e6, f),
+                    np.full_like(f, -60.0))
+    assert gm.ac_figures(rec, ac_log())["cm_track_pm_deg"] <= 1
+
+
+def test_ac_refuses_a_track_op_off_the_transient():
+    _, rec = ac_known()
+    with pytest.raises(gm.MeasureError, match="track operating point"):
+        gm.ac_figures(rec, ac_log(op_track=2.5))
+    with pytest.raises(gm.MeasureError, match="op_track_err_mv"):
+        gm.ac_figures(rec, ac_log().replace("op_track_err_mv", "op_trk"))
+
+
+def test_ac_a0_check_is_a_magnitude_either_way():
+    # the held gain above the ac gain: 20 log10(70) against 60 from the held values 700 mV / 10 mV
+    _, rec = ac_known()
+    out = gm.ac_figures(rec, ac_log(od=(350.0, -350.0), idd=(-5.0, 5.0)))
+    assert out["a0_fs_db"] == pytest.approx(20 * math.log10(70), abs=1e-6)
+    assert out["a0_check_db"] == pytest.approx(20 * math.log10(70 / 60), abs=1e-6)
+
+
+def test_held_gain_of_known_values():
+    assert gm.held_gain_figures(0.48, -0.0096, -0.48, 0.0096) == pytest.approx(20 * math.log10(50), abs=1e-9)
+    # half the summing-node swing: twice the gain, +6 dB
+    assert gm.held_gain_figures(0.48, -0.0048, -0.48, 0.0048) == pytest.approx(20 * math.log10(100), abs=1e-9)
+
+
+def test_held_gain_with_a_swapped_sign_fails():
+    with pytest.raises(gm.MeasureError, match="sign swapped"):
+        gm.held_gain_figures(0.48, 0.0096, -0.48, -0.0096)
+    with pytest.raises(gm.MeasureError, match="full-scale pair"):
+        gm.held_gain_figures(-0.48, 0.0096, 0.48, -0.0096)
+
+
+def test_held_gain_needs_moving_summing_nodes_and_a_full_scale_pair():
+    with pytest.raises(gm.MeasureError, match="did not move"):
+        gm.held_gain_figures(0.48, 0.001, -0.48, 0.001)
+    with pytest.raises(gm.MeasureError, match="full-scale pair"):
+        gm.held_gain_figures(0.05, -0.001, -0.05, 0.001)
+
+
+def test_ac_without_held_values_fails():
+    _, rec = ac_known()
+    with pytest.raises(gm.MeasureError, match="hold_id_neg_mv"):
+        gm.ac_figures(rec, ac_log().replace("hold_id_neg_mv = 8.544\n", ""))
+    with pytest.raises(gm.MeasureError, match="hold_od_pos_mv"):
+        gm.ac_figures(rec, ac_log().replace("hold_od_pos_mv = 482.9", "hold_od_pos_mv = nan"))
+
+
+def test_track_loop_below_one_everywhere_has_no_crossing():
+    f = np.logspace(4, 10, 400)
+    rec = ac_record(f, single_pole(30, 10e6, f), single_pole(25, 5e6, f), single_pole(0.8, 5e6, f),
+                    np.full_like(f, -60.0))
+    out = gm.ac_figures(rec, ac_log())
+    assert out["cm_track_pm_deg"] == 180.0
+    assert out["cm_track_loop_gain_db"] == pytest.approx(20 * math.log10(0.8), abs=0.01)
+    assert "cm_track_f_unity_mhz" not in out
+
+
+def test_track_loop_that_rises_above_one_fails():
+    f = np.logspace(4, 10, 400)
+    t = 0.5 * (1 + 1j * f / 1e6) / (1 + 1j * f / 1e8)  # 0.5 at DC, 50 at high frequency
+    with pytest.raises(gm.MeasureError, match="not above 1"):
+        gm.margin_or_no_crossing(f, t)
