@@ -2,11 +2,11 @@
 *
 * Set state: VCTRL preset near its settled value, then normal mode with the input at VCMI until VCTRL has
 * settled: eight cycles, the loop's own pull-in (three cycles) and the five cycles over which the drift is
-* judged. TEST rises at 165 ns (mid-track). The
-* sequencer ties the input to VCMI, judges VCTRL's window, steps the test capacitor, judges the step's sign
-* and size, and raises PASS or FAIL, then DONE. scripts/guash_measure.py selftest prints done_cycles (CKD
-* edges from TEST rising to DONE), pass_ok (PASS high and FAIL low 1 ns after DONE), VCTRL in mV when TEST
-* rises, and vctrl_drift_pct: VCTRL's spread over the last six hold ends before TEST (five cycles), relative.
+* judged. TEST rises at 165 ns (mid-track). The sequencer ties the input to VCMI, judges VCTRL's window,
+* steps the test capacitor, judges the step's sign and size, and raises PASS or FAIL, then DONE.
+* scripts/guash_measure.py selftest prints done_cycles (CKD edges from TEST rising to DONE), pass_ok (PASS
+* high and FAIL low 1 ns after DONE), VCTRL in mV when TEST rises, and vctrl_drift_pct: VCTRL's spread over
+* the last six hold ends before TEST (five cycles), relative.
 
 VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc
@@ -22,9 +22,9 @@ VTS test_s 0 PWL(0 0 165n 0 165.1n {vdd})
 * capacitors then start from the track state that belongs to VPRE. (Opened at 0.5 ns, in the middle of the
 * first track, it let the outputs' settling from the initial operating point drag VCTRL 240 mV low at ff_hot.)
 * VPRE follows the settled VCTRL of today's sizes over supply and temperature (ac's hold op, schematic: 751,
-* 974, 1002, 1000, 1264 mV at ss_cold, tt, ss_hot, ff_cold, ff_hot; this line within 0.9 % of each). From a
-* preset 12-18 % off, ff_hot needed ten cycles to settle within 1 % (scratch run): a stale preset shows as
-* vctrl_drift_pct, which the own row selftest_settled judges.
+* 974, 1002, 1000, 1264 mV at ss_cold, tt, ss_hot, ff_cold, ff_hot; this line within 0.9 % of each). From
+* the old preset of 0.52 VDD (18 % low at ff_hot) VCTRL took six cycles to come within 1 % there (scratch
+* run): a stale preset shows as vctrl_drift_pct, which the own row selftest_settled judges.
 BPRE vpre 0 V = 0.977 + 0.711 * ({vdd} - 1.8) + 1.56e-3 * (temper - 27)
 VPRS prs 0 PWL(0 1 9.5n 1 9.6n 0)
 .model presw sw vt=0.5 vh=0.1 ron=1 roff=1e15

@@ -11,7 +11,8 @@
 * on its own zero-volt source from the bench supply (VDD, whose current stays the total): the core (the
 * amplifier's stack; the CMFB's wells), the clock generator (with the switches' gate charge), the sampler
 * (the test capacitor's driver), the self-test (idle) and the sequencer's pin buffers. The measurement prints
-* each block's power over the same 10 regular cycles as power_mw, and the stack current.
+* each block's power over the same 10 regular cycles as power_mw, and the stack current. The connections are
+* guash_th's (spice/guash_th.spice), with VCTRL and VCTRLG joined as there: keep them in step.
 
 VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc

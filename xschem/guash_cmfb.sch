@@ -13,7 +13,8 @@ Fixed point: VCTRL - VCMI = Vo_track - Vo_hold. With the inputs at VCMI in track
 (1 + A*beta) times the hold error Vo_hold - VCMI, so the hold common mode lands within (VCTRL - VCMI)/(A*beta) of VCMI.
 Sign: Vo high -> VCTRL up -> MVP weaker, MVN stronger -> Vo down: negative feedback in both phases.
 In track the island (VCTRL, both control plates) is also a continuous loop through the amplifier's common-mode
-gain: single pole at the outputs, stable.
+gain (design review R2): broken at VCTRL/VCTRLG in ac (cm_track_pm_deg, schematic), loop gain 1.6 (ff_hot) to
+26 dB (ss_cold), unity gain 31-87 MHz, phase margin 84 deg (ss_cold) or more at the five corners.
 No dead state from all nodes at 0 V: with VCTRL = 0 both outputs sit at VDD in both phases, so Vo_track = Vo_hold
 and each cycle pulls VCTRL towards VCMI, where the amplifier conducts and the loop takes over.} -700 -700 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -200 0 0 {name=CCMP W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
