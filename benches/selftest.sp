@@ -21,11 +21,11 @@ VTS test_s 0 PWL(0 0 165n 0 165.1n {vdd})
 * initial operating point and the first track, and opens at 9.5 ns, before the first hold: the CMFB
 * capacitors then start from the track state that belongs to VPRE. (Opened at 0.5 ns, in the middle of the
 * first track, it let the outputs' settling from the initial operating point drag VCTRL 240 mV low at ff_hot.)
-* VPRE follows the settled VCTRL of today's sizes over supply and temperature (ac's hold op, schematic: 751,
-* 974, 1002, 1000, 1264 mV at ss_cold, tt, ss_hot, ff_cold, ff_hot; this line within 0.9 % of each). From
+* VPRE follows the settled VCTRL of today's sizes over supply and temperature (ac's hold op, schematic: 729,
+* 857, 849, 900, 1033 mV at ss_cold, tt, ss_hot, ff_cold, ff_hot; this line within 0.9 % of each). From
 * the old preset of 0.52 VDD (18 % low at ff_hot) VCTRL took six cycles to come within 1 % there (scratch
 * run): a stale preset shows as vctrl_drift_pct, which the own row selftest_settled judges.
-BPRE vpre 0 V = 0.977 + 0.711 * ({vdd} - 1.8) + 1.56e-3 * (temper - 27)
+BPRE vpre 0 V = 0.864 + 0.495 * ({vdd} - 1.8) + 0.76e-3 * (temper - 27)
 VPRS prs 0 PWL(0 1 9.5n 1 9.6n 0)
 .model presw sw vt=0.5 vh=0.1 ron=1 roff=1e15
 SPRE vpre xth.vctrl prs 0 presw

@@ -76,3 +76,46 @@ detail; the main ones are repeated here.
 13. **Sequencer:** the 0.3/0.7 VDD band on CKD made every edge 0 -> X -> 1, two rising edges in Verilog, and the
    sequence ran twice as fast; CKD and TEST now have one threshold at VDD/2. A latch output stuck at VDD/2
    passed through two buffer inverters as a clean level; the bridges now read the pins themselves.
+
+## Corners, mismatch and the drawn core
+
+Runs here are `signoff sim ... --schematic` (the core's schematic netlist, before its redrawing) unless said;
+the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
+
+14. **Gain spread 4.46 dB over the five corners** (goal 3 dB): 36.45 dB at ss_cold, 31.99 dB at ff_hot (`ac`).
+   Cause: the self-biased stack fixes the trip point, not the current (70 -> 511 uA); the PMOS inverter device
+   ran at gm/Id 3.2 at ff_hot against 10.4 at ss_cold (`stack`, the sizing run of this work), so its gm/gds fell
+   from 49 to 23. The VCRs cannot take the extra headroom: each is a triode resistor whose gate drive grows with
+   the corner. Searched outside the project with an amplifier-only deck (ideal CM loop, ten corners and
+   crossings, A0 from gm/gds, the full-scale A0 from a DC sweep), then on the whole circuit. Attempt 1: MN 64/0.27,
+   MP 28/0.85, MVP 40/0.38, MVN 11/0.3 (a wide, short NMOS whose gds is DIBL-dominated, so its gm/gds moves little
+   with inversion; a longer PMOS). Spread 2.83 dB (32.11-34.94 dB, `ac`, five corners), but see 15. Attempt 2
+   added the neutralising capacitors (15) and failed on speed (16). Attempt 3, kept: MN 56/0.27, MP 40/0.85,
+   neutralising capacitors 3.0 x 3.0 um: spread 2.59 dB (32.10-34.69 dB, `ac`, five corners), the loop's unity
+   gain at ss_cold 178 -> 206 MHz, the full-scale A0 within 0.87 dB of ac's at ff_hot.
+15. **Gain error 6.3 % at tt and 7.6 % at ff_hot** (limit 6 %) with attempt 1 (`tran`, tt and ff_hot). Cause:
+   the inverters' gate-drain capacitance (about 20 fF a side with 92 um of device width) sits in parallel with
+   Cs: it holds the track's charge and gives back none of the sample, a gain error of Cgd/Cs on top of
+   1/(A*beta). Found by the held +-FS values of `ac` (500 mV in, 470 mV out, with only 9 mV on the summing
+   nodes). Fix: a 3 x 3 um MIM from each summing node to the other inverter's output, whose charge cancels
+   Cgd's; gain error 2.3 % at tt and 3.9 % at ff_hot with 3.3 x 3.3 um units (`tran`).
+16. **Settling error 0.21 % at the sf crossing** (1.62 V, -40 C; limit 0.2 %) with attempt 2 (`tran` at
+   sf_cold_lv, crossings). Cause: with the wide NMOS the loop had to throttle the NMOS through its VCR (216 mV
+   across MVN there) to meet the weak PMOS at the trip point; the stack ran on 45 uA. Fix: MP 28 -> 40 um, so the
+   PMOS side meets the NMOS with less drop: 60 uA, settling 0.076 % (`tran`, sf_cold_lv).
+17. **Hold common mode -37 mV at ff_hot** (row +-30 mV; margin goal +-20 mV) with attempt 3 (`ac` op). Cause: the
+   hold common mode is the charge left on the summing nodes by the switches (e = -q/Cs), plus (VCTRL -
+   VCMI)/(A*beta): the old stack's VCTRL sat 0.33 V above VCMI at ff_hot, whose term (+37 mV) had hidden the
+   injection there. Each lever moves ff_hot about twice as much as ss_cold (1.98 V against 1.62 V of gate
+   drive), so the two ends stay about 54 mV apart. Tried (`ac` op, ss_cold / ff_hot): bottom-plate TG 50/60
+   +46/-2 mV; 30/90 +26/-50; CMFB TG1-TG2 p 2 -> 1 um +30/-28; TG3-TG4 p 2 -> 1 um +29/-35; all four at 0.42 um
+   +31/-20; CMFB capacitors doubled +31/-20 (no effect: the loop's state is not the source). Kept: bottom-plate
+   TG 26/60 and the four CMFB p devices at 0.42 um, +27/-27 mV. The +-20 mV margin is not met, and the ss
+   crossing with low resistors and capacitors reads +31.8 mV (`tran`, ss_cold_rclow): pending
+   `hold_cm_margin`. Next lever: a dummy-switch pair on the summing nodes, clocked opposite, or a bottom-plate
+   switch whose charge does not grow with VDD.
+18. **Offset sigma 2.39 mV against the 2 mV goal** (`offset --samples 30`, tt; 3.03 mV before the resize). The
+   Pelgrom budget (doc/sizing.md) shows why: the amplifier's input offset reaches the held output multiplied by
+   1 + Cp/Cs = 1.5, where Cp is the inverters' own input capacitance, which grows with the area that lowers the
+   offset. Attempt 1 was the resize of 14 (NMOS area 9 -> 15 um^2, PMOS 19 -> 34 um^2). Pending
+   `offset_sigma_goal` with that figure.
