@@ -17,13 +17,16 @@ gain (design review R2): broken at VCTRL/VCTRLG in ac (cm_track_pm_deg, schemati
 26 dB (ss_cold), unity gain 31-87 MHz, phase margin 84 deg (ss_cold) or more at the five corners.
 No dead state from all nodes at 0 V: with VCTRL = 0 both outputs sit at VDD in both phases, so Vo_track = Vo_hold
 and each cycle pulls VCTRL towards VCMI, where the amplifier conducts and the loop takes over.} -700 -700 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -200 0 0 {name=CCMP W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {CCMP 5x5 um (53 fF): 2*CCM against ~0.2 pF of VCR gate moves VCTRL by about a third of its error
-each cycle (start-up in ~10 cycles), while loading each output by only 53 fF next to 300 fF.
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -200 0 0 {name=CCMP W=3.5 L=3.5 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+T {CCMP two 3.5x3.5 um units (54 fF; kit model 2 x (2.0 fF/um2 * 12.25 + 0.19 fF/um * 14) = 54.3 fF, 1 % over the
+former single 5x5 um, 53.8 fF): two units a side so that CCMP and CCMN are drawn as one 2x2 common-centroid quad
+(A B / B A), which matches them against gradients; their mismatch is a common-mode step on VCTRL.
+2*CCM against ~0.2 pF of VCR gate moves VCTRL by about a third of its error each cycle (start-up in ~10 cycles),
+while loading each output by only 54 fF next to 300 fF.
 Metal3 plate (c1) on the output, the low-impedance side, so its substrate parasitic loads no floating node.} -700 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -400 -230 0 0 {name=l1 lab=BP}
 C {devices/lab_pin.sym} -400 -170 0 0 {name=l2 lab=OUTP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=CCMN W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=CCMN W=3.5 L=3.5 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 T {CCMN = CCMP (OUTN side)} -360 20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -400 -30 0 0 {name=l3 lab=BN}
 C {devices/lab_pin.sym} -400 30 0 0 {name=l4 lab=OUTN}
