@@ -1,4 +1,5 @@
-# guash_core: the drawn core of GUASH (guash_amp, guash_cmfb, the two sampling capacitors XCSA/XCSB).
+# guash_core: the drawn core of GUASH (guash_amp, guash_cmfb, the two sampling capacitors XCSA/XCSB and the two
+# neutralising capacitors XCNA/XCNB).
 # Kit device generators only (magic::gencell), placed and wired by hand; no router.
 # Run from the project's root:  make layout
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/guash_core.tcl
@@ -6,10 +7,15 @@
 #
 # Floorplan (y up):
 #   left   : CMFB: clock lines P1 P1B P2 P2B (they enter from the left only), the five TGs (n | p per row),
-#            CCMP/CCMN below them; the vertical net lines BP OUTP BN OUTN VCMI VCTRL beside the TGs.
+#            CCMP/CCMN below them as one 2x2 common-centroid quad of 3.5 um units (A B / B A, mirror-symmetric
+#            about its vertical axis); the vertical net lines BP OUTP OUTN BN VCMI VCTRL beside the TGs, the
+#            first four running on down the quad's middle gap (BP, BN on metal5 there).
 #   middle : the amplifier stack VDD-MVP-VP-(MP1/MP2)-OUT-(MN1/MN2)-VN-MVN-VSS, the VCRs at the ends of the stack;
 #            each inverter pair finger by finger in ABBA order with a shorted dummy finger at both ends;
 #            the gate channel (AIN, AIP) between the n and p rows, away from the clocks.
+#   right  : the AIN/AIP metal4 verticals down to the Cs array, and beside them, below the amplifier's right end,
+#            XCNA (AIN/OUTN, left, mirrored) and XCNB (AIP/OUTP, right): mirror images, top plates on
+#            0.9 um metal4 stubs from the verticals, bottom plates up to their own n-side output bus.
 #   bottom : the Cs array, one row of 2*CS_N unit MIMs in common-centroid order ABBABAAB (A = XCSA: AIN/TA,
 #            B = XCSB: AIP/TB), with a ring of shorted dummy MIMs tied to VSS; all taps go up, the summing
 #            nodes on metal5 lines, the switched plates on metal3 lines.
@@ -17,18 +23,22 @@
 # ---------------------------------------------------------------- sizes
 # Devices: the schematics' sizes (their reasons are beside the devices in xschem/guash_amp.sch and guash_cmfb.sch);
 # a resize is a change of these numbers. The kit generator's w is the width of ONE finger.
-set MN_W 18;  set MN_L 0.5;  set MN_NF 6   ;# MN1, MN2: drawn as 2*NF single fingers W/NF, ABBA, so NF must be even
-set MP_W 24;  set MP_L 0.8;  set MP_NF 6   ;# MP1, MP2: the same; body VP in their own n-well
-set MVN_W 8;  set MVN_L 0.35; set MVN_NF 2 ;# NMOS VCR
-set MVP_W 45; set MVP_L 0.35; set MVP_NF 5 ;# PMOS VCR
+set MN_W 56;  set MN_L 0.27; set MN_NF 8   ;# MN1, MN2: drawn as 2*NF single fingers W/NF (7/0.27), ABBA, so NF must be even
+set MP_W 40;  set MP_L 0.85; set MP_NF 8   ;# MP1, MP2: the same (fingers 5/0.85); body VP in their own n-well
+set MVN_W 11; set MVN_L 0.3;  set MVN_NF 2 ;# NMOS VCR, one kit device (2 fingers of 5.5/0.3)
+set MVP_W 40; set MVP_L 0.38; set MVP_NF 5 ;# PMOS VCR, one kit device (5 fingers of 8/0.38)
 set TGN_W 1;  set TGN_L 0.15; set TGP_W 2; set TGP_L 0.35   ;# TG1-TG4 (guash_cmfb)
 set TG5N_W 2; set TG5P_W 4                                 ;# TG5, the output equaliser
-set CCM_W 5;  set CCM_L 5                                  ;# CCMP, CCMN
-set CS_U 8;   set CS_N 4   ;# Cs unit MIM 8x8 um, 4 units a side: the schematic's 16x16 um area (LVS merges the
-                           ;# four), the fewest units that give each side a common centroid in one row
+set CCM_W 3.5; set CCM_L 3.5   ;# CCMP, CCMN: two units each (MF=2), one 2x2 common-centroid quad A B / B A
+set QG 5.2                     ;# quad: gap between the columns' capm (the two metal5 top-plate lines and the
+                               ;# two metal3 output lines run in it; capm to unrelated metal3 >= 1.34 um)
+set QV 1.6                     ;# quad: gap between the rows' capm (capm to the other row's plate >= 1.34 um)
+set CN_W 3.0; set CN_L 3.0     ;# XCNA, XCNB: neutralising MIMs, right of the amplifier beside the AIN/AIP verticals
+set CS_U 8;   set CS_N 4   ;# Cs unit MIM 8x8 um, 4 units a side (the schematic's W=8 L=8 MF=4): the fewest
+                           ;# units that give each side a common centroid in one row
 set DUM_L 2.5              ;# height of the dummy strips above and below the Cs row
 set DGAP 1.2               ;# plate gap between the Cs row and the dummy strips (2.0 saved only 0.2 fF on AIN)
-set PITCH 1.9              ;# finger pitch of the inverter rows (the wider p finger plus spacing)
+set PITCH 1.9              ;# finger pitch of both inverter rows: the p finger (L 0.85: 1.43 um of diffusion) + 0.47
 set BUS 1.0                ;# pitch of the VN/VP and output buses: 0.7 um between them keeps OUTP-OUTN coupling low
 
 if {$MN_NF != $MP_NF} { error "the n and p inverter rows share their gate stubs: MN_NF must equal MP_NF" }
@@ -108,13 +118,15 @@ proc ringleft {cell} {
       set bx $a; set best [list [expr {($a+$c)/2.0}] $b $d] } }
   return $best
 }
-proc place {cell inst x y} {
+proc place {cell inst x y {orient 0}} {
   select clear
   box 0 0 0 0
-  getcell $cell child 0 0 parent [um $x] [um $y]
+  getcell $cell $orient child 0 0 parent [um $x] [um $y]
   identify $inst
   select clear
 }
+# mirrored left to right about its origin: a child x maps to x_origin - x
+proc placeh {cell inst x y} { place $cell $inst $x $y h }
 
 # ---------------------------------------------------------------- start
 file mkdir build/layout
@@ -280,22 +292,35 @@ set cT5N [mkdev nfet_01v8_lvt w $TG5N_W l $TGN_L nf 1 m 1 guard 1 topc 0 botc 1]
 set cT5P [mkdev pfet_01v8_lvt w $TG5P_W l $TGP_L nf 1 m 1 guard 1 topc 1 botc 0]
 set cCM  [mkdev cap_mim_m3_1 w $CCM_W l $CCM_L nx 1 ny 1]
 
-# CCMP, CCMN side by side under the TGs; each: top plate (capm, metal4) = BP/BN, bottom plate (metal3) = OUTP/OUTN
+# CCMP, CCMN: one 2x2 common-centroid quad under the TGs, A B / B A (A = CCMP: BP/OUTP, B = CCMN: BN/OUTN).
+# The left column is mirrored, so that the quad is symmetric about its vertical axis: the units' via3 strips
+# (bottom plate) face outwards, their top plates inwards. In the middle gap, left to right: BP (metal5),
+# OUTP (metal3), OUTN (metal3), BN (metal5). Each top plate joins its metal5 line through a metal4 tap; the
+# bottom row's taps cross the gap (under the other metal5 line). Each bottom plate joins its metal3 line; the
+# bottom row crosses the other line on metal2.
 lassign [ext $cCM metal3] m3x1 m3y1 m3x2 m3y2
+lassign [ext $cCM mimcap] qc1 qc2 qc3 qc4
 lassign [lindex [rects $cCM mimcapcontact] 0] tcx1 tcy1 tcx2 tcy2
-set cmW [expr {$m3x2 - $m3x1}]
-set xBUN [expr {$xVG - 1.0}]               ;# the net lines, right to left: VCTRL VCMI, then the caps' lines
+set xBUN [expr {$xVG - 1.0}]               ;# the net lines, right to left: VCTRL VCMI, then the quad's lines
 set xVCTRL $xBUN
 set xVCMI  [expr {$xBUN - 0.9}]
-set xCMN [expr {$xVCMI - 1.2 - $m3x2}]      ;# CCMN origin
-set xCMP [expr {$xCMN - $cmW - 1.5}]        ;# CCMP origin
-set yCM  [expr {$yVSS - 0.25 - 1.5 - $m3y2}]
-place $cCM xccmp $xCMP $yCM
-place $cCM xccmn $xCMN $yCM
-set xBP [expr {$xCMP + ($tcx1 + $tcx2)/2.0}];  set xOPl [expr {$xCMP + $m3x2 - 0.6}]
-set xBN [expr {$xCMN + ($tcx1 + $tcx2)/2.0}];  set xONl [expr {$xCMN + $m3x2 - 0.6}]
-set yCMtop [expr {$yCM + $m3y2}]
-
+set xQR0 [expr {$xVCMI - 1.2 - $m3x2}]      ;# right column origin (its plate 1.2 um left of the VCMI line)
+set xQ   [expr {$xQR0 + $qc1 - $QG/2.0}]    ;# the quad's axis
+set xQL0 [expr {$xQ - $QG/2.0 + $qc1}]      ;# left column origin (mirrored)
+set qcy  [expr {($qc2 + $qc4)/2.0}]
+set qh   [expr {$qc4 - $qc2}]
+set yQT  [expr {$yVSS - 0.6 - ($m3y2 - $qcy)}]         ;# top row: capm centre (plate top 0.6 um under the VSS rail)
+set yQB  [expr {$yQT - $qh - $QV}]                      ;# bottom row
+placeh $cCM xccmp_0 $xQL0 [expr {$yQT - $qcy}]
+place  $cCM xccmn_0 $xQR0 [expr {$yQT - $qcy}]
+placeh $cCM xccmn_1 $xQL0 [expr {$yQB - $qcy}]
+place  $cCM xccmp_1 $xQR0 [expr {$yQB - $qcy}]
+set xBP [expr {$xQ - 1.6}];  set xOPl [expr {$xQ - 0.7}]
+set xBN [expr {$xQ + 1.6}];  set xONl [expr {$xQ + 0.7}]
+set yCMtop [expr {$yQT + $qh/2.0}]          ;# the quad's top capm edge
+set yCMbot [expr {$yQB - $qh/2.0 - ($qc2 - $m3y1)}]   ;# the quad's bottom plate edge
+set xTL [expr {$xQL0 - $tcx1}]              ;# inner edges of the top-plate contacts (left and right columns)
+set xTR [expr {$xQR0 + $tcx1}]
 # the TG column
 lassign [ext $cTN {psubdiff locali}] a1 a2 a3 a4
 lassign [ext $cTP {nwell}] b1 b2 b3 b4
@@ -369,14 +394,23 @@ set yTGtop $ytop
 proc top {n} { return [expr {[tcl::mathfunc::max {*}$::span($n)] + 0.6}] }
 proc bot {n} { return [expr {[tcl::mathfunc::min {*}$::span($n)] - 0.6}] }
 foreach n {VCMI VCTRL} { VW m3 $xNET($n) [bot $n] [top $n] 0.4 }
-foreach n {BP BN} { VW m3 $xNET($n) [expr {$yCMtop + 1.6}] [top $n] 0.4 }
-foreach n {OUTP OUTN} { VW m3 $xNET($n) [expr {$yCMtop - 0.3}] [top $n] 0.4 }
+set yQS [expr {$yCMtop + 1.6}]             ;# BP, BN: metal3 down to here, then metal5 down the quad's gap
+foreach n {BP BN} { VW m3 $xNET($n) $yQS [top $n] 0.4 }
+foreach n {OUTP OUTN} { VW m3 $xNET($n) [expr {$yQB - 0.85}] [top $n] 0.4 }
 foreach k {P1 P1B P2 P2B} { VW m3 $xCK($k) [bot $k] [expr {$yTGtop}] 0.4 }
-# caps: top plates from BP/BN on metal4
-foreach n {BP BN} xo [list $xCMP $xCMN] {
-  set yv [expr {$yCMtop + 1.6}]
-  Vv3 $xNET($n) $yv
-  VW m4 $xNET($n) [expr {$yCM + $tcy2 - 0.5}] $yv 0.5
+# the quad's top plates: metal4 taps to the metal5 lines BP (left) and BN (right)
+foreach n {BP BN} { Vv3 $xNET($n) $yQS; Vv4 $xNET($n) $yQS; VW m5 $xNET($n) [expr {$yQB - 1.7}] [expr {$yQS + 0.8}] 1.6 }
+HW m4 [expr {$xTL - 0.3}] $xBP $yQT 0.6;                 Vv4 $xBP $yQT                    ;# CCMP, top left
+HW m4 [expr {$xTR + 0.3}] $xBN $yQT 0.6;                 Vv4 $xBN $yQT                    ;# CCMN, top right
+HW m4 [expr {$xTL - 0.3}] $xBN [expr {$yQB + 0.9}] 0.6;  Vv4 $xBN [expr {$yQB + 0.9}]     ;# CCMN, bottom left
+HW m4 [expr {$xTR + 0.3}] $xBP [expr {$yQB - 0.9}] 0.6;  Vv4 $xBP [expr {$yQB - 0.9}]     ;# CCMP, bottom right
+# the quad's bottom plates: metal3 stubs to the lines OUTP, OUTN; the bottom row crosses on metal2
+set xPl [expr {$xQ - $QG/2.0 + 0.1}];  set xPr [expr {$xQ + $QG/2.0 - 0.1}]   ;# just inside the inner plate edges
+R m3 $xPl [expr {$yQT - 0.4}] [expr {$xOPl + 0.2}] [expr {$yQT + 0.4}]          ;# CCMP, top left
+R m3 $xPr [expr {$yQT - 0.4}] [expr {$xONl - 0.2}] [expr {$yQT + 0.4}]          ;# CCMN, top right
+foreach {xp xv xl yv} [list $xPl [expr {$xQ - 1.6}] $xONl [expr {$yQB + 0.5}] $xPr [expr {$xQ + 1.6}] $xOPl [expr {$yQB - 0.5}]] {
+  R m3 $xp [expr {$yv - 0.3}] [expr {$xv + ($xv < $xQ ? 0.205 : -0.205)}] [expr {$yv + 0.3}]
+  Vv2 $xv $yv; HW m2 $xv $xl $yv 0.3; Vv2 $xl $yv
 }
 # OUTP/OUTN from the amplifier's n-side buses
 HW m2 $xNET(OUTP) $xb1 $yOP1 0.3; Vv2 $xNET(OUTP) $yOP1
@@ -388,6 +422,34 @@ VW m1 $xVDDl $yTG $yVDD 0.3
 set xVDDr [expr {$xMVN + [lindex [ext $cVP nwell] 2]}]
 HW m2 $xVDDl $xVDDr $yVDD 0.3
 Vv1 $xVDDl $yVDD
+
+# ================================================================ neutralising caps XCNA, XCNB
+# Below the amplifier's right end, one each side of the summing-node verticals, mirror images of each other:
+# XCNA (AIN/OUTN) left of the AIN vertical, mirrored; XCNB (AIP/OUTP) right of the AIP vertical. Each top plate
+# (capm, metal4) joins its vertical through a 0.9 um metal4 stub; the via3 strips (bottom plate) face outwards,
+# and each bottom plate rises on metal3 beside its outer edge to its own n-side output bus.
+set cCN [mkdev cap_mim_m3_1 w $CN_W l $CN_L nx 1 ny 1]
+lassign [ext $cCN metal3] k1 k2 k3 k4
+lassign [ext $cCN mimcap] kc1 kc2 kc3 kc4
+lassign [lindex [rects $cCN mimcapcontact] 0] kt1 kt2 kt3 kt4
+set yCNtop [expr {$yON1 - 0.205 - 1.6}]     ;# capm top: 1.6 um below the output lines' lowest metal3
+set yCN [expr {$yCNtop - ($kc4 - $kc2)/2.0}]
+set yCNo [expr {$yCN - ($kc2 + $kc4)/2.0}]
+set xCNA [expr {$xIN - 0.9 + $kt1}]         ;# mirrored: its contact's right edge 0.9 um left of the AIN vertical
+set xCNB [expr {$xIP + 0.9 - $kt1}]         ;# its contact's left edge 0.9 um right of the AIP vertical
+placeh $cCN xcna $xCNA $yCNo
+place  $cCN xcnb $xCNB $yCNo
+HW m4 $xIN [expr {$xCNA - $kt1 - 0.3}] $yCN 1.0
+HW m4 [expr {$xCNB + $kt1 + 0.3}] $xIP $yCN 1.0
+set yCNbot [expr {$yCNo + $k2}]
+set yj [expr {$yCNo + $k4}]                 ;# plate top
+foreach {xe dir yb} [list [expr {$xCNA - $k3}] -1 $yON1 [expr {$xCNB + $k3}] 1 $yOP1] {
+  set xd [expr {$xe + $dir*0.9}]
+  R m3 [expr {$xd - $dir*0.25}] [expr {$yj - 1.2}] [expr {$xe - $dir*0.3}] [expr {$yj - 0.4}]
+  VW m3 $xd [expr {$yj - 1.2}] $yb 0.5; Vv2 $xd $yb
+  set xdCN($dir) $xd
+}
+HW m2 $xOP $xdCN(1) $yOP1 0.3               ;# OUTP's n-side bus on to XCNB (OUTN's bus already passes XCNA)
 
 # ================================================================ Cs array (below everything)
 set cU  [mkdev cap_mim_m3_1 w $CS_U l $CS_U nx 1 ny 1]
@@ -401,7 +463,7 @@ set UP [expr {$u3 - $u1 + $UG}]
 set NU [expr {2*$CS_N}]
 set CC {A B B A B A A B}
 if {$NU != 8} { error "the common-centroid order is written for 4 units a side" }
-set yLow [expr {min($yCM + $m3y1, $yMVN + [lindex [ext $cVN psubdiff] 1]) - 3.0}]
+set yLow [expr {min($yCMbot, $yCNbot, $yMVN + [lindex [ext $cVN psubdiff] 1]) - 3.0}]
 # lines above the array (under everything else): AIP, AIN (metal5), TB, TA (metal3)
 set yIP5 [expr {$yLow - 1.0}]
 set yIN5 [expr {$yIP5 - 8.0}]                                  ;# AIN, AIP lines 6.4 um apart: low coupling
