@@ -27,7 +27,7 @@ set MN_W 56;  set MN_L 0.27; set MN_NF 8   ;# MN1, MN2: drawn as 2*NF single fin
 set MP_W 40;  set MP_L 0.85; set MP_NF 8   ;# MP1, MP2: the same (fingers 5/0.85); body VP in their own n-well
 set MVN_W 11; set MVN_L 0.3;  set MVN_NF 2 ;# NMOS VCR, one kit device (2 fingers of 5.5/0.3)
 set MVP_W 40; set MVP_L 0.38; set MVP_NF 5 ;# PMOS VCR, one kit device (5 fingers of 8/0.38)
-set TGN_W 1;  set TGN_L 0.15; set TGP_W 2; set TGP_L 0.35   ;# TG1-TG4 (guash_cmfb)
+set TGN_W 1;  set TGN_L 0.15; set TGP_W 1;  set TGP_L 0.35   ;# TG1-TG4 (guash_cmfb): p kept small (hold CM)
 set TG5N_W 2; set TG5P_W 4                                 ;# TG5, the output equaliser
 set CCM_W 3.5; set CCM_L 3.5   ;# CCMP, CCMN: two units each (MF=2), one 2x2 common-centroid quad A B / B A
 set QG 5.2                     ;# quad: gap between the columns' capm (the two metal5 top-plate lines and the
@@ -94,14 +94,22 @@ proc mkdev {type args} {
 }
 proc rects {cell layer} { if {[info exists ::geo($cell,$layer)]} { return $::geo($cell,$layer) }; return {} }
 # source/drain contact strips {xc y1 y2}, left to right; gate contacts {xc yc}
+# (told apart by the contact under each via, not by its height: a 0.42 um finger's strip is as short as a gate's)
+proc over {cell layers x y} {
+  foreach l $layers { foreach r [rects $cell $l] { lassign $r a b c d
+    if {$x >= $a && $x <= $c && $y >= $b && $y <= $d} { return 1 } } }
+  return 0
+}
 proc strips {cell} {
   set s {}
-  foreach r [rects $cell viali] { lassign $r a b c d; if {$d-$b > 0.4} { lappend s [list [expr {($a+$c)/2.0}] $b $d] } }
+  foreach r [rects $cell viali] { lassign $r a b c d
+    if {[over $cell {pdiffc ndiffc} [expr {($a+$c)/2.0}] [expr {($b+$d)/2.0}]]} { lappend s [list [expr {($a+$c)/2.0}] $b $d] } }
   return [lsort -real -index 0 $s]
 }
 proc gates {cell} {
   set s {}
-  foreach r [rects $cell viali] { lassign $r a b c d; if {$d-$b < 0.3} { lappend s [list [expr {($a+$c)/2.0}] [expr {($b+$d)/2.0}]] } }
+  foreach r [rects $cell viali] { lassign $r a b c d
+    if {[over $cell polycont [expr {($a+$c)/2.0}] [expr {($b+$d)/2.0}]]} { lappend s [list [expr {($a+$c)/2.0}] [expr {($b+$d)/2.0}]] } }
   return [lsort -real -index 0 $s]
 }
 proc ext {cell layers} {

@@ -30,8 +30,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=CCMN W=3.5 L=3.5 MF=2 model=c
 T {CCMN = CCMP (OUTN side)} -360 20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -400 -30 0 0 {name=l3 lab=BN}
 C {devices/lab_pin.sym} -400 30 0 0 {name=l4 lab=OUTN}
-T {TG1, TG2 (P1): control plates to VCTRL. 1/0.15 n lvt + 0.42/0.35 p lvt: VCTRL stays below 1.05 V at every corner, so the n device
-carries the charge and the p device is kept minimal: at 2/0.35 its channel charge moved the hold common mode -9.5 mV
+T {TG1, TG2 (P1): control plates to VCTRL. 1/0.15 n lvt + 1/0.35 p lvt: VCTRL stays below 1.05 V at every corner, so the n device
+carries the charge and the p device is kept small: at 2/0.35 its channel charge moved the hold common mode -9.5 mV
 per um at ff_hot (ac, schematic). Small switches
 keep their charge injection on VCTRL (~0.2 fC) far below a millivolt.} -100 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -200 0 0 {name=MN_TG1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} -80 -230 0 0 {name=l5 lab=BP}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l6 lab=P1}
 C {devices/lab_pin.sym} -80 -170 0 0 {name=l7 lab=VCTRL}
 C {devices/lab_pin.sym} -80 -200 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MP_TG1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MP_TG1 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l9 lab=BP}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l10 lab=P1B}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l11 lab=VCTRL}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} -80 -30 0 0 {name=l13 lab=BN}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l14 lab=P1}
 C {devices/lab_pin.sym} -80 30 0 0 {name=l15 lab=VCTRL}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP_TG2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP_TG2 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l17 lab=BN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l18 lab=P1B}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l19 lab=VCTRL}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 220 -230 0 0 {name=l21 lab=BP}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l22 lab=P2}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l23 lab=VCMI}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MP_TG3 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MP_TG3 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l25 lab=BP}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l26 lab=P2B}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l27 lab=VCMI}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l29 lab=BN}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l30 lab=P2}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l31 lab=VCMI}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MP_TG4 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MP_TG4 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l33 lab=BN}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=P2B}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l35 lab=VCMI}

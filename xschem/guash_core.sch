@@ -64,8 +64,9 @@ C {devices/lab_pin.sym} 600 180 0 0 {name=l25 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 150 0 0 {name=XCNB W=3.0 L=3.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 750 120 0 0 {name=l26 lab=AIP}
 C {devices/lab_pin.sym} 750 180 0 0 {name=l27 lab=OUTP}
-T {XCNA, XCNB: neutralising capacitors, 3.3 x 3.3 um MIM (about 22 fF), each from a summing node to the output
-of the OTHER inverter. The inverters' gate-drain capacitance (about 25 fF a side with MN 64 um and MP 28 um) sits
-in parallel with Cs and keeps the sampled charge from the held output: a gain error of Cgd/Cs, 4 %. The cross
-pair puts the opposite charge on the summing node, so only the residue Cgd - Cn counts. Under-cancelled on
-purpose (Cn < Cgd at every corner), so the net feedback stays negative. Top plate (c0) on the summing node.} 560 220 0 0 0.2 0.2 {}
+T {XCNA, XCNB: neutralising capacitors, 3 x 3 um MIM (20 fF by the kit model), each from a summing node to the
+output of the OTHER inverter. The inverters' gate-drain capacitance (about 20 fF a side with MN 56 um and MP 40 um)
+sits in parallel with Cs and keeps the track's charge out of the held output: a gain error of Cgd/Cs, about 4 %.
+The cross pair puts the opposite charge on the summing node, so only the residue Cgd - Cn counts (tran: gain error
+<= 3.9 % at the corners and crossings against 6.3-7.6 % without). The residue of either sign is a few fF, an
+inner positive loop of gain far below 1. Top plate (c0) on the summing node.} 560 220 0 0 0.2 0.2 {}
