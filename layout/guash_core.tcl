@@ -33,7 +33,7 @@ set CCM_W 3.5; set CCM_L 3.5   ;# CCMP, CCMN: two units each (MF=2), one 2x2 com
 set QG 5.2                     ;# quad: gap between the columns' capm (the two metal5 top-plate lines and the
                                ;# two metal3 output lines run in it; capm to unrelated metal3 >= 1.34 um)
 set QV 1.6                     ;# quad: gap between the rows' capm (capm to the other row's plate >= 1.34 um)
-set CN_W 3.0; set CN_L 3.0     ;# XCNA, XCNB: neutralising MIMs, right of the amplifier beside the AIN/AIP verticals
+set CN_W 3.4; set CN_L 3.4     ;# XCNA, XCNB: neutralising MIMs, right of the amplifier beside the AIN/AIP verticals
 set CS_U 8;   set CS_N 4   ;# Cs unit MIM 8x8 um, 4 units a side (the schematic's W=8 L=8 MF=4): the fewest
                            ;# units that give each side a common centroid in one row
 set DUM_L 2.5              ;# height of the dummy strips above and below the Cs row

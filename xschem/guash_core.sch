@@ -58,15 +58,16 @@ C {devices/lab_pin.sym} 300 180 0 0 {name=l21 lab=TA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 150 0 0 {name=XCSB W=8 L=8 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 120 0 0 {name=l22 lab=AIP}
 C {devices/lab_pin.sym} 450 180 0 0 {name=l23 lab=TB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=XCNA W=3.0 L=3.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=XCNA W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 120 0 0 {name=l24 lab=AIN}
 C {devices/lab_pin.sym} 600 180 0 0 {name=l25 lab=OUTN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 150 0 0 {name=XCNB W=3.0 L=3.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 150 0 0 {name=XCNB W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 750 120 0 0 {name=l26 lab=AIP}
 C {devices/lab_pin.sym} 750 180 0 0 {name=l27 lab=OUTP}
-T {XCNA, XCNB: neutralising capacitors, 3 x 3 um MIM (20 fF by the kit model), each from a summing node to the
+T {XCNA, XCNB: neutralising capacitors, 3.4 x 3.4 um MIM (about 25 fF by the kit model), each from a summing node to the
 output of the OTHER inverter. The inverters' gate-drain capacitance (about 20 fF a side with MN 56 um and MP 40 um)
 sits in parallel with Cs and keeps the track's charge out of the held output: a gain error of Cgd/Cs, about 4 %.
-The cross pair puts the opposite charge on the summing node, so only the residue Cgd - Cn counts (tran: gain error
-<= 3.9 % at the corners and crossings against 6.3-7.6 % without). The residue of either sign is a few fF, an
+The cross pair puts the opposite charge on the summing node, so only the residue counts; 3.4 um (not 3.0) also
+cancels the layout's own input-output coupling (3.5 fF a side, extracted). tran, extracted: gain error <= 4.4 % at
+the corners (5.2 % at ff_hot with 3.0 um; 6.3-7.6 % on the schematic without). The residue of either sign is a few fF, an
 inner positive loop of gain far below 1. Top plate (c0) on the summing node.} 560 220 0 0 0.2 0.2 {}
