@@ -1,21 +1,57 @@
-Design review cases that held for the plan
-==========================================
+GUASH design review table
+========================
 
-The cases of the plan's second review that held for GUASH as built, each briefly, with what now answers it.
-The project's review table (doc/design_review.rst) holds every review finding with its run.
+One table for every finding of GUASH's design reviews, each with its failing case, its severity, the fix and
+the run that covers it. The findings come from four rounds:
 
-1. A dead start-up could pass the start-up row
-----------------------------------------------
+- the review of the plan (ordinary operation O1-O5, limits and mode changes L1-L5, budgets B1-B5);
+- the review of the revised plan after the first circuit (R1-R5);
+- the second review of the first circuit (S1);
+- the review of the first circuit at the corners (C1-C7).
 
-Held. The start-up row compares VCTRL only with its own final value. A loop that sits with both outputs at a
-rail in both phases charge-shares VCTRL towards VCMI and then stays there. VCTRL is then steady, the mean of
-cycles 100-119 agrees with that of cycles 80-99, and ``settle_cycles`` reads about 0. The other benches start
-from a set state and would not notice. So a chip that never started could have met every row.
+Severity: **high**, a row or the product's function fails or a fault ships unseen; **medium**, a margin or a
+budget is missed, or a check can judge the wrong state; **low**, the documents or the benches' form.
 
-Fix: the ``startup`` bench now goes on after cycle 120 and holds a known input of each polarity. The circuit
-must hold them with a signed gain within 6 % of +1 (own row ``startup_alive_gain``) and an output common mode
-within 30 mV of VCMI (own row ``startup_alive_cm``). The measurement's tests include a dead circuit (no
-differential output, common mode at a rail), which reads 100 % gain error, and an inverting one.
+Runs are ``signoff sim signoff/guash.toml BENCH --corner C`` unless said; "whole run" is ``signoff run
+signoff/guash.toml`` in ``.ci/run`` on a clean clone, whose figures the README's results table gives.
+Each figure says whether it comes from the schematic or from the extracted core (the drawn ``guash_core``
+extracted with capacitance, which every bench of ``signoff/guash.toml`` simulates since the core was drawn).
 
-In the first whole run, the common-mode row also caught a live circuit's real fault: the hold common mode was
--36 mV at ff_hot. The bottom-plate switches were resized for charge balance (doc/failures.md, 5).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Run that covers it, and its result
+@@ROWS@@
+
+Self-test coverage run
+----------------------
+
+``make coverage`` (``scripts/selftest_coverage.sh``) runs the ``selftest`` bench on one copy of the project per
+case, the broken ones made by the deliberate test patches ``tests/faults/selftest_*.patch``. It is outside CI;
+a miss is listed here and in ``signoff/pending`` and fails nothing. Last run: at tt, on the schematic, at the
+commit before the core was drawn (d68799a).
+
+=============================== ======== ======= ========= ================== ===========
+case                            expected pass_ok done_seen VCTRL at TEST (mV) result
+=============================== ======== ======= ========= ================== ===========
+good                            PASS     1       1         958.23             as expected
+dead_amp (both VCRs off)        FAIL     0       1         941.74             as expected
+inverted_step                   FAIL     0       1         958.23             as expected
+nmos_vcr_off                    FAIL     1       1         1095.3             miss
+no_step                         FAIL     0       1         958.22             as expected
+open_ccm (one of two)           FAIL     1       1         952.31             miss
+vctrl_at_vcmi (1 ohm short)     FAIL     1       1         846.57             miss
+vctrl_at_vss (1 ohm short)      FAIL     0       1         0.00026            as expected
+=============================== ======== ======= ========= ================== ===========
+
+The misses: with the NMOS VCR off the amplifier still holds the step with a gain of 0.78 (``tran`` on that
+copy: gain error 22 %, output CM 0.62 V high), above the size check's threshold, and the self-test has no
+common-mode check; one open CMFB capacitor leaves the other to run the loop; VCTRL shorted to VCMI moves the
+trip point but the amplifier still works at tt. The self-test's size window, common-mode check and VCTRL
+recovery test that close them (design review R3, R4) come with the self-test work that follows the drawn core;
+the coverage at the other corners and mismatch samples is not run yet.

@@ -2,29 +2,32 @@
 
 GUASH is a fully differential 50 MS/s track-and-hold with a production self-test, in SKY130 (1.62-1.98 V,
 -40 to 125 C, no bias generator, no trim). It is the front end of a 7-bit pipelined ADC in the link monitor of
-an optical transceiver. It samples a 1.0 Vpp differential input about VCMI, holds it on 300 fF a side, and
-settles to 0.2 % of its final value within the 8.5 ns hold phase. Its amplifier is two CMOS inverters
+an optical transceiver. It samples a 1.0 Vpp differential input about VCMI on 0.54 pF a side, drives 300 fF a
+side, and settles to 0.2 % of its final value within the 8.5 ns hold phase. Its amplifier is two CMOS inverters
 (nfet_01v8_lvt, pfet_01v8_lvt) between a shared PMOS and a shared NMOS voltage-controlled resistor. The
 switched-capacitor common-mode loop drives both VCR gates through VCTRL, so the inverters' trip point follows
 VCMI over corners and the gain is the inverters' gm/gds. On TEST, a SystemVerilog sequencer (run in ngspice
 through d_cosim) ties the input to VCMI and checks VCTRL against a window. It then steps a test capacitor,
 checks the held output's sign and size, and raises PASS or FAIL, then DONE.
 
-This is a first cut at transistor level. Every block is a schematic, with no layout, model or flow yet.
+The core (amplifier, common-mode loop, sampling and neutralising capacitors) is drawn in Magic, and every bench
+of `signoff/guash.toml` simulates its extracted layout (capacitance); the sampler, clock generator and self-test
+are schematics. The real-number model, the sequencer's benches and flow, and the datasheet are not built yet.
 `signoff/pending` lists each part not built and each figure not met, with its reason.
 
 ## Block diagram
 
 ```
                 VCMI ───────────┬──────────────────────────┬──────────────────────┐
- INP ─50Ω─► guash_sampler       │   guash_core             │                      │
+ INP ─50Ω─► guash_sampler       │   guash_core (drawn)     │                      │
  INN ─50Ω─►  mux (INP/INN or    │  ┌────────────────────┐  │ OUTP ──────┬────────┼─► 300 fF
-             VCMI), Cs 0.52 pF, │  │ guash_amp          │  ├────────────┤        │
+             VCMI), sampling,   │  │ guash_amp          │  ├────────────┤        │
              bottom-plate TGs,  ├─►│ 2 inverters between│  │ OUTN ──────┼────────┼─► 300 fF
              flip TGs, Ct + its │  │ shared VCRs        │  │            │        │
              driver, TSEL/TSTEP │  │ guash_cmfb         │  │            │        │
-             re-latched at P2   │  │ 2 MIM + 5 TGs      │  │  VCTRL     │        │
-              ▲        AIP/AIN  │  └────────────────────┘  │   │        │        │
+             re-latched at P2   │  │ 2x2 MIM + 5 TGs    │  │  VCTRL     │        │
+                                │  │ Cs 0.54 pF, Cn     │  │   │        │        │
+              ▲  TA/TB,AIP/AIN  │  └────────────────────┘  │   │        │        │
  CLK ─50Ω─► guash_clkgen ── P1 P1E P2 P2E (+ complements), CKD │        │        │
                                                                ▼        ▼        ▼
  VTHL, VTHH, VSZL, VSZH ─────────────────────────► guash_selftest (2 StrongARM latches on
@@ -33,10 +36,11 @@ This is a first cut at transistor level. Every block is a schematic, with no lay
                  └─► TSEL TSTEP STRBEN SEL ──► sampler, selftest ;   PASS FAIL DONE ─► 20 fF
 ```
 
-Files: leaves in `xschem/` (guash_amp, guash_cmfb, guash_sampler, guash_clkgen, guash_latch,
-guash_selftest), levels above in `spice/` (guash_core, guash_th, the sequencer's wrapper guash_seq), the
-sequencer in `rtl/`, benches in `benches/`, measurements in `scripts/` (tested in `tests/`), the sign-off
-configuration in `signoff/`, and design notes in `doc/`: sizing.md, failures.md, review.md and the block notes.
+Files: leaves in `xschem/` (guash_core with guash_amp and guash_cmfb, guash_sampler, guash_clkgen,
+guash_latch, guash_selftest), levels above in `spice/` (guash_th, the sequencer's wrapper guash_seq), the
+core's drawing script in `layout/`, the sequencer in `rtl/`, benches in `benches/`, measurements in `scripts/`
+(tested in `tests/`), the sign-off configurations in `signoff/`, and design notes in `doc/`: sizing.md (the
+sizing, the mismatch budget and the crossings), failures.md, design_review.rst, layout.md and the block notes.
 
 ## Results
 

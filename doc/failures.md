@@ -109,13 +109,35 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    injection there. Each lever moves ff_hot about twice as much as ss_cold (1.98 V against 1.62 V of gate
    drive), so the two ends stay about 54 mV apart. Tried (`ac` op, ss_cold / ff_hot): bottom-plate TG 50/60
    +46/-2 mV; 30/90 +26/-50; CMFB TG1-TG2 p 2 -> 1 um +30/-28; TG3-TG4 p 2 -> 1 um +29/-35; all four at 0.42 um
-   +31/-20; CMFB capacitors doubled +31/-20 (no effect: the loop's state is not the source). Kept: bottom-plate
-   TG 26/60 and the four CMFB p devices at 0.42 um, +27/-27 mV. The +-20 mV margin is not met, and the ss
-   crossing with low resistors and capacitors reads +31.8 mV (`tran`, ss_cold_rclow): pending
-   `hold_cm_margin`. Next lever: a dummy-switch pair on the summing nodes, clocked opposite, or a bottom-plate
-   switch whose charge does not grow with VDD.
+   +31/-20; CMFB capacitors doubled +31/-20 (no effect: the loop's state is not the source). Kept: the four CMFB
+   p devices at 1/0.35 (0.42 um did not fit the drawn TG rows, 20) and, on the extracted core, the bottom-plate TG
+   34/60: +20.8 / -21.0 mV in `ac`'s op, +19.1 / -23.3 mV with full-scale signals in `tran` (extracted, ss_cold /
+   ff_hot). The rows (+-30 mV) are met; the +-20 mV margin is not, the two ends stay about 42 mV apart on the
+   extracted core: pending `hold_cm_margin`. Next lever: a dummy-switch pair on the summing nodes, clocked
+   opposite, or a bottom-plate switch whose charge does not grow with VDD.
 18. **Offset sigma 2.39 mV against the 2 mV goal** (`offset --samples 30`, tt; 3.03 mV before the resize). The
    Pelgrom budget (doc/sizing.md) shows why: the amplifier's input offset reaches the held output multiplied by
    1 + Cp/Cs = 1.5, where Cp is the inverters' own input capacitance, which grows with the area that lowers the
    offset. Attempt 1 was the resize of 14 (NMOS area 9 -> 15 um^2, PMOS 19 -> 34 um^2). Pending
    `offset_sigma_goal` with that figure.
+19. **Gain error 5.24 % at ff_hot on the extracted core** (margin goal 5 %; 3.9 % on the schematic), with
+   3.0 x 3.0 um neutralising units (`tran`, five corners, extracted). Cause: the drawn core adds 3.5 fF a side
+   of coupling from each summing node to its own inverter's output (inside the longer fingers and the gate
+   channel), which acts as more gate-drain capacitance. Fix: 3.4 x 3.4 um units (about 5 fF more each): 2.5 %
+   at tt, 1.1 % at ss_cold, 4.4 % at ff_hot (`tran`, extracted).
+20. **The drawing script failed on a 0.42 um TG finger.** `make layout` stopped ("can't use empty string as
+   operand"): the script told a device's source/drain contacts from its gate contact by height (> 0.4 um), and a
+   0.42 um finger's strip is as short as a gate's. Fix: each contact is classified by the layer under it
+   (diffusion or poly contact). The 0.42 um p devices then broke met1/met2 spacing in the TG rows, whose vias sit
+   0.21 um either side of the strip's centre; the p devices of TG1-TG4 are 1/0.35 um instead (the row
+   procedure is unchanged).
+21. **Drawing the core: DRC and LVS failures met** (`signoff run signoff/guash_core.toml`, each fixed before
+   the next run): the VCRs drawn five times too wide (the generator's `w` is one finger's width); n-well
+   spacing between the TG p devices' own wells (one n-well over the p column); met2 and met1 spacing of via pads
+   across neighbouring lines (pads along the lines, gate pads wide and flat); wide-metal3 spacing of the taps
+   beside the dummy plates and wide-metal4 spacing of a via4 pad in the CMFB quad's first 4.8 um gap (5.2 um);
+   capm within 1.34 um of unrelated metal3 at three line ends (moved 1.6 um away); a lone metal3 pad under the
+   minimum area; MVN's gate via on an empty spot (a Tcl variable reused between the two VCRs); BP and BN split
+   (a net line on the wrong side of the TG column; the row procedure now stops with an error there); clock
+   lines trimmed short of the gate vias (spans taken from the vias). The core netlist did not depend on the amp
+   and CMFB schematics in the Makefile, so a stale netlist kept the estimated wire loads (dependency added).
