@@ -24,7 +24,7 @@
 # Devices: the schematics' sizes (their reasons are beside the devices in xschem/guash_amp.sch and guash_cmfb.sch);
 # a resize is a change of these numbers. The kit generator's w is the width of ONE finger.
 set MN_W 56;  set MN_L 0.27; set MN_NF 8   ;# MN1, MN2: drawn as 2*NF single fingers W/NF (7/0.27), ABBA, so NF must be even
-set MP_W 40;  set MP_L 0.85; set MP_NF 8   ;# MP1, MP2: the same (fingers 5/0.85); body VP in their own n-well
+set MP_W 48;  set MP_L 0.85; set MP_NF 8   ;# MP1, MP2: the same (fingers 6/0.85); body VP in their own n-well
 set MVN_W 11; set MVN_L 0.3;  set MVN_NF 2 ;# NMOS VCR, one kit device (2 fingers of 5.5/0.3)
 set MVP_W 40; set MVP_L 0.38; set MVP_NF 5 ;# PMOS VCR, one kit device (5 fingers of 8/0.38)
 set TGN_W 1;  set TGN_L 0.15; set TGP_W 1;  set TGP_L 0.35   ;# TG1-TG4 (guash_cmfb): p kept small (hold CM)

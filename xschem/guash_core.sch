@@ -65,7 +65,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 750 150 0 0 {name=XCNB W=3.4 L=3.4 MF=1 model=
 C {devices/lab_pin.sym} 750 120 0 0 {name=l26 lab=AIP}
 C {devices/lab_pin.sym} 750 180 0 0 {name=l27 lab=OUTP}
 T {XCNA, XCNB: neutralising capacitors, 3.4 x 3.4 um MIM (about 25 fF by the kit model), each from a summing node to the
-output of the OTHER inverter. The inverters' gate-drain capacitance (about 20 fF a side with MN 56 um and MP 40 um)
+output of the OTHER inverter. The inverters' gate-drain capacitance (about 20 fF a side with MN 56 um and MP 48 um)
 sits in parallel with Cs and keeps the track's charge out of the held output: a gain error of Cgd/Cs, about 4 %.
 The cross pair puts the opposite charge on the summing node, so only the residue counts; 3.4 um (not 3.0) also
 cancels the layout's own input-output coupling (3.5 fF a side, extracted). tran, extracted: gain error <= 4.4 % at

@@ -67,12 +67,12 @@ C {devices/lab_pin.sym} 20 -530 0 0 {name=l23a lab=TA}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l23b lab=P1B}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l23c lab=MXA}
 C {devices/lab_pin.sym} 20 -500 0 0 {name=l23d lab=VDD}
-T {Bottom-plate TG (P1E): 34/0.15 n lvt + 60/0.35 p lvt. Sized for the hold common mode: the channel charge left on
+T {Bottom-plate TG (P1E): 33/0.15 n lvt + 60/0.35 p lvt. Sized for the hold common mode: the channel charge left on
 AIN when P1E opens sets it (e = -q/Cs). Each um of the n device moves it +0.9 mV at ss_cold and +1.8 mV at ff_hot,
-each um of the p device -0.1 and -0.4 mV (ac op, schematic core). 34/60 centres it at +20.8 / -21.0 mV (ac op,
-extracted core, ss_cold / ff_hot); 26/60 gave +14 / -35 mV there. On the schematic core 30/60 gave +29 / -20 mV,
+each um of the p device -0.1 and -0.4 mV (ac op, schematic core). With MP 48 um, 34/60 gave +20.5 / -17.4 mV
+(tran, extracted core, ss_cold / ff_hot) and 33/60 centres it; with MP 40 um 26/60 gave +14 / -35 mV (ac op). On the schematic core 30/60 gave +29 / -20 mV,
 50/60 +46 / -2 mV, 30/90 +26 / -50 mV. ~230 ohm at VCMI at ss_cold.} 300 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -500 0 0 {name=MN_BA W=34 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -500 0 0 {name=MN_BA W=33 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l25a lab=AIN}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l25b lab=P1E}
 C {devices/lab_pin.sym} 320 -470 0 0 {name=l25c lab=VCMI}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 20 -330 0 0 {name=l34a lab=TB}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l34b lab=P1B}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l34c lab=MXB}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l34d lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MN_BB W=34 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MN_BB W=33 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l36a lab=AIP}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l36b lab=P1E}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l36c lab=VCMI}
