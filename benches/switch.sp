@@ -4,7 +4,7 @@
 * 1 mV across it while both terminals are swept together from VCMI - 0.25 V to VCMI + 0.25 V (VCMI = 0.47 VDD).
 * Figures: the worst on-resistance of each TG over the sweep (r_<tg>_max_ohm), the bottom-plate TG at VCMI
 * (r_bot_vcmi_ohm), and track_tau_ns, the sampling network's time constant at the worst input level:
-* (50 ohm + mux + sampling TG + bottom TG at VCMI) * 0.52 pF (Cs), an estimate beside the tran bench's figures.
+* (50 ohm + mux + sampling TG + bottom TG at VCMI) * 0.54 pF (Cs), an estimate beside the tran bench's figures.
 
 VDD vdd 0 {vdd}
 EA a0 0 vdd 0 0.47
@@ -22,11 +22,11 @@ XMUX a bmux vdd tgpair wn=40 wp=160 nfn=4 nfp=8
 VSMP bsmp a 1m
 XSMP a bsmp vdd tgpair wn=20 wp=80 nfn=2 nfp=4
 VBOT bbot a 1m
-XBOT a bbot vdd tgpair wn=30 wp=60 nfn=4 nfp=4
+XBOT a bbot vdd tgpair wn=33 wp=60 nfn=4 nfp=4
 VFLP bflp a 1m
 XFLP a bflp vdd tgpair wn=16 wp=64 nfn=2 nfp=4
 VCMF bcmf a 1m
-XCMF a bcmf vdd tgpair wn=1 wp=2
+XCMF a bcmf vdd tgpair wn=1 wp=1
 
 .control
 dc voff -0.25 0.25 0.01
@@ -40,7 +40,7 @@ let r_samp_max_ohm = vecmax(r_smp)
 let r_flip_max_ohm = vecmax(r_flp)
 let r_cmfb_max_ohm = vecmax(r_cmf)
 meas dc r_bot_vcmi_ohm find r_bot at=0
-let track_tau_ns = (50 + vecmax(r_mux + r_smp) + r_bot_vcmi_ohm) * 0.52e-12 * 1e9
+let track_tau_ns = (50 + vecmax(r_mux + r_smp) + r_bot_vcmi_ohm) * 0.54e-12 * 1e9
 print r_mux_max_ohm r_samp_max_ohm r_flip_max_ohm r_cmfb_max_ohm track_tau_ns
 .endc
 .end
