@@ -58,3 +58,26 @@ def test_readme_text_between_markers_is_replaced(tmp_path, monkeypatch):
     monkeypatch.setattr(rt, "table", lambda *a: "NEW")
     assert rt.main(["results_table.py", RUN, "--run", "x", "--readme", str(readme)]) == 0
     assert readme.read_text() == f"a\n{rt.BEGIN}\nNEW\n{rt.END}\nb\n"
+
+
+def test_extracted_cell_is_named_beside_the_schematic(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    open(tmp_path / "run" / "netlists" / "guash_core.spice", "w").close()
+    text = rt.table(str(tmp_path / "run"), "x", ROWS)
+    rows = [l for l in text.splitlines() if l.startswith("| Whole") or l.startswith("| Closed")]
+    assert len(rows) == 2
+    assert all(r.endswith(" extracted guash_core; schematic rest |") for r in rows)
+
+
+def test_run_without_netlists_fails(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    shutil.rmtree(tmp_path / "run" / "netlists")
+    with pytest.raises(rt.TableError, match="netlists"):
+        rt.table(str(tmp_path / "run"), "x", ROWS)
+
+
+def test_empty_netlists_fails(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    os.remove(tmp_path / "run" / "netlists" / "guash_sampler.schematic.spice")
+    with pytest.raises(rt.TableError, match="no netlists"):
+        rt.table(str(tmp_path / "run"), "x", ROWS)

@@ -64,10 +64,12 @@ C {devices/lab_pin.sym} 600 180 0 0 {name=l25 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 150 0 0 {name=XCNB W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 750 120 0 0 {name=l26 lab=AIP}
 C {devices/lab_pin.sym} 750 180 0 0 {name=l27 lab=OUTP}
-T {XCNA, XCNB: neutralising capacitors, 3.4 x 3.4 um MIM (about 25 fF by the kit model), each from a summing node to the
-output of the OTHER inverter. The inverters' gate-drain capacitance (about 20 fF a side with MN 56 um and MP 48 um)
+T {XCNA, XCNB: neutralising capacitors, 3.4 x 3.4 um MIM (about 25 fF by the kit model), each from a summing node to
+the output of the OTHER inverter. The inverters' gate-drain capacitance (about 20 fF a side with MN 56 um and MP 48 um)
 sits in parallel with Cs and keeps the track's charge out of the held output: a gain error of Cgd/Cs, about 4 %.
 The cross pair puts the opposite charge on the summing node, so only the residue counts; 3.4 um (not 3.0) also
-cancels the layout's own input-output coupling (3.5 fF a side, extracted). tran, extracted: gain error <= 4.4 % at
-the corners (5.2 % at ff_hot with 3.0 um; 6.3-7.6 % on the schematic without). The residue of either sign is a few fF, an
-inner positive loop of gain far below 1. Top plate (c0) on the summing node.} 560 220 0 0 0.2 0.2 {}
+cancels the drawn core's own input-output coupling (3.5 fF a side). tran, extracted: gain error 1.2-4.7 % over the
+corners (5.2 % at ff_hot with 3.0 um; 6.3-7.6 % on the schematic without). At the slow corners, where Cgd is
+smallest, the pair over-cancels: the cross-coupled inner loop reaches a gain of about 0.7 at ss_cold (ac: the
+loop gain read at TA/TB exceeds A0 there); it stays below 1, and Cs keeps the hold loop's net feedback negative.
+Top plate (c0) on the summing node.} 560 220 0 0 0.2 0.2 {}

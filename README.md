@@ -76,26 +76,16 @@ Status is the sign-off command's own; "From" says which netlist each row's figur
 | After start-up: output common mode of those two samples within 30 mV of VCMI | at least -30, at most 30 | 25.306 | mV | ss_cold | -12.428 | 25.306 | met on the schematic | schematic |
 <!-- results:end -->
 
-### Design figures of the same run
+The sign-off command labels a figure "on the schematic" unless every cell of the run is extracted; in these
+runs the core is its extraction (the run's `netlists/guash_core.spice`) and the sampler, clock generator and
+self-test are schematics, so every row of the table above is judged on the extracted core. The core's own
+sign-off (`signoff run signoff/guash_core.toml`: DRC, LVS, extraction, its open-loop gain at the five corners)
+is a second configuration, run by the same `make test`.
 
-Printed by the benches beside their rows (the `post.log` and `run.log` of each bench in that run; schematic
-netlists). The signed gain is the held output over the sampled input, the same for both polarities to four
-digits.
-
-| figure (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| signed gain (tran) | +0.962 | +0.970 | +0.963 | +0.957 | +0.950 |
-| hold output CM - VCMI, full scale (tran) | +7.9 mV | +25.0 mV | +7.6 mV | +2.8 mV | -12.6 mV |
-| VCTRL in hold (tran) | 974 mV | 751 mV | 1001 mV | 1001 mV | 1265 mV |
-| VCR drops VDD - VP / VN (tran) | 100 / 141 mV | 30 / 105 mV | 134 / 110 mV | 97 / 177 mV | 200 / 203 mV |
-| read margin before P2 falls (tran) | 1.26 ns | 1.22 ns | 1.18 ns | 1.30 ns | 1.26 ns |
-| supply power (tran; the row is at tt) | 0.62 mW | 0.21 mW | 0.38 mW | 1.10 mW | 1.21 mW |
-| loop unity gain / beta (ac) | 287 MHz / 0.49 | 178 MHz / 0.52 | 187 MHz / 0.53 | 439 MHz / 0.46 | 325 MHz / 0.50 |
-| VCTRL at TEST / cycles to DONE (selftest) | 958 mV / 10 | 755 mV / 10 | 946 mV / 10 | 995 mV / 10 | 1189 mV / 10 |
-
-The open-loop gain spread over the corners is 4.46 dB against the goal of 3 dB (pending). `doc/sizing.md`
-has the stack's operating point and what the figures mean for closing the corners. `doc/design_review.rst` maps each
-design-review finding to its run, and `doc/failures.md` lists the design failures met so far.
+The design figures behind the rows (gain, margins, hold common mode, VCTRL, VCR drops, stack current and power
+by block at each corner), the crossings, the offset budget and the self-test over mismatch samples are in
+`doc/sizing.md`; `doc/design_review.rst` maps each design-review finding to its run, `doc/failures.md` lists
+the design failures met, and `doc/layout.md` describes the drawn core.
 
 ## Using it
 
@@ -116,22 +106,29 @@ design-review finding to its run, and `doc/failures.md` lists the design failure
 - `make` builds the netlists and the sequencer, then runs the main track-and-hold bench (`tran`) at tt and
   prints the settling error.
 - `make test` is what CI runs. It runs the project's own tests (the measurements' tests and the sequencer's
-  Icarus reset test), then `signoff run` whole on each configuration in `signoff/`.
-- `make sizing` runs the gm/Id and switch benches at the slow and fast corners (doc/sizing.md).
+  Icarus reset test), then `signoff run` whole on each configuration in `signoff/` (the drawn core, then the
+  whole circuit).
+- `make layout` draws the core (build/layout/), `make layout-png` redraws doc/guash_core_layout.png.
+- `make sizing` runs the gm/Id and switch benches at the slow and fast corners; the `stack` bench
+  (`signoff sim signoff/guash.toml stack --corner C --schematic`) prints the amplifier's operating point.
+- `make crossings` and `make selftest-mismatch` run the crossings of the specification's ranges and the
+  self-test over ten mismatch samples at every corner and crossing (outside CI; doc/sizing.md).
+- `make coverage` runs the self-test against its planted faults (outside CI).
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges the circuit: it runs the
 benches at the locked corners and mismatch samples, holds each figure to the specification, and plants the
 faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list. The project also needs ngspice (with d_cosim and Icarus's ivlng), xschem
-with the SKY130 kit under PDK_ROOT, Icarus Verilog, and Python 3 with NumPy and pytest (`.ci/run` installs the
+with the SKY130 kit under PDK_ROOT, Magic (the core is drawn and extracted), Icarus Verilog, and Python 3 with NumPy and pytest (`.ci/run` installs the
 Python packages).
 
 ## Not built yet
 
-The drawn core (Magic), its extraction and re-simulation, the real-number model, the sequencer's self-checking
-bench, reset bench and OpenROAD flow, the datasheet, and the faults that come with those parts. These are listed
-with their reasons in `signoff/pending`, which CI prints. The self-test coverage run (`make coverage`) has three
-listed misses (doc/design_review.rst).
+The real-number model, the sequencer's self-checking bench, reset bench and OpenROAD flow, the datasheet, and
+the faults that come with those parts; the self-test's recovery test and size window (design review R3, R4).
+These are listed with their reasons in `signoff/pending`, which CI prints, beside the figures not yet met: the
+offset goal of 2 mV, the hold common mode's +-20 mV margin at two crossings, the core's power budget and the
+track time constant.
 
 ## CI time
 
