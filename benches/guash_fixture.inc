@@ -6,8 +6,11 @@
 .include $ROOT/spice/guash_th.spice
 
 * Bench references, as fractions of the supply (datasheet, "Bench references"): VCMI from a divider buffer,
-* so that it follows a supply ramp; window VTHL..VTHH for VCTRL; size reference VSZH - VSZL.
-.param fvcmi=0.47 fthl=0.40 fthh=0.87 fszl=0.47 fszh=0.52
+* so that it follows a supply ramp; window VTHL..VTHH for VCTRL; size reference VSZH - VSZL. The window's low
+* edge is 0.35 VDD: the resized stack's VCTRL reaches 0.398 VDD at the sf crossing (1.62 V, -40 C), where 0.40 VDD
+* failed five good parts in ten mismatch samples (doc/failures.md, 22); VCTRL spans 0.40-0.59 VDD over the
+* corners and crossings.
+.param fvcmi=0.47 fthl=0.35 fthh=0.87 fszl=0.47 fszh=0.52
 ECM  vcm_s 0 vdd 0 {fvcmi}
 RCM  vcm_s vcmi 50
 ETHL thl_s 0 vdd 0 {fthl}

@@ -1,5 +1,5 @@
 GUASH design review table
-========================
+=========================
 
 One table for every finding of GUASH's design reviews, each with its failing case, its severity, the fix and
 the run that covers it. The findings come from four rounds:
@@ -26,7 +26,188 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - Severity
      - Fix
      - Run that covers it, and its result
-@@ROWS@@
+   * - O1
+     - VCTRL was a copy of VCMI, not a loop variable: the CMFB could not set the trip point, and a stuck VCTRL looked
+       like a good one.
+     - high
+     - guash_cmfb: VCTRL is a charge-shared state; no switch ties it to a fixed voltage.
+     - ``startup`` at the five corners: VCTRL converges (settle_cycles) and a held signal of each polarity follows at
+       cycle 120 (own rows startup_alive_gain, startup_alive_cm). ``make coverage`` (tt, schematic, before the core
+       was drawn): FAIL for VCTRL at VSS; VCTRL at VCMI and one CMFB capacitor open still pass, listed misses
+       (pending selftest_coverage, design review R3).
+   * - O2
+     - The test step and the strobe were not tied to the analog phases.
+     - high
+     - guash_sampler re-latches TSTEP at P2's rise and drives Ct with TSTQ and not P1E; guash_selftest samples on P2E
+       and fires the latches in the next track.
+     - ``selftest`` at the five corners: PASS, DONE in 10 cycles (extracted core, whole run at bb32adf). The timing
+       figures the review asks beside it are not printed yet: pending selftest_timing_figures.
+   * - O3 (L2)
+     - The ac bench had no DC operating point: the hold-state nodes touch only capacitors, so ``.op`` judged a state
+       that never occurs.
+     - high
+     - ``ac`` runs a transient to 40 ns into a stretched hold, holds AIP, AIN and VCTRL through bench-only DC
+       fixtures, checks the op against the transient (2 mV, else the post fails); the A0 cross-check against the held
+       +-FS values of the same deck (own row a0_crosscheck, 1 dB).
+     - op_err_mv <= 0.6 mV at the five corners; a0_check_db 0.11-0.97 dB (extracted core, whole run at bb32adf). The
+       2 mV check refused an op taken 8.5 ns into a hold (doc/failures.md, 6).
+   * - O4
+     - The polarity was not stated.
+     - medium
+     - Polarity tables in guash_sampler, guash_amp and guash_core; ``tran`` reports the signed gain.
+     - Signed gain positive at every corner (``tran``); the measure's test with OUTP/OUTN swapped reads -0.97
+       (tests/test_measure.py).
+   * - O5
+     - The start-up figure's final value fell inside the interval it judged.
+     - medium
+     - settle_cycles: final value the mean of cycles 100-119, checked against 80-99 within 0.1 %.
+     - Unit tests: tau 15 cycles reads 53 +- 1, tau 3 reads 11 +- 1; a short or drifting trace fails
+       (tests/test_measure.py).
+   * - L1
+     - The PMOS half of the stack starves at ss_cold with every gate at VDD/2.
+     - high
+     - Live VCTRL free to move below VDD/2; VCMI = 0.47 VDD; the stack resized (C1).
+     - ``stack`` (sizing run, schematic): 85 uA at ss_cold with 44 mV across MVP; the sf crossing settles to 0.076 %
+       (schematic) and 0.083 % (extracted, ``make crossings``); ``startup`` from all nodes at 0 V at the five corners
+       (whole run at bb32adf: settle_cycles 0, alive within 4.7 % and 19.9 mV).
+   * - L3
+     - The latches judged live nodes at the edge that resets them.
+     - high
+     - Sampled latch inputs on matched capacitors; strobe in the next track; the sequencer counts a non-complementary
+       or unknown Q/QB as FAIL.
+     - ``seq`` at the five corners: FAIL for a stuck and an unresolved latch, no X. The latch input at the strobe is
+       not printed yet: pending selftest_timing_figures.
+   * - L4
+     - Entering and leaving TEST were timed by the sequencer's clock.
+     - medium
+     - Step applied at P2's rise, withdrawn with P1E high; TSEL re-latched at P2's rise; reset asserts at once and
+       releases through two flops.
+     - Not built: the test-exit bench (TEST dropped at six points of the period): pending test_exit_bench.
+   * - L5
+     - A fixed window could not both pass every good part and fail a stuck VCTRL.
+     - high
+     - Window 0.35-0.87 VDD (bench references VTHL, VTHH) from VCTRL's spread, 0.40-0.59 VDD over the corners and
+       crossings after the resize (extracted); the low edge moved from 0.40 VDD after five false FAILs at the sf
+       crossing (doc/failures.md, 22).
+     - ``selftest`` with ten mismatch samples at the five corners and seven crossings: PASS in all 55 runs at the
+       corners and, after the low edge moved to 0.35 VDD, at every crossing (doc/sizing.md); own row
+       selftest_mismatch_sf_cold_lv (signoff/guash_crossings.toml). VCTRL at VCMI still passes at tt (listed miss,
+       pending selftest_coverage; design review R3).
+   * - B1
+     - A0, beta and speed could not all close with Cs <= 300 fF.
+     - high
+     - Cs 0.54 pF a side (four 8 x 8 um units); the stack resized (C1).
+     - ``ac`` (extracted, whole run at bb32adf): A0 32.2-34.8 dB, loop unity gain 181 MHz at ss_cold, phase margin >=
+       84.7 deg.
+   * - B2
+     - Transmission gates at mid-rail barely conduct at 1.62 V.
+     - high
+     - lvt PMOS in every analog TG (doc/failures.md, 2).
+     - ``switch`` (make sizing): <= 375 ohm over VCMI +- 0.25 V at ss_cold. Track tau estimate 0.41 ns against the
+       0.3 ns budget: pending track_tau_budget (the sampler's tracking near Nyquist comes with the model).
+   * - B3
+     - The settling budget left out slewing, and the read fell near P2's fall.
+     - medium
+     - ``tran`` prints slew_v_per_ns, read_margin_ns and p2_width_ns.
+     - Read margin >= 1.2 ns at every corner (``tran``, extracted, whole run at bb32adf).
+   * - B4
+     - Gain error was budgeted on small-signal A0.
+     - medium
+     - ``tran`` measures gain_err_pct large-signal, both polarities; ``ac`` compares the held full-scale A0 with the
+       small-signal one (a0_crosscheck); the Cgd gain error found on the way is neutralised (C1).
+     - Gain error 1.19-4.65 % at the five corners (``tran``, extracted); the full-scale A0 within 0.85 dB of ac's.
+       The DC transfer bench comes with the model: pending model.
+   * - B5
+     - CI time was not planned.
+     - low
+     - Benches start from set states; short mismatch samples; the crossings outside CI.
+     - The whole run's wall time on 8 and on 2 cores is in the README.
+   * - S1
+     - Second review, case 1: the start-up row passed in a dead state.
+     - high
+     - ``startup`` holds a known input of each polarity after cycle 120; own rows startup_alive_gain (6 %) and
+       startup_alive_cm (30 mV).
+     - Fixed; the measure's tests include a dead circuit (no gain, CM at a rail) and an inverting one.
+   * - R1
+     - Both VCRs cannot sit at the saturation-triode edge on one shared VCTRL with lvt devices; the gain spread was
+       4.46 dB.
+     - high
+     - The stack resized (C1): a wide, short NMOS whose gm/gds moves little with inversion, a longer, wider PMOS, the
+       VCRs a little smaller; neutralising capacitors for the gain error that the width brings. The VCRs stay in
+       triode: the edge is out of reach on one VCTRL (this finding).
+     - ``stack`` prints each VCR's and inverter device's Vds, vdsat, gm/Id, gds/Id and the two stack sums at the five
+       corners (schematic; doc/sizing.md). Spread 2.65 dB (``ac``, extracted, whole run at bb32adf).
+   * - R2
+     - No bench analysed the common-mode loop of the track phase.
+     - medium
+     - ``ac`` takes a second operating point at the end of a track and breaks the loop between VCTRL and VCTRLG (own
+       row cm_track_phase_margin, 45 deg).
+     - 78.0-92.3 deg at the five corners (extracted, whole run at bb32adf).
+   * - R3
+     - The self-test could not fail two faults on its own list (one CMFB capacitor open, VCTRL at VCMI).
+     - high
+     - Not built: the recovery test comes with the self-test work that follows the drawn core.
+     - Listed misses of ``make coverage`` (pending selftest_coverage).
+   * - R4
+     - A size window's low edge at 80 % sat on the fault it must catch.
+     - high
+     - Not built: the larger step, the 86 % edge and the common-mode check come with the self-test work.
+     - Pending selftest_coverage.
+   * - R5
+     - The extracted core could not give the figures its benches print (``@m`` probes, hierarchical stack names).
+     - high
+     - VP, VN, VCTRL labelled in the layout; ``ac`` and ``tran`` print drops from node voltages; device figures only
+       in the ``stack`` sizing run (``--schematic``, no row). Inner nets of an extracted leaf are named x1_n, not
+       x1.n.
+     - ``signoff run signoff/guash_core.toml`` (SIGNOFF PASS) and every bench of signoff/guash.toml on the extracted
+       core in the whole run.
+   * - C1
+     - The VCRs did not regulate the current; gain spread 4.46 dB at ff_hot (36.45 dB ss_cold, 31.99 dB ff_hot).
+     - high
+     - Three recorded attempts (doc/failures.md, 14-16, 19): MN 56/0.27, MP 48/0.85, MVP 40/0.38, MVN 11/0.3 and 3.4
+       x 3.4 um neutralising capacitors.
+     - Spread 2.65 dB, 32.16-34.81 dB (``ac``, extracted, whole run at bb32adf); the ``stack`` run's figures in
+       doc/sizing.md.
+   * - C2
+     - Thin margins at the crossings (settling 0.159 % at sf 1.62 V -40 C, hold CM +31.1 mV at ss with low RC, gain
+       error 5.61 % at fs 1.98 V 125 C).
+     - medium
+     - The resize (C1); the bottom-plate TG and the CMFB switches re-sized for the hold common mode (doc/failures.md,
+       17).
+     - Extracted, make crossings (doc/sizing.md): settling <= 0.083 % and gain error <= 4.07 % at every crossing;
+       hold CM +26.0 mV (ss, low passives) and +22.1 mV (fs, 1.62 V, -40 C) miss the +-20 mV margin (rows +-30 mV
+       met; pending hold_cm_margin); the full-scale A0 1.02-1.46 dB under ac's at the hot, fast crossings (pending
+       crossing_misses). The mended cases are rows of signoff/guash_crossings.toml (sf settling, ss-low-passives hold
+       CM, sf self-test over mismatch).
+   * - C3
+     - The self-test bench did not start from the settled operating point.
+     - medium
+     - VCTRL preset on a line through the settled VCTRL over supply and temperature; normal mode runs eight cycles
+       before TEST; own row selftest_settled (1 %).
+     - vctrl_drift_pct 0.005-0.10 % at the five corners (extracted, whole run at bb32adf).
+   * - C4
+     - ``ac`` probed devices with ``@m``, which does not survive extraction; the A0 cross-check and the power split
+       were missing.
+     - medium
+     - Operating-point figures moved to the ``stack`` sizing run; ``ac`` keeps node voltages and loop figures;
+       a0_crosscheck; ``tran`` splits the power by block on zero-volt sources.
+     - Power at tt 0.86 mW (core 0.73 mW, clock generator 0.12 mW) (``tran``, extracted); the core over its 0.40 mW
+       budget: pending power_budget_amp.
+   * - C5
+     - The track-phase common-mode loop had no margin shown (R2).
+     - medium
+     - As R2.
+     - As R2.
+   * - C6
+     - Benches could not run on an extracted core (R5).
+     - high
+     - As R5.
+     - As R5.
+   * - C7
+     - Two review tables and two document folders.
+     - low
+     - This table; every document in doc/.
+     - This file.
 
 Self-test coverage run
 ----------------------

@@ -96,7 +96,7 @@ the design failures met, and `doc/layout.md` describes the drawn core.
 | VCMI | 0.47 VDD (bench divider through 50 ohm) |
 | CLK | 50 MHz, 0-VDD; high = track, low = hold |
 | TEST | low: normal operation; rising: start the self-test |
-| VTHL, VTHH | self-test window for VCTRL: 0.40 VDD and 0.87 VDD |
+| VTHL, VTHH | self-test window for VCTRL: 0.35 VDD and 0.87 VDD |
 | VSZL, VSZH | self-test size reference: 0.47 VDD and 0.52 VDD |
 | OUTP, OUTN | held output; OUTP - OUTN = +(INP - INN) sampled |
 | PASS, FAIL, DONE | self-test flags, held until TEST falls |

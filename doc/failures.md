@@ -90,9 +90,11 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    crossings, A0 from gm/gds, the full-scale A0 from a DC sweep), then on the whole circuit. Attempt 1: MN 64/0.27,
    MP 28/0.85, MVP 40/0.38, MVN 11/0.3 (a wide, short NMOS whose gds is DIBL-dominated, so its gm/gds moves little
    with inversion; a longer PMOS). Spread 2.83 dB (32.11-34.94 dB, `ac`, five corners), but see 15. Attempt 2
-   added the neutralising capacitors (15) and failed on speed (16). Attempt 3, kept: MN 56/0.27, MP 40/0.85,
-   neutralising capacitors 3.0 x 3.0 um: spread 2.59 dB (32.10-34.69 dB, `ac`, five corners), the loop's unity
-   gain at ss_cold 178 -> 206 MHz, the full-scale A0 within 0.87 dB of ac's at ff_hot.
+   added the neutralising capacitors (15) and failed on speed (16). Attempt 3: MN 56/0.27, MP 40/0.85,
+   neutralising capacitors 3.0 x 3.0 um: spread 2.59 dB (32.10-34.69 dB, `ac`, five corners, schematic), the
+   loop's unity gain at ss_cold 178 -> 206 MHz. Kept, after the drawn core (16, 19): MP 48/0.85 and 3.4 x 3.4 um
+   neutralising units: spread 2.65 dB (32.16-34.81 dB), unity gain 181 MHz at ss_cold, the full-scale A0 within
+   0.97 dB of ac's at ff_hot (whole run at bb32adf, extracted).
 15. **Gain error 6.3 % at tt and 7.6 % at ff_hot** (limit 6 %) with attempt 1 (`tran`, tt and ff_hot). Cause:
    the inverters' gate-drain capacitance (about 20 fF a side with 92 um of device width) sits in parallel with
    Cs: it holds the track's charge and gives back none of the sample, a gain error of Cgd/Cs on top of
@@ -102,7 +104,9 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
 16. **Settling error 0.21 % at the sf crossing** (1.62 V, -40 C; limit 0.2 %) with attempt 2 (`tran` at
    sf_cold_lv, crossings). Cause: with the wide NMOS the loop had to throttle the NMOS through its VCR (216 mV
    across MVN there) to meet the weak PMOS at the trip point; the stack ran on 45 uA. Fix: MP 28 -> 40 um, so the
-   PMOS side meets the NMOS with less drop: 60 uA, settling 0.076 % (`tran`, sf_cold_lv).
+   PMOS side meets the NMOS with less drop: 60 uA, settling 0.076 % (`tran`, sf_cold_lv, schematic). On the
+   extracted core the same sizes gave 0.123 % (the wiring adds 66 fF to each summing node); MP 44 um 0.100 %,
+   MP 48 um 0.083 % (kept; `tran` at sf_cold_lv, extracted).
 17. **Hold common mode -37 mV at ff_hot** (row +-30 mV; margin goal +-20 mV) with attempt 3 (`ac` op). Cause: the
    hold common mode is the charge left on the summing nodes by the switches (e = -q/Cs), plus (VCTRL -
    VCMI)/(A*beta): the old stack's VCTRL sat 0.33 V above VCMI at ff_hot, whose term (+37 mV) had hidden the
@@ -110,16 +114,18 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    drive), so the two ends stay about 54 mV apart. Tried (`ac` op, ss_cold / ff_hot): bottom-plate TG 50/60
    +46/-2 mV; 30/90 +26/-50; CMFB TG1-TG2 p 2 -> 1 um +30/-28; TG3-TG4 p 2 -> 1 um +29/-35; all four at 0.42 um
    +31/-20; CMFB capacitors doubled +31/-20 (no effect: the loop's state is not the source). Kept: the four CMFB
-   p devices at 1/0.35 (0.42 um did not fit the drawn TG rows, 20) and, on the extracted core, the bottom-plate TG
-   34/60: +20.8 / -21.0 mV in `ac`'s op, +19.1 / -23.3 mV with full-scale signals in `tran` (extracted, ss_cold /
-   ff_hot). The rows (+-30 mV) are met; the +-20 mV margin is not, the two ends stay about 42 mV apart on the
-   extracted core: pending `hold_cm_margin`. Next lever: a dummy-switch pair on the summing nodes, clocked
+   p devices at 1/0.35 (0.42 um did not fit the drawn TG rows, 20) and, on the extracted core with MP 48 um, the
+   bottom-plate TG 33/60: +19.6 / -19.0 mV with full-scale signals in `tran` (whole run at bb32adf, extracted,
+   ss_cold / ff_hot). The corners meet the +-20 mV margin; two crossings do not (+26.0 mV at ss with low
+   passives, +22.1 mV at fs, 1.62 V, -40 C; doc/sizing.md): pending `hold_cm_margin`. Next lever: a dummy-switch pair on the summing nodes, clocked
    opposite, or a bottom-plate switch whose charge does not grow with VDD.
-18. **Offset sigma 2.39 mV against the 2 mV goal** (`offset --samples 30`, tt; 3.03 mV before the resize). The
-   Pelgrom budget (doc/sizing.md) shows why: the amplifier's input offset reaches the held output multiplied by
-   1 + Cp/Cs = 1.5, where Cp is the inverters' own input capacitance, which grows with the area that lowers the
-   offset. Attempt 1 was the resize of 14 (NMOS area 9 -> 15 um^2, PMOS 19 -> 34 um^2). Pending
-   `offset_sigma_goal` with that figure.
+18. **Offset sigma 3.23 mV against the 2 mV goal and the 3 mV stretch row** (`offset --samples 30`, tt, whole run
+   at bb32adf, extracted; 3.03 mV before the resize, schematic). With MP 40 um it was 2.39 mV on the schematic
+   and 2.73 mV extracted. The Pelgrom budget (doc/sizing.md) shows why: the amplifier's input offset reaches the
+   held output multiplied by 1 + Cp/Cs = 1.7, where Cp is mostly the inverters' own gate capacitance (three
+   quarters of it the PMOS's), which grows with the widths that the spread and the slow crossings' settling
+   asked for; the wiring adds 66 fF. Attempt 1 was the resize of 14. Pending `offset_sigma_goal` and the stretch
+   row with 3.23 mV.
 19. **Gain error 5.24 % at ff_hot on the extracted core** (margin goal 5 %; 3.9 % on the schematic), with
    3.0 x 3.0 um neutralising units (`tran`, five corners, extracted). Cause: the drawn core adds 3.5 fF a side
    of coupling from each summing node to its own inverter's output (inside the longer fingers and the gate
@@ -141,3 +147,10 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    (a net line on the wrong side of the TG column; the row procedure now stops with an error there); clock
    lines trimmed short of the gate vias (spans taken from the vias). The core netlist did not depend on the amp
    and CMFB schematics in the Makefile, so a stale netlist kept the estimated wire loads (dependency added).
+22. **The self-test failed five good parts in ten at the sf crossing** (1.62 V, -40 C; `make selftest-mismatch`,
+   extracted): VCTRL settled at 645-650 mV, 0.398 VDD, against the window's low edge VTHL = 0.40 VDD (648 mV).
+   Cause: the resized stack moved VCTRL down at the slow, cold end (the wide NMOS is throttled through MVN there),
+   and the window was set from the first stack's spread (0.463-0.641 VDD). Fix: VTHL = 0.35 VDD (bench
+   reference and datasheet); VCTRL spans 0.40-0.59 VDD over the corners and crossings, so the edge keeps 78 mV at
+   1.62 V against the latch's offset and VCTRL's spread over mismatch (6 mV). After the fix: PASS in every
+   sample at sf_cold_lv and fs_hot_hv; kept as the row selftest_mismatch_sf_cold_lv of signoff/guash_crossings.toml.

@@ -37,14 +37,16 @@ drops below, the stack keeps Vds >= 0.4 V at 1.62 V (next table).
 |---|---|---|---|
 | mux TG (40/0.15 n lvt + 160/0.35 p lvt), worst over VCMI +- 0.25 V | 187 ohm | 85 ohm | 34 ohm |
 | sampling TG (20/0.15 + 80/0.35), worst | 375 ohm | 171 ohm | 69 ohm |
-| bottom-plate TG (30/0.15 + 60/0.35), at VCMI | 179 ohm | 134 ohm | 49 ohm |
+| bottom-plate TG (33/0.15 + 60/0.35), at VCMI | 163 ohm | 125 ohm | 46 ohm |
 | flip TG (16/0.15 + 64/0.35), worst | 470 ohm | 214 ohm | 86 ohm |
-| CMFB TG (1/0.15 + 2/0.35), worst | 16.7 kohm | 7.2 kohm | 2.2 kohm |
-| track tau estimate, (50 ohm + mux + sampling + bottom) * 0.52 pF | 0.41 ns | 0.23 ns | 0.11 ns |
+| CMFB TG (1/0.15 + 1/0.35), worst | 28.0 kohm | 13.5 kohm | 3.1 kohm |
+| track tau estimate, (50 ohm + mux + sampling + bottom) * 0.54 pF | 0.42 ns | 0.23 ns | 0.11 ns |
 
+(`make sizing`'s switch bench at commit 3b85b2e's sizes, schematic.) The CMFB TGs' worst is at the top of the
+sweep; they pass VCTRL (0.74-1.05 V) and VCMI, where the n device conducts, and move a few fC into 54 fF.
 A regular pfet_01v8 in these TGs was 4.4-6.2 kohm above VCMI at ss_cold (the first cut; doc/failures.md, 2):
 every analog TG's PMOS is lvt. The bottom-plate TG is sized for charge balance rather than resistance (doc/failures.md,
-5). The track tau at ss_cold is 0.41 ns against the architecture's 0.3 ns budget;
+5). The track tau at ss_cold is 0.42 ns against the architecture's 0.3 ns budget;
 the track (about 9 ns) still holds 20 tau, so sampling completes (gain error 3.0 % at ss_cold in tran), but the
 budget exists for input bandwidth near Nyquist and is not met (pending `track_tau_budget`).
 
@@ -83,9 +85,25 @@ the seven crossings, a few hundred size sets; then each candidate on the whole c
 
 ## The stack now (stack, schematic)
 
-`signoff sim signoff/guash.toml stack --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic` at commit @@STKC@@:
+`signoff sim signoff/guash.toml stack --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic` at commit bb32adf (the design as it stands):
 
-@@STACK@@
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| stack current | 394 uA | 92 uA | 256 uA | 669 uA | 771 uA |
+| VCTRL | 871 mV | 734 mV | 858 mV | 918 mV | 1054 mV |
+| MVP: Vsd / vdsat | 135 / 459 mV | 47 / 242 mV | 160 / 434 mV | 135 / 494 mV | 251 / 692 mV |
+| MVN: Vds / vdsat | 198 / 230 mV | 136 / 104 mV | 166 / 284 mV | 235 / 202 mV | 281 / 388 mV |
+| MP1: Vsd / vdsat | 791 / 308 mV | 775 / 128 mV | 676 / 303 mV | 881 / 338 mV | 790 / 515 mV |
+| MN1: Vds / vdsat | 653 / 84 mV | 656 / 44 mV | 603 / 101 mV | 690 / 75 mV | 614 / 141 mV |
+| MP1: gm/Id, gds/Id (1/V), gm/gds | 5.8, 0.128, 45.3 | 12.2, 0.236, 51.6 | 5.9, 0.145, 40.7 | 5.4, 0.116, 46.3 | 3.6, 0.132, 27.6 |
+| MN1: gm/Id, gds/Id (1/V), gm/gds | 17.9, 0.316, 56.6 | 25.8, 0.455, 56.7 | 15.7, 0.294, 53.6 | 18.3, 0.335, 54.7 | 12.6, 0.268, 47.0 |
+| NMOS share of gm | 0.76 | 0.68 | 0.73 | 0.77 | 0.78 |
+| inverter gain (gmn+gmp)/(gdsn+gdsp) | 34.54 dB | 34.80 dB | 33.86 dB | 34.41 dB | 32.17 dB |
+| f_T MP1 / MN1 | 0.81 / 8.1 GHz | 0.60 / 2.8 GHz | 0.58 / 4.8 GHz | 1.19 / 13.3 GHz | 0.93 / 11.0 GHz |
+| Cgg MP1 / MN1 | 225 / 70 fF | 147 / 66 fF | 208 / 66 fF | 242 / 73 fF | 241 / 70 fF |
+| n sum: VCMI - Vtn against VN + Vov,n | 252 / 255 mV | 95 / 103 mV | 235 / 237 mV | 296 / 299 mV | 433 / 434 mV |
+| p sum: VDD - VCMI - abs(Vtp) against (VDD - VP) + Vov,p | 497 / 491 mV | 179 / 170 mV | 498 / 495 mV | 555 / 547 mV | 874 / 869 mV |
+| smallest inverter Vds at full scale | 407 mV | 407 mV | 356 mV | 447 mV | 371 mV |
 
 Read vth with care: BSIM's printed vth includes DIBL at the device's own Vds, so Vov = |Vgs| - |vth| is small or
 negative for the short NMOS in weak inversion (ss_cold), where gm/Id (26) is the better measure.
@@ -116,7 +134,32 @@ cross-coupled inner loop has a gain of about 0.7, below 1 at every corner and cr
 
 ## The crossings (extracted)
 
-@@CROSS@@
+`make crossings` (`signoff sim benches/crossings.toml tran ac startup --corner ...`, extracted) at commit
+bb32adf's design (run from commit 3b85b2e's configuration; the netlists are the same). sf/fs: skewed process at
+both ends of supply and temperature; ff at 1.62 V and 125 C; the passives against the MOS corner:
+
+| crossing | settling | gain error | hold CM - VCMI | A0 / a0_check | unity gain / PM | CM margins hold / track | power |
+|---|---|---|---|---|---|---|---|
+| sf, 1.62 V, -40 C | **0.083 %** | 2.27 % | +11.3 mV | 34.25 / 0.12 dB | 147 MHz / 88 deg | 95 / 88 deg | 0.22 mW |
+| fs, 1.62 V, -40 C | 0.0003 % | 2.07 % | **+22.1 mV** | 34.76 / 0.31 dB | 304 MHz / 85 deg | 95 / 77 deg | 0.53 mW |
+| sf, 1.98 V, 125 C | 0.0005 % | 3.52 % | -3.3 mV | 33.59 / 0.48 dB | 380 MHz / 87 deg | 96 / 87 deg | 1.25 mW |
+| fs, 1.98 V, 125 C | 0.0001 % | **4.07 %** | +3.1 mV | 31.97 / **1.37 dB** | 439 MHz / 87 deg | 98 / 102 deg | 1.64 mW |
+| ff, 1.62 V, 125 C | 0.0001 % | 4.06 % | -1.6 mV | 32.00 / **1.46 dB** | 311 MHz / 87 deg | 97 / 92 deg | 0.82 mW |
+| ss, low R and C, 1.62 V, -40 C | 0.039 % | 2.52 % | **+26.0 mV** | 34.83 / 0.11 dB | 174 MHz / 85 deg | 95 / 81 deg | 0.25 mW |
+| ff, high R and C, 1.98 V, 125 C | 0.00003 % | 3.13 % | -15.4 mV | 32.15 / **1.02 dB** | 487 MHz / 87 deg | 97 / 89 deg | 1.78 mW |
+
+`startup` at every crossing: VCTRL within 1 % at the ramp's end (settle_cycles 0), the two held samples after
+it within 4.1 % of +1 and 26.2 mV of VCMI. Against the margins this work set (settling within 0.1 %, gain error
+within 5 %, hold common mode within +-20 mV): settling and gain error are met at every crossing (the sf
+crossing's settling was 0.159 % on the first stack, schematic, and 0.21 % with the first resize, doc/failures.md,
+16). The hold common mode misses its +-20 mV margin at two crossings, +26.0 mV (ss with low passives: Cs 10 %
+smaller, so the same charge moves it more) and +22.1 mV (fs, cold, low supply); the rows' +-30 mV hold (pending
+`hold_cm_margin`, doc/failures.md, 17). The full-scale A0 falls more than 1 dB below the small-signal A0 at the
+three hot, fast crossings (1.02-1.46 dB): the swing's top end leaves the PMOS about |Vtp| - 0.25 V of margin to
+saturation, least where |Vtp| is lowest; the a0_crosscheck row (1 dB) is judged at the five corners, where it
+holds (0.97 dB at ff_hot), and the compression is the model's cubic term to carry into SFDR (pending
+`crossing_misses`). No crossing was mended by a size change kept as an own row: the settling at the sf
+crossing was mended by the stack's sizes, which every corner row now judges.
 
 ## Mismatch: the offset budget
 
@@ -127,22 +170,31 @@ sigma(Vt) = A / sqrt(W L) with A = 5.456 mV um (nfet_01v8_lvt) and 10.89 mV um (
 
 | contributor | size | sigma of the pair difference | weight | at the output |
 |---|---|---|---|---|
-| MN1/MN2 threshold | 56 x 0.27 um (15.1 um^2) | 1.98 mV | gm share 0.70 x (1 + Cp/Cs) 1.75 | 2.43 mV |
-| MP1/MP2 threshold | 48 x 0.85 um (40.8 um^2) | 2.41 mV | gm share 0.30 x 1.75 | 1.27 mV |
-| bottom-plate TGs (charge) | 33/0.15 n, 60/0.35 p | 0.11 fC n, 0.45 fC p | 1/Cs | 0.9 mV |
+| MN1/MN2 threshold | 56 x 0.27 um (15.1 um^2) | 1.98 mV | gm share 0.76 x (1 + Cp/Cs) 1.70 | 2.54 mV |
+| MP1/MP2 threshold | 48 x 0.85 um (40.8 um^2) | 2.41 mV | gm share 0.24 x 1.70 | 1.00 mV |
+| bottom-plate TGs (half the channel charge each way) | 33/0.15 n, 60/0.35 p | 0.07 fC n, 0.30 fC p | 1/Cs | 0.58 mV |
 | Cs and the CMFB capacitors | 4 x 64 um^2, 2 x 24.5 um^2 | 0.04 %, 0.13 % | times the hold CM error (<= 20 mV) | < 0.05 mV |
-| total (root sum of squares) | | | | 2.9 mV |
+| total (root sum of squares) | | | | 2.79 mV |
 
 Cp/Cs: the amplifier's input offset reaches the held output multiplied by 1 + Cp/Cs, where Cp is everything on
-the summing node that is not feedback: the inverters' gate-source and gate-bulk capacitance (~300 fF), the
+the summing node that is not feedback: the inverters' gate capacitance less Cgd (~275 fF at tt, of which the
+PMOS's is three quarters: Cgg 225 fF for MP1 against 70 fF for MN1, `stack`), the
 test capacitor Ct (34 fF) and the wiring (66 fF, extracted); Cs = 536 fF. Measured: 3.23 mV (whole run,
 extracted, tt, 30 samples; a sigma of 30 samples is known to about +-13 %); 2.73 mV with MP at 40 um and 2.39 mV
 on the schematic with MP at 40 um, 3.03 mV before the resize (schematic). The 2 mV goal is not met (pending
-`offset_sigma_goal`): the NMOS pair's share alone is 2.4 mV, and widening it raises Cp with it (doubling the
+`offset_sigma_goal`): the NMOS pair's share alone is 2.5 mV, and widening it raises Cp with it (doubling the
 NMOS area takes its share to about 1.9 mV but adds ~60 fF to Cp and the gain error and power of the wider
 stack); lengthening it undoes the gain spread's lever. What is left: a longer, wider NMOS with the spread
 recovered elsewhere, or an offset-storing (auto-zero) track phase, a change of architecture.
 
 ## The self-test over mismatch samples (extracted)
 
-@@STMC@@
+`make selftest-mismatch` (`selftest --samples 10` at the five corners and the seven crossings, extracted, at
+commit 3b85b2e's configuration with bb32adf's design): 55 runs at the corners, PASS in every one (VCTRL at TEST
+738-1051 mV, DONE in 10 cycles). At the crossings, 70 mismatch samples: PASS in 65; the five others were false
+FAILs at the sf crossing (1.62 V, -40 C), where VCTRL settled at 645-650 mV, just under the window's low edge of
+0.40 VDD (648 mV). The low edge is now 0.35 VDD (doc/failures.md, 22); rerun there and at fs, 1.98 V, 125 C (the
+highest VCTRL, 1.16 V = 0.59 VDD) with ten samples each: PASS in every sample. The sf case is kept as the row
+`selftest_mismatch_sf_cold_lv` of `signoff/guash_crossings.toml`, which CI runs. VCTRL's spread over ten samples
+at one corner is about 6 mV, the latch's offset about 10 mV (notes_latch.md); the window's edges keep 78 mV (low,
+at 1.62 V) and 0.28 VDD (high) from the VCTRL of any corner or crossing.
