@@ -124,8 +124,15 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    and 2.73 mV extracted. The Pelgrom budget (doc/sizing.md) shows why: the amplifier's input offset reaches the
    held output multiplied by 1 + Cp/Cs = 1.7, where Cp is mostly the inverters' own gate capacitance (three
    quarters of it the PMOS's), which grows with the widths that the spread and the slow crossings' settling
-   asked for; the wiring adds 66 fF. Attempt 1 was the resize of 14. Pending `offset_sigma_goal` and the stretch
-   row with 3.23 mV.
+   asked for; the wiring adds 66 fF. Attempt 1 was the resize of 14. Attempts 2 and 3 (scratch copies outside
+   the project, `signoff sim ... offset --samples 30`, `ac`, `tran`, extracted, from commit 09a9bd9): 2, a shorter,
+   narrower PMOS (40/0.7) to cut its gate capacitance: 2.75 mV, spread 2.64 dB, ff_hot gain 31.2 dB (1.2 dB over
+   the row), sf settling 0.042 %; 3, that and a wider NMOS (80/0.27): 2.61 mV, but the gain error at ff_hot rose
+   to 5.96 % (the larger Cgd outruns the neutralising units). Each 10 % off the input offset costs about as much
+   in Cp/Cs, so 2 mV is out of reach of sizing alone in this architecture; an offset-storing track phase would
+   be the change. Pending `offset_sigma_goal` and the stretch row with 3.23 mV (2.61 mV the best figure, which
+   breaks the gain-error margin). Attempt 2 is the best next candidate for the stack as a whole (lower offset,
+   faster at the sf crossing) and is not taken here, for want of the full corner and crossing runs.
 19. **Gain error 5.24 % at ff_hot on the extracted core** (margin goal 5 %; 3.9 % on the schematic), with
    3.0 x 3.0 um neutralising units (`tran`, five corners, extracted). Cause: the drawn core adds 3.5 fF a side
    of coupling from each summing node to its own inverter's output (inside the longer fingers and the gate

@@ -184,8 +184,10 @@ extracted, tt, 30 samples; a sigma of 30 samples is known to about +-13 %); 2.73
 on the schematic with MP at 40 um, 3.03 mV before the resize (schematic). The 2 mV goal is not met (pending
 `offset_sigma_goal`): the NMOS pair's share alone is 2.5 mV, and widening it raises Cp with it (doubling the
 NMOS area takes its share to about 1.9 mV but adds ~60 fF to Cp and the gain error and power of the wider
-stack); lengthening it undoes the gain spread's lever. What is left: a longer, wider NMOS with the spread
-recovered elsewhere, or an offset-storing (auto-zero) track phase, a change of architecture.
+stack); lengthening it undoes the gain spread's lever. Two more attempts (doc/failures.md, 18): a
+shorter, narrower PMOS (40/0.7, less gate capacitance) gave 2.75 mV, and with a wider NMOS (80/0.27) 2.61 mV at
+a gain error of 5.96 % at ff_hot. What is left: an offset-storing (auto-zero) track phase, a change of
+architecture.
 
 ## The self-test over mismatch samples (extracted)
 
