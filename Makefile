@@ -69,10 +69,10 @@ blocks: netlists rtl
 # Crossings (outside CI; results recorded in doc/): the whole-circuit benches at the crossings of
 # benches/crossings.toml (sf, fs at both ends; ff at low supply and hot; passives against the MOS corner).
 CROSSINGS := sf_cold_lv,fs_cold_lv,sf_hot_hv,fs_hot_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh
-# The self-test's false FAILs over ten mismatch samples at every corner and crossing (doc/sizing.md).
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 crossings: netlists rtl layout
 	signoff sim benches/crossings.toml tran ac startup --corner $(CROSSINGS) -j 4 --out build/crossings
+# The self-test's false FAILs over ten mismatch samples at every corner and crossing (doc/sizing.md).
 selftest-mismatch: netlists rtl layout
 	signoff sim signoff/guash.toml selftest --corner $(CORNERS) --samples 10 -j 4 --out build/selftest_mc
 	signoff sim benches/crossings.toml selftest --corner $(CROSSINGS) --samples 10 -j 4 --out build/selftest_mc_x

@@ -21,8 +21,10 @@ VTS test_s 0 PWL(0 0 165n 0 165.1n {vdd})
 * initial operating point and the first track, and opens at 9.5 ns, before the first hold: the CMFB
 * capacitors then start from the track state that belongs to VPRE. (Opened at 0.5 ns, in the middle of the
 * first track, it let the outputs' settling from the initial operating point drag VCTRL 240 mV low at ff_hot.)
-* VPRE follows the settled VCTRL of today's sizes over supply and temperature (ac's hold op, schematic: 729,
-* 857, 849, 900, 1033 mV at ss_cold, tt, ss_hot, ff_cold, ff_hot; this line within 0.9 % of each). From
+* VPRE follows the settled VCTRL over supply and temperature. The line was fitted to the stack with MP at
+* 40 um (ac's hold op, schematic: 729, 857, 849, 900, 1033 mV at ss_cold, tt, ss_hot, ff_cold, ff_hot; within
+* 0.9 % of each); the kept stack (MP 48 um, extracted) settles at 739, 874, 859, 923, 1054 mV (tran, whole run at
+* bb32adf), which the line meets within 2.5 %; eight cycles close the rest (vctrl_drift_pct <= 0.10 %). From
 * the old preset of 0.52 VDD (18 % low at ff_hot) VCTRL took six cycles to come within 1 % there (scratch
 * run): a stale preset shows as vctrl_drift_pct, which the own row selftest_settled judges.
 BPRE vpre 0 V = 0.864 + 0.495 * ({vdd} - 1.8) + 0.76e-3 * (temper - 27)

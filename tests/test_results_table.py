@@ -13,12 +13,18 @@ RUN = os.path.join(HERE, "cases", "results_run")
 ROWS = [os.path.join(HERE, "cases", "results_rows.toml")]
 
 
+def table_rows(text):
+    """The two rows of the test run's table."""
+    rows = [l for l in text.splitlines() if l.startswith("| Whole") or l.startswith("| Closed")]
+    assert len(rows) == 2
+    return rows
+
+
 def test_table_names_the_run_the_verdict_and_the_netlist():
     text = rt.table(RUN, "signoff run X at commit abc", ROWS)
     assert "signoff run X at commit abc" in text
     assert "SIGNOFF OPEN" in text
-    rows = [l for l in text.splitlines() if l.startswith("| Whole") or l.startswith("| Closed")]
-    assert len(rows) == 2
+    rows = table_rows(text)
     assert all(r.endswith(" schematic |") for r in rows)
     assert "| met on the schematic | schematic |" in rows[1]
 
@@ -63,9 +69,7 @@ def test_readme_text_between_markers_is_replaced(tmp_path, monkeypatch):
 def test_extracted_cell_is_named_beside_the_schematic(tmp_path):
     shutil.copytree(RUN, tmp_path / "run")
     open(tmp_path / "run" / "netlists" / "guash_core.spice", "w").close()
-    text = rt.table(str(tmp_path / "run"), "x", ROWS)
-    rows = [l for l in text.splitlines() if l.startswith("| Whole") or l.startswith("| Closed")]
-    assert len(rows) == 2
+    rows = table_rows(rt.table(str(tmp_path / "run"), "x", ROWS))
     assert all(r.endswith(" extracted guash_core; schematic rest |") for r in rows)
 
 
