@@ -42,7 +42,9 @@ RTSL tsel_s tsel 50
 VTT tstep_s 0 0
 RTT tstep_s tstep 50
 VSL sel_s 0 0
-RSL sel_s sel 50
+RSLC sel_s selcm 50
+RSLS sel_s selsz 50
+RKK sel_s kick 50
 VSB strb_s 0 0
 RSB strb_s strben 50
 VTE test_s 0 0
@@ -50,7 +52,8 @@ VTE test_s 0 0
 xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ckd guash_clkgen
 xsmp  vdd 0 inp inn vcmi aip ain tas tbs outp outn p1 p1b p1e p1eb p2 p2b tsel tstep guash_sampler
 xcore vdd 0 aip ain ta tb outp outn vcmi vctrl vctrlg vp vn p1 p1b p2 p2b guash_core
-xst   vdd 0 vctrl vthl vthh vszl vszh outp outn p2e p1 tsel sel strben qa qan qb qbn guash_selftest
+xst   vdd 0 vctrl vthl vthh vcml vcmh vszl vszh outp outn p2e p1 tsel selcm selsz strben kick qa qan qb qbn
++ guash_selftest
 * the sequencer's input load on CKD and on the latch outputs
 CCK ckd 0 2f
 CQA qa 0 2f

@@ -6,17 +6,27 @@
 .include $ROOT/spice/guash_th.spice
 
 * Bench references, as fractions of the supply (datasheet, "Bench references"): VCMI from a divider buffer,
-* so that it follows a supply ramp; window VTHL..VTHH for VCTRL; size reference VSZH - VSZL. The window's low
-* edge is 0.35 VDD: the resized stack's VCTRL reaches 0.398 VDD at the sf crossing (1.62 V, -40 C), where 0.40 VDD
-* failed five good parts in ten mismatch samples (doc/failures.md, 22); VCTRL spans 0.40-0.59 VDD over the
-* corners and crossings.
-.param fvcmi=0.47 fthl=0.35 fthh=0.87 fszl=0.47 fszh=0.52
+* so that it follows a supply ramp; the self-test's thresholds. Window VTHL..VTHH for VCTRL: the low edge is
+* 0.35 VDD, since the stack's VCTRL reaches 0.398 VDD at the sf crossing (1.62 V, -40 C), where 0.40 VDD failed
+* five good parts in ten mismatch samples (doc/failures.md, 22); VCTRL spans 0.40-0.59 VDD over the corners and
+* crossings. Common-mode window VCML..VCMH: VCMI +- 0.06 VDD (+-97 mV at 1.62 V) against a hold CM within
+* +-26 mV of VCMI at every corner and crossing, the half offset and three latch sigmas. Size window: the held
+* step's nominal value is 2*Ct*VDD/Cs = 0.2246 VDD; its edges are a*fszl*VDD and a*fszh*VDD with a the
+* self-test's sampling divider (0.88 at tt, 6 x 6 um caps: the edges the latches saw at the slow, typical and
+* fast corners lay within +-3 % of their mean, selftest bench), set for 84 % and 112 % of that nominal: a good
+* part holds 89-95 % of it (finite gain and the summing nodes' parasitics), a half-dead amplifier (closed-loop
+* gain 0.78) about 73 %.
+.param fvcmi=0.47 fthl=0.35 fthh=0.87 fcml=0.41 fcmh=0.53 fszl=0.212 fszh=0.277
 ECM  vcm_s 0 vdd 0 {fvcmi}
 RCM  vcm_s vcmi 50
 ETHL thl_s 0 vdd 0 {fthl}
 RTHL thl_s vthl 50
 ETHH thh_s 0 vdd 0 {fthh}
 RTHH thh_s vthh 50
+ECML cml_s 0 vdd 0 {fcml}
+RCML cml_s vcml 50
+ECMH cmh_s 0 vdd 0 {fcmh}
+RCMH cmh_s vcmh 50
 ESZL szl_s 0 vdd 0 {fszl}
 RSZL szl_s vszl 50
 ESZH szh_s 0 vdd 0 {fszh}

@@ -2,11 +2,14 @@
 *
 * Set state: VCTRL preset near its settled value, then normal mode with the input at VCMI until VCTRL has
 * settled: eight cycles, the loop's own pull-in (three cycles) and the five cycles over which the drift is
-* judged. TEST rises at 165 ns (mid-track). The sequencer ties the input to VCMI, judges VCTRL's window,
-* steps the test capacitor, judges the step's sign and size, and raises PASS or FAIL, then DONE.
+* judged. TEST rises at 165 ns (mid-track). The sequencer ties the input to VCMI, judges VCTRL's window, the
+* held common mode, the symmetric test step's size window, then kicks VCTRL to VDD for one cycle and judges it
+* outside the window and, a fixed count later, back inside; it raises PASS or FAIL, then DONE.
 * scripts/guash_measure.py selftest prints done_cycles (CKD edges from TEST rising to DONE), pass_ok (PASS
-* high and FAIL low 1 ns after DONE), VCTRL in mV when TEST rises, and vctrl_drift_pct: VCTRL's spread over
-* the last six hold ends before TEST (five cycles), relative.
+* high and FAIL low 1 ns after DONE), VCTRL in mV when TEST rises, vctrl_drift_pct (VCTRL's spread over the last
+* six hold ends before TEST, five cycles, relative), and the design review's figures of each judgement: the
+* latch inputs at the strobe, the slowest decision, the sampled against the live values, the held step against
+* 2*Ct*VDD/Cs, and the step's edge after P1E's fall.
 
 VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc
@@ -32,12 +35,18 @@ VPRS prs 0 PWL(0 1 9.5n 1 9.6n 0)
 .model presw sw vt=0.5 vh=0.1 ron=1 roff=1e15
 SPRE vpre xth.vctrl prs 0 presw
 .save v(test) v(done) v(pass) v(fail) v(xth.ckd) v(xth.vctrl) v(outp) v(outn)
-+ v(xth.qa) v(xth.qan) v(xth.qb) v(xth.qbn) v(xth.tsel) v(xth.sel) v(xth.tstep) v(xth.strben)
++ v(xth.qa) v(xth.qan) v(xth.qb) v(xth.qbn) v(xth.tsel) v(xth.selcm) v(xth.selsz) v(xth.kick) v(xth.tstep)
++ v(xth.strben) v(xth.p2) v(xth.p2e) v(xth.p1e) v(xth.xst.cks) v(xth.xst.cap) v(xth.xst.can) v(xth.xst.cbp)
++ v(xth.xst.cbn) v(xth.xsmp.da) v(xth.xsmp.db) v(xth.xst.xla.oxp) v(xth.xst.xla.oxn)
++ v(xth.xst.xlb.oxp) v(xth.xst.xlb.oxn)
 .control
-tran 20p 430n
+tran 20p 600n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata selftest.dat v(test) v(done) v(pass) v(fail) v(xth.ckd) v(xth.vctrl)
+wrdata selftest.dat v(test) v(done) v(pass) v(fail) v(xth.ckd) v(xth.vctrl) v(xth.strben) v(xth.p2) v(xth.p2e)
++ v(xth.p1e) v(xth.xst.cks) v(xth.xst.cap) v(xth.xst.can) v(xth.xst.cbp) v(xth.xst.cbn) v(xth.qa) v(xth.qan)
++ v(xth.qb) v(xth.qbn) v(outp) v(outn) v(xth.xsmp.da) v(xth.xsmp.db) v(xth.xst.xla.oxp) v(xth.xst.xla.oxn)
++ v(xth.xst.xlb.oxp) v(xth.xst.xlb.oxn)
 .endc
 .end

@@ -23,6 +23,18 @@ Definitions (the datasheet's):
   selftest  CKD rising edges from TEST rising to DONE rising; pass_ok = PASS high and FAIL low 1 ns after DONE;
             vctrl_drift_pct = VCTRL's spread (max - min) over the last six hold ends (CKD falling) before TEST,
             i.e. over five cycles, relative to the last one: the self-test starts from a settled loop.
+            The five judgements (design review O2, L3), in the sequencer's order window, cm, size, kick, rec:
+            each is the hold in which STRBEN rises; its sample is P2E's fall in that hold and its strobe the next
+            rise of the latches' clock CKS. NAME_a_mv, NAME_b_mv = each latch's input difference (INP - INN) at
+            the strobe (positive = Q high); latch_resolve_ns = the slowest decision, CKS 50 % to |OXP - OXN| >
+            VDD/2 (the StrongARM's precharged outputs) over the ten decisions; sample_err_mv = worst |CAP or CBN just before the strobe - its source
+            8.5 ns into the hold| (VCTRL or OUTP; the cm hold's sources are bench references and are not read);
+            held_step_mv = (OUTP - OUTN) at the size sample less that at the cm sample (the same held state
+            without the step), step_vs_nominal_pct = its signed departure from 2*Ct*VDD/Cs;
+            step_edge_after_p1e_ps = the earlier of DA's rise and DB's fall less P1E's fall before them;
+            kick_vctrl_mv, rec_vctrl_mv = VCTRL at the kick and rec samples; size_low_edge_pct and
+            size_high_edge_pct = the size window's edges as the latches saw them, in % of 2*Ct*VDD/Cs: the held
+            difference at the size sample less size_a_mv, or plus size_b_mv.
   offset    held OUTP-OUTN with the input at VCMI, divided by the nominal gain of 1, in mV.
   ac        loop gain T from Middlebrook's double injection at the amplifier's outputs (both sides together,
             differential or common mode): Tv = -(Vu + 1)/Vu, Ti = -Ix/(Ix + 1), T = (Tv*Ti - 1)/(Tv + Ti + 2),
@@ -321,11 +333,104 @@ def selftest_figures(d, vdd):
         out["done_seen"] = 0
         return out
     td = done_rise[0]
+    # A broken circuit may end its sequence early; the flags are still judged, the judgement figures not.
+    try:
+        out.update(judgement_figures(d, vdd, test_rise[0]))
+    except MeasureError as e:
+        if not str(e).startswith("strobe count"):
+            raise
+        print(f"guash_measure selftest: {e}: judgement figures not printed", file=sys.stderr)
     out["done_cycles"] = int(np.sum((ckd > test_rise[0]) & (ckd <= td)))
     tq = td + 1e-9
     ok = value_at(t, d["pass"], tq) > 0.5 * vdd and value_at(t, d["fail"], tq) < 0.5 * vdd
     out["pass_ok"] = 1 if ok else 0
     out["done_seen"] = 1
+    return out
+
+
+# The test step's nominal held size 2*Ct*VDD/Cs from the kit's MIM model (2.0 fF/um2 and 0.19 fF/um of edge):
+# Ct one 5.3 x 5.3 um unit (60.21 fF), Cs four 8 x 8 um units (536.3 fF).
+CT_FF = 2.0 * 5.3 * 5.3 + 0.19 * 4 * 5.3
+CS_FF = 4 * (2.0 * 8 * 8 + 0.19 * 4 * 8)
+STEP_NOMINAL = 2 * CT_FF / CS_FF
+JUDGEMENTS = ("win", "cm", "size", "kick", "rec")
+
+
+def last_before(times, tq):
+    x = times[times < tq]
+    if len(x) == 0:
+        raise MeasureError(f"no edge before {tq:.4g} s")
+    return float(x[-1])
+
+
+def first_after(times, tq):
+    x = times[times > tq]
+    if len(x) == 0:
+        raise MeasureError(f"no edge after {tq:.4g} s")
+    return float(x[0])
+
+
+def resolve_time(t, q, qb, t_strobe, t_end, vdd):
+    """Time from t_strobe until |Q - QB| first exceeds VDD/2, or t_end - t_strobe if it never does. Q, QB are the
+    StrongARM's own outputs, both precharged high (the SR latch after them holds the last decision)."""
+    m = (t >= t_strobe) & (t <= t_end)
+    tt, dq = t[m], np.abs(q[m] - qb[m])
+    hit = np.nonzero(dq > 0.5 * vdd)[0]
+    return float((tt[hit[0]] if len(hit) else t_end) - t_strobe)
+
+
+def judgement_figures(d, vdd, t_test):
+    t = d["time"]
+    strb = crossings(t, d["strben"], 0.5 * vdd, "rise")
+    strb = strb[strb > t_test]
+    if len(strb) != len(JUDGEMENTS):
+        raise MeasureError(f"strobe count: {len(strb)} strobe holds after TEST, the sequence has {len(JUDGEMENTS)}")
+    p2r = crossings(t, d["p2"], 0.5 * vdd, "rise")
+    p2ef = crossings(t, d["p2e"], 0.5 * vdd, "fall")
+    cksr = crossings(t, d["cks"], 0.5 * vdd, "rise")
+    cksf = crossings(t, d["cks"], 0.5 * vdd, "fall")
+    out, samp, worst_res, worst_samp = {}, {}, 0.0, 0.0
+    for name, ts in zip(JUDGEMENTS, strb):
+        t_hold = last_before(p2r, ts)
+        t_samp = first_after(p2ef, ts)
+        t_str = first_after(cksr, t_samp)
+        t_end = first_after(cksf, t_str)
+        samp[name] = t_samp
+        tb = t_str - 20e-12
+        out[f"{name}_a_mv"] = (value_at(t, d["cap"], tb) - value_at(t, d["can"], tb)) * 1e3
+        out[f"{name}_b_mv"] = (value_at(t, d["cbp"], tb) - value_at(t, d["cbn"], tb)) * 1e3
+        for q, qb in (("oxpa", "oxna"), ("oxpb", "oxnb")):
+            worst_res = max(worst_res, resolve_time(t, d[q], d[qb], t_str, t_end, vdd))
+        live = t_hold + READ_NS * 1e-9
+        src = {"win": "vctrl", "size": "outp", "kick": "vctrl", "rec": "vctrl"}.get(name)
+        if src:
+            for capn in ("cap", "cbn"):
+                err = abs(value_at(t, d[capn], tb) - value_at(t, d[src], live))
+                worst_samp = max(worst_samp, err)
+    out["latch_resolve_ns"] = worst_res * 1e9
+    out["sample_err_mv"] = worst_samp * 1e3
+    od = d["outp"] - d["outn"]
+    step = value_at(t, od, samp["size"]) - value_at(t, od, samp["cm"])
+    out["held_step_mv"] = step * 1e3
+    # the size window's edges as the latches saw them, in % of the nominal step: the held difference at the
+    # sample less (A) or plus (B) each latch's input at the strobe
+    od_size = value_at(t, od, samp["size"]) * 1e3
+    nominal_mv = STEP_NOMINAL * vdd * 1e3
+    out["size_low_edge_pct"] = (od_size - out["size_a_mv"]) / nominal_mv * 100
+    out["size_high_edge_pct"] = (od_size + out["size_b_mv"]) / nominal_mv * 100
+    out["step_vs_nominal_pct"] = (step / (STEP_NOMINAL * vdd) - 1) * 100
+    t_size_hold = last_before(p2r, samp["size"])
+    edges = [e for e in (crossings(t, d["da"], 0.5 * vdd, "rise"), crossings(t, d["db"], 0.5 * vdd, "fall"))
+             if np.any((e > t_size_hold - 2e-9) & (e < samp["size"]))]
+    if edges:
+        edge = min(float(e[e > t_size_hold - 2e-9][0]) for e in edges)
+        p1ef = crossings(t, d["p1e"], 0.5 * vdd, "fall")
+        out["step_edge_after_p1e_ps"] = (edge - last_before(p1ef, edge)) * 1e12
+    else:
+        print("guash_measure selftest: no step edge (DA rise or DB fall) in the size hold: "
+              "step_edge_after_p1e_ps not printed", file=sys.stderr)
+    out["kick_vctrl_mv"] = value_at(t, d["vctrl"], samp["kick"]) * 1e3
+    out["rec_vctrl_mv"] = value_at(t, d["vctrl"], samp["rec"]) * 1e3
     return out
 
 
@@ -463,7 +568,12 @@ COLUMNS = {
     "startup": {"p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
                 "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(xth.vctrl)"},
     "selftest": {"test": "v(test)", "done": "v(done)", "pass": "v(pass)", "fail": "v(fail)",
-                 "ckd": "v(xth.ckd)", "vctrl": "v(xth.vctrl)"},
+                 "ckd": "v(xth.ckd)", "vctrl": "v(xth.vctrl)", "strben": "v(xth.strben)", "p2": "v(xth.p2)",
+                 "p2e": "v(xth.p2e)", "p1e": "v(xth.p1e)", "cks": "v(xth.xst.cks)", "cap": "v(xth.xst.cap)",
+                 "can": "v(xth.xst.can)", "cbp": "v(xth.xst.cbp)", "cbn": "v(xth.xst.cbn)", "qa": "v(xth.qa)",
+                 "qan": "v(xth.qan)", "qb": "v(xth.qb)", "qbn": "v(xth.qbn)", "outp": "v(outp)", "outn": "v(outn)",
+                 "da": "v(xth.xsmp.da)", "db": "v(xth.xsmp.db)", "oxpa": "v(xth.xst.xla.oxp)",
+                 "oxna": "v(xth.xst.xla.oxn)", "oxpb": "v(xth.xst.xlb.oxp)", "oxnb": "v(xth.xst.xlb.oxn)"},
     "offset": {"p2": "v(xth.p2)", "outp": "v(outp)", "outn": "v(outn)", "vctrl": "v(xth.vctrl)"},
     "ac": {f"{k}_{part}": f"{'real' if part == 're' else 'imag'}({k})"
            for k in ("dm_vu", "dm_iu", "dm_vx", "dm_ix", "cm_vu", "cm_iu", "cm_vx", "cm_ix", "aol", "tk_vu", "tk_ix")

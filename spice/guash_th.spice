@@ -4,13 +4,15 @@
 * their xschem netlists, or guash_core from its extracted layout.
 *
 * Ports: supply; the differential input about VCMI; the clock (high = track) and TEST; the self-test's bench
-* thresholds (window VTHL..VTHH for VCTRL, size reference VSZH - VSZL); the held output; the flags.
+* thresholds (window VTHL..VTHH for VCTRL; common-mode window VCML..VCMH; size window edges a*VSZL and
+* a*VSZH on the held differential step, a ~ 0.65 the self-test's sampling divider); the held output; the flags.
 * OUTP - OUTN = +(INP - INN) sampled.
 * The core's VCTRL (the CMFB's state node) and VCTRLG (the VCR gates) are one net here.
-.subckt guash_th VDD VSS INP INN VCMI CLK TEST VTHL VTHH VSZL VSZH OUTP OUTN PASS FAIL DONE
+.subckt guash_th VDD VSS INP INN VCMI CLK TEST VTHL VTHH VCML VCMH VSZL VSZH OUTP OUTN PASS FAIL DONE
 xclk  VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CKD guash_clkgen
 xsmp  VDD VSS INP INN VCMI AIP AIN TA TB OUTP OUTN P1 P1B P1E P1EB P2 P2B TSEL TSTEP guash_sampler
 xcore VDD VSS AIP AIN TA TB OUTP OUTN VCMI VCTRL VCTRL VP VN P1 P1B P2 P2B guash_core
-xst   VDD VSS VCTRL VTHL VTHH VSZL VSZH OUTP OUTN P2E P1 TSEL SEL STRBEN QA QAN QB QBN guash_selftest
-xseq  VDD VSS CKD TEST QA QAN QB QBN TSEL TSTEP STRBEN SEL PASS FAIL DONE guash_seq
+xst   VDD VSS VCTRL VTHL VTHH VCML VCMH VSZL VSZH OUTP OUTN P2E P1 TSEL SELCM SELSZ STRBEN KICK QA QAN QB QBN
++ guash_selftest
+xseq  VDD VSS CKD TEST QA QAN QB QBN TSEL TSTEP STRBEN SELCM SELSZ KICK PASS FAIL DONE guash_seq
 .ends guash_th

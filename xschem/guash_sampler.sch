@@ -143,12 +143,14 @@ C {devices/lab_pin.sym} 670 -330 0 0 {name=l39a lab=OUTN}
 C {devices/lab_pin.sym} 630 -300 0 0 {name=l39b lab=P2B}
 C {devices/lab_pin.sym} 670 -270 0 0 {name=l39c lab=TB}
 C {devices/lab_pin.sym} 670 -300 0 0 {name=l39d lab=VDD}
-T {Ct 4x4 um (34 fF) on each summing node: a step of Ct*VDD/Cs = 117 mV at 1.8 V, twice the size check's threshold.
-XCTB (on AIP) is the stepped one; XCTA (on AIN) is its parked twin, so both summing nodes carry equal load.} 800 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -500 0 0 {name=XCTB W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Ct 5.3x5.3 um (60 fF by the kit model) on each summing node; the step is symmetric: DA rises and DB falls at the
+same P2 rise, so AIP gains Ct*VDD against AIN and the held common mode does not move. Held step 2*Ct*VDD/Cs = 0.40 V
+differential at 1.8 V (Cs 0.54 pF), large enough that the size window's low edge (86 %) and a half-dead amplifier
+(gain 0.78) lie several latch sigmas apart. Ct adds 60 fF to each summing node (beta falls about 3 %).} 800 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -500 0 0 {name=XCTB W=5.3 L=5.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 850 -530 0 0 {name=l40a lab=AIP}
 C {devices/lab_pin.sym} 850 -470 0 0 {name=l40b lab=DA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -300 0 0 {name=XCTA W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -300 0 0 {name=XCTA W=5.3 L=5.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 850 -330 0 0 {name=l41a lab=AIN}
 C {devices/lab_pin.sym} 850 -270 0 0 {name=l41b lab=DB}
 C {devices/capa.sym} 1000 -500 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="estimated wire load"}
@@ -349,7 +351,8 @@ C {devices/lab_pin.sym} 70 630 0 0 {name=l81c lab=FTSF}
 C {devices/lab_pin.sym} 70 600 0 0 {name=l81d lab=VDD}
 T {Ct driver: DA = TSTQ and not P1E, so DA rises with the latched TSTEP at P2's rise and falls when P1E closes the
 bottom plates. NAND 1/0.15 n (series) + 1/0.15 p, driver 1/0.15 n + 2/0.15 p into 34 fF: ~100 ps edges.
-The DB driver is an identical copy with its TSTQ input tied low: DB rests at VSS through the same impedance.} 500 300 0 0 0.2 0.2 {}
+DB = TSP and not (TSTQ and not P1E): an identical NAND and driver. In normal mode (TSP low) DB rests at VSS like DA;
+in test mode it is raised at a track's start (TSP, below) and falls at the step's P2 rise, one gate after DA rises.} 500 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MPNA1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 370 0 0 {name=l82a lab=VDD}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l82b lab=TSTQ}
@@ -382,22 +385,22 @@ C {devices/lab_pin.sym} 820 510 0 0 {name=l87c lab=VSS}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l87d lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 500 700 0 0 {name=MPNB1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l88a lab=VDD}
-C {devices/lab_pin.sym} 480 700 0 0 {name=l88b lab=VSS}
+C {devices/lab_pin.sym} 480 700 0 0 {name=l88b lab=TSP}
 C {devices/lab_pin.sym} 520 730 0 0 {name=l88c lab=NB}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l88d lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 650 700 0 0 {name=MPNB2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 670 0 0 {name=l89a lab=VDD}
-C {devices/lab_pin.sym} 630 700 0 0 {name=l89b lab=P1EB}
+C {devices/lab_pin.sym} 630 700 0 0 {name=l89b lab=NA}
 C {devices/lab_pin.sym} 670 730 0 0 {name=l89c lab=NB}
 C {devices/lab_pin.sym} 670 700 0 0 {name=l89d lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 500 820 0 0 {name=MNNB1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 790 0 0 {name=l90a lab=NB}
-C {devices/lab_pin.sym} 480 820 0 0 {name=l90b lab=VSS}
+C {devices/lab_pin.sym} 480 820 0 0 {name=l90b lab=TSP}
 C {devices/lab_pin.sym} 520 850 0 0 {name=l90c lab=NBX}
 C {devices/lab_pin.sym} 520 820 0 0 {name=l90d lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 650 820 0 0 {name=MNNB2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 790 0 0 {name=l91a lab=NBX}
-C {devices/lab_pin.sym} 630 820 0 0 {name=l91b lab=P1EB}
+C {devices/lab_pin.sym} 630 820 0 0 {name=l91b lab=NA}
 C {devices/lab_pin.sym} 670 850 0 0 {name=l91c lab=VSS}
 C {devices/lab_pin.sym} 670 820 0 0 {name=l91d lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=MP_DRB W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -410,3 +413,86 @@ C {devices/lab_pin.sym} 820 750 0 0 {name=l93a lab=DB}
 C {devices/lab_pin.sym} 780 780 0 0 {name=l93b lab=NB}
 C {devices/lab_pin.sym} 820 810 0 0 {name=l93c lab=VSS}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l93d lab=VSS}
+T {TSEL track flop (FPM/FPS: the re-latch flop again, clocked by P1; master open while P1 is low): TSP is TSQ
+taken at P1's rise, so DB is pre-positioned to VDD, and parked back at VSS, only at the start of a track, while
+the bottom plates are closed and the charge its edge puts on AIN is reset.} -600 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 1000 0 0 {name=MN_FPM1 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -580 970 0 0 {name=l66ap lab=TSQI}
+C {devices/lab_pin.sym} -620 1000 0 0 {name=l66bp lab=P1B}
+C {devices/lab_pin.sym} -580 1030 0 0 {name=l66cp lab=FPM}
+C {devices/lab_pin.sym} -580 1000 0 0 {name=l66dp lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -500 1000 0 0 {name=MP_FPM1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -480 970 0 0 {name=l67ap lab=FPM}
+C {devices/lab_pin.sym} -520 1000 0 0 {name=l67bp lab=P1}
+C {devices/lab_pin.sym} -480 1030 0 0 {name=l67cp lab=TSQI}
+C {devices/lab_pin.sym} -480 1000 0 0 {name=l67dp lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -350 1000 0 0 {name=MP_FPM2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -330 970 0 0 {name=l68ap lab=VDD}
+C {devices/lab_pin.sym} -370 1000 0 0 {name=l68bp lab=FPM}
+C {devices/lab_pin.sym} -330 1030 0 0 {name=l68cp lab=FPMB}
+C {devices/lab_pin.sym} -330 1000 0 0 {name=l68dp lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -350 1080 0 0 {name=MN_FPM2 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -330 1050 0 0 {name=l69ap lab=FPMB}
+C {devices/lab_pin.sym} -370 1080 0 0 {name=l69bp lab=FPM}
+C {devices/lab_pin.sym} -330 1110 0 0 {name=l69cp lab=VSS}
+C {devices/lab_pin.sym} -330 1080 0 0 {name=l69dp lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -200 1000 0 0 {name=MP_FPM3 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 970 0 0 {name=l70ap lab=VDD}
+C {devices/lab_pin.sym} -220 1000 0 0 {name=l70bp lab=FPMB}
+C {devices/lab_pin.sym} -180 1030 0 0 {name=l70cp lab=FPMF}
+C {devices/lab_pin.sym} -180 1000 0 0 {name=l70dp lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1080 0 0 {name=MN_FPM3 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 1050 0 0 {name=l71ap lab=FPMF}
+C {devices/lab_pin.sym} -220 1080 0 0 {name=l71bp lab=FPMB}
+C {devices/lab_pin.sym} -180 1110 0 0 {name=l71cp lab=VSS}
+C {devices/lab_pin.sym} -180 1080 0 0 {name=l71dp lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 1200 0 0 {name=MN_FPM4 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -580 1170 0 0 {name=l72ap lab=FPMF}
+C {devices/lab_pin.sym} -620 1200 0 0 {name=l72bp lab=P1}
+C {devices/lab_pin.sym} -580 1230 0 0 {name=l72cp lab=FPM}
+C {devices/lab_pin.sym} -580 1200 0 0 {name=l72dp lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -500 1200 0 0 {name=MP_FPM4 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -480 1170 0 0 {name=l73ap lab=FPM}
+C {devices/lab_pin.sym} -520 1200 0 0 {name=l73bp lab=P1B}
+C {devices/lab_pin.sym} -480 1230 0 0 {name=l73cp lab=FPMF}
+C {devices/lab_pin.sym} -480 1200 0 0 {name=l73dp lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -50 1000 0 0 {name=MN_FPS1 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -30 970 0 0 {name=l74ap lab=FPMB}
+C {devices/lab_pin.sym} -70 1000 0 0 {name=l74bp lab=P1}
+C {devices/lab_pin.sym} -30 1030 0 0 {name=l74cp lab=FPS}
+C {devices/lab_pin.sym} -30 1000 0 0 {name=l74dp lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 50 1000 0 0 {name=MP_FPS1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 70 970 0 0 {name=l75ap lab=FPS}
+C {devices/lab_pin.sym} 30 1000 0 0 {name=l75bp lab=P1B}
+C {devices/lab_pin.sym} 70 1030 0 0 {name=l75cp lab=FPMB}
+C {devices/lab_pin.sym} 70 1000 0 0 {name=l75dp lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MP_FPS2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l76ap lab=VDD}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l76bp lab=FPS}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l76cp lab=TSP}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l76dp lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1080 0 0 {name=MN_FPS2 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1050 0 0 {name=l77ap lab=TSP}
+C {devices/lab_pin.sym} 180 1080 0 0 {name=l77bp lab=FPS}
+C {devices/lab_pin.sym} 220 1110 0 0 {name=l77cp lab=VSS}
+C {devices/lab_pin.sym} 220 1080 0 0 {name=l77dp lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 350 1000 0 0 {name=MP_FPS3 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 970 0 0 {name=l78ap lab=VDD}
+C {devices/lab_pin.sym} 330 1000 0 0 {name=l78bp lab=TSP}
+C {devices/lab_pin.sym} 370 1030 0 0 {name=l78cp lab=FPSF}
+C {devices/lab_pin.sym} 370 1000 0 0 {name=l78dp lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 350 1080 0 0 {name=MN_FPS3 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 1050 0 0 {name=l79ap lab=FPSF}
+C {devices/lab_pin.sym} 330 1080 0 0 {name=l79bp lab=TSP}
+C {devices/lab_pin.sym} 370 1110 0 0 {name=l79cp lab=VSS}
+C {devices/lab_pin.sym} 370 1080 0 0 {name=l79dp lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -50 1200 0 0 {name=MN_FPS4 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -30 1170 0 0 {name=l80ap lab=FPSF}
+C {devices/lab_pin.sym} -70 1200 0 0 {name=l80bp lab=P1B}
+C {devices/lab_pin.sym} -30 1230 0 0 {name=l80cp lab=FPS}
+C {devices/lab_pin.sym} -30 1200 0 0 {name=l80dp lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 50 1200 0 0 {name=MP_FPS4 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 70 1170 0 0 {name=l81ap lab=FPS}
+C {devices/lab_pin.sym} 30 1200 0 0 {name=l81bp lab=P1}
+C {devices/lab_pin.sym} 70 1230 0 0 {name=l81cp lab=FPSF}
+C {devices/lab_pin.sym} 70 1200 0 0 {name=l81dp lab=VDD}
