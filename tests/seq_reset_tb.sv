@@ -1,137 +1,173 @@
-// seq_reset_tb: Icarus test of guash_seq alone.
-// Holds test low and checks that no output is X or 1; runs a passing
-// sequence (checking each output cycle by cycle), a failing one (qb stuck
-// low), one with an unknown latch output, one with a window-only failure,
-// and a test dropped mid-sequence. Prints "N passed, N failed".
+// seq_reset_tb: Icarus reset test of guash_seq alone.
+// From power-up TEST is low (the reset) with unknown latch outputs; every output must read 0, never X or
+// Z. Then, edge by edge against the cycle plan of rtl/guash_seq.sv (WAIT = 4, REC = 3): a passing
+// sequence, a failing judgement at each of the five reads (window, common mode, size, kick, recovery),
+// unknown and non-complementary latch pairs, a kick read with both pairs "inside", TEST dropped
+// mid-sequence at each edge, and flags held while the latch inputs go X.
+// Prints "N passed, N failed" for the edge-by-edge checks, and
+//   reset_unknowns = N   the number of outputs (of 9) that were ever X or Z from time 0.5 ns on, seen by a
+//                        monitor on every change and by every check.
 `timescale 1ns / 1ps
 
 module seq_reset_tb;
   logic ckd = 1'b0, test = 1'b0;
   logic qa = 1'b0, qan = 1'b1, qb = 1'b0, qbn = 1'b1;
-  wire  tsel, tstep, strb_en, sel, pass, fail, done;
+  wire  tsel, tstep, strb_en, sel_cm, sel_sz, kick, pass, fail, done;
 
-  guash_seq #(.WAIT(4)) dut (.*);
+  guash_seq #(.WAIT(4), .REC(3)) dut (.*);
 
   always #10 ckd = ~ckd;  // 50 MHz
 
   int n_pass = 0, n_fail = 0;
 
-  task automatic check(input string what, input logic got, input logic want);
-    if (got === want) n_pass++;
-    else begin
-      n_fail++;
-      $display("FAIL %0t %s: got %b want %b", $time, what, got, want);
+  wire [8:0] outs = {tsel, tstep, strb_en, sel_cm, sel_sz, kick, pass, fail, done};
+  localparam string NAMES = "{tsel tstep strb_en sel_cm sel_sz kick pass fail done}";
+
+  // ---- unknown outputs: every output bit that is ever X or Z from 0.5 ns on ----
+  logic [8:0] ever_unknown = '0;
+  bit armed = 0;
+  initial #0.5 armed = 1;
+  always @(outs or armed) begin
+    if (armed) begin
+      for (int i = 0; i < 9; i++) if ($isunknown(outs[i])) ever_unknown[i] = 1'b1;
     end
-  endtask
+  end
 
-  wire [6:0] outs = {tsel, tstep, strb_en, sel, pass, fail, done};
-
-  task automatic check_outs(input string what, input logic [6:0] want);
+  task automatic check_outs(input string what, input logic [8:0] want);
+    for (int i = 0; i < 9; i++) if ($isunknown(outs[i])) ever_unknown[i] = 1'b1;
     if (outs === want) n_pass++;
     else begin
       n_fail++;
-      $display("FAIL %0t %s: {tsel tstep strb sel pass fail done} = %b want %b",
-               $time, what, outs, want);
+      $display("FAIL %0t %s: %s = %b want %b", $time, what, NAMES, outs, want);
     end
   endtask
 
-  // Wait for a rising ckd edge and let the flops settle (outputs are read
-  // 1 ns after the edge, as the analog side sees them).
+  // Wait for a rising ckd edge and let the flops settle (outputs are read 1 ns after the edge, as the
+  // analog side sees them).
   task automatic edge1;
     @(posedge ckd);
     #1;
   endtask
 
-  // Latch outputs: good pattern unless a case says otherwise.
-  task automatic latches(input logic a, an, b, bn);
-    qa = a; qan = an; qb = b; qbn = bn;
+  task automatic latches(input logic [3:0] v);  // {qa qan qb qbn}
+    {qa, qan, qb, qbn} = v;
   endtask
 
-  // One self-test from test rising; returns the edge count at done.
-  // exp_* give the expected final flags; win_* set latch values at the
-  // window read and step_* at the step read.
-  task automatic run_test(input string name, input logic [3:0] win, input logic [3:0] stp,
+  localparam logic [3:0] GOOD = 4'b1010;     // both latches "inside"
+  localparam logic [3:0] KICKED = 4'b1001;   // VCTRL at VDD: A = 1, B = 0 (outside)
+  localparam logic [3:0] KICKED_L = 4'b0110; // VCTRL at VSS: A = 0, B = 1 (outside)
+
+  // Expected outputs after each edge of a full sequence, edges 1 .. 17 (WAIT = 4, REC = 3):
+  //                   tsel tstep strb selcm selsz kick pass fail done
+  function automatic logic [8:0] plan(input int k);
+    case (k)
+      1, 2:    return 9'b0_0_0_0_0_0_0_0_0;  // reset released through two flops
+      3, 4, 5, 6: return 9'b1_0_0_0_0_0_0_0_0;  // tsel, WAIT holds
+      7:       return 9'b1_0_1_0_0_0_0_0_0;  // E: window judged
+      8:       return 9'b1_0_0_1_0_0_0_0_0;  // E+1: window read, mux on CM
+      9:       return 9'b1_0_1_1_0_0_0_0_0;  // E+2: CM judged
+      10:      return 9'b1_1_0_0_1_0_0_0_0;  // E+3: CM read, mux on size, step requested
+      11:      return 9'b1_0_1_0_1_0_0_0_0;  // E+4: the step sits here, judged
+      12:      return 9'b1_0_0_0_0_1_0_0_0;  // E+5: size read, kick
+      13:      return 9'b1_0_1_0_0_0_0_0_0;  // E+6: kicked VCTRL judged
+      14, 15:  return 9'b1_0_0_0_0_0_0_0_0;  // E+7: kick read; recovery
+      16:      return 9'b1_0_1_0_0_0_0_0_0;  // E+9 = E+6+REC: recovered VCTRL judged
+      default: return 9'b0;
+    endcase
+  endfunction
+
+  // One self-test from TEST rising mid-track. The latch values presented before each read edge:
+  // win (edge 8), cm (10), sz (12), kk (14), rec (17).
+  task automatic run_test(input string name, input logic [3:0] win, cm, sz, kk, rec,
                           input logic exp_pass);
     int k;
-    // test rises mid-track (5 ns after a falling edge)
     @(negedge ckd);
     #5 test = 1'b1;
-    latches(win[3], win[2], win[1], win[0]);
-    // edges 1..2: synchroniser, outputs still 0
-    for (k = 1; k <= 2; k++) begin
+    latches(win);
+    for (k = 1; k <= 16; k++) begin
       edge1;
-      check_outs($sformatf("%s edge %0d", name, k), 7'b0000000);
+      check_outs($sformatf("%s edge %0d", name, k), plan(k));
+      // present the next judgement's values right after each read
+      if (k == 8) latches(cm);
+      if (k == 10) latches(sz);
+      if (k == 12) latches(kk);
+      if (k == 14) latches(rec);
     end
-    // edges 3..6: tsel only
-    for (k = 3; k <= 6; k++) begin
-      edge1;
-      check_outs($sformatf("%s edge %0d", name, k), 7'b1000000);
-    end
-    // edge 7: window strobe
     edge1;
-    check_outs($sformatf("%s edge 7", name), 7'b1010000);
-    // window read at edge 8; present the step values after it
-    edge1;
-    check_outs($sformatf("%s edge 8", name), 7'b1101000);
-    latches(stp[3], stp[2], stp[1], stp[0]);
-    // edge 9: step strobe
-    edge1;
-    check_outs($sformatf("%s edge 9", name), 7'b1011000);
-    // edge 10: done
-    edge1;
-    check_outs($sformatf("%s edge 10", name), exp_pass ? 7'b0000101 : 7'b0000011);
+    check_outs($sformatf("%s edge 17", name), exp_pass ? 9'b0_0_0_0_0_0_1_0_1 : 9'b0_0_0_0_0_0_0_1_1);
     // flags hold, whatever the latches do now
-    latches(1'bx, 1'bx, 1'bx, 1'bx);
+    latches(4'bxxxx);
     repeat (5) edge1;
-    check_outs($sformatf("%s held", name), exp_pass ? 7'b0000101 : 7'b0000011);
-    // test falls mid-hold: every output 0 at once
+    check_outs($sformatf("%s held", name), exp_pass ? 9'b0_0_0_0_0_0_1_0_1 : 9'b0_0_0_0_0_0_0_1_1);
+    // TEST falls mid-hold: every output 0 at once
     #3 test = 1'b0;
     #0.1;
-    check_outs($sformatf("%s async reset", name), 7'b0000000);
+    check_outs($sformatf("%s async reset", name), 9'b0);
     repeat (3) edge1;
-    check_outs($sformatf("%s in reset", name), 7'b0000000);
-    latches(1'b0, 1'b1, 1'b0, 1'b1);
+    check_outs($sformatf("%s in reset", name), 9'b0);
+    latches(4'b0101);
   endtask
 
-  localparam logic [3:0] GOOD = 4'b1010;  // qa qan qb qbn
-
-  initial begin
-    // reset: test low from power-up, latches unknown
-    latches(1'bx, 1'bx, 1'bx, 1'bx);
-    #0.5;
-    check_outs("test low before any edge", 7'b0000000);
-    repeat (3) edge1;
-    check_outs("test low after 3 edges", 7'b0000000);
-    check("state reset", ^dut.state === 1'bx, 1'b0);
-
-    run_test("pass", GOOD, GOOD, 1'b1);
-    run_test("qb stuck low", 4'b1000, 4'b1000, 1'b0);
-    run_test("qa unknown at step", GOOD, 4'bx010, 1'b0);
-    run_test("window only bad", 4'b1011, GOOD, 1'b0);
-    run_test("pair not complementary", GOOD, 4'b1110, 1'b0);
-    run_test("sign wrong", GOOD, 4'b0110, 1'b0);
-    run_test("pass again", GOOD, GOOD, 1'b1);
-
-    // test dropped mid-sequence, then a full pass
+  // TEST dropped 2 ns after edge `at` of a sequence (latches all good), then a passing run.
+  task automatic drop_at(input int at);
+    int k;
     @(negedge ckd);
     #5 test = 1'b1;
-    latches(1'b1, 1'b0, 1'b1, 1'b0);
-    repeat (5) edge1;
-    check_outs("mid-sequence", 7'b1000000);
-    test = 1'b0;
+    latches(GOOD);
+    for (k = 1; k <= at; k++) begin
+      edge1;
+      check_outs($sformatf("drop at %0d: edge %0d", at, k), plan(k));
+    end
+    #1 test = 1'b0;
     #0.1;
-    check_outs("mid-sequence drop", 7'b0000000);
+    check_outs($sformatf("drop at %0d: async reset", at), 9'b0);
     repeat (2) edge1;
-    run_test("pass after drop", GOOD, GOOD, 1'b1);
+    check_outs($sformatf("drop at %0d: in reset", at), 9'b0);
+    run_test($sformatf("pass after drop at %0d", at), GOOD, GOOD, GOOD, KICKED, GOOD, 1'b1);
+  endtask
+
+  initial begin
+    // reset: TEST low from power-up, latches unknown
+    latches(4'bxxxx);
+    #0.5;
+    check_outs("test low before any edge", 9'b0);
+    repeat (3) edge1;
+    check_outs("test low after 3 edges", 9'b0);
+    n_pass++;
+    if (^dut.state === 1'bx) begin
+      n_pass--;
+      n_fail++;
+      $display("FAIL state unknown after 3 edges in reset");
+    end
+
+    run_test("pass", GOOD, GOOD, GOOD, KICKED, GOOD, 1'b1);
+    run_test("pass, kicked low", GOOD, GOOD, GOOD, KICKED_L, GOOD, 1'b1);
+    run_test("qb stuck low", 4'b1001, 4'b1001, 4'b1001, 4'b1001, 4'b1001, 1'b0);
+    run_test("window bad", 4'b1001, GOOD, GOOD, KICKED, GOOD, 1'b0);
+    run_test("cm bad", GOOD, 4'b0110, GOOD, KICKED, GOOD, 1'b0);
+    run_test("size bad", GOOD, GOOD, 4'b0110, KICKED, GOOD, 1'b0);
+    run_test("kick inside", GOOD, GOOD, GOOD, GOOD, GOOD, 1'b0);
+    run_test("recovery bad", GOOD, GOOD, GOOD, KICKED, 4'b1001, 1'b0);
+    run_test("qa unknown at size", GOOD, GOOD, 4'bx010, KICKED, GOOD, 1'b0);
+    run_test("qb unknown at kick", GOOD, GOOD, GOOD, 4'b10x0, GOOD, 1'b0);
+    run_test("qbn floating at kick", GOOD, GOOD, GOOD, 4'b100z, GOOD, 1'b0);
+    run_test("kick pair not complementary", GOOD, GOOD, GOOD, 4'b1011, GOOD, 1'b0);
+    run_test("kick read 0101 (valid, not both inside)", GOOD, GOOD, GOOD, 4'b0101, GOOD, 1'b1);
+    run_test("recovery pair not complementary", GOOD, GOOD, GOOD, KICKED, 4'b1110, 1'b0);
+    run_test("pass again", GOOD, GOOD, GOOD, KICKED, GOOD, 1'b1);
+
+    // TEST dropped after each edge of a sequence, each followed by a full pass
+    for (int at = 1; at <= 16; at++) drop_at(at);
 
     $display("seq_reset_tb: %0d passed, %0d failed", n_pass, n_fail);
+    $display("reset_unknowns = %0d", $countones(ever_unknown));
     $finish(0);
   end
 
   initial begin
-    #20000;
+    #200000;
     $display("seq_reset_tb: time-out");
     $display("seq_reset_tb: %0d passed, %0d failed", n_pass, n_fail + 1);
-    $finish(0);
+    $fatal(1, "seq_reset_tb: time-out");
   end
 endmodule
