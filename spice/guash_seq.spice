@@ -6,7 +6,9 @@
 *   CKD                     clock, buffered P2: rises at the start of each hold
 *   TEST                    low: normal operation, sequencer in reset, outputs 0
 *   QA QAN QB QBN           latch A and latch B, Q and QB
-*   TSEL TSTEP STRBEN SEL   test controls to the T/H and the latches
+*   TSEL TSTEP STRBEN       test controls to the T/H and the latches
+*   SELCM SELSZ             latch input mux: held output CM / held step size (both 0: VCTRL window)
+*   KICK                    drives VCTRL to a rail for one cycle (recovery test)
 *   PASS FAIL DONE          result flags, held until TEST falls
 *
 * Path: pin (loaded by a kit inverter) -> adc_bridge -> d_cosim (Icarus) ->
@@ -26,7 +28,8 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={wn*0.29} as={wn*0
 + pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
 .ends guash_seq_inv
 
-.subckt guash_seq VDD VSS CKD TEST QA QAN QB QBN TSEL TSTEP STRBEN SEL PASS FAIL DONE
+.subckt guash_seq VDD VSS CKD TEST QA QAN QB QBN TSEL TSTEP STRBEN SELCM SELSZ
++ KICK PASS FAIL DONE
 
 * --- input load: a minimum kit inverter on each pin, the gate load (about
 * 2 fF) of a real input stage. The bridges read the pins themselves, so that
@@ -53,13 +56,13 @@ ABQ [QA QAN QB QBN] [qa_d qan_d qb_d qbn_d] guash_seq_adq
 * --- the RTL: inputs then outputs, each vector in the module's port order ---
 * delay 150p stands for a flop's clock-to-Q.
 ASEQ [ckd_d test_d qa_d qan_d qb_d qbn_d]
-+ [tsel_d tstep_d strb_d sel_d pass_d fail_d done_d] guash_seq_rtl
++ [tsel_d tstep_d strb_d selcm_d selsz_d kick_d pass_d fail_d done_d] guash_seq_rtl
 .model guash_seq_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/guash_seq.vvp"] delay=150p
 
 * --- digital to analog: 30 ps edges into the first output inverter ---
-ABOUT [tsel_d tstep_d strb_d sel_d pass_d fail_d done_d]
-+ [tsel_m tstep_m strb_m sel_m pass_m fail_m done_m] guash_seq_dac
+ABOUT [tsel_d tstep_d strb_d selcm_d selsz_d kick_d pass_d fail_d done_d]
++ [tsel_m tstep_m strb_m selcm_m selsz_m kick_m pass_m fail_m done_m] guash_seq_dac
 .model guash_seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=30p t_fall=30p
 
@@ -71,8 +74,12 @@ XO2A VDD VSS tstep_m tstep_b guash_seq_inv wn=0.5 wp=1
 XO2B VDD VSS tstep_b TSTEP   guash_seq_inv wn=2 wp=4
 XO3A VDD VSS strb_m  strb_b  guash_seq_inv wn=0.5 wp=1
 XO3B VDD VSS strb_b  STRBEN  guash_seq_inv wn=2 wp=4
-XO4A VDD VSS sel_m   sel_b   guash_seq_inv wn=0.5 wp=1
-XO4B VDD VSS sel_b   SEL     guash_seq_inv wn=2 wp=4
+XO4A VDD VSS selcm_m selcm_b guash_seq_inv wn=0.5 wp=1
+XO4B VDD VSS selcm_b SELCM   guash_seq_inv wn=2 wp=4
+XO8A VDD VSS selsz_m selsz_b guash_seq_inv wn=0.5 wp=1
+XO8B VDD VSS selsz_b SELSZ   guash_seq_inv wn=2 wp=4
+XO9A VDD VSS kick_m  kick_b  guash_seq_inv wn=0.5 wp=1
+XO9B VDD VSS kick_b  KICK    guash_seq_inv wn=2 wp=4
 XO5A VDD VSS pass_m  pass_b  guash_seq_inv wn=0.5 wp=1
 XO5B VDD VSS pass_b  PASS    guash_seq_inv wn=2 wp=4
 XO6A VDD VSS fail_m  fail_b  guash_seq_inv wn=0.5 wp=1
