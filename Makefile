@@ -83,3 +83,9 @@ coverage:
 
 clean:
 	rm -rf build
+
+# The sequencer's logic bench, also the `logic` command bench of signoff/guash.toml: its self-checking bench
+# around the model and its Icarus reset test (scripts/logic_bench.sh); prints failures and reset_unknowns.
+.PHONY: logic
+logic:
+	bash scripts/logic_bench.sh
