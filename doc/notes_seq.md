@@ -123,23 +123,22 @@ E+4 from the window and CM reads alone, before the step is judged.
 
 ## What was run
 
-Model: until `model/guash_th.sv` is in the project, the logic bench was run
-with `GUASH_MODEL_SV` pointing at a minimal stand-in with the fixed interface
-(gain 0.96, tau 0.5 ns, kept under build/, not in the project). The figures
-below come from that stand-in and must be run again on the model.
+Model: `model/guash_th.sv` as committed at 297f749 (its default, tt
+parameters); the runs below used that file. Earlier runs with a minimal
+stand-in of the same interface (gain 0.96, tau 0.5 ns, never in the project)
+gave the same counts.
 
 - `tests/test_seq_reset.sh`: 791 checks passed, 0 failed; reset_unknowns = 0.
-- `GUASH_MODEL_SV=build/standin/guash_th.sv signoff sim signoff/guash.toml
-  logic --corner tt --out build/logic`: runs 94, good_runs 19, broken_runs 42,
-  unknown_outputs 0, failures 0, reset_unknowns 0; logic_bench and logic_reset
-  met. The same bench with WAIT/REC = 1/1, 4/1, 2/2, 3/5 (`iverilog -P`): 0
-  failures each.
-- The planted fault on a patched copy (build/, same command): failures 41
+- `signoff sim signoff/guash.toml logic --corner tt --out build/logic`: runs
+  94, good_runs 19, broken_runs 42, unknown_outputs 0, failures 0,
+  reset_unknowns 0; rows logic_bench and logic_reset met. The same bench on
+  the stand-in with WAIT/REC = 1/1, 4/1, 2/2, 3/5 (`iverilog -P`): 0 failures
+  each.
+- The planted fault on a patched copy under build/ (same command): failures 41
   (row logic_bench missed), reset_unknowns 0, 189 failed edge checks in the
   reset test.
 - Without model/guash_th.sv: the command exits 2, both rows "not measured".
-- `GUASH_MODEL_SV=build/standin/guash_th.sv python3 -m pytest -q
-  tests/test_logic_bench.py`: 8 passed.
+- `python3 -m pytest -q tests/test_logic_bench.py`: 8 passed (32 s).
 - `verilator --lint-only -Wall` (also with -GWAIT=1 -GREC=1, 2, 5): clean.
   `yosys` (read_slang; synth): 32 flops, 73 gates.
 - `signoff sim signoff/guash.toml seq --corner tt,ss_cold,ff_hot -j 1 --out
