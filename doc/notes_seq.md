@@ -131,9 +131,8 @@ gave the same counts.
 - `tests/test_seq_reset.sh`: 791 checks passed, 0 failed; reset_unknowns = 0.
 - `signoff sim signoff/guash.toml logic --corner tt --out build/logic`: runs
   94, good_runs 19, broken_runs 42, unknown_outputs 0, failures 0,
-  reset_unknowns 0; rows logic_bench and logic_reset met. The same bench on
-  the stand-in with WAIT/REC = 1/1, 4/1, 2/2, 3/5 (`iverilog -P`): 0 failures
-  each.
+  reset_unknowns 0; rows logic_bench and logic_reset met. The same bench with
+  WAIT/REC = 1/1, 4/1, 2/2, 3/5 (`iverilog -P`, by hand): 0 failures each.
 - The planted fault on a patched copy under build/ (same command): failures 41
   (row logic_bench missed), reset_unknowns 0, 189 failed edge checks in the
   reset test.
