@@ -6,7 +6,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 PYTHON   ?= python3
 
-.PHONY: all netlists layout layout-png rtl test unit signoff sizing blocks coverage crossings selftest-mismatch clean
+.PHONY: all netlists layout layout-png rtl test unit signoff sizing blocks coverage crossings selftest-mismatch clean flow
 all: netlists rtl
 	signoff sim signoff/guash.toml tran --corner tt
 
@@ -83,3 +83,8 @@ coverage:
 
 clean:
 	rm -rf build
+
+# The sequencer through the kit's stock OpenROAD flow (sky130hd, slow and fast corners, 5 % derate); the flow
+# works in build/flow_run/orfs and the figures come last (also the command bench `flow` of signoff/guash.toml).
+flow:
+	bash flow/run.sh
