@@ -54,8 +54,8 @@ edit.
 
 ## Results
 
-`signoff sim signoff/guash.toml flow --corner tt --out build/flow` (the bench has no corners; tt is only
-the row's label), routed layout, extracted parasitics, slow and fast Liberty corners:
+`signoff sim signoff/guash.toml flow --corner tt --out build/flow` at commit a471ed9 (the bench has no corners;
+tt is only the row's label), routed layout, extracted parasitics, slow and fast Liberty corners:
 
 | figure | value |
 |---|---|
@@ -65,7 +65,7 @@ the row's label), routed layout, extracted parasitics, slow and fast Liberty cor
 | hold slack, slow / fast | 0.6074 / 0.1585 ns |
 | die | 51.265 x 51.265 um (2628 um2), core 2255 um2, cells 41 % of the core |
 | instances (fill excluded) | 104: 18 flops, 38 logic, 4 inverters, 13 buffers from the flow's repair, 3 clock buffers, 28 taps |
-| run time | 71 s for the flow in that run (the whole bench 72 s); the flow's OpenROAD steps use 2 threads |
+| run time | 65 s for the flow in that run, 66 s for the whole bench (65-71 s over the runs made here); OpenROAD on 2 threads |
 
 The flow is deterministic here: a clean clone with an empty HOME (`bash flow/run.sh`) gave the same
 figures. In a trial clone whose RTL had sel replaced by sel_cm, sel_sz and kick (edited there, not
