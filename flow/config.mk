@@ -13,10 +13,11 @@ export GUASH_SDC          = $(GUASH_ROOT)/flow/constraint.sdc
 
 # Timing at two corners of the kit's Liberty; the flow repairs setup and hold at both. The kit has no view
 # at 1.62 V, 1.98 V or 125 C: the nearest outside the range on the slow side, the fastest it has on the other.
-# Slow: ss, 1.60 V, -40 C. At 1.60 V the cold view is the slower one (at low supply the threshold rise
-#   outweighs the mobility gain): on this layout, setup slack 5.03 ns against 5.73 ns with ss, 1.60 V, 100 C.
+# Slow: ss, 1.60 V, -40 C. At 1.60 V the cold view is the slower one (at low supply the higher threshold
+#   when cold outweighs the higher mobility): on the first routed layout, setup slack 5.03 ns against
+#   5.73 ns with ss, 1.60 V, 100 C (one OpenSTA session outside the flow, same SDC and SPEF).
 # Fast: ff, 1.95 V, -40 C: the least hold slack of the kit's ff views at 1.95 V (0.163 ns against 0.175 ns
-#   at 100 C, same layout).
+#   at 100 C, same session).
 # Synthesis maps with the platform's typical library (LIB_FILES); placement, CTS, repair and the reports
 # time at these two.
 HD_LIB_DIR            = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -24,7 +25,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan: about 60 cells; 30 % utilisation leaves the met4/met5 power straps (27 um pitch) room to
+# Floorplan: about 60 logic cells; 30 % utilisation leaves the met4/met5 power straps (27 um pitch) room to
 # cross the core and the router free tracks; the pins go where the placer puts them.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55

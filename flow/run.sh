@@ -3,6 +3,7 @@
 # synthesis, floorplan, placement, clock tree, routing, final report and the flow's KLayout DRC, timed at
 # the slow and fast corners with a 5 % derate (flow/config.mk, flow/constraint.sdc). Then prints
 #   violations = N         routing DRC + antenna + DRC of the final GDS + max slew/cap/fanout violations
+#                          + setup and hold violating endpoints
 #   worst_slack_ns = X     worst setup or hold slack at the slow and fast corners
 # from the flow's reports (scripts/flow_figures.py). Any failed step or unreadable report: exit non-zero,
 # no figure. Everything the flow writes goes under $SIGNOFF_DIR (when signoff runs it) or build/flow_run/.
