@@ -79,7 +79,7 @@ selftest-mismatch: netlists rtl layout
 
 # Self-test coverage (outside CI): PASS on the good circuit, FAIL on each broken copy in tests/faults/selftest_*.
 coverage:
-	bash scripts/selftest_coverage.sh tt
+	bash scripts/selftest_coverage.sh --corners tt,ss_cold,ff_hot --jobs 4
 
 clean:
 	rm -rf build

@@ -323,11 +323,21 @@ def selftest_figures(d, vdd):
     test_rise = crossings(t, d["test"], 0.5 * vdd, "rise")
     if len(test_rise) != 1:
         raise MeasureError(f"TEST must rise once, rose {len(test_rise)} times")
-    drift = vctrl_drift_pct(t, d["ckd"], d["vctrl"], vdd, test_rise[0])
+    # A circuit whose VCTRL sits at or below 0 V (a coverage case) has no relative drift: the figure is left out,
+    # and the row that reads it then fails for want of it.
+    try:
+        drift = vctrl_drift_pct(t, d["ckd"], d["vctrl"], vdd, test_rise[0])
+    except MeasureError as e:
+        if "VCTRL reads" not in str(e):
+            raise
+        print(f"guash_measure selftest: {e}: vctrl_drift_pct not printed", file=sys.stderr)
+        drift = None
     done_rise = crossings(t, d["done"], 0.5 * vdd, "rise")
     done_rise = done_rise[done_rise > test_rise[0]]
     ckd = crossings(t, d["ckd"], 0.5 * vdd, "rise")
-    out = {"vctrl_mv": value_at(t, d["vctrl"], test_rise[0]) * 1e3, "vctrl_drift_pct": drift}
+    out = {"vctrl_mv": value_at(t, d["vctrl"], test_rise[0]) * 1e3}
+    if drift is not None:
+        out["vctrl_drift_pct"] = drift
     if len(done_rise) == 0:
         out.update({"done_cycles": float(np.sum(ckd > test_rise[0])) + 1, "pass_ok": 0})
         out["done_seen"] = 0
