@@ -94,3 +94,9 @@ logic:
 # works in build/flow_run/orfs and the figures come last (also the command bench `flow` of signoff/guash.toml).
 flow:
 	bash flow/run.sh
+
+# Leaving the self-test (design review L4; outside CI, results in doc/design_review.rst): TEST dropped at six
+# points of one period, the next three held outputs against a run without TEST.
+.PHONY: test-exit
+test-exit: netlists rtl layout
+	signoff sim signoff/guash.toml test_exit --corner tt,ss_cold,ff_hot -j 3 --out build/test_exit

@@ -18,7 +18,8 @@
 * switches), checked against the transient at t_trk within 2 mV (op_track_err_mv). 6) Two AC runs through the
 * VCTRL/VCTRLG probe give the track-phase common-mode loop gain.
 * The held full-scale values are printed (hold_od_*_mv = OUTP - OUTN, hold_id_*_mv = AIN - AIP, at t_op for
-* zero input and at the two full-scale holds). scripts/guash_measure.py ac computes the figures.
+* zero input and at the two full-scale holds). scripts/guash_measure.py ac computes the figures. At the hold
+* op the deck also runs .noise and prints noise_hold_uv (an estimate, see below).
 
 VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc
@@ -164,6 +165,13 @@ alter iin acphase = 0
 ac dec 20 10k 20G
 alter iip acmag = 0
 alter iin acmag = 0
+* Noise of the hold-phase loop at the held output (an estimate: ngspice has no periodic noise analysis, so
+* this is the hold state's noise alone; the sampled kT/C of the track is added in the datasheet by formula).
+* Integrated over 1 kHz - 10 GHz, differential OUTP - OUTN, in uV rms.
+save onoise_spectrum onoise_total inoise_spectrum inoise_total
+noise v(outp, outn) vprp dec 20 1k 10G
+let noise_hold_uv = 1e6 * sqrt(onoise_total^2)
+print noise_hold_uv
 * the track op: clock high, AIP and AIN free (on VCMI through the bottom-plate switches), VCTRL held
 setplot tran1
 alter vswc dc = 0

@@ -36,6 +36,9 @@ Definitions (the datasheet's):
             size_high_edge_pct = the size window's edges as the latches saw them, in % of 2*Ct*VDD/Cs: the held
             difference at the size sample less size_a_mv, or plus size_b_mv.
   offset    held OUTP-OUTN with the input at VCMI, divided by the nominal gain of 1, in mV.
+  test_exit held OUTP-OUTN 8.5 ns into the holds starting at 390, 410 and 430 ns, in six runs with TEST
+            dropped at 370 ns + k/6 of a period and in a reference run without TEST; exit_err_pct = the worst
+            |held - reference| in % of the 1 V differential full scale, exit_err_K_pct each drop's own.
   ac        loop gain T from Middlebrook's double injection at the amplifier's outputs (both sides together,
             differential or common mode): Tv = -(Vu + 1)/Vu, Ti = -Ix/(Ix + 1), T = (Tv*Ti - 1)/(Tv + Ti + 2),
             where Vu is the load-side voltage with a unit voltage injected and Ix the probe current with a unit
@@ -444,6 +447,45 @@ def judgement_figures(d, vdd, t_test):
     return out
 
 
+# ---------------------------------------------------------------- test_exit
+
+EXIT_CASES = 6
+EXIT_HOLDS_NS = (390.0, 410.0, 430.0)
+FULL_SCALE = 1.0
+
+
+def held_at_holds(d, vdd, starts_ns):
+    """OUTP - OUTN 8.5 ns after each P2 rise that lies within 1 ns of the given hold starts."""
+    t = d["time"]
+    rises = crossings(t, d["p2"], 0.5 * vdd, "rise")
+    out = []
+    for s in starts_ns:
+        near = rises[np.abs(rises - s * 1e-9) < 1e-9]
+        if len(near) != 1:
+            raise MeasureError(f"no single P2 rise near {s} ns")
+        out.append(value_at(t, d["outp"] - d["outn"], near[0] + READ_NS * 1e-9))
+    return np.array(out)
+
+
+def test_exit_figures(cases, ref, vdd):
+    """cases: records of the runs with TEST dropped; ref: the run without TEST. exit_err_pct is the worst
+    |held - reference| over the three holds and the cases, in % of the 1 V differential full scale."""
+    if len(cases) != EXIT_CASES:
+        raise MeasureError(f"{len(cases)} drop cases, the bench has {EXIT_CASES}")
+    r = held_at_holds(ref, vdd, EXIT_HOLDS_NS)
+    if np.max(np.abs(r)) < 0.05:
+        raise MeasureError("the reference run's held outputs are near zero: no signal")
+    out, worst = {}, 0.0
+    for k, d in enumerate(cases):
+        if value_at(d["time"], d["test"], 300e-9) < 0.5 * vdd:
+            raise MeasureError(f"drop case {k}: TEST is not high at 300 ns")
+        e = float(np.max(np.abs(held_at_holds(d, vdd, EXIT_HOLDS_NS) - r))) / FULL_SCALE * 100
+        out[f"exit_err_{k}_pct"] = e
+        worst = max(worst, e)
+    out["exit_err_pct"] = worst
+    return out
+
+
 # ---------------------------------------------------------------- offset
 
 def offset_figures(d, vdd):
@@ -585,6 +627,7 @@ COLUMNS = {
                  "da": "v(xth.xsmp.da)", "db": "v(xth.xsmp.db)", "oxpa": "v(xth.xst.xla.oxp)",
                  "oxna": "v(xth.xst.xla.oxn)", "oxpb": "v(xth.xst.xlb.oxp)", "oxnb": "v(xth.xst.xlb.oxn)"},
     "offset": {"p2": "v(xth.p2)", "outp": "v(outp)", "outn": "v(outn)", "vctrl": "v(xth.vctrl)"},
+    "test_exit": {"test": "v(test)", "p2": "v(xth.p2)", "outp": "v(outp)", "outn": "v(outn)"},
     "ac": {f"{k}_{part}": f"{'real' if part == 're' else 'imag'}({k})"
            for k in ("dm_vu", "dm_iu", "dm_vx", "dm_ix", "cm_vu", "cm_iu", "cm_vx", "cm_ix", "aol", "tk_vu", "tk_ix")
            for part in ("re", "im")},
@@ -625,6 +668,12 @@ def main(argv):
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = os.environ.get("SIGNOFF_DIR", ".")
+        if bench == "test_exit":
+            cases = [load(bench, os.path.join(folder, f"exit_{k}.dat")) for k in range(EXIT_CASES)]
+            figs = test_exit_figures(cases, load(bench, os.path.join(folder, "exit_ref.dat")), vdd)
+            for k, v in figs.items():
+                print(f"{k} = {v:.6g}")
+            return 0
         d = load(bench, os.path.join(folder, f"{bench}.dat"))
         if bench == "ac":
             log = os.path.join(folder, "run.log")

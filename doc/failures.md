@@ -161,3 +161,21 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    reference and datasheet); VCTRL spans 0.40-0.59 VDD over the corners and crossings, so the edge keeps 78 mV at
    1.62 V against the latch's offset and VCTRL's spread over mismatch (6 mV). After the fix: PASS in every
    sample at sf_cold_lv and fs_hot_hv; kept as the row selftest_mismatch_sf_cold_lv of signoff/guash_crossings.toml.
+23. **The size check passed a step below its low edge** (first cut of the two-edged size window, `selftest`, tt,
+   whole circuit): latch A's input read -25 mV at the strobe and QA stayed high. Cause: the size offset was a step
+   on the lower plate of one sampling capacitor, driven through a 1/0.15 + 2/0.15 um TG from the reference; when
+   the latch fired, its kickback moved that plate 80 mV (the other input's plate sat hard on VSS), so the latch
+   saw +30 mV. Fix: every lower plate of a latch's pair goes through an equal switch at the strobe (4/0.15 um),
+   on the same node.
+24. **An undecided latch read as the previous decision** (ss_cold, same cut with the offset subtracted instead of
+   added): the shifted input sat at 0.55 V, the n-input StrongARM took 9 ns to decide, and its SR latch still
+   held the last judgement when the sequencer read it, so a failing step passed. Cause: a down-shift put the
+   latch's common mode where its input pair barely conducts at 1.62 V, -40 C. Fix: the offset is added on the
+   OUTN side (a up-shift; the latch inputs stay near 0.9-1.1 V); the selftest bench prints the slowest decision
+   (latch_resolve_ns, 0.10-0.50 ns over the corners).
+25. **The sampling capacitors did not follow OUTP at ss_cold** (CAP 90 mV short of 0.96 V at the end of the hold):
+   1/0.15 n lvt + 2/0.15 p (regular) TGs, both devices near their threshold at 0.96 V and 1.62 V, -40 C. First fix,
+   2/0.15 n lvt + 4/0.35 p lvt TGs: they followed, but the larger lvt devices' charge and capacitance made the
+   divider a = C/(C + parasitics) run from 0.41 (ff_hot) to 0.68 (ss_cold), and the size edges from 46 % to 77 %
+   of the nominal step. Fix: 1/0.15 n lvt + 1/0.35 p lvt TGs and 6 x 6 um sampling capacitors: the edges the
+   latches saw lie within +-3 % of their mean over the slow, typical and fast corners.
