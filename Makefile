@@ -96,7 +96,8 @@ flow:
 	bash flow/run.sh
 
 # Leaving the self-test (design review L4; outside CI, results in doc/design_review.rst): TEST dropped at six
-# points of one period, the next three held outputs against a run without TEST.
+# points of one period (one run each), the next three held outputs against the same inputs held before TEST.
 .PHONY: test-exit
 test-exit: netlists rtl layout
-	signoff sim signoff/guash.toml test_exit --corner tt,ss_cold,ff_hot -j 3 --out build/test_exit
+	signoff sim signoff/guash.toml test_exit --corner tt,ss_cold,ff_hot -j 4 --out build/test_exit \
+	  --at tdrop=370n,373.333n,376.667n,380n,383.333n,386.667n

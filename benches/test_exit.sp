@@ -1,14 +1,15 @@
-* test_exit: GUASH whole circuit leaving the self-test (design review L4): TEST dropped at six points of one
-* period, the next three held outputs against a run without TEST.
+* test_exit: GUASH whole circuit leaving the self-test (design review L4): TEST dropped at one point of the
+* period, the next three held outputs against the same inputs held before TEST.
 *
 * Set state as the selftest bench (VCTRL preset, eight cycles in normal mode). The input alternates between
-* +0.2 V and -0.2 V differential about VCMI, changing in the middle of each hold. TEST rises at 165 ns; the
-* self-test puts its step in the hold that starts at 370 ns (its 11th CKD edge). TEST then falls at 370 ns plus
-* 0, 1/6, ..., 5/6 of a period: in the step's hold and in the track after it. Each case is one transient; a
-* last transient never raises TEST (the reference). scripts/guash_measure.py test_exit reads the held
-* OUTP - OUTN 8.5 ns into the holds starting at 390, 410 and 430 ns of each case and prints exit_err_pct: the
-* worst departure from the reference, in % of the 1 V differential full scale (the design review asks 0.2 %),
-* with each drop point's own figure beside it.
+* +0.2 V and -0.2 V differential about VCMI, changing in the middle of each hold. TEST rises at 165 ns (its
+* first three CKD edges leave the T/H in normal mode: the holds at 150, 170 and 190 ns are the reference, a run
+* without TEST); the self-test puts its step in the hold that starts at 370 ns (its 11th CKD edge). TEST falls
+* at tdrop, one of six points of that period (make test-exit sweeps 370 ns + 0, 1/6, ..., 5/6 of 20 ns with
+* --at). One transient a run: the sequencer's co-simulation does not survive a reset in one deck.
+* scripts/guash_measure.py test_exit reads the held OUTP - OUTN 8.5 ns into the holds starting at 390, 410 and
+* 430 ns and at 150, 170 and 190 ns (the same input polarities) and prints exit_err_pct: the worst departure,
+* in % of the 1 V differential full scale (the design review asks 0.2 %).
 
 VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc
@@ -28,36 +29,10 @@ VPRS prs 0 PWL(0 1 9.5n 1 9.6n 0)
 SPRE vpre xth.vctrl prs 0 presw
 .save v(test) v(xth.p2) v(outp) v(outn)
 .control
+tran 20p 445n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-alterparam tdrop = 370.0000n
-reset
-tran 20p 445n
-wrdata exit_0.dat v(test) v(xth.p2) v(outp) v(outn)
-alterparam tdrop = 373.3333n
-reset
-tran 20p 445n
-wrdata exit_1.dat v(test) v(xth.p2) v(outp) v(outn)
-alterparam tdrop = 376.6667n
-reset
-tran 20p 445n
-wrdata exit_2.dat v(test) v(xth.p2) v(outp) v(outn)
-alterparam tdrop = 380.0000n
-reset
-tran 20p 445n
-wrdata exit_3.dat v(test) v(xth.p2) v(outp) v(outn)
-alterparam tdrop = 383.3333n
-reset
-tran 20p 445n
-wrdata exit_4.dat v(test) v(xth.p2) v(outp) v(outn)
-alterparam tdrop = 386.6667n
-reset
-tran 20p 445n
-wrdata exit_5.dat v(test) v(xth.p2) v(outp) v(outn)
-alterparam ten = 0
-reset
-tran 20p 445n
-wrdata exit_ref.dat v(test) v(xth.p2) v(outp) v(outn)
+wrdata test_exit.dat v(test) v(xth.p2) v(outp) v(outn)
 .endc
 .end

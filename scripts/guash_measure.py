@@ -36,9 +36,9 @@ Definitions (the datasheet's):
             size_high_edge_pct = the size window's edges as the latches saw them, in % of 2*Ct*VDD/Cs: the held
             difference at the size sample less size_a_mv, or plus size_b_mv.
   offset    held OUTP-OUTN with the input at VCMI, divided by the nominal gain of 1, in mV.
-  test_exit held OUTP-OUTN 8.5 ns into the holds starting at 390, 410 and 430 ns, in six runs with TEST
-            dropped at 370 ns + k/6 of a period and in a reference run without TEST; exit_err_pct = the worst
-            |held - reference| in % of the 1 V differential full scale, exit_err_K_pct each drop's own.
+  test_exit held OUTP-OUTN 8.5 ns into the holds starting at 390, 410 and 430 ns, after TEST fell at tdrop,
+            against the holds of the same inputs at 150, 170 and 190 ns, before TEST acted (a run without TEST);
+            exit_err_pct = the worst |difference| in % of the 1 V differential full scale.
   ac        loop gain T from Middlebrook's double injection at the amplifier's outputs (both sides together,
             differential or common mode): Tv = -(Vu + 1)/Vu, Ti = -Ix/(Ix + 1), T = (Tv*Ti - 1)/(Tv + Ti + 2),
             where Vu is the load-side voltage with a unit voltage injected and Ix the probe current with a unit
@@ -449,7 +449,7 @@ def judgement_figures(d, vdd, t_test):
 
 # ---------------------------------------------------------------- test_exit
 
-EXIT_CASES = 6
+EXIT_REF_NS = (150.0, 170.0, 190.0)
 EXIT_HOLDS_NS = (390.0, 410.0, 430.0)
 FULL_SCALE = 1.0
 
@@ -467,23 +467,19 @@ def held_at_holds(d, vdd, starts_ns):
     return np.array(out)
 
 
-def test_exit_figures(cases, ref, vdd):
-    """cases: records of the runs with TEST dropped; ref: the run without TEST. exit_err_pct is the worst
-    |held - reference| over the three holds and the cases, in % of the 1 V differential full scale."""
-    if len(cases) != EXIT_CASES:
-        raise MeasureError(f"{len(cases)} drop cases, the bench has {EXIT_CASES}")
-    r = held_at_holds(ref, vdd, EXIT_HOLDS_NS)
-    if np.max(np.abs(r)) < 0.05:
-        raise MeasureError("the reference run's held outputs are near zero: no signal")
-    out, worst = {}, 0.0
-    for k, d in enumerate(cases):
-        if value_at(d["time"], d["test"], 300e-9) < 0.5 * vdd:
-            raise MeasureError(f"drop case {k}: TEST is not high at 300 ns")
-        e = float(np.max(np.abs(held_at_holds(d, vdd, EXIT_HOLDS_NS) - r))) / FULL_SCALE * 100
-        out[f"exit_err_{k}_pct"] = e
-        worst = max(worst, e)
-    out["exit_err_pct"] = worst
-    return out
+def test_exit_figures(d, vdd):
+    """exit_err_pct: the worst |held after TEST fell - held before TEST| over three holds of equal inputs, in % of
+    the 1 V differential full scale; exit_drop_ns: when TEST fell."""
+    t = d["time"]
+    rise = crossings(t, d["test"], 0.5 * vdd, "rise")
+    fall = crossings(t, d["test"], 0.5 * vdd, "fall")
+    if len(rise) != 1 or len(fall) != 1 or not (rise[0] < 200e-9 and 360e-9 < fall[0] < EXIT_HOLDS_NS[0] * 1e-9):
+        raise MeasureError("TEST must rise once before 200 ns and fall once between 360 ns and the first read hold")
+    ref = held_at_holds(d, vdd, EXIT_REF_NS)
+    if np.min(np.abs(ref)) < 0.1:
+        raise MeasureError("the reference holds are near zero: no signal")
+    after = held_at_holds(d, vdd, EXIT_HOLDS_NS)
+    return {"exit_err_pct": float(np.max(np.abs(after - ref))) / FULL_SCALE * 100, "exit_drop_ns": fall[0] * 1e9}
 
 
 # ---------------------------------------------------------------- offset
@@ -652,6 +648,8 @@ def figures(bench, d, vdd, **kw):
         return selftest_figures(d, vdd)
     if bench == "offset":
         return offset_figures(d, vdd)
+    if bench == "test_exit":
+        return test_exit_figures(d, vdd)
     if bench == "ac":
         return ac_figures(d, kw["log_text"])
     raise MeasureError(f"unknown bench {bench}")
@@ -668,12 +666,6 @@ def main(argv):
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = os.environ.get("SIGNOFF_DIR", ".")
-        if bench == "test_exit":
-            cases = [load(bench, os.path.join(folder, f"exit_{k}.dat")) for k in range(EXIT_CASES)]
-            figs = test_exit_figures(cases, load(bench, os.path.join(folder, "exit_ref.dat")), vdd)
-            for k, v in figs.items():
-                print(f"{k} = {v:.6g}")
-            return 0
         d = load(bench, os.path.join(folder, f"{bench}.dat"))
         if bench == "ac":
             log = os.path.join(folder, "run.log")
