@@ -245,22 +245,135 @@ def test_alive_check_needs_both_polarities():
 
 # ------------------------------------------------------------------ selftest
 
-def selftest_record(done_edge=10, pass_high=True, done=True, vctrl=None, test_rise=155 * NS):
+# The synthetic self-test record. Each cycle is 20 ns, cycle k starting at 20k ns; inside it (ns): P1E falls at
+# 0.3 (the bottom plates open), P2 rises at 0.9, CKD (the buffered P2) is high 1-10, P2E falls at 9.6 (the
+# self-test's capacitors sample), P2 falls at 10.0, P1E is high 10.6-20.3 (the next track). In a judged hold the
+# sequencer's STRBEN rises at 1.3 and falls at 1.3 of the next cycle, and the latches' clock CKS (P1 and STRBEN)
+# is high 10.4-20.5 of the judged cycle, in the track after the hold. The judged holds are cycles 8, 10, 12, 14
+# and 16, the CKD edges 1, 3, 5, 7 and 9 after TEST (155 ns): the sequencer's order, its waits shortened so that
+# all five come before DONE at edge 10 (the measurement reads the order, not the spacing).
+P1E_FALL, P2_RISE, P2E_FALL, P2_FALL, P1E_RISE = 0.3 * NS, 0.9 * NS, 9.6 * NS, 10.0 * NS, 10.6 * NS
+STRB_AT, CKS_RISE, CKS_FALL = 1.3 * NS, 10.4 * NS, 20.5 * NS
+JUDGED = {"win": 8, "cm": 10, "size": 12, "kick": 14, "rec": 16}
+VTHL, VTHH = 0.95, 1.20  # the window's thresholds
+HELD_CM = VCM + 0.005  # the held output common mode
+OD0 = 0.004  # held OUTP - OUTN without the step (the offset), in every hold and track
+VCMH, VCML = VCM + 0.030, VCM - 0.030  # the common-mode window
+NOMINAL = gm.STEP_NOMINAL * VDD  # 2*Ct*VDD/Cs, 404.1 mV at 1.8 V
+ASZL, ASZH = 0.86 * NOMINAL, 1.14 * NOMINAL  # a*VSZL, a*VSZH: the size window's edges at the latch inputs
+KICK_ON, KICK_OFF, KICK_V, KICK_TAU = 261.3 * NS, 281.3 * NS, 0.64, 10 * NS  # VCTRL kicked in cycle 13
+# Decision times (ns) of latch a and b in each judgement, CKS 50 % to |OXP - OXN| > VDD/2; the slowest is rec's b.
+RESOLVE_NS = {("win", "a"): 0.20, ("win", "b"): 0.24, ("cm", "a"): 0.30, ("cm", "b"): 0.28, ("size", "a"): 0.36,
+              ("size", "b"): 0.32, ("kick", "a"): 0.22, ("kick", "b"): 0.26, ("rec", "a"): 0.18, ("rec", "b"): 0.40}
+# Each sampled input (CAP for latch a, CBN for latch b) less its live source 8.5 ns into the hold, in V; the cm
+# hold's inputs are bench references and the held outputs, with no live source. The worst is size's b, -1.1 mV.
+SAMPLE_ERR = {("win", "a"): 0.4e-3, ("win", "b"): -0.6e-3, ("size", "a"): 0.8e-3, ("size", "b"): -1.1e-3,
+              ("kick", "a"): 0.3e-3, ("kick", "b"): 0.2e-3, ("rec", "a"): -0.5e-3, ("rec", "b"): 0.7e-3}
+STEP = 0.95 * NOMINAL  # the held step, 5 % below nominal
+
+
+def hold_t(name, at):
+    """Time `at` into the cycle of the judged hold `name`."""
+    return JUDGED[name] * 20 * NS + at
+
+
+def kick_bump(t):
+    """VCTRL's kick: up 0.64 V within 1 ns of KICK's rise, held while it is high, then an exponential recovery."""
+    t = np.asarray(t, dtype=float)
+    up = KICK_V * np.clip((t - KICK_ON) / NS, 0, 1)
+    return np.where(t < KICK_OFF, up, KICK_V * np.exp(-np.maximum(t - KICK_OFF, 0) / KICK_TAU))
+
+
+def selftest_record(done_edge=10, pass_high=True, done=True, vctrl=None, test_rise=155 * NS, judged=None,
+                    resolve=None, sample_err=None, step=STEP, da_at=0.15 * NS, db_at=0.25 * NS):
     """CKD high 1-10 ns of each 20 ns cycle (the holds), TEST rising mid-track after seven holds; VCTRL a
-    function of time (constant 1.06 V unless given)."""
+    function of time (constant 1.06 V unless given) plus the kick. The judged holds `judged` (default JUDGED)
+    carry the latch inputs, the decisions (`resolve`, ns, None: the latch never decides) and the sampling
+    errors (`sample_err`, V) above; the size hold holds `step` on top of OD0, DA rising `da_at` and DB falling
+    `db_at` after that hold's P2 rise (None: no edge)."""
+    judged = JUDGED if judged is None else judged
+    resolve = {**RESOLVE_NS, **(resolve or {})}
+    errs = {**SAMPLE_ERR, **(sample_err or {})}
     t = np.arange(0, 400 * NS, 0.02 * NS)
     ckd_windows = [(20 * k * NS + 1 * NS, 20 * k * NS + 10 * NS) for k in range(20)]
     edges = [a for a, _ in ckd_windows if a > test_rise]
     t_done = edges[done_edge - 1] + 0.35 * NS
+
+    def vc(tq):
+        base = np.full_like(tq, 1.06) if vctrl is None else vctrl(tq)
+        return base + kick_bump(tq)
+
+    def vc_at(tq):
+        return float(vc(np.array([tq]))[0])
+
+    cyc = [20 * k * NS for k in range(20)]
+    k_size = JUDGED["size"]
+    od = OD0 + step * trapezoid(t, [(cyc[k_size] + P2_RISE, cyc[k_size] + P2_FALL)], 1.0)
+    outp, outn = HELD_CM + od / 2, HELD_CM - od / 2
+    outp_size, outn_size = HELD_CM + (OD0 + step) / 2, HELD_CM - (OD0 + step) / 2
+    outp_held, outn_held = HELD_CM + OD0 / 2, HELD_CM - OD0 / 2
+    lat = {n: np.full_like(t, VCM) for n in ("cap", "can", "cbp", "cbn")}
+    ox = {n: np.full_like(t, VDD) for n in ("oxpa", "oxna", "oxpb", "oxnb")}
+    q = {"qa": np.zeros_like(t), "qan": np.full_like(t, VDD), "qb": np.zeros_like(t), "qbn": np.full_like(t, VDD)}
+    for name, k in judged.items():
+        c = cyc[k]
+        live = c + P2_RISE + READ
+        if name in ("win", "kick", "rec"):
+            v = vc_at(live)
+            ins = {"cap": v + errs[(name, "a")], "can": VTHL, "cbp": VTHH, "cbn": v + errs[(name, "b")]}
+        elif name == "cm":
+            ins = {"cap": VCMH, "can": outp_held, "cbp": outn_held, "cbn": VCML}
+        else:
+            ins = {"cap": outp_size + errs[(name, "a")], "can": outn_size + ASZL, "cbp": outn_size + ASZH,
+                   "cbn": outp_size + errs[(name, "b")]}
+        window = (t >= c + P2_RISE) & (t < c + CKS_FALL)
+        for n, v in ins.items():
+            lat[n][window] = v
+        t_str, t_end = c + CKS_RISE, c + CKS_FALL
+        for x, diff in (("a", ins["cap"] - ins["can"]), ("b", ins["cbp"] - ins["cbn"])):
+            td = resolve[(name, x)]
+            # one output falls, crossing VDD/2 from the other 10 ps before the decision time (so that the first
+            # sample past it is the decision time itself on the 20 ps grid); undecided, both fall together
+            m = (t >= t_str) & (t < t_end)
+            if td is None:
+                fall = VDD - 0.5 * VDD * (t[m] - t_str) / (1 * NS)
+                ox[f"oxp{x}"][m] = np.clip(fall, 0, VDD)
+                ox[f"oxn{x}"][m] = np.clip(fall, 0, VDD)
+                continue
+            fall = np.clip(VDD - 0.5 * VDD * (t[m] - t_str) / (td * NS - 0.01 * NS), 0, VDD)
+            ox[f"oxn{x}" if diff > 0 else f"oxp{x}"][m] = fall
+            after = t >= t_str + td * NS
+            q[f"q{x}"][after] = VDD if diff > 0 else 0.0
+            q[f"q{x}n"][after] = 0.0 if diff > 0 else VDD
+    strb = [(cyc[k] + STRB_AT, cyc[k] + 20 * NS + STRB_AT) for k in judged.values()]
+    cks = [(cyc[k] + CKS_RISE, cyc[k] + CKS_FALL) for k in judged.values()]
+    da_w = [(cyc[k_size] + P2_RISE + da_at, cyc[k_size] + 35 * NS)] if da_at is not None else []
+    db_w = [(cyc[k_size] + P2_RISE + db_at, cyc[k_size] + 35 * NS)] if db_at is not None else []
     cols = {
         "v(test)": trapezoid(t, [(test_rise, 1)], VDD),
         "v(done)": trapezoid(t, [(t_done, 1)], VDD) if done else np.zeros_like(t),
         "v(pass)": trapezoid(t, [(t_done, 1)], VDD) if pass_high else np.zeros_like(t),
         "v(fail)": np.zeros_like(t) if pass_high else trapezoid(t, [(t_done, 1)], VDD),
         "v(xth.ckd)": trapezoid(t, ckd_windows, VDD),
-        "v(xth.vctrl)": np.full_like(t, 1.06) if vctrl is None else vctrl(t),
+        "v(xth.vctrl)": vc(t),
+        "v(xth.strben)": trapezoid(t, strb, VDD),
+        "v(xth.p2)": trapezoid(t, [(c + P2_RISE, c + P2_FALL) for c in cyc], VDD),
+        "v(xth.p2e)": trapezoid(t, [(c + P2_RISE, c + P2E_FALL) for c in cyc], VDD),
+        "v(xth.p1e)": trapezoid(t, [(c - 20 * NS + P1E_RISE, c + P1E_FALL) for c in cyc], VDD),
+        "v(xth.xst.cks)": trapezoid(t, cks, VDD),
+        "v(xth.xst.cap)": lat["cap"], "v(xth.xst.can)": lat["can"],
+        "v(xth.xst.cbp)": lat["cbp"], "v(xth.xst.cbn)": lat["cbn"],
+        "v(xth.qa)": q["qa"], "v(xth.qan)": q["qan"], "v(xth.qb)": q["qb"], "v(xth.qbn)": q["qbn"],
+        "v(outp)": outp, "v(outn)": outn,
+        "v(xth.xsmp.da)": trapezoid(t, da_w, VDD),
+        "v(xth.xsmp.db)": VDD - trapezoid(t, db_w, VDD),
+        "v(xth.xst.xla.oxp)": ox["oxpa"], "v(xth.xst.xla.oxn)": ox["oxna"],
+        "v(xth.xst.xlb.oxp)": ox["oxpb"], "v(xth.xst.xlb.oxn)": ox["oxnb"],
     }
     return t, cols
+
+
+READ = gm.READ_NS * NS
 
 
 def selftest_figs(tmp_path, **kw):
@@ -319,6 +432,229 @@ def test_selftest_without_done_counts_past_the_record(tmp_path):
     assert f["pass_ok"] == 0
     assert f["done_seen"] == 0
     assert f["done_cycles"] == 13  # the 12 CKD edges left in the record after TEST, plus one
+
+
+# ------------------------------------------------------------------ selftest: the five judgements
+
+def live(name):
+    return hold_t(name, P2_RISE + READ)
+
+
+def vctrl_live(name):
+    return 1.06 + float(kick_bump(live(name)))
+
+
+def judgement_names():
+    names = [f"{j}_{x}_mv" for j in gm.JUDGEMENTS for x in "ab"]
+    return names + ["latch_resolve_ns", "sample_err_mv", "held_step_mv", "size_low_edge_pct", "size_high_edge_pct",
+                    "step_vs_nominal_pct", "step_edge_after_p1e_ps", "kick_vctrl_mv", "rec_vctrl_mv"]
+
+
+def test_selftest_record_has_every_column_and_gives_every_figure(tmp_path):
+    t, cols = selftest_record()
+    assert {c.lower() for c in cols} == {c.lower() for c in gm.COLUMNS["selftest"].values()}
+    f = selftest_figs(tmp_path)
+    assert set(judgement_names()) <= set(f)
+    assert f["done_seen"] == 1 and "vctrl_drift_pct" in f
+
+
+def test_selftest_latch_inputs_of_each_judgement_at_the_strobe(tmp_path):
+    f = selftest_figs(tmp_path)
+    # window: A = VCTRL > VTHL, B = VTHH > VCTRL, each with its sampled input's own error
+    assert f["win_a_mv"] == pytest.approx((1.06 + 0.4e-3 - VTHL) * 1e3, abs=1e-3)  # 110.4
+    assert f["win_b_mv"] == pytest.approx((VTHH - 1.06 + 0.6e-3) * 1e3, abs=1e-3)  # 140.6
+    # common mode: A = VCMH > OUTP, B = OUTN > VCML, the held CM 5 mV above VCMI and a 4 mV offset
+    assert f["cm_a_mv"] == pytest.approx(23.0, abs=1e-3)
+    assert f["cm_b_mv"] == pytest.approx(33.0, abs=1e-3)
+    # size: A = OUTP > OUTN + a*VSZL, B = OUTN + a*VSZH > OUTP
+    assert f["size_a_mv"] == pytest.approx((OD0 + STEP + 0.8e-3 - ASZL) * 1e3, abs=1e-3)
+    assert f["size_b_mv"] == pytest.approx((ASZH - OD0 - STEP + 1.1e-3) * 1e3, abs=1e-3)
+    # the kicked VCTRL lies above the window (B negative); the recovered one is back inside it
+    assert f["kick_a_mv"] == pytest.approx((vctrl_live("kick") + 0.3e-3 - VTHL) * 1e3, abs=1e-3)
+    assert f["kick_b_mv"] == pytest.approx((VTHH - vctrl_live("kick") - 0.2e-3) * 1e3, abs=1e-3)
+    assert f["kick_b_mv"] < -50
+    assert f["rec_a_mv"] == pytest.approx((vctrl_live("rec") - 0.5e-3 - VTHL) * 1e3, abs=1e-3)
+    assert f["rec_b_mv"] == pytest.approx((VTHH - vctrl_live("rec") - 0.7e-3) * 1e3, abs=1e-3)
+    assert f["rec_b_mv"] > 100
+
+
+def test_selftest_inverted_step_turns_latch_a_negative(tmp_path):
+    f = selftest_figs(tmp_path, step=-NOMINAL)
+    assert f["held_step_mv"] == pytest.approx(-NOMINAL * 1e3, abs=1e-3)
+    assert f["step_vs_nominal_pct"] == pytest.approx(-200.0, abs=1e-4)
+    assert f["size_a_mv"] == pytest.approx((OD0 - NOMINAL + 0.8e-3 - ASZL) * 1e3, abs=1e-3)
+    assert f["size_a_mv"] < -700
+    assert f["size_b_mv"] > 700
+
+
+def test_selftest_held_step_against_the_nominal(tmp_path):
+    f = selftest_figs(tmp_path)
+    assert f["held_step_mv"] == pytest.approx(STEP * 1e3, abs=1e-3)  # 383.9 mV, the size hold less the cm hold
+    assert f["step_vs_nominal_pct"] == pytest.approx(-5.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 1.2])
+def test_selftest_held_step_of_a_half_and_a_large_step(tmp_path, ratio):
+    f = selftest_figs(tmp_path, step=ratio * NOMINAL)
+    assert f["held_step_mv"] == pytest.approx(ratio * NOMINAL * 1e3, abs=1e-3)
+    assert f["step_vs_nominal_pct"] == pytest.approx((ratio - 1) * 100, abs=1e-4)
+
+
+def test_selftest_step_nominal_is_twice_ct_vdd_over_cs():
+    # the kit's MIM: 2.0 fF/um2 and 0.19 fF/um of edge; Ct 5.3 x 5.3 um, Cs four 8 x 8 um units
+    assert gm.STEP_NOMINAL * 1.8 == pytest.approx(2 * 60.208 / 536.32 * 1.8, rel=1e-9)
+    assert NOMINAL == pytest.approx(0.40414, abs=1e-5)
+
+
+def test_selftest_size_window_edges_as_the_latches_saw_them(tmp_path):
+    f = selftest_figs(tmp_path)
+    # the held difference less size_a (+ size_b) leaves a*VSZL (a*VSZH) less the sampling error
+    assert f["size_low_edge_pct"] == pytest.approx((ASZL - 0.8e-3) / NOMINAL * 100, abs=1e-4)  # 85.80
+    assert f["size_high_edge_pct"] == pytest.approx((ASZH + 1.1e-3) / NOMINAL * 100, abs=1e-4)  # 114.27
+    # the edges do not move with the step
+    g = selftest_figs(tmp_path, step=0.5 * NOMINAL)
+    assert g["size_low_edge_pct"] == pytest.approx(f["size_low_edge_pct"], abs=1e-4)
+    assert g["size_high_edge_pct"] == pytest.approx(f["size_high_edge_pct"], abs=1e-4)
+
+
+@pytest.mark.parametrize("da_at, db_at, expected_ps", [
+    (0.15 * NS, 0.25 * NS, 750.0),  # DA first: P2 rises 0.6 ns after P1E falls, DA 0.15 ns after that
+    (0.35 * NS, 0.15 * NS, 750.0),  # DB first
+    (0.15 * NS, None, 750.0),       # DA alone
+    (None, 0.45 * NS, 1050.0),      # DB alone
+])
+def test_selftest_step_edge_after_p1e_takes_the_earlier_edge(tmp_path, da_at, db_at, expected_ps):
+    f = selftest_figs(tmp_path, da_at=da_at, db_at=db_at)
+    assert f["step_edge_after_p1e_ps"] == pytest.approx(expected_ps, abs=0.5)
+
+
+def test_selftest_without_a_step_edge_leaves_the_edge_figure_out(tmp_path, capsys):
+    f = selftest_figs(tmp_path, da_at=None, db_at=None, step=0.0)
+    assert "step_edge_after_p1e_ps" not in f
+    assert "no step edge" in capsys.readouterr().err
+    assert f["held_step_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert f["step_vs_nominal_pct"] == pytest.approx(-100.0, abs=1e-4)
+
+
+def test_selftest_slowest_decision(tmp_path):
+    assert selftest_figs(tmp_path)["latch_resolve_ns"] == pytest.approx(0.40, abs=1e-3)
+
+
+def test_selftest_a_doubled_decision_time_doubles_the_figure(tmp_path):
+    f = selftest_figs(tmp_path, resolve={("rec", "b"): 0.80})
+    assert f["latch_resolve_ns"] == pytest.approx(0.80, abs=1e-3)
+
+
+@pytest.mark.parametrize("slow", [("win", "a"), ("rec", "b"), ("size", "a"), ("kick", "b")])
+def test_selftest_slowest_decision_wherever_it_lies(tmp_path, slow):
+    # every other decision at 0.2 ns; the slow one first, last, or in between, in either latch
+    times = {key: 0.2 for key in RESOLVE_NS}
+    times[slow] = 0.7
+    assert selftest_figs(tmp_path, resolve=times)["latch_resolve_ns"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_selftest_undecided_latch_reads_the_whole_strobe_not_zero(tmp_path):
+    f = selftest_figs(tmp_path, resolve={("cm", "b"): None})
+    assert f["latch_resolve_ns"] == pytest.approx((CKS_FALL - CKS_RISE) / NS, abs=1e-3)  # 10.1 ns
+
+
+def test_selftest_sample_error_is_the_worst_magnitude(tmp_path):
+    assert selftest_figs(tmp_path)["sample_err_mv"] == pytest.approx(1.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, last", [(-2.5e-3, 1.5e-3), (1.5e-3, -2.5e-3)])
+def test_selftest_sample_error_worst_in_either_order(tmp_path, first, last):
+    errs = {("win", "a"): first, ("rec", "b"): last}
+    assert selftest_figs(tmp_path, sample_err=errs)["sample_err_mv"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_selftest_sample_error_reads_the_live_value_not_the_sampled_one(tmp_path):
+    # the kicked VCTRL falls between 8.5 ns into the hold and P2E's fall (0.2 ns later): with no sampling error
+    # anywhere the figure is zero, and reading the source at P2E's fall would give
+    # 640 mV * (exp(-0.81) - exp(-0.83)) = 5.6 mV
+    zero = {key: 0.0 for key in SAMPLE_ERR}
+    assert selftest_figs(tmp_path, sample_err=zero)["sample_err_mv"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_selftest_kick_and_rec_vctrl_at_their_samples(tmp_path):
+    f = selftest_figs(tmp_path)
+    kick = 1.06 + KICK_V * math.exp(-(hold_t("kick", P2E_FALL) - KICK_OFF) / KICK_TAU)  # 289.6 ns: 1339.0 mV
+    rec = 1.06 + KICK_V * math.exp(-(hold_t("rec", P2E_FALL) - KICK_OFF) / KICK_TAU)  # 329.6 ns: 1065.1 mV
+    assert f["kick_vctrl_mv"] == pytest.approx(kick * 1e3, abs=0.01)
+    assert f["rec_vctrl_mv"] == pytest.approx(rec * 1e3, abs=0.01)
+    assert f["kick_vctrl_mv"] - f["rec_vctrl_mv"] > 250
+
+
+def write_selftest(tmp_path, **kw):
+    t, cols = selftest_record(**kw)
+    return write(tmp_path / "selftest.dat", t, cols)
+
+
+def run_main(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rc = gm.main(["guash_measure.py", "selftest"])
+    out = capsys.readouterr()
+    figs = dict(line.split(" = ") for line in out.out.splitlines())
+    return rc, {k: float(v) for k, v in figs.items()}, out.err
+
+
+def test_selftest_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    write_selftest(tmp_path)
+    rc, figs, err = run_main(tmp_path, monkeypatch, capsys)
+    assert rc == 0 and err == ""
+    assert set(judgement_names()) | {"done_cycles", "pass_ok", "done_seen", "vctrl_mv", "vctrl_drift_pct"} == set(figs)
+    assert figs["latch_resolve_ns"] == pytest.approx(0.4, abs=1e-5)
+
+
+def test_selftest_with_four_strobe_holds_prints_the_flags_only(tmp_path, monkeypatch, capsys):
+    # a sequence that ended early (the rec judgement missing): no judgement figure, a note, the flags printed
+    four = {k: v for k, v in JUDGED.items() if k != "rec"}
+    write_selftest(tmp_path, judged=four, pass_high=False)
+    rc, figs, err = run_main(tmp_path, monkeypatch, capsys)
+    assert rc == 0
+    assert "strobe count: 4 strobe holds" in err and "judgement figures not printed" in err
+    assert figs["pass_ok"] == 0 and figs["done_seen"] == 1 and figs["done_cycles"] == 10
+    assert not set(judgement_names()) & set(figs)
+
+
+def test_selftest_with_six_strobe_holds_prints_the_flags_only(tmp_path, capsys):
+    six = dict(JUDGED, extra=18)
+    t, cols = selftest_record(judged=six, resolve={("extra", "a"): 0.2, ("extra", "b"): 0.2},
+                              sample_err={("extra", "a"): 0.0, ("extra", "b"): 0.0})
+    f = gm.selftest_figures(gm.load("selftest", write(tmp_path / "selftest.dat", t, cols)), VDD)
+    assert "strobe count: 6" in capsys.readouterr().err
+    assert f["pass_ok"] == 1 and "latch_resolve_ns" not in f
+
+
+def test_selftest_vctrl_at_zero_leaves_the_drift_out(tmp_path, monkeypatch, capsys):
+    # VCTRL stuck at VSS: no relative drift (a note), every other figure printed
+    write_selftest(tmp_path, vctrl=lambda t: np.zeros_like(t))
+    rc, figs, err = run_main(tmp_path, monkeypatch, capsys)
+    assert rc == 0
+    assert "vctrl_drift_pct not printed" in err
+    assert "vctrl_drift_pct" not in figs
+    assert figs["vctrl_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figs["pass_ok"] == 1 and "latch_resolve_ns" in figs
+
+
+@pytest.mark.parametrize("column", ["v(xth.xst.xla.oxp)", "v(xth.xst.cbn)", "v(xth.strben)", "v(xth.xsmp.db)"])
+def test_selftest_missing_column_fails(tmp_path, monkeypatch, capsys, column):
+    t, cols = selftest_record()
+    del cols[column]
+    write(tmp_path / "selftest.dat", t, cols)
+    with pytest.raises(gm.MeasureError, match="no column"):
+        gm.load("selftest", str(tmp_path / "selftest.dat"))
+    rc, figs, err = run_main(tmp_path, monkeypatch, capsys)
+    assert rc == 1 and figs == {} and "no column" in err
+
+
+def test_selftest_without_a_strobe_clock_fails(tmp_path):
+    # five strobe holds but CKS never rises: the judgement cannot be read, and that is an error, not a note
+    t, cols = selftest_record()
+    cols["v(xth.xst.cks)"] = np.zeros_like(t)
+    with pytest.raises(gm.MeasureError, match="no edge after"):
+        gm.selftest_figures(gm.load("selftest", write(tmp_path / "selftest.dat", t, cols)), VDD)
 
 
 # ------------------------------------------------------------------ offset
