@@ -31,7 +31,8 @@ Definitions (the datasheet's):
             8.5 ns into the hold| (VCTRL or OUTP; the cm hold's sources are bench references and are not read);
             held_step_mv = (OUTP - OUTN) at the size sample less that at the cm sample (the same held state
             without the step), step_vs_nominal_pct = its signed departure from 2*Ct*VDD/Cs;
-            step_edge_after_p1e_ps = the earlier of DA's rise and DB's fall less P1E's fall before them;
+            step_edge_after_p1e_ps = the earlier of DA's rise and DB's fall less P1E's fall before the size hold's
+            P2 rise (negative for a step ahead of the bottom plates' opening);
             kick_vctrl_mv, rec_vctrl_mv = VCTRL at the kick and rec samples; size_low_edge_pct and
             size_high_edge_pct = the size window's edges as the latches saw them, in % of 2*Ct*VDD/Cs: the held
             difference at the size sample less size_a_mv, or plus size_b_mv.
@@ -435,7 +436,9 @@ def judgement_figures(d, vdd, t_test):
     if edges:
         edge = min(float(e[e > t_size_hold - 2e-9][0]) for e in edges)
         p1ef = crossings(t, d["p1e"], 0.5 * vdd, "fall")
-        out["step_edge_after_p1e_ps"] = (edge - last_before(p1ef, edge)) * 1e12
+        # from the P1E fall that opens the size hold's bottom plates, so that an edge ahead of it reads negative
+        # (from the last fall before the edge, such an edge read the previous cycle's fall: about +19 ns)
+        out["step_edge_after_p1e_ps"] = (edge - last_before(p1ef, t_size_hold)) * 1e12
     else:
         print("guash_measure selftest: no step edge (DA rise or DB fall) in the size hold: "
               "step_edge_after_p1e_ps not printed", file=sys.stderr)

@@ -528,6 +528,12 @@ def test_selftest_step_edge_after_p1e_takes_the_earlier_edge(tmp_path, da_at, db
     assert f["step_edge_after_p1e_ps"] == pytest.approx(expected_ps, abs=0.5)
 
 
+def test_selftest_step_edge_before_p1e_falls_reads_negative(tmp_path):
+    # a step that races P1E: DA rises 0.9 ns before P2, 0.3 ns before the bottom plates open
+    f = selftest_figs(tmp_path, da_at=-0.9 * NS, db_at=-0.9 * NS)
+    assert f["step_edge_after_p1e_ps"] == pytest.approx(-300.0, abs=0.5)
+
+
 def test_selftest_without_a_step_edge_leaves_the_edge_figure_out(tmp_path, capsys):
     f = selftest_figs(tmp_path, da_at=None, db_at=None, step=0.0)
     assert "step_edge_after_p1e_ps" not in f
