@@ -386,6 +386,9 @@ def resolve_time(t, q, qb, t_strobe, t_end, vdd):
     StrongARM's own outputs, both precharged high (the SR latch after them holds the last decision)."""
     m = (t >= t_strobe) & (t <= t_end)
     tt, dq = t[m], np.abs(q[m] - qb[m])
+    if len(dq) == 0 or dq[0] > 0.5 * vdd:
+        # outputs apart already at the strobe (not precharged): no decision time, rather than a zero
+        raise MeasureError(f"latch outputs not precharged at the strobe {t_strobe:.4g} s")
     hit = np.nonzero(dq > 0.5 * vdd)[0]
     return float((tt[hit[0]] if len(hit) else t_end) - t_strobe)
 

@@ -559,6 +559,14 @@ def test_selftest_slowest_decision_wherever_it_lies(tmp_path, slow):
     assert selftest_figs(tmp_path, resolve=times)["latch_resolve_ns"] == pytest.approx(0.7, abs=1e-3)
 
 
+def test_selftest_latch_not_precharged_at_the_strobe_fails(tmp_path):
+    # latch b's outputs stuck apart (OXP at VSS, OXN at VDD) would read as a decision at once, 0 ns
+    t, cols = selftest_record()
+    cols["v(xth.xst.xlb.oxp)"] = np.zeros_like(t)
+    with pytest.raises(gm.MeasureError, match="not precharged"):
+        gm.selftest_figures(gm.load("selftest", write(tmp_path / "selftest.dat", t, cols)), VDD)
+
+
 def test_selftest_undecided_latch_reads_the_whole_strobe_not_zero(tmp_path):
     f = selftest_figs(tmp_path, resolve={("cm", "b"): None})
     assert f["latch_resolve_ns"] == pytest.approx((CKS_FALL - CKS_RISE) / NS, abs=1e-3)  # 10.1 ns
