@@ -90,10 +90,12 @@ def inject(text, device, kind):
         new_nodes[pos] = new
         back = nodes[3] if kind == "g_open" else nodes[pos]
         extra.append(f"R_FAULT_{tag} {new} {back} {R_OPEN}")
+        # only an open moves a terminal; a short leaves the device's lines as they are (terminals may go on
+        # past the first line)
+        lines[first] = " ".join([words[0]] + new_nodes + words[1 + len(nodes):])
     else:
         a, b = (nodes[0], nodes[2]) if dkind == "mos" else (nodes[0], nodes[1])
         extra.append(f"R_FAULT_{tag} {a} {b} {R_SHORT}")
-    lines[first] = " ".join([words[0]] + new_nodes + words[1 + len(nodes):])
     lines[last] = lines[last] + "\n" + "\n".join(extra)
     return "\n".join(lines)
 
@@ -119,7 +121,8 @@ def main(argv):
             return 2
         path, device, kind = argv[1:]
         text = open(path).read()
-        open(path, "w").write(inject(text, device, kind))
+        out = inject(text, device, kind)  # before opening for writing: a failed injection leaves the file
+        open(path, "w").write(out)
         return 0
     except (OSError, FaultError) as e:
         print(f"inject_fault: {e}", file=sys.stderr)
