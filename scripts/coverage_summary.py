@@ -25,6 +25,10 @@ def read_table(text):
     head = [c.strip() for c in rows[0].strip("|").split("|")]
     if head[:2] != ["case", "expected"] or len(head) < 3:
         raise TableError(f"unexpected header {head}")
+    sep = [c.strip() for c in rows[1].strip("|").split("|")]
+    if not all(c and set(c) <= set("-:") for c in sep):
+        # without it the first case would be taken for the separator and dropped
+        raise TableError(f"no separator row under the header: {rows[1]}")
     corners = head[2:]
     cases = []
     for r in rows[2:]:
