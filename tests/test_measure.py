@@ -286,7 +286,7 @@ def kick_bump(t):
 
 def selftest_record(done_edge=10, pass_high=True, done=True, vctrl=None, test_rise=155 * NS, judged=None,
                     resolve=None, sample_err=None, step=STEP, da_at=0.15 * NS, db_at=0.25 * NS):
-    """CKD high 1-10 ns of each 20 ns cycle (the holds), TEST rising mid-track after seven holds; VCTRL a
+    """CKD high 1-10 ns of each 20 ns cycle (the holds), TEST rising mid-track after eight holds; VCTRL a
     function of time (constant 1.06 V unless given) plus the kick. The judged holds `judged` (default JUDGED)
     carry the latch inputs, the decisions (`resolve`, ns, None: the latch never decides) and the sampling
     errors (`sample_err`, V) above; the size hold holds `step` on top of OD0, DA rising `da_at` and DB falling
@@ -332,7 +332,7 @@ def selftest_record(done_edge=10, pass_high=True, done=True, vctrl=None, test_ri
         t_str, t_end = c + CKS_RISE, c + CKS_FALL
         for x, diff in (("a", ins["cap"] - ins["can"]), ("b", ins["cbp"] - ins["cbn"])):
             td = resolve[(name, x)]
-            # one output falls, crossing VDD/2 from the other 10 ps before the decision time (so that the first
+            # one output falls, |OXP - OXN| reaching VDD/2 10 ps before the decision time (so that the first
             # sample past it is the decision time itself on the 20 ps grid); undecided, both fall together
             m = (t >= t_str) & (t < t_end)
             if td is None:
