@@ -248,16 +248,19 @@ C {devices/lab_pin.sym} 70 170 0 0 {name=l61a lab=FSS}
 C {devices/lab_pin.sym} 30 200 0 0 {name=l61b lab=P2}
 C {devices/lab_pin.sym} 70 230 0 0 {name=l61c lab=FSSF}
 C {devices/lab_pin.sym} 70 200 0 0 {name=l61d lab=VDD}
-T {TSQ buffers: 4/0.15 n + 8/0.15 p drive the mux gates (~1.1 pF): under 1 ns, well inside the hold in which TSEL changes.} 500 -100 0 0 0.2 0.2 {}
+T {TSQ = TSQI and TSEL: a NAND (8/0.15 n in series, 8/0.15 p in parallel) and the 4/8 um inverter drive the mux gates
+(~1.1 pF) in under 1 ns. TSEL's rise reaches the mux only at P2's rise (TSQI, a hold); its fall at once, so that
+the first track after TEST falls samples the input (design review L4; the mux may then switch mid-track, where
+the top plates still settle before the track ends).} 500 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP_TSB W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l62a lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l62b lab=TSQI}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l62c lab=TSQB}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l62d lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 80 0 0 {name=MN_TSB W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 80 0 0 {name=MN_TSB W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 50 0 0 {name=l63a lab=TSQB}
 C {devices/lab_pin.sym} 480 80 0 0 {name=l63b lab=TSQI}
-C {devices/lab_pin.sym} 520 110 0 0 {name=l63c lab=VSS}
+C {devices/lab_pin.sym} 520 110 0 0 {name=l63c lab=TSBX}
 C {devices/lab_pin.sym} 520 80 0 0 {name=l63d lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 650 0 0 0 {name=MP_TSQ W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -30 0 0 {name=l64a lab=VDD}
@@ -417,14 +420,14 @@ T {TSEL track flop (FPM/FPS: the re-latch flop again, clocked by P1; master open
 taken at P1's rise, so DB is pre-positioned to VDD, and parked back at VSS, only at the start of a track, while
 the bottom plates are closed and the charge its edge puts on AIN is reset.} -600 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 1000 0 0 {name=MN_FPM1 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -580 970 0 0 {name=l66ap lab=TSQI}
+C {devices/lab_pin.sym} -580 970 0 0 {name=l66ap lab=TSQ}
 C {devices/lab_pin.sym} -620 1000 0 0 {name=l66bp lab=P1B}
 C {devices/lab_pin.sym} -580 1030 0 0 {name=l66cp lab=FPM}
 C {devices/lab_pin.sym} -580 1000 0 0 {name=l66dp lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -500 1000 0 0 {name=MP_FPM1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 970 0 0 {name=l67ap lab=FPM}
 C {devices/lab_pin.sym} -520 1000 0 0 {name=l67bp lab=P1}
-C {devices/lab_pin.sym} -480 1030 0 0 {name=l67cp lab=TSQI}
+C {devices/lab_pin.sym} -480 1030 0 0 {name=l67cp lab=TSQ}
 C {devices/lab_pin.sym} -480 1000 0 0 {name=l67dp lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -350 1000 0 0 {name=MP_FPM2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -330 970 0 0 {name=l68ap lab=VDD}
@@ -496,3 +499,13 @@ C {devices/lab_pin.sym} 70 1170 0 0 {name=l81ap lab=FPS}
 C {devices/lab_pin.sym} 30 1200 0 0 {name=l81bp lab=P1}
 C {devices/lab_pin.sym} 70 1230 0 0 {name=l81cp lab=FPSF}
 C {devices/lab_pin.sym} 70 1200 0 0 {name=l81dp lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 1400 0 0 {name=MP_TSB2 W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 1370 0 0 {name=l63e lab=VDD}
+C {devices/lab_pin.sym} 1330 1400 0 0 {name=l63f lab=TSEL}
+C {devices/lab_pin.sym} 1370 1430 0 0 {name=l63g lab=TSQB}
+C {devices/lab_pin.sym} 1370 1400 0 0 {name=l63h lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 1480 0 0 {name=MN_TSB2 W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 1450 0 0 {name=l63i lab=TSBX}
+C {devices/lab_pin.sym} 1330 1480 0 0 {name=l63j lab=TSEL}
+C {devices/lab_pin.sym} 1370 1510 0 0 {name=l63k lab=VSS}
+C {devices/lab_pin.sym} 1370 1480 0 0 {name=l63l lab=VSS}
