@@ -1,0 +1,107 @@
+`timescale 1ns / 1ps
+// guash_th: real-number model of the GUASH track-and-hold (behaviour at its pins, no transistors).
+//
+// What it models, per hold (clk falls: the end of track, P1; the hold, P2, follows):
+//   sampled input   x  = (vinp - vinn) at clk's fall, through the track switches (below) + vstep
+//   final value     vf = GAIN*(x + VOS) + K2*x^2 + K3*x^3                 (the DC transfer bench's fit)
+//   hold settling   d(vod)/dt = (vf - vod)/TAU, limited to +-SLEW              (one pole and a slew limit)
+//                   starting T_HOLD_NS after clk's fall (P2 rising) from V_TRACK
+//   outputs         voutp/voutn = VCMI + VOCM +- vod/2
+//   track           vod = V_TRACK (the amplifier's outputs are equalised in track)
+// GAIN is the closed-loop gain of the flip-around loop, 1/(1 + 1/(A0*beta)) less the charge lost on the
+// summing nodes; it is taken from the fit directly, not rebuilt from A0 and beta.
+// Tracking through the switches (TRACK_TAU_NS > 0): each side's sampling capacitor follows its input
+// through a first-order network whose time constant depends on that side's level about VCMI,
+//   tau_side = TRACK_TAU_NS * (1 + TRACK_K1*(v - vcmi) + TRACK_K2*(v - vcmi)^2),
+// the switches' on-resistance over the signal; TRACK_TAU_NS = 0 samples the pins directly.
+// The defaults are the tt figures of the model bench (benches/model_*.sp, scripts/guash_model.py, extracted
+// core); every corner's run passes its own.
+// Time: the outputs are updated on a fixed grid of TSTEP_NS; the settling inside a step is exact for the
+// exponential part.
+module guash_th #(
+  parameter real GAIN          = 0.985,  // closed-loop gain, V/V (held final value / sampled input)
+  parameter real VOS_MV        = 0.0,    // input-referred offset, mV
+  parameter real K2            = 0.0,    // second-order term of the held transfer, V/V^2
+  parameter real K3            = 0.0,    // cubic (compression) term of the held transfer, V/V^3
+  parameter real TAU_NS        = 0.6,    // hold-phase settling time constant, ns
+  parameter real SLEW_V_PER_NS = 1.0,    // differential output slew limit, V/ns
+  parameter real VOCM_MV       = 0.0,    // held output common mode minus VCMI, mV
+  parameter real T_HOLD_NS     = 0.6,    // clk's fall (50 %) to the hold's start (P2 rising, 50 %), ns
+  parameter real V_TRACK       = 0.0,    // differential output during track and at the hold's start, V
+  parameter real TRACK_TAU_NS  = 0.0,    // track time constant through the source and switches, ns (0: off)
+  parameter real TRACK_K1      = 0.0,    // its relative change per volt of the side's level about VCMI, 1/V
+  parameter real TRACK_K2      = 0.0,    // its relative change per volt squared, 1/V^2
+  parameter real TSTEP_NS      = 0.01    // output update grid, ns
+) (
+  input  logic clk,          // high = track (P1), low = hold (P2); samples at clk's fall
+  input  real  vinp, vinn,   // input pins (V)
+  input  real  vcmi,         // common-mode reference (V)
+  input  real  vstep,        // differential test step referred to the held output at unity gain (V),
+                             // taken at the start of a hold; 0 in normal mode
+  output real  voutp, voutn  // held outputs (V); valid at any time (updated on a fixed time grid)
+);
+  real vcp, vcn;         // the sampling capacitors' top plates (the tracked input), V
+  real x;                // the sampled differential input of this hold, V
+  real vf;               // this hold's final value, V
+  real vod;              // the differential held output, V
+  real t_fall;           // time of clk's last fall, ns
+  logic holding;         // the amplifier is in hold (P2): from T_HOLD_NS after clk's fall to clk's rise
+
+  function automatic real track_tau(input real v, input real vc);
+    real d, k;
+    d = v - vc;
+    k = 1.0 + TRACK_K1 * d + TRACK_K2 * d * d;
+    if (k < 0.1) k = 0.1;  // a time constant never goes negative: the fit is held to its range
+    return TRACK_TAU_NS * k;
+  endfunction
+
+  // One tracking step of a side: exact for a constant input over the step.
+  function automatic real track_step(input real vc_now, input real v, input real vref);
+    if (TRACK_TAU_NS <= 0.0) return v;
+    return v + (vc_now - v) * $exp(-TSTEP_NS / track_tau(v, vref));
+  endfunction
+
+  function automatic real transfer(input real u);
+    return GAIN * (u + VOS_MV * 1e-3) + K2 * u * u + K3 * u * u * u;
+  endfunction
+
+  initial begin
+    vcp = 0.0; vcn = 0.0; x = 0.0; vf = V_TRACK; vod = V_TRACK;
+    t_fall = -1.0e9; holding = 1'b0;
+    voutp = 0.0; voutn = 0.0;
+  end
+
+  // The sample: the tracked plates at clk's fall, plus the test step of this hold.
+  always @(negedge clk) begin
+    if (TRACK_TAU_NS <= 0.0) begin
+      vcp = vinp; vcn = vinn;
+    end
+    x = (vcp - vcn) + vstep;
+    vf = transfer(x);
+    t_fall = $realtime;
+  end
+
+  always @(posedge clk) holding = 1'b0;
+
+  // The time grid: tracking in track, slew-limited one-pole settling in hold.
+  always begin
+    #(TSTEP_NS);
+    if (clk === 1'b1) begin
+      vcp = track_step(vcp, vinp, vcmi);
+      vcn = track_step(vcn, vinn, vcmi);
+      vod = V_TRACK;
+    end else if (!holding && $realtime >= t_fall + T_HOLD_NS) begin
+      holding = 1'b1;
+    end
+    if (holding) begin
+      real err, lin;
+      err = vf - vod;
+      lin = err * (1.0 - $exp(-TSTEP_NS / TAU_NS));      // the exponential's step
+      if (lin > SLEW_V_PER_NS * TSTEP_NS) lin = SLEW_V_PER_NS * TSTEP_NS;
+      if (lin < -SLEW_V_PER_NS * TSTEP_NS) lin = -SLEW_V_PER_NS * TSTEP_NS;
+      vod = vod + lin;
+    end
+    voutp = vcmi + VOCM_MV * 1e-3 + vod / 2.0;
+    voutn = vcmi + VOCM_MV * 1e-3 - vod / 2.0;
+  end
+endmodule
