@@ -46,6 +46,7 @@ module guash_th #(
   real vod;              // the differential held output, V
   real t_fall;           // time of clk's last fall, ns
   logic holding;         // the amplifier is in hold (P2): from T_HOLD_NS after clk's fall to clk's rise
+  logic sampled;         // clk has fallen since its last rise (guards the grid against the fall's own instant)
 
   function automatic real track_tau(input real v, input real vc);
     real d, k;
@@ -67,7 +68,7 @@ module guash_th #(
 
   initial begin
     vcp = 0.0; vcn = 0.0; x = 0.0; vf = V_TRACK; vod = V_TRACK;
-    t_fall = -1.0e9; holding = 1'b0;
+    t_fall = 0.0; holding = 1'b0; sampled = 1'b0;
     voutp = 0.0; voutn = 0.0;
   end
 
@@ -79,9 +80,13 @@ module guash_th #(
     x = (vcp - vcn) + vstep;
     vf = transfer(x);
     t_fall = $realtime;
+    sampled = 1'b1;
   end
 
-  always @(posedge clk) holding = 1'b0;
+  always @(posedge clk) begin
+    holding = 1'b0;
+    sampled = 1'b0;
+  end
 
   // The time grid: tracking in track, slew-limited one-pole settling in hold.
   always begin
@@ -90,16 +95,15 @@ module guash_th #(
       vcp = track_step(vcp, vinp, vcmi);
       vcn = track_step(vcn, vinn, vcmi);
       vod = V_TRACK;
-    end else if (!holding && $realtime >= t_fall + T_HOLD_NS) begin
-      holding = 1'b1;
-    end
-    if (holding) begin
-      real err, lin;
-      err = vf - vod;
-      lin = err * (1.0 - $exp(-TSTEP_NS / TAU_NS));      // the exponential's step
-      if (lin > SLEW_V_PER_NS * TSTEP_NS) lin = SLEW_V_PER_NS * TSTEP_NS;
-      if (lin < -SLEW_V_PER_NS * TSTEP_NS) lin = -SLEW_V_PER_NS * TSTEP_NS;
-      vod = vod + lin;
+    end else begin
+      if (sampled && !holding && $realtime >= t_fall + T_HOLD_NS - 1e-6) holding = 1'b1;
+      if (holding) begin : settle
+        real lin;
+        lin = (vf - vod) * (1.0 - $exp(-TSTEP_NS / TAU_NS));  // the exponential's step
+        if (lin > SLEW_V_PER_NS * TSTEP_NS) lin = SLEW_V_PER_NS * TSTEP_NS;
+        if (lin < -SLEW_V_PER_NS * TSTEP_NS) lin = -SLEW_V_PER_NS * TSTEP_NS;
+        vod = vod + lin;
+      end
     end
     voutp = vcmi + VOCM_MV * 1e-3 + vod / 2.0;
     voutn = vcmi + VOCM_MV * 1e-3 - vod / 2.0;

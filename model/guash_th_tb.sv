@@ -1,0 +1,96 @@
+`timescale 1ns / 1ps
+// guash_th_tb: drives the real-number model (model/guash_th.sv) for the model bench (scripts/guash_model.py).
+// The model's parameters are this bench's (iverilog -P guash_th_tb.GAIN=...), passed through unchanged.
+//   MODE "stim": applies STIM's events, one a line "t_ns clk vinp vinn vcmi vstep" in rising time, and writes
+//                OUT: "t_ns voutp voutn" every DUMP_NS, until TAIL_NS after the last event.
+//   MODE "sine": CLK of PERIOD_NS (high first, for half a period) and a differential sine of AMP_V peak about
+//                VCMI_V at FIN_MHZ (each pin VCMI_V +- half of it), updated every 10 ps; writes OUT: "k od", od
+//                = voutp - voutn read T_READ_NS after clk's k-th fall, for N_WARM <= k < N_WARM + N_SAMP.
+// A missing or garbled stimulus stops the run with $fatal (non-zero exit).
+module guash_th_tb #(
+  parameter        MODE          = "stim",
+  parameter        STIM          = "stim.txt",
+  parameter        OUT           = "model_out.txt",
+  parameter real   DUMP_NS       = 0.01,
+  parameter real   TAIL_NS       = 1.0,
+  parameter real   PERIOD_NS     = 20.0,
+  parameter real   FIN_MHZ       = 23.4375,
+  parameter real   AMP_V         = 0.5,
+  parameter real   VCMI_V        = 0.846,
+  parameter real   T_READ_NS     = 9.1,
+  parameter integer N_WARM       = 4,
+  parameter integer N_SAMP       = 32,
+  // the model's parameters (model/guash_th.sv describes them)
+  parameter real GAIN = 0.985, VOS_MV = 0.0, K2 = 0.0, K3 = 0.0, TAU_NS = 0.6, SLEW_V_PER_NS = 1.0,
+  parameter real VOCM_MV = 0.0, T_HOLD_NS = 0.6, V_TRACK = 0.0,
+  parameter real TRACK_TAU_NS = 0.0, TRACK_K1 = 0.0, TRACK_K2 = 0.0, TSTEP_NS = 0.01
+);
+  logic clk = 1'b1;
+  real vinp = 0.0, vinn = 0.0, vcmi = 0.0, vstep = 0.0;
+  real voutp, voutn;
+
+  guash_th #(.GAIN(GAIN), .VOS_MV(VOS_MV), .K2(K2), .K3(K3), .TAU_NS(TAU_NS), .SLEW_V_PER_NS(SLEW_V_PER_NS),
+             .VOCM_MV(VOCM_MV), .T_HOLD_NS(T_HOLD_NS), .V_TRACK(V_TRACK), .TRACK_TAU_NS(TRACK_TAU_NS),
+             .TRACK_K1(TRACK_K1), .TRACK_K2(TRACK_K2), .TSTEP_NS(TSTEP_NS))
+    dut (.clk(clk), .vinp(vinp), .vinn(vinn), .vcmi(vcmi), .vstep(vstep), .voutp(voutp), .voutn(voutn));
+
+  integer fo;
+  initial begin
+    fo = $fopen(OUT, "w");
+    if (fo == 0) $fatal(1, "cannot write %s", OUT);
+  end
+
+  generate
+    if (MODE == "stim") begin : g_stim
+      integer fd, r, c, n;
+      real t, vp, vn, vc, vs;
+      initial begin
+        fd = $fopen(STIM, "r");
+        if (fd == 0) $fatal(1, "no stimulus file %s", STIM);
+        n = 0;
+        while (!$feof(fd)) begin
+          r = $fscanf(fd, "%f %d %f %f %f %f\n", t, c, vp, vn, vc, vs);
+          if (r != 6) $fatal(1, "%s: event %0d is not 't clk vinp vinn vcmi vstep'", STIM, n + 1);
+          if (t < $realtime) $fatal(1, "%s: event %0d goes back in time", STIM, n + 1);
+          #(t - $realtime);
+          clk = c[0]; vinp = vp; vinn = vn; vcmi = vc; vstep = vs;
+          n = n + 1;
+        end
+        if (n < 2) $fatal(1, "%s: %0d events", STIM, n);
+        #(TAIL_NS);
+        $fclose(fo);
+        $finish;
+      end
+      // half a grid step after the model's updates
+      initial begin
+        #(TSTEP_NS / 2);
+        forever begin
+          $fdisplay(fo, "%.4f %.9f %.9f", $realtime, voutp, voutn);
+          #(DUMP_NS);
+        end
+      end
+    end else if (MODE == "sine") begin : g_sine
+      localparam real PI = 3.14159265358979323846;
+      integer k;
+      initial begin
+        vcmi = VCMI_V;
+        forever begin
+          vinp = VCMI_V + AMP_V / 2.0 * $sin(2.0 * PI * FIN_MHZ * 1e-3 * $realtime);
+          vinn = VCMI_V - AMP_V / 2.0 * $sin(2.0 * PI * FIN_MHZ * 1e-3 * $realtime);
+          #(0.01);
+        end
+      end
+      always #(PERIOD_NS / 2.0) clk = ~clk;
+      initial begin
+        for (k = 0; k < N_WARM + N_SAMP; k = k + 1) begin
+          #(PERIOD_NS / 2.0 + k * PERIOD_NS + T_READ_NS - $realtime);
+          if (k >= N_WARM) $fdisplay(fo, "%0d %.9f", k - N_WARM, voutp - voutn);
+        end
+        $fclose(fo);
+        $finish;
+      end
+    end else begin : g_bad
+      initial $fatal(1, "MODE must be stim or sine, not %s", MODE);
+    end
+  endgenerate
+endmodule
