@@ -2,10 +2,14 @@
 // guash_th: real-number model of the GUASH track-and-hold (behaviour at its pins, no transistors).
 //
 // What it models, per hold (clk falls: the end of track, P1; the hold, P2, follows):
-//   sampled input   x  = (vinp - vinn) at clk's fall, through the track switches (below) + vstep
+//   sampled input   x  = (vinp - vinn) at clk's fall, through the track switches (below), + vstep
 //   final value     vf = GAIN*(x + VOS) + K2*x^2 + K3*x^3                 (the DC transfer bench's fit)
-//   hold settling   d(vod)/dt = (vf - vod)/TAU, limited to +-SLEW              (one pole and a slew limit)
-//                   starting T_HOLD_NS after clk's fall (P2 rising) from V_TRACK
+//   hold start      T_HOLD_NS after clk's fall (P2 rising), the output at v0 = V_TRACK + KICK*x: the flip
+//                   switches' first charge sharing moves the output the wrong way (KICK < 0)
+//   hold settling   vod = y - s, with step D = vf - v0:
+//                     d(y)/dt = (vf - y)/TAU, limited to +-SLEW, y(0) = v0 + s(0)     (main pole, slew limit)
+//                     s = SLOW_FRAC*D*exp(-t/TAU2)          (the share of the step that settles slowly: a doublet)
+//                   so that vf - vod = (vf - y) + s: the error's tail is s, its fast part the main pole's.
 //   outputs         voutp/voutn = VCMI + VOCM +- vod/2
 //   track           vod = V_TRACK (the amplifier's outputs are equalised in track)
 // GAIN is the closed-loop gain of the flip-around loop, 1/(1 + 1/(A0*beta)) less the charge lost on the
@@ -14,20 +18,22 @@
 // through a first-order network whose time constant depends on that side's level about VCMI,
 //   tau_side = TRACK_TAU_NS * (1 + TRACK_K1*(v - vcmi) + TRACK_K2*(v - vcmi)^2),
 // the switches' on-resistance over the signal; TRACK_TAU_NS = 0 samples the pins directly.
-// The defaults are the tt figures of the model bench (benches/model_*.sp, scripts/guash_model.py, extracted
-// core); every corner's run passes its own.
-// Time: the outputs are updated on a fixed grid of TSTEP_NS; the settling inside a step is exact for the
-// exponential part.
+// The defaults are rounded tt figures of the model bench (benches/model_*.sp, scripts/guash_model.py, on the
+// extracted core); every corner's run passes its own.
+// Time: the outputs are updated on a fixed grid of TSTEP_NS; each step of the exponentials is exact.
 module guash_th #(
   parameter real GAIN          = 0.985,  // closed-loop gain, V/V (held final value / sampled input)
   parameter real VOS_MV        = 0.0,    // input-referred offset, mV
   parameter real K2            = 0.0,    // second-order term of the held transfer, V/V^2
   parameter real K3            = 0.0,    // cubic (compression) term of the held transfer, V/V^3
-  parameter real TAU_NS        = 0.6,    // hold-phase settling time constant, ns
-  parameter real SLEW_V_PER_NS = 1.0,    // differential output slew limit, V/ns
+  parameter real TAU_NS        = 0.45,   // hold-phase settling: the main pole's time constant, ns
+  parameter real SLEW_V_PER_NS = 3.2,    // differential output slew limit, V/ns
+  parameter real TAU2_NS       = 1.0,    // time constant of the slowly settling share of the step, ns
+  parameter real SLOW_FRAC     = 0.0,    // that share, of the step from the hold's start (0: one pole)
+  parameter real KICK          = 0.0,    // output at the hold's start per volt of sampled input, V/V
   parameter real VOCM_MV       = 0.0,    // held output common mode minus VCMI, mV
   parameter real T_HOLD_NS     = 0.6,    // clk's fall (50 %) to the hold's start (P2 rising, 50 %), ns
-  parameter real V_TRACK       = 0.0,    // differential output during track and at the hold's start, V
+  parameter real V_TRACK       = 0.0,    // differential output during track, V
   parameter real TRACK_TAU_NS  = 0.0,    // track time constant through the source and switches, ns (0: off)
   parameter real TRACK_K1      = 0.0,    // its relative change per volt of the side's level about VCMI, 1/V
   parameter real TRACK_K2      = 0.0,    // its relative change per volt squared, 1/V^2
@@ -44,6 +50,8 @@ module guash_th #(
   real x;                // the sampled differential input of this hold, V
   real vf;               // this hold's final value, V
   real vod;              // the differential held output, V
+  real y;                // its main-pole part, V
+  real s;                // its slow part, V
   real t_fall;           // time of clk's last fall, ns
   logic holding;         // the amplifier is in hold (P2): from T_HOLD_NS after clk's fall to clk's rise
   logic sampled;         // clk has fallen since its last rise (guards the grid against the fall's own instant)
@@ -67,7 +75,7 @@ module guash_th #(
   endfunction
 
   initial begin
-    vcp = 0.0; vcn = 0.0; x = 0.0; vf = V_TRACK; vod = V_TRACK;
+    vcp = 0.0; vcn = 0.0; x = 0.0; vf = V_TRACK; vod = V_TRACK; y = V_TRACK; s = 0.0;
     t_fall = 0.0; holding = 1'b0; sampled = 1'b0;
     voutp = 0.0; voutn = 0.0;
   end
@@ -88,7 +96,7 @@ module guash_th #(
     sampled = 1'b0;
   end
 
-  // The time grid: tracking in track, slew-limited one-pole settling in hold.
+  // The time grid: tracking in track; in hold, the start, then the main pole (slew-limited) and the slow part.
   always begin
     #(TSTEP_NS);
     if (clk === 1'b1) begin
@@ -96,13 +104,20 @@ module guash_th #(
       vcn = track_step(vcn, vinn, vcmi);
       vod = V_TRACK;
     end else begin
-      if (sampled && !holding && $realtime >= t_fall + T_HOLD_NS - 1e-6) holding = 1'b1;
-      if (holding) begin : settle
+      if (sampled && !holding && $realtime >= t_fall + T_HOLD_NS - 1e-6) begin
+        holding = 1'b1;
+        vod = V_TRACK + KICK * x;
+        s = SLOW_FRAC * (vf - vod);
+        y = vod + s;
+      end else if (holding) begin : settle
         real lin;
-        lin = (vf - vod) * (1.0 - $exp(-TSTEP_NS / TAU_NS));  // the exponential's step
+        lin = (vf - y) * (1.0 - $exp(-TSTEP_NS / TAU_NS));   // the main pole's step
         if (lin > SLEW_V_PER_NS * TSTEP_NS) lin = SLEW_V_PER_NS * TSTEP_NS;
         if (lin < -SLEW_V_PER_NS * TSTEP_NS) lin = -SLEW_V_PER_NS * TSTEP_NS;
-        vod = vod + lin;
+        y = y + lin;
+        if (TAU2_NS > 0.0) s = s * $exp(-TSTEP_NS / TAU2_NS);
+        else s = 0.0;
+        vod = y - s;
       end
     end
     voutp = vcmi + VOCM_MV * 1e-3 + vod / 2.0;

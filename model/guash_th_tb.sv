@@ -21,7 +21,8 @@ module guash_th_tb #(
   parameter integer N_WARM       = 4,
   parameter integer N_SAMP       = 32,
   // the model's parameters (model/guash_th.sv describes them)
-  parameter real GAIN = 0.985, VOS_MV = 0.0, K2 = 0.0, K3 = 0.0, TAU_NS = 0.6, SLEW_V_PER_NS = 1.0,
+  parameter real GAIN = 0.985, VOS_MV = 0.0, K2 = 0.0, K3 = 0.0, TAU_NS = 0.45, SLEW_V_PER_NS = 3.2,
+  parameter real TAU2_NS = 1.0, SLOW_FRAC = 0.0, KICK = 0.0,
   parameter real VOCM_MV = 0.0, T_HOLD_NS = 0.6, V_TRACK = 0.0,
   parameter real TRACK_TAU_NS = 0.0, TRACK_K1 = 0.0, TRACK_K2 = 0.0, TSTEP_NS = 0.01
 );
@@ -30,7 +31,7 @@ module guash_th_tb #(
   real voutp, voutn;
 
   guash_th #(.GAIN(GAIN), .VOS_MV(VOS_MV), .K2(K2), .K3(K3), .TAU_NS(TAU_NS), .SLEW_V_PER_NS(SLEW_V_PER_NS),
-             .VOCM_MV(VOCM_MV), .T_HOLD_NS(T_HOLD_NS), .V_TRACK(V_TRACK), .TRACK_TAU_NS(TRACK_TAU_NS),
+             .TAU2_NS(TAU2_NS), .SLOW_FRAC(SLOW_FRAC), .KICK(KICK), .VOCM_MV(VOCM_MV), .T_HOLD_NS(T_HOLD_NS), .V_TRACK(V_TRACK), .TRACK_TAU_NS(TRACK_TAU_NS),
              .TRACK_K1(TRACK_K1), .TRACK_K2(TRACK_K2), .TSTEP_NS(TSTEP_NS))
     dut (.clk(clk), .vinp(vinp), .vinn(vinn), .vcmi(vcmi), .vstep(vstep), .voutp(voutp), .voutn(voutn));
 

@@ -1,0 +1,684 @@
+#!/usr/bin/env python3
+"""GUASH model bench: the transistor runs that give the real-number model its parameters, the model's runs, and
+the figures that compare them.
+
+    python3 scripts/guash_model.py bench      the `model` command bench (signoff runs it once per corner)
+    python3 scripts/guash_model.py nyquist    post script of benches/nyquist.sp: SFDR of the held samples
+
+`bench`, at the corner that signoff gives ($SIGNOFF_CORNER, $SIGNOFF_VDD, in $SIGNOFF_DIR):
+  1. benches/model_dc.sp (whole circuit, extracted core): the held output at nine input levels over +-0.25 V a
+     side, read 25 ns into a stretched hold; a least-squares fit od = a0 + a1*x + a2*x^2 + a3*x^3 of the held
+     differential output od against the sampled differential input x gives GAIN = a1, VOS_MV = a0/a1, K2 = a2,
+     K3 = a3, and the incremental gain d(od)/dx at x = 0 and at x = +-0.5 V (+-0.25 V a side); VOCM_MV is the
+     mean held output common mode minus VCMI.
+  2. benches/model_step.sp (tran's schedule): the settling error of the held output 8.5 ns after P2 rises against
+     its own final value 60 ns into a stretched hold, for each polarity (signed, in % of that final value, the
+     full-scale step); SLEW_V_PER_NS = the least over both polarities of the largest |d(od)/dt| in the first
+     3 ns of the hold; TAU_NS = the greatest over both polarities of the time constant of a least-squares line
+     through ln|final - od| over the part of the hold where |final - od| lies between TAU_FROM and TAU_TO of
+     the final value (before the read); T_HOLD_NS = CLK's fall to P2's rise (50 %); V_TRACK = od at P2's rise.
+     The slower of the two polarities is taken, so that the model never settles faster than the circuit.
+  3. model/guash_th.sv with those parameters, in Icarus, on the same CLK and sampled inputs: its settling error
+     read the same way (8.5 ns after its hold starts, against 60 ns into the stretched hold), and
+     settle_match_pct = the worst over both polarities of |model error - circuit error| (in % of the full-scale
+     step's final value, about 0.5 V differential; against the 1.0 Vpp range it would read half),
+     settle_match_signed_pct = that polarity's signed model - circuit difference.
+  4. the model on a full-scale sine (1.0 Vpp differential) at a coherent frequency near Nyquist, SFDR_N held
+     samples after SFDR_WARM cycles: sfdr_dbc = fundamental over the largest other bin (DC excluded) of the
+     samples' DFT (no window: the record is coherent).
+Every simulation's failure, a missing or garbled record or a fit that cannot be made raises ModelError: the
+command exits non-zero and prints no figure of that step.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import guash_measure as gm  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class ModelError(Exception):
+    """A simulation failed, or its record cannot give the figure."""
+
+
+# ---------------------------------------------------------------- running the decks
+
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
+
+
+def expand(path, root=ROOT, depth=0):
+    """The text of a deck with $ROOT replaced and the project's own .include files read in (as signoff does for
+    a plain deck): an included file's $ROOT lines (the sequencer's d_cosim path) must be replaced too."""
+    if depth > 8:
+        raise ModelError(f"{path}: includes nested too deep")
+    if not os.path.isfile(path):
+        raise ModelError(f"no deck {path}")
+    out = []
+    for line in open(path).read().replace("$ROOT", root).splitlines():
+        m = INCLUDE.match(line)
+        if m and os.path.abspath(m.group(1)).startswith(root + os.sep):
+            out.append(f"* ---- {line.strip()}")
+            out.append(expand(m.group(1), root, depth + 1))
+            out.append(f"* ---- end of {m.group(1)}")
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def run_deck(deck, folder, header, netlist, timeout_s=3600):
+    """Run one deck of benches/ in `folder` with signoff's header (models, corner, vdd, temperature) and cells.
+    Returns the run's log text; raises ModelError when ngspice fails or reports an error."""
+    name = os.path.splitext(os.path.basename(deck))[0]
+    for f in (header, netlist):
+        if not f or not os.path.isfile(f):
+            raise ModelError(f"no file {f!r} (SIGNOFF_HEADER / SIGNOFF_NETLIST)")
+    body = expand(deck)
+    title, rest = body.split("\n", 1)
+    text = f"{title}\n.include {header}\n.include {netlist}\n{rest}\n"
+    sp = os.path.join(folder, f"{name}.sp")
+    with open(sp, "w") as f:
+        f.write(text)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as lf:
+        try:
+            r = subprocess.run(["ngspice", "-b", sp], cwd=folder, stdout=lf, stderr=subprocess.STDOUT,
+                               timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"{name}: ngspice ran over {timeout_s} s")
+    text = open(log, errors="replace").read()
+    if r.returncode != 0:
+        raise ModelError(f"{name}: ngspice exited {r.returncode} (log {log})")
+    bad = [ln for ln in text.splitlines() if re.match(r"^\s*(error|fatal)", ln, re.I)
+           or "simulation(s) aborted" in ln or "timestep too small" in ln.lower()]
+    if bad:
+        raise ModelError(f"{name}: {bad[0].strip()} (log {log})")
+    return text
+
+
+# ---------------------------------------------------------------- records
+
+COLUMNS = {"clk": "v(clk)", "p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(outp)", "outn": "v(outn)",
+           "inp": "v(inp)", "inn": "v(inn)", "vcmi": "v(vcmi)"}
+
+
+def load(path):
+    """A deck's record (model_dc.dat, model_step.dat, nyquist.dat) as {key: array}."""
+    try:
+        raw = gm.read_wrdata(path, list(COLUMNS.values()))
+    except gm.MeasureError as e:
+        raise ModelError(str(e))
+    d = {"time": raw["time"]}
+    for k, c in COLUMNS.items():
+        d[k] = raw[c]
+    return d
+
+
+def value_at(t, v, tq):
+    try:
+        return gm.value_at(t, v, tq)
+    except gm.MeasureError as e:
+        raise ModelError(str(e))
+
+
+SAMPLE_LEAD_NS = 0.5     # the input is read this long before P1E's fall
+
+
+def sampled_input(t, vin, p1e_falls, t_rise):
+    """The differential input at the pins SAMPLE_LEAD_NS before the last P1E fall (the bottom plate opens: the
+    sampling instant) before t_rise. At P1E's fall itself the pins carry the sampler's kick through the 50 ohm
+    sources (+2 mV at tt, +9 mV 0.1 ns later, in model_dc at tt), which is not the input."""
+    before = p1e_falls[p1e_falls < t_rise]
+    if len(before) == 0:
+        raise ModelError(f"no P1E fall before the hold at {t_rise * 1e9:.3f} ns")
+    return value_at(t, vin, before[-1] - SAMPLE_LEAD_NS * 1e-9)
+
+
+# ---------------------------------------------------------------- DC transfer
+
+DC_READ_NS = 25.0        # read this long after P2 rises in each stretched hold
+DC_STRETCHED_NS = 25.5   # a hold at least this long (P2 rise to its fall) is a level's hold
+DC_MIN_LEVELS = 7
+FS_X = 0.5               # full-scale differential input, V (+-0.25 V a side)
+
+
+def dc_levels(d, vdd):
+    """(x, od, ocm) of each stretched hold of the DC deck: sampled differential input, held OUTP-OUTN and held
+    output common mode minus VCMI, in volts, read DC_READ_NS after P2 rises."""
+    t = d["time"]
+    hs = gm.holds(t, d["p2"], vdd)
+    p1e_falls = gm.crossings(t, d["p1e"], 0.5 * vdd, "fall")
+    vin = d["inp"] - d["inn"]
+    od = d["outp"] - d["outn"]
+    ocm = (d["outp"] + d["outn"]) / 2 - d["vcmi"]
+    xs, ods, ocms = [], [], []
+    for r, s, f in hs:
+        if f - r < DC_STRETCHED_NS * 1e-9:
+            continue
+        tr = r + DC_READ_NS * 1e-9
+        if tr > s:
+            raise ModelError(f"the hold at {r * 1e9:.2f} ns ends before its read")
+        xs.append(sampled_input(t, vin, p1e_falls, r))
+        ods.append(value_at(t, od, tr))
+        ocms.append(value_at(t, ocm, tr))
+    if len(xs) < DC_MIN_LEVELS:
+        raise ModelError(f"{len(xs)} stretched holds in the DC record, need {DC_MIN_LEVELS}")
+    return np.array(xs), np.array(ods), np.array(ocms)
+
+
+def fit_transfer(x, od):
+    """Least-squares od = a0 + a1*x + a2*x^2 + a3*x^3 (volts). The levels must span both signs to at least
+    0.8 of full scale and hold at least 7 distinct values. Returns the model's parameters and the figures."""
+    x = np.asarray(x, dtype=float)
+    od = np.asarray(od, dtype=float)
+    if x.shape != od.shape or x.ndim != 1:
+        raise ModelError("input and output levels differ in number")
+    if len(x) < DC_MIN_LEVELS or not np.all(np.isfinite(x)) or not np.all(np.isfinite(od)):
+        raise ModelError(f"{len(x)} levels (need {DC_MIN_LEVELS}, finite)")
+    if len(np.unique(np.round(x, 4))) < DC_MIN_LEVELS:
+        raise ModelError("fewer than 7 distinct input levels")
+    if x.max() < 0.8 * FS_X or x.min() > -0.8 * FS_X:
+        raise ModelError(f"the levels span {x.min():.3f} .. {x.max():.3f} V, not +-{0.8 * FS_X:.2f} V")
+    a = np.vander(x, 4, increasing=True)
+    coef, _, rank, _ = np.linalg.lstsq(a, od, rcond=None)
+    if rank < 4:
+        raise ModelError("the fit is singular")
+    a0, a1, a2, a3 = (float(c) for c in coef)
+    if a1 == 0:
+        raise ModelError("zero gain")
+    resid = od - a @ coef
+    def slope(u):
+        return a1 + 2 * a2 * u + 3 * a3 * u * u
+    return {
+        "gain": a1,
+        "vos_mv": a0 / a1 * 1e3,
+        "k2": a2,
+        "k3": a3,
+        "gain_inc_0": slope(0.0),
+        "gain_inc_pos_fs": slope(FS_X),
+        "gain_inc_neg_fs": slope(-FS_X),
+        "cubic_at_fs_pct": a3 * FS_X ** 3 / (a1 * FS_X) * 100,
+        "fit_resid_uv": float(np.max(np.abs(resid))) * 1e6,
+    }
+
+
+def dc_figures(d, vdd):
+    x, od, ocm = dc_levels(d, vdd)
+    out = fit_transfer(x, od)
+    out["vocm_mv"] = float(np.mean(ocm)) * 1e3
+    out["vocm_spread_mv"] = float(np.ptp(ocm)) * 1e3
+    out["dc_levels"] = len(x)
+    return out
+
+
+# ---------------------------------------------------------------- step
+
+READ_NS = gm.READ_NS      # 8.5 ns after P2 rises (the settle row's read)
+FINAL_NS = gm.FINAL_NS    # 60 ns into the stretched hold (its own final value)
+SLEW_WINDOW_NS = 3.0
+LATE_NS = (4.5, 7.5)      # the slow part is fitted here (after P2 rises), ending 1 ns before the read
+FAST_FROM = 0.1           # the main pole is fitted from where the error has fallen to 10 % of the final value
+FAST_TO = 0.2             # until its own part falls below 0.2 of the slow part (or LATE_NS[0])
+ERR_FLOOR = 2e-6          # below this (relative; 1 uV of a 0.49 V step) the record's error is not resolved
+LATE_MIN_NS = 1.0         # the slow part is fitted only where the late window holds this much resolved error
+MIN_POINTS = 8
+
+
+def line_fit_tau(t, e):
+    """(tau, amplitude at t = 0) of a least-squares line through ln(e) over t; e > 0, falling."""
+    if len(t) < MIN_POINTS:
+        raise ModelError(f"only {len(t)} points in a fit window")
+    if np.any(e <= 0):
+        raise ModelError("the error crosses zero inside a fit window (ringing)")
+    slope, icpt = np.polyfit(t, np.log(e), 1)
+    if not slope < 0:
+        raise ModelError(f"the error does not fall in a fit window (slope {slope:.3g} /s)")
+    return -1.0 / slope, math.exp(icpt)
+
+
+def fit_settling(t, err):
+    """The hold's settling from its relative error err = (final - od)/final over t (seconds, 0 = P2 rises), as
+    err = a1*exp(-t/tau) + a2*exp(-t/tau2): a main pole and a slow part. One pole first: a line through ln(err)
+    from where err has fallen to FAST_FROM until it falls to ERR_FLOOR or leaves LATE_NS. The slow part is a
+    line through LATE_NS, up to where the error first falls to ERR_FLOOR (none where that leaves less than
+    LATE_MIN_NS); the main pole a line through the error less the slow part, from FAST_FROM until that
+    remainder falls below FAST_TO of the slow part (or LATE_NS starts). Where the remainder leaves too few
+    points or is no faster than the slow part, the settling is the one pole. Returns (tau, a1, tau2, a2); the
+    amplitudes are those at t = 0 (the lines' extrapolations: the circuit's own start holds the flip switches'
+    charge sharing, which the exponentials do not describe)."""
+    start = np.nonzero((np.abs(err) <= FAST_FROM) & (t > 0))[0]
+    if len(start) == 0:
+        raise ModelError(f"the error never falls to {FAST_FROM:g} of the final value")
+    i0 = start[0]
+    end = np.nonzero((err[i0:] < ERR_FLOOR) | (t[i0:] > LATE_NS[1] * 1e-9))[0]
+    i_end = i0 + end[0] if len(end) else len(t)
+    tau_one, a_one = line_fit_tau(t[i0:i_end], err[i0:i_end])
+    one = (tau_one, a_one, 0.0, 0.0)
+    late = (t >= LATE_NS[0] * 1e-9) & (t <= LATE_NS[1] * 1e-9)
+    floor = np.nonzero(late & (err <= ERR_FLOOR))[0]
+    if len(floor):
+        late &= t < t[floor[0]]
+    if not (np.any(late) and np.ptp(t[late]) >= LATE_MIN_NS * 1e-9):
+        return one
+    tau2, a2 = line_fit_tau(t[late], err[late])
+    slow = a2 * np.exp(-t / tau2)
+    r = err - slow
+    stop = np.nonzero((r[i0:] < np.maximum(FAST_TO * slow[i0:], ERR_FLOOR)) | (t[i0:] > LATE_NS[0] * 1e-9))[0]
+    i1 = i0 + stop[0] if len(stop) else len(t)
+    if i1 - i0 < MIN_POINTS:
+        return one
+    tau, a1 = line_fit_tau(t[i0:i1], r[i0:i1])
+    if not tau2 > 1.2 * tau:
+        return one
+    return tau, a1, tau2, a2
+
+
+def step_figures(d, vdd):
+    """The held-output figures of the step deck (tran's schedule). Returns (figures, schedule): schedule holds
+    the times and values that the model's run repeats."""
+    t = d["time"]
+    hs = gm.holds(t, d["p2"], vdd)
+    durations = [f - r for r, _, f in hs]
+    stretched = [i for i, dur in enumerate(durations) if dur > (FINAL_NS + 2) * 1e-9]
+    if len(stretched) < 2 or stretched[1] != stretched[0] + 1 or stretched[0] < 3:
+        raise ModelError(f"need two stretched holds back to back after regular ones, found {len(stretched)}")
+    c, dd = stretched[0], stretched[1]
+    a, b = c - 2, c - 1
+    if durations[a] > 20e-9 or durations[b] > 20e-9:
+        raise ModelError("the two holds before the stretched ones must be regular")
+    p1e_falls = gm.crossings(t, d["p1e"], 0.5 * vdd, "fall")
+    clk_falls = gm.crossings(t, d["clk"], 0.5 * vdd, "fall")
+    od = d["outp"] - d["outn"]
+    vin = d["inp"] - d["inn"]
+    x = {i: sampled_input(t, vin, p1e_falls, hs[i][0]) for i in (a, b, c, dd)}
+    if not (x[a] > 0.1 and x[c] > 0.1 and x[b] < -0.1 and x[dd] < -0.1):
+        raise ModelError("the read and stretched holds must sample +FS, -FS, +FS, -FS")
+    delays = []
+    for i in (a, b, c, dd):
+        cf = clk_falls[clk_falls < hs[i][0]]
+        if len(cf) == 0:
+            raise ModelError(f"no CLK fall before hold {i}")
+        delays.append(hs[i][0] - cf[-1])
+    t_hold = float(np.mean(delays))
+    if not 0 < t_hold < 3e-9:
+        raise ModelError(f"CLK's fall to P2's rise is {t_hold * 1e9:.3g} ns")
+    # the output in track: just before CLK falls (before the sampler's and the flip switches' edges)
+    v_track = float(np.mean([value_at(t, od, clk_falls[clk_falls < hs[i][0]][-1] - 1e-9) for i in (a, b)]))
+    slope = np.abs(np.gradient(od, t))
+    per_pol = {}
+    for name, i, j in (("pos", a, c), ("neg", b, dd)):
+        r = hs[i][0]
+        if hs[i][1] < r + READ_NS * 1e-9 or hs[j][1] < hs[j][0] + FINAL_NS * 1e-9:
+            raise ModelError("a hold ends before its read")
+        final = value_at(t, od, hs[j][0] + FINAL_NS * 1e-9)
+        if final == 0:
+            raise ModelError("a final value is zero")
+        read = value_at(t, od, r + READ_NS * 1e-9)
+        early = (t > r) & (t < r + SLEW_WINDOW_NS * 1e-9)
+        if not np.any(early):
+            raise ModelError("no points in the slew window")
+        v0 = value_at(t, od, r)
+        sel = (t >= r) & (t <= r + READ_NS * 1e-9)
+        tau, a1, tau2, a2 = fit_settling(t[sel] - r, (final - od[sel]) / final)
+        per_pol[name] = {
+            "err_pct": (read - final) / abs(final) * 100,
+            "final": final,
+            "slew": float(np.max(slope[early])) * 1e-9,
+            "tau": tau,
+            "tau2": tau2,
+            "slow_frac": a2 / (a1 + a2),
+            # the start that the exponentials extrapolate to (error a1 + a2 at P2's rise), per volt of input
+            "kick": final * (1 - (a1 + a2)) / x[i],
+            "kick_p2": v0 / x[i],
+            "x": x[i],
+        }
+    pos, neg = per_pol["pos"], per_pol["neg"]
+    # the slower polarity's settling, the smaller slew: the model never settles faster than the circuit
+    figs = {
+        "settle_err_pct": max(abs(pos["err_pct"]), abs(neg["err_pct"])),
+        "settle_err_pos_pct": pos["err_pct"],
+        "settle_err_neg_pct": neg["err_pct"],
+        "tau_ns": max(pos["tau"], neg["tau"]) * 1e9,
+        "tau2_ns": max(pos["tau2"], neg["tau2"]) * 1e9,
+        "slow_frac": max(pos["slow_frac"], neg["slow_frac"]),
+        "slew_v_per_ns": min(pos["slew"], neg["slew"]),
+        "kick": min(pos["kick"], neg["kick"]),
+        "kick_p2": (pos["kick_p2"] + neg["kick_p2"]) / 2,
+        "t_hold_ns": t_hold * 1e9,
+        "v_track_mv": v_track * 1e3,
+    }
+    sched = {"holds": hs, "a": a, "b": b, "c": c, "d": dd, "clk_falls": clk_falls, "per_pol": per_pol}
+    return figs, sched
+
+
+# ---------------------------------------------------------------- the model in Icarus
+
+MODEL_SV = os.path.join(ROOT, "model", "guash_th.sv")
+TB_SV = os.path.join(ROOT, "model", "guash_th_tb.sv")
+PARAMS = ("GAIN", "VOS_MV", "K2", "K3", "TAU_NS", "SLEW_V_PER_NS", "TAU2_NS", "SLOW_FRAC", "KICK", "VOCM_MV",
+          "T_HOLD_NS", "V_TRACK",
+          "TRACK_TAU_NS", "TRACK_K1", "TRACK_K2")
+
+
+def run_model(folder, params, tb_params, tag, timeout_s=600):
+    """Compile model/guash_th.sv with its bench (model/guash_th_tb.sv) under `params` and `tb_params`, run it in
+    `folder`, and return the path of its output. Raises ModelError when Icarus fails."""
+    for k in params:
+        if k not in PARAMS:
+            raise ModelError(f"unknown model parameter {k}")
+    args = []
+    for k, v in list(params.items()) + list(tb_params.items()):
+        if isinstance(v, str):
+            args.append(f'-Pguash_th_tb.{k}="{v}"')
+        elif isinstance(v, int):
+            args.append(f"-Pguash_th_tb.{k}={v}")
+        else:
+            if not math.isfinite(v):
+                raise ModelError(f"parameter {k} is {v}")
+            args.append(f"-Pguash_th_tb.{k}={v:.9g}")
+    vvp = os.path.join(folder, f"{tag}.vvp")
+    log = os.path.join(folder, f"{tag}.icarus.log")
+    with open(log, "w") as lf:
+        r = subprocess.run(["iverilog", "-g2012", "-s", "guash_th_tb", "-o", vvp] + args + [MODEL_SV, TB_SV],
+                           cwd=folder, stdout=lf, stderr=subprocess.STDOUT)
+        if r.returncode != 0:
+            raise ModelError(f"iverilog failed on the model ({log})")
+        try:
+            r = subprocess.run(["vvp", "-n", vvp], cwd=folder, stdout=lf, stderr=subprocess.STDOUT,
+                               timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"the model's run took over {timeout_s} s")
+    text = open(log, errors="replace").read()
+    if r.returncode != 0 or "FATAL" in text or "ERROR" in text:
+        raise ModelError(f"the model's run failed ({log})")
+    out = os.path.join(folder, tb_params["OUT"])
+    if not os.path.isfile(out):
+        raise ModelError(f"the model wrote no {out}")
+    return out
+
+
+def step_stimulus(d, vdd, sched, path):
+    """The model's events for the step deck's run: CLK's crossings of VDD/2 at the pin, and 1 ns before each fall
+    the pins' values at that hold's sampling instant (as sampled_input reads them), so that the model samples
+    what the circuit did. Returns the record's time after the last event (the model's tail)."""
+    t = d["time"]
+    rises = gm.crossings(t, d["clk"], 0.5 * vdd, "rise")
+    falls = sched["clk_falls"]
+    p1e_falls = gm.crossings(t, d["p1e"], 0.5 * vdd, "fall")
+    ev = []
+    for tf in falls:
+        after = p1e_falls[p1e_falls > tf - 2e-9]
+        ts = (after[0] if len(after) else tf) - SAMPLE_LEAD_NS * 1e-9
+        vals = [value_at(t, d[k], ts) for k in ("inp", "inn", "vcmi")]
+        ev.append((tf - 1e-9, None, vals))
+        ev.append((tf, 0, vals))
+    for tr in rises:
+        ev.append((tr, 1, None))
+    ev = sorted((e for e in ev if e[0] > 0), key=lambda e: e[0])
+    if not ev:
+        raise ModelError("no CLK edges in the step record")
+    clk = 1 if d["clk"][0] > 0.5 * vdd else 0
+    vals = [d["inp"][0], d["inn"][0], d["vcmi"][0]]
+    with open(path, "w") as f:
+        f.write(f"0 {clk} {vals[0]:.9f} {vals[1]:.9f} {vals[2]:.9f} 0\n")
+        for tev, c, v in ev:
+            if c is not None:
+                clk = c
+            if v is not None:
+                vals = v
+            f.write(f"{tev * 1e9:.4f} {clk} {vals[0]:.9f} {vals[1]:.9f} {vals[2]:.9f} 0\n")
+    return float(t[-1] - ev[-1][0])
+
+
+def read_model_record(path):
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            p = line.split()
+            if len(p) != 3:
+                raise ModelError(f"{path}:{n}: not 't voutp voutn'")
+            try:
+                rows.append([float(v) for v in p])
+            except ValueError:
+                raise ModelError(f"{path}:{n}: not a number")
+    if len(rows) < 100:
+        raise ModelError(f"{path}: only {len(rows)} rows")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise ModelError(f"{path}: non-finite values")
+    return a[:, 0] * 1e-9, a[:, 1] - a[:, 2]
+
+
+def model_settle_errors(tm, odm, sched, t_hold):
+    """The model's settling error for each polarity, read as the circuit's (8.5 ns after its hold starts,
+    against 60 ns into the stretched hold), signed, in % of the circuit's own final value of that polarity."""
+    falls = sched["clk_falls"]
+    hs = sched["holds"]
+    out = {}
+    for name, i, j in (("pos", sched["a"], sched["c"]), ("neg", sched["b"], sched["d"])):
+        fi = falls[falls < hs[i][0]][-1]
+        fj = falls[falls < hs[j][0]][-1]
+        read = value_at(tm, odm, fi + t_hold + READ_NS * 1e-9)
+        final = value_at(tm, odm, fj + t_hold + FINAL_NS * 1e-9)
+        out[name] = (read - final) / abs(sched["per_pol"][name]["final"]) * 100
+    return out
+
+
+def settle_match(circuit, model):
+    """(worst |model - circuit| over the polarities, that polarity's signed model - circuit), each a dict of
+    signed settling errors in %, keyed by polarity."""
+    if set(circuit) != set(model) or not circuit:
+        raise ModelError("the model and the circuit must give the same polarities")
+    diffs = {k: model[k] - circuit[k] for k in circuit}
+    for k, v in diffs.items():
+        if not math.isfinite(v):
+            raise ModelError(f"settling difference of {k} is {v}")
+    worst = max(diffs, key=lambda k: abs(diffs[k]))
+    return abs(diffs[worst]), diffs[worst]
+
+
+# ---------------------------------------------------------------- SFDR
+
+def sfdr_dbc(samples, fund_bin=None):
+    """SFDR of a coherent record of held samples: the fundamental's power over the largest other bin, DC
+    excluded, from the DFT with no window. fund_bin, where given, must be the largest bin (a record that is not
+    coherent at the expected frequency, or carries no signal, fails). Returns (sfdr_dbc, fundamental bin,
+    worst spur bin)."""
+    x = np.asarray(samples, dtype=float)
+    n = len(x)
+    if n < 16 or x.ndim != 1:
+        raise ModelError(f"{n} samples (need 16 or more)")
+    if not np.all(np.isfinite(x)):
+        raise ModelError("non-finite samples")
+    p = np.abs(np.fft.rfft(x - np.mean(x))) ** 2
+    p[1:(n + 1) // 2] *= 2          # one-sided power; the Nyquist bin (even n) is not doubled
+    p[0] = 0.0
+    k = int(np.argmax(p))
+    if k == 0 or p[k] <= 0:
+        raise ModelError("no signal in the record")
+    if fund_bin is not None and k != fund_bin:
+        raise ModelError(f"the largest bin is {k}, the input's is {fund_bin}: the record is not coherent there")
+    spur = p.copy()
+    spur[k] = 0.0
+    j = int(np.argmax(spur))
+    if spur[j] <= 0:
+        return float("inf"), k, j
+    return 10 * math.log10(p[k] / spur[j]), k, j
+
+
+def coherent_bin(n, fs_hz, near_hz):
+    """The odd bin m, coprime to n, closest below near_hz: fin = m*fs/n."""
+    m = int(near_hz / fs_hz * n)
+    while m > 0 and (m % 2 == 0 or math.gcd(m, n) != 1):
+        m -= 1
+    if m <= 0:
+        raise ModelError("no coherent bin")
+    return m
+
+
+# ---------------------------------------------------------------- the command bench
+
+FCLK_HZ = 50e6
+SFDR_N = 64              # held samples in the model's sine record
+SFDR_WARM = 2            # cycles before the first one
+FS_AMP_V = 0.5           # differential peak of the full-scale sine (1.0 Vpp)
+
+
+def model_params(dc, step, track=None):
+    """The model's parameters from the DC fit and the step figures (and, where given, the tracking terms)."""
+    p = {"GAIN": dc["gain"], "VOS_MV": dc["vos_mv"], "K2": dc["k2"], "K3": dc["k3"], "VOCM_MV": dc["vocm_mv"],
+         "TAU_NS": step["tau_ns"], "SLEW_V_PER_NS": step["slew_v_per_ns"], "TAU2_NS": step["tau2_ns"],
+         "SLOW_FRAC": step["slow_frac"], "KICK": step["kick"], "T_HOLD_NS": step["t_hold_ns"],
+         "V_TRACK": step["v_track_mv"] * 1e-3}
+    if track:
+        p.update(track)
+    return p
+
+
+def model_sfdr(folder, params, vcmi, n, tag):
+    """The model's SFDR on a full-scale coherent sine near Nyquist, n held samples."""
+    m = coherent_bin(n, FCLK_HZ, FCLK_HZ / 2)
+    fin = m * FCLK_HZ / n
+    out = run_model(folder, params, {"MODE": "sine", "OUT": f"{tag}.txt", "FIN_MHZ": fin / 1e6, "AMP_V": FS_AMP_V,
+                                     "VCMI_V": vcmi, "T_READ_NS": params["T_HOLD_NS"] + READ_NS,
+                                     "N_WARM": SFDR_WARM, "N_SAMP": n}, tag)
+    rows = [ln.split() for ln in open(out) if ln.strip()]
+    if len(rows) != n or any(len(r) != 2 for r in rows):
+        raise ModelError(f"{out}: {len(rows)} samples, expected {n}")
+    try:
+        x = np.array([float(r[1]) for r in rows])
+    except ValueError:
+        raise ModelError(f"{out}: not a number")
+    s, k, j = sfdr_dbc(x, m)
+    return s, fin, j
+
+
+def bench(env):
+    folder = env.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise ModelError("SIGNOFF_DIR is not a folder")
+    vdd = float(env["SIGNOFF_VDD"])
+    header, netlist = env.get("SIGNOFF_HEADER"), env.get("SIGNOFF_NETLIST")
+    for tool in ("ngspice", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"no {tool} on PATH")
+    figs = {}
+    run_deck(os.path.join(ROOT, "benches", "model_dc.sp"), folder, header, netlist)
+    ddc = load(os.path.join(folder, "model_dc.dat"))
+    dc = dc_figures(ddc, vdd)
+    figs.update(dc)
+    run_deck(os.path.join(ROOT, "benches", "model_step.sp"), folder, header, netlist)
+    dst = load(os.path.join(folder, "model_step.dat"))
+    st, sched = step_figures(dst, vdd)
+    figs.update(st)
+    params = model_params(dc, st)
+    tail = step_stimulus(dst, vdd, sched, os.path.join(folder, "model_step_stim.txt"))
+    out = run_model(folder, params, {"MODE": "stim", "STIM": "model_step_stim.txt", "OUT": "model_step_out.txt",
+                                     "TAIL_NS": max(1.0, tail * 1e9)}, "model_step")
+    tm, odm = read_model_record(out)
+    merr = model_settle_errors(tm, odm, sched, st["t_hold_ns"] * 1e-9)
+    circ = {k: sched["per_pol"][k]["err_pct"] for k in ("pos", "neg")}
+    match, signed = settle_match(circ, merr)
+    figs["settle_err_model_pct"] = max(abs(v) for v in merr.values())
+    figs["settle_match_pct"] = match
+    figs["settle_match_signed_pct"] = signed
+    vcmi = float(np.mean(ddc["vcmi"]))
+    s, fin, spur = model_sfdr(folder, params, vcmi, SFDR_N, "model_sine")
+    figs["sfdr_dbc"] = s
+    figs["sfdr_fin_mhz"] = fin / 1e6
+    figs["sfdr_spur_bin"] = spur
+    with open(os.path.join(folder, "model_params.txt"), "w") as f:
+        for k, v in params.items():
+            f.write(f"{k} = {v:.9g}\n")
+    return figs
+
+
+# ---------------------------------------------------------------- nyquist (transistors)
+
+NYQ_N = 32               # held samples
+NYQ_WARM = 8             # holds before the first one (VCTRL from its start value)
+
+
+def nyquist_figures(d, vdd):
+    """SFDR of the whole circuit's held samples (benches/nyquist.sp): OUTP-OUTN read READ_NS after P2 rises in
+    the NYQ_N holds that follow NYQ_WARM ones; the input's bin is the coherent one of NYQ_N samples."""
+    t = d["time"]
+    hs = gm.holds(t, d["p2"], vdd)
+    if len(hs) < NYQ_WARM + NYQ_N:
+        raise ModelError(f"{len(hs)} holds in the record, need {NYQ_WARM + NYQ_N}")
+    od = d["outp"] - d["outn"]
+    reads = []
+    for r, s, _ in hs[NYQ_WARM:NYQ_WARM + NYQ_N]:
+        if s < r + READ_NS * 1e-9:
+            raise ModelError(f"the hold at {r * 1e9:.2f} ns ends before its read")
+        reads.append(value_at(t, od, r + READ_NS * 1e-9))
+    x = np.array(reads)
+    m = coherent_bin(NYQ_N, FCLK_HZ, FCLK_HZ / 2)
+    s, k, j = sfdr_dbc(x, m)
+    p = np.abs(np.fft.rfft(x - np.mean(x))) * 2 / NYQ_N
+    return {"sfdr_dbc": s, "sfdr_spur_bin": j, "fund_mv": p[k] * 1e3, "fin_mhz": m * FCLK_HZ / NYQ_N / 1e6,
+            "vctrl_end_mv": value_at(t, d["vctrl"], hs[NYQ_WARM + NYQ_N - 1][1]) * 1e3}
+
+
+def read_params(path):
+    """A run's model_params.txt (NAME = value lines) as a dict."""
+    if not os.path.isfile(path):
+        raise ModelError(f"no parameter file {path}")
+    p = {}
+    for n, line in enumerate(open(path), 1):
+        m = re.match(r"^\s*([A-Z0-9_]+)\s*=\s*(\S+)\s*$", line)
+        if not m or m.group(1) not in PARAMS:
+            raise ModelError(f"{path}:{n}: not 'PARAMETER = value'")
+        try:
+            p[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise ModelError(f"{path}:{n}: not a number")
+    for k in ("GAIN", "TAU_NS", "SLEW_V_PER_NS", "T_HOLD_NS"):
+        if k not in p:
+            raise ModelError(f"{path}: no {k}")
+    return p
+
+
+# ---------------------------------------------------------------- main
+
+def main(argv):
+    usage = (f"usage: {argv[0]} bench | nyquist | sine PARAMS_FILE VCMI_V [N] [TRACK_TAU_NS TRACK_K1 TRACK_K2]")
+    if len(argv) < 2 or argv[1] not in ("bench", "nyquist", "sine"):
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        if argv[1] == "bench":
+            figs = bench(os.environ)
+        elif argv[1] == "nyquist":
+            folder = os.environ.get("SIGNOFF_DIR", ".")
+            nc = dict(COLUMNS, vctrl="v(xth.vctrl)")
+            raw = gm.read_wrdata(os.path.join(folder, "nyquist.dat"), list(nc.values()))
+            d = {"time": raw["time"], **{k: raw[c] for k, c in nc.items()}}
+            figs = nyquist_figures(d, float(os.environ["SIGNOFF_VDD"]))
+        else:
+            if len(argv) not in (4, 5, 8):
+                print(usage, file=sys.stderr)
+                return 2
+            params = read_params(argv[2])
+            n = int(argv[4]) if len(argv) >= 5 else SFDR_N
+            if len(argv) == 8:
+                params.update(TRACK_TAU_NS=float(argv[5]), TRACK_K1=float(argv[6]), TRACK_K2=float(argv[7]))
+            folder = os.path.dirname(os.path.abspath(argv[2]))
+            s, fin, spur = model_sfdr(folder, params, float(argv[3]), n, f"model_sine_{n}")
+            figs = {"sfdr_dbc": s, "sfdr_fin_mhz": fin / 1e6, "sfdr_spur_bin": spur}
+    except (ModelError, gm.MeasureError, KeyError, ValueError, OSError) as e:
+        print(f"guash_model {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

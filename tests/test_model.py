@@ -1,0 +1,383 @@
+"""Tests of scripts/guash_model.py (the model bench's fit, settling and SFDR code) and of the model itself
+(model/guash_th.sv in Icarus) on synthetic inputs with known answers.
+
+The records imitate what the decks write (ngspice wrdata, the decks' column names), built here from closed-form
+waveforms: CLK high in track, P1E falling 0.1 ns after CLK, P2 rising 0.8 ns after it, the held output
+settling in each hold from a known law.
+"""
+import math
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import guash_model as gmod  # noqa: E402
+
+VDD = 1.8
+VCM = 0.47 * VDD
+NS = 1e-9
+P2_DELAY = 0.8 * NS
+
+
+def trapezoid(t, windows, high, edge=0.1 * NS):
+    v = np.zeros_like(t)
+    for a, b in windows:
+        up = np.clip((t - a) / edge + 0.5, 0, 1)
+        down = np.clip((b - t) / edge + 0.5, 0, 1)
+        v = np.maximum(v, high * np.minimum(up, down))
+    return v
+
+
+def record(cycles, settle, dt=0.01 * NS, tail=2 * NS):
+    """A whole-circuit record. cycles: list of (hold length in ns, sampled differential input x); each cycle is a
+    10 ns track then the hold. settle(k, x, tau) -> held OUTP-OUTN at tau seconds after P2 rises in cycle k
+    (tau an array), reached from 0 by a ramp over the 0.3 ns before P2 rises."""
+    starts, t0 = [], 0.0
+    for hold, _ in cycles:
+        starts.append(t0)
+        t0 += (10 + hold) * NS
+    t = np.arange(0, t0 + tail, dt)
+    clk_hi = [(s, s + 10 * NS) for s in starts] + [(t0, t0 + tail + NS)]
+    clk = trapezoid(t, clk_hi, VDD)
+    p1e = trapezoid(t, [(s + 0.2 * NS, s + 10.1 * NS) for s in starts], VDD)
+    p2w = [(s + 10 * NS + P2_DELAY, s + (10 + hold) * NS - 0.1 * NS) for s, (hold, _) in zip(starts, cycles)]
+    p2 = trapezoid(t, p2w, VDD)
+    vin = np.zeros_like(t)
+    od = np.zeros_like(t)
+    for k, ((s, (hold, x)), (r, f)) in enumerate(zip(zip(starts, cycles), p2w)):
+        vin[(t >= s - 3 * NS) & (t < s + 15 * NS)] = x
+        m = (t >= r) & (t <= f + 0.05 * NS)
+        od[m] = settle(k, x, t[m] - r)
+        # the hold's start value is reached over the 0.3 ns before P2 rises (the circuit's kick does so)
+        pre = (t >= r - 0.3 * NS) & (t < r)
+        od[pre] = settle(k, x, np.zeros(1))[0] * (1 + (t[pre] - r) / (0.3 * NS))
+    return {"time": t, "clk": clk, "p2": p2, "p1e": p1e, "outp": VCM + od / 2, "outn": VCM - od / 2,
+            "inp": VCM + vin / 2, "inn": VCM - vin / 2, "vcmi": np.full_like(t, VCM)}
+
+
+def write(path, d):
+    names = ["time"] + [gmod.COLUMNS[k] for k in gmod.COLUMNS]
+    data = np.column_stack([d["time"]] + [d[k] for k in gmod.COLUMNS])
+    with open(path, "w") as f:
+        f.write(" " + " ".join(f"{n:<14s}" for n in names) + "\n")
+        np.savetxt(f, data, fmt="%.9e")
+    return str(path)
+
+
+# ------------------------------------------------------------------ DC transfer fit
+
+LEVELS = [0, 0.5, -0.5, 0.25, -0.25, 0.375, -0.375, 0.125, -0.125]
+
+
+def test_fit_recovers_a_known_cubic_transfer():
+    x = np.array(LEVELS)
+    od = 0.002 + 0.97 * x + 0.004 * x ** 2 - 0.03 * x ** 3
+    f = gmod.fit_transfer(x, od)
+    assert f["gain"] == pytest.approx(0.97, abs=1e-9)
+    assert f["k3"] == pytest.approx(-0.03, abs=1e-9)
+    assert f["k2"] == pytest.approx(0.004, abs=1e-9)
+    assert f["vos_mv"] == pytest.approx(2.0 / 0.97, abs=1e-6)
+    assert f["gain_inc_0"] == pytest.approx(0.97, abs=1e-9)
+    assert f["gain_inc_pos_fs"] == pytest.approx(0.97 + 2 * 0.004 * 0.5 - 3 * 0.03 * 0.25, abs=1e-9)
+    assert f["gain_inc_neg_fs"] == pytest.approx(0.97 - 2 * 0.004 * 0.5 - 3 * 0.03 * 0.25, abs=1e-9)
+    assert f["cubic_at_fs_pct"] == pytest.approx(-0.03 * 0.25 / 0.97 * 100, abs=1e-6)
+    assert f["fit_resid_uv"] < 1e-3
+
+
+def test_fit_keeps_the_sign_of_a_swapped_output():
+    x = np.array(LEVELS)
+    f = gmod.fit_transfer(x, -(0.97 * x - 0.03 * x ** 3))
+    assert f["gain"] == pytest.approx(-0.97, abs=1e-9)
+    assert f["k3"] == pytest.approx(0.03, abs=1e-9)
+
+
+@pytest.mark.parametrize("x, od", [
+    (LEVELS[:5], [0.0] * 5),                                  # too few levels
+    (LEVELS, [0.0] * 8),                                      # one output missing
+    ([0, 0.1, 0.2, 0.3, 0.4, 0.45, 0.5, 0.25, 0.35], [0.0] * 9),  # one-sided levels
+    (LEVELS, [0.0] * 8 + [float("nan")]),                     # garbled value
+    ([0.5, -0.5] * 4 + [0.0], [0.5, -0.5] * 4 + [0.0]),       # only three distinct levels
+])
+def test_fit_refuses_an_input_it_cannot_fit(x, od):
+    with pytest.raises(gmod.ModelError):
+        gmod.fit_transfer(np.array(x, dtype=float), np.array(od, dtype=float))
+
+
+def dc_record(transfer=lambda x: 0.97 * x - 0.03 * x ** 3, ocm=0.0):
+    cycles = [(10, 0.5), (10, -0.5)] * 4 + [(30, x) for x in LEVELS]
+    d = record(cycles, lambda k, x, tau: transfer(x) * (1 - np.exp(-tau / (0.5 * NS))))
+    d["outp"] = d["outp"] + ocm
+    d["outn"] = d["outn"] + ocm
+    return d
+
+
+def test_dc_levels_read_from_a_record(tmp_path):
+    d = gmod.load(write(tmp_path / "model_dc.dat", dc_record(ocm=0.012)))
+    f = gmod.dc_figures(d, VDD)
+    assert f["dc_levels"] == 9
+    assert f["gain"] == pytest.approx(0.97, abs=1e-5)
+    assert f["k3"] == pytest.approx(-0.03, abs=1e-4)
+    assert f["vocm_mv"] == pytest.approx(12.0, abs=1e-3)
+
+
+def test_dc_record_with_too_few_levels_fails(tmp_path):
+    d = record([(10, 0.5), (10, -0.5)] * 4 + [(30, 0.5), (30, -0.5)], lambda k, x, tau: x + 0 * tau)
+    with pytest.raises(gmod.ModelError, match="stretched holds"):
+        gmod.dc_levels(d, VDD)
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(gmod.ModelError):
+        gmod.load(str(tmp_path / "absent.dat"))
+    bad = tmp_path / "model_dc.dat"
+    write(bad, dc_record())
+    lines = bad.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    bad.write_text("\n".join(lines) + "\n")
+    with pytest.raises(gmod.ModelError):
+        gmod.load(str(bad))
+
+
+# ------------------------------------------------------------------ settling fit
+
+def test_settling_fit_recovers_a_known_main_pole_and_slow_part():
+    t = np.arange(0, 8.5 * NS, 0.01 * NS)
+    err = 0.8 * np.exp(-t / (0.4 * NS)) + 0.02 * np.exp(-t / (1.2 * NS))
+    tau, a1, tau2, a2 = gmod.fit_settling(t, err)
+    assert tau == pytest.approx(0.4 * NS, rel=0.03)
+    assert a1 == pytest.approx(0.8, rel=0.05)
+    assert tau2 == pytest.approx(1.2 * NS, rel=0.01)
+    assert a2 == pytest.approx(0.02, rel=0.05)   # the main pole still adds 2 % at the late window's start
+
+
+def test_settling_fit_of_one_pole_has_no_slow_part():
+    t = np.arange(0, 8.5 * NS, 0.01 * NS)
+    tau, a1, tau2, a2 = gmod.fit_settling(t, 1.2 * np.exp(-t / (0.5 * NS)))
+    assert tau == pytest.approx(0.5 * NS, rel=0.01)
+    assert a1 == pytest.approx(1.2, rel=0.01)
+    assert a2 == 0.0
+
+
+def test_settling_fit_refuses_ringing():
+    t = np.arange(0, 8.5 * NS, 0.01 * NS)
+    err = 0.9 * np.exp(-t / (1.5 * NS)) * np.cos(2 * np.pi * t / (2 * NS))
+    with pytest.raises(gmod.ModelError):
+        gmod.fit_settling(t, err)
+
+
+def step_record(tau=(0.4 * NS, 0.4 * NS), slow=(0.0, 0.0), g=0.98, kick=-0.3):
+    """tran's schedule: 12 regular holds of alternating sign, then two stretched holds (+FS, -FS)."""
+    cycles = [(10, 0.5 if k % 2 == 0 else -0.5) for k in range(12)] + [(70, 0.5), (70, -0.5)]
+
+    def settle(k, x, s):
+        pol = 0 if x > 0 else 1
+        fin = g * x
+        v0 = kick * x
+        a2 = slow[pol]
+        return fin - (fin - v0) * ((1 - a2) * np.exp(-s / tau[pol]) + a2 * np.exp(-s / (1.3 * NS)))
+    return record(cycles, settle)
+
+
+def test_step_figures_of_a_known_step():
+    f, sched = gmod.step_figures(step_record(tau=(0.5 * NS, 0.5 * NS)), VDD)
+    # one pole from kick*x: error at 8.5 ns = (1 - kick/g) * exp(-8.5/0.5), against the final value
+    expected = (1 + 0.3 / 0.98) * math.exp(-8.5 / 0.5) * 100
+    assert f["settle_err_pct"] == pytest.approx(expected, rel=0.05)
+    assert f["tau_ns"] == pytest.approx(0.5, rel=0.02)
+    assert f["kick"] == pytest.approx(-0.3, abs=0.01)
+    assert f["t_hold_ns"] == pytest.approx(0.8, abs=0.02)
+    # the fastest slope is the start: (g + 0.3) * 0.5 V / 0.5 ns
+    assert f["slew_v_per_ns"] == pytest.approx((0.98 + 0.3) * 0.5 / 0.5, rel=0.03)
+
+
+@pytest.mark.parametrize("taus", [(0.4 * NS, 0.6 * NS), (0.6 * NS, 0.4 * NS)])
+def test_step_takes_the_slower_polarity_in_either_order(taus):
+    f, _ = gmod.step_figures(step_record(tau=taus), VDD)
+    assert f["tau_ns"] == pytest.approx(0.6, rel=0.02)
+    assert f["settle_err_pct"] == pytest.approx((1 + 0.3 / 0.98) * math.exp(-8.5 / 0.6) * 100, rel=0.05)
+    assert f["slew_v_per_ns"] == pytest.approx((0.98 + 0.3) * 0.5 / 0.6, rel=0.03)
+
+
+@pytest.mark.parametrize("slows", [(0.02, 0.05), (0.05, 0.02)])
+def test_step_takes_the_larger_slow_part_in_either_order(slows):
+    f, _ = gmod.step_figures(step_record(slow=slows), VDD)
+    assert f["tau2_ns"] == pytest.approx(1.3, rel=0.02)
+    assert f["slow_frac"] == pytest.approx(0.05, rel=0.05)
+
+
+def test_step_record_without_stretched_holds_fails():
+    d = record([(10, 0.5 if k % 2 == 0 else -0.5) for k in range(14)], lambda k, x, s: x + 0 * s)
+    with pytest.raises(gmod.ModelError, match="stretched"):
+        gmod.step_figures(d, VDD)
+
+
+# ------------------------------------------------------------------ settling match
+
+@pytest.mark.parametrize("order", [("pos", "neg"), ("neg", "pos")])
+def test_settle_match_takes_the_worse_polarity_in_either_order(order):
+    circuit = {order[0]: -0.04, order[1]: 0.05}
+    model = {order[0]: -0.03, order[1]: 0.045}
+    match, signed = gmod.settle_match(circuit, model)
+    assert match == pytest.approx(0.01, abs=1e-12)
+    assert signed == pytest.approx(+0.01, abs=1e-12)   # model - circuit: the model settled further
+    match, signed = gmod.settle_match(model, circuit)
+    assert signed == pytest.approx(-0.01, abs=1e-12)
+
+
+def test_settle_match_refuses_missing_or_garbled_errors():
+    with pytest.raises(gmod.ModelError):
+        gmod.settle_match({"pos": 0.01, "neg": 0.02}, {"pos": 0.01})
+    with pytest.raises(gmod.ModelError):
+        gmod.settle_match({"pos": 0.01, "neg": float("nan")}, {"pos": 0.01, "neg": 0.02})
+
+
+# ------------------------------------------------------------------ SFDR
+
+def sine(n, m, spurs=()):
+    k = np.arange(n)
+    x = 0.49 * np.sin(2 * np.pi * m * k / n + 0.3)
+    for h, dbc in spurs:
+        x = x + 0.49 * 10 ** (-dbc / 20) * np.sin(2 * np.pi * h * m * k / n + 1.1)
+    return x
+
+
+def test_sfdr_of_a_known_third_harmonic():
+    s, k, j = gmod.sfdr_dbc(sine(32, 15, [(3, 60.0)]), 15)
+    assert s == pytest.approx(60.0, abs=1e-6)
+    assert (k, j) == (15, 13)    # 45 aliases to 13
+
+
+@pytest.mark.parametrize("spurs", [[(2, 70.0), (3, 55.0)], [(2, 55.0), (3, 70.0)]])
+def test_sfdr_takes_the_larger_spur_in_either_order(spurs):
+    s, _, j = gmod.sfdr_dbc(sine(64, 31, spurs), 31)
+    assert s == pytest.approx(55.0, abs=1e-6)
+    assert j == (2 if spurs[0][1] == 55.0 else 29)
+
+
+@pytest.mark.parametrize("x, fund", [
+    (sine(32, 15)[:8], 15),                     # too short
+    (np.zeros(32), 15),                         # no signal
+    (sine(32, 13), 15),                         # not at the expected bin
+    (np.where(np.arange(32) == 5, np.nan, sine(32, 15)), 15),   # garbled
+])
+def test_sfdr_refuses_a_record_it_cannot_read(x, fund):
+    with pytest.raises(gmod.ModelError):
+        gmod.sfdr_dbc(x, fund)
+
+
+def test_coherent_bin_near_nyquist():
+    assert gmod.coherent_bin(32, 50e6, 25e6) == 15
+    assert gmod.coherent_bin(64, 50e6, 25e6) == 31
+
+
+def nyquist_record(hd3_dbc):
+    m, n = 15, 32
+    fin = m * 50e6 / n
+    cycles = [(10, 0.0)] * (gmod.NYQ_WARM + n)
+    starts = [20 * NS * k for k in range(len(cycles))]
+
+    def settle(k, x, s):
+        ts = starts[k] + 10 * NS
+        v = 0.49 * np.sin(2 * np.pi * fin * ts) + 0.49 * 10 ** (-hd3_dbc / 20) * np.sin(3 * 2 * np.pi * fin * ts)
+        return v + 0 * s
+    d = record(cycles, settle)
+    d["vctrl"] = np.full_like(d["time"], 0.9)
+    return d
+
+
+def test_nyquist_figures_of_known_held_samples():
+    f = gmod.nyquist_figures(nyquist_record(52.0), VDD)
+    assert f["sfdr_dbc"] == pytest.approx(52.0, abs=0.01)
+    assert f["fund_mv"] == pytest.approx(490.0, rel=1e-3)
+    assert f["fin_mhz"] == pytest.approx(23.4375)
+
+
+def test_nyquist_record_cut_short_fails():
+    d = nyquist_record(52.0)
+    cut = d["time"] < 500 * NS
+    with pytest.raises(gmod.ModelError, match="holds"):
+        gmod.nyquist_figures({k: v[cut] for k, v in d.items()}, VDD)
+
+
+def test_nyquist_post_without_a_record_exits_non_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert gmod.main(["guash_model.py", "nyquist"]) == 1
+    assert "sfdr_dbc" not in capsys.readouterr().out
+
+
+def test_bench_without_its_files_exits_non_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent_header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent_cells.spice"))
+    assert gmod.main(["guash_model.py", "bench"]) == 1
+    assert "settle_match_pct" not in capsys.readouterr().out
+
+
+def test_read_params_refuses_a_garbled_file(tmp_path):
+    p = tmp_path / "model_params.txt"
+    p.write_text("GAIN = 0.98\nTAU_NS = zero\n")
+    with pytest.raises(gmod.ModelError):
+        gmod.read_params(str(p))
+    p.write_text("GAIN = 0.98\n")
+    with pytest.raises(gmod.ModelError, match="TAU_NS"):
+        gmod.read_params(str(p))
+
+
+# ------------------------------------------------------------------ the model against its equations
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+BASE = {"GAIN": 0.98, "VOS_MV": 0.0, "K2": 0.0, "K3": 0.0, "TAU_NS": 0.5, "SLEW_V_PER_NS": 100.0,
+        "TAU2_NS": 1.0, "SLOW_FRAC": 0.0, "KICK": 0.0, "VOCM_MV": 0.0, "T_HOLD_NS": 0.8, "V_TRACK": 0.0}
+
+
+def model_step(tmp_path, params, x=0.5, vcmi=VCM):
+    stim = tmp_path / "stim.txt"
+    stim.write_text(f"0 1 {vcmi + x / 2} {vcmi - x / 2} {vcmi} 0\n10 0 {vcmi + x / 2} {vcmi - x / 2} {vcmi} 0\n")
+    out = gmod.run_model(str(tmp_path), params, {"MODE": "stim", "STIM": "stim.txt", "OUT": "out.txt",
+                                                 "TAIL_NS": 40.0}, "m")
+    return gmod.read_model_record(out)
+
+
+@needs_icarus
+def test_model_settles_as_its_equations(tmp_path):
+    t, od = model_step(tmp_path, dict(BASE, VOS_MV=2.0, KICK=-0.3))
+    fin = 0.98 * (0.5 + 0.002)
+    assert np.interp(49 * NS, t, od) == pytest.approx(fin, abs=1e-9)
+    t0 = 10 * NS + 0.8 * NS
+    e = (fin - np.interp(t0 + 2.0 * NS, t, od)) / (fin + 0.3 * 0.5)
+    assert e == pytest.approx(math.exp(-2.0 / 0.5), rel=0.02)   # the 10 ps grid lags by half a step
+    # OUTP - OUTN follows +(INP - INN); nothing moves before the hold starts
+    assert abs(np.interp(t0 - 0.05 * NS, t, od)) < 1e-12
+
+
+@needs_icarus
+def test_model_slew_limit_and_slow_part(tmp_path):
+    t, od = model_step(tmp_path, dict(BASE, SLEW_V_PER_NS=0.2, TAU_NS=0.1))
+    t0 = 10.8 * NS
+    assert np.interp(t0 + 1.0 * NS, t, od) == pytest.approx(0.2, abs=0.003)
+    t, od = model_step(tmp_path, dict(BASE, TAU_NS=0.1, SLOW_FRAC=0.1, TAU2_NS=1.5))
+    fin = 0.49
+    assert (fin - np.interp(t0 + 3.0 * NS, t, od)) == pytest.approx(0.1 * fin * math.exp(-3 / 1.5), rel=0.01)
+
+
+@needs_icarus
+def test_model_sfdr_of_a_known_cubic(tmp_path):
+    params = dict(BASE, K3=-0.02)
+    s, fin, spur = gmod.model_sfdr(str(tmp_path), params, VCM, 64, "sine")
+    a = 0.5
+    # HD3 of G*x + K3*x^3: (K3*a^3/4) against the fundamental (G*a + 3/4*K3*a^3)
+    expected = 20 * math.log10((0.98 * a + 0.75 * -0.02 * a ** 3) / (0.02 * a ** 3 / 4))
+    assert s == pytest.approx(expected, abs=0.05)
+    assert spur == 29
+
+
+@needs_icarus
+def test_model_with_a_garbled_stimulus_fails(tmp_path):
+    (tmp_path / "stim.txt").write_text("0 1 0.9\n")
+    with pytest.raises(gmod.ModelError):
+        gmod.run_model(str(tmp_path), BASE, {"MODE": "stim", "STIM": "stim.txt", "OUT": "out.txt"}, "m")
