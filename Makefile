@@ -83,3 +83,9 @@ coverage:
 
 clean:
 	rm -rf build
+
+# SFDR on transistors near Nyquist (outside CI; results in doc/notes_model.md): the whole circuit with the
+# extracted core, 32 held samples of a full-scale sine at 23.4375 MHz, at the slow, cold corner and at typical.
+.PHONY: nyquist
+nyquist: netlists rtl layout
+	signoff sim signoff/guash.toml nyquist --corner ss_cold,tt -j 2 --out build/nyquist

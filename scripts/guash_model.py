@@ -108,14 +108,18 @@ COLUMNS = {"clk": "v(clk)", "p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(o
            "inp": "v(inp)", "inn": "v(inn)", "vcmi": "v(vcmi)"}
 
 
-def load(path):
-    """A deck's record (model_dc.dat, model_step.dat, nyquist.dat) as {key: array}."""
+TRACK_COLUMNS = {"ta": "v(xth.ta)", "tb": "v(xth.tb)"}
+
+
+def load(path, extra=None):
+    """A deck's record (model_dc.dat with TRACK_COLUMNS as extra, model_step.dat) as {key: array}."""
+    cols = dict(COLUMNS, **(extra or {}))
     try:
-        raw = gm.read_wrdata(path, list(COLUMNS.values()))
+        raw = gm.read_wrdata(path, list(cols.values()))
     except gm.MeasureError as e:
         raise ModelError(str(e))
     d = {"time": raw["time"]}
-    for k, c in COLUMNS.items():
+    for k, c in cols.items():
         d[k] = raw[c]
     return d
 
@@ -215,6 +219,69 @@ def dc_figures(d, vdd):
     out["vocm_spread_mv"] = float(np.ptp(ocm)) * 1e3
     out["dc_levels"] = len(x)
     return out
+
+
+# ---------------------------------------------------------------- tracking
+
+TRACK_SEARCH_NS = (8.0, 1.0)   # the small step is looked for between 8 ns and 1 ns before CLK falls
+TRACK_FIT = (0.8, 0.02)        # the top plate's remaining error (of the step) over which tau is fitted
+TRACK_MIN_STEP = 2e-3          # V: a smaller step at a side's pin is no step
+
+
+def track_taus(d, vdd):
+    """(level about VCMI, tau in s) of each side at each level of the DC deck: the small step that each level's
+    track carries (found as the steepest change of the side's pin within TRACK_SEARCH_NS before CLK falls) and
+    the time constant of that side's top plate (TA for INP, TB for INN) approaching its value 0.3 ns before
+    CLK falls, fitted while its remaining error lies within TRACK_FIT of the step."""
+    t = d["time"]
+    hs = gm.holds(t, d["p2"], vdd)
+    clk_falls = gm.crossings(t, d["clk"], 0.5 * vdd, "fall")
+    out = []
+    for r, _, f in hs:
+        if f - r < DC_STRETCHED_NS * 1e-9:
+            continue
+        tf = clk_falls[clk_falls < r][-1]
+        for pin, plate in (("inp", "ta"), ("inn", "tb")):
+            w = (t > tf - TRACK_SEARCH_NS[0] * 1e-9) & (t < tf - TRACK_SEARCH_NS[1] * 1e-9)
+            if np.count_nonzero(w) < 10:
+                raise ModelError("no points before CLK's fall")
+            tw, vw = t[w], d[pin][w]
+            slope = np.abs(np.gradient(vw, tw))
+            ts = tw[int(np.argmax(slope))]
+            step = value_at(t, d[pin], tf - 0.5e-9) - value_at(t, d[pin], ts - 0.3e-9)
+            if abs(step) < TRACK_MIN_STEP:
+                raise ModelError(f"no step at {pin} in the track before {tf * 1e9:.2f} ns")
+            final = value_at(t, d[plate], tf - 0.3e-9)
+            m = (t > ts) & (t < tf - 0.3e-9)
+            e = (final - d[plate][m]) / step
+            first = np.nonzero(e <= TRACK_FIT[0])[0]
+            if len(first) == 0:
+                raise ModelError(f"{plate} does not follow the step before {tf * 1e9:.2f} ns")
+            i0 = first[0]
+            last = np.nonzero(e[i0:] < TRACK_FIT[1])[0]
+            i1 = i0 + last[0] if len(last) else len(e)
+            tau, _ = line_fit_tau(t[m][i0:i1] - ts, e[i0:i1])
+            out.append((value_at(t, d[pin] - d["vcmi"], tf - SAMPLE_LEAD_NS * 1e-9), tau))
+    if len(out) < 2 * DC_MIN_LEVELS:
+        raise ModelError(f"{len(out)} track time constants, need {2 * DC_MIN_LEVELS}")
+    return out
+
+
+def fit_track(levels, taus):
+    """tau(v) = TRACK_TAU*(1 + TRACK_K1*v + TRACK_K2*v^2) by least squares over the sides' levels v about VCMI."""
+    v = np.asarray(levels, dtype=float)
+    tau = np.asarray(taus, dtype=float)
+    if v.shape != tau.shape or len(v) < 2 * DC_MIN_LEVELS or not np.all(np.isfinite(tau)) or np.any(tau <= 0):
+        raise ModelError("the track time constants cannot be fitted")
+    if v.max() < 0.2 or v.min() > -0.2:
+        raise ModelError(f"the sides' levels span {v.min():.3f} .. {v.max():.3f} V, not +-0.2 V")
+    c, _, rank, _ = np.linalg.lstsq(np.vander(v, 3, increasing=True), tau, rcond=None)
+    if rank < 3 or not c[0] > 0:
+        raise ModelError("the track fit is singular or negative")
+    resid = tau - np.vander(v, 3, increasing=True) @ c
+    return {"track_tau_ns": c[0] * 1e9, "track_k1": c[1] / c[0], "track_k2": c[2] / c[0],
+            "track_tau_min_ns": float(tau.min()) * 1e9, "track_tau_max_ns": float(tau.max()) * 1e9,
+            "track_fit_resid_ps": float(np.max(np.abs(resid))) * 1e12}
 
 
 # ---------------------------------------------------------------- step
@@ -404,32 +471,31 @@ def run_model(folder, params, tb_params, tag, timeout_s=600):
 
 
 def step_stimulus(d, vdd, sched, path):
-    """The model's events for the step deck's run: CLK's crossings of VDD/2 at the pin, and 1 ns before each fall
-    the pins' values at that hold's sampling instant (as sampled_input reads them), so that the model samples
-    what the circuit did. Returns the record's time after the last event (the model's tail)."""
+    """The model's events for the step deck's run: CLK's crossings of VDD/2 at the pin; at each rise (the track's
+    start) the pins' values at the next sampling instant (as sampled_input reads them), so that the model tracks
+    and samples what the circuit did. Returns the record's time after the last event (the model's tail)."""
     t = d["time"]
     rises = gm.crossings(t, d["clk"], 0.5 * vdd, "rise")
     falls = sched["clk_falls"]
     p1e_falls = gm.crossings(t, d["p1e"], 0.5 * vdd, "fall")
-    ev = []
-    for tf in falls:
+
+    def pins_at_sample(tf):
         after = p1e_falls[p1e_falls > tf - 2e-9]
         ts = (after[0] if len(after) else tf) - SAMPLE_LEAD_NS * 1e-9
-        vals = [value_at(t, d[k], ts) for k in ("inp", "inn", "vcmi")]
-        ev.append((tf - 1e-9, None, vals))
-        ev.append((tf, 0, vals))
+        return [value_at(t, d[k], ts) for k in ("inp", "inn", "vcmi")]
+    if len(falls) == 0:
+        raise ModelError("no CLK fall in the step record")
+    ev = [(tf, 0, None) for tf in falls]
     for tr in rises:
-        ev.append((tr, 1, None))
+        nxt = falls[falls > tr]
+        ev.append((tr, 1, pins_at_sample(nxt[0]) if len(nxt) else None))
     ev = sorted((e for e in ev if e[0] > 0), key=lambda e: e[0])
-    if not ev:
-        raise ModelError("no CLK edges in the step record")
     clk = 1 if d["clk"][0] > 0.5 * vdd else 0
-    vals = [d["inp"][0], d["inn"][0], d["vcmi"][0]]
+    vals = pins_at_sample(falls[0])
     with open(path, "w") as f:
         f.write(f"0 {clk} {vals[0]:.9f} {vals[1]:.9f} {vals[2]:.9f} 0\n")
         for tev, c, v in ev:
-            if c is not None:
-                clk = c
+            clk = c
             if v is not None:
                 vals = v
             f.write(f"{tev * 1e9:.4f} {clk} {vals[0]:.9f} {vals[1]:.9f} {vals[2]:.9f} 0\n")
@@ -570,14 +636,18 @@ def bench(env):
             raise ModelError(f"no {tool} on PATH")
     figs = {}
     run_deck(os.path.join(ROOT, "benches", "model_dc.sp"), folder, header, netlist)
-    ddc = load(os.path.join(folder, "model_dc.dat"))
+    ddc = load(os.path.join(folder, "model_dc.dat"), TRACK_COLUMNS)
     dc = dc_figures(ddc, vdd)
     figs.update(dc)
+    taus = track_taus(ddc, vdd)
+    track = fit_track([v for v, _ in taus], [tau for _, tau in taus])
+    figs.update(track)
     run_deck(os.path.join(ROOT, "benches", "model_step.sp"), folder, header, netlist)
     dst = load(os.path.join(folder, "model_step.dat"))
     st, sched = step_figures(dst, vdd)
     figs.update(st)
-    params = model_params(dc, st)
+    params = model_params(dc, st, {"TRACK_TAU_NS": track["track_tau_ns"], "TRACK_K1": track["track_k1"],
+                                   "TRACK_K2": track["track_k2"]})
     tail = step_stimulus(dst, vdd, sched, os.path.join(folder, "model_step_stim.txt"))
     out = run_model(folder, params, {"MODE": "stim", "STIM": "model_step_stim.txt", "OUT": "model_step_out.txt",
                                      "TAIL_NS": max(1.0, tail * 1e9)}, "model_step")
