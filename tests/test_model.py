@@ -381,3 +381,90 @@ def test_model_with_a_garbled_stimulus_fails(tmp_path):
     (tmp_path / "stim.txt").write_text("0 1 0.9\n")
     with pytest.raises(gmod.ModelError):
         gmod.run_model(str(tmp_path), BASE, {"MODE": "stim", "STIM": "stim.txt", "OUT": "out.txt"}, "m")
+
+
+# ------------------------------------------------------------------ tracking
+
+def tau_law(v, tau0=0.45 * NS, k1=1.2, k2=-5.0):
+    return tau0 * (1 + k1 * v + k2 * v * v)
+
+
+def track_record(tau=tau_law, ds=0.005):
+    """model_dc's schedule: 8 regular warm-up cycles, then per level a regular and a stretched cycle; 5 ns into
+    each stretched track both pins step by ds away from VCMI and the top plates follow with tau(level)."""
+    cycles = [(10, 0.5 if k % 2 == 0 else -0.5) for k in range(8)]
+    for x in LEVELS:
+        cycles += [(10, x), (30, x + 2 * ds)]
+    d = record(cycles, lambda k, x, s: 0.98 * x + 0 * s)
+    t = d["time"]
+    d["ta"] = d["inp"].copy()
+    d["tb"] = d["inn"].copy()
+    s0 = 0.0
+    for hold, x in cycles:
+        if hold == 30:
+            lv = x / 2 - ds
+            ts = s0 + 5 * NS
+            w = (t >= s0 - 3 * NS) & (t < ts)
+            d["inp"][w], d["inn"][w] = VCM + lv, VCM - lv
+            d["ta"][w], d["tb"][w] = VCM + lv, VCM - lv
+            w = (t >= ts) & (t < s0 + 15 * NS)
+            d["inp"][w], d["inn"][w] = VCM + lv + ds, VCM - lv - ds
+            # the time constant of the level reached (the one the fit reads it against)
+            d["ta"][w] = VCM + lv + ds * (1 - np.exp(-(t[w] - ts) / tau(lv + ds)))
+            d["tb"][w] = VCM - lv - ds * (1 - np.exp(-(t[w] - ts) / tau(-lv - ds)))
+        s0 += (10 + hold) * NS
+    return d
+
+
+def test_track_time_constants_of_a_known_law():
+    taus = gmod.track_taus(track_record(), VDD)
+    assert len(taus) == 18
+    for v, tau in taus:
+        assert tau == pytest.approx(tau_law(v), rel=0.02)
+    f = gmod.fit_track([v for v, _ in taus], [tau for _, tau in taus])
+    assert f["track_tau_ns"] == pytest.approx(0.45, rel=0.02)
+    assert f["track_k2"] == pytest.approx(-5.0, rel=0.05)
+    assert f["track_k1"] == pytest.approx(1.2, rel=0.05)
+
+
+def test_track_fit_of_a_known_law_is_exact():
+    v = np.array([s * x / 2 for x in LEVELS for s in (1, -1)]) + 0.005
+    f = gmod.fit_track(v, tau_law(v))
+    assert f["track_tau_ns"] == pytest.approx(0.45, rel=1e-9)
+    assert f["track_k1"] == pytest.approx(1.2, rel=1e-9)
+    assert f["track_k2"] == pytest.approx(-5.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", ["negative", "one-sided", "short"])
+def test_track_fit_refuses_what_it_cannot_fit(bad):
+    v = np.array([s * x / 2 for x in LEVELS for s in (1, -1)]) + 0.005
+    tau = tau_law(v)
+    if bad == "negative":
+        tau[3] = -tau[3]
+    elif bad == "one-sided":
+        v = np.abs(v)
+    else:
+        v, tau = v[:6], tau[:6]
+    with pytest.raises(gmod.ModelError):
+        gmod.fit_track(v, tau)
+
+
+def test_track_without_its_step_fails():
+    d = track_record(ds=0.0)
+    with pytest.raises(gmod.ModelError, match="no step"):
+        gmod.track_taus(d, VDD)
+
+
+@needs_icarus
+def test_model_tracking_distortion_of_a_known_law(tmp_path):
+    # even curvature of the track time constant gives HD3: per side the tracking error is tau(v)*dv/dt, so
+    # HD3/fundamental = tau0*w*|k2|*a^2/4 with a the side's peak (first order in tau0*w)
+    params = dict(BASE, TRACK_TAU_NS=0.45, TRACK_K1=0.0, TRACK_K2=-5.0)
+    s, fin, spur = gmod.model_sfdr(str(tmp_path), params, VCM, 32, "sine")
+    w = 2 * math.pi * fin * 1e-9
+    expected = -20 * math.log10(0.45 * w * 5.0 * 0.25 ** 2 / 4)
+    assert s == pytest.approx(expected, abs=1.0)
+    assert spur == 13
+    # the odd (K1) part cancels between the sides
+    s1, _, _ = gmod.model_sfdr(str(tmp_path), dict(BASE, TRACK_TAU_NS=0.45, TRACK_K1=1.2), VCM, 32, "sine")
+    assert s1 > expected + 20
