@@ -66,7 +66,7 @@ module guash_th_tb #(
       initial begin
         #(TSTEP_NS / 2);
         forever begin
-          $fdisplay(fo, "%.4f %.9f %.9f", $realtime, voutp, voutn);
+          $fdisplay(fo, "%.4f %.12f %.12f", $realtime, voutp, voutn);
           #(DUMP_NS);
         end
       end
@@ -85,7 +85,7 @@ module guash_th_tb #(
       initial begin
         for (k = 0; k < N_WARM + N_SAMP; k = k + 1) begin
           #(PERIOD_NS / 2.0 + k * PERIOD_NS + T_READ_NS - $realtime);
-          if (k >= N_WARM) $fdisplay(fo, "%0d %.9f", k - N_WARM, voutp - voutn);
+          if (k >= N_WARM) $fdisplay(fo, "%0d %.12f", k - N_WARM, voutp - voutn);
         end
         $fclose(fo);
         $finish;
