@@ -1,0 +1,118 @@
+# guash_th real-number model: notes
+
+The model is `model/guash_th.sv`, a SystemVerilog track-and-hold on real-valued pins (Icarus, `iverilog -g2012`).
+Its parameters come from transistor runs of the whole circuit (extracted core, schematic sampler, clock
+generator and self-test) at the same corner, made by the `model` command bench (`scripts/guash_model.py bench`,
+decks `benches/model_dc.sp` and `benches/model_step.sp`). The bench then runs the model on the same step and
+on a sine near Nyquist. The transistor SFDR near Nyquist is a separate bench (`benches/nyquist.sp`, `make
+nyquist`, outside CI).
+
+## Equations and where each parameter comes from
+
+Per hold (CLK falls: the end of track; the hold follows):
+
+| quantity | equation | parameter(s) | from |
+|---|---|---|---|
+| sampled input | x = vcp - vcn at CLK's fall, + vstep | TRACK_TAU_NS, TRACK_K1, TRACK_K2 | model_dc: each side's top plate (TA, TB) after a 5 mV step in a track, at nine levels |
+| tracking | d(vc)/dt = (v - vc)/tau(v - VCMI), tau(u) = TRACK_TAU*(1 + K1 u + K2 u^2), per side | as above | least squares over the 18 side levels |
+| final value | vf = GAIN*(x + VOS) + K2*x^2 + K3*x^3 | GAIN, VOS_MV, K2, K3 | model_dc: held OUTP-OUTN 25 ns into a 30 ns hold, nine levels, cubic least squares |
+| hold start | T_HOLD_NS after CLK's fall, vod = V_TRACK + KICK*x | T_HOLD_NS, V_TRACK, KICK | model_step: CLK fall to P2 rise; OUTP-OUTN 1 ns before CLK falls; the start that the fitted exponentials reach back to at P2's rise |
+| settling | vod = y - s; dy/dt = (vf - y)/TAU (limited to SLEW), y(0) = v0 + s(0); s = SLOW_FRAC*(vf - v0)*exp(-t/TAU2) | TAU_NS, SLEW_V_PER_NS, TAU2_NS, SLOW_FRAC | model_step: error 4.5-7.5 ns after P2 rises (slow part), then the error less the slow part from 10 % down (main pole); fastest slope in the first 3 ns |
+| outputs | voutp/voutn = VCMI + VOCM +- vod/2; in track vod = V_TRACK | VOCM_MV | model_dc: mean held output CM minus VCMI |
+
+Conventions shared with `scripts/guash_measure.py` (tran): the hold starts when P2 rises (50 %); the settling
+error is read 8.5 ns after it against the same polarity's hold stretched to 60 ns; the model reads its own
+output the same way (T_HOLD_NS + 8.5 ns after CLK's fall). Of two polarities the model takes the slower (larger
+TAU, TAU2, SLOW_FRAC, the more negative KICK, the smaller SLEW). Two conventions differ from tran's:
+
+- The sampled input is read 0.5 ns before P1E falls, not at P1E's fall: at that instant the pins carry the
+  sampler's kick through the 50 ohm sources (+2.25 mV of a 0.5 V step at tt, model_dc, and +9 mV 0.1 ns later).
+  tran's `gain` reads it at P1E's fall, so its gain is about 0.45 % lower than the DC fit's at tt (0.9739 against
+  0.9801 at +FS); its `gain_err_pct` is conservative by that much.
+- `settle_match_pct` is in % of the full-scale step's own final value (about 0.49 V differential), the
+  denominator of tran's `settle_err_pct`; against the 1.0 Vpp range it would read half.
+
+What the model leaves out: noise (ngspice's transient devices are silent, and the model adds none), droop in the
+hold, the clock pair skew, the self-test's test capacitor other than as `vstep`, and any memory from one hold
+into the next (the output is reset to V_TRACK in every track). The flip switches' first charge sharing is
+replaced by the start the exponentials reach back to (KICK), so the model's first 0.3 ns of each hold is not
+the circuit's.
+
+## Runs and figures
+
+`signoff sim signoff/guash.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model` (extracted core,
+commit 504a7c3's decks and scripts; about 4 minutes a corner, one ngspice run at a time):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| GAIN (gain_inc_0) | 0.98011 | 0.99118 | 0.96164 |
+| incremental gain at +0.25 / -0.25 V a side | 0.97537 / 0.97536 | 0.98838 / 0.98833 | 0.94841 / 0.94845 |
+| K3 (V/V^3); cubic share at full scale | -0.00632; -0.16 % | -0.00377; -0.095 % | -0.0176; -0.46 % |
+| VOS_MV; fit residual | 0.002 mV; 11 uV | -0.038 mV; 35 uV | 0.106 mV; 36 uV |
+| VOCM_MV (held CM - VCMI) | +9.3 | +20.5 | -16.1 |
+| TAU_NS; TAU2_NS; SLOW_FRAC | 0.374; 1.03; 0.005 | 0.608; 1.24; 0.227 | 0.399; none; 0 |
+| SLEW_V_PER_NS; T_HOLD_NS | 3.22; 0.843 | 1.21; 1.209 | 3.62; 0.700 |
+| TRACK_TAU_NS; K1; K2 | 0.193; 1.06; 0.55 | 0.466; 1.21; -5.37 | 0.156; 0.31; 0.32 |
+| track tau over the levels (ns) | 0.148-0.250 | 0.235-0.622 | 0.144-0.175 |
+| circuit settling error (%) | 0.00022 | 0.0479 | 0.000044 |
+| model settling error (%) | 0.00021 | 0.0447 | below 4e-7 |
+| settle_match_pct (signed, model - circuit) | 0.000053 (-0.000053) | 0.0031 (-0.0031) | 0.000044 (-0.000044) |
+| sfdr_dbc (model, 64 samples, 24.22 MHz) | 65.9 | 44.6 | 58.7 |
+
+The circuit's settling errors agree with tran's settle row (0.00020 % at tt, 0.048 % at ss_cold in the README's
+run). The model settles slightly faster than the circuit at ss_cold (by 0.003 % of the step): its slow part is
+fitted 1 ns before the read, where the circuit's tail is still slowing down (its local time constant grows from
+0.97 ns at 3 ns to 1.35 ns at 8 ns). The locked row model_match (at most 0.1 %) is met by a factor of 30.
+
+The hold-phase settling is not one pole: at ss_cold 23 % of the step settles with 1.24 ns, the rest with
+0.61 ns; at tt 0.5 % with 1.03 ns. A one-pole fit over the tail (2 % to 0.02 %) read 0.50 ns at tt and 1.24 ns
+at ss_cold (model_step records, offline). Extrapolated by hand from the hold's start (no model run), such a
+pole gives about 1/30 of the circuit's error at the read at tt and 2.5 times it at ss_cold.
+
+## SFDR near Nyquist: transistors against the model
+
+`make nyquist` = `signoff sim signoff/guash.toml nyquist --corner ss_cold,tt -j 2 --out build/nyquist`
+(whole circuit, extracted core, 1.0 Vpp at 23.4375 MHz = 15/32 of the clock, 32 held samples after 8 warm-up
+holds, read 8.5 ns after P2 rises). The model on the same input: `python3 scripts/guash_model.py sine
+build/model/spec/model/CORNER/model_params.txt VCMI 32`, with the parameters of the model run above.
+
+| corner | transistors | model, no tracking term | model with the tracking term |
+|---|---|---|---|
+| ss_cold | 44.56 dBc (HD3, bin 13) | 72.46 dBc | 44.91 dBc |
+| tt | 66.76 dBc (HD3, bin 13) | not run | 66.03 dBc |
+
+The first model (hold transfer and settling only) read 27.9 dB above the transistors at ss_cold, so the model
+gained the tracking term. The spur is HD3: the track time constant through the 50 ohm source, the input mux and
+the sampling switches depends on the level. At ss_cold it peaks at 0.62 ns about 60-120 mV above VCMI (both
+transmission-gate devices weak at 1.62 V, -40 C) and falls to 0.24 ns at -0.25 V; its even curvature (K2) gives
+the differential HD3 (first order: HD3/fundamental = TRACK_TAU*w*|K2|*a^2/4, a the side's peak), its odd part
+cancels between the sides. With the term the model reads 0.35 dB above the transistors at ss_cold (it does not
+flatter by more than that) and 0.73 dB below at tt. The quadratic fit of tau over the levels leaves 130 ps of
+residual at ss_cold (the peak is sharper than a parabola); a cubic or quartic fit was tried on the same points
+(offline, numpy) and left 78 and 74 ps, with no model run.
+
+The stretch row sfdr (at least 50 dBc on the model at ss_cold) is missed: 44.6 dBc. The cause is the sampling
+path's tracking at ss_cold, not the amplifier: without the tracking term the model reads 72 dBc there. The
+architecture's track time constant budget (0.3 ns, pending `track_tau_budget`, estimated 0.42 ns) is exceeded at
+the levels above VCMI (0.62 ns).
+
+## Failures met while building the model
+
+1. **The DC fit read a sign-dependent term** (residuals of +-0.26 mV that alternated with the level at ss_cold,
+   the gain rising from 0.9817 to 0.9878 with the level). Cause: the sampled input was read at P1E's fall, where
+   the pins carry the sampler's kick (+1.2 mV differential at ss_cold, +2.25 mV at tt, at a 0.5 V
+   differential level), larger for smaller levels in relative terms. Fix: the input is read 0.5 ns before P1E falls (the pins are flat
+   there). Residual after the fix: 37 uV at ss_cold, 9 uV at tt; the cubic share at full scale -0.10 % and
+   -0.16 % (it read +0.44 % and -0.36 % before).
+2. **The model's hold started at the clock's fall and ran one step into the next track.** Smoke test of the
+   first version: the output moved 10 ps after CLK fell instead of T_HOLD_NS later, and one grid step after CLK
+   rose. Cause: a race on the fixed grid between the time step and the clock's edge blocks. Fix: the hold starts
+   only after a fall seen since the last rise, and the settling runs only while CLK is low.
+3. **Track time constants of 0.058 ns and 0.170 ns at +-0.25 V (ss_cold)**, against 0.23-0.62 ns at the other
+   levels. Cause: the small step came 5 ns into a track that had started with the full swing from the previous
+   level (about 0.48 V on a side), whose slow tail (1 mV left at ss_cold) lay under the 5 mV step's response.
+   Fix: each level first runs a regular cycle, so that the stretched track starts with the plates at the held
+   output, close to the level; the 18 time constants then lie on one smooth curve.
+4. **One pole could not follow the hold's settling** (see above): fitted over the tail only, it would give
+   2.5 times the circuit's settling error at ss_cold (by hand from the fitted numbers). Fix: a main pole plus a slow part, each fitted on its own
+   window, and the start that they reach back to.
