@@ -4,20 +4,25 @@ the figures that compare them.
 
     python3 scripts/guash_model.py bench      the `model` command bench (signoff runs it once per corner)
     python3 scripts/guash_model.py nyquist    post script of benches/nyquist.sp: SFDR of the held samples
+    python3 scripts/guash_model.py sine PARAMS VCMI [N [TRACK_TAU_NS TRACK_K1 TRACK_K2]]
+                                              the model's SFDR with a bench run's model_params.txt (N samples)
 
-`bench`, at the corner that signoff gives ($SIGNOFF_CORNER, $SIGNOFF_VDD, in $SIGNOFF_DIR):
+`bench`, at the corner that signoff gives ($SIGNOFF_VDD, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST put in front of each deck):
   1. benches/model_dc.sp (whole circuit, extracted core): the held output at nine input levels over +-0.25 V a
      side, read 25 ns into a stretched hold; a least-squares fit od = a0 + a1*x + a2*x^2 + a3*x^3 of the held
-     differential output od against the sampled differential input x gives GAIN = a1, VOS_MV = a0/a1, K2 = a2,
-     K3 = a3, and the incremental gain d(od)/dx at x = 0 and at x = +-0.5 V (+-0.25 V a side); VOCM_MV is the
-     mean held output common mode minus VCMI.
+     differential output od against the sampled differential input x (the pins 0.5 ns before P1E falls) gives
+     GAIN = a1, VOS_MV = a0/a1, K2 = a2, K3 = a3, and the incremental gain d(od)/dx at x = 0 and at x = +-0.5 V
+     (+-0.25 V a side); VOCM_MV is the mean held output common mode minus VCMI. The same record gives each side's
+     track time constant at each level (a 5 mV step in the stretched track, followed by that side's top plate),
+     fitted as tau(v) = TRACK_TAU_NS*(1 + TRACK_K1*v + TRACK_K2*v^2) over the side's level v about VCMI.
   2. benches/model_step.sp (tran's schedule): the settling error of the held output 8.5 ns after P2 rises against
      its own final value 60 ns into a stretched hold, for each polarity (signed, in % of that final value, the
-     full-scale step); SLEW_V_PER_NS = the least over both polarities of the largest |d(od)/dt| in the first
-     3 ns of the hold; TAU_NS = the greatest over both polarities of the time constant of a least-squares line
-     through ln|final - od| over the part of the hold where |final - od| lies between TAU_FROM and TAU_TO of
-     the final value (before the read); T_HOLD_NS = CLK's fall to P2's rise (50 %); V_TRACK = od at P2's rise.
-     The slower of the two polarities is taken, so that the model never settles faster than the circuit.
+     full-scale step); the hold's settling as a main pole and a slow part (fit_settling): TAU_NS, TAU2_NS,
+     SLOW_FRAC and the start KICK that they reach back to at P2's rise; SLEW_V_PER_NS = the largest |d(od)/dt|
+     in the first 3 ns of the hold; T_HOLD_NS = CLK's fall to P2's rise (50 %); V_TRACK = od 1 ns before CLK
+     falls. Of the two polarities the slower is taken (the larger time constants and slow part, the more
+     negative start, the smaller slew), so that the model does not settle faster than the circuit.
   3. model/guash_th.sv with those parameters, in Icarus, on the same CLK and sampled inputs: its settling error
      read the same way (8.5 ns after its hold starts, against 60 ns into the stretched hold), and
      settle_match_pct = the worst over both polarities of |model error - circuit error| (in % of the full-scale
@@ -27,7 +32,7 @@ the figures that compare them.
      samples after SFDR_WARM cycles: sfdr_dbc = fundamental over the largest other bin (DC excluded) of the
      samples' DFT (no window: the record is coherent).
 Every simulation's failure, a missing or garbled record or a fit that cannot be made raises ModelError: the
-command exits non-zero and prints no figure of that step.
+command exits non-zero and prints no figure.
 """
 import math
 import os
