@@ -18,25 +18,27 @@
 // through a first-order network whose time constant depends on that side's level about VCMI,
 //   tau_side = TRACK_TAU_NS * (1 + TRACK_K1*(v - vcmi) + TRACK_K2*(v - vcmi)^2),
 // the switches' on-resistance over the signal; TRACK_TAU_NS = 0 samples the pins directly.
-// The defaults are rounded tt figures of the model bench (benches/model_*.sp, scripts/guash_model.py, on the
-// extracted core); every corner's run passes its own.
+// The defaults are the tt figures of the model bench, rounded (signoff sim signoff/guash.toml model --corner tt,
+// extracted core, doc/notes_model.md); every corner's run passes its own. vinp and vinn stand for the sources
+// behind the bench's 50 ohm (TRACK_TAU_NS holds the 50 ohm); in steady state they equal the pins.
 // Time: the outputs are updated on a fixed grid of TSTEP_NS; each step of the exponentials is exact.
 module guash_th #(
-  parameter real GAIN          = 0.985,  // closed-loop gain, V/V (held final value / sampled input)
+  parameter real GAIN          = 0.980,  // closed-loop gain, V/V (held final value / sampled input)
   parameter real VOS_MV        = 0.0,    // input-referred offset, mV
   parameter real K2            = 0.0,    // second-order term of the held transfer, V/V^2
-  parameter real K3            = 0.0,    // cubic (compression) term of the held transfer, V/V^3
-  parameter real TAU_NS        = 0.45,   // hold-phase settling: the main pole's time constant, ns
+  parameter real K3            = -0.0063, // cubic (compression) term of the held transfer, V/V^3
+  parameter real TAU_NS        = 0.37,   // hold-phase settling: the main pole's time constant, ns
   parameter real SLEW_V_PER_NS = 3.2,    // differential output slew limit, V/ns
-  parameter real TAU2_NS       = 1.0,    // time constant of the slowly settling share of the step, ns
-  parameter real SLOW_FRAC     = 0.0,    // that share, of the step from the hold's start (0: one pole)
-  parameter real KICK          = 0.0,    // output at the hold's start per volt of sampled input, V/V
-  parameter real VOCM_MV       = 0.0,    // held output common mode minus VCMI, mV
-  parameter real T_HOLD_NS     = 0.6,    // clk's fall (50 %) to the hold's start (P2 rising, 50 %), ns
+  parameter real TAU2_NS       = 1.03,   // time constant of the slowly settling share of the step, ns
+  parameter real SLOW_FRAC     = 0.005,  // that share, of the step from the hold's start (0: one pole)
+  parameter real KICK          = -0.59,  // output at the hold's start per volt of sampled input, V/V
+  parameter real VOCM_MV       = 9.3,    // held output common mode minus VCMI, mV
+  parameter real T_HOLD_NS     = 0.84,   // clk's fall (50 %) to the hold's start (P2 rising, 50 %), ns
   parameter real V_TRACK       = 0.0,    // differential output during track, V
-  parameter real TRACK_TAU_NS  = 0.0,    // track time constant through the source and switches, ns (0: off)
-  parameter real TRACK_K1      = 0.0,    // its relative change per volt of the side's level about VCMI, 1/V
-  parameter real TRACK_K2      = 0.0,    // its relative change per volt squared, 1/V^2
+  parameter real TRACK_TAU_NS  = 0.19,   // track time constant from the 50 ohm source through the switches, ns
+                                         // (0: the pins are sampled directly)
+  parameter real TRACK_K1      = 1.06,   // its relative change per volt of the side's level about VCMI, 1/V
+  parameter real TRACK_K2      = 0.55,   // its relative change per volt squared, 1/V^2
   parameter real TSTEP_NS      = 0.01    // output update grid, ns
 ) (
   input  logic clk,          // high = track (P1), low = hold (P2); samples at clk's fall

@@ -17,14 +17,14 @@ module guash_th_tb #(
   parameter real   FIN_MHZ       = 23.4375,
   parameter real   AMP_V         = 0.5,
   parameter real   VCMI_V        = 0.846,
-  parameter real   T_READ_NS     = 9.1,
+  parameter real   T_READ_NS     = 9.34,
   parameter integer N_WARM       = 4,
   parameter integer N_SAMP       = 32,
   // the model's parameters (model/guash_th.sv describes them)
-  parameter real GAIN = 0.985, VOS_MV = 0.0, K2 = 0.0, K3 = 0.0, TAU_NS = 0.45, SLEW_V_PER_NS = 3.2,
-  parameter real TAU2_NS = 1.0, SLOW_FRAC = 0.0, KICK = 0.0,
-  parameter real VOCM_MV = 0.0, T_HOLD_NS = 0.6, V_TRACK = 0.0,
-  parameter real TRACK_TAU_NS = 0.0, TRACK_K1 = 0.0, TRACK_K2 = 0.0, TSTEP_NS = 0.01
+  parameter real GAIN = 0.980, VOS_MV = 0.0, K2 = 0.0, K3 = -0.0063, TAU_NS = 0.37, SLEW_V_PER_NS = 3.2,
+  parameter real TAU2_NS = 1.03, SLOW_FRAC = 0.005, KICK = -0.59,
+  parameter real VOCM_MV = 9.3, T_HOLD_NS = 0.84, V_TRACK = 0.0,
+  parameter real TRACK_TAU_NS = 0.19, TRACK_K1 = 1.06, TRACK_K2 = 0.55, TSTEP_NS = 0.01
 );
   logic clk = 1'b1;
   real vinp = 0.0, vinn = 0.0, vcmi = 0.0, vstep = 0.0;

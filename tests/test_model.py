@@ -332,7 +332,8 @@ def test_read_params_refuses_a_garbled_file(tmp_path):
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 BASE = {"GAIN": 0.98, "VOS_MV": 0.0, "K2": 0.0, "K3": 0.0, "TAU_NS": 0.5, "SLEW_V_PER_NS": 100.0,
-        "TAU2_NS": 1.0, "SLOW_FRAC": 0.0, "KICK": 0.0, "VOCM_MV": 0.0, "T_HOLD_NS": 0.8, "V_TRACK": 0.0}
+        "TAU2_NS": 1.0, "SLOW_FRAC": 0.0, "KICK": 0.0, "VOCM_MV": 0.0, "T_HOLD_NS": 0.8, "V_TRACK": 0.0,
+        "TRACK_TAU_NS": 0.0, "TRACK_K1": 0.0, "TRACK_K2": 0.0}
 
 
 def model_step(tmp_path, params, x=0.5, vcmi=VCM):
