@@ -31,8 +31,9 @@ module guash_th_tb #(
   real voutp, voutn;
 
   guash_th #(.GAIN(GAIN), .VOS_MV(VOS_MV), .K2(K2), .K3(K3), .TAU_NS(TAU_NS), .SLEW_V_PER_NS(SLEW_V_PER_NS),
-             .TAU2_NS(TAU2_NS), .SLOW_FRAC(SLOW_FRAC), .KICK(KICK), .VOCM_MV(VOCM_MV), .T_HOLD_NS(T_HOLD_NS), .V_TRACK(V_TRACK), .TRACK_TAU_NS(TRACK_TAU_NS),
-             .TRACK_K1(TRACK_K1), .TRACK_K2(TRACK_K2), .TSTEP_NS(TSTEP_NS))
+             .TAU2_NS(TAU2_NS), .SLOW_FRAC(SLOW_FRAC), .KICK(KICK), .VOCM_MV(VOCM_MV), .T_HOLD_NS(T_HOLD_NS),
+             .V_TRACK(V_TRACK), .TRACK_TAU_NS(TRACK_TAU_NS), .TRACK_K1(TRACK_K1), .TRACK_K2(TRACK_K2),
+             .TSTEP_NS(TSTEP_NS))
     dut (.clk(clk), .vinp(vinp), .vinn(vinn), .vcmi(vcmi), .vstep(vstep), .voutp(voutp), .voutn(voutn));
 
   integer fo;

@@ -101,8 +101,8 @@ the levels above VCMI (0.62 ns).
 1. **The DC fit read a sign-dependent term** (residuals of +-0.26 mV that alternated with the level at ss_cold,
    the gain rising from 0.9817 to 0.9878 with the level). Cause: the sampled input was read at P1E's fall, where
    the pins carry the sampler's kick (+1.2 mV differential at ss_cold, +2.25 mV at tt, at a 0.5 V
-   differential level), larger for smaller levels in relative terms. Fix: the input is read 0.5 ns before P1E falls (the pins are flat
-   there). Residual after the fix: 37 uV at ss_cold, 9 uV at tt; the cubic share at full scale -0.10 % and
+   differential level), larger for smaller levels in relative terms. Fix: the input is read 0.5 ns before P1E
+   falls (the pins are flat there). Residual after the fix: 37 uV at ss_cold, 9 uV at tt; the cubic share at full scale -0.10 % and
    -0.16 % (it read +0.44 % and -0.36 % before).
 2. **The model's hold started at the clock's fall and ran one step into the next track.** Smoke test of the
    first version: the output moved 10 ps after CLK fell instead of T_HOLD_NS later, and one grid step after CLK
@@ -114,5 +114,5 @@ the levels above VCMI (0.62 ns).
    Fix: each level first runs a regular cycle, so that the stretched track starts with the plates at the held
    output, close to the level; the 18 time constants then lie on one smooth curve.
 4. **One pole could not follow the hold's settling** (see above): fitted over the tail only, it would give
-   2.5 times the circuit's settling error at ss_cold (by hand from the fitted numbers). Fix: a main pole plus a slow part, each fitted on its own
-   window, and the start that they reach back to.
+   2.5 times the circuit's settling error at ss_cold (by hand from the fitted numbers). Fix: a main pole plus a
+   slow part, each fitted on its own window, and the start that they reach back to.
