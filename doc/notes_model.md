@@ -59,6 +59,19 @@ commit 504a7c3's decks and scripts; about 4 minutes a corner, one ngspice run at
 | settle_match_pct (signed, model - circuit) | 0.000053 (-0.000053) | 0.0031 (-0.0031) | 0.000044 (-0.000044) |
 | sfdr_dbc (model, 64 samples, 24.22 MHz) | 65.9 | 44.6 | 58.7 |
 
+The two other corners, `signoff sim signoff/guash.toml model --corner ss_hot,ff_cold -j 2 --out build/model2`
+(same commit's scripts, with the model's tb writing to 1 pV):
+
+| figure | ss_hot | ff_cold |
+|---|---|---|
+| GAIN; incremental gain at +-0.25 V a side | 0.98556; 0.97585 | 0.96994; 0.96652 |
+| K3; cubic share at full scale; VOCM_MV | -0.0130; -0.33 %; +12.7 | -0.0046; -0.12 %; +1.5 |
+| TAU_NS; TAU2_NS; SLOW_FRAC; SLEW_V_PER_NS | 0.516; 0.875; 0.163; 1.56 | 0.454; 1.47; 0.0055; 6.18 |
+| TRACK_TAU_NS; K2; track tau over the levels | 0.345; -1.34; 0.255-0.393 ns | 0.129; 0.21; 0.101-0.163 ns |
+| circuit / model settling error (%) | 0.00225 / 0.00176 | 0.000022 / 0.000174 |
+| settle_match_pct (signed) | 0.00049 (-0.00049) | 0.00019 (-0.00019) |
+| sfdr_dbc (model) | 57.3 | 70.2 |
+
 The circuit's settling errors agree with tran's settle row (0.00020 % at tt, 0.048 % at ss_cold in the README's
 run). The model settles slightly faster than the circuit at ss_cold (by 0.003 % of the step): its slow part is
 fitted 1 ns before the read, where the circuit's tail is still slowing down (its local time constant grows from
