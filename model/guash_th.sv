@@ -16,8 +16,10 @@
 // summing nodes; it is taken from the fit directly, not rebuilt from A0 and beta.
 // Tracking through the switches (TRACK_TAU_NS > 0): each side's sampling capacitor follows its input
 // through a first-order network whose time constant depends on that side's level about VCMI,
-//   tau_side = TRACK_TAU_NS * (1 + TRACK_K1*(v - vcmi) + TRACK_K2*(v - vcmi)^2),
-// the switches' on-resistance over the signal; TRACK_TAU_NS = 0 samples the pins directly.
+//   tau_side = TRACK_TAU_NS * (1 + TRACK_K1*u + TRACK_K2*u^2 + TRACK_K3*u^3 + TRACK_K4*u^4), u = v - vcmi,
+// the switches' on-resistance over the signal; TRACK_TAU_NS = 0 samples the pins directly. The even terms give
+// the differential HD3 (first order: HD3/fundamental = TRACK_TAU*w*|K2|*a^2/4 for a side's peak a); the odd
+// ones cancel between the sides.
 // The defaults are the tt figures of the model bench, rounded (signoff sim signoff/guash.toml model --corner tt,
 // extracted core, doc/notes_model.md); every corner's run passes its own. vinp and vinn stand for the sources
 // behind the bench's 50 ohm (TRACK_TAU_NS holds the 50 ohm); in steady state they equal the pins.
@@ -39,6 +41,8 @@ module guash_th #(
                                          // (0: the pins are sampled directly)
   parameter real TRACK_K1      = 1.06,   // its relative change per volt of the side's level about VCMI, 1/V
   parameter real TRACK_K2      = 0.55,   // its relative change per volt squared, 1/V^2
+  parameter real TRACK_K3      = 0.0,    // per volt cubed, 1/V^3
+  parameter real TRACK_K4      = 0.0,    // per volt to the fourth, 1/V^4
   parameter real TSTEP_NS      = 0.01    // output update grid, ns
 ) (
   input  logic clk,          // high = track (P1), low = hold (P2); samples at clk's fall
@@ -61,7 +65,7 @@ module guash_th #(
   function automatic real track_tau(input real v, input real vc);
     real d, k;
     d = v - vc;
-    k = 1.0 + TRACK_K1 * d + TRACK_K2 * d * d;
+    k = 1.0 + d * (TRACK_K1 + d * (TRACK_K2 + d * (TRACK_K3 + d * TRACK_K4)));
     if (k < 0.1) k = 0.1;  // a time constant never goes negative: the fit is held to its range
     return TRACK_TAU_NS * k;
   endfunction

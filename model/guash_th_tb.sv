@@ -24,7 +24,8 @@ module guash_th_tb #(
   parameter real GAIN = 0.980, VOS_MV = 0.0, K2 = 0.0, K3 = -0.0063, TAU_NS = 0.37, SLEW_V_PER_NS = 3.2,
   parameter real TAU2_NS = 1.03, SLOW_FRAC = 0.005, KICK = -0.59,
   parameter real VOCM_MV = 9.3, T_HOLD_NS = 0.84, V_TRACK = 0.0,
-  parameter real TRACK_TAU_NS = 0.19, TRACK_K1 = 1.06, TRACK_K2 = 0.55, TSTEP_NS = 0.01
+  parameter real TRACK_TAU_NS = 0.19, TRACK_K1 = 1.06, TRACK_K2 = 0.55, TRACK_K3 = 0.0,
+  parameter real TRACK_K4 = 0.0, TSTEP_NS = 0.01
 );
   logic clk = 1'b1;
   real vinp = 0.0, vinn = 0.0, vcmi = 0.0, vstep = 0.0;
@@ -33,7 +34,7 @@ module guash_th_tb #(
   guash_th #(.GAIN(GAIN), .VOS_MV(VOS_MV), .K2(K2), .K3(K3), .TAU_NS(TAU_NS), .SLEW_V_PER_NS(SLEW_V_PER_NS),
              .TAU2_NS(TAU2_NS), .SLOW_FRAC(SLOW_FRAC), .KICK(KICK), .VOCM_MV(VOCM_MV), .T_HOLD_NS(T_HOLD_NS),
              .V_TRACK(V_TRACK), .TRACK_TAU_NS(TRACK_TAU_NS), .TRACK_K1(TRACK_K1), .TRACK_K2(TRACK_K2),
-             .TSTEP_NS(TSTEP_NS))
+             .TRACK_K3(TRACK_K3), .TRACK_K4(TRACK_K4), .TSTEP_NS(TSTEP_NS))
     dut (.clk(clk), .vinp(vinp), .vinn(vinn), .vcmi(vcmi), .vstep(vstep), .voutp(voutp), .voutn(voutn));
 
   integer fo;

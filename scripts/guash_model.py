@@ -4,7 +4,7 @@ the figures that compare them.
 
     python3 scripts/guash_model.py bench      the `model` command bench (signoff runs it once per corner)
     python3 scripts/guash_model.py nyquist    post script of benches/nyquist.sp: SFDR of the held samples
-    python3 scripts/guash_model.py sine PARAMS VCMI [N [TRACK_TAU_NS TRACK_K1 TRACK_K2]]
+    python3 scripts/guash_model.py sine PARAMS VCMI [N [TRACK_TAU_NS TRACK_K1 TRACK_K2]]  (K3 = K4 = 0 then)
                                               the model's SFDR with a bench run's model_params.txt (N samples)
 
 `bench`, at the corner that signoff gives ($SIGNOFF_VDD, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and
@@ -15,7 +15,7 @@ $SIGNOFF_NETLIST put in front of each deck):
      GAIN = a1, VOS_MV = a0/a1, K2 = a2, K3 = a3, and the incremental gain d(od)/dx at x = 0 and at x = +-0.5 V
      (+-0.25 V a side); VOCM_MV is the mean held output common mode minus VCMI. The same record gives each side's
      track time constant at each level (a 5 mV step in the stretched track, followed by that side's top plate),
-     fitted as tau(v) = TRACK_TAU_NS*(1 + TRACK_K1*v + TRACK_K2*v^2) over the side's level v about VCMI.
+     fitted as tau(v) = TRACK_TAU_NS*(1 + TRACK_K1*v + ... + TRACK_K4*v^4) over the side's level v about VCMI.
   2. benches/model_step.sp (tran's schedule): the settling error of the held output 8.5 ns after P2 rises against
      its own final value 60 ns into a stretched hold, for each polarity (signed, in % of that final value, the
      full-scale step); the hold's settling as a main pole and a slow part (fit_settling): TAU_NS, TAU2_NS,
@@ -272,21 +272,31 @@ def track_taus(d, vdd):
     return out
 
 
+TRACK_ORDER = 4          # the track time constant's polynomial in the side's level
+
+
 def fit_track(levels, taus):
-    """tau(v) = TRACK_TAU*(1 + TRACK_K1*v + TRACK_K2*v^2) by least squares over the sides' levels v about VCMI."""
+    """tau(v) = TRACK_TAU*(1 + K1*v + K2*v^2 + K3*v^3 + K4*v^4) by least squares over the sides' levels v about
+    VCMI. A quadratic left 130 ps of residual at ss_cold, where tau peaks sharply above VCMI, and the model on it
+    read 0.35 dB more SFDR than the transistors near Nyquist; the quartic leaves 74 ps and reads 0.5 dB less
+    (doc/notes_model.md)."""
     v = np.asarray(levels, dtype=float)
     tau = np.asarray(taus, dtype=float)
     if v.shape != tau.shape or len(v) < 2 * DC_MIN_LEVELS or not np.all(np.isfinite(tau)) or np.any(tau <= 0):
         raise ModelError("the track time constants cannot be fitted")
     if v.max() < 0.2 or v.min() > -0.2:
         raise ModelError(f"the sides' levels span {v.min():.3f} .. {v.max():.3f} V, not +-0.2 V")
-    c, _, rank, _ = np.linalg.lstsq(np.vander(v, 3, increasing=True), tau, rcond=None)
-    if rank < 3 or not c[0] > 0:
+    a = np.vander(v, TRACK_ORDER + 1, increasing=True)
+    c, _, rank, _ = np.linalg.lstsq(a, tau, rcond=None)
+    if rank < TRACK_ORDER + 1 or not c[0] > 0:
         raise ModelError("the track fit is singular or negative")
-    resid = tau - np.vander(v, 3, increasing=True) @ c
-    return {"track_tau_ns": c[0] * 1e9, "track_k1": c[1] / c[0], "track_k2": c[2] / c[0],
-            "track_tau_min_ns": float(tau.min()) * 1e9, "track_tau_max_ns": float(tau.max()) * 1e9,
-            "track_fit_resid_ps": float(np.max(np.abs(resid))) * 1e12}
+    resid = tau - a @ c
+    out = {"track_tau_ns": c[0] * 1e9}
+    for k in range(1, TRACK_ORDER + 1):
+        out[f"track_k{k}"] = c[k] / c[0]
+    out.update({"track_tau_min_ns": float(tau.min()) * 1e9, "track_tau_max_ns": float(tau.max()) * 1e9,
+                "track_fit_resid_ps": float(np.max(np.abs(resid))) * 1e12})
+    return out
 
 
 # ---------------------------------------------------------------- step
@@ -435,7 +445,7 @@ MODEL_SV = os.path.join(ROOT, "model", "guash_th.sv")
 TB_SV = os.path.join(ROOT, "model", "guash_th_tb.sv")
 PARAMS = ("GAIN", "VOS_MV", "K2", "K3", "TAU_NS", "SLEW_V_PER_NS", "TAU2_NS", "SLOW_FRAC", "KICK", "VOCM_MV",
           "T_HOLD_NS", "V_TRACK",
-          "TRACK_TAU_NS", "TRACK_K1", "TRACK_K2")
+          "TRACK_TAU_NS", "TRACK_K1", "TRACK_K2", "TRACK_K3", "TRACK_K4")
 
 
 def run_model(folder, params, tb_params, tag, timeout_s=600):
@@ -651,8 +661,8 @@ def bench(env):
     dst = load(os.path.join(folder, "model_step.dat"))
     st, sched = step_figures(dst, vdd)
     figs.update(st)
-    params = model_params(dc, st, {"TRACK_TAU_NS": track["track_tau_ns"], "TRACK_K1": track["track_k1"],
-                                   "TRACK_K2": track["track_k2"]})
+    params = model_params(dc, st, {"TRACK_TAU_NS": track["track_tau_ns"],
+                                   **{f"TRACK_K{k}": track[f"track_k{k}"] for k in range(1, TRACK_ORDER + 1)}})
     tail = step_stimulus(dst, vdd, sched, os.path.join(folder, "model_step_stim.txt"))
     out = run_model(folder, params, {"MODE": "stim", "STIM": "model_step_stim.txt", "OUT": "model_step_out.txt",
                                      "TAIL_NS": max(1.0, tail * 1e9)}, "model_step")
@@ -723,7 +733,8 @@ def read_params(path):
 # ---------------------------------------------------------------- main
 
 def main(argv):
-    usage = (f"usage: {argv[0]} bench | nyquist | sine PARAMS_FILE VCMI_V [N] [TRACK_TAU_NS TRACK_K1 TRACK_K2]")
+    usage = (f"usage: {argv[0]} bench | nyquist | sine PARAMS_FILE VCMI_V [N] [TRACK_TAU_NS TRACK_K1 TRACK_K2]\n"
+             "(with the three tracking terms given, TRACK_K3 and TRACK_K4 are 0)")
     if len(argv) < 2 or argv[1] not in ("bench", "nyquist", "sine"):
         print(usage, file=sys.stderr)
         return 2
@@ -743,7 +754,8 @@ def main(argv):
             params = read_params(argv[2])
             n = int(argv[4]) if len(argv) >= 5 else SFDR_N
             if len(argv) == 8:
-                params.update(TRACK_TAU_NS=float(argv[5]), TRACK_K1=float(argv[6]), TRACK_K2=float(argv[7]))
+                params.update(TRACK_TAU_NS=float(argv[5]), TRACK_K1=float(argv[6]), TRACK_K2=float(argv[7]),
+                              TRACK_K3=0.0, TRACK_K4=0.0)
             folder = os.path.dirname(os.path.abspath(argv[2]))
             s, fin, spur = model_sfdr(folder, params, float(argv[3]), n, f"model_sine_{n}")
             figs = {"sfdr_dbc": s, "sfdr_fin_mhz": fin / 1e6, "sfdr_spur_bin": spur}

@@ -333,7 +333,7 @@ def test_read_params_refuses_a_garbled_file(tmp_path):
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 BASE = {"GAIN": 0.98, "VOS_MV": 0.0, "K2": 0.0, "K3": 0.0, "TAU_NS": 0.5, "SLEW_V_PER_NS": 100.0,
         "TAU2_NS": 1.0, "SLOW_FRAC": 0.0, "KICK": 0.0, "VOCM_MV": 0.0, "T_HOLD_NS": 0.8, "V_TRACK": 0.0,
-        "TRACK_TAU_NS": 0.0, "TRACK_K1": 0.0, "TRACK_K2": 0.0}
+        "TRACK_TAU_NS": 0.0, "TRACK_K1": 0.0, "TRACK_K2": 0.0, "TRACK_K3": 0.0, "TRACK_K4": 0.0}
 
 
 def model_step(tmp_path, params, x=0.5, vcmi=VCM):
@@ -386,8 +386,8 @@ def test_model_with_a_garbled_stimulus_fails(tmp_path):
 
 # ------------------------------------------------------------------ tracking
 
-def tau_law(v, tau0=0.45 * NS, k1=1.2, k2=-5.0):
-    return tau0 * (1 + k1 * v + k2 * v * v)
+def tau_law(v, tau0=0.45 * NS, k1=1.2, k2=-5.0, k3=-20.0, k4=30.0):
+    return tau0 * (1 + k1 * v + k2 * v ** 2 + k3 * v ** 3 + k4 * v ** 4)
 
 
 def track_record(tau=tau_law, ds=0.005):
@@ -424,8 +424,9 @@ def test_track_time_constants_of_a_known_law():
         assert tau == pytest.approx(tau_law(v), rel=0.02)
     f = gmod.fit_track([v for v, _ in taus], [tau for _, tau in taus])
     assert f["track_tau_ns"] == pytest.approx(0.45, rel=0.02)
-    assert f["track_k2"] == pytest.approx(-5.0, rel=0.05)
-    assert f["track_k1"] == pytest.approx(1.2, rel=0.05)
+    assert f["track_k2"] == pytest.approx(-5.0, rel=0.1)
+    assert f["track_k1"] == pytest.approx(1.2, rel=0.1)
+    assert f["track_k4"] == pytest.approx(30.0, rel=0.2)
 
 
 def test_track_fit_of_a_known_law_is_exact():
@@ -434,6 +435,9 @@ def test_track_fit_of_a_known_law_is_exact():
     assert f["track_tau_ns"] == pytest.approx(0.45, rel=1e-9)
     assert f["track_k1"] == pytest.approx(1.2, rel=1e-9)
     assert f["track_k2"] == pytest.approx(-5.0, rel=1e-9)
+    assert f["track_k3"] == pytest.approx(-20.0, rel=1e-9)
+    assert f["track_k4"] == pytest.approx(30.0, rel=1e-9)
+    assert f["track_fit_resid_ps"] < 1e-3
 
 
 @pytest.mark.parametrize("bad", ["negative", "one-sided", "short"])
@@ -469,3 +473,13 @@ def test_model_tracking_distortion_of_a_known_law(tmp_path):
     # the odd (K1) part cancels between the sides
     s1, _, _ = gmod.model_sfdr(str(tmp_path), dict(BASE, TRACK_TAU_NS=0.45, TRACK_K1=1.2), VCM, 32, "sine")
     assert s1 > expected + 20
+
+
+@needs_icarus
+def test_model_tracking_quartic_term_of_a_known_law(tmp_path):
+    # sin^4*cos holds -3/16 cos(3x): HD3/fundamental = tau0*w*|k4|*a^4*3/16 (first order in tau0*w)
+    params = dict(BASE, TRACK_TAU_NS=0.45, TRACK_K4=-80.0)
+    s, fin, spur = gmod.model_sfdr(str(tmp_path), params, VCM, 32, "sine")
+    w = 2 * math.pi * fin * 1e-9
+    assert s == pytest.approx(-20 * math.log10(0.45 * w * 80.0 * 0.25 ** 4 * 3 / 16), abs=1.0)
+    assert spur == 13
