@@ -88,6 +88,9 @@ def run_deck(deck, folder, header, netlist, timeout_s=3600):
     title, rest = body.split("\n", 1)
     text = f"{title}\n.include {header}\n.include {netlist}\n{rest}\n"
     sp = os.path.join(folder, f"{name}.sp")
+    dat = os.path.join(folder, f"{name}.dat")
+    if os.path.exists(dat):
+        os.remove(dat)          # a run that writes no record must not leave an older one to be read
     with open(sp, "w") as f:
         f.write(text)
     log = os.path.join(folder, f"{name}.log")
