@@ -40,42 +40,37 @@ the circuit's.
 
 ## Runs and figures
 
-`signoff sim signoff/guash.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model` (extracted core,
-commit 504a7c3's decks and scripts; about 4 minutes a corner, one ngspice run at a time):
+`signoff sim signoff/guash.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/model_final`
+(commit 915f2e8; extracted core with the schematic sampler, clock generator and self-test; about 4 minutes a
+corner, one ngspice run at a time in each):
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| GAIN (gain_inc_0) | 0.98011 | 0.99118 | 0.96164 |
-| incremental gain at +0.25 / -0.25 V a side | 0.97537 / 0.97536 | 0.98838 / 0.98833 | 0.94841 / 0.94845 |
-| K3 (V/V^3); cubic share at full scale | -0.00632; -0.16 % | -0.00377; -0.095 % | -0.0176; -0.46 % |
-| VOS_MV; fit residual | 0.002 mV; 11 uV | -0.038 mV; 35 uV | 0.106 mV; 36 uV |
-| VOCM_MV (held CM - VCMI) | +9.3 | +20.5 | -16.1 |
-| TAU_NS; TAU2_NS; SLOW_FRAC | 0.374; 1.03; 0.005 | 0.608; 1.24; 0.227 | 0.399; none; 0 |
-| SLEW_V_PER_NS; T_HOLD_NS | 3.22; 0.843 | 1.21; 1.209 | 3.62; 0.700 |
-| TRACK_TAU_NS; K1; K2 | 0.193; 1.06; 0.55 | 0.466; 1.21; -5.37 | 0.156; 0.31; 0.32 |
-| track tau over the levels (ns) | 0.148-0.250 | 0.235-0.622 | 0.144-0.175 |
-| circuit settling error (%) | 0.00022 | 0.0479 | 0.000044 |
-| model settling error (%) | 0.00021 | 0.0447 | below 4e-7 |
-| settle_match_pct (signed, model - circuit) | 0.000053 (-0.000053) | 0.0031 (-0.0031) | 0.000044 (-0.000044) |
-| sfdr_dbc (model, 64 samples, 24.22 MHz) | 65.9 | 44.6 | 58.7 |
-
-The two other corners, `signoff sim signoff/guash.toml model --corner ss_hot,ff_cold -j 2 --out build/model2`
-(same commit's scripts, with the model's tb writing to 1 pV):
-
-| figure | ss_hot | ff_cold |
-|---|---|---|
-| GAIN; incremental gain at +-0.25 V a side | 0.98556; 0.97585 | 0.96994; 0.96652 |
-| K3; cubic share at full scale; VOCM_MV | -0.0130; -0.33 %; +12.7 | -0.0046; -0.12 %; +1.5 |
-| TAU_NS; TAU2_NS; SLOW_FRAC; SLEW_V_PER_NS | 0.516; 0.875; 0.163; 1.56 | 0.454; 1.47; 0.0055; 6.18 |
-| TRACK_TAU_NS; K2; track tau over the levels | 0.345; -1.34; 0.255-0.393 ns | 0.129; 0.21; 0.101-0.163 ns |
-| circuit / model settling error (%) | 0.00225 / 0.00176 | 0.000022 / 0.000174 |
-| settle_match_pct (signed) | 0.00049 (-0.00049) | 0.00019 (-0.00019) |
-| sfdr_dbc (model) | 57.3 | 70.2 |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| GAIN (incremental gain at 0) | 0.98011 | 0.99118 | 0.98556 | 0.96994 | 0.96164 |
+| incremental gain at +0.25 V a side (-0.25 V within 0.0001) | 0.97537 | 0.98838 | 0.97585 | 0.96652 | 0.94841 |
+| K3 (V/V^3) | -0.00632 | -0.00377 | -0.01296 | -0.00457 | -0.01762 |
+| cubic share at full scale | -0.16 % | -0.095 % | -0.33 % | -0.12 % | -0.46 % |
+| VOS_MV; fit residual (uV) | 0.002; 11 | -0.038; 35 | 0.018; 28 | 0.001; 4 | 0.106; 36 |
+| VOCM_MV (held CM - VCMI) | +9.3 | +20.5 | +12.7 | +1.5 | -16.1 |
+| TAU_NS | 0.374 | 0.608 | 0.516 | 0.454 | 0.399 |
+| TAU2_NS; SLOW_FRAC | 1.03; 0.005 | 1.24; 0.227 | 0.87; 0.163 | 1.47; 0.006 | none; 0 |
+| SLEW_V_PER_NS; T_HOLD_NS | 3.22; 0.843 | 1.21; 1.209 | 1.56; 1.201 | 6.18; 0.621 | 3.62; 0.700 |
+| track tau over the levels (ns) | 0.148-0.250 | 0.235-0.622 | 0.255-0.393 | 0.101-0.163 | 0.144-0.175 |
+| TRACK_TAU_NS; quartic fit residual (ps) | 0.192; 5 | 0.474; 74 | 0.344; 9 | 0.130; 2 | 0.156; 3 |
+| circuit settling error (%) | 0.00022 | 0.0479 | 0.00225 | 0.000022 | 0.000044 |
+| model settling error (%) | 0.00021 | 0.0447 | 0.00176 | 0.00017 | 0.00000003 |
+| settle_match_pct (row model_match, at most 0.1) | 0.000053 | 0.0031 | 0.00049 | 0.00019 | 0.000044 |
+| settle_match_signed_pct (model - circuit) | -0.000053 | -0.0031 | -0.00049 | -0.00019 | -0.000044 |
+| sfdr_dbc (model, 64 samples at 24.22 MHz) | 64.8 | 43.8 | 58.0 | 70.3 | 58.7 |
 
 The circuit's settling errors agree with tran's settle row (0.00020 % at tt, 0.048 % at ss_cold in the README's
-run). The model settles slightly faster than the circuit at ss_cold (by 0.003 % of the step): its slow part is
-fitted 1 ns before the read, where the circuit's tail is still slowing down (its local time constant grows from
-0.97 ns at 3 ns to 1.35 ns at 8 ns). The locked row model_match (at most 0.1 %) is met by a factor of 30.
+run). The signed difference is negative at every corner: the model's error is the smaller one (at ff_cold and
+ff_hot the circuit's error is an overshoot of 0.00001-0.00004 %, which the model does not have). At ss_cold the
+model settles faster than the circuit by 0.003 % of the step: its slow part is fitted 1 ns before the read,
+where the circuit's tail is still slowing down (its local time constant grows from 0.97 ns at 3 ns to 1.35 ns
+at 8 ns). Moving the slow part's window to 5.5-7.5 ns cut that to 0.0009 % at ss_cold but lost the slow part at
+ff_cold (offline, with the same records); the window stays at 4.5-7.5 ns. The locked row model_match (at most
+0.1 %) is met at every corner by a factor of 30 or more.
 
 The hold-phase settling is not one pole: at ss_cold 23 % of the step settles with 1.24 ns, the rest with
 0.61 ns; at tt 0.5 % with 1.03 ns. A one-pole fit over the tail (2 % to 0.02 %) read 0.50 ns at tt and 1.24 ns
@@ -86,28 +81,42 @@ pole gives about 1/30 of the circuit's error at the read at tt and 2.5 times it 
 
 `make nyquist` = `signoff sim signoff/guash.toml nyquist --corner ss_cold,tt -j 2 --out build/nyquist`
 (whole circuit, extracted core, 1.0 Vpp at 23.4375 MHz = 15/32 of the clock, 32 held samples after 8 warm-up
-holds, read 8.5 ns after P2 rises). The model on the same input: `python3 scripts/guash_model.py sine
-build/model/spec/model/CORNER/model_params.txt VCMI 32`, with the parameters of the model run above.
+holds, read 8.5 ns after P2 rises; run at commit 297f749, the deck unchanged since). The model on the same
+input: `python3 scripts/guash_model.py sine build/MODEL_RUN/spec/model/CORNER/model_params.txt VCMI 32`, with
+the parameters of a model bench run at that corner.
 
-| corner | transistors | model, no tracking term | model with the tracking term |
-|---|---|---|---|
-| ss_cold | 44.56 dBc (HD3, bin 13) | 72.46 dBc | 44.91 dBc |
-| tt | 66.76 dBc (HD3, bin 13) | not run | 66.03 dBc |
+| corner | transistors | model, no tracking term | model, tau quadratic in the level | model, tau quartic (kept) |
+|---|---|---|---|---|
+| ss_cold | 44.56 dBc (HD3, bin 13) | 72.46 dBc | 44.91 dBc | 44.04 dBc |
+| tt | 66.76 dBc (HD3, bin 13) | not run | 66.03 dBc | 64.91 dBc |
 
 The first model (hold transfer and settling only) read 27.9 dB above the transistors at ss_cold, so the model
 gained the tracking term. The spur is HD3: the track time constant through the 50 ohm source, the input mux and
 the sampling switches depends on the level. At ss_cold it peaks at 0.62 ns about 60-120 mV above VCMI (both
-transmission-gate devices weak at 1.62 V, -40 C) and falls to 0.24 ns at -0.25 V; its even curvature (K2) gives
-the differential HD3 (first order: HD3/fundamental = TRACK_TAU*w*|K2|*a^2/4, a the side's peak), its odd part
-cancels between the sides. With the term the model reads 0.35 dB above the transistors at ss_cold (it does not
-flatter by more than that) and 0.73 dB below at tt. The quadratic fit of tau over the levels leaves 130 ps of
-residual at ss_cold (the peak is sharper than a parabola); a cubic or quartic fit was tried on the same points
-(offline, numpy) and left 78 and 74 ps, with no model run.
+transmission-gate devices weak at 1.62 V, -40 C) and falls to 0.24 ns at -0.25 V; its even part gives the
+differential HD3 (first order: HD3/fundamental = TRACK_TAU*w*|K2|*a^2/4, a the side's peak), its odd part
+cancels between the sides. A quadratic in the level left 130 ps of residual at ss_cold and the model on it read
+0.35 dB above the transistors; the quartic leaves 74 ps and reads 0.52 dB below at ss_cold and 1.85 dB below at
+tt, so the model does not flatter the circuit there. The quadratic columns come from the model bench run at
+commit 504a7c3 (build/model); the quartic ones from build/model_final.
 
-The stretch row sfdr (at least 50 dBc on the model at ss_cold) is missed: 44.6 dBc. The cause is the sampling
-path's tracking at ss_cold, not the amplifier: without the tracking term the model reads 72 dBc there. The
-architecture's track time constant budget (0.3 ns, pending `track_tau_budget`, estimated 0.42 ns) is exceeded at
-the levels above VCMI (0.62 ns).
+The stretch row sfdr (at least 50 dBc on the model at ss_cold) is missed: 43.8 dBc (44.0 dBc on 32 samples,
+44.6 dBc on transistors). The cause is the sampling path's tracking at ss_cold, not the amplifier: without the
+tracking term the model reads 72 dBc there. The architecture's track time constant budget (0.3 ns, pending
+`track_tau_budget`, estimated 0.42 ns) is exceeded at the levels above VCMI (0.62 ns, model_dc at ss_cold).
+
+## The planted fault that moves a model parameter
+
+`tests/faults/amp_pmos_min_length.patch`: MP1/MP2 at L = 0.35 um (the kit's least) instead of 0.85 um, in the
+drawing script and the schematic. On a patched copy (`make netlists rtl layout`, then `signoff sim`):
+
+| run | good design | patched copy |
+|---|---|---|
+| ac, ol_gain at tt (dB) | 34.5 (README's run) | 27.9 |
+| ac, ol_gain at ff_hot (dB, the fault's row ol_gain_ff_hot, at least 30) | 32.16 (this branch) | 23.75 |
+| model at tt: GAIN; K3; sfdr_dbc | 0.9801; -0.0063; 65.9 | 0.9551; -0.0171; 58.5 |
+
+The model columns are from the model bench at commit 504a7c3's scripts (quadratic tracking) on both sides.
 
 ## Failures met while building the model
 
