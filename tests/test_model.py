@@ -483,3 +483,20 @@ def test_model_tracking_quartic_term_of_a_known_law(tmp_path):
     w = 2 * math.pi * fin * 1e-9
     assert s == pytest.approx(-20 * math.log10(0.45 * w * 80.0 * 0.25 ** 4 * 3 / 16), abs=1.0)
     assert spur == 13
+
+
+@needs_icarus
+def test_model_test_step_adds_to_the_sampled_input(tmp_path):
+    # vstep at unity gain: with the input at VCMI, the held output is GAIN*vstep; its sign is the output's
+    stim = tmp_path / "stim.txt"
+    stim.write_text(f"0 1 {VCM} {VCM} {VCM} 0.2\n10 0 {VCM} {VCM} {VCM} 0.2\n20 1 {VCM} {VCM} {VCM} -0.2\n"
+                    f"30 0 {VCM} {VCM} {VCM} -0.2\n")
+    out = gmod.run_model(str(tmp_path), dict(BASE, VOCM_MV=5.0), {"MODE": "stim", "STIM": "stim.txt",
+                                                                  "OUT": "out.txt", "TAIL_NS": 9.0}, "m")
+    t, od = gmod.read_model_record(out)
+    assert np.interp(19.5 * NS, t, od) == pytest.approx(0.98 * 0.2, abs=1e-6)
+    assert np.interp(38.5 * NS, t, od) == pytest.approx(-0.98 * 0.2, abs=1e-6)
+    # the outputs sit at VCMI + VOCM
+    rows = np.loadtxt(out)
+    m = (rows[:, 0] > 19.0) & (rows[:, 0] < 19.5)
+    assert np.allclose((rows[m, 1] + rows[m, 2]) / 2, VCM + 0.005, atol=1e-9)
