@@ -41,7 +41,8 @@ the circuit's.
 ## Runs and figures
 
 `signoff sim signoff/guash.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/model_final`
-(commit 915f2e8; extracted core with the schematic sampler, clock generator and self-test; about 4 minutes a
+(commit 915f2e8, with a1566fe's removal of a stale record before each deck for the corners that started later;
+extracted core with the schematic sampler, clock generator and self-test; about 4 minutes a
 corner, one ngspice run at a time in each):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
