@@ -106,6 +106,25 @@ The stretch row sfdr (at least 50 dBc on the model at ss_cold) is missed: 43.8 d
 tracking term the model reads 72 dBc there. The architecture's track time constant budget (0.3 ns, pending
 `track_tau_budget`, estimated 0.42 ns) is exceeded at the levels above VCMI (0.62 ns, model_dc at ss_cold).
 
+## Against the self-test's reworked sampler (main at ef95059)
+
+The runs above are on this branch's base (dafac16). main has since enlarged the self-test's Ct (60 fF on each
+summing node, beta about 3 % lower). On a scratch copy of main ef95059 with this branch's model files and
+configuration block (`make netlists rtl layout`, then `signoff sim signoff/guash.toml model --corner ss_cold,tt
+-j 2` and `signoff sim signoff/guash.toml nyquist --corner ss_cold`):
+
+| figure | tt | ss_cold |
+|---|---|---|
+| GAIN | 0.97929 | 0.99037 |
+| TAU_NS; TAU2_NS; SLOW_FRAC | 0.391; 1.06; 0.005 | 0.628; 1.26; 0.269 |
+| circuit / model settling error (%) | 0.00025 / 0.00026 | 0.0552 / 0.0513 |
+| settle_match_pct (signed) | 0.000025 (-0.000025) | 0.0039 (-0.0039) |
+| sfdr_dbc (model, 64 samples) | 64.8 | 43.7 |
+| SFDR on 32 samples: transistors / model | not run | 44.56 / 44.00 dBc |
+
+The tracking terms did not move (the sampling path is unchanged); the model still reads below the transistors
+at ss_cold.
+
 ## The planted fault that moves a model parameter
 
 `tests/faults/amp_pmos_min_length.patch`: MP1/MP2 at L = 0.35 um (the kit's least) instead of 0.85 um, in the
