@@ -13,8 +13,8 @@ Per hold (CLK falls: the end of track; the hold follows):
 
 | quantity | equation | parameter(s) | from |
 |---|---|---|---|
-| sampled input | x = vcp - vcn at CLK's fall, + vstep | TRACK_TAU_NS, TRACK_K1, TRACK_K2 | model_dc: each side's top plate (TA, TB) after a 5 mV step in a track, at nine levels |
-| tracking | d(vc)/dt = (v - vc)/tau(v - VCMI), tau(u) = TRACK_TAU*(1 + K1 u + K2 u^2), per side | as above | least squares over the 18 side levels |
+| sampled input | x = vcp - vcn at CLK's fall, + vstep | TRACK_TAU_NS, TRACK_K1 ... TRACK_K4 | model_dc: each side's top plate (TA, TB) after a 5 mV step in a track, at nine levels |
+| tracking | d(vc)/dt = (v - vc)/tau(v - VCMI), tau(u) = TRACK_TAU*(1 + TRACK_K1 u + ... + TRACK_K4 u^4), per side | as above | least squares over the 18 side levels |
 | final value | vf = GAIN*(x + VOS) + K2*x^2 + K3*x^3 | GAIN, VOS_MV, K2, K3 | model_dc: held OUTP-OUTN 25 ns into a 30 ns hold, nine levels, cubic least squares |
 | hold start | T_HOLD_NS after CLK's fall, vod = V_TRACK + KICK*x | T_HOLD_NS, V_TRACK, KICK | model_step: CLK fall to P2 rise; OUTP-OUTN 1 ns before CLK falls; the start that the fitted exponentials reach back to at P2's rise |
 | settling | vod = y - s; dy/dt = (vf - y)/TAU (limited to SLEW), y(0) = v0 + s(0); s = SLOW_FRAC*(vf - v0)*exp(-t/TAU2) | TAU_NS, SLEW_V_PER_NS, TAU2_NS, SLOW_FRAC | model_step: error 4.5-7.5 ns after P2 rises (slow part), then the error less the slow part from 10 % down (main pole); fastest slope in the first 3 ns |
