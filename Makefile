@@ -101,3 +101,9 @@ flow:
 test-exit: netlists rtl layout
 	signoff sim signoff/guash.toml test_exit --corner tt,ss_cold,ff_hot -j 4 --out build/test_exit \
 	  --at tdrop=370n,373.333n,376.667n,380n,383.333n,386.667n
+
+# SFDR on transistors near Nyquist (outside CI; results in doc/notes_model.md): the whole circuit with the
+# extracted core, 32 held samples of a full-scale sine at 23.4375 MHz, at the slow, cold corner and at typical.
+.PHONY: nyquist
+nyquist: netlists rtl layout
+	signoff sim signoff/guash.toml nyquist --corner ss_cold,tt -j 2 --out build/nyquist

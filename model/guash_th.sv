@@ -1,0 +1,132 @@
+`timescale 1ns / 1ps
+// guash_th: real-number model of the GUASH track-and-hold (behaviour at its pins, no transistors).
+//
+// What it models, per hold (clk falls: the end of track, P1; the hold, P2, follows):
+//   sampled input   x  = (vinp - vinn) at clk's fall, through the track switches (below), + vstep
+//   final value     vf = GAIN*(x + VOS) + K2*x^2 + K3*x^3                 (the DC transfer bench's fit)
+//   hold start      T_HOLD_NS after clk's fall (P2 rising), the output at v0 = V_TRACK + KICK*x: the flip
+//                   switches' first charge sharing moves the output the wrong way (KICK < 0)
+//   hold settling   vod = y - s, with step D = vf - v0:
+//                     d(y)/dt = (vf - y)/TAU, limited to +-SLEW, y(0) = v0 + s(0)     (main pole, slew limit)
+//                     s = SLOW_FRAC*D*exp(-t/TAU2)          (the share of the step that settles slowly: a doublet)
+//                   so that vf - vod = (vf - y) + s: the error's tail is s, its fast part the main pole's.
+//   outputs         voutp/voutn = VCMI + VOCM +- vod/2
+//   track           vod = V_TRACK (the amplifier's outputs are equalised in track)
+// GAIN is the closed-loop gain of the flip-around loop, 1/(1 + 1/(A0*beta)) less the charge lost on the
+// summing nodes; it is taken from the fit directly, not rebuilt from A0 and beta.
+// Tracking through the switches (TRACK_TAU_NS > 0): each side's sampling capacitor follows its input
+// through a first-order network whose time constant depends on that side's level about VCMI,
+//   tau_side = TRACK_TAU_NS * (1 + TRACK_K1*u + TRACK_K2*u^2 + TRACK_K3*u^3 + TRACK_K4*u^4), u = v - vcmi,
+// the switches' on-resistance over the signal; TRACK_TAU_NS = 0 samples the pins directly. The even terms give
+// the differential HD3 (first order: HD3/fundamental = TRACK_TAU*w*|K2|*a^2/4 for a side's peak a); the odd
+// ones cancel between the sides.
+// The defaults are the tt figures of the model bench, rounded (signoff sim signoff/guash.toml model --corner tt,
+// extracted core, doc/notes_model.md); every corner's run passes its own. vinp and vinn stand for the sources
+// behind the bench's 50 ohm (TRACK_TAU_NS holds the 50 ohm); in steady state they equal the pins.
+// Time: the outputs are updated on a fixed grid of TSTEP_NS; each step of the exponentials is exact.
+module guash_th #(
+  parameter real GAIN          = 0.980,  // closed-loop gain, V/V (held final value / sampled input)
+  parameter real VOS_MV        = 0.0,    // input-referred offset, mV
+  parameter real K2            = 0.0,    // second-order term of the held transfer, V/V^2
+  parameter real K3            = -0.0063, // cubic (compression) term of the held transfer, V/V^3
+  parameter real TAU_NS        = 0.37,   // hold-phase settling: the main pole's time constant, ns
+  parameter real SLEW_V_PER_NS = 3.2,    // differential output slew limit, V/ns
+  parameter real TAU2_NS       = 1.03,   // time constant of the slowly settling share of the step, ns
+  parameter real SLOW_FRAC     = 0.005,  // that share, of the step from the hold's start (0: one pole)
+  parameter real KICK          = -0.59,  // output at the hold's start per volt of sampled input, V/V
+  parameter real VOCM_MV       = 9.3,    // held output common mode minus VCMI, mV
+  parameter real T_HOLD_NS     = 0.84,   // clk's fall (50 %) to the hold's start (P2 rising, 50 %), ns
+  parameter real V_TRACK       = 0.0,    // differential output during track, V
+  parameter real TRACK_TAU_NS  = 0.19,   // track time constant from the 50 ohm source through the switches, ns
+                                         // (0: the pins are sampled directly)
+  parameter real TRACK_K1      = 1.06,   // its relative change per volt of the side's level about VCMI, 1/V
+  parameter real TRACK_K2      = 0.55,   // its relative change per volt squared, 1/V^2
+  parameter real TRACK_K3      = 0.0,    // per volt cubed, 1/V^3
+  parameter real TRACK_K4      = 0.0,    // per volt to the fourth, 1/V^4
+  parameter real TSTEP_NS      = 0.01    // output update grid, ns
+) (
+  input  logic clk,          // high = track (P1), low = hold (P2); samples at clk's fall
+  input  real  vinp, vinn,   // input pins (V)
+  input  real  vcmi,         // common-mode reference (V)
+  input  real  vstep,        // differential test step referred to the held output at unity gain (V),
+                             // taken at the start of a hold; 0 in normal mode
+  output real  voutp, voutn  // held outputs (V); valid at any time (updated on a fixed time grid)
+);
+  real vcp, vcn;         // the sampling capacitors' top plates (the tracked input), V
+  real x;                // the sampled differential input of this hold, V
+  real vf;               // this hold's final value, V
+  real vod;              // the differential held output, V
+  real y;                // its main-pole part, V
+  real s;                // its slow part, V
+  real t_fall;           // time of clk's last fall, ns
+  logic holding;         // the amplifier is in hold (P2): from T_HOLD_NS after clk's fall to clk's rise
+  logic sampled;         // clk has fallen since its last rise (guards the grid against the fall's own instant)
+
+  function automatic real track_tau(input real v, input real vc);
+    real d, k;
+    d = v - vc;
+    k = 1.0 + d * (TRACK_K1 + d * (TRACK_K2 + d * (TRACK_K3 + d * TRACK_K4)));
+    if (k < 0.1) k = 0.1;  // a time constant never goes negative: the fit is held to its range
+    return TRACK_TAU_NS * k;
+  endfunction
+
+  // One tracking step of a side: exact for a constant input over the step.
+  function automatic real track_step(input real vc_now, input real v, input real vref);
+    if (TRACK_TAU_NS <= 0.0) return v;
+    return v + (vc_now - v) * $exp(-TSTEP_NS / track_tau(v, vref));
+  endfunction
+
+  function automatic real transfer(input real u);
+    return GAIN * (u + VOS_MV * 1e-3) + K2 * u * u + K3 * u * u * u;
+  endfunction
+
+  initial begin
+    vcp = 0.0; vcn = 0.0; x = 0.0; vf = V_TRACK; vod = V_TRACK; y = V_TRACK; s = 0.0;
+    t_fall = 0.0; holding = 1'b0; sampled = 1'b0;
+    voutp = 0.0; voutn = 0.0;
+  end
+
+  // The sample: the tracked plates at clk's fall, plus the test step of this hold.
+  always @(negedge clk) begin
+    if (TRACK_TAU_NS <= 0.0) begin
+      vcp = vinp; vcn = vinn;
+    end
+    x = (vcp - vcn) + vstep;
+    vf = transfer(x);
+    t_fall = $realtime;
+    sampled = 1'b1;
+  end
+
+  always @(posedge clk) begin
+    holding = 1'b0;
+    sampled = 1'b0;
+  end
+
+  // The time grid: tracking in track; in hold, the start, then the main pole (slew-limited) and the slow part.
+  always begin
+    #(TSTEP_NS);
+    if (clk === 1'b1) begin
+      vcp = track_step(vcp, vinp, vcmi);
+      vcn = track_step(vcn, vinn, vcmi);
+      vod = V_TRACK;
+    end else begin
+      if (sampled && !holding && $realtime >= t_fall + T_HOLD_NS - 1e-6) begin
+        holding = 1'b1;
+        vod = V_TRACK + KICK * x;
+        s = SLOW_FRAC * (vf - vod);
+        y = vod + s;
+      end else if (holding) begin : settle
+        real lin;
+        lin = (vf - y) * (1.0 - $exp(-TSTEP_NS / TAU_NS));   // the main pole's step
+        if (lin > SLEW_V_PER_NS * TSTEP_NS) lin = SLEW_V_PER_NS * TSTEP_NS;
+        if (lin < -SLEW_V_PER_NS * TSTEP_NS) lin = -SLEW_V_PER_NS * TSTEP_NS;
+        y = y + lin;
+        if (TAU2_NS > 0.0) s = s * $exp(-TSTEP_NS / TAU2_NS);
+        else s = 0.0;
+        vod = y - s;
+      end
+    end
+    voutp = vcmi + VOCM_MV * 1e-3 + vod / 2.0;
+    voutn = vcmi + VOCM_MV * 1e-3 - vod / 2.0;
+  end
+endmodule
