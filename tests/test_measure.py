@@ -869,3 +869,65 @@ def test_track_loop_that_rises_above_one_fails():
     t = 0.5 * (1 + 1j * f / 1e6) / (1 + 1j * f / 1e8)  # 0.5 at DC, 50 at high frequency
     with pytest.raises(gm.MeasureError, match="not above 1"):
         gm.margin_or_no_crossing(f, t)
+
+
+# ------------------------------------------------------------------ test_exit
+
+def exit_record(tdrop=373.3 * NS, disturb=None, test_rise=165 * NS, amp=0.19):
+    """The test_exit schedule: holds from 10 + 20k ns (P2 high 10.3-19.7 ns of each period), an input that
+    alternates +amp/-amp each cycle (odd cycles positive), held exactly; `disturb` {hold start ns: added volts}
+    spoils chosen holds."""
+    t = np.arange(0, 445 * NS, 0.02 * NS)
+    holds = [(20 * k * NS + 10.3 * NS, 20 * k * NS + 19.7 * NS) for k in range(22)]
+    od = np.zeros_like(t)
+    for k, (a, b) in enumerate(holds):
+        m = (t >= a) & (t <= b)
+        od[m] = (amp if k % 2 else -amp) + (disturb or {}).get(20 * k + 10, 0.0)
+    cols = {"v(test)": trapezoid(t, [(test_rise, tdrop)], VDD), "v(xth.p2)": trapezoid(t, holds, VDD),
+            "v(outp)": VCM + od / 2, "v(outn)": VCM - od / 2}
+    return t, cols
+
+
+def exit_figs(tmp_path, **kw):
+    t, cols = exit_record(**kw)
+    return gm.test_exit_figures(gm.load("test_exit", write(tmp_path / "test_exit.dat", t, cols)), VDD)
+
+
+def test_exit_clean_exit_reads_zero_and_the_drop_time(tmp_path):
+    f = exit_figs(tmp_path)
+    assert f["exit_err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert f["exit_drop_ns"] == pytest.approx(373.3, abs=0.05)
+
+
+@pytest.mark.parametrize("hold,err", [(390, 0.004), (430, -0.002), (410, 0.0015)])
+def test_exit_worst_of_the_three_holds_in_percent_of_full_scale(tmp_path, hold, err):
+    f = exit_figs(tmp_path, disturb={hold: err})
+    assert f["exit_err_pct"] == pytest.approx(abs(err) / 1.0 * 100, rel=1e-3)
+
+
+def test_exit_takes_the_larger_of_two_spoiled_holds_in_both_orders(tmp_path):
+    a = exit_figs(tmp_path, disturb={390: 0.001, 430: 0.003})["exit_err_pct"]
+    b = exit_figs(tmp_path, disturb={390: 0.003, 430: 0.001})["exit_err_pct"]
+    assert a == pytest.approx(0.3, rel=1e-3) and b == pytest.approx(0.3, rel=1e-3)
+
+
+def test_exit_reference_holds_count_too(tmp_path):
+    # a spoiled reference (the hold at 170 ns) shows as a difference as well
+    assert exit_figs(tmp_path, disturb={170: 0.002})["exit_err_pct"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_exit_test_dropped_outside_the_window_fails(tmp_path):
+    with pytest.raises(gm.MeasureError, match="TEST must"):
+        exit_figs(tmp_path, tdrop=395 * NS)
+
+
+def test_exit_without_signal_fails(tmp_path):
+    with pytest.raises(gm.MeasureError, match="no signal"):
+        exit_figs(tmp_path, amp=0.01)
+
+
+def test_exit_missing_column_fails(tmp_path):
+    t, cols = exit_record()
+    del cols["v(outn)"]
+    with pytest.raises(gm.MeasureError):
+        gm.load("test_exit", write(tmp_path / "test_exit.dat", t, cols))
