@@ -85,3 +85,12 @@ def test_empty_netlists_fails(tmp_path):
     os.remove(tmp_path / "run" / "netlists" / "guash_sampler.schematic.spice")
     with pytest.raises(rt.TableError, match="no netlists"):
         rt.table(str(tmp_path / "run"), "x", ROWS)
+
+
+def test_model_rtl_and_flow_rows_name_their_source_not_the_netlist():
+    assert rt.source_label("schematic", ["guash_core"], "sfdr").startswith("model")
+    assert rt.source_label("schematic", ["guash_core"], "model_match").startswith("model against extracted")
+    assert rt.source_label("schematic", ["guash_core"], "logic_reset") == "RTL"
+    assert rt.source_label("schematic", ["guash_core"], "flow_slack").startswith("routed")
+    # a transistor row keeps the netlist's label
+    assert rt.source_label("schematic", ["guash_core"], "settle") == "extracted guash_core; schematic rest"
