@@ -38,7 +38,7 @@ SPRE vpre xth.vctrl prs 0 presw
 + v(xth.qa) v(xth.qan) v(xth.qb) v(xth.qbn) v(xth.tsel) v(xth.selcm) v(xth.selsz) v(xth.kick) v(xth.tstep)
 + v(xth.strben) v(xth.p2) v(xth.p2e) v(xth.p1e) v(xth.xst.cks) v(xth.xst.cap) v(xth.xst.can) v(xth.xst.cbp)
 + v(xth.xst.cbn) v(xth.xsmp.da) v(xth.xsmp.db) v(xth.xst.xla.oxp) v(xth.xst.xla.oxn)
-+ v(xth.xst.xlb.oxp) v(xth.xst.xlb.oxn)
++ v(xth.xst.xlb.oxp) v(xth.xst.xlb.oxn) v(vthl) v(vthh) v(vcml) v(vcmh)
 .control
 tran 20p 600n
 set wr_singlescale
@@ -47,6 +47,6 @@ option numdgt=7
 wrdata selftest.dat v(test) v(done) v(pass) v(fail) v(xth.ckd) v(xth.vctrl) v(xth.strben) v(xth.p2) v(xth.p2e)
 + v(xth.p1e) v(xth.xst.cks) v(xth.xst.cap) v(xth.xst.can) v(xth.xst.cbp) v(xth.xst.cbn) v(xth.qa) v(xth.qan)
 + v(xth.qb) v(xth.qbn) v(outp) v(outn) v(xth.xsmp.da) v(xth.xsmp.db) v(xth.xst.xla.oxp) v(xth.xst.xla.oxn)
-+ v(xth.xst.xlb.oxp) v(xth.xst.xlb.oxn)
++ v(xth.xst.xlb.oxp) v(xth.xst.xlb.oxn) v(vthl) v(vthh) v(vcml) v(vcmh)
 .endc
 .end

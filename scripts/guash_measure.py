@@ -29,6 +29,8 @@ Definitions (the datasheet's):
             the strobe (positive = Q high); latch_resolve_ns = the slowest decision, CKS 50 % to |OXP - OXN| >
             VDD/2 (the StrongARM's precharged outputs) over the ten decisions; sample_err_mv = worst |CAP or CBN just before the strobe - its source
             8.5 ns into the hold| (VCTRL or OUTP; the cm hold's sources are bench references and are not read);
+            sample_diff_err_mv = the same for each latch's input difference against its sources' difference
+            (window, cm, kick, rec: what the latch decides on);
             held_step_mv = (OUTP - OUTN) at the size sample less that at the cm sample (the same held state
             without the step), step_vs_nominal_pct = its signed departure from 2*Ct*VDD/Cs;
             step_edge_after_p1e_ps = the earlier of DA's rise and DB's fall less P1E's fall before the size hold's
@@ -396,6 +398,31 @@ def resolve_time(t, q, qb, t_strobe, t_end, vdd):
     return float((tt[hit[0]] if len(hit) else t_end) - t_strobe)
 
 
+def sample_diff_err(d, strb, p2r, p2ef, cksr):
+    """Worst |latch input difference just before the strobe - the same difference of its live sources 8.5 ns into
+    the hold| over the window, cm, kick and rec judgements (the size judgement's offsets have no live source):
+    what the sampling does to what each latch decides on, in V."""
+    t = d["time"]
+    worst = 0.0
+    for name, ts in zip(JUDGEMENTS, strb):
+        if name == "size":
+            continue
+        t_hold = last_before(p2r, ts)
+        tb = first_after(cksr, first_after(p2ef, ts)) - 20e-12
+        live = t_hold + READ_NS * 1e-9
+        if name == "cm":
+            la = value_at(t, d["vcmh"], live) - value_at(t, d["outp"], live)
+            lb = value_at(t, d["outn"], live) - value_at(t, d["vcml"], live)
+        else:
+            vc = value_at(t, d["vctrl"], live)
+            la = vc - value_at(t, d["vthl"], live)
+            lb = value_at(t, d["vthh"], live) - vc
+        sa = value_at(t, d["cap"], tb) - value_at(t, d["can"], tb)
+        sb = value_at(t, d["cbp"], tb) - value_at(t, d["cbn"], tb)
+        worst = max(worst, abs(sa - la), abs(sb - lb))
+    return worst
+
+
 def judgement_figures(d, vdd, t_test):
     t = d["time"]
     strb = crossings(t, d["strben"], 0.5 * vdd, "rise")
@@ -426,6 +453,10 @@ def judgement_figures(d, vdd, t_test):
                 worst_samp = max(worst_samp, err)
     out["latch_resolve_ns"] = worst_res * 1e9
     out["sample_err_mv"] = worst_samp * 1e3
+    if all(k in d for k in OPTIONAL["selftest"]):
+        out["sample_diff_err_mv"] = sample_diff_err(d, strb, p2r, p2ef, cksr) * 1e3
+    else:
+        print("guash_measure selftest: no reference columns: sample_diff_err_mv not printed", file=sys.stderr)
     od = d["outp"] - d["outn"]
     step = value_at(t, od, samp["size"]) - value_at(t, od, samp["cm"])
     out["held_step_mv"] = step * 1e3
@@ -627,7 +658,8 @@ COLUMNS = {
                  "can": "v(xth.xst.can)", "cbp": "v(xth.xst.cbp)", "cbn": "v(xth.xst.cbn)", "qa": "v(xth.qa)",
                  "qan": "v(xth.qan)", "qb": "v(xth.qb)", "qbn": "v(xth.qbn)", "outp": "v(outp)", "outn": "v(outn)",
                  "da": "v(xth.xsmp.da)", "db": "v(xth.xsmp.db)", "oxpa": "v(xth.xst.xla.oxp)",
-                 "oxna": "v(xth.xst.xla.oxn)", "oxpb": "v(xth.xst.xlb.oxp)", "oxnb": "v(xth.xst.xlb.oxn)"},
+                 "oxna": "v(xth.xst.xla.oxn)", "oxpb": "v(xth.xst.xlb.oxp)", "oxnb": "v(xth.xst.xlb.oxn)",
+                 "vthl": "v(vthl)", "vthh": "v(vthh)", "vcml": "v(vcml)", "vcmh": "v(vcmh)"},
     "offset": {"p2": "v(xth.p2)", "outp": "v(outp)", "outn": "v(outn)", "vctrl": "v(xth.vctrl)"},
     "test_exit": {"test": "v(test)", "p2": "v(xth.p2)", "outp": "v(outp)", "outn": "v(outn)"},
     "ac": {f"{k}_{part}": f"{'real' if part == 're' else 'imag'}({k})"
@@ -636,8 +668,19 @@ COLUMNS = {
 }
 
 
+# Columns a record may lack: the figures that read them are then left out (a deck of an earlier form).
+OPTIONAL = {"selftest": ("vthl", "vthh", "vcml", "vcmh")}
+
+
 def load(bench, path):
-    cols = COLUMNS[bench]
+    cols = dict(COLUMNS[bench])
+    header = []
+    if os.path.isfile(path):
+        with open(path) as f:
+            header = [h.lower() for h in f.readline().split()]
+    for key in OPTIONAL.get(bench, ()):
+        if cols[key].lower() not in header:
+            del cols[key]
     raw = read_wrdata(path, list(cols.values()))
     d = {"time": raw["time"]}
     for key, col in cols.items():

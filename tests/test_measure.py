@@ -369,6 +369,8 @@ def selftest_record(done_edge=10, pass_high=True, done=True, vctrl=None, test_ri
         "v(xth.xsmp.db)": VDD - trapezoid(t, db_w, VDD),
         "v(xth.xst.xla.oxp)": ox["oxpa"], "v(xth.xst.xla.oxn)": ox["oxna"],
         "v(xth.xst.xlb.oxp)": ox["oxpb"], "v(xth.xst.xlb.oxn)": ox["oxnb"],
+        "v(vthl)": np.full_like(t, VTHL), "v(vthh)": np.full_like(t, VTHH),
+        "v(vcml)": np.full_like(t, VCML), "v(vcmh)": np.full_like(t, VCMH),
     }
     return t, cols
 
@@ -446,7 +448,7 @@ def vctrl_live(name):
 
 def judgement_names():
     names = [f"{j}_{x}_mv" for j in gm.JUDGEMENTS for x in "ab"]
-    return names + ["latch_resolve_ns", "sample_err_mv", "held_step_mv", "size_low_edge_pct", "size_high_edge_pct",
+    return names + ["latch_resolve_ns", "sample_err_mv", "sample_diff_err_mv", "held_step_mv", "size_low_edge_pct", "size_high_edge_pct",
                     "step_vs_nominal_pct", "step_edge_after_p1e_ps", "kick_vctrl_mv", "rec_vctrl_mv"]
 
 
@@ -931,3 +933,33 @@ def test_exit_missing_column_fails(tmp_path):
     del cols["v(outn)"]
     with pytest.raises(gm.MeasureError):
         gm.load("test_exit", write(tmp_path / "test_exit.dat", t, cols))
+
+
+def test_selftest_sample_diff_err_is_the_worst_error_of_the_judged_differences(tmp_path):
+    # window, kick and rec carry known sampling errors on CAP (latch A) and CBN (latch B); the cm judgement's
+    # sampled differences equal their live ones; the size judgement is left out
+    f = gm.selftest_figures(gm.load("selftest", write_selftest(tmp_path)), VDD)
+    want = max(abs(v) for (n, _), v in SAMPLE_ERR.items() if n in ("win", "kick", "rec"))
+    assert f["sample_diff_err_mv"] == pytest.approx(want * 1e3, rel=1e-3)
+
+
+def test_selftest_sample_diff_err_sees_an_error_in_both_orders(tmp_path):
+    a = gm.selftest_figures(gm.load("selftest", write_selftest(tmp_path, sample_err={("win", "a"): 0.05})), VDD)
+    b = gm.selftest_figures(gm.load("selftest", write_selftest(tmp_path, sample_err={("rec", "b"): -0.05})), VDD)
+    assert a["sample_diff_err_mv"] == pytest.approx(50, rel=1e-3)
+    assert b["sample_diff_err_mv"] == pytest.approx(50, rel=1e-3)
+
+
+def test_selftest_record_without_reference_columns_leaves_only_sample_diff_err_out(tmp_path):
+    t, cols = selftest_record()
+    for c in ("v(vthl)", "v(vthh)", "v(vcml)", "v(vcmh)"):
+        del cols[c]
+    f = gm.selftest_figures(gm.load("selftest", write(tmp_path / "selftest.dat", t, cols)), VDD)
+    assert "sample_diff_err_mv" not in f and f["pass_ok"] == 1 and "sample_err_mv" in f
+
+
+def test_selftest_record_without_a_required_column_fails(tmp_path):
+    t, cols = selftest_record()
+    del cols["v(xth.xst.cbp)"]
+    with pytest.raises(gm.MeasureError):
+        gm.load("selftest", write(tmp_path / "selftest.dat", t, cols))
