@@ -22,7 +22,7 @@ mode (a StrongARM with an n input pair decides slowly below 0.6 V at ss_cold). T
 CBN) sits on the same reference through an equal TG for the whole size mode, so at the strobe both inputs of a latch
 see the same lower-plate impedance and the kickback moves them alike. A positive step above the low edge and below
 the high edge passes; an inverted, missing or half-sized step fails A, a step too large fails B.
-KICK (the recovery test): MP_KICK pulls VCTRL to VDD for the cycle KICK is high; the loop must bring it back.} -900 -1300 0 0 0.22 0.22 {}
+KICK (the recovery test): MP_KICK1/2 pull VCTRL to VDD for the cycle KICK is high; the loop must bring it back.} -900 -1300 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -880 -840 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -880 -820 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -880 -800 0 0 {name=p3 lab=VCTRL}
@@ -329,216 +329,223 @@ C {devices/lab_pin.sym} 330 70 0 0 {name=l221 lab=KICKB}
 C {devices/lab_pin.sym} 330 130 0 0 {name=l222 lab=VSS}
 C {devices/lab_pin.sym} 290 100 0 0 {name=l223 lab=KICK}
 C {devices/lab_pin.sym} 330 100 0 0 {name=l224 lab=VSS}
-T {MP_KICK 2/0.15: pulls VCTRL (about 0.2 pF of VCR gate) to VDD within about 1 ns; off (gate at VDD) in every
-other cycle, where its leakage into the floating VCTRL is negligible against the loop's charge sharing.} 700 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MP_KICK W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MP_KICK1, MP_KICK2: two 2/0.5 um p devices in series pull VCTRL (about 0.25 pF of VCR gate and CMFB) to VDD in
+about 2 ns. Off (gates at VDD) in every other cycle, where VCTRL floats through each hold: a single 2/0.15 device
+leaked about 60 nA into it at 125 C (VCTRL rose 13 mV in a 51 ns hold at ff_hot, and ac's op check failed); the
+stack and the longer channel cut that leakage by orders of magnitude.} 700 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MP_KICK1 W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l225 lab=VDD}
-C {devices/lab_pin.sym} 720 130 0 0 {name=l226 lab=VCTRL}
+C {devices/lab_pin.sym} 720 130 0 0 {name=l226 lab=KX}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l227 lab=KICKB}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l228 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 830 100 0 0 {name=MP_KICK2 W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 850 70 0 0 {name=l229 lab=KX}
+C {devices/lab_pin.sym} 850 130 0 0 {name=l230 lab=VCTRL}
+C {devices/lab_pin.sym} 810 100 0 0 {name=l231 lab=KICKB}
+C {devices/lab_pin.sym} 850 100 0 0 {name=l232 lab=VDD}
 T {Sampling TGs: 2/0.15 n lvt + 4/0.35 p lvt (0.5/0.15 + 1/0.35 from VCTRL, for little charge on it). Both devices lvt:
 with a regular p device the TG from OUTP (0.96 V) barely conducted at ss_cold and CAP ended 90 mV short of it.
 Latch A inputs CAP, CAN; latch B inputs CBP, CBN.} -600 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 350 0 0 {name=MN_A_W W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -580 320 0 0 {name=l229 lab=VCTRL}
-C {devices/lab_pin.sym} -580 380 0 0 {name=l230 lab=CAP}
-C {devices/lab_pin.sym} -620 350 0 0 {name=l231 lab=SW}
-C {devices/lab_pin.sym} -580 350 0 0 {name=l232 lab=VSS}
+C {devices/lab_pin.sym} -580 320 0 0 {name=l233 lab=VCTRL}
+C {devices/lab_pin.sym} -580 380 0 0 {name=l234 lab=CAP}
+C {devices/lab_pin.sym} -620 350 0 0 {name=l235 lab=SW}
+C {devices/lab_pin.sym} -580 350 0 0 {name=l236 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -470 350 0 0 {name=MP_A_W W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -450 320 0 0 {name=l233 lab=VCTRL}
-C {devices/lab_pin.sym} -450 380 0 0 {name=l234 lab=CAP}
-C {devices/lab_pin.sym} -490 350 0 0 {name=l235 lab=SWB}
-C {devices/lab_pin.sym} -450 350 0 0 {name=l236 lab=VDD}
+C {devices/lab_pin.sym} -450 320 0 0 {name=l237 lab=VCTRL}
+C {devices/lab_pin.sym} -450 380 0 0 {name=l238 lab=CAP}
+C {devices/lab_pin.sym} -490 350 0 0 {name=l239 lab=SWB}
+C {devices/lab_pin.sym} -450 350 0 0 {name=l240 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -340 350 0 0 {name=MN_A_C W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -320 320 0 0 {name=l237 lab=VCMH}
-C {devices/lab_pin.sym} -320 380 0 0 {name=l238 lab=CAP}
-C {devices/lab_pin.sym} -360 350 0 0 {name=l239 lab=SC}
-C {devices/lab_pin.sym} -320 350 0 0 {name=l240 lab=VSS}
+C {devices/lab_pin.sym} -320 320 0 0 {name=l241 lab=VCMH}
+C {devices/lab_pin.sym} -320 380 0 0 {name=l242 lab=CAP}
+C {devices/lab_pin.sym} -360 350 0 0 {name=l243 lab=SC}
+C {devices/lab_pin.sym} -320 350 0 0 {name=l244 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -210 350 0 0 {name=MP_A_C W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -190 320 0 0 {name=l241 lab=VCMH}
-C {devices/lab_pin.sym} -190 380 0 0 {name=l242 lab=CAP}
-C {devices/lab_pin.sym} -230 350 0 0 {name=l243 lab=SCB}
-C {devices/lab_pin.sym} -190 350 0 0 {name=l244 lab=VDD}
+C {devices/lab_pin.sym} -190 320 0 0 {name=l245 lab=VCMH}
+C {devices/lab_pin.sym} -190 380 0 0 {name=l246 lab=CAP}
+C {devices/lab_pin.sym} -230 350 0 0 {name=l247 lab=SCB}
+C {devices/lab_pin.sym} -190 350 0 0 {name=l248 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -80 350 0 0 {name=MN_A_S W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -60 320 0 0 {name=l245 lab=OUTP}
-C {devices/lab_pin.sym} -60 380 0 0 {name=l246 lab=CAP}
-C {devices/lab_pin.sym} -100 350 0 0 {name=l247 lab=SS}
-C {devices/lab_pin.sym} -60 350 0 0 {name=l248 lab=VSS}
+C {devices/lab_pin.sym} -60 320 0 0 {name=l249 lab=OUTP}
+C {devices/lab_pin.sym} -60 380 0 0 {name=l250 lab=CAP}
+C {devices/lab_pin.sym} -100 350 0 0 {name=l251 lab=SS}
+C {devices/lab_pin.sym} -60 350 0 0 {name=l252 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 350 0 0 {name=MP_A_S W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 70 320 0 0 {name=l249 lab=OUTP}
-C {devices/lab_pin.sym} 70 380 0 0 {name=l250 lab=CAP}
-C {devices/lab_pin.sym} 30 350 0 0 {name=l251 lab=SSB}
-C {devices/lab_pin.sym} 70 350 0 0 {name=l252 lab=VDD}
+C {devices/lab_pin.sym} 70 320 0 0 {name=l253 lab=OUTP}
+C {devices/lab_pin.sym} 70 380 0 0 {name=l254 lab=CAP}
+C {devices/lab_pin.sym} 30 350 0 0 {name=l255 lab=SSB}
+C {devices/lab_pin.sym} 70 350 0 0 {name=l256 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 350 0 0 {name=MN_AN_W W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 200 320 0 0 {name=l253 lab=VTHL}
-C {devices/lab_pin.sym} 200 380 0 0 {name=l254 lab=CAN}
-C {devices/lab_pin.sym} 160 350 0 0 {name=l255 lab=SW}
-C {devices/lab_pin.sym} 200 350 0 0 {name=l256 lab=VSS}
+C {devices/lab_pin.sym} 200 320 0 0 {name=l257 lab=VTHL}
+C {devices/lab_pin.sym} 200 380 0 0 {name=l258 lab=CAN}
+C {devices/lab_pin.sym} 160 350 0 0 {name=l259 lab=SW}
+C {devices/lab_pin.sym} 200 350 0 0 {name=l260 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 310 350 0 0 {name=MP_AN_W W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 330 320 0 0 {name=l257 lab=VTHL}
-C {devices/lab_pin.sym} 330 380 0 0 {name=l258 lab=CAN}
-C {devices/lab_pin.sym} 290 350 0 0 {name=l259 lab=SWB}
-C {devices/lab_pin.sym} 330 350 0 0 {name=l260 lab=VDD}
+C {devices/lab_pin.sym} 330 320 0 0 {name=l261 lab=VTHL}
+C {devices/lab_pin.sym} 330 380 0 0 {name=l262 lab=CAN}
+C {devices/lab_pin.sym} 290 350 0 0 {name=l263 lab=SWB}
+C {devices/lab_pin.sym} 330 350 0 0 {name=l264 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 350 0 0 {name=MN_AN_C W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 460 320 0 0 {name=l261 lab=OUTP}
-C {devices/lab_pin.sym} 460 380 0 0 {name=l262 lab=CAN}
-C {devices/lab_pin.sym} 420 350 0 0 {name=l263 lab=SC}
-C {devices/lab_pin.sym} 460 350 0 0 {name=l264 lab=VSS}
+C {devices/lab_pin.sym} 460 320 0 0 {name=l265 lab=OUTP}
+C {devices/lab_pin.sym} 460 380 0 0 {name=l266 lab=CAN}
+C {devices/lab_pin.sym} 420 350 0 0 {name=l267 lab=SC}
+C {devices/lab_pin.sym} 460 350 0 0 {name=l268 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 570 350 0 0 {name=MP_AN_C W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 590 320 0 0 {name=l265 lab=OUTP}
-C {devices/lab_pin.sym} 590 380 0 0 {name=l266 lab=CAN}
-C {devices/lab_pin.sym} 550 350 0 0 {name=l267 lab=SCB}
-C {devices/lab_pin.sym} 590 350 0 0 {name=l268 lab=VDD}
+C {devices/lab_pin.sym} 590 320 0 0 {name=l269 lab=OUTP}
+C {devices/lab_pin.sym} 590 380 0 0 {name=l270 lab=CAN}
+C {devices/lab_pin.sym} 550 350 0 0 {name=l271 lab=SCB}
+C {devices/lab_pin.sym} 590 350 0 0 {name=l272 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 350 0 0 {name=MN_AN_S W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 320 0 0 {name=l269 lab=OUTN}
-C {devices/lab_pin.sym} 720 380 0 0 {name=l270 lab=CAN}
-C {devices/lab_pin.sym} 680 350 0 0 {name=l271 lab=SS}
-C {devices/lab_pin.sym} 720 350 0 0 {name=l272 lab=VSS}
+C {devices/lab_pin.sym} 720 320 0 0 {name=l273 lab=OUTN}
+C {devices/lab_pin.sym} 720 380 0 0 {name=l274 lab=CAN}
+C {devices/lab_pin.sym} 680 350 0 0 {name=l275 lab=SS}
+C {devices/lab_pin.sym} 720 350 0 0 {name=l276 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 830 350 0 0 {name=MP_AN_S W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 850 320 0 0 {name=l273 lab=OUTN}
-C {devices/lab_pin.sym} 850 380 0 0 {name=l274 lab=CAN}
-C {devices/lab_pin.sym} 810 350 0 0 {name=l275 lab=SSB}
-C {devices/lab_pin.sym} 850 350 0 0 {name=l276 lab=VDD}
+C {devices/lab_pin.sym} 850 320 0 0 {name=l277 lab=OUTN}
+C {devices/lab_pin.sym} 850 380 0 0 {name=l278 lab=CAN}
+C {devices/lab_pin.sym} 810 350 0 0 {name=l279 lab=SSB}
+C {devices/lab_pin.sym} 850 350 0 0 {name=l280 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 500 0 0 {name=MN_BP_W W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -580 470 0 0 {name=l277 lab=VTHH}
-C {devices/lab_pin.sym} -580 530 0 0 {name=l278 lab=CBP}
-C {devices/lab_pin.sym} -620 500 0 0 {name=l279 lab=SW}
-C {devices/lab_pin.sym} -580 500 0 0 {name=l280 lab=VSS}
+C {devices/lab_pin.sym} -580 470 0 0 {name=l281 lab=VTHH}
+C {devices/lab_pin.sym} -580 530 0 0 {name=l282 lab=CBP}
+C {devices/lab_pin.sym} -620 500 0 0 {name=l283 lab=SW}
+C {devices/lab_pin.sym} -580 500 0 0 {name=l284 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -470 500 0 0 {name=MP_BP_W W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -450 470 0 0 {name=l281 lab=VTHH}
-C {devices/lab_pin.sym} -450 530 0 0 {name=l282 lab=CBP}
-C {devices/lab_pin.sym} -490 500 0 0 {name=l283 lab=SWB}
-C {devices/lab_pin.sym} -450 500 0 0 {name=l284 lab=VDD}
+C {devices/lab_pin.sym} -450 470 0 0 {name=l285 lab=VTHH}
+C {devices/lab_pin.sym} -450 530 0 0 {name=l286 lab=CBP}
+C {devices/lab_pin.sym} -490 500 0 0 {name=l287 lab=SWB}
+C {devices/lab_pin.sym} -450 500 0 0 {name=l288 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -340 500 0 0 {name=MN_BP_X W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -320 470 0 0 {name=l285 lab=OUTN}
-C {devices/lab_pin.sym} -320 530 0 0 {name=l286 lab=CBP}
-C {devices/lab_pin.sym} -360 500 0 0 {name=l287 lab=SX}
-C {devices/lab_pin.sym} -320 500 0 0 {name=l288 lab=VSS}
+C {devices/lab_pin.sym} -320 470 0 0 {name=l289 lab=OUTN}
+C {devices/lab_pin.sym} -320 530 0 0 {name=l290 lab=CBP}
+C {devices/lab_pin.sym} -360 500 0 0 {name=l291 lab=SX}
+C {devices/lab_pin.sym} -320 500 0 0 {name=l292 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -210 500 0 0 {name=MP_BP_X W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -190 470 0 0 {name=l289 lab=OUTN}
-C {devices/lab_pin.sym} -190 530 0 0 {name=l290 lab=CBP}
-C {devices/lab_pin.sym} -230 500 0 0 {name=l291 lab=SXB}
-C {devices/lab_pin.sym} -190 500 0 0 {name=l292 lab=VDD}
+C {devices/lab_pin.sym} -190 470 0 0 {name=l293 lab=OUTN}
+C {devices/lab_pin.sym} -190 530 0 0 {name=l294 lab=CBP}
+C {devices/lab_pin.sym} -230 500 0 0 {name=l295 lab=SXB}
+C {devices/lab_pin.sym} -190 500 0 0 {name=l296 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -80 500 0 0 {name=MN_BN_W W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -60 470 0 0 {name=l293 lab=VCTRL}
-C {devices/lab_pin.sym} -60 530 0 0 {name=l294 lab=CBN}
-C {devices/lab_pin.sym} -100 500 0 0 {name=l295 lab=SW}
-C {devices/lab_pin.sym} -60 500 0 0 {name=l296 lab=VSS}
+C {devices/lab_pin.sym} -60 470 0 0 {name=l297 lab=VCTRL}
+C {devices/lab_pin.sym} -60 530 0 0 {name=l298 lab=CBN}
+C {devices/lab_pin.sym} -100 500 0 0 {name=l299 lab=SW}
+C {devices/lab_pin.sym} -60 500 0 0 {name=l300 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 500 0 0 {name=MP_BN_W W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 70 470 0 0 {name=l297 lab=VCTRL}
-C {devices/lab_pin.sym} 70 530 0 0 {name=l298 lab=CBN}
-C {devices/lab_pin.sym} 30 500 0 0 {name=l299 lab=SWB}
-C {devices/lab_pin.sym} 70 500 0 0 {name=l300 lab=VDD}
+C {devices/lab_pin.sym} 70 470 0 0 {name=l301 lab=VCTRL}
+C {devices/lab_pin.sym} 70 530 0 0 {name=l302 lab=CBN}
+C {devices/lab_pin.sym} 30 500 0 0 {name=l303 lab=SWB}
+C {devices/lab_pin.sym} 70 500 0 0 {name=l304 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 500 0 0 {name=MN_BN_C W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 200 470 0 0 {name=l301 lab=VCML}
-C {devices/lab_pin.sym} 200 530 0 0 {name=l302 lab=CBN}
-C {devices/lab_pin.sym} 160 500 0 0 {name=l303 lab=SC}
-C {devices/lab_pin.sym} 200 500 0 0 {name=l304 lab=VSS}
+C {devices/lab_pin.sym} 200 470 0 0 {name=l305 lab=VCML}
+C {devices/lab_pin.sym} 200 530 0 0 {name=l306 lab=CBN}
+C {devices/lab_pin.sym} 160 500 0 0 {name=l307 lab=SC}
+C {devices/lab_pin.sym} 200 500 0 0 {name=l308 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 310 500 0 0 {name=MP_BN_C W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 330 470 0 0 {name=l305 lab=VCML}
-C {devices/lab_pin.sym} 330 530 0 0 {name=l306 lab=CBN}
-C {devices/lab_pin.sym} 290 500 0 0 {name=l307 lab=SCB}
-C {devices/lab_pin.sym} 330 500 0 0 {name=l308 lab=VDD}
+C {devices/lab_pin.sym} 330 470 0 0 {name=l309 lab=VCML}
+C {devices/lab_pin.sym} 330 530 0 0 {name=l310 lab=CBN}
+C {devices/lab_pin.sym} 290 500 0 0 {name=l311 lab=SCB}
+C {devices/lab_pin.sym} 330 500 0 0 {name=l312 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 500 0 0 {name=MN_BN_S W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 460 470 0 0 {name=l309 lab=OUTP}
-C {devices/lab_pin.sym} 460 530 0 0 {name=l310 lab=CBN}
-C {devices/lab_pin.sym} 420 500 0 0 {name=l311 lab=SS}
-C {devices/lab_pin.sym} 460 500 0 0 {name=l312 lab=VSS}
+C {devices/lab_pin.sym} 460 470 0 0 {name=l313 lab=OUTP}
+C {devices/lab_pin.sym} 460 530 0 0 {name=l314 lab=CBN}
+C {devices/lab_pin.sym} 420 500 0 0 {name=l315 lab=SS}
+C {devices/lab_pin.sym} 460 500 0 0 {name=l316 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 570 500 0 0 {name=MP_BN_S W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 590 470 0 0 {name=l313 lab=OUTP}
-C {devices/lab_pin.sym} 590 530 0 0 {name=l314 lab=CBN}
-C {devices/lab_pin.sym} 550 500 0 0 {name=l315 lab=SSB}
-C {devices/lab_pin.sym} 590 500 0 0 {name=l316 lab=VDD}
+C {devices/lab_pin.sym} 590 470 0 0 {name=l317 lab=OUTP}
+C {devices/lab_pin.sym} 590 530 0 0 {name=l318 lab=CBN}
+C {devices/lab_pin.sym} 550 500 0 0 {name=l319 lab=SSB}
+C {devices/lab_pin.sym} 590 500 0 0 {name=l320 lab=VDD}
 T {Lower plates, each on VSS through a 4/0.15 n or on its reference through a 4/0.15 n lvt + 4/0.15 p TG (about
 0.4 kohm: the kickback moves them by a few mV): BA (under CAP) and BB (under CBN) on VSZL / VSZH for the whole size
 mode (SELSZ), the plain input's plate; BAN (under CAN) and BBP (under CBP) on VSS during the sample and on VSZL /
 VSZH after it (SHD), the shifted input's plate. In the window and common-mode modes every plate sits on VSS.} -600 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 700 0 0 {name=MN_BA0 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -580 670 0 0 {name=l317 lab=BA}
-C {devices/lab_pin.sym} -580 730 0 0 {name=l318 lab=VSS}
-C {devices/lab_pin.sym} -620 700 0 0 {name=l319 lab=SZB}
-C {devices/lab_pin.sym} -580 700 0 0 {name=l320 lab=VSS}
+C {devices/lab_pin.sym} -580 670 0 0 {name=l321 lab=BA}
+C {devices/lab_pin.sym} -580 730 0 0 {name=l322 lab=VSS}
+C {devices/lab_pin.sym} -620 700 0 0 {name=l323 lab=SZB}
+C {devices/lab_pin.sym} -580 700 0 0 {name=l324 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -470 700 0 0 {name=MN_BA1 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -450 670 0 0 {name=l321 lab=VSZL}
-C {devices/lab_pin.sym} -450 730 0 0 {name=l322 lab=BA}
-C {devices/lab_pin.sym} -490 700 0 0 {name=l323 lab=SELSZ}
-C {devices/lab_pin.sym} -450 700 0 0 {name=l324 lab=VSS}
+C {devices/lab_pin.sym} -450 670 0 0 {name=l325 lab=VSZL}
+C {devices/lab_pin.sym} -450 730 0 0 {name=l326 lab=BA}
+C {devices/lab_pin.sym} -490 700 0 0 {name=l327 lab=SELSZ}
+C {devices/lab_pin.sym} -450 700 0 0 {name=l328 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -340 700 0 0 {name=MP_BA1 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -320 670 0 0 {name=l325 lab=VSZL}
-C {devices/lab_pin.sym} -320 730 0 0 {name=l326 lab=BA}
-C {devices/lab_pin.sym} -360 700 0 0 {name=l327 lab=SZB}
-C {devices/lab_pin.sym} -320 700 0 0 {name=l328 lab=VDD}
+C {devices/lab_pin.sym} -320 670 0 0 {name=l329 lab=VSZL}
+C {devices/lab_pin.sym} -320 730 0 0 {name=l330 lab=BA}
+C {devices/lab_pin.sym} -360 700 0 0 {name=l331 lab=SZB}
+C {devices/lab_pin.sym} -320 700 0 0 {name=l332 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -210 700 0 0 {name=MN_BAN0 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -190 670 0 0 {name=l329 lab=BAN}
-C {devices/lab_pin.sym} -190 730 0 0 {name=l330 lab=VSS}
-C {devices/lab_pin.sym} -230 700 0 0 {name=l331 lab=SHDB}
-C {devices/lab_pin.sym} -190 700 0 0 {name=l332 lab=VSS}
+C {devices/lab_pin.sym} -190 670 0 0 {name=l333 lab=BAN}
+C {devices/lab_pin.sym} -190 730 0 0 {name=l334 lab=VSS}
+C {devices/lab_pin.sym} -230 700 0 0 {name=l335 lab=SHDB}
+C {devices/lab_pin.sym} -190 700 0 0 {name=l336 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -80 700 0 0 {name=MN_BAN1 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -60 670 0 0 {name=l333 lab=VSZL}
-C {devices/lab_pin.sym} -60 730 0 0 {name=l334 lab=BAN}
-C {devices/lab_pin.sym} -100 700 0 0 {name=l335 lab=SHD}
-C {devices/lab_pin.sym} -60 700 0 0 {name=l336 lab=VSS}
+C {devices/lab_pin.sym} -60 670 0 0 {name=l337 lab=VSZL}
+C {devices/lab_pin.sym} -60 730 0 0 {name=l338 lab=BAN}
+C {devices/lab_pin.sym} -100 700 0 0 {name=l339 lab=SHD}
+C {devices/lab_pin.sym} -60 700 0 0 {name=l340 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 50 700 0 0 {name=MP_BAN1 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 70 670 0 0 {name=l337 lab=VSZL}
-C {devices/lab_pin.sym} 70 730 0 0 {name=l338 lab=BAN}
-C {devices/lab_pin.sym} 30 700 0 0 {name=l339 lab=SHDB}
-C {devices/lab_pin.sym} 70 700 0 0 {name=l340 lab=VDD}
+C {devices/lab_pin.sym} 70 670 0 0 {name=l341 lab=VSZL}
+C {devices/lab_pin.sym} 70 730 0 0 {name=l342 lab=BAN}
+C {devices/lab_pin.sym} 30 700 0 0 {name=l343 lab=SHDB}
+C {devices/lab_pin.sym} 70 700 0 0 {name=l344 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -600 800 0 0 {name=MN_BB0 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -580 770 0 0 {name=l341 lab=BB}
-C {devices/lab_pin.sym} -580 830 0 0 {name=l342 lab=VSS}
-C {devices/lab_pin.sym} -620 800 0 0 {name=l343 lab=SZB}
-C {devices/lab_pin.sym} -580 800 0 0 {name=l344 lab=VSS}
+C {devices/lab_pin.sym} -580 770 0 0 {name=l345 lab=BB}
+C {devices/lab_pin.sym} -580 830 0 0 {name=l346 lab=VSS}
+C {devices/lab_pin.sym} -620 800 0 0 {name=l347 lab=SZB}
+C {devices/lab_pin.sym} -580 800 0 0 {name=l348 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -470 800 0 0 {name=MN_BB1 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -450 770 0 0 {name=l345 lab=VSZH}
-C {devices/lab_pin.sym} -450 830 0 0 {name=l346 lab=BB}
-C {devices/lab_pin.sym} -490 800 0 0 {name=l347 lab=SELSZ}
-C {devices/lab_pin.sym} -450 800 0 0 {name=l348 lab=VSS}
+C {devices/lab_pin.sym} -450 770 0 0 {name=l349 lab=VSZH}
+C {devices/lab_pin.sym} -450 830 0 0 {name=l350 lab=BB}
+C {devices/lab_pin.sym} -490 800 0 0 {name=l351 lab=SELSZ}
+C {devices/lab_pin.sym} -450 800 0 0 {name=l352 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -340 800 0 0 {name=MP_BB1 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -320 770 0 0 {name=l349 lab=VSZH}
-C {devices/lab_pin.sym} -320 830 0 0 {name=l350 lab=BB}
-C {devices/lab_pin.sym} -360 800 0 0 {name=l351 lab=SZB}
-C {devices/lab_pin.sym} -320 800 0 0 {name=l352 lab=VDD}
+C {devices/lab_pin.sym} -320 770 0 0 {name=l353 lab=VSZH}
+C {devices/lab_pin.sym} -320 830 0 0 {name=l354 lab=BB}
+C {devices/lab_pin.sym} -360 800 0 0 {name=l355 lab=SZB}
+C {devices/lab_pin.sym} -320 800 0 0 {name=l356 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -210 800 0 0 {name=MN_BBP0 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -190 770 0 0 {name=l353 lab=BBP}
-C {devices/lab_pin.sym} -190 830 0 0 {name=l354 lab=VSS}
-C {devices/lab_pin.sym} -230 800 0 0 {name=l355 lab=SHDB}
-C {devices/lab_pin.sym} -190 800 0 0 {name=l356 lab=VSS}
+C {devices/lab_pin.sym} -190 770 0 0 {name=l357 lab=BBP}
+C {devices/lab_pin.sym} -190 830 0 0 {name=l358 lab=VSS}
+C {devices/lab_pin.sym} -230 800 0 0 {name=l359 lab=SHDB}
+C {devices/lab_pin.sym} -190 800 0 0 {name=l360 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -80 800 0 0 {name=MN_BBP1 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -60 770 0 0 {name=l357 lab=VSZH}
-C {devices/lab_pin.sym} -60 830 0 0 {name=l358 lab=BBP}
-C {devices/lab_pin.sym} -100 800 0 0 {name=l359 lab=SHD}
-C {devices/lab_pin.sym} -60 800 0 0 {name=l360 lab=VSS}
+C {devices/lab_pin.sym} -60 770 0 0 {name=l361 lab=VSZH}
+C {devices/lab_pin.sym} -60 830 0 0 {name=l362 lab=BBP}
+C {devices/lab_pin.sym} -100 800 0 0 {name=l363 lab=SHD}
+C {devices/lab_pin.sym} -60 800 0 0 {name=l364 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 50 800 0 0 {name=MP_BBP1 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 70 770 0 0 {name=l361 lab=VSZH}
-C {devices/lab_pin.sym} 70 830 0 0 {name=l362 lab=BBP}
-C {devices/lab_pin.sym} 30 800 0 0 {name=l363 lab=SHDB}
-C {devices/lab_pin.sym} 70 800 0 0 {name=l364 lab=VDD}
+C {devices/lab_pin.sym} 70 770 0 0 {name=l365 lab=VSZH}
+C {devices/lab_pin.sym} 70 830 0 0 {name=l366 lab=BBP}
+C {devices/lab_pin.sym} 30 800 0 0 {name=l367 lab=SHDB}
+C {devices/lab_pin.sym} 70 800 0 0 {name=l368 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 900 0 0 {name=XCAP W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} -600 870 0 0 {name=l365 lab=CAP}
-C {devices/lab_pin.sym} -600 930 0 0 {name=l366 lab=BA}
+C {devices/lab_pin.sym} -600 870 0 0 {name=l369 lab=CAP}
+C {devices/lab_pin.sym} -600 930 0 0 {name=l370 lab=BA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -470 900 0 0 {name=XCAN W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} -470 870 0 0 {name=l367 lab=CAN}
-C {devices/lab_pin.sym} -470 930 0 0 {name=l368 lab=BAN}
+C {devices/lab_pin.sym} -470 870 0 0 {name=l371 lab=CAN}
+C {devices/lab_pin.sym} -470 930 0 0 {name=l372 lab=BAN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -340 900 0 0 {name=XCBP W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} -340 870 0 0 {name=l369 lab=CBP}
-C {devices/lab_pin.sym} -340 930 0 0 {name=l370 lab=BBP}
+C {devices/lab_pin.sym} -340 870 0 0 {name=l373 lab=CBP}
+C {devices/lab_pin.sym} -340 930 0 0 {name=l374 lab=BBP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -210 900 0 0 {name=XCBN W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} -210 870 0 0 {name=l371 lab=CBN}
-C {devices/lab_pin.sym} -210 930 0 0 {name=l372 lab=BB}
+C {devices/lab_pin.sym} -210 870 0 0 {name=l375 lab=CBN}
+C {devices/lab_pin.sym} -210 930 0 0 {name=l376 lab=BB}
 T {Latch A (window low edge, CM high edge, size low edge) and latch B (window high edge, CM low edge, size high edge): guash_latch.} -600 1000 0 0 0.2 0.2 {}
 C {guash_latch.sym} 0 1150 0 0 {name=LA}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l373 lab=VDD}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l374 lab=VSS}
-C {devices/lab_pin.sym} -80 1110 0 0 {name=l375 lab=CKS}
-C {devices/lab_pin.sym} -80 1150 0 0 {name=l376 lab=CAP}
-C {devices/lab_pin.sym} -80 1190 0 0 {name=l377 lab=CAN}
-C {devices/lab_pin.sym} 80 1130 0 0 {name=l378 lab=QA}
-C {devices/lab_pin.sym} 80 1170 0 0 {name=l379 lab=QAN}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l377 lab=VDD}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l378 lab=VSS}
+C {devices/lab_pin.sym} -80 1110 0 0 {name=l379 lab=CKS}
+C {devices/lab_pin.sym} -80 1150 0 0 {name=l380 lab=CAP}
+C {devices/lab_pin.sym} -80 1190 0 0 {name=l381 lab=CAN}
+C {devices/lab_pin.sym} 80 1130 0 0 {name=l382 lab=QA}
+C {devices/lab_pin.sym} 80 1170 0 0 {name=l383 lab=QAN}
 C {guash_latch.sym} 300 1150 0 0 {name=LB}
-C {devices/lab_pin.sym} 300 1070 0 0 {name=l380 lab=VDD}
-C {devices/lab_pin.sym} 300 1230 0 0 {name=l381 lab=VSS}
-C {devices/lab_pin.sym} 220 1110 0 0 {name=l382 lab=CKS}
-C {devices/lab_pin.sym} 220 1150 0 0 {name=l383 lab=CBP}
-C {devices/lab_pin.sym} 220 1190 0 0 {name=l384 lab=CBN}
-C {devices/lab_pin.sym} 380 1130 0 0 {name=l385 lab=QB}
-C {devices/lab_pin.sym} 380 1170 0 0 {name=l386 lab=QBN}
+C {devices/lab_pin.sym} 300 1070 0 0 {name=l384 lab=VDD}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l385 lab=VSS}
+C {devices/lab_pin.sym} 220 1110 0 0 {name=l386 lab=CKS}
+C {devices/lab_pin.sym} 220 1150 0 0 {name=l387 lab=CBP}
+C {devices/lab_pin.sym} 220 1190 0 0 {name=l388 lab=CBN}
+C {devices/lab_pin.sym} 380 1130 0 0 {name=l389 lab=QB}
+C {devices/lab_pin.sym} 380 1170 0 0 {name=l390 lab=QBN}
