@@ -94,3 +94,16 @@ logic:
 # works in build/flow_run/orfs and the figures come last (also the command bench `flow` of signoff/guash.toml).
 flow:
 	bash flow/run.sh
+
+# The datasheet's plots (doc/*.png, committed) drawn from a run's records by scripts/guash_plots.py: PLOT_RUN is
+# the run's spec folder (tran and ac at the five corners, values.csv), PLOT_MODEL_RUN the spec folder that holds
+# model/ss_cold (the model bench's held samples near Nyquist). Each PNG's footer names PLOT_NOTE and what its
+# figures come from. Nothing is simulated here: run the benches first (`signoff run signoff/guash.toml`, or
+# `signoff sim signoff/guash.toml tran ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/X` and then
+# `make plots PLOT_RUN=build/X/spec`).
+PLOT_RUN ?= build/signoff/guash/spec
+PLOT_MODEL_RUN ?= $(PLOT_RUN)
+PLOT_NOTE ?= $(PLOT_RUN)
+.PHONY: plots
+plots:
+	$(PYTHON) scripts/guash_plots.py $(PLOT_RUN) --model-dir $(PLOT_MODEL_RUN) --out doc --run "$(PLOT_NOTE)"

@@ -1,0 +1,468 @@
+#!/usr/bin/env python3
+"""The datasheet's plots, drawn from the records that a sign-off run's benches leave (doc/*.png).
+
+    python3 scripts/guash_plots.py SPEC_DIR [--model-dir DIR] [--out doc] [--run TEXT]
+
+SPEC_DIR is a run's spec folder: build/signoff/guash/spec after `signoff run signoff/guash.toml`, or
+build/X/spec after `signoff sim signoff/guash.toml tran ac --corner ... --out build/X`. It must hold
+tran/CORNER/tran.dat and ac/CORNER/ac.dat at each of the five locked corners, and values.csv. The model's
+spectrum reads model/ss_cold/ under --model-dir (default SPEC_DIR): model_sine.txt (the model's held samples of
+a sine near Nyquist) and command.log (the SFDR that the bench printed). TEXT names the run in each plot's
+footer; the footer also names what the figures come from (the run's netlists folder: extracted cells, schematic
+rest; or the real-number model).
+
+Plots (the datasheet's definitions, the same as scripts/guash_measure.py's):
+  guash_settling.png  |OUTP-OUTN - its own final value| / |final value| in % over the hold, from P2's rise (50 %),
+                      worst of the two full-scale polarities at each instant, one curve a corner; the final
+                      value is the same hold stretched, read 60 ns after P2 rises. Its value at 8.5 ns must equal
+                      the tran bench's settle_err_pct from the same record (tran_figures), or the plot fails.
+  guash_gain.png      closed-loop gain error (row gain_error, gain_err_pct) and open-loop differential DC gain
+                      (rows ol_gain_CORNER, gain_db) at the five corners, from values.csv, with the limits, the
+                      worst corner of each and the spread of the open-loop gain.
+  guash_loop_bode.png |T| in dB and its phase for the hold-phase differential loop, T from Middlebrook's double
+                      injection (guash_measure.loop_gain of dm_vu and dm_ix), with the unity-gain frequency and
+                      phase margin (guash_measure.phase_margin) at each corner.
+  guash_model_spectrum.png  the DFT of the model's held samples (no window: the record is coherent), in dBc
+                      against the fundamental, one-sided power with DC left out, with the largest spur and the
+                      SFDR marked; the SFDR must equal the bench's printed sfdr_dbc within 0.01 dB.
+Every missing, short or garbled record raises PlotError: main() prints it and exits non-zero, and writes no
+plot from that record.
+"""
+import csv
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import guash_measure as gm  # noqa: E402
+import pngplot as pp  # noqa: E402
+import results_table as rt  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+# colour-blind safe set, one a corner
+COLORS = {"tt": (0, 0, 0), "ss_cold": (0, 114, 178), "ss_hot": (213, 94, 0), "ff_cold": (0, 158, 115),
+          "ff_hot": (204, 121, 167)}
+LIMIT = (200, 0, 0)
+SETTLE_LIMIT_PCT = 0.2
+GAIN_ERR_LIMIT_PCT = 6.0
+OL_GAIN_MIN_DB = 30.0
+OL_SPREAD_MAX_DB = 3.0
+SFDR_MIN_DBC = 50.0
+FCLK_HZ = 50e6
+ERR_FLOOR_PCT = 1e-5     # the tran record's 8 digits on a 0.5 V step resolve about 2e-6 %
+
+
+class PlotError(Exception):
+    """A record cannot give the plot (missing, short, garbled or inconsistent)."""
+
+
+# ---------------------------------------------------------------- records
+
+def corner_vdd(folder):
+    """The supply of a corner's run, from the `.param vdd=` lines of the deck that signoff wrote (run.sp): the
+    corner's header sets it, and the deck may repeat it; all must agree."""
+    deck = os.path.join(folder, "run.sp")
+    if not os.path.isfile(deck):
+        raise PlotError(f"no deck {deck}")
+    m = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", open(deck, errors="replace").read(), flags=re.M | re.I)
+    try:
+        values = {float(v) for v in m}
+    except ValueError:
+        raise PlotError(f"{deck}: a '.param vdd=' value is not a number")
+    if len(values) != 1:
+        raise PlotError(f"{deck}: '.param vdd=' lines give {sorted(values)}, need one value")
+    vdd = values.pop()
+    if not 1.0 < vdd < 2.5:
+        raise PlotError(f"{deck}: vdd {vdd} V is not a supply of this design")
+    return vdd
+
+
+def load_bench(spec_dir, bench, corner):
+    folder = os.path.join(spec_dir, bench, corner)
+    try:
+        return gm.load(bench, os.path.join(folder, f"{bench}.dat")), folder
+    except gm.MeasureError as e:
+        raise PlotError(str(e))
+
+
+def read_values(path):
+    """values.csv of a run as {row: {where: value}}; an unreadable or duplicated entry fails."""
+    if not os.path.isfile(path):
+        raise PlotError(f"no {path}")
+    out = {}
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise PlotError(f"{path}: no row, where and value columns")
+        for n, r in enumerate(reader, start=2):
+            if r["row"] is None or r["where"] is None or r["value"] is None:
+                raise PlotError(f"{path}:{n}: short line")
+            try:
+                v = float(r["value"])
+            except ValueError:
+                raise PlotError(f"{path}:{n}: value {r['value']!r} is not a number")
+            if not math.isfinite(v):
+                raise PlotError(f"{path}:{n}: value {r['value']!r} is not finite")
+            if r["where"] in out.setdefault(r["row"], {}):
+                raise PlotError(f"{path}:{n}: {r['row']} at {r['where']} twice")
+            out[r["row"]][r["where"]] = v
+    return out
+
+
+def source_text(spec_dir):
+    """What the run's figures come from: its netlists folder (beside spec/) names the extracted cells."""
+    try:
+        cells = rt.extracted_cells(os.path.dirname(os.path.abspath(spec_dir)))
+    except rt.TableError as e:
+        raise PlotError(str(e))
+    return "extracted " + ", ".join(cells) + ", schematic rest" if cells else "schematics"
+
+
+# ---------------------------------------------------------------- 1. settling
+
+def settling_curve(d, vdd, step_ns=0.01):
+    """The held output's settling error over the read holds of the tran record d (guash_measure.load's keys).
+
+    Returns (tau_ns, err_pct, read_pct): time from P2's rise (50 %) to the earlier P2 fall of the two read holds,
+    the worst over the two polarities of |od - final| / |final| in %, and its value 8.5 ns after P2 rises, which
+    must equal tran_figures' settle_err_pct."""
+    try:
+        figs = gm.tran_figures(d, vdd)  # validates the schedule and the inputs, and gives the row's figure
+    except gm.MeasureError as e:
+        raise PlotError(str(e))
+    t = d["time"]
+    hs = gm.holds(t, d["p2"], vdd)
+    durations = [f - r for r, _, f in hs]
+    c = [i for i, dur in enumerate(durations) if dur > (gm.FINAL_NS + 2) * 1e-9][0]
+    a, b, dd = c - 2, c - 1, c + 1
+    od = d["outp"] - d["outn"]
+    length = min(hs[a][2] - hs[a][0], hs[b][2] - hs[b][0])
+    tau = np.union1d(np.arange(0.0, length, step_ns * 1e-9), [gm.READ_NS * 1e-9])
+    errs = []
+    for read, fin in ((a, c), (b, dd)):
+        final = gm.value_at(t, od, hs[fin][0] + gm.FINAL_NS * 1e-9)
+        errs.append(np.abs(np.interp(hs[read][0] + tau, t, od) - final) / abs(final) * 100)
+    err = np.maximum(errs[0], errs[1])
+    read_pct = float(err[np.argmin(np.abs(tau - gm.READ_NS * 1e-9))])
+    if abs(read_pct - figs["settle_err_pct"]) > 1e-9 * max(1.0, figs["settle_err_pct"]):
+        raise PlotError(f"the curve reads {read_pct:.6g} % at {gm.READ_NS} ns, the bench's figure is "
+                        f"{figs['settle_err_pct']:.6g} %")
+    return tau * 1e9, err, read_pct
+
+
+def sig2(v):
+    """Two significant digits: 0.048, 0.0022, below 0.001 as 8.3e-6."""
+    if v == 0 or abs(v) >= 1e-3:
+        return f"{v:.2g}"
+    mant, exp = f"{v:.1e}".split("e")
+    return f"{mant}e{int(exp)}"
+
+
+def notes(c, y, lines, bottom):
+    """Paragraphs under a plot, from row y; fails when they do not fit above row `bottom`."""
+    for line in lines:
+        y = c.paragraph(20, y, line)
+    if y > bottom:
+        raise PlotError(f"the notes under the plot need {y} rows, the canvas has {bottom}")
+
+
+def plot_settling(curves, footer, path):
+    """curves: {corner: (tau_ns, err_pct, read_pct)}."""
+    c = pp.Canvas(800, 500)
+    xmax = math.ceil(max(float(v[0][-1]) for v in curves.values()))
+    ax = pp.Axes(c, (110, 40, 770, 370), (0, xmax), (ERR_FLOOR_PCT, 100), ylog=True)
+    ax.frame(xticks=list(range(0, xmax + 1)))
+    ax.labels("time after P2 rises (ns)", "|error| (%)", "Held output settling, worst of the +FS and -FS steps")
+    ax.hline(SETTLE_LIMIT_PCT, LIMIT)
+    ax.vline(gm.READ_NS, pp.GREY)
+    entries = []
+    for corner, (tau, err, read) in curves.items():
+        ax.plot(tau, np.maximum(err, ERR_FLOOR_PCT), COLORS[corner], width=2)
+        entries.append((f"{corner:<8s}{sig2(read)} %", COLORS[corner], None))
+    x, y = ax.px(xmax - 0.1, SETTLE_LIMIT_PCT)
+    c.text(x, y - 4, "0.2 % limit", color=LIMIT, ha="right", va="bottom")
+    x, y = ax.px(gm.READ_NS, 100)
+    c.text(x - 4, y + 4, "read at 8.5 ns", color=pp.GREY, ha="right")
+    ax.legend(entries, corner="lower left")
+    notes(c, 418, ["Legend: the error at 8.5 ns (the settle row's figure). Below 1e-5 % (the record's "
+                   "resolution) drawn at the axis.", footer], 500)
+    c.save(path)
+
+
+# ---------------------------------------------------------------- 2. gain
+
+def gain_table(values):
+    """{corner: (gain_err_pct, ol_gain_db)} from values.csv's rows gain_error and ol_gain_CORNER."""
+    out = {}
+    for corner in CORNERS:
+        try:
+            out[corner] = (values["gain_error"][corner], values[f"ol_gain_{corner}"][corner])
+        except KeyError:
+            raise PlotError(f"values.csv lacks gain_error or ol_gain_{corner} at {corner}")
+    return out
+
+
+def worst_gain(table):
+    """(corner of the largest gain error, corner of the lowest open-loop gain, open-loop gain spread in dB)."""
+    ge = max(table, key=lambda k: table[k][0])
+    ol = min(table, key=lambda k: table[k][1])
+    dbs = [v[1] for v in table.values()]
+    return ge, ol, max(dbs) - min(dbs)
+
+
+def plot_gain(table, footer, path):
+    c = pp.Canvas(800, 500)
+    ge_worst, ol_worst, spread = worst_gain(table)
+    names = list(table)
+    xs = list(range(len(names)))
+    cats = [n.replace("_", "\n") for n in names]
+    # left: closed-loop gain error
+    a1 = pp.Axes(c, (90, 40, 380, 360), (-0.6, len(names) - 0.4), (0, 7))
+    a1.frame(xticks=xs, xlabels=cats)
+    a1.labels(None, "gain error (%)", "Closed-loop gain error")
+    a1.hline(GAIN_ERR_LIMIT_PCT, LIMIT)
+    for x, n in zip(xs, names):
+        a1.bar(x, table[n][0], 0.3, COLORS[n])
+        px, py = a1.px(x, table[n][0])
+        c.text(px, py - 4, f"{table[n][0]:.2f}", ha="center", va="bottom")
+    x, y = a1.px(-0.5, GAIN_ERR_LIMIT_PCT)
+    c.text(x, y - 4, "6 % limit", color=LIMIT, va="bottom")
+    # right: open-loop gain
+    lo = min(28.0, math.floor(min(v[1] for v in table.values())) - 1)
+    hi = max(38.0, math.ceil(max(v[1] for v in table.values())) + 1)
+    a2 = pp.Axes(c, (480, 40, 770, 360), (-0.6, len(names) - 0.4), (lo, hi))
+    a2.frame(xticks=xs, xlabels=cats)
+    a2.labels(None, "gain (dB)", "Open-loop DC gain")
+    a2.hline(OL_GAIN_MIN_DB, LIMIT)
+    for x, n in zip(xs, names):
+        a2.points([x], [table[n][1]], COLORS[n], size=11)
+        px, py = a2.px(x, table[n][1])
+        c.text(px, py - 9, f"{table[n][1]:.1f}", ha="center", va="bottom")
+    x, y = a2.px(-0.5, OL_GAIN_MIN_DB)
+    c.text(x, y - 4, "30 dB limit", color=LIMIT, va="bottom")
+    notes(c, 412, [f"Worst gain error {table[ge_worst][0]:.2f} % at {ge_worst}; lowest open-loop gain "
+                   f"{table[ol_worst][1]:.1f} dB at {ol_worst}; spread {spread:.2f} dB (at most "
+                   f"{OL_SPREAD_MAX_DB:g} dB).", footer], 500)
+    c.save(path)
+
+
+# ---------------------------------------------------------------- 3. loop gain
+
+def bode(d):
+    """(f, |T| in dB, phase of T in degrees unwrapped from the lowest frequency, phase margin, unity-gain
+    frequency) of the hold-phase differential loop in the ac record d (guash_measure.load's keys)."""
+    f = d["time"]
+    if len(f) < 10 or np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise PlotError("the ac record's frequencies are not positive and increasing")
+    t = gm.loop_gain(d["dm_vu_re"] + 1j * d["dm_vu_im"], d["dm_ix_re"] + 1j * d["dm_ix_im"])
+    if not np.all(np.isfinite(t)) or np.any(t == 0):
+        raise PlotError("the loop gain is not finite and non-zero at every frequency")
+    try:
+        pm, fc = gm.phase_margin(f, t)
+    except gm.MeasureError as e:
+        raise PlotError(str(e))
+    return f, 20 * np.log10(np.abs(t)), np.degrees(np.unwrap(np.angle(t))), pm, fc
+
+
+def fmt_hz(f):
+    for unit, k in (("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3)):
+        if f >= k:
+            return f"{f / k:.3g} {unit}"
+    return f"{f:.3g} Hz"
+
+
+def plot_bode(curves, footer, path):
+    """curves: {corner: bode(...)}."""
+    c = pp.Canvas(800, 520)
+    fmin = min(float(v[0][0]) for v in curves.values())
+    fmax = max(float(v[0][-1]) for v in curves.values())
+    xlim = (10 ** math.floor(math.log10(fmin) + 1e-9), 10 ** math.ceil(math.log10(fmax) - 1e-9))
+    mags = np.concatenate([v[1] for v in curves.values()])
+    phs = np.concatenate([v[2] for v in curves.values()])
+    mlim = (max(10 * math.floor(mags.min() / 10), -60), 10 * math.ceil(mags.max() / 10 + 0.01))
+    plim = (min(-180, 90 * math.floor(phs.min() / 90)), max(0, 90 * math.ceil(phs.max() / 90)))
+    a1 = pp.Axes(c, (110, 30, 770, 190), xlim, mlim, xlog=True)
+    a1.frame(yticks=pp.nice_ticks(*mlim, most=6), xlabels=[""] * len(pp.Axes._decades(xlim)))
+    a1.labels(None, "|T| (dB)", "Hold-phase differential loop gain T")
+    a1.hline(0, pp.GREY)
+    a2 = pp.Axes(c, (110, 210, 770, 390), xlim, plim, xlog=True)
+    a2.frame(yticks=list(range(int(plim[0]), int(plim[1]) + 1, 90)))
+    a2.labels("frequency (Hz)", "phase (deg)")
+    a2.hline(-180, pp.GREY)
+    entries = []
+    for corner, (f, mag, ph, pm, fc) in curves.items():
+        a1.plot(f, mag, COLORS[corner])
+        a2.plot(f, ph, COLORS[corner])
+        a1.points([fc], [0], COLORS[corner], size=9)
+        a2.points([fc], [float(np.interp(math.log10(fc), np.log10(f), ph))], COLORS[corner], size=9)
+        entries.append((f"{corner:<8s}PM {pm:.1f} deg at {fmt_hz(fc)}", COLORS[corner], None))
+    a2.legend(entries, corner="lower left")
+    notes(c, 440, ["Squares: unity-gain frequency. Phase margin = 180 + the phase there, less the phase at the "
+                   "lowest frequency.", footer], 520)
+    c.save(path)
+
+
+# ---------------------------------------------------------------- 4. model spectrum
+
+def read_samples(path):
+    """The model's held samples: lines 'index value', indices 0, 1, 2, ... in order; 16 or more."""
+    if not os.path.isfile(path):
+        raise PlotError(f"no {path}")
+    vals = []
+    for n, line in enumerate(open(path, errors="replace"), start=1):
+        parts = line.split()
+        if not parts:
+            continue
+        if len(parts) != 2:
+            raise PlotError(f"{path}:{n}: {len(parts)} columns, need 2")
+        try:
+            i, v = int(parts[0]), float(parts[1])
+        except ValueError:
+            raise PlotError(f"{path}:{n}: not an index and a number: {line.strip()[:60]}")
+        if i != len(vals) or not math.isfinite(v):
+            raise PlotError(f"{path}:{n}: sample {i} out of order or not finite")
+        vals.append(v)
+    if len(vals) < 16:
+        raise PlotError(f"{path}: {len(vals)} samples, need 16 or more")
+    return np.array(vals)
+
+
+def spectrum_dbc(x, fs_hz=FCLK_HZ):
+    """(frequencies in Hz, power in dBc against the largest bin, SFDR in dB, fundamental bin, worst spur bin) of a
+    coherent record x: one-sided DFT power, no window, DC left out (it reads -inf dBc); a record with no signal
+    fails."""
+    x = np.asarray(x, dtype=float)
+    n = len(x)
+    p = np.abs(np.fft.rfft(x - np.mean(x))) ** 2
+    p[1:(n + 1) // 2] *= 2
+    p[0] = 0.0
+    k = int(np.argmax(p))
+    if k == 0 or not p[k] > 0:
+        raise PlotError("no signal in the record")
+    spur = p.copy()
+    spur[k] = 0.0
+    j = int(np.argmax(spur))
+    if not spur[j] > 0:
+        raise PlotError("no spur at all: the record is not a simulation's")
+    with np.errstate(divide="ignore"):
+        dbc = 10 * np.log10(p / p[k])
+    return np.arange(len(p)) * fs_hz / n, dbc, 10 * math.log10(p[k] / spur[j]), k, j
+
+
+def printed_sfdr(folder):
+    log = os.path.join(folder, "command.log")
+    if not os.path.isfile(log):
+        raise PlotError(f"no {log}")
+    try:
+        return gm.log_figure(open(log, errors="replace").read(), "sfdr_dbc")
+    except gm.MeasureError as e:
+        raise PlotError(f"{log}: {e}")
+
+
+def model_spectrum(folder, samples):
+    """spectrum_dbc of the model's samples, held to the SFDR that the bench printed in folder's command.log."""
+    freqs, dbc, sfdr, k, j = spectrum_dbc(samples)
+    printed = printed_sfdr(folder)
+    if abs(printed - sfdr) > 0.01:
+        raise PlotError(f"the samples give an SFDR of {sfdr:.4f} dB, the bench printed {printed:.4f} dB")
+    return freqs, dbc, sfdr, k, j
+
+
+def harmonic_of(k, j, n):
+    """The harmonic order h (2 .. n) whose alias in an n-point record falls on bin j, for a fundamental on bin k;
+    None if none does."""
+    for h in range(2, n + 1):
+        m = (h * k) % n
+        if min(m, n - m) == j:
+            return h
+    return None
+
+
+def plot_spectrum(spec, n, footer, path):
+    freqs, dbc, sfdr, k, j = spec
+    c = pp.Canvas(800, 500)
+    floor = -20.0 * math.ceil((sfdr + 60) / 20)
+    ax = pp.Axes(c, (110, 40, 770, 370), (0, FCLK_HZ / 2e6), (floor, 10))
+    ax.frame(yticks=pp.nice_ticks(floor, 10, most=7))
+    ax.labels("frequency (MHz)", "power (dBc)", f"Model's held samples near Nyquist at ss_cold, {n}-point DFT")
+    for i in range(1, len(dbc)):
+        if not dbc[i] > floor:
+            continue
+        color = (0, 0, 0) if i == k else LIMIT if i == j else (0, 114, 178)
+        ax.plot([freqs[i] / 1e6] * 2, [floor, dbc[i]], color, width=3)
+        ax.points([freqs[i] / 1e6], [dbc[i]], color, size=7)
+    ax.hline(-sfdr, LIMIT)
+    h = harmonic_of(k, j, n)
+    what = f"harmonic {h}" if h else "not a harmonic"
+    x, y = ax.px(0.4, -sfdr)
+    c.text(x, y - 4, f"SFDR {sfdr:.1f} dB ({what}, {freqs[j] / 1e6:.2f} MHz)", color=LIMIT, va="bottom")
+    x, y = ax.px(freqs[k] / 1e6, 0)
+    c.text(x - 8, y + 4, f"input {freqs[k] / 1e6:.2f} MHz", ha="right")
+    notes(c, 420, [f"No window (coherent record); DC left out; bins under {floor:g} dBc not drawn. Stretch row: "
+                   f"SFDR at least {SFDR_MIN_DBC:g} dBc on the model.", footer], 500)
+    c.save(path)
+
+
+# ---------------------------------------------------------------- main
+
+def make_all(spec_dir, model_dir, out_dir, run_text):
+    written = []
+    src = source_text(spec_dir)
+    foot = f"{run_text}; {src}" if run_text else src
+    curves = {}
+    for corner in CORNERS:
+        d, folder = load_bench(spec_dir, "tran", corner)
+        curves[corner] = settling_curve(d, corner_vdd(folder))
+    written.append(os.path.join(out_dir, "guash_settling.png"))
+    plot_settling(curves, f"tran bench, {foot}", written[-1])
+    table = gain_table(read_values(os.path.join(spec_dir, "values.csv")))
+    written.append(os.path.join(out_dir, "guash_gain.png"))
+    plot_gain(table, f"tran and ac benches, {foot}", written[-1])
+    loops = {}
+    for corner in CORNERS:
+        d, _ = load_bench(spec_dir, "ac", corner)
+        loops[corner] = bode(d)
+    written.append(os.path.join(out_dir, "guash_loop_bode.png"))
+    plot_bode(loops, f"ac bench, {foot}", written[-1])
+    folder = os.path.join(model_dir, "model", "ss_cold")
+    samples = read_samples(os.path.join(folder, "model_sine.txt"))
+    spec = model_spectrum(folder, samples)
+    mfoot = f"model bench, real-number model, {os.path.relpath(folder)}"
+    written.append(os.path.join(out_dir, "guash_model_spectrum.png"))
+    plot_spectrum(spec, len(samples), mfoot, written[-1])
+    return written
+
+
+def main(argv):
+    args = argv[1:]
+    if not args or args[0].startswith("-"):
+        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
+        return 2
+
+    def opt(name, default):
+        if name in args:
+            i = args.index(name)
+            if i + 1 >= len(args):
+                raise PlotError(f"{name} needs a value")
+            return args[i + 1]
+        return default
+
+    try:
+        spec_dir = args[0]
+        if not os.path.isdir(spec_dir):
+            raise PlotError(f"no run folder {spec_dir}")
+        out = opt("--out", "doc")
+        os.makedirs(out, exist_ok=True)
+        for p in make_all(spec_dir, opt("--model-dir", spec_dir), out, opt("--run", "")):
+            print(f"wrote {p} ({os.path.getsize(p)} bytes)")
+    except (PlotError, ValueError, OSError) as e:
+        print(f"guash_plots: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,368 @@
+"""Tests of the datasheet plots' numbers (scripts/guash_plots.py) and of the PNG writer (scripts/pngplot.py), on
+synthetic records with known answers. The pictures themselves are not tested."""
+import math
+import os
+import shutil
+import struct
+import sys
+import zlib
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+sys.path.insert(0, HERE)
+import guash_measure as gm  # noqa: E402
+import guash_plots as gp  # noqa: E402
+import pngplot as pp  # noqa: E402
+from test_measure import NS, VDD, ac_record, single_pole, tran_record, write  # noqa: E402
+
+
+# ------------------------------------------------------------------ 1. settling
+
+def tran_data(tmp_path, **kw):
+    t, cols = tran_record(**kw)
+    return gm.load("tran", write(tmp_path / "tran.dat", t, cols))
+
+
+def at(tau_ns, err, x):
+    return float(np.interp(x, tau_ns, err))
+
+
+def test_settling_curve_of_a_known_exponential(tmp_path):
+    tau, err, read = gp.settling_curve(tran_data(tmp_path), VDD)
+    # held output g*s*(1 - exp(-t/1.5 ns)) against its final value g*s (exp(-60/1.5) ~ 0)
+    for x in (1.0, 3.0, 6.0):
+        assert at(tau, err, x) == pytest.approx(math.exp(-x / 1.5) * 100, rel=0.02)
+    assert read == pytest.approx(math.exp(-8.5 / 1.5) * 100, rel=0.02)
+    assert tau[0] == 0.0
+    assert tau[-1] == pytest.approx(9.3, abs=0.05)  # the regular hold's P2 width (50 % to 50 %)
+
+
+@pytest.mark.parametrize("slow, fast", [("pos", "neg"), ("neg", "pos")])
+def test_settling_curve_takes_the_worse_polarity_in_either_order(tmp_path, slow, fast):
+    taus = {slow: 2.0 * NS, fast: 1.0 * NS}
+    tau, err, read = gp.settling_curve(tran_data(tmp_path, tau_pos=taus["pos"], tau_neg=taus["neg"]), VDD)
+    for x in (2.0, 5.0):
+        assert at(tau, err, x) == pytest.approx(math.exp(-x / 2.0) * 100, rel=0.02)
+    assert read == pytest.approx(math.exp(-8.5 / 2.0) * 100, rel=0.02)
+
+
+def test_settling_curve_reads_the_benchs_figure(tmp_path):
+    d = tran_data(tmp_path, tau_pos=1.2 * NS, tau_neg=1.7 * NS)
+    _, _, read = gp.settling_curve(d, VDD)
+    assert read == pytest.approx(gm.tran_figures(d, VDD)["settle_err_pct"], rel=1e-9)
+
+
+def test_settling_curve_that_disagrees_with_the_bench_fails(tmp_path, monkeypatch):
+    d = tran_data(tmp_path)
+    real = gm.tran_figures
+    monkeypatch.setattr(gm, "tran_figures", lambda d, vdd: {**real(d, vdd), "settle_err_pct": 0.1})
+    with pytest.raises(gp.PlotError, match="bench's figure"):
+        gp.settling_curve(d, VDD)
+
+
+def test_settling_curve_without_stretched_holds_fails(tmp_path):
+    with pytest.raises(gp.PlotError, match="stretched"):
+        gp.settling_curve(tran_data(tmp_path, stretched=1), VDD)
+
+
+def test_missing_and_garbled_tran_records_fail(tmp_path):
+    with pytest.raises(gp.PlotError, match="no data file"):
+        gp.load_bench(str(tmp_path), "tran", "tt")
+    folder = tmp_path / "tran" / "tt"
+    folder.mkdir(parents=True)
+    t, cols = tran_record()
+    path = write(folder / "tran.dat", t, cols)
+    lines = open(path).read().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    open(path, "w").write("\n".join(lines) + "\n")
+    with pytest.raises(gp.PlotError, match="not a number"):
+        gp.load_bench(str(tmp_path), "tran", "tt")
+
+
+def deck(tmp_path, *values):
+    (tmp_path / "run.sp").write_text("* run\n" + "".join(f".param vdd={v}\n" for v in values) + ".end\n")
+    return str(tmp_path)
+
+
+def test_corner_vdd_from_the_deck(tmp_path):
+    assert gp.corner_vdd(deck(tmp_path, "1.62", "1.62")) == 1.62
+
+
+@pytest.mark.parametrize("values", [(), ("1.62", "1.98"), ("x1.8",), ("18",)])
+def test_corner_vdd_missing_disagreeing_or_garbled_fails(tmp_path, values):
+    with pytest.raises(gp.PlotError):
+        gp.corner_vdd(deck(tmp_path, *values))
+
+
+def test_corner_vdd_without_a_deck_fails(tmp_path):
+    with pytest.raises(gp.PlotError, match="no deck"):
+        gp.corner_vdd(str(tmp_path))
+
+
+# ------------------------------------------------------------------ 2. gain
+
+VALUES = ("row,where,value,unit,netlist\n"
+          + "".join(f"gain_error,{c},{g},%,schematic\nol_gain_{c},{c},{a},dB,schematic\n"
+                    for c, g, a in zip(gp.CORNERS, (2.6, 1.2, 2.0, 3.9, 4.7), (34.5, 34.8, 33.9, 34.4, 32.2))))
+
+
+def test_gain_table_reads_each_corner(tmp_path):
+    (tmp_path / "values.csv").write_text(VALUES)
+    table = gp.gain_table(gp.read_values(str(tmp_path / "values.csv")))
+    assert table["ss_cold"] == (1.2, 34.8)
+    assert table["ff_hot"] == (4.7, 32.2)
+    assert list(table) == list(gp.CORNERS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_gain_in_either_order(order):
+    names = list(gp.CORNERS)[::order]
+    errs = [1.0, 2.0, 3.0, 4.0, 5.0][::order]
+    dbs = [35.0, 34.0, 33.0, 32.5, 31.0][::order]
+    table = dict(zip(names, zip(errs, dbs)))
+    ge, ol, spread = gp.worst_gain(table)
+    assert ge == names[errs.index(5.0)] and ol == names[dbs.index(31.0)]
+    assert spread == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("text, match", [
+    (VALUES.replace("34.8", "3x.8"), "not a number"),
+    (VALUES.replace("gain_error,ff_hot", "gain_error,ff_hotter"), "lacks"),
+    (VALUES + "gain_error,tt,2.6,%,schematic\n", "twice"),
+    ("row;where;value\n", "columns"),
+    (VALUES.replace("34.8", "nan"), "not finite"),
+])
+def test_garbled_or_incomplete_values_fail(tmp_path, text, match):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(gp.PlotError, match=match):
+        gp.gain_table(gp.read_values(str(tmp_path / "values.csv")))
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(gp.PlotError, match="no "):
+        gp.read_values(str(tmp_path / "values.csv"))
+
+
+# ------------------------------------------------------------------ 3. loop gain
+
+def ac_data(t_dm, f):
+    return ac_record(f, t_dm, single_pole(25, 5e6, f), single_pole(10, 5e6, f), np.full_like(f, -60.0))
+
+
+def test_bode_of_a_known_single_pole_loop():
+    f = np.logspace(4, 10, 1201)
+    fr, mag, ph, pm, fc = gp.bode(ac_data(single_pole(30, 10e6, f), f))
+    assert mag[0] == pytest.approx(20 * math.log10(30), abs=0.01)
+    assert float(np.interp(7, np.log10(fr), ph)) == pytest.approx(-45.0, abs=0.1)   # at the pole
+    assert float(np.interp(7, np.log10(fr), mag)) == pytest.approx(20 * math.log10(30 / math.sqrt(2)), abs=0.01)
+    assert ph[-1] == pytest.approx(-90.0, abs=0.5)
+    assert fc == pytest.approx(10e6 * math.sqrt(899), rel=0.01)
+    assert pm == pytest.approx(90 + math.degrees(math.atan(1 / math.sqrt(899))), abs=0.3)
+
+
+def test_bode_phase_keeps_falling_past_minus_180():
+    f = np.logspace(4, 11, 1401)
+    t = single_pole(100, 1e6, f) / (1 + 1j * f / 1e8) / (1 + 1j * f / 1e9)
+    _, _, ph, _, _ = gp.bode(ac_data(t, f))
+    assert ph[-1] == pytest.approx(-270.0, abs=3)
+    assert np.all(np.diff(ph) <= 1e-9)
+
+
+def test_bode_of_a_loop_of_the_wrong_sign():
+    f = np.logspace(4, 10, 601)
+    _, _, ph, pm, _ = gp.bode(ac_data(-single_pole(30, 10e6, f), f))
+    assert abs(ph[0]) == pytest.approx(180.0, abs=0.1)
+    assert pm <= 1
+
+
+def test_bode_of_a_loop_below_one_fails():
+    f = np.logspace(4, 10, 601)
+    with pytest.raises(gp.PlotError, match="not above 1"):
+        gp.bode(ac_data(single_pole(0.5, 10e6, f), f))
+
+
+def test_bode_with_frequencies_out_of_order_fails():
+    f = np.logspace(4, 10, 601)
+    rec = ac_data(single_pole(30, 10e6, f), f)
+    rec["time"] = rec["time"][::-1].copy()
+    with pytest.raises(gp.PlotError, match="increasing"):
+        gp.bode(rec)
+
+
+# ------------------------------------------------------------------ 4. model spectrum
+
+N, K = 64, 31   # the model bench's record: 64 held samples, input on bin 31 (24.22 MHz at 50 MS/s)
+
+
+def tone(amp3_dbc=-60.0, amp5_dbc=-80.0):
+    i = np.arange(N)
+    x = 0.5 * np.sin(2 * np.pi * K * i / N + 0.3)
+    x += 0.5 * 10 ** (amp3_dbc / 20) * np.sin(2 * np.pi * 3 * K * i / N + 1.1)
+    x += 0.5 * 10 ** (amp5_dbc / 20) * np.sin(2 * np.pi * 5 * K * i / N + 0.7)
+    return x + 0.01
+
+
+def test_spectrum_of_a_known_tone_with_harmonics():
+    freqs, dbc, sfdr, k, j = gp.spectrum_dbc(tone())
+    assert k == K and freqs[k] == pytest.approx(K * 50e6 / N)
+    assert sfdr == pytest.approx(60.0, abs=0.01)
+    assert j == 29 and gp.harmonic_of(k, j, N) == 3        # 3 * 31 = 93 = 64 + 29
+    assert dbc[k] == 0.0
+    assert dbc[(5 * K) % N if (5 * K) % N <= N // 2 else N - (5 * K) % N] == pytest.approx(-80.0, abs=0.01)
+    assert dbc[0] == -np.inf
+
+
+@pytest.mark.parametrize("h3, h5", [(-60.0, -70.0), (-70.0, -60.0)])
+def test_spectrum_takes_the_larger_spur_in_either_order(h3, h5):
+    _, _, sfdr, k, j = gp.spectrum_dbc(tone(h3, h5))
+    assert sfdr == pytest.approx(60.0, abs=0.01)
+    assert gp.harmonic_of(k, j, N) == (3 if h3 > h5 else 5)
+
+
+def test_spectrum_without_a_signal_fails():
+    with pytest.raises(gp.PlotError, match="no signal"):
+        gp.spectrum_dbc(np.full(N, 0.2))
+
+
+def model_folder(tmp_path, x, printed):
+    (tmp_path / "model_sine.txt").write_text("".join(f"{i} {v:.9f}\n" for i, v in enumerate(x)))
+    if printed is not None:
+        (tmp_path / "command.log").write_text(f"settle_match_pct = 0.003\nsfdr_dbc = {printed}\n")
+    return str(tmp_path)
+
+
+def test_model_spectrum_agrees_with_the_printed_sfdr(tmp_path):
+    folder = model_folder(tmp_path, tone(), 60.0)
+    x = gp.read_samples(os.path.join(folder, "model_sine.txt"))
+    assert len(x) == N
+    assert gp.model_spectrum(folder, x)[2] == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("printed, match", [(54.0, "printed"), (None, "no .*command.log")])
+def test_model_spectrum_off_the_printed_sfdr_or_without_it_fails(tmp_path, printed, match):
+    folder = model_folder(tmp_path, tone(), printed)
+    with pytest.raises(gp.PlotError, match=match):
+        gp.model_spectrum(folder, gp.read_samples(os.path.join(folder, "model_sine.txt")))
+
+
+@pytest.mark.parametrize("text, match", [
+    ("0 0.1\n1 0.2\n", "need 16"),
+    ("".join(f"{i} 0.{i}\n" for i in range(20)).replace("7 0.7", "7 0.7 9"), "columns"),
+    ("".join(f"{i} 0.{i}\n" for i in range(20)).replace("7 0.7", "7 zero"), "not an index"),
+    ("".join(f"{i} 0.{i}\n" for i in range(20)).replace("7 0.7", "9 0.7"), "out of order"),
+])
+def test_garbled_model_samples_fail(tmp_path, text, match):
+    (tmp_path / "model_sine.txt").write_text(text)
+    with pytest.raises(gp.PlotError, match=match):
+        gp.read_samples(str(tmp_path / "model_sine.txt"))
+
+
+def test_missing_model_samples_fail(tmp_path):
+    with pytest.raises(gp.PlotError, match="no "):
+        gp.read_samples(str(tmp_path / "model_sine.txt"))
+
+
+# ------------------------------------------------------------------ PNG writer
+
+def decode_png(data):
+    """(width, height, pixels) of an 8-bit RGB PNG with filter 0 rows, checking each chunk's CRC."""
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    pos, idat, w = 8, b"", None
+    while pos < len(data):
+        n, tag = struct.unpack(">I4s", data[pos:pos + 8])
+        body = data[pos + 8:pos + 8 + n]
+        assert struct.unpack(">I", data[pos + 8 + n:pos + 12 + n])[0] == zlib.crc32(tag + body) & 0xFFFFFFFF
+        if tag == b"IHDR":
+            w, h, depth, ctype = struct.unpack(">IIBB", body[:10])
+            assert (depth, ctype) == (8, 2)
+        elif tag == b"IDAT":
+            idat += body
+        pos += 12 + n
+    raw = np.frombuffer(zlib.decompress(idat), dtype=np.uint8).reshape(h, w * 3 + 1)
+    assert np.all(raw[:, 0] == 0)
+    return w, h, raw[:, 1:].reshape(h, w, 3)
+
+
+def test_png_round_trip_keeps_every_pixel():
+    rng = np.random.default_rng(1)
+    img = rng.integers(0, 256, size=(7, 11, 3), dtype=np.uint8)
+    w, h, back = decode_png(pp.png_bytes(img))
+    assert (w, h) == (11, 7)
+    assert np.array_equal(back, img)
+    assert pp.read_png_size(pp.png_bytes(img)) == (11, 7)
+
+
+def test_png_of_a_wrong_array_fails():
+    with pytest.raises(ValueError):
+        pp.png_bytes(np.zeros((4, 4), dtype=np.uint8))
+    with pytest.raises(ValueError):
+        pp.png_bytes(np.zeros((4, 4, 3), dtype=float))
+
+
+def test_text_without_a_glyph_fails():
+    with pytest.raises(ValueError, match="no glyph"):
+        pp.text_mask("phase \u00b0")
+
+
+def test_axis_maps_decades_and_ends():
+    ax = pp.Axes(pp.Canvas(100, 100), (10, 10, 90, 90), (1e3, 1e7), (-10, 30), xlog=True)
+    x, y = ax.px([1e3, 1e5, 1e7], [-10, 10, 30])
+    assert np.allclose(x, [10, 50, 90]) and np.allclose(y, [90, 50, 10])
+
+
+# ------------------------------------------------------------------ whole run folder
+
+def run_folder(tmp_path):
+    """A run folder with the same synthetic records at every corner."""
+    spec = tmp_path / "run" / "spec"
+    t, cols = tran_record()
+    first = None
+    f = np.logspace(4, 10, 601)
+    for corner in gp.CORNERS:
+        for bench in ("tran", "ac"):
+            (spec / bench / corner).mkdir(parents=True)
+            deck(spec / bench / corner, VDD)
+        if first is None:
+            first = write(spec / "tran" / corner / "tran.dat", t, cols)
+        else:
+            shutil.copy(first, spec / "tran" / corner / "tran.dat")
+        rec = ac_data(single_pole(30, 10e6, f), f)
+        write(spec / "ac" / corner / "ac.dat", rec.pop("time"),
+              {gm.COLUMNS["ac"][k]: v for k, v in rec.items()})
+    (spec / "values.csv").write_text(VALUES)
+    (tmp_path / "run" / "netlists").mkdir()
+    (tmp_path / "run" / "netlists" / "guash_core.spice").write_text("* extracted\n")
+    (tmp_path / "run" / "netlists" / "guash_sampler.schematic.spice").write_text("* schematic\n")
+    model = spec / "model" / "ss_cold"
+    model.mkdir(parents=True)
+    model_folder(model, tone(), 60.0)
+    return spec
+
+
+def test_main_writes_four_small_plots(tmp_path):
+    spec = run_folder(tmp_path)
+    out = tmp_path / "doc"
+    assert gp.main(["guash_plots.py", str(spec), "--out", str(out), "--run", "test run"]) == 0
+    names = sorted(os.listdir(out))
+    assert names == ["guash_gain.png", "guash_loop_bode.png", "guash_model_spectrum.png", "guash_settling.png"]
+    for n in names:
+        data = (out / n).read_bytes()
+        w, h = pp.read_png_size(data)
+        assert w <= 800 and h <= 520 and len(data) < 100_000
+
+
+@pytest.mark.parametrize("remove", ["spec/tran/ff_hot/tran.dat", "spec/ac/ss_cold/ac.dat", "spec/values.csv",
+                                    "spec/model/ss_cold/model_sine.txt", "netlists"])
+def test_main_fails_on_a_missing_record(tmp_path, remove, capsys):
+    spec = run_folder(tmp_path)
+    target = tmp_path / "run" / remove
+    shutil.rmtree(target) if target.is_dir() else target.unlink()
+    assert gp.main(["guash_plots.py", str(spec), "--out", str(tmp_path / "doc")]) == 1
+    assert "guash_plots:" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_missing_run_folder(tmp_path, capsys):
+    assert gp.main(["guash_plots.py", str(tmp_path / "nothing"), "--out", str(tmp_path / "doc")]) == 1
