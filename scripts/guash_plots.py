@@ -1,32 +1,37 @@
 #!/usr/bin/env python3
 """The datasheet's plots, drawn from the records that a sign-off run's benches leave (doc/*.png).
 
-    python3 scripts/guash_plots.py SPEC_DIR [--model-dir DIR] [--out doc] [--run TEXT]
+    python3 scripts/guash_plots.py SPEC_DIR [--model-dir DIR] [--out doc] [--run TEXT] [--partial]
 
 SPEC_DIR is a run's spec folder: build/signoff/guash/spec after `signoff run signoff/guash.toml`, or
-build/X/spec after `signoff sim signoff/guash.toml tran ac --corner ... --out build/X`. It must hold
-tran/CORNER/tran.dat and ac/CORNER/ac.dat at each of the five locked corners, and values.csv. The model's
-spectrum reads model/ss_cold/ under --model-dir (default SPEC_DIR): model_sine.txt (the model's held samples of
-a sine near Nyquist) and command.log (the SFDR that the bench printed). TEXT names the run in each plot's
-footer; the footer also names what the figures come from (the run's netlists folder: extracted cells, schematic
-rest; or the real-number model).
+build/X/spec after `signoff sim signoff/guash.toml tran ac --corner ... --out build/X`. At each of the five
+locked corners it must hold tran/CORNER (tran.dat, run.sp, post.log) and ac/CORNER (ac.dat, post.log), and it
+must hold values.csv. The model's spectrum reads model/ss_cold/ under --model-dir (default SPEC_DIR):
+model_sine.txt (the model's held samples of a sine near Nyquist) and command.log (the SFDR that the bench
+printed). TEXT names the run in each plot's footer; the footer also names what the figures come from (the run's
+netlists folder: extracted cells, schematic rest; or the real-number model).
 
 Plots (the datasheet's definitions, the same as scripts/guash_measure.py's):
   guash_settling.png  |OUTP-OUTN - its own final value| / |final value| in % over the hold, from P2's rise (50 %),
                       worst of the two full-scale polarities at each instant, one curve a corner; the final
                       value is the same hold stretched, read 60 ns after P2 rises. Its value at 8.5 ns must equal
-                      the tran bench's settle_err_pct from the same record (tran_figures), or the plot fails.
-  guash_gain.png      closed-loop gain error (row gain_error, gain_err_pct) and open-loop differential DC gain
-                      (rows ol_gain_CORNER, gain_db) at the five corners, from values.csv, with the limits, the
-                      worst corner of each and the spread of the open-loop gain.
+                      tran_figures' settle_err_pct from the same record and the settle_err_pct that the run's
+                      post printed, or the plot fails.
+  guash_gain.png      closed-loop gain error (gain_err_pct of the tran post) and open-loop differential DC gain
+                      (gain_db of the ac post) at the five corners, with the limits, the worst corner of each and
+                      the spread of the open-loop gain; where values.csv holds the rows gain_error and
+                      ol_gain_CORNER, they must agree with the posts.
   guash_loop_bode.png |T| in dB and its phase for the hold-phase differential loop, T from Middlebrook's double
                       injection (guash_measure.loop_gain of dm_vu and dm_ix), with the unity-gain frequency and
-                      phase margin (guash_measure.phase_margin) at each corner.
+                      phase margin (guash_measure.phase_margin) at each corner; the margin must equal the post's
+                      pm_deg within 0.01 deg. A corner whose ac post refused its record is not drawn.
   guash_model_spectrum.png  the DFT of the model's held samples (no window: the record is coherent), in dBc
                       against the fundamental, one-sided power with DC left out, with the largest spur and the
                       SFDR marked; the SFDR must equal the bench's printed sfdr_dbc within 0.01 dB.
-Every missing, short or garbled record raises PlotError: main() prints it and exits non-zero, and writes no
-plot from that record.
+Every missing, short or garbled record raises PlotError: main() prints it and exits non-zero. With --partial, a
+corner whose tran or ac record or post cannot be drawn is left out of its plots, which name it with its reason
+(the post's own error where it refused the record), and main() says so on stderr; the model's record is never
+optional.
 """
 import csv
 import math
@@ -161,17 +166,25 @@ def sig2(v):
     return f"{mant}e{int(exp)}"
 
 
-def notes(c, y, lines, bottom):
-    """Paragraphs under a plot, from row y; fails when they do not fit above row `bottom`."""
+def notes(c, y, lines):
+    """Paragraphs under a plot, from row y; the canvas is cut 6 rows below the last (it is made tall enough)."""
     for line in lines:
         y = c.paragraph(20, y, line)
-    if y > bottom:
-        raise PlotError(f"the notes under the plot need {y} rows, the canvas has {bottom}")
+    if y + 6 > c.h:
+        raise PlotError(f"the notes under the plot need {y + 6} rows, the canvas has {c.h}")
+    c.img = c.img[:y + 6]
+    c.h = y + 6
 
 
-def plot_settling(curves, footer, path):
-    """curves: {corner: (tau_ns, err_pct, read_pct)}."""
-    c = pp.Canvas(800, 500)
+def missing_lines(missing):
+    return [f"No figure at {corner} ({what}): {reason}" for what, corner, reason in missing]
+
+
+def plot_settling(curves, footer, path, missing=()):
+    """curves: {corner: (tau_ns, err_pct, read_pct)}; missing: (what, corner, reason) of corners not drawn."""
+    if not curves:
+        raise PlotError("no corner to draw")
+    c = pp.Canvas(800, 700)
     xmax = math.ceil(max(float(v[0][-1]) for v in curves.values()))
     ax = pp.Axes(c, (110, 40, 770, 370), (0, xmax), (ERR_FLOOR_PCT, 100), ylog=True)
     ax.frame(xticks=list(range(0, xmax + 1)))
@@ -188,33 +201,54 @@ def plot_settling(curves, footer, path):
     c.text(x - 4, y + 4, "read at 8.5 ns", color=pp.GREY, ha="right")
     ax.legend(entries, corner="lower left")
     notes(c, 418, ["Legend: the error at 8.5 ns (the settle row's figure). Below 1e-5 % (the record's "
-                   "resolution) drawn at the axis.", footer], 500)
+                   "resolution) drawn at the axis."] + missing_lines(missing) + [footer])
     c.save(path)
 
 
 # ---------------------------------------------------------------- 2. gain
 
-def gain_table(values):
-    """{corner: (gain_err_pct, ol_gain_db)} from values.csv's rows gain_error and ol_gain_CORNER."""
-    out = {}
-    for corner in CORNERS:
-        try:
-            out[corner] = (values["gain_error"][corner], values[f"ol_gain_{corner}"][corner])
-        except KeyError:
-            raise PlotError(f"values.csv lacks gain_error or ol_gain_{corner} at {corner}")
-    return out
+def post_figures(folder, names):
+    """Figures `NAME = value` of a corner's post.log (what the bench's post script printed). A missing log or
+    figure fails, with the log's first line as the reason (the post's own error, where it failed)."""
+    log = os.path.join(folder, "post.log")
+    if not os.path.isfile(log):
+        raise PlotError(f"no {log}")
+    text = open(log, errors="replace").read()
+    try:
+        return {n: gm.log_figure(text, n) for n in names}
+    except gm.MeasureError:
+        first = text.strip().splitlines()[0] if text.strip() else "empty post.log"
+        raise PlotError(re.sub(r"^guash_measure \w+: ", "", first))
+
+
+def agree(a, b, rel=1e-4):
+    return abs(a - b) <= rel * max(abs(a), abs(b), 1e-30)
+
+
+def check_values(values, table):
+    """Where values.csv holds a corner's gain_error or ol_gain_CORNER row, it must agree with the posts."""
+    for corner, (ge, db) in table.items():
+        for row, v in (("gain_error", ge), (f"ol_gain_{corner}", db)):
+            if v is None or corner not in values.get(row, {}):
+                continue
+            if not agree(values[row][corner], v):
+                raise PlotError(f"values.csv gives {row} {values[row][corner]:.6g} at {corner}, the bench printed "
+                                f"{v:.6g}")
 
 
 def worst_gain(table):
-    """(corner of the largest gain error, corner of the lowest open-loop gain, open-loop gain spread in dB)."""
-    ge = max(table, key=lambda k: table[k][0])
-    ol = min(table, key=lambda k: table[k][1])
-    dbs = [v[1] for v in table.values()]
-    return ge, ol, max(dbs) - min(dbs)
+    """(corner of the largest gain error, corner of the lowest open-loop gain, open-loop gain spread in dB) over
+    the corners that have each figure (None where no corner has it)."""
+    ges = {k: v[0] for k, v in table.items() if v[0] is not None}
+    dbs = {k: v[1] for k, v in table.items() if v[1] is not None}
+    ge = max(ges, key=ges.get) if ges else None
+    ol = min(dbs, key=dbs.get) if dbs else None
+    return ge, ol, (max(dbs.values()) - min(dbs.values())) if dbs else None
 
 
-def plot_gain(table, footer, path):
-    c = pp.Canvas(800, 500)
+def plot_gain(table, footer, path, missing=()):
+    """table: {corner: (gain_err_pct or None, ol_gain_db or None)}; a corner without a figure reads "none"."""
+    c = pp.Canvas(800, 700)
     ge_worst, ol_worst, spread = worst_gain(table)
     names = list(table)
     xs = list(range(len(names)))
@@ -225,27 +259,42 @@ def plot_gain(table, footer, path):
     a1.labels(None, "gain error (%)", "Closed-loop gain error")
     a1.hline(GAIN_ERR_LIMIT_PCT, LIMIT)
     for x, n in zip(xs, names):
-        a1.bar(x, table[n][0], 0.3, COLORS[n])
-        px, py = a1.px(x, table[n][0])
-        c.text(px, py - 4, f"{table[n][0]:.2f}", ha="center", va="bottom")
+        v = table[n][0]
+        if v is None:
+            px, py = a1.px(x, 0.5)
+            c.text(px, py, "none", color=LIMIT, ha="center", va="bottom")
+            continue
+        a1.bar(x, v, 0.3, COLORS[n])
+        px, py = a1.px(x, v)
+        c.text(px, py - 4, f"{v:.2f}", ha="center", va="bottom")
     x, y = a1.px(-0.5, GAIN_ERR_LIMIT_PCT)
     c.text(x, y - 4, "6 % limit", color=LIMIT, va="bottom")
     # right: open-loop gain
-    lo = min(28.0, math.floor(min(v[1] for v in table.values())) - 1)
-    hi = max(38.0, math.ceil(max(v[1] for v in table.values())) + 1)
+    dbs = [v[1] for v in table.values() if v[1] is not None]
+    lo = min([28.0] + [math.floor(v) - 1 for v in dbs])
+    hi = max([38.0] + [math.ceil(v) + 1 for v in dbs])
     a2 = pp.Axes(c, (480, 40, 770, 360), (-0.6, len(names) - 0.4), (lo, hi))
     a2.frame(xticks=xs, xlabels=cats)
     a2.labels(None, "gain (dB)", "Open-loop DC gain")
     a2.hline(OL_GAIN_MIN_DB, LIMIT)
     for x, n in zip(xs, names):
-        a2.points([x], [table[n][1]], COLORS[n], size=11)
-        px, py = a2.px(x, table[n][1])
-        c.text(px, py - 9, f"{table[n][1]:.1f}", ha="center", va="bottom")
+        v = table[n][1]
+        if v is None:
+            px, py = a2.px(x, lo + 0.5)
+            c.text(px, py, "none", color=LIMIT, ha="center", va="bottom")
+            continue
+        a2.points([x], [v], COLORS[n], size=11)
+        px, py = a2.px(x, v)
+        c.text(px, py - 9, f"{v:.1f}", ha="center", va="bottom")
     x, y = a2.px(-0.5, OL_GAIN_MIN_DB)
     c.text(x, y - 4, "30 dB limit", color=LIMIT, va="bottom")
-    notes(c, 412, [f"Worst gain error {table[ge_worst][0]:.2f} % at {ge_worst}; lowest open-loop gain "
-                   f"{table[ol_worst][1]:.1f} dB at {ol_worst}; spread {spread:.2f} dB (at most "
-                   f"{OL_SPREAD_MAX_DB:g} dB).", footer], 500)
+    summary = []
+    if ge_worst:
+        summary.append(f"Worst gain error {table[ge_worst][0]:.2f} % at {ge_worst}.")
+    if ol_worst:
+        summary.append(f"Lowest open-loop gain {table[ol_worst][1]:.1f} dB at {ol_worst}; spread {spread:.2f} dB "
+                       f"(at most {OL_SPREAD_MAX_DB:g} dB)" + (", over the corners drawn." if missing else "."))
+    notes(c, 412, [" ".join(summary)] + missing_lines(missing) + [footer])
     c.save(path)
 
 
@@ -274,15 +323,17 @@ def fmt_hz(f):
     return f"{f:.3g} Hz"
 
 
-def plot_bode(curves, footer, path):
-    """curves: {corner: bode(...)}."""
-    c = pp.Canvas(800, 520)
+def plot_bode(curves, footer, path, missing=()):
+    """curves: {corner: bode(...)}; missing: (what, corner, reason) of corners not drawn."""
+    if not curves:
+        raise PlotError("no corner to draw")
+    c = pp.Canvas(800, 700)
     fmin = min(float(v[0][0]) for v in curves.values())
     fmax = max(float(v[0][-1]) for v in curves.values())
     xlim = (10 ** math.floor(math.log10(fmin) + 1e-9), 10 ** math.ceil(math.log10(fmax) - 1e-9))
     mags = np.concatenate([v[1] for v in curves.values()])
     phs = np.concatenate([v[2] for v in curves.values()])
-    mlim = (max(10 * math.floor(mags.min() / 10), -60), 10 * math.ceil(mags.max() / 10 + 0.01))
+    mlim = (max(10 * math.floor(mags.min() / 10), -60), 10 * math.ceil((mags.max() + 3) / 10))
     plim = (min(-180, 90 * math.floor(phs.min() / 90)), max(0, 90 * math.ceil(phs.max() / 90)))
     a1 = pp.Axes(c, (110, 30, 770, 190), xlim, mlim, xlog=True)
     a1.frame(yticks=pp.nice_ticks(*mlim, most=6), xlabels=[""] * len(pp.Axes._decades(xlim)))
@@ -301,7 +352,7 @@ def plot_bode(curves, footer, path):
         entries.append((f"{corner:<8s}PM {pm:.1f} deg at {fmt_hz(fc)}", COLORS[corner], None))
     a2.legend(entries, corner="lower left")
     notes(c, 440, ["Squares: unity-gain frequency. Phase margin = 180 + the phase there, less the phase at the "
-                   "lowest frequency.", footer], 520)
+                   "lowest frequency."] + missing_lines(missing) + [footer])
     c.save(path)
 
 
@@ -383,7 +434,7 @@ def harmonic_of(k, j, n):
 
 def plot_spectrum(spec, n, footer, path):
     freqs, dbc, sfdr, k, j = spec
-    c = pp.Canvas(800, 500)
+    c = pp.Canvas(800, 700)
     floor = -20.0 * math.ceil((sfdr + 60) / 20)
     ax = pp.Axes(c, (110, 40, 770, 370), (0, FCLK_HZ / 2e6), (floor, 10))
     ax.frame(yticks=pp.nice_ticks(floor, 10, most=7))
@@ -402,38 +453,79 @@ def plot_spectrum(spec, n, footer, path):
     x, y = ax.px(freqs[k] / 1e6, 0)
     c.text(x - 8, y + 4, f"input {freqs[k] / 1e6:.2f} MHz", ha="right")
     notes(c, 420, [f"No window (coherent record); DC left out; bins under {floor:g} dBc not drawn. Stretch row: "
-                   f"SFDR at least {SFDR_MIN_DBC:g} dBc on the model.", footer], 500)
+                   f"SFDR at least {SFDR_MIN_DBC:g} dBc on the model.", footer])
     c.save(path)
 
 
 # ---------------------------------------------------------------- main
 
-def make_all(spec_dir, model_dir, out_dir, run_text):
+def tran_corner(spec_dir, corner):
+    """The settling curve and the gain error of one corner's tran run, held to what its post printed."""
+    d, folder = load_bench(spec_dir, "tran", corner)
+    figs = post_figures(folder, ("settle_err_pct", "gain_err_pct"))
+    curve = settling_curve(d, corner_vdd(folder))
+    if not agree(curve[2], figs["settle_err_pct"]):
+        raise PlotError(f"tran at {corner}: the record gives {curve[2]:.6g} %, the post printed "
+                        f"{figs['settle_err_pct']:.6g} %")
+    return curve, figs["gain_err_pct"]
+
+
+def ac_corner(spec_dir, corner):
+    """The Bode curves and the open-loop gain of one corner's ac run. A run whose post refused its record (an
+    operating point off the transient, say) is not drawn: its reason is the post's own."""
+    folder = os.path.join(spec_dir, "ac", corner)
+    figs = post_figures(folder, ("gain_db", "pm_deg"))
+    d, _ = load_bench(spec_dir, "ac", corner)
+    b = bode(d)
+    if abs(b[3] - figs["pm_deg"]) > 0.01:
+        raise PlotError(f"ac at {corner}: the record gives a margin of {b[3]:.4f} deg, the post printed "
+                        f"{figs['pm_deg']:.4f} deg")
+    return b, figs["gain_db"]
+
+
+def make_all(spec_dir, model_dir, out_dir, run_text, partial=False):
+    """Writes the four plots; returns (paths written, corners not drawn as (bench, corner, reason)). Without
+    `partial` a corner that cannot be drawn fails; with it, the plot names it and its reason."""
+    missing = []
+
+    def attempt(bench, corner, fn):
+        try:
+            return fn()
+        except PlotError as e:
+            if not partial:
+                raise PlotError(f"{bench} at {corner}: {e}")
+            missing.append((bench, corner, str(e)))
+            return None
+
     written = []
     src = source_text(spec_dir)
     foot = f"{run_text}; {src}" if run_text else src
-    curves = {}
+    values = read_values(os.path.join(spec_dir, "values.csv"))
+    curves, table, loops = {}, {}, {}
     for corner in CORNERS:
-        d, folder = load_bench(spec_dir, "tran", corner)
-        curves[corner] = settling_curve(d, corner_vdd(folder))
+        t = attempt("tran", corner, lambda: tran_corner(spec_dir, corner))
+        a = attempt("ac", corner, lambda: ac_corner(spec_dir, corner))
+        if t:
+            curves[corner] = t[0]
+        if a:
+            loops[corner] = a[0]
+        table[corner] = (t[1] if t else None, a[1] if a else None)
+    check_values(values, table)
+    tran_missing = [m for m in missing if m[0] == "tran"]
+    ac_missing = [m for m in missing if m[0] == "ac"]
     written.append(os.path.join(out_dir, "guash_settling.png"))
-    plot_settling(curves, f"tran bench, {foot}", written[-1])
-    table = gain_table(read_values(os.path.join(spec_dir, "values.csv")))
+    plot_settling(curves, f"tran bench, {foot}", written[-1], tran_missing)
     written.append(os.path.join(out_dir, "guash_gain.png"))
-    plot_gain(table, f"tran and ac benches, {foot}", written[-1])
-    loops = {}
-    for corner in CORNERS:
-        d, _ = load_bench(spec_dir, "ac", corner)
-        loops[corner] = bode(d)
+    plot_gain(table, f"tran and ac benches, {foot}", written[-1], missing)
     written.append(os.path.join(out_dir, "guash_loop_bode.png"))
-    plot_bode(loops, f"ac bench, {foot}", written[-1])
+    plot_bode(loops, f"ac bench, {foot}", written[-1], ac_missing)
     folder = os.path.join(model_dir, "model", "ss_cold")
     samples = read_samples(os.path.join(folder, "model_sine.txt"))
     spec = model_spectrum(folder, samples)
     mfoot = f"model bench, real-number model, {os.path.relpath(folder)}"
     written.append(os.path.join(out_dir, "guash_model_spectrum.png"))
     plot_spectrum(spec, len(samples), mfoot, written[-1])
-    return written
+    return written, missing
 
 
 def main(argv):
@@ -456,8 +548,12 @@ def main(argv):
             raise PlotError(f"no run folder {spec_dir}")
         out = opt("--out", "doc")
         os.makedirs(out, exist_ok=True)
-        for p in make_all(spec_dir, opt("--model-dir", spec_dir), out, opt("--run", "")):
+        written, missing = make_all(spec_dir, opt("--model-dir", spec_dir), out, opt("--run", ""),
+                                    partial="--partial" in args)
+        for p in written:
             print(f"wrote {p} ({os.path.getsize(p)} bytes)")
+        for bench, corner, reason in missing:
+            print(f"guash_plots: --partial: {bench} at {corner} not drawn: {reason}", file=sys.stderr)
     except (PlotError, ValueError, OSError) as e:
         print(f"guash_plots: {e}", file=sys.stderr)
         return 1

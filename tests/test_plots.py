@@ -109,12 +109,44 @@ VALUES = ("row,where,value,unit,netlist\n"
                     for c, g, a in zip(gp.CORNERS, (2.6, 1.2, 2.0, 3.9, 4.7), (34.5, 34.8, 33.9, 34.4, 32.2))))
 
 
-def test_gain_table_reads_each_corner(tmp_path):
-    (tmp_path / "values.csv").write_text(VALUES)
-    table = gp.gain_table(gp.read_values(str(tmp_path / "values.csv")))
-    assert table["ss_cold"] == (1.2, 34.8)
-    assert table["ff_hot"] == (4.7, 32.2)
-    assert list(table) == list(gp.CORNERS)
+def table_of(text, tmp_path):
+    (tmp_path / "values.csv").write_text(text)
+    v = gp.read_values(str(tmp_path / "values.csv"))
+    return v, {c: (v["gain_error"][c], v[f"ol_gain_{c}"][c]) for c in gp.CORNERS}
+
+
+def test_values_read_each_corner_and_agree_with_themselves(tmp_path):
+    values, table = table_of(VALUES, tmp_path)
+    assert table["ss_cold"] == (1.2, 34.8) and table["ff_hot"] == (4.7, 32.2)
+    gp.check_values(values, table)
+
+
+@pytest.mark.parametrize("corner, k", [("ss_cold", 0), ("ff_hot", 1)])
+def test_values_off_the_posts_fail(tmp_path, corner, k):
+    values, table = table_of(VALUES, tmp_path)
+    row = list(table[corner])
+    row[k] *= 1.01
+    table[corner] = tuple(row)
+    with pytest.raises(gp.PlotError, match="the bench printed"):
+        gp.check_values(values, table)
+
+
+def test_values_without_a_row_check_only_what_they_hold(tmp_path):
+    values, table = table_of(VALUES, tmp_path)
+    del values["ol_gain_tt"]
+    table["tt"] = (2.6, 99.0)
+    gp.check_values(values, table)
+
+
+def test_post_figures_read_and_refuse(tmp_path):
+    (tmp_path / "post.log").write_text("gain_db = 34.5\npm_deg = 85.9\n")
+    assert gp.post_figures(str(tmp_path), ("gain_db", "pm_deg")) == {"gain_db": 34.5, "pm_deg": 85.9}
+    (tmp_path / "post.log").write_text("guash_measure ac: operating point differs from the transient by 7.61 mV\n")
+    with pytest.raises(gp.PlotError, match="^operating point differs"):
+        gp.post_figures(str(tmp_path), ("gain_db",))
+    (tmp_path / "post.log").unlink()
+    with pytest.raises(gp.PlotError, match="no .*post.log"):
+        gp.post_figures(str(tmp_path), ("gain_db",))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -126,19 +158,23 @@ def test_worst_gain_in_either_order(order):
     ge, ol, spread = gp.worst_gain(table)
     assert ge == names[errs.index(5.0)] and ol == names[dbs.index(31.0)]
     assert spread == pytest.approx(4.0)
+    table[ge] = (None, table[ge][1])
+    table[ol] = (table[ol][0], None)
+    ge2, ol2, spread2 = gp.worst_gain(table)   # corners without a figure are left out, not read as zero
+    assert ge2 == names[errs.index(4.0)] and ol2 == names[dbs.index(32.5)]
+    assert spread2 == pytest.approx(2.5)
 
 
 @pytest.mark.parametrize("text, match", [
     (VALUES.replace("34.8", "3x.8"), "not a number"),
-    (VALUES.replace("gain_error,ff_hot", "gain_error,ff_hotter"), "lacks"),
     (VALUES + "gain_error,tt,2.6,%,schematic\n", "twice"),
     ("row;where;value\n", "columns"),
     (VALUES.replace("34.8", "nan"), "not finite"),
 ])
-def test_garbled_or_incomplete_values_fail(tmp_path, text, match):
+def test_garbled_values_fail(tmp_path, text, match):
     (tmp_path / "values.csv").write_text(text)
     with pytest.raises(gp.PlotError, match=match):
-        gp.gain_table(gp.read_values(str(tmp_path / "values.csv")))
+        gp.read_values(str(tmp_path / "values.csv"))
 
 
 def test_missing_values_fail(tmp_path):
@@ -329,10 +365,16 @@ def run_folder(tmp_path):
             first = write(spec / "tran" / corner / "tran.dat", t, cols)
         else:
             shutil.copy(first, spec / "tran" / corner / "tran.dat")
+        figs = gm.tran_figures(gm.load("tran", str(spec / "tran" / corner / "tran.dat")), VDD)
+        (spec / "tran" / corner / "post.log").write_text(
+            f"settle_err_pct = {figs['settle_err_pct']:.6g}\ngain_err_pct = {figs['gain_err_pct']:.6g}\n")
         rec = ac_data(single_pole(30, 10e6, f), f)
+        _, mag, _, pm, _ = gp.bode(rec)
+        (spec / "ac" / corner / "post.log").write_text(f"gain_db = {mag[0]:.6g}\npm_deg = {pm:.6g}\n")
         write(spec / "ac" / corner / "ac.dat", rec.pop("time"),
               {gm.COLUMNS["ac"][k]: v for k, v in rec.items()})
-    (spec / "values.csv").write_text(VALUES)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                     "gain_error,tt,3.00001,%,schematic\n")   # the posts read 3.0 %
     (tmp_path / "run" / "netlists").mkdir()
     (tmp_path / "run" / "netlists" / "guash_core.spice").write_text("* extracted\n")
     (tmp_path / "run" / "netlists" / "guash_sampler.schematic.spice").write_text("* schematic\n")
@@ -366,3 +408,40 @@ def test_main_fails_on_a_missing_record(tmp_path, remove, capsys):
 
 def test_main_fails_on_a_missing_run_folder(tmp_path, capsys):
     assert gp.main(["guash_plots.py", str(tmp_path / "nothing"), "--out", str(tmp_path / "doc")]) == 1
+
+
+@pytest.mark.parametrize("remove", ["spec/ac/ff_hot/post.log", "spec/tran/tt/post.log"])
+def test_partial_leaves_out_a_corner_and_names_it(tmp_path, remove, capsys):
+    spec = run_folder(tmp_path)
+    (tmp_path / "run" / remove).unlink()
+    out = tmp_path / "doc"
+    assert gp.main(["guash_plots.py", str(spec), "--out", str(out)]) == 1
+    assert gp.main(["guash_plots.py", str(spec), "--out", str(out), "--partial"]) == 0
+    bench, corner = remove.split("/")[1:3]
+    assert f"{bench} at {corner} not drawn" in capsys.readouterr().err
+    written, missing = gp.make_all(str(spec), str(spec), str(out), "", partial=True)
+    assert [(m[0], m[1]) for m in missing] == [(bench, corner)]
+
+
+def test_refused_ac_record_is_not_drawn_even_if_its_data_is_there(tmp_path):
+    spec = run_folder(tmp_path)
+    (spec / "ac" / "ss_hot" / "post.log").write_text(
+        "guash_measure ac: operating point differs from the transient by 2.24 mV (> 2.0 mV)\n")
+    with pytest.raises(gp.PlotError, match="ac at ss_hot: operating point differs"):
+        gp.make_all(str(spec), str(spec), str(tmp_path / "doc"), "")
+
+
+@pytest.mark.parametrize("bench, line", [("tran", "settle_err_pct = 0.5\ngain_err_pct = 3\n"),
+                                         ("ac", "gain_db = 29.54\npm_deg = 80\n")])
+def test_a_post_that_disagrees_with_its_record_fails(tmp_path, bench, line):
+    spec = run_folder(tmp_path)
+    (spec / bench / "ff_cold" / "post.log").write_text(line)
+    with pytest.raises(gp.PlotError, match="post printed"):
+        gp.make_all(str(spec), str(spec), str(tmp_path / "doc"), "", partial=False)
+
+
+def test_values_off_the_posts_fail_the_run(tmp_path):
+    spec = run_folder(tmp_path)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\ngain_error,tt,3.1,%,schematic\n")
+    with pytest.raises(gp.PlotError, match="values.csv gives gain_error"):
+        gp.make_all(str(spec), str(spec), str(tmp_path / "doc"), "", partial=True)
