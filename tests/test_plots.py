@@ -393,7 +393,7 @@ def test_main_writes_four_small_plots(tmp_path):
     for n in names:
         data = (out / n).read_bytes()
         w, h = pp.read_png_size(data)
-        assert w <= 800 and h <= 520 and len(data) < 100_000
+        assert w <= 800 and h <= 560 and len(data) < 100_000   # about 800 x 500, notes included
 
 
 @pytest.mark.parametrize("remove", ["spec/tran/ff_hot/tran.dat", "spec/ac/ss_cold/ac.dat", "spec/values.csv",
