@@ -119,11 +119,15 @@ def read_values(path):
 
 def source_text(spec_dir):
     """What the run's figures come from: its netlists folder (beside spec/) names the extracted cells."""
+    run_dir = os.path.dirname(os.path.abspath(spec_dir))
     try:
-        cells = rt.extracted_cells(os.path.dirname(os.path.abspath(spec_dir)))
+        cells = rt.extracted_cells(run_dir)
     except rt.TableError as e:
         raise PlotError(str(e))
-    return "extracted " + ", ".join(cells) + ", schematic rest" if cells else "schematics"
+    schematic = any(n.endswith(".schematic.spice") for n in os.listdir(os.path.join(run_dir, "netlists")))
+    if not cells:
+        return "schematics"
+    return "extracted " + ", ".join(cells) + (", schematic rest" if schematic else "")
 
 
 # ---------------------------------------------------------------- 1. settling
@@ -177,7 +181,10 @@ def notes(c, y, lines):
 
 
 def missing_lines(missing):
-    return [f"No figure at {corner} ({what}): {reason}" for what, corner, reason in missing]
+    """One paragraph naming the corners not drawn, each with its bench and reason."""
+    if not missing:
+        return []
+    return ["Not drawn: " + "; ".join(f"{corner} ({what}: {reason})" for what, corner, reason in missing) + "."]
 
 
 def plot_settling(curves, footer, path, missing=()):
@@ -254,7 +261,7 @@ def plot_gain(table, footer, path, missing=()):
     xs = list(range(len(names)))
     cats = [n.replace("_", "\n") for n in names]
     # left: closed-loop gain error
-    a1 = pp.Axes(c, (90, 40, 380, 360), (-0.6, len(names) - 0.4), (0, 7))
+    a1 = pp.Axes(c, (90, 40, 380, 330), (-0.6, len(names) - 0.4), (0, 7))
     a1.frame(xticks=xs, xlabels=cats)
     a1.labels(None, "gain error (%)", "Closed-loop gain error")
     a1.hline(GAIN_ERR_LIMIT_PCT, LIMIT)
@@ -273,7 +280,7 @@ def plot_gain(table, footer, path, missing=()):
     dbs = [v[1] for v in table.values() if v[1] is not None]
     lo = min([28.0] + [math.floor(v) - 1 for v in dbs])
     hi = max([38.0] + [math.ceil(v) + 1 for v in dbs])
-    a2 = pp.Axes(c, (480, 40, 770, 360), (-0.6, len(names) - 0.4), (lo, hi))
+    a2 = pp.Axes(c, (480, 40, 770, 330), (-0.6, len(names) - 0.4), (lo, hi))
     a2.frame(xticks=xs, xlabels=cats)
     a2.labels(None, "gain (dB)", "Open-loop DC gain")
     a2.hline(OL_GAIN_MIN_DB, LIMIT)
@@ -290,11 +297,11 @@ def plot_gain(table, footer, path, missing=()):
     c.text(x, y - 4, "30 dB limit", color=LIMIT, va="bottom")
     summary = []
     if ge_worst:
-        summary.append(f"Worst gain error {table[ge_worst][0]:.2f} % at {ge_worst}.")
+        summary.append(f"Worst gain error {table[ge_worst][0]:.2f} % ({ge_worst}).")
     if ol_worst:
-        summary.append(f"Lowest open-loop gain {table[ol_worst][1]:.1f} dB at {ol_worst}; spread {spread:.2f} dB "
-                       f"(at most {OL_SPREAD_MAX_DB:g} dB)" + (", over the corners drawn." if missing else "."))
-    notes(c, 412, [" ".join(summary)] + missing_lines(missing) + [footer])
+        summary.append(f"Lowest open-loop gain {table[ol_worst][1]:.1f} dB ({ol_worst}), spread {spread:.2f} dB "
+                       f"(at most {OL_SPREAD_MAX_DB:g})" + (" over the corners drawn." if missing else "."))
+    notes(c, 384, [" ".join(summary)] + missing_lines(missing) + [footer])
     c.save(path)
 
 
@@ -335,11 +342,11 @@ def plot_bode(curves, footer, path, missing=()):
     phs = np.concatenate([v[2] for v in curves.values()])
     mlim = (max(10 * math.floor(mags.min() / 10), -60), 10 * math.ceil((mags.max() + 3) / 10))
     plim = (min(-180, 90 * math.floor(phs.min() / 90)), max(0, 90 * math.ceil(phs.max() / 90)))
-    a1 = pp.Axes(c, (110, 30, 770, 190), xlim, mlim, xlog=True)
+    a1 = pp.Axes(c, (110, 30, 770, 170), xlim, mlim, xlog=True)
     a1.frame(yticks=pp.nice_ticks(*mlim, most=6), xlabels=[""] * len(pp.Axes._decades(xlim)))
     a1.labels(None, "|T| (dB)", "Hold-phase differential loop gain T")
     a1.hline(0, pp.GREY)
-    a2 = pp.Axes(c, (110, 210, 770, 390), xlim, plim, xlog=True)
+    a2 = pp.Axes(c, (110, 185, 770, 350), xlim, plim, xlog=True)
     a2.frame(yticks=list(range(int(plim[0]), int(plim[1]) + 1, 90)))
     a2.labels("frequency (Hz)", "phase (deg)")
     a2.hline(-180, pp.GREY)
@@ -351,7 +358,7 @@ def plot_bode(curves, footer, path, missing=()):
         a2.points([fc], [float(np.interp(math.log10(fc), np.log10(f), ph))], COLORS[corner], size=9)
         entries.append((f"{corner:<8s}PM {pm:.1f} deg at {fmt_hz(fc)}", COLORS[corner], None))
     a2.legend(entries, corner="lower left")
-    notes(c, 440, ["Squares: unity-gain frequency. Phase margin = 180 + the phase there, less the phase at the "
+    notes(c, 400, ["Squares: unity-gain frequency. Phase margin = 180 + the phase there, less the phase at the "
                    "lowest frequency."] + missing_lines(missing) + [footer])
     c.save(path)
 
