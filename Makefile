@@ -102,6 +102,22 @@ test-exit: netlists rtl layout
 	signoff sim signoff/guash.toml test_exit --corner tt,ss_cold,ff_hot -j 4 --out build/test_exit \
 	  --at tdrop=370n,373.333n,376.667n,380n,383.333n,386.667n
 
+# The datasheet's plots (doc/*.png, committed) drawn from a run's records by scripts/guash_plots.py: PLOT_RUN is
+# the run's spec folder (tran and ac at the five corners, values.csv), PLOT_MODEL_RUN the spec folder that holds
+# model/ss_cold (the model bench's held samples near Nyquist). Each PNG's footer names PLOT_NOTE and what its
+# figures come from. Nothing is simulated here: run the benches first (`signoff run signoff/guash.toml`, or
+# `signoff sim signoff/guash.toml tran ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/X` and then
+# `make plots PLOT_RUN=build/X/spec`).
+PLOT_RUN ?= build/signoff/guash/spec
+PLOT_MODEL_RUN ?= $(PLOT_RUN)
+PLOT_NOTE ?= $(PLOT_RUN)
+# PLOT_FLAGS=--partial draws the corners that have a valid record and names the others in the plot (the default
+# fails on any missing corner).
+PLOT_FLAGS ?=
+.PHONY: plots
+plots:
+	$(PYTHON) scripts/guash_plots.py $(PLOT_RUN) --model-dir $(PLOT_MODEL_RUN) --out doc --run "$(PLOT_NOTE)" $(PLOT_FLAGS)
+
 # SFDR on transistors near Nyquist (outside CI; results in doc/notes_model.md): the whole circuit with the
 # extracted core, 32 held samples of a full-scale sine at 23.4375 MHz, at the slow, cold corner and at typical.
 .PHONY: nyquist
