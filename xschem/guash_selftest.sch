@@ -329,16 +329,17 @@ C {devices/lab_pin.sym} 330 70 0 0 {name=l221 lab=KICKB}
 C {devices/lab_pin.sym} 330 130 0 0 {name=l222 lab=VSS}
 C {devices/lab_pin.sym} 290 100 0 0 {name=l223 lab=KICK}
 C {devices/lab_pin.sym} 330 100 0 0 {name=l224 lab=VSS}
-T {MP_KICK1, MP_KICK2: two 2/0.5 um p devices in series pull VCTRL (about 0.25 pF of VCR gate and CMFB) to VDD in
-about 2 ns. Off (gates at VDD) in every other cycle, where VCTRL floats through each hold: a single 2/0.15 device
+T {MP_KICK1, MP_KICK2: two 6/0.5 um p devices in series pull VCTRL (about 0.25 pF of VCR gate and CMFB) to VDD
+against the CMFB's charge sharing in the kick cycle's track (2/0.5 um left VCTRL at 1.30 V at ss_cold, inside
+the window, and the kick check failed a good part). Off (gates at VDD) in every other cycle, where VCTRL floats through each hold: a single 2/0.15 device
 leaked about 60 nA into it at 125 C (VCTRL rose 13 mV in a 51 ns hold at ff_hot, and ac's op check failed); the
 stack and the longer channel cut that leakage by orders of magnitude.} 700 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MP_KICK1 W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MP_KICK1 W=6 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l225 lab=VDD}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l226 lab=KX}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l227 lab=KICKB}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l228 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 830 100 0 0 {name=MP_KICK2 W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 830 100 0 0 {name=MP_KICK2 W=6 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 850 70 0 0 {name=l229 lab=KX}
 C {devices/lab_pin.sym} 850 130 0 0 {name=l230 lab=VCTRL}
 C {devices/lab_pin.sym} 810 100 0 0 {name=l231 lab=KICKB}
