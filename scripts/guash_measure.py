@@ -492,12 +492,13 @@ FULL_SCALE = 1.0
 
 
 def held_at_holds(d, vdd, starts_ns):
-    """OUTP - OUTN 8.5 ns after each P2 rise that lies within 1 ns of the given hold starts."""
+    """OUTP - OUTN 8.5 ns after each P2 rise that lies within 3 ns of the given hold starts (the clock generator
+    delays P2 by up to 1.3 ns at ss_cold)."""
     t = d["time"]
     rises = crossings(t, d["p2"], 0.5 * vdd, "rise")
     out = []
     for s in starts_ns:
-        near = rises[np.abs(rises - s * 1e-9) < 1e-9]
+        near = rises[np.abs(rises - s * 1e-9) < 3e-9]
         if len(near) != 1:
             raise MeasureError(f"no single P2 rise near {s} ns")
         out.append(value_at(t, d["outp"] - d["outn"], near[0] + READ_NS * 1e-9))

@@ -179,3 +179,53 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    divider a = C/(C + parasitics) run from 0.41 (ff_hot) to 0.68 (ss_cold), and the size edges from 46 % to 77 %
    of the nominal step. Fix: 1/0.15 n lvt + 1/0.35 p lvt TGs and 6 x 6 um sampling capacitors: the edges the
    latches saw lie within +-3 % of their mean over the slow, typical and fast corners.
+26. **The model's DC fit read a sign-dependent term** (residuals of +-0.26 mV alternating with the level at
+   ss_cold). Cause: the sampled input was read at P1E's fall, where the pins carry the sampler's kick through the
+   50 ohm sources (+1.2 mV differential at ss_cold, +2.25 mV at tt). Fix: the model bench reads it 0.5 ns
+   earlier; the residual fell to 37 uV (doc/notes_model.md, 1).
+27. **The model's hold started at the clock's fall** and ran one grid step into the next track (its first smoke
+   test). Cause: a race between the model's 10 ps time grid and its clock-edge blocks. Fix: a hold starts only
+   after a fall seen since the last rise, and settling runs only while CLK is low.
+28. **Track time constants of 0.058 and 0.170 ns at +-0.25 V (ss_cold)** in the model bench, against 0.23-0.62
+   ns at the other levels. Cause: the small test step sat on the slow tail of the full-swing transition that
+   began the track. Fix: a regular cycle before each stretched one.
+29. **One pole could not follow the hold's settling** (fitted over the tail it gave 2.5 times the circuit's
+   error at ss_cold, by hand from the fitted numbers). Fix: a main pole plus a slow part, each fitted on its own
+   window (23 % of the step at 1.24 ns at ss_cold).
+30. **The model flattered the circuit's SFDR by 0.35 dB at ss_cold** with a quadratic tracking term (fit
+   residual 130 ps). Fix: a quartic fit (74 ps); the model now reads 0.5 dB below the transistors.
+31. **Logic bench: every good part read FAIL (no step).** Cause: the bench's amplifier-fault scale was set by an
+   `always @(part)` block that never ran before the first change of `part`, so the scale stayed 0. Fix: it starts
+   at the good part's values.
+32. **Logic bench: the step read 0 at its strobe.** Cause: the behavioural latches sampled at CLK's rise, the
+   instant the model leaves the hold. Fix: they sample at CKD's fall, 0.3 ns before the track, as the real
+   latches do on P2E.
+33. **Logic bench: removing the common-mode or window judgement from PASS went unseen.** Cause: every part of
+   the coverage list that fails those also fails the size or recovery judgement. Fix: two more parts (VCTRL
+   settled at 0.55 V; output common mode 0.3 V high), each caught by one judgement alone.
+34. **The flow's slow corner was first taken hot** (ss, 1.60 V, 100 C). At 1.60 V the cold view is slower (setup
+   slack 5.03 ns cold against 5.73 ns hot on the same routed layout). Fix: slow corner ss, 1.60 V, -40 C
+   (flow/config.mk); the rows were met either way.
+35. **Three measurement bugs found by their tests.** The step-edge figure measured from the P1E fall before the
+   edge, so an edge ahead of P1E's fall read about +19.7 ns (fix: from the P1E fall before the size hold's P2
+   rise); a failed fault injection emptied the netlist (the file was opened for writing first; fix: write only a
+   complete result); a coverage table without its separator row lost its first case (fix: the separator is
+   checked).
+36. **ac rejected its operating point at ss_hot (2.24 mV) and ff_hot (7.61 mV)** after the self-test rework, and
+   settling at ff_hot rose from 5e-5 % to 0.013 % (tran, extracted). Cause: the kick device, a single pfet_01v8
+   2/0.15 um from VDD to the floating VCTRL, leaked about 60 nA at 125 C: VCTRL rose 13 mV in a 51 ns hold at
+   ff_hot. Fix: two 6/0.5 um devices in series (op within 1.55 mV at every corner). A first stack of 2/0.5 um
+   devices left VCTRL at 1.30 V in the kick cycle at ss_cold, inside the window, and failed a good part.
+37. **Every self-test run at the crossings read half the test step** (make selftest-mismatch, the first run after
+   the sampler's TSEL gate was added). Cause: the new NAND was placed at the coordinates of an existing inverter
+   in the schematic, so their pins' labels merged nets (TSEL with TSQB); xschem stopped with status 10 but left
+   the wrong netlist behind, and the runs took it. Fix: the devices moved to free coordinates; the crossing runs
+   were made again.
+38. **The test-exit deck hung after its first case.** Cause: one deck ran seven transients with `alterparam` and
+   `reset`, and the sequencer's co-simulation does not survive a reset (ngspice: "mismatched XSPICE/co-simulator
+   input counts: 6/0"). Fix: one transient a run, the drop time swept with `signoff sim --at`, and the reference
+   is the same inputs held before TEST acted.
+39. **TEST dropped in the track after the step's hold spoiled the next held output by 19.6 %** (test_exit, tt).
+   Cause: TSEL reached the input mux only at the next P2 rise, so the first track after TEST fell still sampled
+   VCMI. Fix: TSQ = TSQI and TSEL: the mux follows TSEL's fall at once (its rise still waits for a hold); after
+   the fix every drop point reads within 0.01 % at tt.
