@@ -2,12 +2,13 @@ GUASH design review table
 =========================
 
 One table for every finding of GUASH's design reviews, each with its failing case, its severity, the fix and
-the run that covers it. The findings come from four rounds:
+the run that covers it. The findings come from five rounds:
 
 - the review of the plan (ordinary operation O1-O5, limits and mode changes L1-L5, budgets B1-B5);
 - the review of the revised plan after the first circuit (R1-R5);
 - the second review of the first circuit (S1);
-- the review of the first circuit at the corners (C1-C7).
+- the review of the first circuit at the corners (C1-C7);
+- the review of the drawn core (N1, N2), whose findings on the sampler and the clocks came with the model's work.
 
 Severity: **high**, a row or the product's function fails or a fault ships unseen; **medium**, a margin or a
 budget is missed, or a check can judge the wrong state; **low**, the documents or the benches' form.
@@ -30,18 +31,21 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - VCTRL was a copy of VCMI, not a loop variable: the CMFB could not set the trip point, and a stuck VCTRL looked
        like a good one.
      - high
-     - guash_cmfb: VCTRL is a charge-shared state; no switch ties it to a fixed voltage.
+     - guash_cmfb: VCTRL is a charge-shared state; no switch ties it to a fixed voltage. The self-test kicks VCTRL
+       to VDD for one cycle and judges it outside its window, then back inside three tracks later (R3).
      - ``startup`` at the five corners: VCTRL converges (settle_cycles) and a held signal of each polarity follows at
-       cycle 120 (own rows startup_alive_gain, startup_alive_cm). ``make coverage`` (tt, schematic, before the core
-       was drawn): FAIL for VCTRL at VSS; VCTRL at VCMI and one CMFB capacitor open still pass, listed misses
-       (pending selftest_coverage, design review R3).
+       cycle 120 (own rows startup_alive_gain, startup_alive_cm). ``make coverage``: COVERAGE_O1.
    * - O2
      - The test step and the strobe were not tied to the analog phases.
      - high
-     - guash_sampler re-latches TSTEP at P2's rise and drives Ct with TSTQ and not P1E; guash_selftest samples on P2E
-       and fires the latches in the next track.
-     - ``selftest`` at the five corners: PASS, DONE in 10 cycles (extracted core, whole run at bb32adf). The timing
-       figures the review asks beside it are not printed yet: pending selftest_timing_figures.
+     - guash_sampler re-latches TSTEP at P2's rise and drives Ct with TSTQ and not P1E (and its symmetric twin DB);
+       guash_selftest samples on P2E and fires the latches in the next track.
+     - ``selftest`` at the five corners (extracted core, SELFTEST_RUN): the step's edge 549-1094 ps after P1E's fall
+       (asked > 100 ps); the held step -4.6 to -10.8 % from 2*Ct*VDD/Cs (asked within 10 %: ff_hot misses by 0.8
+       point, ff_cold -9.5 %; the size window's edges are set from the held step as measured, not from the
+       nominal); the latches' sampled input differences against their live sources' 13-37 mV (sample_diff_err_mv;
+       asked 2 mV: missed, the sampling switches' own charge when they open, common to good and broken parts and
+       inside every judgement's margin; pending selftest_sample_err).
    * - O3 (L2)
      - The ac bench had no DC operating point: the hold-state nodes touch only capacitors, so ``.op`` judged a state
        that never occurs.
@@ -73,26 +77,27 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
    * - L3
      - The latches judged live nodes at the edge that resets them.
      - high
-     - Sampled latch inputs on matched capacitors; strobe in the next track; the sequencer counts a non-complementary
-       or unknown Q/QB as FAIL.
-     - ``seq`` at the five corners: FAIL for a stuck and an unresolved latch, no X. The latch input at the strobe is
-       not printed yet: pending selftest_timing_figures.
+     - Sampled latch inputs on matched 6 x 6 um capacitors; strobe in the next track; the sequencer counts a
+       non-complementary or unknown Q/QB as FAIL; the size offsets lift the latch inputs (0.9-1.1 V) where the
+       n-input StrongARM decides fast (doc/failures.md, 24).
+     - ``selftest`` at the five corners (extracted core, SELFTEST_RUN): the slowest of the ten decisions 0.10-0.50 ns
+       (half a phase is 10 ns); the smallest latch input at a strobe 31 mV (size, ss_cold). ``seq`` at three
+       corners: FAIL for a stuck and an unresolved latch, no X.
    * - L4
      - Entering and leaving TEST were timed by the sequencer's clock.
      - medium
-     - Step applied at P2's rise, withdrawn with P1E high; TSEL re-latched at P2's rise; reset asserts at once and
-       releases through two flops.
-     - Not built: the test-exit bench (TEST dropped at six points of the period): pending test_exit_bench.
+     - Step applied at P2's rise, withdrawn with P1E high; TSEL's rise re-latched at P2's rise, its fall reaching
+       the input mux at once (doc/failures.md, 39); DB pre-positioned and parked only at a track's start; reset
+       asserts at once and releases through two flops.
+     - ``make test-exit`` (TEST dropped at six points of the period holding the test step, the next three held
+       outputs against the same inputs held before TEST; extracted core): TEST_EXIT_RESULT.
    * - L5
      - A fixed window could not both pass every good part and fail a stuck VCTRL.
      - high
      - Window 0.35-0.87 VDD (bench references VTHL, VTHH) from VCTRL's spread, 0.40-0.59 VDD over the corners and
-       crossings after the resize (extracted); the low edge moved from 0.40 VDD after five false FAILs at the sf
-       crossing (doc/failures.md, 22).
-     - ``selftest`` with ten mismatch samples at the five corners and seven crossings: PASS in all 55 runs at the
-       corners and, after the low edge moved to 0.35 VDD, at every crossing (doc/sizing.md); own row
-       selftest_mismatch_sf_cold_lv (signoff/guash_crossings.toml). VCTRL at VCMI still passes at tt (listed miss,
-       pending selftest_coverage; design review R3).
+       crossings (extracted); the kick judgement fails a VCTRL that cannot leave the window (tied to VCMI).
+     - ``make selftest-mismatch`` (ten mismatch samples at the five corners and seven crossings, extracted core):
+       MISMATCH_RESULT. ``make coverage``: VCTRL at VSS and at VCMI both FAIL (COVERAGE_O1).
    * - B1
      - A0, beta and speed could not all close with Cs <= 300 fF.
      - high
@@ -103,8 +108,8 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - Transmission gates at mid-rail barely conduct at 1.62 V.
      - high
      - lvt PMOS in every analog TG (doc/failures.md, 2).
-     - ``switch`` (make sizing): <= 375 ohm over VCMI +- 0.25 V at ss_cold. Track tau estimate 0.41 ns against the
-       0.3 ns budget: pending track_tau_budget (the sampler's tracking near Nyquist comes with the model).
+     - ``switch`` (make sizing): <= 375 ohm over VCMI +- 0.25 V at ss_cold. The track time constant over the swing:
+       see N1.
    * - B3
      - The settling budget left out slewing, and the read fell near P2's fall.
      - medium
@@ -114,9 +119,11 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - Gain error was budgeted on small-signal A0.
      - medium
      - ``tran`` measures gain_err_pct large-signal, both polarities; ``ac`` compares the held full-scale A0 with the
-       small-signal one (a0_crosscheck); the Cgd gain error found on the way is neutralised (C1).
-     - Gain error 1.19-4.65 % at the five corners (``tran``, extracted); the full-scale A0 within 0.85 dB of ac's.
-       The DC transfer bench comes with the model: pending model.
+       small-signal one (a0_crosscheck); the Cgd gain error found on the way is neutralised (C1); the model bench's
+       DC transfer bench (nine levels over +-0.25 V a side).
+     - Gain error 1.19-4.65 % at the five corners (``tran``, extracted). DC transfer (``model``, extracted core,
+       five corners): gain at 0 / at +0.25 V a side 0.9801 / 0.9754 at tt, 0.9912 / 0.9884 at ss_cold, 0.9616 /
+       0.9484 at ff_hot; the cubic term -0.10 to -0.46 % of full scale (doc/notes_model.md).
    * - B5
      - CI time was not planned.
      - low
@@ -146,13 +153,23 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
    * - R3
      - The self-test could not fail two faults on its own list (one CMFB capacitor open, VCTRL at VCMI).
      - high
-     - Not built: the recovery test comes with the self-test work that follows the drawn core.
-     - Listed misses of ``make coverage`` (pending selftest_coverage).
+     - The recovery test: KICK drives VCTRL to VDD for one cycle (two 6/0.5 um p devices in series); the latches
+       judge it outside the window in the next hold and inside it three tracks later. VCTRL at VCMI cannot leave
+       the window and FAILs. One CMFB capacitor open recovers only a little more slowly: after one track VCTRL sat at
+       0.655 VDD (good) against 0.740 VDD (open) at tt and 0.599 against 0.697 VDD at ss_cold, while a good part
+       reaches 0.729 VDD at ff_hot (scratch kick runs, schematic and extracted); no fraction of VDD parts them over
+       the corners, so the open capacitor is struck from the coverage list (architecture, Self-test 3a).
+     - ``make coverage`` (COVERAGE_RUN): COVERAGE_R3.
    * - R4
      - A size window's low edge at 80 % sat on the fault it must catch.
      - high
-     - Not built: the larger step, the 86 % edge and the common-mode check come with the self-test work.
-     - Pending selftest_coverage.
+     - A symmetric step of 0.2246 VDD differential (0.40 V at 1.8 V; Ct 60 fF a side, DA rising as DB falls, so the
+       held common mode stays); a two-edged size window at 84 % and 112 % of the nominal step (VSZL, VSZH), judged
+       differentially; a common-mode check in a hold without the step (VCML, VCMH = VCMI -+ 0.06 VDD).
+     - ``selftest`` at the five corners (extracted core, SELFTEST_RUN): the edges as the latches saw them 81.2-86.9 %
+       and 108.9-115.0 % of nominal, the good part's held step 89.2-95.4 %. ``make coverage`` with the half-dead
+       amplifier (NMOS VCR off): COVERAGE_R4. No false FAIL over corners, crossings and ten mismatch samples each:
+       MISMATCH_RESULT.
    * - R5
      - The extracted core could not give the figures its benches print (``@m`` probes, hierarchical stack names).
      - high
@@ -208,6 +225,17 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - low
      - This table; every document in doc/.
      - This file.
+   * - N1
+     - The last review: tracking is the linearity limit near Nyquist; the track time constant reached 0.41 ns at
+       ss_cold against 0.3 ns, and a full-scale sine near Nyquist lost more than 15 dB of SFDR against a slow one.
+     - medium
+     - TRACK_FIX
+     - TRACK_RESULT
+   * - N2
+     - The last review: clock pair skew 71 ps at ss_cold against the 60 ps budget, with 0.5-0.9 ns edges.
+     - low
+     - SKEW_FIX
+     - SKEW_RESULT
 
 Self-test coverage run
 ----------------------

@@ -2,6 +2,7 @@
 # Self-test coverage run (make coverage; outside CI, results recorded in doc/selftest_coverage.md).
 #
 #   scripts/selftest_coverage.sh [--corners tt,ss_cold,ff_hot] [--jobs N] [--cases listed|core|sampler|all]
+#                                [--only REGEX]   (single-device faults whose SUBCKT/DEVICE:KIND matches)
 #
 # listed: the good circuit must PASS and each deliberate broken copy (tests/faults/selftest_*.patch) must end in
 # FAIL with DONE raised. core, sampler: every single-device fault of the amplifier, the CMFB and the core's
@@ -13,11 +14,11 @@
 # simulation or its measurement failed) is listed apart and counts as not detected.
 set -u
 cd "$(dirname "$0")/.."
-corners=tt,ss_cold,ff_hot; jobs=4; which=all
+corners=tt,ss_cold,ff_hot; jobs=4; which=all; only=.
 while [ $# -gt 0 ]; do
   case $1 in
-    --corners) corners=$2; shift 2;; --jobs) jobs=$2; shift 2;; --cases) which=$2; shift 2;;
-    *) echo "usage: $0 [--corners C1,C2] [--jobs N] [--cases listed|core|sampler|all]" >&2; exit 2;;
+    --corners) corners=$2; shift 2;; --jobs) jobs=$2; shift 2;; --cases) which=$2; shift 2;; --only) only=$2; shift 2;;
+    *) echo "usage: $0 [--corners C1,C2] [--jobs N] [--cases listed|core|sampler|all] [--only REGEX]" >&2; exit 2;;
   esac
 done
 out=${COVERAGE_OUT:-build/coverage}
@@ -34,11 +35,11 @@ if [ "$which" = listed ] || [ "$which" = all ]; then
   for p in tests/faults/selftest_*.patch; do n=$(basename "$p" .patch); cases+=("listed ${n#selftest_} $p"); done
 fi
 if [ "$which" = core ] || [ "$which" = all ]; then
-  while read -r dev kind; do cases+=("single ${dev}:${kind} core"); done \
+  while read -r dev kind; do [[ "$dev:$kind" =~ $only ]] && cases+=("single ${dev}:${kind} core"); done \
     < <(python3 scripts/inject_fault.py --list "$out/base/build/xschem/guash_core.spice" guash_amp guash_cmfb guash_core)
 fi
 if [ "$which" = sampler ] || [ "$which" = all ]; then
-  while read -r dev kind; do cases+=("single ${dev}:${kind} sampler"); done \
+  while read -r dev kind; do [[ "$dev:$kind" =~ $only ]] && cases+=("single ${dev}:${kind} sampler"); done \
     < <(python3 scripts/inject_fault.py --list "$out/base/build/xschem/guash_sampler.spice" guash_sampler)
 fi
 [ ${#cases[@]} -gt 0 ] || { echo "coverage: no cases" >&2; exit 1; }

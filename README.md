@@ -7,13 +7,16 @@ side, and settles to 0.2 % of its final value within the 8.5 ns hold phase. Its 
 (nfet_01v8_lvt, pfet_01v8_lvt) between a shared PMOS and a shared NMOS voltage-controlled resistor. The
 switched-capacitor common-mode loop drives both VCR gates through VCTRL, so the inverters' trip point follows
 VCMI over corners and the gain is the inverters' gm/gds. On TEST, a SystemVerilog sequencer (run in ngspice
-through d_cosim) ties the input to VCMI and checks VCTRL against a window. It then steps a test capacitor,
-checks the held output's sign and size, and raises PASS or FAIL, then DONE.
+through d_cosim) ties the input to VCMI and judges VCTRL against a window, the held output common mode, and a
+symmetric test step against a two-edged size window; it then kicks VCTRL to VDD for one cycle and judges that
+it leaves the window and comes back, and raises PASS or FAIL, then DONE.
 
 The core (amplifier, common-mode loop, sampling and neutralising capacitors) is drawn in Magic, and every bench
 of `signoff/guash.toml` simulates its extracted layout (capacitance); the sampler, clock generator and self-test
-are schematics. The real-number model, the sequencer's benches and flow, and the datasheet are not built yet.
-`signoff/pending` lists each part not built and each figure not met, with its reason.
+are schematics. A real-number SystemVerilog model (`model/guash_th.sv`) takes its parameters from block runs at
+each corner; the sequencer has a self-checking bench around that model, an Icarus reset test and a routed
+layout from the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`. `signoff/pending` lists each
+figure not met, with its reason.
 
 ## Block diagram
 
@@ -30,17 +33,19 @@ are schematics. The real-number model, the sequencer's benches and flow, and the
               ▲  TA/TB,AIP/AIN  │  └────────────────────┘  │   │        │        │
  CLK ─50Ω─► guash_clkgen ── P1 P1E P2 P2E (+ complements), CKD │        │        │
                                                                ▼        ▼        ▼
- VTHL, VTHH, VSZL, VSZH ─────────────────────────► guash_selftest (2 StrongARM latches on
-                                                    sampling capacitors, judged in track)
+ VTHL VTHH VCML VCMH VSZL VSZH ─────────────────► guash_selftest (2 StrongARM latches on
+                                                    sampling capacitors, judged in track; KICK)
  TEST ─50Ω─► guash_seq (rtl/guash_seq.sv in d_cosim) ◄── QA QAN QB QBN
-                 └─► TSEL TSTEP STRBEN SEL ──► sampler, selftest ;   PASS FAIL DONE ─► 20 fF
+                 └─► TSEL TSTEP STRBEN SELCM SELSZ KICK ──► sampler, selftest ;   PASS FAIL DONE ─► 20 fF
 ```
 
 Files: leaves in `xschem/` (guash_core with guash_amp and guash_cmfb, guash_sampler, guash_clkgen,
 guash_latch, guash_selftest), levels above in `spice/` (guash_th, the sequencer's wrapper guash_seq), the
-core's drawing script in `layout/`, the sequencer in `rtl/`, benches in `benches/`, measurements in `scripts/`
-(tested in `tests/`), the sign-off configurations in `signoff/`, and design notes in `doc/`: sizing.md (the
-sizing, the mismatch budget and the crossings), failures.md, design_review.rst, layout.md and the block notes.
+core's drawing script in `layout/`, the sequencer in `rtl/`, the model in `model/`, the sequencer's flow in
+`flow/`, benches in `benches/`, measurements, fits and plots in `scripts/` (tested in `tests/`), the sign-off
+configurations in `signoff/`, and documents in `doc/`: datasheet.md, sizing.md (the sizing, the mismatch
+budget and the crossings), failures.md, design_review.rst (with the self-test's coverage), layout.md and the
+block notes (notes_model.md, notes_seq.md, notes_flow.md, notes_clkgen.md, notes_latch.md).
 
 ## Results
 
@@ -100,7 +105,8 @@ the design failures met, and `doc/layout.md` describes the drawn core.
 | CLK | 50 MHz, 0-VDD; high = track, low = hold |
 | TEST | low: normal operation; rising: start the self-test |
 | VTHL, VTHH | self-test window for VCTRL: 0.35 VDD and 0.87 VDD |
-| VSZL, VSZH | self-test size reference: 0.47 VDD and 0.52 VDD |
+| VCML, VCMH | self-test window for the held output common mode: 0.41 VDD and 0.53 VDD |
+| VSZL, VSZH | self-test size window references: 0.212 VDD and 0.277 VDD (84 % and 112 % of the nominal step) |
 | OUTP, OUTN | held output; OUTP - OUTN = +(INP - INN) sampled |
 | PASS, FAIL, DONE | self-test flags, held until TEST falls |
 
@@ -116,22 +122,26 @@ the design failures met, and `doc/layout.md` describes the drawn core.
   (`signoff sim signoff/guash.toml stack --corner C --schematic`) prints the amplifier's operating point.
 - `make crossings` and `make selftest-mismatch` run the crossings of the specification's ranges and the
   self-test over ten mismatch samples at every corner and crossing (outside CI; doc/sizing.md).
-- `make coverage` runs the self-test against its planted faults (outside CI).
+- `make coverage` runs the self-test against its listed faults and every single-device fault of the
+  amplifier, the CMFB and the sampler (outside CI; doc/design_review.rst).
+- `make test-exit` drops TEST at six points of a period (outside CI), `make nyquist` runs a full-scale sine near
+  Nyquist on the transistors (outside CI; doc/notes_model.md).
+- `make logic` runs the sequencer's self-checking bench around the model and its reset test; `make flow` takes
+  the sequencer through the stock OpenROAD flow (both also command benches of signoff/guash.toml).
+- `make plots` redraws the datasheet's curves from a run's records (`PLOT_RUN=build/signoff/guash/spec`).
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges the circuit: it runs the
 benches at the locked corners and mismatch samples, holds each figure to the specification, and plants the
 faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list. The project also needs ngspice (with d_cosim and Icarus's ivlng), xschem
-with the SKY130 kit under PDK_ROOT, Magic (the core is drawn and extracted), Icarus Verilog, and Python 3 with NumPy and pytest (`.ci/run` installs the
-Python packages).
+with the SKY130 kit under PDK_ROOT, Magic (the core is drawn and extracted), Icarus Verilog, OpenROAD and Yosys
+with the stock OpenROAD flow scripts in FLOW_HOME (the sequencer's flow), and Python 3 with NumPy and pytest
+(`.ci/run` installs the Python packages).
 
-## Not built yet
+## Not met
 
-The real-number model, the sequencer's self-checking bench, reset bench and OpenROAD flow, the datasheet, and
-the faults that come with those parts; the self-test's recovery test and size window (design review R3, R4).
-These are listed with their reasons in `signoff/pending`, which CI prints, beside the figures not yet met: the
-offset goal of 2 mV, the hold common mode's +-20 mV margin at two crossings, the core's power budget and the
-track time constant.
+Every part of the specification is built. `signoff/pending`, which CI prints, lists the figures not met with
+their reasons and best figures: PENDING_SUMMARY
 
 ## CI time
 

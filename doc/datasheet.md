@@ -80,7 +80,15 @@ RESULTS_PLACEHOLDER
 
 Made by `make plots` (`scripts/plot_*.py`) from the whole run's records named under each.
 
-PLOTS_PLACEHOLDER
+![Held-output settling at each corner](guash_settling.png)
+
+![Closed-loop gain error and open-loop gain over the corners](guash_gain.png)
+
+![The hold-phase loop's Bode plot](guash_loop_bode.png)
+
+![The model's spectrum near Nyquist at ss_cold](guash_model_spectrum.png)
+
+![The drawn core (Magic, 125.6 x 77.1 um)](guash_core_layout.png)
 
 ## The model
 
@@ -92,7 +100,26 @@ corner from transistor runs of the whole circuit (extracted core) and runs the m
 locked row model_match holds the model's settling error to the circuit's within 0.1 % of full scale.
 Equations, parameters at each corner and the fit's runs: doc/notes_model.md.
 
-MODEL_PLACEHOLDER
+The model's parameters at each corner (`signoff sim signoff/guash.toml model --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`, extracted core, model fit of commit 915f2e8; doc/notes_model.md):
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| GAIN (incremental at 0) | 0.9801 | 0.9912 | 0.9856 | 0.9699 | 0.9616 |
+| incremental gain at +0.25 V a side | 0.9754 | 0.9884 | 0.9759 | 0.9665 | 0.9484 |
+| cubic term at full scale | -0.16 % | -0.095 % | -0.33 % | -0.12 % | -0.46 % |
+| VOCM (held CM - VCMI), mV | +9.3 | +20.5 | +12.7 | +1.5 | -16.1 |
+| TAU (main pole), ns | 0.374 | 0.608 | 0.516 | 0.454 | 0.399 |
+| SLEW, V/ns | 3.22 | 1.21 | 1.56 | 6.18 | 3.62 |
+| track time constant over the swing, ns | 0.15-0.25 | 0.23-0.62 | 0.26-0.39 | 0.10-0.16 | 0.14-0.18 |
+| settle_match_pct (row model_match, at most 0.1) | 0.00005 | 0.0031 | 0.0005 | 0.0002 | 0.00004 |
+| sfdr_dbc, 64 samples at 24.2 MHz (stretch row sfdr at ss_cold) | 64.8 | 43.8 | 58.0 | 70.3 | 58.7 |
+
+The model against the transistors near Nyquist (`make nyquist`, whole circuit, extracted core, 1.0 Vpp at
+23.4375 MHz, 32 held samples): SFDR 44.6 dBc at ss_cold and 66.8 dBc at tt on the transistors, 44.0 and 64.9 dBc
+on the model: the model reads 0.5 and 1.9 dB below the circuit, never above it. The spur is the third harmonic,
+from the sampling path's level-dependent tracking at 1.62 V, -40 C (both devices of each input switch weak 60-120
+mV above VCMI); without that term the model read 72 dBc at ss_cold.
 
 ## Self-test
 
@@ -117,7 +144,13 @@ SELFTEST_PLACEHOLDER
 
 ## Noise
 
-NOISE_PLACEHOLDER
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the held output's noise is
+an estimate. The `ac` bench runs `.noise` at the hold operating point (the loop closed through the flipped
+capacitors, the output loaded) and integrates the differential output noise over 1 kHz-10 GHz: 166 uV rms at
+tt, 201 uV at ss_hot and 208 uV at ff_hot (`signoff sim signoff/guash.toml ac`, extracted core). The noise
+sampled in the track is kT/C on each sampling capacitor: sqrt(2 kT/Cs) = 124 uV rms differential at 27 C and 143
+uV at 125 C (Cs = 0.536 pF, by formula). Together, about 0.21 mV rms at tt and 0.25 mV at 125 C, against 7.8 mV
+for one LSB of a 7-bit conversion of 1.0 Vpp.
 
 ## Known limits
 
