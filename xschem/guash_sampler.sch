@@ -353,7 +353,7 @@ C {devices/lab_pin.sym} 30 600 0 0 {name=l81b lab=P2}
 C {devices/lab_pin.sym} 70 630 0 0 {name=l81c lab=FTSF}
 C {devices/lab_pin.sym} 70 600 0 0 {name=l81d lab=VDD}
 T {Ct driver: DA = TSTQ and not P1E, so DA rises with the latched TSTEP at P2's rise and falls when P1E closes the
-bottom plates. NAND 1/0.15 n (series) + 1/0.15 p, driver 1/0.15 n + 2/0.15 p into 34 fF: ~100 ps edges.
+bottom plates. NAND 1/0.15 n (series) + 1/0.15 p, driver 1/0.15 n + 2/0.15 p into 60 fF: edges of about 0.2 ns, done long before the read.
 DB = TSP and not (TSTQ and not P1E): an identical NAND and driver. In normal mode (TSP low) DB rests at VSS like DA;
 in test mode it is raised at a track's start (TSP, below) and falls at the step's P2 rise, one gate after DA rises.} 500 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MPNA1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

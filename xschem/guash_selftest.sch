@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {guash_selftest: two StrongARM latches judging values sampled at the end of a hold.
-Each latch input has its own 4x4 um sampling capacitor (34 fF; the four are equal, so both latches see one divider
-a = C/(C + ~18 fF of latch gate and junctions), about 0.65), so a latch's kickback lands equally on both of its
-inputs and never on VCTRL or the outputs: the sampling TGs are open when the latches fire. The mode inputs choose
+Each latch input has its own 6x6 um sampling capacitor (76 fF; the four are equal, so both latches see one divider
+a = C/(C + latch gate and switch parasitics), about 0.88, within +-3 % over the corners), so a latch's kickback lands
+equally on both of its inputs and never on VCTRL or the outputs: the sampling TGs are open when the latches fire. The mode inputs choose
 what the capacitors sample, during P2E of a hold while TSEL is high (SE = P2E and TSEL); P2E falls before P2 opens
 the flip switches. The latches fire in the next track (CKS = P1 and STRBEN). With TSEL low every sampling TG is
 off: the block is isolated from the core.
@@ -344,8 +344,9 @@ C {devices/lab_pin.sym} 850 70 0 0 {name=l229 lab=KX}
 C {devices/lab_pin.sym} 850 130 0 0 {name=l230 lab=VCTRL}
 C {devices/lab_pin.sym} 810 100 0 0 {name=l231 lab=KICKB}
 C {devices/lab_pin.sym} 850 100 0 0 {name=l232 lab=VDD}
-T {Sampling TGs: 2/0.15 n lvt + 4/0.35 p lvt (0.5/0.15 + 1/0.35 from VCTRL, for little charge on it). Both devices lvt:
-with a regular p device the TG from OUTP (0.96 V) barely conducted at ss_cold and CAP ended 90 mV short of it.
+T {Sampling TGs: 1/0.15 n lvt + 1/0.35 p lvt. Both devices lvt: with a regular p device the TG from OUTP (0.96 V)
+barely conducted at ss_cold and CAP ended 90 mV short of it; larger lvt devices (2/0.15 + 4/0.35) moved the size
+edges from 46 % to 77 % of the nominal step over the corners with their charge and capacitance.
 Latch A inputs CAP, CAN; latch B inputs CBP, CBN.} -600 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 350 0 0 {name=MN_A_W W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -580 320 0 0 {name=l233 lab=VCTRL}

@@ -200,3 +200,23 @@ highest VCTRL, 1.16 V = 0.59 VDD) with ten samples each: PASS in every sample. T
 `selftest_mismatch_sf_cold_lv` of `signoff/guash_crossings.toml`, which CI runs. VCTRL's spread over ten samples
 at one corner is about 6 mV, the latch's offset about 10 mV (notes_latch.md); the window's edges keep 78 mV (low,
 at 1.62 V) and 0.28 VDD (high) from the VCTRL of any corner or crossing.
+
+## The self-test's thresholds (selftest, extracted)
+
+Every threshold is a fraction of VDD from the bench (benches/guash_fixture.inc, datasheet "Pins"); the figures
+below are from `signoff sim signoff/guash.toml selftest --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`
+on the design of commit 55e7f12 (the kick of two 6/0.5 um devices), extracted core.
+
+- The test step: Ct = 60.2 fF a side (one 5.3 x 5.3 um MIM; kit model 2.0 fF/um2 and 0.19 fF/um of edge), driven
+  symmetrically (DA rises as DB falls), nominal 2*Ct*VDD/Cs = 0.2246 VDD differential (0.404 V at 1.8 V). The good
+  part holds 89.2 % (ff_hot) to 95.4 % (ss_cold) of it: finite gain, and at the fast corners the summing nodes'
+  parasitics. A half-dead amplifier (NMOS VCR off, closed-loop gain 0.78) holds about 73 %.
+- The size window: each edge is a*f*VDD, a = C/(C + parasitics) of the 6 x 6 um sampling capacitors (about 0.88).
+  With fszl = 0.212 and fszh = 0.277 the edges the latches saw lie at 81.2-86.9 % and 108.9-115.0 % of nominal
+  over the five corners (size_low_edge_pct, size_high_edge_pct): the good part clears the low edge by 31-42 mV
+  at the latch and the high edge by 61-87 mV; the latch's offset sigma is about 10 mV (notes_latch.md).
+- The common-mode window: VCMI -+ 0.06 VDD (97 mV at 1.62 V). The held CM sits within 26 mV of VCMI at every
+  corner and crossing (the rows' +-30 mV), so the latches see 78-142 mV of margin; the NMOS-VCR-off part's CM is
+  0.62 V high.
+- The kick: VCTRL reaches 1.63 V (ss_cold) to 1.97 V (ff_cold) in the kick cycle, 142-255 mV above VTHH; three
+  tracks later it is back at 1.09-1.31 V, inside the window by 0.25-0.46 V.
