@@ -34,13 +34,14 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - guash_cmfb: VCTRL is a charge-shared state; no switch ties it to a fixed voltage. The self-test kicks VCTRL
        to VDD for one cycle and judges it outside its window, then back inside three tracks later (R3).
      - ``startup`` at the five corners: VCTRL converges (settle_cycles) and a held signal of each polarity follows at
-       cycle 120 (own rows startup_alive_gain, startup_alive_cm). ``make coverage``: COVERAGE_O1.
+       cycle 120 (own rows startup_alive_gain, startup_alive_cm). ``make coverage`` (schematic, tt, ss_cold, ff_hot, at 55e7f12): FAIL for VCTRL at VSS and at VCMI, PASS for the good
+       part; one CMFB capacitor open passes (struck, see R3 and the coverage section).
    * - O2
      - The test step and the strobe were not tied to the analog phases.
      - high
      - guash_sampler re-latches TSTEP at P2's rise and drives Ct with TSTQ and not P1E (and its symmetric twin DB);
        guash_selftest samples on P2E and fires the latches in the next track.
-     - ``selftest`` at the five corners (extracted core, SELFTEST_RUN): the step's edge 549-1094 ps after P1E's fall
+     - ``selftest`` at the five corners (extracted core, nominal runs of ``make selftest-mismatch`` at 55e7f12): the step's edge 549-1094 ps after P1E's fall
        (asked > 100 ps); the held step -4.6 to -10.8 % from 2*Ct*VDD/Cs (asked within 10 %: ff_hot misses by 0.8
        point, ff_cold -9.5 %; the size window's edges are set from the held step as measured, not from the
        nominal); the latches' sampled input differences against their live sources' 13-37 mV (sample_diff_err_mv;
@@ -80,7 +81,7 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - Sampled latch inputs on matched 6 x 6 um capacitors; strobe in the next track; the sequencer counts a
        non-complementary or unknown Q/QB as FAIL; the size offsets lift the latch inputs (0.9-1.1 V) where the
        n-input StrongARM decides fast (doc/failures.md, 24).
-     - ``selftest`` at the five corners (extracted core, SELFTEST_RUN): the slowest of the ten decisions 0.10-0.50 ns
+     - ``selftest`` at the five corners (extracted core, nominal runs of ``make selftest-mismatch`` at 55e7f12): the slowest of the ten decisions 0.10-0.49 ns
        (half a phase is 10 ns); the smallest latch input at a strobe 31 mV (size, ss_cold). ``seq`` at three
        corners: FAIL for a stuck and an unresolved latch, no X.
    * - L4
@@ -97,7 +98,7 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - Window 0.35-0.87 VDD (bench references VTHL, VTHH) from VCTRL's spread, 0.40-0.59 VDD over the corners and
        crossings (extracted); the kick judgement fails a VCTRL that cannot leave the window (tied to VCMI).
      - ``make selftest-mismatch`` (ten mismatch samples at the five corners and seven crossings, extracted core):
-       MISMATCH_RESULT. ``make coverage``: VCTRL at VSS and at VCMI both FAIL (COVERAGE_O1).
+       MISMATCH_RESULT. ``make coverage``: VCTRL at VSS and at VCMI both FAIL at tt, ss_cold and ff_hot.
    * - B1
      - A0, beta and speed could not all close with Cs <= 300 fF.
      - high
@@ -159,16 +160,18 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        0.655 VDD (good) against 0.740 VDD (open) at tt and 0.599 against 0.697 VDD at ss_cold, while a good part
        reaches 0.729 VDD at ff_hot (scratch kick runs, schematic and extracted); no fraction of VDD parts them over
        the corners, so the open capacitor is struck from the coverage list (architecture, Self-test 3a).
-     - ``make coverage`` (COVERAGE_RUN): COVERAGE_R3.
+     - ``make coverage`` (schematic, at 55e7f12): VCTRL at VCMI FAILs at tt, ss_cold and ff_hot on the kick judgement
+       (VCTRL 660-816 mV inside the window's high edge at the latch); one CMFB capacitor open passes (struck).
    * - R4
      - A size window's low edge at 80 % sat on the fault it must catch.
      - high
      - A symmetric step of 0.2246 VDD differential (0.40 V at 1.8 V; Ct 60 fF a side, DA rising as DB falls, so the
        held common mode stays); a two-edged size window at 84 % and 112 % of the nominal step (VSZL, VSZH), judged
        differentially; a common-mode check in a hold without the step (VCML, VCMH = VCMI -+ 0.06 VDD).
-     - ``selftest`` at the five corners (extracted core, SELFTEST_RUN): the edges as the latches saw them 81.2-86.9 %
+     - ``selftest`` at the five corners (extracted core, nominal runs of ``make selftest-mismatch`` at 55e7f12): the edges as the latches saw them 81.2-86.9 %
        and 108.9-115.0 % of nominal, the good part's held step 89.2-95.4 %. ``make coverage`` with the half-dead
-       amplifier (NMOS VCR off): COVERAGE_R4. No false FAIL over corners, crossings and ten mismatch samples each:
+       amplifier (NMOS VCR off, schematic, at 55e7f12): FAIL at tt, ss_cold and ff_hot, on the common-mode
+       judgement (OUTP 267-907 mV above VCMH) and on the size judgement. No false FAIL over corners, crossings and ten mismatch samples each:
        MISMATCH_RESULT.
    * - R5
      - The extracted core could not give the figures its benches print (``@m`` probes, hierarchical stack names).
@@ -241,26 +244,32 @@ Self-test coverage run
 ----------------------
 
 ``make coverage`` (``scripts/selftest_coverage.sh``) runs the ``selftest`` bench on one copy of the project per
-case, the broken ones made by the deliberate test patches ``tests/faults/selftest_*.patch``. It is outside CI;
-a miss is listed here and in ``signoff/pending`` and fails nothing. Last run: at tt, on the schematic, at the
-commit before the core was drawn (d68799a).
+case, on the schematic (``--schematic``: each broken part is a patch of a schematic or a netlist, and the drawn
+core's extraction has no device that a netlist edit could reach; the schematic core carries estimated wire
+loads). It is outside CI; a miss is listed here and fails nothing. A case counts as detected when DONE rose with
+FAIL high and PASS low.
 
-=============================== ======== ======= ========= ================== ===========
-case                            expected pass_ok done_seen VCTRL at TEST (mV) result
-=============================== ======== ======= ========= ================== ===========
-good                            PASS     1       1         958.23             as expected
-dead_amp (both VCRs off)        FAIL     0       1         941.74             as expected
-inverted_step                   FAIL     0       1         958.23             as expected
-nmos_vcr_off                    FAIL     1       1         1095.3             miss
-no_step                         FAIL     0       1         958.22             as expected
-open_ccm (one of two)           FAIL     1       1         952.31             miss
-vctrl_at_vcmi (1 ohm short)     FAIL     1       1         846.57             miss
-vctrl_at_vss (1 ohm short)      FAIL     0       1         0.00026            as expected
-=============================== ======== ======= ========= ================== ===========
+The listed faults (``tests/faults/selftest_*.patch``), at tt, ss_cold and ff_hot, design of commit
+55e7f12 (``scripts/selftest_coverage.sh --cases listed``):
 
-The misses: with the NMOS VCR off the amplifier still holds the step with a gain of 0.78 (``tran`` on that
-copy: gain error 22 %, output CM 0.62 V high), above the size check's threshold, and the self-test has no
-common-mode check; one open CMFB capacitor leaves the other to run the loop; VCTRL shorted to VCMI moves the
-trip point but the amplifier still works at tt. The self-test's size window, common-mode check and VCTRL
-recovery test that close them (design review R3, R4) come with the self-test work that follows the drawn core;
-the coverage at the other corners and mismatch samples is not run yet.
+=============================== ======== ====== ======= ====== ======================================================
+case                            expected tt     ss_cold ff_hot the judgement that failed it
+=============================== ======== ====== ======= ====== ======================================================
+good                            PASS     PASS   PASS    PASS   (every latch input at the strobe on its passing side)
+dead_amp (both VCRs off)        FAIL     FAIL   FAIL    FAIL   size (held step -124 to -24 mV); recovery
+inverted_step                   FAIL     FAIL   FAIL    FAIL   size (held step -420 to -363 mV)
+nmos_vcr_off (gain 0.78)        FAIL     FAIL   FAIL    FAIL   common mode (OUTP 267-907 mV above VCMH); size
+no_step                         FAIL     FAIL   FAIL    FAIL   size (held step 0)
+open_ccm (one of two)           FAIL     PASS   PASS    PASS   miss, struck from the list (below)
+vctrl_at_vcmi (1 ohm short)     FAIL     FAIL   FAIL    FAIL   kick (VCTRL cannot leave the window)
+vctrl_at_vss (1 ohm short)      FAIL     FAIL   FAIL    FAIL   window; common mode; size
+=============================== ======== ====== ======= ====== ======================================================
+
+One CMFB capacitor open is struck from the list (architecture, Self-test 3a): the other capacitor still runs the
+loop, only more slowly. Three tracks after the kick VCTRL read 0.691, 0.710 and 0.681 VDD on the good part and
+0.786, 0.786 and 0.758 VDD with CCMP open at tt, ss_cold and ff_hot (rec_vctrl_mv of these runs), while the good
+part's settled VCTRL alone spans 0.40-0.59 VDD over the corners and crossings: a fixed fraction of VDD between the
+two would sit within about 0.03 VDD of each at one corner, and was not shown to hold over the crossings and
+mismatch; a threshold relative to each part's own settled VCTRL needs a held copy of it, which is not built.
+
+SINGLE_FAULTS

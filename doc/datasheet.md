@@ -140,7 +140,18 @@ Sequence (CKD edges from TEST rising; CKD rises at every hold's start):
 Latches fire in the track after each judged hold on inputs sampled at the hold's end (P2E), so no kickback
 reaches VCTRL or the outputs; an undecided or non-complementary latch counts as FAIL.
 
-SELFTEST_PLACEHOLDER
+Thresholds (all fractions of VDD, pins above): the window 0.35-0.87 VDD spans VCTRL's 0.40-0.59 VDD over the
+corners and crossings; the common-mode window is VCMI -+ 0.06 VDD against a held common mode within 26 mV of VCMI;
+the size edges sit at 81-87 % and 109-115 % of the nominal step as the latches see them over the corners,
+against a good part's 89-95 % and a half-dead amplifier's 73 %. Each latch decides within 0.10-0.50 ns of its
+strobe (half a phase is 10 ns). Figures and runs: doc/sizing.md ("The self-test's thresholds").
+
+Self-test results (`selftest`, extracted core): PASS and DONE in 17 cycles at the five corners; MISMATCH_LINE
+
+Coverage (`make coverage`, schematic, outside CI; doc/design_review.rst): FAIL at tt, ss_cold and ff_hot for a
+dead amplifier, the NMOS VCR off (a half-dead amplifier, closed-loop gain 0.78), a missing and an inverted step,
+VCTRL tied to VSS and VCTRL tied to VCMI. One CMFB capacitor open passes (the other still runs the loop; struck
+from the list, with the reason, in the review). SINGLE_LINE
 
 ## Noise
 
@@ -154,4 +165,4 @@ for one LSB of a 7-bit conversion of 1.0 Vpp.
 
 ## Known limits
 
-LIMITS_PLACEHOLDER
+LIMITS_LIST

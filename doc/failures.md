@@ -229,3 +229,8 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    Cause: TSEL reached the input mux only at the next P2 rise, so the first track after TEST fell still sampled
    VCMI. Fix: TSQ = TSQI and TSEL: the mux follows TSEL's fall at once (its rise still waits for a hold); after
    the fix every drop point reads within 0.01 % at tt.
+40. **The first single-fault coverage run mixed two runs' cases** (38 of 76 cases with "device already exists"
+   and a fault on a fault). Cause: the run was stopped with `pkill -f` on its output folder's name, which its
+   xargs workers' command lines do not hold; they kept injecting into the folder that the restarted run had just
+   made anew. Fix: the run and its workers stopped as one process group, and the cases run again in a fresh folder
+   (the results in doc/design_review.rst are from that run alone).

@@ -204,8 +204,8 @@ at 1.62 V) and 0.28 VDD (high) from the VCTRL of any corner or crossing.
 ## The self-test's thresholds (selftest, extracted)
 
 Every threshold is a fraction of VDD from the bench (benches/guash_fixture.inc, datasheet "Pins"); the figures
-below are from `signoff sim signoff/guash.toml selftest --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`
-on the design of commit 55e7f12 (the kick of two 6/0.5 um devices), extracted core.
+below are from the nominal runs of `make selftest-mismatch` (`selftest` at the five corners) on the design of
+commit 55e7f12 (the kick of two 6/0.5 um devices), extracted core.
 
 - The test step: Ct = 60.2 fF a side (one 5.3 x 5.3 um MIM; kit model 2.0 fF/um2 and 0.19 fF/um of edge), driven
   symmetrically (DA rises as DB falls), nominal 2*Ct*VDD/Cs = 0.2246 VDD differential (0.404 V at 1.8 V). The good
@@ -218,5 +218,5 @@ on the design of commit 55e7f12 (the kick of two 6/0.5 um devices), extracted co
 - The common-mode window: VCMI -+ 0.06 VDD (97 mV at 1.62 V). The held CM sits within 26 mV of VCMI at every
   corner and crossing (the rows' +-30 mV), so the latches see 78-142 mV of margin; the NMOS-VCR-off part's CM is
   0.62 V high.
-- The kick: VCTRL reaches 1.63 V (ss_cold) to 1.97 V (ff_cold) in the kick cycle, 142-255 mV above VTHH; three
-  tracks later it is back at 1.09-1.31 V, inside the window by 0.25-0.46 V.
+- The kick: VCTRL reaches 1.63 V (ss_cold) to 2.04 V (ff_cold) in the kick cycle, 179-330 mV above VTHH at the
+  latch; three tracks later it is back at 1.09-1.31 V, inside the window by 0.32-0.41 V.
