@@ -3,7 +3,8 @@
 the figures that compare them.
 
     python3 scripts/guash_model.py bench      the `model` command bench (signoff runs it once per corner)
-    python3 scripts/guash_model.py nyquist    post script of benches/nyquist.sp: SFDR of the held samples
+    python3 scripts/guash_model.py nyquist    post script of benches/nyquist.sp (and nyquist_skew.sp): SFDR of the
+                                              held samples, and their effective sampling instant after CLK's fall
     python3 scripts/guash_model.py sine PARAMS VCMI [N [TRACK_TAU_NS TRACK_K1 TRACK_K2]]  (K3 = K4 = 0 then)
                                               the model's SFDR with a bench run's model_params.txt (N samples)
 
@@ -695,7 +696,8 @@ NYQ_WARM = 8             # holds before the first one (VCTRL from its start valu
 
 def nyquist_figures(d, vdd):
     """SFDR of the whole circuit's held samples (benches/nyquist.sp): OUTP-OUTN read READ_NS after P2 rises in
-    the NYQ_N holds that follow NYQ_WARM ones; the input's bin is the coherent one of NYQ_N samples."""
+    the NYQ_N holds that follow NYQ_WARM ones; the input's bin is the coherent one of NYQ_N samples. Beside it,
+    sample_delay_ps: where the held samples were taken, after the CLK fall (50 %) that ends each track."""
     t = d["time"]
     hs = gm.holds(t, d["p2"], vdd)
     if len(hs) < NYQ_WARM + NYQ_N:
@@ -710,8 +712,42 @@ def nyquist_figures(d, vdd):
     m = coherent_bin(NYQ_N, FCLK_HZ, FCLK_HZ / 2)
     s, k, j = sfdr_dbc(x, m)
     p = np.abs(np.fft.rfft(x - np.mean(x))) * 2 / NYQ_N
+    clk_falls = gm.crossings(t, d["clk"], 0.5 * vdd, "fall")
+    tc = []
+    for r, _, _ in hs[NYQ_WARM:NYQ_WARM + NYQ_N]:
+        before = clk_falls[clk_falls < r]
+        if len(before) == 0:
+            raise ModelError(f"no CLK fall before the hold at {r * 1e9:.2f} ns")
+        tc.append(before[-1])
+    delay = sample_delay(x, np.array(tc), m * FCLK_HZ / NYQ_N)
     return {"sfdr_dbc": s, "sfdr_spur_bin": j, "fund_mv": p[k] * 1e3, "fin_mhz": m * FCLK_HZ / NYQ_N / 1e6,
+            "sample_delay_ps": delay * 1e12,
             "vctrl_end_mv": value_at(t, d["vctrl"], hs[NYQ_WARM + NYQ_N - 1][1]) * 1e3}
+
+
+SAMPLE_DELAY_MAX_S = 5e-9    # an instant further than this from CLK's fall is not the circuit's sampling
+
+
+def sample_delay(x, tc, fin_hz):
+    """The effective sampling instant of held samples x of the bench's input sine, sin(2*pi*fin*t) with zero
+    phase at t = 0 (OUTP - OUTN = +(INP - INN)), against the CLK falls tc that end their tracks: a least-squares
+    fit x = a*sin(w*tc) + b*cos(w*tc) + c gives x = A*sin(w*(tc + delay)), delay = atan2(b, a)/w, in seconds
+    (positive: the samples are taken after CLK's fall). The track's lag through the switches is part of it. A
+    delay beyond SAMPLE_DELAY_MAX_S (a swapped sign gives half an input period) raises ModelError."""
+    x = np.asarray(x, dtype=float)
+    tc = np.asarray(tc, dtype=float)
+    if x.shape != tc.shape or len(x) < 8 or not np.all(np.isfinite(x)) or not np.all(np.isfinite(tc)):
+        raise ModelError("the held samples and their CLK falls do not match")
+    w = 2 * math.pi * fin_hz
+    basis = np.column_stack([np.sin(w * tc), np.cos(w * tc), np.ones_like(tc)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, x, rcond=None)
+    if math.hypot(a, b) <= 1e-3 * max(np.max(np.abs(x - np.mean(x))), 1e-12):
+        raise ModelError("no input sine in the held samples")
+    delay = math.atan2(b, a) / w
+    if abs(delay) > SAMPLE_DELAY_MAX_S:
+        raise ModelError(f"sampling {delay * 1e9:.2f} ns from CLK's fall: not the input sine sampled there "
+                         "(a swapped sign or frequency)")
+    return delay
 
 
 def read_params(path):

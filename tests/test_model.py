@@ -273,14 +273,15 @@ def test_coherent_bin_near_nyquist():
     assert gmod.coherent_bin(64, 50e6, 25e6) == 31
 
 
-def nyquist_record(hd3_dbc):
+def nyquist_record(hd3_dbc, delay=0.0):
+    """Held samples of 0.49*sin(2*pi*fin*t) (+ a third harmonic) taken `delay` after each CLK fall."""
     m, n = 15, 32
     fin = m * 50e6 / n
     cycles = [(10, 0.0)] * (gmod.NYQ_WARM + n)
     starts = [20 * NS * k for k in range(len(cycles))]
 
     def settle(k, x, s):
-        ts = starts[k] + 10 * NS
+        ts = starts[k] + 10 * NS + delay
         v = 0.49 * np.sin(2 * np.pi * fin * ts) + 0.49 * 10 ** (-hd3_dbc / 20) * np.sin(3 * 2 * np.pi * fin * ts)
         return v + 0 * s
     d = record(cycles, settle)
@@ -293,6 +294,41 @@ def test_nyquist_figures_of_known_held_samples():
     assert f["sfdr_dbc"] == pytest.approx(52.0, abs=0.01)
     assert f["fund_mv"] == pytest.approx(490.0, rel=1e-3)
     assert f["fin_mhz"] == pytest.approx(23.4375)
+
+
+@pytest.mark.parametrize("delay_ps", [400.0, -250.0, 0.0])
+def test_nyquist_sampling_instant_of_known_delays(delay_ps):
+    # samples taken 0.4 ns after CLK's fall read +400 ps, 0.25 ns before it -250 ps (a swapped sign of the
+    # phase, or a delay counted twice, would miss by far more than 1 ps)
+    f = gmod.nyquist_figures(nyquist_record(52.0, delay_ps * 1e-12), VDD)
+    assert f["sample_delay_ps"] == pytest.approx(delay_ps, abs=1.0)
+    assert f["sfdr_dbc"] == pytest.approx(52.0, abs=0.01)
+
+
+def test_sample_delay_of_two_records_in_either_order():
+    fin = 15 * 50e6 / 32
+    tc = 10 * NS + 20 * NS * np.arange(32)
+    early = np.sin(2 * np.pi * fin * (tc + 0.1 * NS))
+    late = np.sin(2 * np.pi * fin * (tc + 0.3 * NS))
+    assert gmod.sample_delay(late, tc, fin) - gmod.sample_delay(early, tc, fin) == pytest.approx(0.2 * NS, abs=1e-13)
+    assert gmod.sample_delay(early, tc, fin) - gmod.sample_delay(late, tc, fin) == pytest.approx(-0.2 * NS, abs=1e-13)
+
+
+@pytest.mark.parametrize("case", ["inverted", "silent", "short", "nan"])
+def test_sample_delay_refuses_what_it_cannot_read(case):
+    fin = 15 * 50e6 / 32
+    tc = 10 * NS + 20 * NS * np.arange(32)
+    x = np.sin(2 * np.pi * fin * (tc + 0.3 * NS))
+    if case == "inverted":          # OUTP and OUTN swapped: half an input period away
+        x = -x
+    elif case == "silent":
+        x = np.zeros_like(x)
+    elif case == "short":
+        x = x[:5]
+    else:
+        x[3] = np.nan
+    with pytest.raises(gmod.ModelError):
+        gmod.sample_delay(x, tc, fin)
 
 
 def test_nyquist_record_cut_short_fails():
