@@ -18,9 +18,9 @@ XP a 0 b vdd sky130_fd_pr__pfet_01v8_lvt W={wp} L={lp} nf={nfp} ad={int((nfp+1)/
 .ends
 
 VMUX bmux a 1m
-XMUX a bmux vdd tgpair wn=40 wp=160 nfn=4 nfp=8
+XMUX a bmux vdd tgpair wn=40 wp=480 nfn=4 nfp=24
 VSMP bsmp a 1m
-XSMP a bsmp vdd tgpair wn=20 wp=80 nfn=2 nfp=4
+XSMP a bsmp vdd tgpair wn=70 wp=80 nfn=7 nfp=4
 VBOT bbot a 1m
 XBOT a bbot vdd tgpair wn=33 wp=60 nfn=4 nfp=4
 VFLP bflp a 1m

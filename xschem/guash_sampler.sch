@@ -32,15 +32,17 @@ C {devices/ipin.sym} -880 -480 0 0 {name=p14 lab=P2}
 C {devices/ipin.sym} -880 -460 0 0 {name=p15 lab=P2B}
 C {devices/ipin.sym} -880 -440 0 0 {name=p16 lab=TSEL}
 C {devices/ipin.sym} -880 -420 0 0 {name=p17 lab=TSTEP}
-T {Mux (static, set in hold): 40/0.15 n lvt + 160/0.35 p lvt, <= 160 ohm over VCMI+-0.25 V at ss_cold (switch bench).
+T {Mux (static, set in hold): input path 40/0.15 n lvt + 480/0.35 p lvt; VCMI path 40/0.15 + 160/0.35 (test mode only).
 A regular pfet_01v8 is nearly off above VCMI at 1.62 V, -40 C (4-6 kohm): every analog TG here has an lvt PMOS.
-Static gate, so its size costs no clock power.} -600 -620 0 0 0.2 0.2 {}
+The input path's p is 3x the first cut's 160 um: at ss_cold the track time constant peaks 60-120 mV above VCMI,
+where the n is weak and the p carries; the wider p lowers that peak and the HD5 it makes (doc/notes_track.md,
+attempt 2). Static gate, so its size costs no clock power, only input and MXA capacitance.} -600 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -500 0 0 {name=MN_MXA_IN W=40 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -580 -530 0 0 {name=l18a lab=INP}
 C {devices/lab_pin.sym} -620 -500 0 0 {name=l18b lab=TSQB}
 C {devices/lab_pin.sym} -580 -470 0 0 {name=l18c lab=MXA}
 C {devices/lab_pin.sym} -580 -500 0 0 {name=l18d lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -500 0 0 {name=MP_MXA_IN W=160 L=0.35 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -500 0 0 {name=MP_MXA_IN W=480 L=0.35 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -480 -530 0 0 {name=l19a lab=MXA}
 C {devices/lab_pin.sym} -520 -500 0 0 {name=l19b lab=TSQ}
 C {devices/lab_pin.sym} -480 -470 0 0 {name=l19c lab=INP}
@@ -55,9 +57,11 @@ C {devices/lab_pin.sym} -230 -530 0 0 {name=l21a lab=MXA}
 C {devices/lab_pin.sym} -270 -500 0 0 {name=l21b lab=TSQB}
 C {devices/lab_pin.sym} -230 -470 0 0 {name=l21c lab=VCMI}
 C {devices/lab_pin.sym} -230 -500 0 0 {name=l21d lab=VDD}
-T {Sampling TG (P1): 20/0.15 n lvt + 80/0.35 p lvt: <= 320 ohm at ss_cold; track path (50 ohm + mux + sampling +
-bottom TG, ~0.8 kohm) gives tau ~0.4 ns on Cs = 0.52 pF, 20 tau in the track.} -100 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -500 0 0 {name=MN_SA W=20 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Sampling TG (P1): 70/0.15 n lvt + 80/0.35 p lvt. The n is cheap in clock charge (1.3 fF/um on P1, whose
+real load stays under the clock bench's 400 fF); the p is not (2.25 fF/um on P1B, ~375 fF real against 400 fF):
+n 20 -> 70 um flattens the tracking's level dependence (HD3 near Nyquist, doc/notes_track.md); a p of 120 um
+broke the clock budgets (attempt 3). Track tau 0.20-0.46 ns over the swing at ss_cold (model bench).} -100 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -500 0 0 {name=MN_SA W=70 L=0.15 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -530 0 0 {name=l22a lab=MXA}
 C {devices/lab_pin.sym} -120 -500 0 0 {name=l22b lab=P1}
 C {devices/lab_pin.sym} -80 -470 0 0 {name=l22c lab=TA}
@@ -98,7 +102,7 @@ C {devices/lab_pin.sym} -580 -330 0 0 {name=l29a lab=INN}
 C {devices/lab_pin.sym} -620 -300 0 0 {name=l29b lab=TSQB}
 C {devices/lab_pin.sym} -580 -270 0 0 {name=l29c lab=MXB}
 C {devices/lab_pin.sym} -580 -300 0 0 {name=l29d lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -300 0 0 {name=MP_MXB_IN W=160 L=0.35 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -300 0 0 {name=MP_MXB_IN W=480 L=0.35 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -480 -330 0 0 {name=l30a lab=MXB}
 C {devices/lab_pin.sym} -520 -300 0 0 {name=l30b lab=TSQ}
 C {devices/lab_pin.sym} -480 -270 0 0 {name=l30c lab=INN}
@@ -113,7 +117,7 @@ C {devices/lab_pin.sym} -230 -330 0 0 {name=l32a lab=MXB}
 C {devices/lab_pin.sym} -270 -300 0 0 {name=l32b lab=TSQB}
 C {devices/lab_pin.sym} -230 -270 0 0 {name=l32c lab=VCMI}
 C {devices/lab_pin.sym} -230 -300 0 0 {name=l32d lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -300 0 0 {name=MN_SB W=20 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -300 0 0 {name=MN_SB W=70 L=0.15 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -330 0 0 {name=l33a lab=MXB}
 C {devices/lab_pin.sym} -120 -300 0 0 {name=l33b lab=P1}
 C {devices/lab_pin.sym} -80 -270 0 0 {name=l33c lab=TB}
@@ -248,8 +252,8 @@ C {devices/lab_pin.sym} 70 170 0 0 {name=l61a lab=FSS}
 C {devices/lab_pin.sym} 30 200 0 0 {name=l61b lab=P2}
 C {devices/lab_pin.sym} 70 230 0 0 {name=l61c lab=FSSF}
 C {devices/lab_pin.sym} 70 200 0 0 {name=l61d lab=VDD}
-T {TSQ = TSQI and TSEL: a NAND (8/0.15 n in series, 8/0.15 p in parallel) and the 4/8 um inverter drive the mux gates
-(~1.1 pF) in under 1 ns. TSEL's rise reaches the mux only at P2's rise (TSQI, a hold); its fall at once, so that
+T {TSQ = TSQI and TSEL: a NAND (8/0.15 n in series, 8/0.15 p in parallel) and the 12/24 um inverter drive the mux
+gates (~2.5 pF on TSQ with the 480 um input-path p devices: 3x the first cut's load and driver). TSEL's rise reaches the mux only at P2's rise (TSQI, a hold); its fall at once, so that
 the first track after TEST falls samples the input (design review L4; the mux may then switch mid-track, where
 the top plates still settle before the track ends).} 500 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP_TSB W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -262,12 +266,12 @@ C {devices/lab_pin.sym} 520 50 0 0 {name=l63a lab=TSQB}
 C {devices/lab_pin.sym} 480 80 0 0 {name=l63b lab=TSQI}
 C {devices/lab_pin.sym} 520 110 0 0 {name=l63c lab=TSBX}
 C {devices/lab_pin.sym} 520 80 0 0 {name=l63d lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 650 0 0 0 {name=MP_TSQ W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 650 0 0 0 {name=MP_TSQ W=24 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 -30 0 0 {name=l64a lab=VDD}
 C {devices/lab_pin.sym} 630 0 0 0 {name=l64b lab=TSQB}
 C {devices/lab_pin.sym} 670 30 0 0 {name=l64c lab=TSQ}
 C {devices/lab_pin.sym} 670 0 0 0 {name=l64d lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 650 80 0 0 {name=MN_TSQ W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 650 80 0 0 {name=MN_TSQ W=12 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 50 0 0 {name=l65a lab=TSQ}
 C {devices/lab_pin.sym} 630 80 0 0 {name=l65b lab=TSQB}
 C {devices/lab_pin.sym} 670 110 0 0 {name=l65c lab=VSS}
