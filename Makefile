@@ -107,3 +107,10 @@ test-exit: netlists rtl layout
 .PHONY: nyquist
 nyquist: netlists rtl layout
 	signoff sim signoff/guash.toml nyquist --corner ss_cold,tt -j 2 --out build/nyquist
+
+# The clock pairs' skew against the sampling instant (outside CI; results in doc/notes_track.md): the nyquist
+# bench at the slow, cold corner with bench-only loads that widen the P1E/P1EB and P1/P1B skews, against none.
+.PHONY: nyquist-skew
+nyquist-skew: netlists rtl layout
+	signoff sim signoff/guash.toml nyquist_skew --corner ss_cold --at cske=0,300f -j 2 --out build/nyquist_skew_e
+	signoff sim signoff/guash.toml nyquist_skew --corner ss_cold --at cskp=300f --out build/nyquist_skew_p
