@@ -35,20 +35,22 @@ drops below, the stack keeps Vds >= 0.4 V at 1.62 V (next table).
 
 | figure | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|
-| mux TG (40/0.15 n lvt + 160/0.35 p lvt), worst over VCMI +- 0.25 V | 187 ohm | 85 ohm | 34 ohm |
-| sampling TG (20/0.15 + 80/0.35), worst | 375 ohm | 171 ohm | 69 ohm |
+| mux TG, input path (40/0.15 n lvt + 480/0.35 p lvt), worst over VCMI +- 0.25 V | 97 ohm | 48 ohm | 19 ohm |
+| sampling TG (70/0.15 + 80/0.35), worst | 271 ohm | 142 ohm | 42 ohm |
 | bottom-plate TG (33/0.15 + 60/0.35), at VCMI | 163 ohm | 125 ohm | 46 ohm |
 | flip TG (16/0.15 + 64/0.35), worst | 470 ohm | 214 ohm | 86 ohm |
 | CMFB TG (1/0.15 + 1/0.35), worst | 28.0 kohm | 13.5 kohm | 3.1 kohm |
-| track tau estimate, (50 ohm + mux + sampling + bottom) * 0.54 pF | 0.42 ns | 0.23 ns | 0.11 ns |
+| track tau estimate, (50 ohm + mux + sampling + bottom) * 0.54 pF | 0.29 ns | 0.19 ns | 0.08 ns |
 
-(`make sizing`'s switch bench at commit 3b85b2e's sizes, schematic.) The CMFB TGs' worst is at the top of the
+(`make sizing`'s switch bench, schematic, with the resized sampler of doc/notes_track.md (attempt 2); the
+bottom-plate, flip and CMFB rows read as they did at commit 3b85b2e.) The CMFB TGs' worst is at the top of the
 sweep; they pass VCTRL (0.74-1.05 V) and VCMI, where the n device conducts, and move a few fC into 54 fF.
 A regular pfet_01v8 in these TGs was 4.4-6.2 kohm above VCMI at ss_cold (the first cut; doc/failures.md, 2):
 every analog TG's PMOS is lvt. The bottom-plate TG is sized for charge balance rather than resistance (doc/failures.md,
-5). The track tau at ss_cold is 0.42 ns against the architecture's 0.3 ns budget;
-the track (about 9 ns) still holds 20 tau, so sampling completes (gain error 3.0 % at ss_cold in tran), but the
-budget exists for input bandwidth near Nyquist and is not met (pending `track_tau_budget`).
+5). The estimate leaves out the top plates' parasitics: the time constant measured on the
+whole circuit (model bench, ss_cold) runs 0.20-0.46 ns over the swing against the architecture's 0.3 ns budget
+(doc/notes_track.md: three attempts; the budget is not met). The track (about 9 ns) still holds 20 tau, so
+sampling completes, and the SFDR near Nyquist that the budget stands for is 54.7 dBc on transistors at ss_cold.
 
 ## The first stack, and why it was resized
 

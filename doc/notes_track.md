@@ -1,0 +1,160 @@
+# guash_sampler: tracking near Nyquist, and the clock pair skew
+
+Two findings of the last design review: the sampling path's track time constant at ss_cold (0.23-0.62 ns over
+the +-0.25 V swing against the architecture's 0.3 ns budget), whose HD3 set the SFDR near Nyquist, and the clock
+pairs' skew at ss_cold (71 ps on P1/P1B, 72 ps on P1E/P1EB against 60 ps, benches/clkgen.sp).
+
+Every figure below is from a whole-circuit run with the extracted core and the sampler, clock generator and
+self-test as schematics (`make netlists rtl layout` first), unless it is named as a switch-bench figure
+(schematic devices alone) or the model's. Runs with `signoff sim signoff/guash.toml BENCH --corner C`. The
+attempts were run on scratch copies of the tree under build/ that differ from the base (main at 661ca91) only in
+the sizes named; attempt 2 is what the sampler now holds.
+
+## Where the level dependence comes from
+
+Switch bench style sweep at ss_cold (each TG alone, gates fully on, 1 mV across, swept over VCMI +- 0.25 V;
+scratch deck, schematic devices): the first cut's mux (40 n / 160 p) peaks at 187 ohm and the sampling TG
+(20 n / 80 p) at 375 ohm, both at +75 mV, against 33 and 66 ohm at -0.25 V. The bottom-plate TG and the 50 ohm
+source do not depend on the level. So the HD3 comes from the mux and the sampling TG, through the even part of
+tau(v) (the odd part cancels between the sides). At the same gate charge (1.30 fF/um for the n lvt at L = 0.15,
+2.25 fF/um for the p lvt at L = 0.35, tt, 0-VDD ramp with S/D at the off rail) no n/p split of the sampling TG
+lowers its peak (20/80 375 ohm, 30/68 375, 40/56 404, 10/92 471, 50/44 466 ohm): the peak sits where both are
+weak. But the two devices are not equal in clock cost: the real load on P1 (n gates) was about 60 fF against
+the clock bench's 400 fF, while P1B (p gates) carries about 375 fF against its 400 fF. A wider n costs clock
+power only in the whole circuit (tran's power_clk_mw), inside the clock bench's assumed load; a wider p needs
+the bench's P1B load raised.
+
+A first-order estimate (scratch script: each side's top plate follows d(vc)/dt = (v - vc)/tau(vc) with tau from
+the swept resistances plus a constant part, fitted to the model bench's 0.23 and 0.62 ns ends) ranked about 70
+size pairs by HD3 and HD5; it read 42.1 dBc for the base, 2.5 dB below the transistors, and was used only to
+choose the attempts.
+
+## Attempts
+
+| run | base (20/80 sampling, 40/160 mux) | attempt 1 | attempt 2 (kept) | attempt 3 |
+|---|---|---|---|---|
+| sizes changed | - | sampling n 20 -> 60 um | sampling n 70 um, mux input p 160 -> 480 um, TSQ inverter 4/8 -> 12/24 um | as 2, sampling p 80 -> 120 um, clock bench P1B load 400 -> 555 fF |
+| model, ss_cold: track tau over the levels (ns) | 0.233-0.622 | 0.198-0.561 | 0.197-0.460 | 0.196-0.416 |
+| model, ss_cold: sfdr_dbc (stretch row, >= 50) | 43.73 | 56.10 | 60.27 | 53.64 |
+| model, ss_cold: settle_match_pct | 0.0038 | 0.0046 | 0.0047 | 0.0046 |
+| nyquist, ss_cold: SFDR on transistors (spur) | 44.55 dBc (HD3) | 51.11 dBc (HD5) | 54.68 dBc (HD5) | 54.49 dBc (HD3) |
+| nyquist, ss_cold: sample_delay_ps | 14.5 | 67.7 | 91.6 | 101.9 |
+| nyquist, tt: SFDR (spur) | 66.51 dBc (HD3) | 64.17 dBc (HD3) | 65.36 dBc (HD3) | not run |
+| nyquist, tt: sample_delay_ps | 108.9 | 132.9 | 99.3 | not run |
+| clkgen ss_cold / tt: clk_power_mw | 0.260 / 0.349 | same bench loads: unchanged | same bench loads: unchanged | 0.278 / 0.375 |
+| clkgen ss_cold / tt: skew_p1_ps | 71.2 / 11.9 | unchanged | unchanged | 252 / 144 |
+| clkgen ss_cold: lead_plus_no_ns (<= 1.0) | 0.975 | unchanged | unchanged | 1.208 |
+
+The model bench: `signoff sim signoff/guash.toml model --corner ss_cold` (track tau is each side's top plate
+after a 5 mV step at nine levels; the per-level list below is from the record, scripts/guash_model.py
+track_taus). The nyquist bench: `make nyquist`'s deck, `--corner ss_cold` and `--corner tt` as two runs.
+
+Track tau at ss_cold at each level (ns, from each run's model_dc record with scripts/guash_model.py's
+track_taus; the mean of the two sides, whose levels lie 10 mV apart):
+
+| level (mV about VCMI) | -250 | -187 | -125 | -62 | 0 | +62 | +125 | +188 | +250 |
+|---|---|---|---|---|---|---|---|---|---|
+| base | 0.236 | 0.255 | 0.285 | 0.337 | 0.449 | 0.607 | 0.572 | 0.466 | 0.397 |
+| attempt 1 | 0.201 | 0.214 | 0.234 | 0.265 | 0.342 | 0.501 | 0.560 | 0.477 | 0.406 |
+| attempt 2 | 0.200 | 0.211 | 0.230 | 0.259 | 0.317 | 0.396 | 0.455 | 0.412 | 0.369 |
+| attempt 3 | 0.198 | 0.210 | 0.229 | 0.261 | 0.321 | 0.390 | 0.411 | 0.374 | 0.346 |
+
+Whole circuit, tran at the five corners (`signoff sim signoff/guash.toml tran --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`), base -> attempt 1 -> attempt 2:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| settle_err_pct (row, <= 0.2) | 0.00025 / 0.00033 / 0.00034 | 0.0552 / 0.0621 / 0.0638 | 0.0027 / 0.0032 / 0.0033 | 0.00002 / 0.00001 / 0.00001 | 0.0131 / 0.0123 / 0.0122 |
+| gain_err_pct (row, <= 6) | 2.68 / 2.78 / 2.56 | 1.26 / 1.29 / 1.28 | 2.14 / 2.15 / 2.02 | 3.95 / 4.02 / 3.76 | 4.75 / 4.66 / 4.63 |
+| power_mw (row at tt, <= 1.0) | 0.856 / 0.870 / 0.873 | 0.253 / 0.262 / 0.265 | 0.524 / 0.535 / 0.538 | 1.548 / 1.565 / 1.569 | 1.787 / 1.805 / 1.815 |
+| power_clk_mw (the clock generator with the real gate loads) | 0.123 / 0.135 / 0.138 | 0.089 / 0.098 / 0.100 | 0.103 / 0.112 / 0.115 | 0.152 / 0.165 / 0.169 | 0.193 / 0.207 / 0.211 |
+| ocm_err_mv, hold CM - VCMI (own row +-30) | +9.2 / +9.1 / +8.9 | +19.4 / +19.1 / +19.0 | +11.9 / +11.8 / +11.7 | +1.4 / +1.0 / +0.8 | -23.8 / -26.6 / -27.0 |
+
+Self-test at ss_cold with attempt 2 (`signoff sim signoff/guash.toml selftest --corner ss_cold`, the mux's
+larger gate load on TSQ): PASS in 17 cycles, and in each of its ten mismatch samples; VCTRL drift 0.010 %.
+Not run for attempt 2: selftest at the other corners, ac, startup, offset, the crossings.
+
+Harmonics of the 32 held samples at ss_cold (nyquist records, dBc; scratch script over
+scripts/guash_model.py's reads), and the model on the same input (`python3 scripts/guash_model.py sine
+build/.../model_params.txt 0.7614 32`, each attempt's model bench parameters at ss_cold):
+
+| run | HD3 (bin 13) | HD5 (bin 11) | HD7 (bin 9) | HD2 (bin 2) | model, same 32 samples at 23.4375 MHz |
+|---|---|---|---|---|---|
+| base | 44.6 | 64.6 | 57.6 | 108.2 | 44.0 dBc (HD3) |
+| attempt 1 | 57.3 | 51.1 | 54.0 | 107.0 | 56.4 dBc (HD3) |
+| attempt 2 | 62.2 | 54.7 | 59.5 | 110.4 | 60.5 dBc (HD3) |
+| attempt 3 | 54.5 | 61.4 | 62.6 | 114.1 | 53.9 dBc (HD3) |
+
+With the base the model read 0.6 dB below the transistors. With attempts 1 and 2 the transistors' worst spur
+is HD5, which the model's quartic tau(v) under-reads (its fit leaves 25-48 ps of residual, against the 70 ps
+of the base, but the peak's shape carries the HD5): the model's SFDR reads 5.3-5.8 dB above the transistors.
+Its HD3 stays below the transistors' (60.5 against 62.2 dBc with attempt 2). So the stretch row sfdr, judged on
+the model, now flatters the circuit by about 6 dB; on transistors the SFDR is still above 50 dBc (54.7 dBc).
+The model (model/guash_th.sv and its fit) is unchanged here.
+
+What each attempt showed:
+
+1. **Attempt 1, sampling n 20 -> 60 um.** The largest single lever: SFDR on transistors 44.6 -> 51.1 dBc at
+   ss_cold, the model 43.7 -> 56.1 dBc. HD3 fell below HD5 (bin 11), which the model's quartic tracking term
+   does not carry: the model now reads 5 dB above the transistors. At tt the SFDR fell 2.3 dB (66.5 -> 64.2,
+   HD3): the n-heavy gate shifts the curvature there. Peak tau 0.56 ns.
+2. **Attempt 2, sampling n 70 um and the mux's input-path p 160 -> 480 um** (TSQ's inverter 3x for the 3x gate
+   load; static, no clock power). The wider p lowers the peak above VCMI, where the p carries, and the HD5 it
+   gave: 54.7 dBc on transistors (HD5), 60.3 dBc on the model, peak tau 0.46 ns. At tt 65.4 dBc.
+3. **Attempt 3, as 2 with the sampling p 80 -> 120 um.** Peak tau 0.42 ns, but SFDR no better (54.5 dBc on
+   transistors, now HD3 again; 53.6 dBc on the model), and the clock budgets break with P1B's load set to the
+   larger gates (clock bench, P1B 555 fF): 0.375 mW at tt (budget 0.35), lead plus non-overlap 1.21 ns at
+   ss_cold (budget 1.0), P1 pair skew 252 ps at ss_cold. Not kept.
+
+## The track time constant budget: not closed
+
+The switch bench (`signoff sim signoff/guash.toml switch --corner ss_cold,ss_hot,ff_hot`, schematic devices,
+attempt 2's sizes): worst over the swing mux 97 / 48 / 19 ohm, sampling TG 271 / 142 / 42 ohm; its estimate
+track_tau_ns = (50 ohm + mux + sampling + bottom TG at VCMI) * 0.54 pF reads 0.293 / 0.186 / 0.082 ns (0.42 ns
+at ss_cold with the base). That estimate leaves out the top plates' parasitics, the junctions and the summing
+node's load; the measured time constant (model bench, above) peaks at 0.455 ns at ss_cold, and that is the
+figure held against the budget.
+
+Best: 0.197-0.460 ns at ss_cold (attempt 2) against 0.3 ns. With 0.2 ns at -0.25 V already taken by the parts
+that do not depend on the level (50 ohm source, bottom-plate TG, Cs and the top plates' parasitics), a 0.3 ns
+peak asks the level-dependent part to fall from 0.26 ns to 0.1 ns. The n side is not the lever above VCMI (the n
+is weak there), the mux's p is at 3x, and the sampling p is paid on P1B: attempt 3's 1.5x already breaks the
+clock generator's power and timing budgets. The budget stays unmet; what it was for, the SFDR near Nyquist,
+is now above the 50 dBc stretch row on the model (60.3 dBc) and on transistors (54.7 dBc) at ss_cold.
+
+## Costs of attempt 2 (against the base, same runs)
+
+- Hold common mode at ff_hot: -23.8 -> -27.0 mV (own row +-30 mV: met; the +-20 mV margin goal was already
+  missed by the base). The sampling n's larger channel and overlap charge reaches the bottom plate while the
+  bottom-plate TG is still closing (P1E leads P1 by only 0.10 ns at ff_hot, against 0.48 ns edges). The
+  bottom-plate TG was not changed.
+- Settling at ss_cold 0.0552 -> 0.0638 % (row 0.2 %): the top plates carry more junction capacitance.
+- Power at tt 0.856 -> 0.873 mW (row 1.0 mW), of which the clock generator 0.123 -> 0.138 mW.
+- SFDR at tt 66.5 -> 65.4 dBc.
+
+## Clock pair skew
+
+`make nyquist-skew` = `signoff sim signoff/guash.toml nyquist_skew --corner ss_cold --at cske=0,300f -j 2` and
+`--at cskp=300f` (benches/nyquist_skew.sp: the nyquist deck, with bench-only capacitors on P1EB and on P1B; the
+pair offsets are read in the same run at the CLK fall of 550 ns, 50 % points; attempt 2's sampler):
+
+| run | P1EB rise - P1E fall (ps) | P1B rise - P1 fall (ps) | SFDR (dBc, spur) | sample_delay_ps |
+|---|---|---|---|---|
+| no added load | +11.6 | -43.6 | 54.679 (HD5) | 91.557 |
+| +300 fF on P1EB | +635 | -43.6 | 54.708 (HD5) | 94.323 |
+| +300 fF on P1B | +11.5 | +281.6 | 54.720 (HD5) | 91.484 |
+
+The sampling instant is P1E's fall: the bottom-plate TG's n device opens first and both its terminals sit at
+VCMI, so the instant does not depend on the signal. Widening the P1E/P1EB offset 55-fold (+623 ps) moved the
+held samples' fitted instant by +2.8 ps and the SFDR by +0.03 dB; a P1/P1B offset of 282 ps moved them by
+-0.07 ps and +0.04 dB. The skew acts at most as a fixed delay of a few ps, and no spur grows with it.
+
+Two further facts from the same runs:
+
+- In the whole circuit the pairs are much closer than on the clock bench: +11.6 ps (P1E/P1EB) and -43.6 ps
+  (P1/P1B) at ss_cold, against the clock bench's +72 and +63 ps at the same (hold) edge. The bench drives equal
+  assumed loads (P1 and P1B 400 fF, P1E and P1EB 200 fF); the real ones are unequal (P1 about 165 fF of n gates
+  with attempt 2, P1B about 375 fF of p gates; 1.30 and 2.25 fF/um at tt).
+- The clock bench's skew rows (skew_p1_ps 71.2, skew_p1e_ps 72.0 at ss_cold, unchanged: the bench does not
+  include the sampler) still miss 60 ps. The budget was not closed in the clock generator; the runs above show
+  that the sampling does not depend on it. Only the one edge at 550 ns and only ss_cold were run.
