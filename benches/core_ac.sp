@@ -32,7 +32,7 @@ xcore vdd 0 aip ain ta tb outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_c
 CLP outp 0 300f
 CLN outn 0 300f
 
-* kit transmission gates of the sampler: sampling (P1) 20/0.15 + 80/0.35, bottom plate (P1) 30/0.15 + 60/0.35,
+* kit transmission gates of the sampler: sampling (P1) 70/0.15 + 80/0.35, bottom plate (P1) 30/0.15 + 60/0.35,
 * flip (P2) 16/0.15 + 64/0.35; n and p lvt
 .subckt benchtg a b ck ckb vdd vss wn=1 nfn=1 wp=1 nfp=1
 XN a ck b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wn} nf={nfn} ad={int((nfn+1)/2)*wn/nfn*0.29} as={int((nfn+2)/2)*wn/nfn*0.29}
@@ -40,8 +40,8 @@ XN a ck b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wn} nf={nfn} ad={int((nfn+1)
 XP a ckb b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wp} nf={nfp} ad={int((nfp+1)/2)*wp/nfp*0.29} as={int((nfp+2)/2)*wp/nfp*0.29}
 + pd={2*int((nfp+1)/2)*(wp/nfp+0.29)} ps={2*int((nfp+2)/2)*(wp/nfp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0
 .ends
-xsa ta vcmi p1 p1b vdd 0 benchtg wn=20 nfn=2 wp=80 nfp=4
-xsb tb vcmi p1 p1b vdd 0 benchtg wn=20 nfn=2 wp=80 nfp=4
+xsa ta vcmi p1 p1b vdd 0 benchtg wn=70 nfn=7 wp=80 nfp=4
+xsb tb vcmi p1 p1b vdd 0 benchtg wn=70 nfn=7 wp=80 nfp=4
 xba ain vcmi p1 p1b vdd 0 benchtg wn=30 nfn=4 wp=60 nfp=4
 xbb aip vcmi p1 p1b vdd 0 benchtg wn=30 nfn=4 wp=60 nfp=4
 xfa outp tas p2 p2b vdd 0 benchtg wn=16 nfn=2 wp=64 nfp=4

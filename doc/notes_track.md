@@ -70,9 +70,36 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot`), base -> attempt 1 -> attempt 2:
 | power_clk_mw (the clock generator with the real gate loads) | 0.123 / 0.135 / 0.138 | 0.089 / 0.098 / 0.100 | 0.103 / 0.112 / 0.115 | 0.152 / 0.165 / 0.169 | 0.193 / 0.207 / 0.211 |
 | ocm_err_mv, hold CM - VCMI (own row +-30) | +9.2 / +9.1 / +8.9 | +19.4 / +19.1 / +19.0 | +11.9 / +11.8 / +11.7 | +1.4 / +1.0 / +0.8 | -23.8 / -26.6 / -27.0 |
 
-Self-test at ss_cold with attempt 2 (`signoff sim signoff/guash.toml selftest --corner ss_cold`, the mux's
-larger gate load on TSQ): PASS in 17 cycles, and in each of its ten mismatch samples; VCTRL drift 0.010 %.
-Not run for attempt 2: selftest at the other corners, ac, startup, offset, the crossings.
+Self-test with attempt 2 (`signoff sim signoff/guash.toml selftest`, the mux's larger gate load on TSQ): at
+ss_cold PASS in 17 cycles, and in each of its ten mismatch samples, VCTRL drift 0.010 %; at tt and ff_hot
+(`--samples 0`) PASS in 17 cycles, drift 0.012 and 0.073 %.
+
+ac (`signoff sim signoff/guash.toml ac --corner ...`), base -> attempt 2, at the corners where its operating
+point check passes:
+
+| figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| gain_db | 34.545 / 34.544 | 34.813 / 34.813 | 34.396 / 34.395 |
+| pm_deg | 86.61 / 86.60 | 85.15 / 85.36 | 87.26 / 87.26 |
+| cm_pm_deg | 95.79 / 95.75 | 95.29 / 95.35 | 96.37 / 96.35 |
+| cm_track_pm_deg | 84.86 / 84.86 | 77.98 / 77.98 | 87.35 / 87.35 |
+| a0_check_db | 0.306 / 0.306 | 0.110 / 0.110 | 0.212 / 0.212 |
+
+At ss_hot and ff_hot the ac bench stops on its own check (the operating point differs from the transient by more
+than 2 mV) for the base as well: 2.24 and 7.61 mV on the base (main at 661ca91, a scratch copy), 2.29 and 7.82 mV
+with attempt 2. That failure is not this change's; its cause was not looked for here.
+
+startup with attempt 2 (`signoff sim signoff/guash.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`):
+settle_cycles 0 at every corner; alive_gain_err_pct 2.56 / 1.35 / 2.02 / 3.77 / 4.63 and alive_ocm_mv +8.9 /
++19.2 / +11.9 / +0.9 / -26.9 (tt / ss_cold / ss_hot / ff_cold / ff_hot; rows 6 % and +-30 mV).
+The drawn core's own bench (benches/core_ac.sp, signoff/guash_core.toml) carries the sampling TGs as bench
+loads on TA/TB; they follow the new size (70/0.15 n): `signoff sim signoff/guash_core.toml ac --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` gives 34.53 / 34.81 / 33.88 / 34.38 / 32.19 dB (core_gain, at least 30),
+against 34.53 / 34.81 / 33.88 / 34.37 / 32.19 dB with the old 20 um load. Its bottom-plate load (30/0.15 n)
+was already not the sampler's 33 um and is left as it was.
+
+Not run for attempt 2: offset, the crossings, the mismatch runs other than the self-test's at ss_cold, and the
+whole `signoff run`.
 
 Harmonics of the 32 held samples at ss_cold (nyquist records, dBc; scratch script over
 scripts/guash_model.py's reads), and the model on the same input (`python3 scripts/guash_model.py sine
@@ -86,8 +113,8 @@ build/.../model_params.txt 0.7614 32`, each attempt's model bench parameters at 
 | attempt 3 | 54.5 | 61.4 | 62.6 | 114.1 | 53.9 dBc (HD3) |
 
 With the base the model read 0.6 dB below the transistors. With attempts 1 and 2 the transistors' worst spur
-is HD5, which the model's quartic tau(v) under-reads (its fit leaves 25-48 ps of residual, against the 70 ps
-of the base, but the peak's shape carries the HD5): the model's SFDR reads 5.3-5.8 dB above the transistors.
+is HD5, which the model's quartic tau(v) under-reads (its fit leaves 25-48 ps of residual, against 74 ps with
+the base; the model bench's own sfdr row uses 64 samples at 24.22 MHz, the column above 32 at 23.44 MHz): the model's SFDR reads 5.3-5.8 dB above the transistors.
 Its HD3 stays below the transistors' (60.5 against 62.2 dBc with attempt 2). So the stretch row sfdr, judged on
 the model, now flatters the circuit by about 6 dB; on transistors the SFDR is still above 50 dBc (54.7 dBc).
 The model (model/guash_th.sv and its fit) is unchanged here.
@@ -96,8 +123,8 @@ What each attempt showed:
 
 1. **Attempt 1, sampling n 20 -> 60 um.** The largest single lever: SFDR on transistors 44.6 -> 51.1 dBc at
    ss_cold, the model 43.7 -> 56.1 dBc. HD3 fell below HD5 (bin 11), which the model's quartic tracking term
-   does not carry: the model now reads 5 dB above the transistors. At tt the SFDR fell 2.3 dB (66.5 -> 64.2,
-   HD3): the n-heavy gate shifts the curvature there. Peak tau 0.56 ns.
+   under-reads: the model now reads 5 dB above the transistors. At tt the SFDR fell 2.3 dB (66.5 -> 64.2,
+   HD3). Peak tau 0.56 ns.
 2. **Attempt 2, sampling n 70 um and the mux's input-path p 160 -> 480 um** (TSQ's inverter 3x for the 3x gate
    load; static, no clock power). The wider p lowers the peak above VCMI, where the p carries, and the HD5 it
    gave: 54.7 dBc on transistors (HD5), 60.3 dBc on the model, peak tau 0.46 ns. At tt 65.4 dBc.
@@ -125,10 +152,11 @@ is now above the 50 dBc stretch row on the model (60.3 dBc) and on transistors (
 ## Costs of attempt 2 (against the base, same runs)
 
 - Hold common mode at ff_hot: -23.8 -> -27.0 mV (own row +-30 mV: met; the +-20 mV margin goal was already
-  missed by the base). The sampling n's larger channel and overlap charge reaches the bottom plate while the
-  bottom-plate TG is still closing (P1E leads P1 by only 0.10 ns at ff_hot, against 0.48 ns edges). The
-  bottom-plate TG was not changed.
-- Settling at ss_cold 0.0552 -> 0.0638 % (row 0.2 %): the top plates carry more junction capacitance.
+  missed by the base). A likely cause, not isolated by a run: the sampling n's larger channel and overlap
+  charge reaches the bottom plate while the bottom-plate TG is still closing (P1E leads P1 by only 0.10 ns at
+  ff_hot on the clock bench, against 0.48 ns edges). The bottom-plate TG was not changed.
+- Settling at ss_cold 0.0552 -> 0.0638 % (row 0.2 %); presumably the top plates' added junction capacitance,
+  which the flip switches put on the outputs in hold (not isolated by a run).
 - Power at tt 0.856 -> 0.873 mW (row 1.0 mW), of which the clock generator 0.123 -> 0.138 mW.
 - SFDR at tt 66.5 -> 65.4 dBc.
 
@@ -153,8 +181,8 @@ Two further facts from the same runs:
 
 - In the whole circuit the pairs are much closer than on the clock bench: +11.6 ps (P1E/P1EB) and -43.6 ps
   (P1/P1B) at ss_cold, against the clock bench's +72 and +63 ps at the same (hold) edge. The bench drives equal
-  assumed loads (P1 and P1B 400 fF, P1E and P1EB 200 fF); the real ones are unequal (P1 about 165 fF of n gates
-  with attempt 2, P1B about 375 fF of p gates; 1.30 and 2.25 fF/um at tt).
+  assumed loads (P1 and P1B 400 fF, P1E and P1EB 200 fF); the real ones are unequal (P1 about 190 fF of n gates
+  with attempt 2, P1B about 375 fF of p gates; 1.30 and 2.25 fF/um at tt, an estimate from the gate widths).
 - The clock bench's skew rows (skew_p1_ps 71.2, skew_p1e_ps 72.0 at ss_cold, unchanged: the bench does not
   include the sampler) still miss 60 ps. The budget was not closed in the clock generator; the runs above show
   that the sampling does not depend on it. Only the one edge at 550 ns and only ss_cold were run.
