@@ -106,6 +106,11 @@ The stretch row sfdr (at least 50 dBc on the model at ss_cold) is missed: 43.8 d
 tracking term the model reads 72 dBc there. The architecture's track time constant budget (0.3 ns, pending
 `track_tau_budget`, estimated 0.42 ns) is exceeded at the levels above VCMI (0.62 ns, model_dc at ss_cold).
 
+Since then the sampler was resized (doc/notes_track.md, attempt 2: sampling TG n 70 um, mux input-path p 480
+um): at ss_cold the model bench reads sfdr_dbc 60.3 dBc (row met), the transistors 54.7 dBc on 32 samples, with
+HD5 as their worst spur. The model's quartic tracking term under-reads that HD5, so the model now reads about
+6 dB above the transistors (60.5 dBc on the same 32 samples); the figures above are the first sampler's.
+
 ## Against the self-test's reworked sampler (main at ef95059)
 
 The runs above are on this branch's base (dafac16). main has since enlarged the self-test's Ct (60 fF on each
