@@ -98,7 +98,10 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot` gives 34.53 / 34.81 / 33.88 / 34.38 / 32.19 dB
 against 34.53 / 34.81 / 33.88 / 34.37 / 32.19 dB with the old 20 um load. Its bottom-plate load (30/0.15 n)
 was already not the sampler's 33 um and is left as it was.
 
-Not run for attempt 2: offset, the crossings, the mismatch runs other than the self-test's at ss_cold, and the
+offset (`signoff sim signoff/guash.toml offset --corner tt --samples 30`): sigma 2.787 mV with attempt 2 against
+2.788 mV on the base (main at 661ca91, scratch copy); same fixed-seed samples, offsets -6.50..+7.09 mV.
+
+Not run for attempt 2: the crossings, the mismatch runs other than the self-test's at ss_cold, and the
 whole `signoff run`.
 
 Harmonics of the 32 held samples at ss_cold (nyquist records, dBc; scratch script over
