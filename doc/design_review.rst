@@ -91,14 +91,19 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        the input mux at once (doc/failures.md, 39); DB pre-positioned and parked only at a track's start; reset
        asserts at once and releases through two flops.
      - ``make test-exit`` (TEST dropped at six points of the period holding the test step, the next three held
-       outputs against the same inputs held before TEST; extracted core): TEST_EXIT_RESULT.
+       outputs against the same inputs held before TEST; extracted core): within 0.0150 % at tt and ff_hot (six drop points, at 5515746); at ss_cold 0.222 % for a
+       drop 6.7 ns into the track before the sampler's resize (N1), 0.034 % after it (at ae88dbf, the drop points 3.3
+       and 6.7 ns into the track; the others read at most 0.0015 % before the resize). A drop in the cycle of the
+       kick leaves VCTRL to recover over about three cycles (datasheet, known limits).
    * - L5
      - A fixed window could not both pass every good part and fail a stuck VCTRL.
      - high
      - Window 0.35-0.87 VDD (bench references VTHL, VTHH) from VCTRL's spread, 0.40-0.59 VDD over the corners and
        crossings (extracted); the kick judgement fails a VCTRL that cannot leave the window (tied to VCMI).
      - ``make selftest-mismatch`` (ten mismatch samples at the five corners and seven crossings, extracted core):
-       MISMATCH_RESULT. ``make coverage``: VCTRL at VSS and at VCMI both FAIL at tt, ss_cold and ff_hot.
+       PASS in all 125 runs (the five corners' nominal runs and 50 mismatch samples, 70 samples at the
+       crossings; extracted core, at 55e7f12, before the sampler's resize of N1); the smallest latch input at a
+       strobe 23.5 mV (the size's low edge, at a crossing), the slowest decision 0.77 ns. ``make coverage``: VCTRL at VSS and at VCMI both FAIL at tt, ss_cold and ff_hot.
    * - B1
      - A0, beta and speed could not all close with Cs <= 300 fF.
      - high
@@ -172,7 +177,9 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        and 108.9-115.0 % of nominal, the good part's held step 89.2-95.4 %. ``make coverage`` with the half-dead
        amplifier (NMOS VCR off, schematic, at 55e7f12): FAIL at tt, ss_cold and ff_hot, on the common-mode
        judgement (OUTP 267-907 mV above VCMH) and on the size judgement. No false FAIL over corners, crossings and ten mismatch samples each:
-       MISMATCH_RESULT.
+       PASS in all 125 runs (the five corners' nominal runs and 50 mismatch samples, 70 samples at the
+       crossings; extracted core, at 55e7f12, before the sampler's resize of N1); the smallest latch input at a
+       strobe 23.5 mV (the size's low edge, at a crossing), the slowest decision 0.77 ns.
    * - R5
      - The extracted core could not give the figures its benches print (``@m`` probes, hierarchical stack names).
      - high
@@ -232,13 +239,24 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - The last review: tracking is the linearity limit near Nyquist; the track time constant reached 0.41 ns at
        ss_cold against 0.3 ns, and a full-scale sine near Nyquist lost more than 15 dB of SFDR against a slow one.
      - medium
-     - TRACK_FIX
-     - TRACK_RESULT
+     - The sampler resized (doc/notes_track.md, three recorded attempts): sampling TG n 20 -> 70 um (its gate load on
+       P1 is cheap), the mux's input-path p 160 -> 480 um (static) and its gate driver 4/8 -> 12/24 um; the bottom-plate
+       and flip TGs unchanged. The model gained the level-dependent tracking term (doc/notes_model.md).
+     - ``make nyquist`` (ss_cold, extracted core): SFDR 44.6 dBc (HD3) before, 54.7 dBc (HD5) after; 66.5 and 65.4 dBc
+       at tt. The model bench at ss_cold: track time constant 0.197-0.460 ns over the swing (0.233-0.622 ns before),
+       against the 0.3 ns budget, unmet after three attempts (pending track_tau_budget); the model's SFDR MODEL_SFDR.
+       Every row still met in tran at the five corners (settling at ss_cold 0.064 %, hold CM -27.0 mV at ff_hot,
+       power 0.873 mW at tt; runs in doc/notes_track.md).
    * - N2
      - The last review: clock pair skew 71 ps at ss_cold against the 60 ps budget, with 0.5-0.9 ns edges.
      - low
-     - SKEW_FIX
-     - SKEW_RESULT
+     - Not closed in the clock generator (its attempts in doc/notes_clkgen.md). Shown to be harmless: the sampling
+       instant is P1E's fall, and the bottom plates sit at VCMI, so the switch turns off at a fixed, signal-independent
+       time; the skew can only shift that time.
+     - ``make nyquist-skew`` (ss_cold, extracted core, bench-only 300 fF on one line of a pair): P1E/P1EB offset 12 ->
+       635 ps moved the sampling instant by 2.8 ps and the SFDR by +0.03 dB; P1/P1B -44 -> +282 ps by -0.1 ps and
+       +0.04 dB. In the whole circuit the pairs sit at +12 / -44 ps (the clock bench's equal, assumed loads read 72 /
+       71 ps). Pending clk_pair_skew keeps the clock bench's figure.
 
 Self-test coverage run
 ----------------------

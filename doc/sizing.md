@@ -193,15 +193,16 @@ architecture.
 
 ## The self-test over mismatch samples (extracted)
 
-`make selftest-mismatch` (`selftest --samples 10` at the five corners and the seven crossings, extracted, at
-commit 3b85b2e's configuration with bb32adf's design): 55 runs at the corners, PASS in every one (VCTRL at TEST
-738-1051 mV, DONE in 10 cycles). At the crossings, 70 mismatch samples: PASS in 65; the five others were false
-FAILs at the sf crossing (1.62 V, -40 C), where VCTRL settled at 645-650 mV, just under the window's low edge of
-0.40 VDD (648 mV). The low edge is now 0.35 VDD (doc/failures.md, 22); rerun there and at fs, 1.98 V, 125 C (the
-highest VCTRL, 1.16 V = 0.59 VDD) with ten samples each: PASS in every sample. The sf case is kept as the row
-`selftest_mismatch_sf_cold_lv` of `signoff/guash_crossings.toml`, which CI runs. VCTRL's spread over ten samples
-at one corner is about 6 mV, the latch's offset about 10 mV (notes_latch.md); the window's edges keep 78 mV (low,
-at 1.62 V) and 0.28 VDD (high) from the VCTRL of any corner or crossing.
+`make selftest-mismatch` (`selftest --samples 10` at the five corners and the seven crossings, extracted core) on
+the reworked self-test at commit 55e7f12 (before the sampler's resize for the tracking, doc/notes_track.md):
+PASS in every one of the 125 runs (the five corners' nominal runs, 50 mismatch samples there and 70 at the
+crossings; DONE in 17 cycles). Over all of them the smallest latch input at a strobe was 23.5 mV (the size
+window's low edge), the kicked VCTRL at least 127 mV above VTHH at the latch, the held common mode at least 71 mV
+inside its window, and the slowest decision 0.77 ns. VCTRL spans 640-651 mV at the sf crossing (0.40 VDD) to
+1159-1166 mV at fs, 1.98 V, 125 C (0.59 VDD). At the fs crossings VCTRL had not settled when TEST rose
+(vctrl_drift_pct up to 2.9 %: the preset line of the bench is 12 % below VCTRL there); the self-test passed
+regardless. The earlier self-test (window, sign and one size edge) passed these runs too after the window's low
+edge moved to 0.35 VDD (doc/failures.md, 22).
 
 ## The self-test's thresholds (selftest, extracted)
 
