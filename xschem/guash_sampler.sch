@@ -9,10 +9,12 @@ Track (P1): INP (or VCMI when the latched TSEL is high) charges CSA's top plate 
 while P1E holds CSA's bottom plate AIN at VCMI. P1E opens first (bottom-plate sampling), then P1.
 The sampling capacitors CSA (AIN-TA) and CSB (AIP-TB) are drawn in guash_core; this block keeps the switches.
 Hold (P2): TA flips to OUTP. The amplifier drives OUTP from AIN, so OUTP - OUTN = +(INP - INN) sampled.
-Test: the latched TSTEP raises DA (Ct on AIP) at a P2 rising edge and lowers it only while P1E closes the bottom
-plates, so AIP gains Ct*VDD against AIN and OUTP - OUTN rises by Ct*VDD/Cs (~117 mV at 1.8 V). DB, the driven
-plate of AIN's Ct, stays at VSS: in normal mode both driven plates rest at VSS and supply bounce is common mode.
-TSEL and TSTEP are re-latched at P2's rising edge, so the mux changes only in hold.} -900 -1000 0 0 0.22 0.22 {}
+Test: the latched TSTEP raises DA (Ct on AIP) and lowers DB (Ct on AIN, pre-positioned to VDD in a track while in
+test mode) at a P2 rising edge, and returns them only while P1E closes the bottom plates, so AIP gains Ct*VDD
+against AIN and OUTP - OUTN rises by 2*Ct*VDD/Cs (0.40 V at 1.8 V) with no common-mode step. In normal mode
+both driven plates rest at VSS and supply bounce is common mode. TSTEP and TSEL's rise are re-latched at P2's
+rising edge, so the mux closes onto VCMI only in hold; TSEL's fall opens it at once (the first track after TEST
+falls samples the input).} -900 -1000 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -880 -740 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -880 -720 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -880 -700 0 0 {name=p3 lab=INP}
