@@ -16,10 +16,19 @@
 // summing nodes; it is taken from the fit directly, not rebuilt from A0 and beta.
 // Tracking through the switches (TRACK_TAU_NS > 0): each side's sampling capacitor follows its input
 // through a first-order network whose time constant depends on that side's level about VCMI,
-//   tau_side = TRACK_TAU_NS * (1 + TRACK_K1*u + TRACK_K2*u^2 + TRACK_K3*u^3 + TRACK_K4*u^4), u = v - vcmi,
-// the switches' on-resistance over the signal; TRACK_TAU_NS = 0 samples the pins directly. The even terms give
-// the differential HD3 (first order: HD3/fundamental = TRACK_TAU*w*|K2|*a^2/4 for a side's peak a); the odd
-// ones cancel between the sides.
+//   d(vc)/dt = (v - vc)/tau_side(u), u = v - vcmi,
+// the switches' on-resistance over the signal; TRACK_TAU_NS = 0 samples the pins directly. tau_side is either
+//   TRACK_PWL = 0: tau(u) = TRACK_TAU_NS * (1 + TRACK_K1*u + TRACK_K2*u^2 + TRACK_K3*u^3 + TRACK_K4*u^4),
+//                  one curve for both sides (the model bench's quartic least-squares fit), or
+//   TRACK_PWL = 1: the measured points themselves, per side: a table of nine (level, tau) points,
+//                  (TRACK_UP0, TRACK_TP0) ... (TRACK_UP8, TRACK_TP8) for INP's plate and TRACK_UN*, TRACK_TN* for
+//                  INN's, levels ascending;
+//                  tau(u) = TP_i + (TP_i+1 - TP_i)*(u - UP_i)/(UP_i+1 - UP_i) for UP_i <= u <= UP_i+1,
+//                  tau(u) = TP0 below UP0 and TP8 above UP8 (held at the table's ends).
+//                  At ss_cold tau peaks sharply 60-130 mV above VCMI; the quartic smooths that peak and its HD5
+//                  (doc/notes_model.md), the table keeps it.
+// The even part of tau gives the differential HD3 (first order: HD3/fundamental = TRACK_TAU*w*|K2|*a^2/4 for a
+// side's peak a) and, with sharper shapes, HD5 and above; the odd part cancels between the sides.
 // The defaults are the tt figures of the model bench, rounded (signoff sim signoff/guash.toml model --corner tt,
 // extracted core, doc/notes_model.md); every corner's run passes its own. vinp and vinn stand for the sources
 // behind the bench's 50 ohm (TRACK_TAU_NS holds the 50 ohm); in steady state they equal the pins.
@@ -43,6 +52,17 @@ module guash_th #(
   parameter real TRACK_K2      = 0.55,   // its relative change per volt squared, 1/V^2
   parameter real TRACK_K3      = 0.0,    // per volt cubed, 1/V^3
   parameter real TRACK_K4      = 0.0,    // per volt to the fourth, 1/V^4
+  parameter integer TRACK_PWL   = 0,    // 1: tau from the per-side tables below instead of the quartic
+  // the per-side tables (TRACK_PWL = 1): levels about VCMI (V, ascending) and tau there (ns); the defaults,
+  // unused while TRACK_PWL = 0, are a flat 0.19 ns over the nine nominal levels
+  parameter real TRACK_UP0 = -0.25, TRACK_UP1 = -0.1875, TRACK_UP2 = -0.125, TRACK_UP3 = -0.0625, TRACK_UP4 = 0,
+  parameter real TRACK_UP5 = 0.0625, TRACK_UP6 = 0.125, TRACK_UP7 = 0.1875, TRACK_UP8 = 0.25,  // INP's plate (TA)
+  parameter real TRACK_TP0 = 0.19, TRACK_TP1 = 0.19, TRACK_TP2 = 0.19, TRACK_TP3 = 0.19, TRACK_TP4 = 0.19,
+  parameter real TRACK_TP5 = 0.19, TRACK_TP6 = 0.19, TRACK_TP7 = 0.19, TRACK_TP8 = 0.19,
+  parameter real TRACK_UN0 = -0.25, TRACK_UN1 = -0.1875, TRACK_UN2 = -0.125, TRACK_UN3 = -0.0625, TRACK_UN4 = 0,
+  parameter real TRACK_UN5 = 0.0625, TRACK_UN6 = 0.125, TRACK_UN7 = 0.1875, TRACK_UN8 = 0.25,  // INN's plate (TB)
+  parameter real TRACK_TN0 = 0.19, TRACK_TN1 = 0.19, TRACK_TN2 = 0.19, TRACK_TN3 = 0.19, TRACK_TN4 = 0.19,
+  parameter real TRACK_TN5 = 0.19, TRACK_TN6 = 0.19, TRACK_TN7 = 0.19, TRACK_TN8 = 0.19,
   parameter real TSTEP_NS      = 0.01    // output update grid, ns
 ) (
   input  logic clk,          // high = track (P1), low = hold (P2); samples at clk's fall
@@ -62,23 +82,71 @@ module guash_th #(
   logic holding;         // the amplifier is in hold (P2): from T_HOLD_NS after clk's fall to clk's rise
   logic sampled;         // clk has fallen since its last rise (guards the grid against the fall's own instant)
 
-  function automatic real track_tau(input real v, input real vc);
-    real d, k;
+  // The tables as arrays (filled and checked at time 0, before the first grid step).
+  localparam integer NTAB = 9;
+  real tab_u[0:1][0:NTAB-1];   // [side][point]: level about VCMI, V (side 0: INP, 1: INN)
+  real tab_t[0:1][0:NTAB-1];   // tau there, ns
+
+  // tau_side(u): the quartic, or the side's table interpolated linearly and held at its ends.
+  function automatic real track_tau(input integer side, input real v, input real vc);
+    real d, k, f;
+    integer i;
     d = v - vc;
+    if (TRACK_PWL != 0) begin
+      if (d <= tab_u[side][0]) return tab_t[side][0];
+      if (d >= tab_u[side][NTAB-1]) return tab_t[side][NTAB-1];
+      for (i = 0; i < NTAB - 1; i = i + 1)
+        if (d < tab_u[side][i+1]) begin
+          f = (d - tab_u[side][i]) / (tab_u[side][i+1] - tab_u[side][i]);
+          return tab_t[side][i] + (tab_t[side][i+1] - tab_t[side][i]) * f;
+        end
+      return tab_t[side][NTAB-1];
+    end
     k = 1.0 + d * (TRACK_K1 + d * (TRACK_K2 + d * (TRACK_K3 + d * TRACK_K4)));
     if (k < 0.1) k = 0.1;  // a time constant never goes negative: the fit is held to its range
     return TRACK_TAU_NS * k;
   endfunction
 
   // One tracking step of a side: exact for a constant input over the step.
-  function automatic real track_step(input real vc_now, input real v, input real vref);
+  function automatic real track_step(input integer side, input real vc_now, input real v, input real vref);
     if (TRACK_TAU_NS <= 0.0) return v;
-    return v + (vc_now - v) * $exp(-TSTEP_NS / track_tau(v, vref));
+    return v + (vc_now - v) * $exp(-TSTEP_NS / track_tau(side, v, vref));
   endfunction
 
   function automatic real transfer(input real u);
     return GAIN * (u + VOS_MV * 1e-3) + K2 * u * u + K3 * u * u * u;
   endfunction
+
+  // A table that is not a table stops the run: levels not strictly ascending, or a tau that is not positive.
+  initial begin : tables
+    integer sd, i;
+    tab_u[0][0] = TRACK_UP0; tab_t[0][0] = TRACK_TP0;
+    tab_u[0][1] = TRACK_UP1; tab_t[0][1] = TRACK_TP1;
+    tab_u[0][2] = TRACK_UP2; tab_t[0][2] = TRACK_TP2;
+    tab_u[0][3] = TRACK_UP3; tab_t[0][3] = TRACK_TP3;
+    tab_u[0][4] = TRACK_UP4; tab_t[0][4] = TRACK_TP4;
+    tab_u[0][5] = TRACK_UP5; tab_t[0][5] = TRACK_TP5;
+    tab_u[0][6] = TRACK_UP6; tab_t[0][6] = TRACK_TP6;
+    tab_u[0][7] = TRACK_UP7; tab_t[0][7] = TRACK_TP7;
+    tab_u[0][8] = TRACK_UP8; tab_t[0][8] = TRACK_TP8;
+    tab_u[1][0] = TRACK_UN0; tab_t[1][0] = TRACK_TN0;
+    tab_u[1][1] = TRACK_UN1; tab_t[1][1] = TRACK_TN1;
+    tab_u[1][2] = TRACK_UN2; tab_t[1][2] = TRACK_TN2;
+    tab_u[1][3] = TRACK_UN3; tab_t[1][3] = TRACK_TN3;
+    tab_u[1][4] = TRACK_UN4; tab_t[1][4] = TRACK_TN4;
+    tab_u[1][5] = TRACK_UN5; tab_t[1][5] = TRACK_TN5;
+    tab_u[1][6] = TRACK_UN6; tab_t[1][6] = TRACK_TN6;
+    tab_u[1][7] = TRACK_UN7; tab_t[1][7] = TRACK_TN7;
+    tab_u[1][8] = TRACK_UN8; tab_t[1][8] = TRACK_TN8;
+    if (TRACK_PWL != 0 && TRACK_TAU_NS > 0.0)
+      for (sd = 0; sd < 2; sd = sd + 1)
+        for (i = 0; i < NTAB; i = i + 1) begin
+          if (!(tab_t[sd][i] > 0.0))
+            $fatal(1, "guash_th: track table %0d point %0d: tau %g ns is not positive", sd, i, tab_t[sd][i]);
+          if (i > 0 && !(tab_u[sd][i] > tab_u[sd][i-1]))
+            $fatal(1, "guash_th: track table %0d: levels not ascending at point %0d", sd, i);
+        end
+  end
 
   initial begin
     vcp = 0.0; vcn = 0.0; x = 0.0; vf = V_TRACK; vod = V_TRACK; y = V_TRACK; s = 0.0;
@@ -106,8 +174,8 @@ module guash_th #(
   always begin
     #(TSTEP_NS);
     if (clk === 1'b1) begin
-      vcp = track_step(vcp, vinp, vcmi);
-      vcn = track_step(vcn, vinn, vcmi);
+      vcp = track_step(0, vcp, vinp, vcmi);
+      vcn = track_step(1, vcn, vinn, vcmi);
       vod = V_TRACK;
     end else begin
       if (sampled && !holding && $realtime >= t_fall + T_HOLD_NS - 1e-6) begin

@@ -20,12 +20,21 @@ module guash_th_tb #(
   parameter real   T_READ_NS     = 9.34,
   parameter integer N_WARM       = 4,
   parameter integer N_SAMP       = 32,
-  // the model's parameters (model/guash_th.sv describes them)
+  // the model's parameters (model/guash_th.sv describes them; the track tables are used with TRACK_PWL = 1)
   parameter real GAIN = 0.980, VOS_MV = 0.0, K2 = 0.0, K3 = -0.0063, TAU_NS = 0.37, SLEW_V_PER_NS = 3.2,
   parameter real TAU2_NS = 1.03, SLOW_FRAC = 0.005, KICK = -0.59,
   parameter real VOCM_MV = 9.3, T_HOLD_NS = 0.84, V_TRACK = 0.0,
   parameter real TRACK_TAU_NS = 0.19, TRACK_K1 = 1.06, TRACK_K2 = 0.55, TRACK_K3 = 0.0,
-  parameter real TRACK_K4 = 0.0, TSTEP_NS = 0.01
+  parameter real TRACK_K4 = 0.0, TSTEP_NS = 0.01,
+  parameter integer TRACK_PWL = 0,
+  parameter real TRACK_UP0 = -0.25, TRACK_UP1 = -0.1875, TRACK_UP2 = -0.125, TRACK_UP3 = -0.0625, TRACK_UP4 = 0,
+  parameter real TRACK_UP5 = 0.0625, TRACK_UP6 = 0.125, TRACK_UP7 = 0.1875, TRACK_UP8 = 0.25,
+  parameter real TRACK_TP0 = 0.19, TRACK_TP1 = 0.19, TRACK_TP2 = 0.19, TRACK_TP3 = 0.19, TRACK_TP4 = 0.19,
+  parameter real TRACK_TP5 = 0.19, TRACK_TP6 = 0.19, TRACK_TP7 = 0.19, TRACK_TP8 = 0.19,
+  parameter real TRACK_UN0 = -0.25, TRACK_UN1 = -0.1875, TRACK_UN2 = -0.125, TRACK_UN3 = -0.0625, TRACK_UN4 = 0,
+  parameter real TRACK_UN5 = 0.0625, TRACK_UN6 = 0.125, TRACK_UN7 = 0.1875, TRACK_UN8 = 0.25,
+  parameter real TRACK_TN0 = 0.19, TRACK_TN1 = 0.19, TRACK_TN2 = 0.19, TRACK_TN3 = 0.19, TRACK_TN4 = 0.19,
+  parameter real TRACK_TN5 = 0.19, TRACK_TN6 = 0.19, TRACK_TN7 = 0.19, TRACK_TN8 = 0.19
 );
   logic clk = 1'b1;
   real vinp = 0.0, vinn = 0.0, vcmi = 0.0, vstep = 0.0;
@@ -34,7 +43,15 @@ module guash_th_tb #(
   guash_th #(.GAIN(GAIN), .VOS_MV(VOS_MV), .K2(K2), .K3(K3), .TAU_NS(TAU_NS), .SLEW_V_PER_NS(SLEW_V_PER_NS),
              .TAU2_NS(TAU2_NS), .SLOW_FRAC(SLOW_FRAC), .KICK(KICK), .VOCM_MV(VOCM_MV), .T_HOLD_NS(T_HOLD_NS),
              .V_TRACK(V_TRACK), .TRACK_TAU_NS(TRACK_TAU_NS), .TRACK_K1(TRACK_K1), .TRACK_K2(TRACK_K2),
-             .TRACK_K3(TRACK_K3), .TRACK_K4(TRACK_K4), .TSTEP_NS(TSTEP_NS))
+             .TRACK_K3(TRACK_K3), .TRACK_K4(TRACK_K4), .TSTEP_NS(TSTEP_NS), .TRACK_PWL(TRACK_PWL),
+             .TRACK_UP0(TRACK_UP0), .TRACK_UP1(TRACK_UP1), .TRACK_UP2(TRACK_UP2), .TRACK_UP3(TRACK_UP3), .TRACK_UP4(TRACK_UP4),
+             .TRACK_UP5(TRACK_UP5), .TRACK_UP6(TRACK_UP6), .TRACK_UP7(TRACK_UP7), .TRACK_UP8(TRACK_UP8),
+             .TRACK_TP0(TRACK_TP0), .TRACK_TP1(TRACK_TP1), .TRACK_TP2(TRACK_TP2), .TRACK_TP3(TRACK_TP3), .TRACK_TP4(TRACK_TP4),
+             .TRACK_TP5(TRACK_TP5), .TRACK_TP6(TRACK_TP6), .TRACK_TP7(TRACK_TP7), .TRACK_TP8(TRACK_TP8),
+             .TRACK_UN0(TRACK_UN0), .TRACK_UN1(TRACK_UN1), .TRACK_UN2(TRACK_UN2), .TRACK_UN3(TRACK_UN3), .TRACK_UN4(TRACK_UN4),
+             .TRACK_UN5(TRACK_UN5), .TRACK_UN6(TRACK_UN6), .TRACK_UN7(TRACK_UN7), .TRACK_UN8(TRACK_UN8),
+             .TRACK_TN0(TRACK_TN0), .TRACK_TN1(TRACK_TN1), .TRACK_TN2(TRACK_TN2), .TRACK_TN3(TRACK_TN3), .TRACK_TN4(TRACK_TN4),
+             .TRACK_TN5(TRACK_TN5), .TRACK_TN6(TRACK_TN6), .TRACK_TN7(TRACK_TN7), .TRACK_TN8(TRACK_TN8))
     dut (.clk(clk), .vinp(vinp), .vinn(vinn), .vcmi(vcmi), .vstep(vstep), .voutp(voutp), .voutn(voutn));
 
   integer fo;

@@ -16,7 +16,8 @@ $SIGNOFF_NETLIST put in front of each deck):
      GAIN = a1, VOS_MV = a0/a1, K2 = a2, K3 = a3, and the incremental gain d(od)/dx at x = 0 and at x = +-0.5 V
      (+-0.25 V a side); VOCM_MV is the mean held output common mode minus VCMI. The same record gives each side's
      track time constant at each level (a 5 mV step in the stretched track, followed by that side's top plate),
-     fitted as tau(v) = TRACK_TAU_NS*(1 + TRACK_K1*v + ... + TRACK_K4*v^4) over the side's level v about VCMI.
+     fitted as tau(v) = TRACK_TAU_NS*(1 + TRACK_K1*v + ... + TRACK_K4*v^4) over the side's level v about VCMI
+     (figures only); the model tracks with the measured points themselves, a table of nine a side (track_table).
   2. benches/model_step.sp (tran's schedule): the settling error of the held output 8.5 ns after P2 rises against
      its own final value 60 ns into a stretched hold, for each polarity (signed, in % of that final value, the
      full-scale step); the hold's settling as a main pole and a slow part (fit_settling): TAU_NS, TAU2_NS,
@@ -303,6 +304,37 @@ def fit_track(levels, taus):
     return out
 
 
+TRACK_POINTS = 9         # the model's table holds the nine levels of each side
+
+
+def track_table(levels, taus):
+    """The model's per-side track tables (TRACK_PWL = 1) from track_taus's list, whose entries alternate INP's
+    plate and INN's at each level: each side's nine (level about VCMI, tau) points as measured, sorted by
+    level, as TRACK_UP0..8 (V), TRACK_TP0..8 (ns) for INP and TRACK_UN*, TRACK_TN* for INN. The model
+    interpolates linearly between them and holds the end values beyond (model/guash_th.sv). No smoothing: the
+    quartic of fit_track leaves 25-48 ps at the sharp peak above VCMI at ss_cold, and the model on it read HD5
+    about 6 dB below the transistors (doc/notes_model.md). Levels closer than 1 mV on a side, a tau that is not
+    finite and positive, a side without its nine points or one that does not span +-0.2 V raise ModelError."""
+    v = np.asarray(levels, dtype=float)
+    tau = np.asarray(taus, dtype=float)
+    if v.shape != tau.shape or v.ndim != 1 or len(v) != 2 * TRACK_POINTS:
+        raise ModelError(f"{len(v)} track points, the table needs {2 * TRACK_POINTS} (nine a side)")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(tau))) or np.any(tau <= 0):
+        raise ModelError("a track time constant or level is not finite and positive")
+    out = {"TRACK_PWL": 1}
+    for side, sl in (("P", slice(0, None, 2)), ("N", slice(1, None, 2))):
+        order = np.argsort(v[sl])
+        sv, st = v[sl][order], tau[sl][order]
+        if np.any(np.diff(sv) < 1e-3):
+            raise ModelError(f"side {side}: two track levels within 1 mV")
+        if sv[-1] < 0.2 or sv[0] > -0.2:
+            raise ModelError(f"side {side}: the levels span {sv[0]:.3f} .. {sv[-1]:.3f} V, not +-0.2 V")
+        for i in range(TRACK_POINTS):
+            out[f"TRACK_U{side}{i}"] = float(sv[i])
+            out[f"TRACK_T{side}{i}"] = float(st[i]) * 1e9
+    return out
+
+
 # ---------------------------------------------------------------- step
 
 READ_NS = gm.READ_NS      # 8.5 ns after P2 rises (the settle row's read)
@@ -449,7 +481,8 @@ MODEL_SV = os.path.join(ROOT, "model", "guash_th.sv")
 TB_SV = os.path.join(ROOT, "model", "guash_th_tb.sv")
 PARAMS = ("GAIN", "VOS_MV", "K2", "K3", "TAU_NS", "SLEW_V_PER_NS", "TAU2_NS", "SLOW_FRAC", "KICK", "VOCM_MV",
           "T_HOLD_NS", "V_TRACK",
-          "TRACK_TAU_NS", "TRACK_K1", "TRACK_K2", "TRACK_K3", "TRACK_K4")
+          "TRACK_TAU_NS", "TRACK_K1", "TRACK_K2", "TRACK_K3", "TRACK_K4", "TRACK_PWL") + tuple(
+              f"TRACK_{k}{side}{i}" for side in "PN" for k in "UT" for i in range(TRACK_POINTS))
 
 
 def run_model(folder, params, tb_params, tag, timeout_s=600):
@@ -458,6 +491,11 @@ def run_model(folder, params, tb_params, tag, timeout_s=600):
     for k in params:
         if k not in PARAMS:
             raise ModelError(f"unknown model parameter {k}")
+    if params.get("TRACK_PWL", 0):
+        # a table with points missing would fall back to the model's flat defaults there: refused
+        missing = [k for k in PARAMS if re.match(r"TRACK_[UT][PN]\d$", k) and k not in params]
+        if missing:
+            raise ModelError(f"the track table lacks {', '.join(missing)}")
     args = []
     for k, v in list(params.items()) + list(tb_params.items()):
         if isinstance(v, str):
@@ -665,8 +703,10 @@ def bench(env):
     dst = load(os.path.join(folder, "model_step.dat"))
     st, sched = step_figures(dst, vdd)
     figs.update(st)
+    # the model tracks with the measured points (the table); the quartic's terms go with them, unused
     params = model_params(dc, st, {"TRACK_TAU_NS": track["track_tau_ns"],
-                                   **{f"TRACK_K{k}": track[f"track_k{k}"] for k in range(1, TRACK_ORDER + 1)}})
+                                   **{f"TRACK_K{k}": track[f"track_k{k}"] for k in range(1, TRACK_ORDER + 1)},
+                                   **track_table([v for v, _ in taus], [tau for _, tau in taus])})
     tail = step_stimulus(dst, vdd, sched, os.path.join(folder, "model_step_stim.txt"))
     out = run_model(folder, params, {"MODE": "stim", "STIM": "model_step_stim.txt", "OUT": "model_step_out.txt",
                                      "TAIL_NS": max(1.0, tail * 1e9)}, "model_step")
@@ -794,7 +834,7 @@ def main(argv):
             n = int(argv[4]) if len(argv) >= 5 else SFDR_N
             if len(argv) == 8:
                 params.update(TRACK_TAU_NS=float(argv[5]), TRACK_K1=float(argv[6]), TRACK_K2=float(argv[7]),
-                              TRACK_K3=0.0, TRACK_K4=0.0)
+                              TRACK_K3=0.0, TRACK_K4=0.0, TRACK_PWL=0)
             folder = os.path.dirname(os.path.abspath(argv[2]))
             s, fin, spur = model_sfdr(folder, params, float(argv[3]), n, f"model_sine_{n}")
             figs = {"sfdr_dbc": s, "sfdr_fin_mhz": fin / 1e6, "sfdr_spur_bin": spur}
