@@ -20,13 +20,16 @@
 // the switches' on-resistance over the signal; TRACK_TAU_NS = 0 samples the pins directly. tau_side is either
 //   TRACK_PWL = 0: tau(u) = TRACK_TAU_NS * (1 + TRACK_K1*u + TRACK_K2*u^2 + TRACK_K3*u^3 + TRACK_K4*u^4),
 //                  one curve for both sides (the model bench's quartic least-squares fit), or
-//   TRACK_PWL = 1: the measured points themselves, per side: a table of nine (level, tau) points,
+//   TRACK_PWL = 1: the measured points themselves, per side: a table of nine (level, tau) points, tau the
+//                  plate's delay behind the source for a small step there (its first moment, which sets the
+//                  lag on a sine; the model bench's track_lags),
 //                  (TRACK_UP0, TRACK_TP0) ... (TRACK_UP8, TRACK_TP8) for INP's plate and TRACK_UN*, TRACK_TN* for
 //                  INN's, levels ascending;
 //                  tau(u) = TP_i + (TP_i+1 - TP_i)*(u - UP_i)/(UP_i+1 - UP_i) for UP_i <= u <= UP_i+1,
 //                  tau(u) = TP0 below UP0 and TP8 above UP8 (held at the table's ends).
 //                  At ss_cold tau peaks sharply 60-130 mV above VCMI; the quartic smooths that peak and its HD5
-//                  (doc/notes_model.md), the table keeps it.
+//                  (doc/notes_model.md), the table keeps it. The quartic is fitted to the step's tail time
+//                  constant, which is slower than the lag below VCMI (the path is not one pole).
 // The even part of tau gives the differential HD3 (first order: HD3/fundamental = TRACK_TAU*w*|K2|*a^2/4 for a
 // side's peak a) and, with sharper shapes, HD5 and above; the odd part cancels between the sides.
 // The defaults are the tt figures of the model bench, rounded (signoff sim signoff/guash.toml model --corner tt,

@@ -277,6 +277,66 @@ def track_taus(d, vdd):
     return out
 
 
+SRC_RAMP_NS = 0.1        # the small step's ramp at the source (model_dc.sp's PWL edges)
+SRC_START_FRAC = 0.002   # the source's ramp starts where the pin has moved this much of the step
+LAG_LEAD_NS = 0.5        # the lag's integral starts this long before the pin's steepest slope (all at rest)
+
+
+def track_lags(d, vdd):
+    """(level about VCMI, lag in s) of each side at each level of the DC deck, in track_taus's order (INP's, then
+    INN's, at each level): the delay of the top plate behind the source for the small step, its first moment
+    (Elmore delay) through the 50 ohm, the input mux, the sampling switch and Cs,
+        lag = integral of (1 - (plate - plate0)/(final - plate0)) dt  -  (t_src - ta)
+    from ta = LAG_LEAD_NS before the pin's steepest slope to 0.3 ns before CLK falls, where plate0 is the plate at
+    ta, final the plate at the end, and t_src the source ramp's midpoint: SRC_RAMP_NS/2 after the pin has moved
+    SRC_START_FRAC of the step. For a sine this lag, not the step's tail, sets the tracking error (first order
+    in w: the plate trails the source by lag(v)*dv/dt); the network is not one pole (the pin, the mux's node
+    and the plate), so its early part is faster than the tail that track_taus fits: at ss_cold the lag spans
+    0.12-0.46 ns where tau spans 0.20-0.46 ns (doc/notes_model.md). A record without a step, or a plate that
+    does not follow it, raises ModelError."""
+    t = d["time"]
+    hs = gm.holds(t, d["p2"], vdd)
+    clk_falls = gm.crossings(t, d["clk"], 0.5 * vdd, "fall")
+    out = []
+    for r, _, f in hs:
+        if f - r < DC_STRETCHED_NS * 1e-9:
+            continue
+        tf = clk_falls[clk_falls < r][-1]
+        tb = tf - 0.3e-9
+        for pin, plate in (("inp", "ta"), ("inn", "tb")):
+            w = (t > tf - TRACK_SEARCH_NS[0] * 1e-9) & (t < tf - TRACK_SEARCH_NS[1] * 1e-9)
+            if np.count_nonzero(w) < 10:
+                raise ModelError("no points before CLK's fall")
+            tw, vw = t[w], d[pin][w]
+            ts = tw[int(np.argmax(np.abs(np.gradient(vw, tw))))]
+            ta = ts - LAG_LEAD_NS * 1e-9
+            p0 = value_at(t, d[pin], ta)
+            step = value_at(t, d[pin], tf - 0.5e-9) - p0
+            if abs(step) < TRACK_MIN_STEP:
+                raise ModelError(f"no step at {pin} in the track before {tf * 1e9:.2f} ns")
+            m = (t >= ta) & (t <= tb)
+            moved = np.nonzero(np.abs(d[pin][m] - p0) > SRC_START_FRAC * abs(step))[0]
+            if len(moved) == 0 or moved[0] == 0:
+                raise ModelError(f"the step at {pin} before {tf * 1e9:.2f} ns has no start")
+            i = moved[0]
+            tm, vm = t[m], d[pin][m] - p0
+            lev = SRC_START_FRAC * abs(step) * np.sign(step)
+            t_start = tm[i - 1] + (lev - vm[i - 1]) / (vm[i] - vm[i - 1]) * (tm[i] - tm[i - 1])
+            t_src = t_start + SRC_RAMP_NS * 0.5e-9
+            c0 = value_at(t, d[plate], ta)
+            final = value_at(t, d[plate], tb)
+            if abs(final - c0) < 0.5 * abs(step):
+                raise ModelError(f"{plate} does not follow the step before {tf * 1e9:.2f} ns")
+            e = 1.0 - (d[plate][m] - c0) / (final - c0)
+            lag = float(np.trapezoid(e, tm)) - (t_src - tm[0])    # from the window's first point, at rest
+            if not 0 < lag < tb - ta:
+                raise ModelError(f"{plate}: a lag of {lag * 1e9:.3g} ns before {tf * 1e9:.2f} ns")
+            out.append((value_at(t, d[pin] - d["vcmi"], tf - SAMPLE_LEAD_NS * 1e-9), lag))
+    if len(out) < 2 * DC_MIN_LEVELS:
+        raise ModelError(f"{len(out)} track lags, need {2 * DC_MIN_LEVELS}")
+    return out
+
+
 TRACK_ORDER = 4          # the track time constant's polynomial in the side's level
 
 
@@ -308,8 +368,8 @@ TRACK_POINTS = 9         # the model's table holds the nine levels of each side
 
 
 def track_table(levels, taus):
-    """The model's per-side track tables (TRACK_PWL = 1) from track_taus's list, whose entries alternate INP's
-    plate and INN's at each level: each side's nine (level about VCMI, tau) points as measured, sorted by
+    """The model's per-side track tables (TRACK_PWL = 1) from track_lags's (or track_taus's) list, whose entries
+    alternate INP's plate and INN's at each level: each side's nine (level about VCMI, tau) points, sorted by
     level, as TRACK_UP0..8 (V), TRACK_TP0..8 (ns) for INP and TRACK_UN*, TRACK_TN* for INN. The model
     interpolates linearly between them and holds the end values beyond (model/guash_th.sv). No smoothing: the
     quartic of fit_track leaves 25-48 ps at the sharp peak above VCMI at ss_cold, and the model on it read HD5
@@ -703,10 +763,13 @@ def bench(env):
     dst = load(os.path.join(folder, "model_step.dat"))
     st, sched = step_figures(dst, vdd)
     figs.update(st)
-    # the model tracks with the measured points (the table); the quartic's terms go with them, unused
+    # the model tracks with the measured lags (the table); the quartic's terms go with them, unused
+    lags = track_lags(ddc, vdd)
+    figs["track_lag_min_ns"] = min(lag for _, lag in lags) * 1e9
+    figs["track_lag_max_ns"] = max(lag for _, lag in lags) * 1e9
     params = model_params(dc, st, {"TRACK_TAU_NS": track["track_tau_ns"],
                                    **{f"TRACK_K{k}": track[f"track_k{k}"] for k in range(1, TRACK_ORDER + 1)},
-                                   **track_table([v for v, _ in taus], [tau for _, tau in taus])})
+                                   **track_table([v for v, _ in lags], [lag for _, lag in lags])})
     tail = step_stimulus(dst, vdd, sched, os.path.join(folder, "model_step_stim.txt"))
     out = run_model(folder, params, {"MODE": "stim", "STIM": "model_step_stim.txt", "OUT": "model_step_out.txt",
                                      "TAIL_NS": max(1.0, tail * 1e9)}, "model_step")

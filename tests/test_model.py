@@ -536,3 +536,186 @@ def test_model_test_step_adds_to_the_sampled_input(tmp_path):
     rows = np.loadtxt(out)
     m = (rows[:, 0] > 19.0) & (rows[:, 0] < 19.5)
     assert np.allclose((rows[m, 1] + rows[m, 2]) / 2, VCM + 0.005, atol=1e-9)
+
+
+# ------------------------------------------------------------------ the track table and the lag (TRACK_PWL = 1)
+
+TAB_U = [-0.25 + 0.0625 * i for i in range(9)]
+TAB_TP = [0.2, 0.6, 0.2, 0.6, 0.2, 0.6, 0.2, 0.6, 0.2]    # ns, INP side: a zigzag that no smooth curve follows
+TAB_TN = [0.3] * 9                                        # ns, INN side: flat, unlike INP's
+
+
+def table_params(tp=TAB_TP, tn=TAB_TN, u=TAB_U):
+    p = dict(BASE, TRACK_TAU_NS=1.0, TRACK_K1=0.0, TRACK_K2=0.0, TRACK_PWL=1)
+    for i in range(9):
+        p.update({f"TRACK_UP{i}": u[i], f"TRACK_TP{i}": tp[i], f"TRACK_UN{i}": u[i], f"TRACK_TN{i}": tn[i]})
+    return p
+
+
+def table_entries(levels_p, taus_p, levels_n, taus_n):
+    """track_taus's order: INP's and INN's entries alternate."""
+    lv, ta = [], []
+    for a, b, c, e in zip(levels_p, taus_p, levels_n, taus_n):
+        lv += [a, c]
+        ta += [b, e]
+    return lv, ta
+
+
+def test_track_table_keeps_the_points_per_side_sorted():
+    up = [0.255 - 0.0625 * i for i in range(9)]           # descending, as the deck need not give them in order
+    tp = [0.1 + 0.01 * i for i in range(9)]
+    un = [-u for u in up]
+    tn = [0.5 - 0.02 * i for i in range(9)]
+    f = gmod.track_table(*table_entries(up, [t * NS for t in tp], un, [t * NS for t in tn]))
+    assert f["TRACK_PWL"] == 1
+    for i in range(9):
+        # the point at the i-th lowest level, per side, exactly
+        assert f[f"TRACK_UP{i}"] == pytest.approx(up[8 - i], abs=1e-15)
+        assert f[f"TRACK_TP{i}"] == pytest.approx(tp[8 - i], abs=1e-12)
+        assert f[f"TRACK_UN{i}"] == pytest.approx(un[i], abs=1e-15)
+        assert f[f"TRACK_TN{i}"] == pytest.approx(tn[i], abs=1e-12)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "negative", "same level", "one-sided"])
+def test_track_table_refuses_a_garbled_table(bad):
+    up, un = list(TAB_U), [-u for u in TAB_U]
+    tp, tn = [t * NS for t in TAB_TP], [t * NS for t in TAB_TN]
+    if bad == "nan":
+        tp[4] = float("nan")
+    elif bad == "negative":
+        tn[2] = -tn[2]
+    elif bad == "same level":
+        up[3] = up[4]
+    elif bad == "one-sided":
+        up = [abs(u) + 0.001 * i for i, u in enumerate(up)]
+    lv, ta = table_entries(up, tp, un, tn)
+    if bad == "short":
+        lv, ta = lv[:-1], ta[:-1]
+    with pytest.raises(gmod.ModelError):
+        gmod.track_table(lv, ta)
+
+
+def model_track_sample(tmp_path, params, side, u_after, ds=0.1, wait_ns=0.5):
+    """Hold the pins at rest for 10 ns with one side at u_after - ds about VCMI (the other at VCMI), step that
+    side to u_after, let CLK fall wait_ns later, and return the time constant that the held output implies for
+    the side's plate over that wait: x = the plate's remaining step, x = ds*exp(-wait/tau)."""
+    vcmi = VCM
+    before = [vcmi, vcmi]
+    before[side] = vcmi + u_after - ds
+    after = list(before)
+    after[side] = vcmi + u_after
+    stim = tmp_path / "stim.txt"
+    stim.write_text(f"0 1 {before[0]} {before[1]} {vcmi} 0\n10 1 {after[0]} {after[1]} {vcmi} 0\n"
+                    f"{10 + wait_ns} 0 {after[0]} {after[1]} {vcmi} 0\n")
+    out = gmod.run_model(str(tmp_path), params, {"MODE": "stim", "STIM": "stim.txt", "OUT": "out.txt",
+                                                 "TAIL_NS": 30.0}, "m")
+    t, od = gmod.read_model_record(out)
+    x = np.interp(10 * NS + wait_ns * NS + 29 * NS, t, od) / 0.98       # the sampled (differential) input
+    plate = x if side == 0 else -x                                       # the side's own plate about VCMI
+    remaining = (u_after - plate) / ds
+    return -wait_ns / math.log(remaining)
+
+
+@needs_icarus
+@pytest.mark.parametrize("side, i, expected", [
+    (0, 1, 0.6), (0, 4, 0.2),                # INP at its table's points
+    (1, 1, 0.3), (1, 6, 0.3),                # INN at its own (flat) table: the sides are not mixed
+])
+def test_model_track_table_at_its_points(tmp_path, side, i, expected):
+    tau = model_track_sample(tmp_path, table_params(), side, TAB_U[i])
+    assert tau == pytest.approx(expected, rel=0.03)   # the 10 ps grid's alignment with the edges: one step
+
+
+@needs_icarus
+@pytest.mark.parametrize("frac", [0.25, 0.5])
+def test_model_track_table_is_linear_between_its_points(tmp_path, frac):
+    # between the INP points at 0.2 ns (i = 2) and 0.6 ns (i = 3)
+    u = TAB_U[2] + frac * (TAB_U[3] - TAB_U[2])
+    tau = model_track_sample(tmp_path, table_params(), 0, u)
+    assert tau == pytest.approx(0.2 + frac * 0.4, rel=0.03)
+
+
+@needs_icarus
+def test_model_track_table_holds_its_ends(tmp_path):
+    p = table_params(tp=[0.25] + [0.4] * 7 + [0.5])
+    assert model_track_sample(tmp_path, p, 0, 0.4) == pytest.approx(0.5, rel=0.03)
+    assert model_track_sample(tmp_path, p, 0, -0.4) == pytest.approx(0.25, rel=0.03)
+
+
+@needs_icarus
+@pytest.mark.parametrize("bad", ["descending", "zero tau", "missing point"])
+def test_model_refuses_a_garbled_track_table(tmp_path, bad):
+    p = table_params()
+    if bad == "descending":
+        p["TRACK_UN5"], p["TRACK_UN6"] = p["TRACK_UN6"], p["TRACK_UN5"]
+    elif bad == "zero tau":
+        p["TRACK_TP7"] = 0.0
+    else:
+        del p["TRACK_TN3"]
+    with pytest.raises(gmod.ModelError):
+        model_step(tmp_path, p)
+
+
+def lag_record(tau1, tau2=lambda v: 0.0, ds=0.005, ramp=gmod.SRC_RAMP_NS * NS):
+    """track_record's schedule, with the pins ramping over `ramp` (the deck's source edge; no 50 ohm here) and
+    each plate following through two poles in cascade, tau1(level) then tau2(level): its delay behind the
+    source is tau1 + tau2, while its step's tail falls with the slower of the two (track_taus reads that)."""
+    d = track_record(tau=lambda v: 1.0 * NS, ds=ds)
+    t = d["time"]
+    s0 = 0.0
+    cycles = [(10, 0.5 if k % 2 == 0 else -0.5) for k in range(8)]
+    for x in LEVELS:
+        cycles += [(10, x), (30, x + 2 * ds)]      # as track_record: level x/2 a side, then x/2 + ds
+    for hold, x in cycles:
+        if hold == 30:
+            lv = x / 2 - ds
+            ts = s0 + 5 * NS
+            w = (t >= ts) & (t < s0 + 15 * NS)
+            ramp_v = np.clip((t[w] - ts) / ramp, 0, 1)
+            for pin, plate, sgn in (("inp", "ta", 1), ("inn", "tb", -1)):
+                lev = sgn * (lv + ds)
+                d[pin][w] = VCM + sgn * lv + sgn * ds * ramp_v
+                # the ramp through tau1 then tau2, on a fine grid (Euler steps of 1 ps)
+                tt = np.arange(0, 10 * NS, 1e-12)
+                src = np.clip(tt / ramp, 0, 1)
+                a = b = 0.0
+                ya = np.empty_like(tt)
+                yb = np.empty_like(tt)
+                for k in range(len(tt)):
+                    a += (src[k] - a) * (1e-12 / tau1(lev))
+                    t2 = tau2(lev)
+                    b = a if t2 == 0 else b + (a - b) * (1e-12 / t2)
+                    ya[k], yb[k] = a, b
+                d[plate][w] = VCM + sgn * lv + sgn * ds * np.interp(t[w] - ts, tt, yb)
+        s0 += (10 + hold) * NS
+    return d
+
+
+def test_track_lags_of_a_known_one_pole_law():
+    d = lag_record(lambda v: tau_law(v))
+    lags = gmod.track_lags(d, VDD)
+    assert len(lags) == 18
+    for v, lag in lags:
+        assert lag == pytest.approx(tau_law(v), rel=0.03)
+
+
+def test_track_lag_of_two_poles_is_their_sum_not_the_tail():
+    d = lag_record(lambda v: 0.3 * NS, lambda v: (0.1 if v < 0 else 0.2) * NS)
+    lags = gmod.track_lags(d, VDD)
+    for v, lag in lags:
+        assert lag == pytest.approx((0.4 if v < 0 else 0.5) * NS, rel=0.03)
+    taus = gmod.track_taus(d, VDD)
+    # the step's fitted tail time constant lies below the lag (the sum of the two): the two figures differ
+    assert all(tau < lag for (_, tau), (_, lag) in zip(taus, lags))
+
+
+def test_track_lags_without_a_step_fail():
+    with pytest.raises(gmod.ModelError, match="no step"):
+        gmod.track_lags(track_record(ds=0.0), VDD)
+
+
+def test_track_lags_of_a_plate_that_does_not_follow_fail():
+    d = lag_record(lambda v: 0.3 * NS)
+    d["ta"] = np.full_like(d["ta"], VCM)
+    with pytest.raises(gmod.ModelError, match="does not follow"):
+        gmod.track_lags(d, VDD)
