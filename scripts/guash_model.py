@@ -17,7 +17,8 @@ $SIGNOFF_NETLIST put in front of each deck):
      (+-0.25 V a side); VOCM_MV is the mean held output common mode minus VCMI. The same record gives each side's
      track time constant at each level (a 5 mV step in the stretched track, followed by that side's top plate),
      fitted as tau(v) = TRACK_TAU_NS*(1 + TRACK_K1*v + ... + TRACK_K4*v^4) over the side's level v about VCMI
-     (figures only); the model tracks with the measured points themselves, a table of nine a side (track_table).
+     (figures only); the model tracks with each side's measured lags at the nine levels (track_lags: the first
+     moment of the plate's response to the step, from the source), passed as a table (track_table).
   2. benches/model_step.sp (tran's schedule): the settling error of the held output 8.5 ns after P2 rises against
      its own final value 60 ns into a stretched hold, for each polarity (signed, in % of that final value, the
      full-scale step); the hold's settling as a main pole and a slow part (fit_settling): TAU_NS, TAU2_NS,

@@ -14,7 +14,7 @@ Per hold (CLK falls: the end of track; the hold follows):
 | quantity | equation | parameter(s) | from |
 |---|---|---|---|
 | sampled input | x = vcp - vcn at CLK's fall, + vstep | TRACK_TAU_NS, TRACK_K1 ... TRACK_K4 | model_dc: each side's top plate (TA, TB) after a 5 mV step in a track, at nine levels |
-| tracking | d(vc)/dt = (v - vc)/tau(v - VCMI), tau(u) = TRACK_TAU*(1 + TRACK_K1 u + ... + TRACK_K4 u^4), per side | as above | least squares over the 18 side levels |
+| tracking | d(vc)/dt = (v - vc)/tau_side(v - VCMI); tau_side a table of nine (level, lag) points a side, linear between them and held at its ends (TRACK_PWL = 1, TRACK_UP/TP/UN/TN 0-8); the quartic tau(u) = TRACK_TAU*(1 + TRACK_K1 u + ... + TRACK_K4 u^4) stays as figures and as TRACK_PWL = 0 | as above | model_dc: each side's lag (first moment of the plate's response to the 5 mV step, from the source's ramp) at each level, as measured; the quartic by least squares over the 18 tail time constants |
 | final value | vf = GAIN*(x + VOS) + K2*x^2 + K3*x^3 | GAIN, VOS_MV, K2, K3 | model_dc: held OUTP-OUTN 25 ns into a 30 ns hold, nine levels, cubic least squares |
 | hold start | T_HOLD_NS after CLK's fall, vod = V_TRACK + KICK*x | T_HOLD_NS, V_TRACK, KICK | model_step: CLK fall to P2 rise; OUTP-OUTN 1 ns before CLK falls; the start that the fitted exponentials reach back to at P2's rise |
 | settling | vod = y - s; dy/dt = (vf - y)/TAU (limited to SLEW), y(0) = v0 + s(0); s = SLOW_FRAC*(vf - v0)*exp(-t/TAU2) | TAU_NS, SLEW_V_PER_NS, TAU2_NS, SLOW_FRAC | model_step: error 4.5-7.5 ns after P2 rises (slow part), then the error less the slow part from 10 % down (main pole); fastest slope in the first 3 ns |
@@ -110,6 +110,55 @@ Since then the sampler was resized (doc/notes_track.md, attempt 2: sampling TG n
 um): at ss_cold the model bench reads sfdr_dbc 60.3 dBc (row met), the transistors 54.7 dBc on 32 samples, with
 HD5 as their worst spur. The model's quartic tracking term under-reads that HD5, so the model now reads about
 6 dB above the transistors (60.5 dBc on the same 32 samples); the figures above are the first sampler's.
+
+## Tracking term from the measured lags (the resized sampler)
+
+With the resized sampler the model's quartic tau(v) read 5.8 dB above the transistors at ss_cold. Two changes,
+each run at ss_cold (`signoff sim signoff/guash.toml model --corner ss_cold`, extracted core, schematic sampler,
+clock generator and self-test, this tree after `make netlists rtl layout`):
+
+1. The quartic replaced by each side's nine measured points, linear between them (commit 845a560): 58.6 dBc on
+   the bench's 64 samples, 58.8 dBc on 32 (HD3 and HD5 both 58.8). Still 4.1 dB above the transistors: the
+   points are the step's tail time constants (fitted from 80 % to 2 % of the step), and the path is not one
+   pole (the pin behind 50 ohm, the mux's node, the plate), so the early part of the step is faster than the tail.
+2. The points are the lags instead (commit 702d676, scripts/guash_model.py track_lags): the first moment of each
+   plate's response to the 5 mV step, counted from the source ramp's midpoint. For a sine the plate trails the
+   source by that lag times dv/dt (first order in w). At ss_cold the lags span 0.123-0.458 ns where the tail
+   time constants span 0.197-0.460 ns; they agree at the peak above VCMI and differ below it.
+
+SFDR near Nyquist at ss_cold, 1.0 Vpp at 23.4375 MHz, 32 held samples (transistors: `signoff sim
+signoff/guash.toml nyquist --corner ss_cold --out build/m2_nyq`; model: `python3 scripts/guash_model.py sine
+build/m2_model_lag/spec/model/ss_cold/model_params.txt 0.7614136 32`, VCMI the model_dc record's mean; the
+quartic and the tail-tau table on the same run's parameters; harmonics of the 32 samples, dBc):
+
+| run | SFDR (spur) | HD3 | HD5 | HD7 | HD9 | against the transistors |
+|---|---|---|---|---|---|---|
+| transistors | 54.68 (HD5) | 62.2 | 54.7 | 59.5 | 72.1 | - |
+| model, quartic (TRACK_PWL = 0) | 60.53 (HD3) | 60.5 | 63.3 | 87.1 | 113.9 | +5.85 dB |
+| model, table of tail time constants | 58.82 (HD3) | 58.8 | 58.8 | 63.2 | 77.6 | +4.14 dB |
+| model, table of lags (kept) | 56.50 (HD5) | 60.6 | 56.5 | 61.7 | 75.3 | +1.82 dB |
+
+The model bench's own row (64 samples at 24.22 MHz): sfdr_dbc 56.20 dBc (row sfdr, at least 50: met; 60.27
+with the quartic, 58.56 with the tail-time-constant table); settle_match_pct 0.0048 % (unchanged: the tracking
+term does not enter the step's settling). The model now reads 1.8 dB above the transistors at ss_cold: within
+3 dB, so the rule holds, but it still reads above them, not below. Its HD5 and HD7 are 1.8-2.2 dB short and its
+HD3 1.6 dB too large; what the first-order tracking leaves out (the source-to-pin and mux-node dynamics beyond
+their first moment) was not looked for here. The harmonics are read from the 32 samples' DFT by a scratch
+script (not committed); the quartic row uses the kept run's parameters with TRACK_PWL = 0, the tail-table row the run at 845a560
+(build/m2_model, its other parameters the same to the printed digits).
+
+At tt (`signoff sim signoff/guash.toml model --corner tt --out build/m2_model_lag_tt`, and `signoff sim
+signoff/guash.toml nyquist --corner tt --out build/m2_nyq_tt`; the model on 32 samples with VCMI 0.8460217):
+
+| run | SFDR (spur) | HD3 | HD5 | HD7 | against the transistors |
+|---|---|---|---|---|---|
+| transistors | 65.36 (HD3) | 65.4 | 78.6 | 95.4 | - |
+| model, quartic (TRACK_PWL = 0) | 68.25 (HD3) | 68.2 | 87.8 | 140.1 | +2.89 dB |
+| model, table of lags (kept) | 65.55 (HD3) | 65.5 | 84.8 | 96.2 | +0.19 dB |
+
+At tt the lags span 0.133-0.263 ns, nearly linear in the level, and the model bench's row reads 65.35 dBc on its
+64 samples (68.17 with the quartic); settle_match_pct 0.000035 %. With the resized sampler the quartic had come
+to read 2.9 dB above the transistors at tt as well.
 
 ## Against the self-test's reworked sampler (main at ef95059)
 
