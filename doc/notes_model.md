@@ -109,7 +109,8 @@ tracking term the model reads 72 dBc there. The architecture's track time consta
 Since then the sampler was resized (doc/notes_track.md, attempt 2: sampling TG n 70 um, mux input-path p 480
 um): at ss_cold the model bench reads sfdr_dbc 60.3 dBc (row met), the transistors 54.7 dBc on 32 samples, with
 HD5 as their worst spur. The model's quartic tracking term under-reads that HD5, so the model now reads about
-6 dB above the transistors (60.5 dBc on the same 32 samples); the figures above are the first sampler's.
+6 dB above the transistors (60.5 dBc on the same 32 samples); the figures above are the first sampler's. The
+next section replaces that tracking term: the model then reads 1.8 dB above the transistors at ss_cold.
 
 ## Tracking term from the measured lags (the resized sampler)
 
