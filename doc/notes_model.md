@@ -161,6 +161,16 @@ At tt the lags span 0.133-0.263 ns, nearly linear in the level, and the model be
 64 samples (68.17 with the quartic); settle_match_pct 0.000035 %. With the resized sampler the quartic had come
 to read 2.9 dB above the transistors at tt as well.
 
+The other corners ran the bench with the lag table (`signoff sim signoff/guash.toml model --corner
+ff_cold,ff_hot,ss_hot -j 2 --out build/m2_model_lag_rest`), model only: no transistor nyquist run was made there,
+so the model is not compared with the circuit at these corners.
+
+| figure | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|
+| track lag over the levels (ns) | 0.190-0.349 | 0.118-0.193 | 0.183-0.209 |
+| sfdr_dbc, 64 samples: lag table (quartic on the same parameters) | 60.48 (59.45) | 62.19 (64.61) | 57.47 (57.50) |
+| settle_match_pct | 0.00075 | 0.000028 | 0.000042 |
+
 ## Against the self-test's reworked sampler (main at ef95059)
 
 The runs above are on this branch's base (dafac16). main has since enlarged the self-test's Ct (60 fF on each
