@@ -122,7 +122,7 @@ clock generator and self-test, this tree after `make netlists rtl layout`):
    the bench's 64 samples, 58.8 dBc on 32 (HD3 and HD5 both 58.8). Still 4.1 dB above the transistors: the
    points are the step's tail time constants (fitted from 80 % to 2 % of the step), and the path is not one
    pole (the pin behind 50 ohm, the mux's node, the plate), so the early part of the step is faster than the tail.
-2. The points are the lags instead (commit 702d676, scripts/guash_model.py track_lags): the first moment of each
+2. The points are the lags instead (commit 010f88d, scripts/guash_model.py track_lags): the first moment of each
    plate's response to the 5 mV step, counted from the source ramp's midpoint. For a sine the plate trails the
    source by that lag times dv/dt (first order in w). At ss_cold the lags span 0.123-0.458 ns where the tail
    time constants span 0.197-0.460 ns; they agree at the peak above VCMI and differ below it.
