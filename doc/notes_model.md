@@ -145,8 +145,8 @@ term does not enter the step's settling). The model now reads 1.8 dB above the t
 3 dB, so the rule holds, but it still reads above them, not below. Its HD5 and HD7 are 1.8-2.2 dB short and its
 HD3 1.6 dB too large; what the first-order tracking leaves out (the source-to-pin and mux-node dynamics beyond
 their first moment) was not looked for here. The harmonics are read from the 32 samples' DFT by a scratch
-script (not committed); the quartic row uses the kept run's parameters with TRACK_PWL = 0, the tail-table row the run at 845a560
-(build/m2_model, its other parameters the same to the printed digits).
+script (not committed); the quartic row uses the kept run's parameters with TRACK_PWL = 0, the tail-table row
+the run at 845a560 (build/m2_model, its other parameters the same to the printed digits).
 
 At tt (`signoff sim signoff/guash.toml model --corner tt --out build/m2_model_lag_tt`, and `signoff sim
 signoff/guash.toml nyquist --corner tt --out build/m2_nyq_tt`; the model on 32 samples with VCMI 0.8460217):
