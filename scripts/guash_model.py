@@ -16,7 +16,9 @@ $SIGNOFF_NETLIST put in front of each deck):
      GAIN = a1, VOS_MV = a0/a1, K2 = a2, K3 = a3, and the incremental gain d(od)/dx at x = 0 and at x = +-0.5 V
      (+-0.25 V a side); VOCM_MV is the mean held output common mode minus VCMI. The same record gives each side's
      track time constant at each level (a 5 mV step in the stretched track, followed by that side's top plate),
-     fitted as tau(v) = TRACK_TAU_NS*(1 + TRACK_K1*v + ... + TRACK_K4*v^4) over the side's level v about VCMI.
+     fitted as tau(v) = TRACK_TAU_NS*(1 + TRACK_K1*v + ... + TRACK_K4*v^4) over the side's level v about VCMI
+     (figures only); the model tracks with each side's measured lags at the nine levels (track_lags: the first
+     moment of the plate's response to the step, from the source), passed as a table (track_table).
   2. benches/model_step.sp (tran's schedule): the settling error of the held output 8.5 ns after P2 rises against
      its own final value 60 ns into a stretched hold, for each polarity (signed, in % of that final value, the
      full-scale step); the hold's settling as a main pole and a slow part (fit_settling): TAU_NS, TAU2_NS,
@@ -276,6 +278,66 @@ def track_taus(d, vdd):
     return out
 
 
+SRC_RAMP_NS = 0.1        # the small step's ramp at the source (model_dc.sp's PWL edges)
+SRC_START_FRAC = 0.002   # the source's ramp starts where the pin has moved this much of the step
+LAG_LEAD_NS = 0.5        # the lag's integral starts this long before the pin's steepest slope (all at rest)
+
+
+def track_lags(d, vdd):
+    """(level about VCMI, lag in s) of each side at each level of the DC deck, in track_taus's order (INP's, then
+    INN's, at each level): the delay of the top plate behind the source for the small step, its first moment
+    (Elmore delay) through the 50 ohm, the input mux, the sampling switch and Cs,
+        lag = integral of (1 - (plate - plate0)/(final - plate0)) dt  -  (t_src - ta)
+    from ta = LAG_LEAD_NS before the pin's steepest slope to 0.3 ns before CLK falls, where plate0 is the plate at
+    ta, final the plate at the end, and t_src the source ramp's midpoint: SRC_RAMP_NS/2 after the pin has moved
+    SRC_START_FRAC of the step. For a sine this lag, not the step's tail, sets the tracking error (first order
+    in w: the plate trails the source by lag(v)*dv/dt); the network is not one pole (the pin, the mux's node
+    and the plate), so its early part is faster than the tail that track_taus fits: at ss_cold the lag spans
+    0.12-0.46 ns where tau spans 0.20-0.46 ns (doc/notes_model.md). A record without a step, or a plate that
+    does not follow it, raises ModelError."""
+    t = d["time"]
+    hs = gm.holds(t, d["p2"], vdd)
+    clk_falls = gm.crossings(t, d["clk"], 0.5 * vdd, "fall")
+    out = []
+    for r, _, f in hs:
+        if f - r < DC_STRETCHED_NS * 1e-9:
+            continue
+        tf = clk_falls[clk_falls < r][-1]
+        tb = tf - 0.3e-9
+        for pin, plate in (("inp", "ta"), ("inn", "tb")):
+            w = (t > tf - TRACK_SEARCH_NS[0] * 1e-9) & (t < tf - TRACK_SEARCH_NS[1] * 1e-9)
+            if np.count_nonzero(w) < 10:
+                raise ModelError("no points before CLK's fall")
+            tw, vw = t[w], d[pin][w]
+            ts = tw[int(np.argmax(np.abs(np.gradient(vw, tw))))]
+            ta = ts - LAG_LEAD_NS * 1e-9
+            p0 = value_at(t, d[pin], ta)
+            step = value_at(t, d[pin], tf - 0.5e-9) - p0
+            if abs(step) < TRACK_MIN_STEP:
+                raise ModelError(f"no step at {pin} in the track before {tf * 1e9:.2f} ns")
+            m = (t >= ta) & (t <= tb)
+            moved = np.nonzero(np.abs(d[pin][m] - p0) > SRC_START_FRAC * abs(step))[0]
+            if len(moved) == 0 or moved[0] == 0:
+                raise ModelError(f"the step at {pin} before {tf * 1e9:.2f} ns has no start")
+            i = moved[0]
+            tm, vm = t[m], d[pin][m] - p0
+            lev = SRC_START_FRAC * abs(step) * np.sign(step)
+            t_start = tm[i - 1] + (lev - vm[i - 1]) / (vm[i] - vm[i - 1]) * (tm[i] - tm[i - 1])
+            t_src = t_start + SRC_RAMP_NS * 0.5e-9
+            c0 = value_at(t, d[plate], ta)
+            final = value_at(t, d[plate], tb)
+            if abs(final - c0) < 0.5 * abs(step):
+                raise ModelError(f"{plate} does not follow the step before {tf * 1e9:.2f} ns")
+            e = 1.0 - (d[plate][m] - c0) / (final - c0)
+            lag = float(np.trapezoid(e, tm)) - (t_src - tm[0])    # from the window's first point, at rest
+            if not 0 < lag < tb - ta:
+                raise ModelError(f"{plate}: a lag of {lag * 1e9:.3g} ns before {tf * 1e9:.2f} ns")
+            out.append((value_at(t, d[pin] - d["vcmi"], tf - SAMPLE_LEAD_NS * 1e-9), lag))
+    if len(out) < 2 * DC_MIN_LEVELS:
+        raise ModelError(f"{len(out)} track lags, need {2 * DC_MIN_LEVELS}")
+    return out
+
+
 TRACK_ORDER = 4          # the track time constant's polynomial in the side's level
 
 
@@ -300,6 +362,37 @@ def fit_track(levels, taus):
         out[f"track_k{k}"] = c[k] / c[0]
     out.update({"track_tau_min_ns": float(tau.min()) * 1e9, "track_tau_max_ns": float(tau.max()) * 1e9,
                 "track_fit_resid_ps": float(np.max(np.abs(resid))) * 1e12})
+    return out
+
+
+TRACK_POINTS = 9         # the model's table holds the nine levels of each side
+
+
+def track_table(levels, taus):
+    """The model's per-side track tables (TRACK_PWL = 1) from track_lags's (or track_taus's) list, whose entries
+    alternate INP's plate and INN's at each level: each side's nine (level about VCMI, tau) points, sorted by
+    level, as TRACK_UP0..8 (V), TRACK_TP0..8 (ns) for INP and TRACK_UN*, TRACK_TN* for INN. The model
+    interpolates linearly between them and holds the end values beyond (model/guash_th.sv). No smoothing: the
+    quartic of fit_track leaves 25-48 ps at the sharp peak above VCMI at ss_cold, and the model on it read HD5
+    about 6 dB below the transistors (doc/notes_model.md). Levels closer than 1 mV on a side, a tau that is not
+    finite and positive, a side without its nine points or one that does not span +-0.2 V raise ModelError."""
+    v = np.asarray(levels, dtype=float)
+    tau = np.asarray(taus, dtype=float)
+    if v.shape != tau.shape or v.ndim != 1 or len(v) != 2 * TRACK_POINTS:
+        raise ModelError(f"{len(v)} track points, the table needs {2 * TRACK_POINTS} (nine a side)")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(tau))) or np.any(tau <= 0):
+        raise ModelError("a track time constant or level is not finite and positive")
+    out = {"TRACK_PWL": 1}
+    for side, sl in (("P", slice(0, None, 2)), ("N", slice(1, None, 2))):
+        order = np.argsort(v[sl])
+        sv, st = v[sl][order], tau[sl][order]
+        if np.any(np.diff(sv) < 1e-3):
+            raise ModelError(f"side {side}: two track levels within 1 mV")
+        if sv[-1] < 0.2 or sv[0] > -0.2:
+            raise ModelError(f"side {side}: the levels span {sv[0]:.3f} .. {sv[-1]:.3f} V, not +-0.2 V")
+        for i in range(TRACK_POINTS):
+            out[f"TRACK_U{side}{i}"] = float(sv[i])
+            out[f"TRACK_T{side}{i}"] = float(st[i]) * 1e9
     return out
 
 
@@ -449,7 +542,8 @@ MODEL_SV = os.path.join(ROOT, "model", "guash_th.sv")
 TB_SV = os.path.join(ROOT, "model", "guash_th_tb.sv")
 PARAMS = ("GAIN", "VOS_MV", "K2", "K3", "TAU_NS", "SLEW_V_PER_NS", "TAU2_NS", "SLOW_FRAC", "KICK", "VOCM_MV",
           "T_HOLD_NS", "V_TRACK",
-          "TRACK_TAU_NS", "TRACK_K1", "TRACK_K2", "TRACK_K3", "TRACK_K4")
+          "TRACK_TAU_NS", "TRACK_K1", "TRACK_K2", "TRACK_K3", "TRACK_K4", "TRACK_PWL") + tuple(
+              f"TRACK_{k}{side}{i}" for side in "PN" for k in "UT" for i in range(TRACK_POINTS))
 
 
 def run_model(folder, params, tb_params, tag, timeout_s=600):
@@ -458,6 +552,11 @@ def run_model(folder, params, tb_params, tag, timeout_s=600):
     for k in params:
         if k not in PARAMS:
             raise ModelError(f"unknown model parameter {k}")
+    if params.get("TRACK_PWL", 0):
+        # a table with points missing would fall back to the model's flat defaults there: refused
+        missing = [k for k in PARAMS if re.match(r"TRACK_[UT][PN]\d$", k) and k not in params]
+        if missing:
+            raise ModelError(f"the track table lacks {', '.join(missing)}")
     args = []
     for k, v in list(params.items()) + list(tb_params.items()):
         if isinstance(v, str):
@@ -665,8 +764,13 @@ def bench(env):
     dst = load(os.path.join(folder, "model_step.dat"))
     st, sched = step_figures(dst, vdd)
     figs.update(st)
+    # the model tracks with the measured lags (the table); the quartic's terms go with them, unused
+    lags = track_lags(ddc, vdd)
+    figs["track_lag_min_ns"] = min(lag for _, lag in lags) * 1e9
+    figs["track_lag_max_ns"] = max(lag for _, lag in lags) * 1e9
     params = model_params(dc, st, {"TRACK_TAU_NS": track["track_tau_ns"],
-                                   **{f"TRACK_K{k}": track[f"track_k{k}"] for k in range(1, TRACK_ORDER + 1)}})
+                                   **{f"TRACK_K{k}": track[f"track_k{k}"] for k in range(1, TRACK_ORDER + 1)},
+                                   **track_table([v for v, _ in lags], [lag for _, lag in lags])})
     tail = step_stimulus(dst, vdd, sched, os.path.join(folder, "model_step_stim.txt"))
     out = run_model(folder, params, {"MODE": "stim", "STIM": "model_step_stim.txt", "OUT": "model_step_out.txt",
                                      "TAIL_NS": max(1.0, tail * 1e9)}, "model_step")
@@ -794,7 +898,7 @@ def main(argv):
             n = int(argv[4]) if len(argv) >= 5 else SFDR_N
             if len(argv) == 8:
                 params.update(TRACK_TAU_NS=float(argv[5]), TRACK_K1=float(argv[6]), TRACK_K2=float(argv[7]),
-                              TRACK_K3=0.0, TRACK_K4=0.0)
+                              TRACK_K3=0.0, TRACK_K4=0.0, TRACK_PWL=0)
             folder = os.path.dirname(os.path.abspath(argv[2]))
             s, fin, spur = model_sfdr(folder, params, float(argv[3]), n, f"model_sine_{n}")
             figs = {"sfdr_dbc": s, "sfdr_fin_mhz": fin / 1e6, "sfdr_spur_bin": spur}
