@@ -74,7 +74,8 @@ Every figure below names its run and whether it comes from the model, the schema
 "Extracted" rows simulate the drawn core from its extraction (capacitance) with the sampler, clock generator
 and self-test as schematics.
 
-RESULTS_PLACEHOLDER
+<!-- results:begin -->
+<!-- results:end -->
 
 ## Curves
 
@@ -101,7 +102,8 @@ locked row model_match holds the model's settling error to the circuit's within 
 Equations, parameters at each corner and the fit's runs: doc/notes_model.md.
 
 The model's parameters at each corner (`signoff sim signoff/guash.toml model --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot`, extracted core, model fit of commit 915f2e8; doc/notes_model.md):
+tt,ss_cold,ss_hot,ff_cold,ff_hot`, extracted core; the track figures after the sampler's resize, the others from
+the same bench before it, doc/notes_model.md):
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -111,15 +113,16 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot`, extracted core, model fit of commit 915f2e8; 
 | VOCM (held CM - VCMI), mV | +9.3 | +20.5 | +12.7 | +1.5 | -16.1 |
 | TAU (main pole), ns | 0.374 | 0.608 | 0.516 | 0.454 | 0.399 |
 | SLEW, V/ns | 3.22 | 1.21 | 1.56 | 6.18 | 3.62 |
-| track time constant over the swing, ns | 0.15-0.25 | 0.23-0.62 | 0.26-0.39 | 0.10-0.16 | 0.14-0.18 |
-| settle_match_pct (row model_match, at most 0.1) | 0.00005 | 0.0031 | 0.0005 | 0.0002 | 0.00004 |
-| sfdr_dbc, 64 samples at 24.2 MHz (stretch row sfdr at ss_cold) | 64.8 | 43.8 | 58.0 | 70.3 | 58.7 |
+| settle_match_pct (row model_match, at most 0.1) | 0.00004 | 0.0048 | 0.0008 | 0.00003 | 0.00004 |
+| sfdr_dbc, 64 samples at 24.2 MHz (stretch row sfdr at ss_cold) | 65.4 | 56.2 | 60.5 | 62.2 | 57.5 |
+
+The tracking term is a table per side: the sampling plate's measured lag behind the input (the first moment of
+its step response) at nine levels over +-0.25 V, interpolated linearly; at ss_cold it runs 0.12-0.46 ns.
 
 The model against the transistors near Nyquist (`make nyquist`, whole circuit, extracted core, 1.0 Vpp at
-23.4375 MHz, 32 held samples): SFDR 44.6 dBc at ss_cold and 66.8 dBc at tt on the transistors, 44.0 and 64.9 dBc
-on the model: the model reads 0.5 and 1.9 dB below the circuit, never above it. The spur is the third harmonic,
-from the sampling path's level-dependent tracking at 1.62 V, -40 C (both devices of each input switch weak 60-120
-mV above VCMI); without that term the model read 72 dBc at ss_cold.
+23.4375 MHz, 32 held samples): SFDR 54.7 dBc at ss_cold (HD5) and 65.4 dBc at tt on the transistors, 56.5 and
+65.6 dBc on the model: within 1.8 dB and 0.2 dB, the model slightly above (pending model_nyquist_margin). Before
+the sampler's resize the circuit read 44.6 dBc at ss_cold (HD3, the tracking of the input switches).
 
 ## Self-test
 
@@ -146,7 +149,9 @@ the size edges sit at 81-87 % and 109-115 % of the nominal step as the latches s
 against a good part's 89-95 % and a half-dead amplifier's 73 %. Each latch decides within 0.10-0.50 ns of its
 strobe (half a phase is 10 ns). Figures and runs: doc/sizing.md ("The self-test's thresholds").
 
-Self-test results (`selftest`, extracted core): PASS and DONE in 17 cycles at the five corners; MISMATCH_LINE
+Self-test results (`selftest`, extracted core): PASS and DONE in 17 cycles at the five corners; PASS in all 125 runs of `make selftest-mismatch` (nominal and ten mismatch samples at the five corners, ten
+samples at each of the seven crossings, at 55e7f12, before the sampler's resize), the smallest latch input at a
+strobe 23.5 mV.
 
 Coverage (`make coverage`, schematic, outside CI; doc/design_review.rst): FAIL at tt, ss_cold and ff_hot for a
 dead amplifier, the NMOS VCR off (a half-dead amplifier, closed-loop gain 0.78), a missing and an inverted step,
@@ -165,4 +170,24 @@ for one LSB of a 7-bit conversion of 1.0 Vpp.
 
 ## Known limits
 
-LIMITS_LIST
+Each is on the pending list (`signoff/pending`) with its run.
+
+- **Tracking at 1.62 V, -40 C.** The input switches' time constant runs 0.20-0.46 ns over the swing at ss_cold
+  against the architecture's 0.3 ns: near Nyquist the circuit reads 54.7 dBc SFDR there (65 dBc at tt). A wider
+  switch costs more clock power and timing than the SFDR it buys (doc/notes_track.md).
+- **Offset.** 2.79 mV sigma input-referred at tt (30 mismatch samples, extracted core): the 3 mV stretch row is
+  met, the 2 mV goal is not; the amplifier's offset reaches the output times 1 + Cp/Cs.
+- **Hold common mode.** Within +-30 mV of VCMI at every corner and crossing (the rows), but up to -27 mV at ff_hot
+  and +26 mV at the slow crossing with low passives: the switches' charge grows with VDD.
+- **Core power.** The core draws 0.73 mW of the 0.86 mW at tt (the amplifier's budget was 0.40 mW); the whole
+  circuit meets 1.0 mW.
+- **Clock pair skew.** 71 ps at ss_cold on the clock generator's own bench; in the circuit the sampling instant
+  is P1E's fall with the bottom plates at VCMI, and a 635 ps skew moved it by 2.8 ps (make nyquist-skew).
+- **Self-test.** One CMFB capacitor open is not detected (the other still runs the loop); the sampling switches
+  move each latch's inputs by 19-39 mV (inside every judgement's margin); the held step reads 4.6-10.8 % under
+  2*Ct*VDD/Cs, and the size window is set from the measured step. VCMI and the threshold pins must be the stated
+  fractions of VDD. TEST dropped in the kick cycle (the 12th CKD edge) leaves VCTRL to recover over about three
+  cycles; TEST dropped elsewhere leaves the next three held outputs within 0.035 % (make test-exit).
+- **Noise** is an estimate (above): ngspice has no periodic noise analysis.
+- **Single-fault coverage** was run at tt only for the amplifier, the CMFB, the core's capacitors and the
+  sampler's switches; the other corners and the sampler's logic are not run.

@@ -234,3 +234,16 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    xargs workers' command lines do not hold; they kept injecting into the folder that the restarted run had just
    made anew. Fix: the run and its workers stopped as one process group, and the cases run again in a fresh folder
    (the results in doc/design_review.rst are from that run alone).
+41. **The model read 5.8 dB more SFDR than the transistors near Nyquist at ss_cold after the sampler's resize**
+   (60.5 against 54.7 dBc, HD5). Cause: the tracking term used the step's tail time constant, smoothed by a
+   quartic; the sampling path is not one pole (the pin behind 50 ohm, the mux's node, the plate), and for a sine
+   the plate trails the source by the first moment of its step response (0.123-0.458 ns at ss_cold against the
+   tail's 0.197-0.460 ns). A table of the tail points alone still read 4.1 dB above. Fix: per-side tables of the
+   measured lag at the nine levels, interpolated linearly in the model: 56.5 against 54.7 dBc at ss_cold, 65.6
+   against 65.4 dBc at tt (32 samples; doc/notes_model.md).
+42. **The sampler's switches set the SFDR near Nyquist at ss_cold: 44.6 dBc** (make nyquist, extracted core). Cause:
+   the sampling TG and the mux peak at 375 and 187 ohm about 75 mV above VCMI, where both devices are weak at
+   1.62 V, -40 C; the even part of the track time constant gives HD3. Fix (attempt 2 of 3, doc/notes_track.md):
+   sampling n 20 -> 70 um and the mux's input-path p 160 -> 480 um: 54.7 dBc. A 60 um n alone left HD5 at 51.1
+   dBc; a 120 um sampling p broke the clock generator's power and timing budgets for no gain.
+
