@@ -292,4 +292,42 @@ part's settled VCTRL alone spans 0.40-0.59 VDD over the corners and crossings: a
 two would sit within about 0.03 VDD of each at one corner, and was not shown to hold over the crossings and
 mismatch; a threshold relative to each part's own settled VCTRL needs a held copy of it, which is not built.
 
-SINGLE_FAULTS
+Single-device faults (``scripts/inject_fault.py``: each MOS's drain, gate and source open, each a 1 Gohm path, the
+gate's to the device's bulk so that the device is off; drain-source shorted, 1 ohm; each MIM open and shorted),
+injected into the built netlists of a copy of the design, at tt only (``--corners tt``): the amplifier's, the
+core capacitors' and the CMFB's on the design of 55e7f12, the sampler's switches' on ae88dbf (after its resize):
+
+================================================== ======== ======== ========
+block (faults run)                                 faults   detected coverage
+================================================== ======== ======== ========
+guash_amp (6 MOS)                                  24       23       95.8 %
+guash_core's capacitors (Cs, Cn: 4 MIM)            8        6        75.0 %
+guash_cmfb (10 MOS, 2 MIM)                         44       6        13.6 %
+guash_sampler's switches and Ct (20 MOS, 2 MIM)    84       14       16.7 %
+all run                                            160      49       30.6 %
+================================================== ======== ======== ========
+
+Every case gave a result (no simulation failed). The misses, by cause (each fault's result is in
+``build/coverage/results.md`` of the run; ``make coverage`` runs them again):
+
+- **One half of a transmission gate open** (drain, gate or source of one device of TG1-TG5 in the CMFB and of the
+  sampling, bottom-plate, flip and VCMI-side mux TGs in the sampler: 78 misses). The other device still conducts: the
+  switch is slower and its range narrower, but at tt the held step, the common mode, VCTRL's window and its
+  recovery stay inside the self-test's windows. A self-test at one corner cannot see a speed fault of this kind;
+  the ss_cold coverage (not run) would be the first place to look.
+- **The normal-mode input path** (both devices of MXA_IN and MXB_IN, every fault: 16 misses). The self-test ties
+  the input to VCMI, so the input-side mux devices carry nothing while it runs; a short of the VCMI-side devices
+  (MXA_CM, MXB_CM) ties the input to VCMI, which is where the test puts it (4 misses). A test of the input path
+  needs a known input, which the product's self-test has not.
+- **The CMFB's capacitors and hold-side switches** (CCMP or CCMN open or shorted, TG3 and TG4 shorted: 8 misses).
+  The other capacitor runs the loop (as open_ccm above); a shorted TG3 or TG4 holds one capacitor's control plate
+  at VCMI, which in track ties VCTRL towards VCMI only through the other switch: VCTRL still leaves the window
+  when kicked (it floats in hold) and comes back.
+- **The INN side's sampling TG shorted** (MN_SB, MP_SB drain to source: 2 misses). The INP side's (MN_SA, MP_SA)
+  are caught; why the two sides differ was not traced.
+- **The neutralising capacitors open** (CNA, CNB: 2 misses): they cancel part of the gain error that the
+  inverters' gate-drain capacitance brings (doc/failures.md, 19); at tt the held step stays inside the size window
+  without one of them.
+- **The PMOS VCR shorted** (MVP drain to source: 1 miss): VP sits at VDD and the NMOS VCR alone regulates the
+  stack; at tt the gain and the common mode stay inside the windows.
+

@@ -156,7 +156,11 @@ strobe 23.5 mV.
 Coverage (`make coverage`, schematic, outside CI; doc/design_review.rst): FAIL at tt, ss_cold and ff_hot for a
 dead amplifier, the NMOS VCR off (a half-dead amplifier, closed-loop gain 0.78), a missing and an inverted step,
 VCTRL tied to VSS and VCTRL tied to VCMI. One CMFB capacitor open passes (the other still runs the loop; struck
-from the list, with the reason, in the review). SINGLE_LINE
+from the list, with the reason, in the review). Single-device faults at tt (each device's terminals opened and
+shorted in turn, 160 faults): 95.8 % of the amplifier's, 75 % of the core capacitors', 13.6 % of the CMFB's
+and 16.7 % of the sampler switches' faults end in FAIL; the misses are one half of a transmission gate open (the
+other half still conducts), the normal-mode input path (the test ties the input to VCMI), and the second CMFB
+capacitor (doc/design_review.rst).
 
 ## Noise
 
