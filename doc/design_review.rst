@@ -133,8 +133,10 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
    * - B5
      - CI time was not planned.
      - low
-     - Benches start from set states; short mismatch samples; the crossings outside CI.
-     - The whole run's wall time on 8 and on 2 cores is in the README.
+     - Benches start from set states; short mismatch samples; the crossings, coverage, test exit and Nyquist runs
+       outside CI.
+     - ``.ci/run`` in a clean clone at ed41aa5: 1331 s on 8 cores (README). On 2 cores last measured at 09a9bd9
+       (2064 s), before the model, logic and flow benches; not measured again (pending ci_time_2_cores).
    * - S1
      - Second review, case 1: the start-up row passed in a dead state.
      - high

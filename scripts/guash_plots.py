@@ -530,7 +530,7 @@ def make_all(spec_dir, model_dir, out_dir, run_text, partial=False):
     samples = read_samples(os.path.join(folder, "model_sine.txt"))
     spec = model_spectrum(folder, samples)
     mfoot = (f"model bench: the real-number model, its parameters from the whole circuit ({source_text(model_dir)}) "
-             f"at ss_cold; {os.path.relpath(folder)}")
+             f"at ss_cold; {run_text}")
     written.append(os.path.join(out_dir, "guash_model_spectrum.png"))
     plot_spectrum(spec, len(samples), mfoot, written[-1])
     return written, missing
