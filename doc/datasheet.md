@@ -51,7 +51,7 @@ loop brings it back, and raises PASS or FAIL, then DONE.
 | OUTP, OUTN | out | held output; OUTP - OUTN = +(INP - INN) sampled; load 300 fF a side |
 | PASS, FAIL, DONE | out | self-test flags, held until TEST falls; 20 fF |
 
-All reference pins are fractions of VDD; a product uses one resistor string. Each draws only the charge of
+All reference pins are fractions of VDD (one resistor string can supply them). Each draws only the charge of
 the self-test's sampling capacitors (76 fF) during TEST.
 
 ## Operating conditions
