@@ -153,7 +153,9 @@ runs. The self-test's coverage, with every miss and its reason, is in `doc/desig
 
 `.ci/run` in a clean clone with an empty HOME, on this machine, at commit ed41aa5: 1331 s on 8 cores, exit code
 0, SIGNOFF PASS for each of the three configurations (signoff/guash.toml, the drawn core, the crossings). The
-last part of two coverage runs (three ngspice jobs, outside CI) shared the machine for the first minutes. The
+last part of two coverage runs (three ngspice jobs, outside CI) shared the machine for the first minutes.
+Again at a7a57e5 (documents, the plots drawn from that run and the plots' footer since ed41aa5): exit 0, the same
+three verdicts, 1831 s on 8 cores while four coverage jobs (outside CI) shared the machine throughout. The
 longest parts are the `model` command bench (about 4 minutes a corner: the DC transfer, step and tracking decks
 and the model), `startup` (3.45 us of whole-circuit time at each corner), the 30 offset and 10 self-test
 mismatch samples, and the planted gain faults, which redraw and re-extract the core. On 2 cores (`taskset -c
