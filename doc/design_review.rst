@@ -296,18 +296,21 @@ mismatch; a threshold relative to each part's own settled VCTRL needs a held cop
 
 Single-device faults (``scripts/inject_fault.py``: each MOS's drain, gate and source open, each a 1 Gohm path, the
 gate's to the device's bulk so that the device is off; drain-source shorted, 1 ohm; each MIM open and shorted),
-injected into the built netlists of a copy of the design, at tt only (``--corners tt``): the amplifier's, the
-core capacitors' and the CMFB's on the design of 55e7f12, the sampler's switches' on ae88dbf (after its resize):
+injected into the built netlists of a copy of the design: the amplifier's, the core capacitors' and the CMFB's at
+tt (on the design of 55e7f12) and at ss_cold and ff_hot (on a7a57e5; the core's devices are the same), the
+sampler's switches' at tt only, on ae88dbf (after its resize). Detected at tt / ss_cold / ff_hot:
 
-================================================== ======== ======== ========
-block (faults run)                                 faults   detected coverage
-================================================== ======== ======== ========
-guash_amp (6 MOS)                                  24       23       95.8 %
-guash_core's capacitors (Cs, Cn: 4 MIM)            8        6        75.0 %
-guash_cmfb (10 MOS, 2 MIM)                         44       6        13.6 %
-guash_sampler's switches and Ct (20 MOS, 2 MIM)    84       14       16.7 %
-all run                                            160      49       30.6 %
-================================================== ======== ======== ========
+================================================== ======== ============ ============ ============
+block (faults run)                                 faults   tt           ss_cold      ff_hot
+================================================== ======== ============ ============ ============
+guash_amp (6 MOS)                                  24       23 (95.8 %)  23 (95.8 %)  24 (100 %)
+guash_core's capacitors (Cs, Cn: 4 MIM)            8        6 (75.0 %)   6 (75.0 %)   6 (75.0 %)
+guash_cmfb (10 MOS, 2 MIM)                         44       6 (13.6 %)   6 (13.6 %)   10 (22.7 %)
+guash_sampler's switches and Ct (20 MOS, 2 MIM)    84       14 (16.7 %)  not run      not run
+================================================== ======== ============ ============ ============
+
+No fault caught at tt escaped at ss_cold or ff_hot; at ff_hot the PMOS VCR shorted and the shorts of TG3 and TG4
+are caught as well.
 
 Every case gave a result (no simulation failed). The misses, by cause (each fault's result is in
 ``build/coverage/results.md`` of the run; ``make coverage`` runs them again):

@@ -146,7 +146,7 @@ the circuit reads 54.7 dBc), the core's power budget, the hold common mode's +-2
 2 mV (2.79 mV; the 3 mV stretch row is met), the full-scale gain at the hot, fast crossings, the clock bench's
 pair skew (shown harmless), the model's 1.8 dB above the circuit near Nyquist at ss_cold, two self-test figures of
 the design review (the sampled latch inputs' 19-39 mV, the held step 10.8 % under nominal at ff_hot), the
-single-fault coverage not run at ss_cold and ff_hot, the 2-core CI time not measured again, and a `tool:` row for the sign-off command's label of mixed
+the sampler's single-fault coverage not run at ss_cold and ff_hot, the 2-core CI time not measured again, and a `tool:` row for the sign-off command's label of mixed
 runs. The self-test's coverage, with every miss and its reason, is in `doc/design_review.rst`.
 
 ## CI time

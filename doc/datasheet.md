@@ -195,9 +195,10 @@ strobe 23.5 mV.
 Coverage (`make coverage`, schematic, outside CI; doc/design_review.rst): FAIL at tt, ss_cold and ff_hot for a
 dead amplifier, the NMOS VCR off (a half-dead amplifier, closed-loop gain 0.78), a missing and an inverted step,
 VCTRL tied to VSS and VCTRL tied to VCMI. One CMFB capacitor open passes (the other still runs the loop; struck
-from the list, with the reason, in the review). Single-device faults at tt (each device's terminals opened and
-shorted in turn, 160 faults): 95.8 % of the amplifier's, 75 % of the core capacitors', 13.6 % of the CMFB's
-and 16.7 % of the sampler switches' faults end in FAIL; the misses are one half of a transmission gate open (the
+from the list, with the reason, in the review). Single-device faults (each device's terminals opened and shorted in
+turn): at tt 95.8 % of the amplifier's, 75 % of the core capacitors', 13.6 % of the CMFB's and 16.7 % of the
+sampler switches' faults end in FAIL; at ss_cold the same for the amplifier, core and CMFB, at ff_hot 100 %, 75 %
+and 22.7 % (the sampler's not run there); the misses are one half of a transmission gate open (the
 other half still conducts), the normal-mode input path (the test ties the input to VCMI), and the second CMFB
 capacitor (doc/design_review.rst).
 
@@ -232,5 +233,5 @@ Each is on the pending list (`signoff/pending`) with its run.
   fractions of VDD. TEST dropped in the kick cycle (the 12th CKD edge) leaves VCTRL to recover over about three
   cycles; TEST dropped elsewhere leaves the next three held outputs within 0.035 % (make test-exit).
 - **Noise** is an estimate (above): ngspice has no periodic noise analysis.
-- **Single-fault coverage** was run at tt only for the amplifier, the CMFB, the core's capacitors and the
-  sampler's switches; the other corners and the sampler's logic are not run.
+- **Single-fault coverage** of the sampler's switches was run at tt only, and of its logic not at all; the
+  amplifier's, CMFB's and core capacitors' at tt, ss_cold and ff_hot.
