@@ -239,15 +239,13 @@ TRACK_FIT = (0.8, 0.02)        # the top plate's remaining error (of the step) o
 TRACK_MIN_STEP = 2e-3          # V: a smaller step at a side's pin is no step
 
 
-def track_taus(d, vdd):
-    """(level about VCMI, tau in s) of each side at each level of the DC deck: the small step that each level's
-    track carries (found as the steepest change of the side's pin within TRACK_SEARCH_NS before CLK falls) and
-    the time constant of that side's top plate (TA for INP, TB for INN) approaching its value 0.3 ns before
-    CLK falls, fitted while its remaining error lies within TRACK_FIT of the step."""
+def small_steps(d, vdd):
+    """(tf, pin, plate, ts) for each side (INP with its top plate TA, INN with TB) of each stretched track of the DC
+    deck: tf the CLK fall that ends the track, ts the pin's steepest slope within TRACK_SEARCH_NS before it (the
+    small step that each level's track carries). Shared by track_taus and track_lags."""
     t = d["time"]
     hs = gm.holds(t, d["p2"], vdd)
     clk_falls = gm.crossings(t, d["clk"], 0.5 * vdd, "fall")
-    out = []
     for r, _, f in hs:
         if f - r < DC_STRETCHED_NS * 1e-9:
             continue
@@ -257,22 +255,31 @@ def track_taus(d, vdd):
             if np.count_nonzero(w) < 10:
                 raise ModelError("no points before CLK's fall")
             tw, vw = t[w], d[pin][w]
-            slope = np.abs(np.gradient(vw, tw))
-            ts = tw[int(np.argmax(slope))]
-            step = value_at(t, d[pin], tf - 0.5e-9) - value_at(t, d[pin], ts - 0.3e-9)
-            if abs(step) < TRACK_MIN_STEP:
-                raise ModelError(f"no step at {pin} in the track before {tf * 1e9:.2f} ns")
-            final = value_at(t, d[plate], tf - 0.3e-9)
-            m = (t > ts) & (t < tf - 0.3e-9)
-            e = (final - d[plate][m]) / step
-            first = np.nonzero(e <= TRACK_FIT[0])[0]
-            if len(first) == 0:
-                raise ModelError(f"{plate} does not follow the step before {tf * 1e9:.2f} ns")
-            i0 = first[0]
-            last = np.nonzero(e[i0:] < TRACK_FIT[1])[0]
-            i1 = i0 + last[0] if len(last) else len(e)
-            tau, _ = line_fit_tau(t[m][i0:i1] - ts, e[i0:i1])
-            out.append((value_at(t, d[pin] - d["vcmi"], tf - SAMPLE_LEAD_NS * 1e-9), tau))
+            yield tf, pin, plate, tw[int(np.argmax(np.abs(np.gradient(vw, tw))))]
+
+
+def track_taus(d, vdd):
+    """(level about VCMI, tau in s) of each side at each level of the DC deck: the small step that each level's
+    track carries (found as the steepest change of the side's pin within TRACK_SEARCH_NS before CLK falls) and
+    the time constant of that side's top plate (TA for INP, TB for INN) approaching its value 0.3 ns before
+    CLK falls, fitted while its remaining error lies within TRACK_FIT of the step."""
+    t = d["time"]
+    out = []
+    for tf, pin, plate, ts in small_steps(d, vdd):
+        step = value_at(t, d[pin], tf - 0.5e-9) - value_at(t, d[pin], ts - 0.3e-9)
+        if abs(step) < TRACK_MIN_STEP:
+            raise ModelError(f"no step at {pin} in the track before {tf * 1e9:.2f} ns")
+        final = value_at(t, d[plate], tf - 0.3e-9)
+        m = (t > ts) & (t < tf - 0.3e-9)
+        e = (final - d[plate][m]) / step
+        first = np.nonzero(e <= TRACK_FIT[0])[0]
+        if len(first) == 0:
+            raise ModelError(f"{plate} does not follow the step before {tf * 1e9:.2f} ns")
+        i0 = first[0]
+        last = np.nonzero(e[i0:] < TRACK_FIT[1])[0]
+        i1 = i0 + last[0] if len(last) else len(e)
+        tau, _ = line_fit_tau(t[m][i0:i1] - ts, e[i0:i1])
+        out.append((value_at(t, d[pin] - d["vcmi"], tf - SAMPLE_LEAD_NS * 1e-9), tau))
     if len(out) < 2 * DC_MIN_LEVELS:
         raise ModelError(f"{len(out)} track time constants, need {2 * DC_MIN_LEVELS}")
     return out
@@ -296,43 +303,32 @@ def track_lags(d, vdd):
     0.12-0.46 ns where tau spans 0.20-0.46 ns (doc/notes_model.md). A record without a step, or a plate that
     does not follow it, raises ModelError."""
     t = d["time"]
-    hs = gm.holds(t, d["p2"], vdd)
-    clk_falls = gm.crossings(t, d["clk"], 0.5 * vdd, "fall")
     out = []
-    for r, _, f in hs:
-        if f - r < DC_STRETCHED_NS * 1e-9:
-            continue
-        tf = clk_falls[clk_falls < r][-1]
+    for tf, pin, plate, ts in small_steps(d, vdd):
         tb = tf - 0.3e-9
-        for pin, plate in (("inp", "ta"), ("inn", "tb")):
-            w = (t > tf - TRACK_SEARCH_NS[0] * 1e-9) & (t < tf - TRACK_SEARCH_NS[1] * 1e-9)
-            if np.count_nonzero(w) < 10:
-                raise ModelError("no points before CLK's fall")
-            tw, vw = t[w], d[pin][w]
-            ts = tw[int(np.argmax(np.abs(np.gradient(vw, tw))))]
-            ta = ts - LAG_LEAD_NS * 1e-9
-            p0 = value_at(t, d[pin], ta)
-            step = value_at(t, d[pin], tf - 0.5e-9) - p0
-            if abs(step) < TRACK_MIN_STEP:
-                raise ModelError(f"no step at {pin} in the track before {tf * 1e9:.2f} ns")
-            m = (t >= ta) & (t <= tb)
-            moved = np.nonzero(np.abs(d[pin][m] - p0) > SRC_START_FRAC * abs(step))[0]
-            if len(moved) == 0 or moved[0] == 0:
-                raise ModelError(f"the step at {pin} before {tf * 1e9:.2f} ns has no start")
-            i = moved[0]
-            tm, vm = t[m], d[pin][m] - p0
-            lev = SRC_START_FRAC * abs(step) * np.sign(step)
-            t_start = tm[i - 1] + (lev - vm[i - 1]) / (vm[i] - vm[i - 1]) * (tm[i] - tm[i - 1])
-            t_src = t_start + SRC_RAMP_NS * 0.5e-9
-            c0 = value_at(t, d[plate], ta)
-            final = value_at(t, d[plate], tb)
-            if abs(final - c0) < 0.5 * abs(step):
-                raise ModelError(f"{plate} does not follow the step before {tf * 1e9:.2f} ns")
-            e = 1.0 - (d[plate][m] - c0) / (final - c0)
-            lag = float(np.trapezoid(e, tm)) - (t_src - tm[0])    # from the window's first point, at rest
-            if not 0 < lag < tb - ta:
-                raise ModelError(f"{plate}: a lag of {lag * 1e9:.3g} ns before {tf * 1e9:.2f} ns")
-            out.append((value_at(t, d[pin] - d["vcmi"], tf - SAMPLE_LEAD_NS * 1e-9), lag))
+        ta = ts - LAG_LEAD_NS * 1e-9
+        p0 = value_at(t, d[pin], ta)
+        step = value_at(t, d[pin], tf - 0.5e-9) - p0
+        if abs(step) < TRACK_MIN_STEP:
+            raise ModelError(f"no step at {pin} in the track before {tf * 1e9:.2f} ns")
+        m = (t >= ta) & (t <= tb)
+        moved = np.nonzero(np.abs(d[pin][m] - p0) > SRC_START_FRAC * abs(step))[0]
+        if len(moved) == 0 or moved[0] == 0:
+            raise ModelError(f"the step at {pin} before {tf * 1e9:.2f} ns has no start")
+        i = moved[0]
+        tm, vm = t[m], d[pin][m] - p0
+        lev = SRC_START_FRAC * abs(step) * np.sign(step)
+        t_start = tm[i - 1] + (lev - vm[i - 1]) / (vm[i] - vm[i - 1]) * (tm[i] - tm[i - 1])
+        t_src = t_start + SRC_RAMP_NS * 0.5e-9
+        c0 = value_at(t, d[plate], ta)
+        final = value_at(t, d[plate], tb)
+        if abs(final - c0) < 0.5 * abs(step):
+            raise ModelError(f"{plate} does not follow the step before {tf * 1e9:.2f} ns")
+        e = 1.0 - (d[plate][m] - c0) / (final - c0)
+        lag = float(np.trapezoid(e, tm)) - (t_src - tm[0])    # from the window's first point, at rest
+        if not 0 < lag < tb - ta:
+            raise ModelError(f"{plate}: a lag of {lag * 1e9:.3g} ns before {tf * 1e9:.2f} ns")
+        out.append((value_at(t, d[pin] - d["vcmi"], tf - SAMPLE_LEAD_NS * 1e-9), lag))
     if len(out) < 2 * DC_MIN_LEVELS:
         raise ModelError(f"{len(out)} track lags, need {2 * DC_MIN_LEVELS}")
     return out
