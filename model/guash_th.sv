@@ -30,6 +30,17 @@
 //                  At ss_cold tau peaks sharply 60-130 mV above VCMI; the quartic smooths that peak and its HD5
 //                  (doc/notes_model.md), the table keeps it. The quartic is fitted to the step's tail time
 //                  constant, which is slower than the lag below VCMI (the path is not one pole).
+// The ramp correction (TRACK_RAMP = 1): the sampled plate of each side is the tracker's, less what that tracker
+// leaves out on a large signal, to second order in the input's slope s = dv/dt (V/ns) at clk's fall,
+//   vc_sampled = vc - dL_side(u)*s - dQ_side(u)*s^2,   u = v - vcmi,
+// dL and dQ tables of nine points (TRACK_RU0..8; TRACK_LP*, TRACK_QP* for INP, TRACK_LN*, TRACK_QN* for INN),
+// linear between them and held at their ends. The model bench measures them on a full-scale up and down ramp
+// of each source in a long track at the full-scale sine's steepest slope near Nyquist: the transistors' error
+// source - plate = L*s + Q*s^2 at each level, less the same split of this tracker's own error on the same ramps
+// (scripts/guash_model.py ramp_terms). The lag table comes from 5 mV steps at rest; crossing the levels where
+// the sampling switch's NMOS turns off (50-100 mV above VCMI at ss_cold) on a large signal leaves the plate a
+// memory of a few ns that the small steps do not show (doc/notes_model.md). s is the input's change over the
+// last grid step in track; with inputs at rest at clk's fall (the step bench) the correction is 0.
 // The even part of tau gives the differential HD3 (first order: HD3/fundamental = TRACK_TAU*w*|K2|*a^2/4 for a
 // side's peak a) and, with sharper shapes, HD5 and above; the odd part cancels between the sides.
 // The defaults are the tt figures of the model bench, rounded (signoff sim signoff/guash.toml model --corner tt,
@@ -66,6 +77,14 @@ module guash_th #(
   parameter real TRACK_UN5 = 0.0625, TRACK_UN6 = 0.125, TRACK_UN7 = 0.1875, TRACK_UN8 = 0.25,  // INN's plate (TB)
   parameter real TRACK_TN0 = 0.19, TRACK_TN1 = 0.19, TRACK_TN2 = 0.19, TRACK_TN3 = 0.19, TRACK_TN4 = 0.19,
   parameter real TRACK_TN5 = 0.19, TRACK_TN6 = 0.19, TRACK_TN7 = 0.19, TRACK_TN8 = 0.19,
+  // the ramp correction (TRACK_RAMP = 1): what the tracker above leaves out on a full-scale ramp, per side, at the
+  // levels TRACK_RU0..8 about VCMI (V, ascending): a lag dL (ns) and an even term dQ (ns^2/V); the defaults are 0
+  parameter integer TRACK_RAMP  = 0,    // 1: the sampled plates carry the ramp correction
+  parameter real TRACK_RU0 = -0.25, TRACK_RU1 = -0.1875, TRACK_RU2 = -0.125, TRACK_RU3 = -0.0625, TRACK_RU4 = 0, TRACK_RU5 = 0.0625, TRACK_RU6 = 0.125, TRACK_RU7 = 0.1875, TRACK_RU8 = 0.25,
+  parameter real TRACK_LP0 = 0.0, TRACK_LP1 = 0.0, TRACK_LP2 = 0.0, TRACK_LP3 = 0.0, TRACK_LP4 = 0.0, TRACK_LP5 = 0.0, TRACK_LP6 = 0.0, TRACK_LP7 = 0.0, TRACK_LP8 = 0.0,
+  parameter real TRACK_QP0 = 0.0, TRACK_QP1 = 0.0, TRACK_QP2 = 0.0, TRACK_QP3 = 0.0, TRACK_QP4 = 0.0, TRACK_QP5 = 0.0, TRACK_QP6 = 0.0, TRACK_QP7 = 0.0, TRACK_QP8 = 0.0,
+  parameter real TRACK_LN0 = 0.0, TRACK_LN1 = 0.0, TRACK_LN2 = 0.0, TRACK_LN3 = 0.0, TRACK_LN4 = 0.0, TRACK_LN5 = 0.0, TRACK_LN6 = 0.0, TRACK_LN7 = 0.0, TRACK_LN8 = 0.0,
+  parameter real TRACK_QN0 = 0.0, TRACK_QN1 = 0.0, TRACK_QN2 = 0.0, TRACK_QN3 = 0.0, TRACK_QN4 = 0.0, TRACK_QN5 = 0.0, TRACK_QN6 = 0.0, TRACK_QN7 = 0.0, TRACK_QN8 = 0.0,
   parameter real TSTEP_NS      = 0.01    // output update grid, ns
 ) (
   input  logic clk,          // high = track (P1), low = hold (P2); samples at clk's fall
@@ -89,6 +108,12 @@ module guash_th #(
   localparam integer NTAB = 9;
   real tab_u[0:1][0:NTAB-1];   // [side][point]: level about VCMI, V (side 0: INP, 1: INN)
   real tab_t[0:1][0:NTAB-1];   // tau there, ns
+  real ramp_u[0:NTAB-1];       // the ramp correction's levels about VCMI, V
+  real ramp_l[0:1][0:NTAB-1];  // [side][point]: dL, ns
+  real ramp_q[0:1][0:NTAB-1];  // dQ, ns^2/V
+  real vinp_last, vinn_last;   // the inputs at the last grid step in track, V
+  real dvp, dvn;               // their slopes over that step, V/ns
+  logic slope_ok;              // a track step has run since time 0 (dvp, dvn valid)
 
   // tau_side(u): the quartic, or the side's table interpolated linearly and held at its ends.
   function automatic real track_tau(input integer side, input real v, input real vc);
@@ -116,6 +141,27 @@ module guash_th #(
     return v + (vc_now - v) * $exp(-TSTEP_NS / track_tau(side, v, vref));
   endfunction
 
+  // dL_side(u)*s + dQ_side(u)*s^2: the tables interpolated linearly, held at their ends.
+  function automatic real ramp_corr(input integer side, input real u, input real sl);
+    real f, l, q;
+    integer i;
+    if (u <= ramp_u[0]) begin
+      l = ramp_l[side][0]; q = ramp_q[side][0];
+    end else if (u >= ramp_u[NTAB-1]) begin
+      l = ramp_l[side][NTAB-1]; q = ramp_q[side][NTAB-1];
+    end else begin
+      l = ramp_l[side][NTAB-1]; q = ramp_q[side][NTAB-1];
+      for (i = NTAB - 2; i >= 0; i = i - 1)
+        if (u >= ramp_u[i]) begin
+          f = (u - ramp_u[i]) / (ramp_u[i+1] - ramp_u[i]);
+          l = ramp_l[side][i] + (ramp_l[side][i+1] - ramp_l[side][i]) * f;
+          q = ramp_q[side][i] + (ramp_q[side][i+1] - ramp_q[side][i]) * f;
+          break;
+        end
+    end
+    return l * sl + q * sl * sl;
+  endfunction
+
   function automatic real transfer(input real u);
     return GAIN * (u + VOS_MV * 1e-3) + K2 * u * u + K3 * u * u * u;
   endfunction
@@ -141,6 +187,19 @@ module guash_th #(
     tab_u[1][6] = TRACK_UN6; tab_t[1][6] = TRACK_TN6;
     tab_u[1][7] = TRACK_UN7; tab_t[1][7] = TRACK_TN7;
     tab_u[1][8] = TRACK_UN8; tab_t[1][8] = TRACK_TN8;
+    ramp_u[0] = TRACK_RU0; ramp_l[0][0] = TRACK_LP0; ramp_q[0][0] = TRACK_QP0; ramp_l[1][0] = TRACK_LN0; ramp_q[1][0] = TRACK_QN0;
+    ramp_u[1] = TRACK_RU1; ramp_l[0][1] = TRACK_LP1; ramp_q[0][1] = TRACK_QP1; ramp_l[1][1] = TRACK_LN1; ramp_q[1][1] = TRACK_QN1;
+    ramp_u[2] = TRACK_RU2; ramp_l[0][2] = TRACK_LP2; ramp_q[0][2] = TRACK_QP2; ramp_l[1][2] = TRACK_LN2; ramp_q[1][2] = TRACK_QN2;
+    ramp_u[3] = TRACK_RU3; ramp_l[0][3] = TRACK_LP3; ramp_q[0][3] = TRACK_QP3; ramp_l[1][3] = TRACK_LN3; ramp_q[1][3] = TRACK_QN3;
+    ramp_u[4] = TRACK_RU4; ramp_l[0][4] = TRACK_LP4; ramp_q[0][4] = TRACK_QP4; ramp_l[1][4] = TRACK_LN4; ramp_q[1][4] = TRACK_QN4;
+    ramp_u[5] = TRACK_RU5; ramp_l[0][5] = TRACK_LP5; ramp_q[0][5] = TRACK_QP5; ramp_l[1][5] = TRACK_LN5; ramp_q[1][5] = TRACK_QN5;
+    ramp_u[6] = TRACK_RU6; ramp_l[0][6] = TRACK_LP6; ramp_q[0][6] = TRACK_QP6; ramp_l[1][6] = TRACK_LN6; ramp_q[1][6] = TRACK_QN6;
+    ramp_u[7] = TRACK_RU7; ramp_l[0][7] = TRACK_LP7; ramp_q[0][7] = TRACK_QP7; ramp_l[1][7] = TRACK_LN7; ramp_q[1][7] = TRACK_QN7;
+    ramp_u[8] = TRACK_RU8; ramp_l[0][8] = TRACK_LP8; ramp_q[0][8] = TRACK_QP8; ramp_l[1][8] = TRACK_LN8; ramp_q[1][8] = TRACK_QN8;
+    if (TRACK_RAMP != 0)
+      for (i = 1; i < NTAB; i = i + 1)
+        if (!(ramp_u[i] > ramp_u[i-1]))
+          $fatal(1, "guash_th: ramp correction levels not ascending at point %0d", i);
     if (TRACK_PWL != 0 && TRACK_TAU_NS > 0.0)
       for (sd = 0; sd < 2; sd = sd + 1)
         for (i = 0; i < NTAB; i = i + 1) begin
@@ -154,6 +213,7 @@ module guash_th #(
   initial begin
     vcp = 0.0; vcn = 0.0; x = 0.0; vf = V_TRACK; vod = V_TRACK; y = V_TRACK; s = 0.0;
     t_fall = 0.0; holding = 1'b0; sampled = 1'b0;
+    vinp_last = 0.0; vinn_last = 0.0; dvp = 0.0; dvn = 0.0; slope_ok = 1'b0;
     voutp = 0.0; voutn = 0.0;
   end
 
@@ -162,7 +222,10 @@ module guash_th #(
     if (TRACK_TAU_NS <= 0.0) begin
       vcp = vinp; vcn = vinn;
     end
-    x = (vcp - vcn) + vstep;
+    if (TRACK_RAMP != 0 && TRACK_TAU_NS > 0.0 && slope_ok)
+      x = (vcp - ramp_corr(0, vinp - vcmi, dvp)) - (vcn - ramp_corr(1, vinn - vcmi, dvn)) + vstep;
+    else
+      x = (vcp - vcn) + vstep;
     vf = transfer(x);
     t_fall = $realtime;
     sampled = 1'b1;
@@ -179,6 +242,11 @@ module guash_th #(
     if (clk === 1'b1) begin
       vcp = track_step(0, vcp, vinp, vcmi);
       vcn = track_step(1, vcn, vinn, vcmi);
+      if (slope_ok) begin
+        dvp = (vinp - vinp_last) / TSTEP_NS;
+        dvn = (vinn - vinn_last) / TSTEP_NS;
+      end
+      vinp_last = vinp; vinn_last = vinn; slope_ok = 1'b1;
       vod = V_TRACK;
     end else begin
       if (sampled && !holding && $realtime >= t_fall + T_HOLD_NS - 1e-6) begin

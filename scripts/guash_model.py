@@ -19,6 +19,10 @@ $SIGNOFF_NETLIST put in front of each deck):
      fitted as tau(v) = TRACK_TAU_NS*(1 + TRACK_K1*v + ... + TRACK_K4*v^4) over the side's level v about VCMI
      (figures only); the model tracks with each side's measured lags at the nine levels (track_lags: the first
      moment of the plate's response to the step, from the source), passed as a table (track_table).
+     The record's last track ramps each source up and down over the full scale at the full-scale sine's
+     steepest slope near Nyquist: the plates' error there, split at each level into a lag and an even term and
+     less the same split of the model's own tracker on those ramps, is the model's ramp correction (ramp_terms,
+     ramp_table; model/guash_th.sv, TRACK_RAMP = 1).
   2. benches/model_step.sp (tran's schedule): the settling error of the held output 8.5 ns after P2 rises against
      its own final value 60 ns into a stretched hold, for each polarity (signed, in % of that final value, the
      full-scale step); the hold's settling as a main pole and a slow part (fit_settling): TAU_NS, TAU2_NS,
@@ -392,6 +396,133 @@ def track_table(levels, taus):
     return out
 
 
+RAMP_COLUMNS = {"ips": "v(ip_s)", "ins": "v(in_s)"}     # model_dc's sources (behind the 50 ohm)
+RAMP_TRACK_NS = 30.0     # a CLK high this long holds the ramps (model_dc.sp's last track)
+RAMP_SLOPE_V_PER_NS = (0.01, 0.5)    # a source slope within this range is a ramp's (not a rest or an edge)
+RAMP_SLOPE_TOL = 0.1     # a ramp's points: within this share of its median slope
+RAMP_LEVELS = tuple(-0.25 + 0.0625 * i for i in range(9))   # the tables' levels about VCMI, V
+
+
+def updown_terms(t, src, err, levels=RAMP_LEVELS):
+    """The tracking error err = source - plate of one side on an up and a down ramp of the source src (both
+    about VCMI, over the same times t), split at each level u into a lag and an even term,
+        err = L(u)*s + Q(u)*s^2,
+    s the source's slope where it crosses u on each ramp (two equations, two unknowns). Returns an array of rows
+    (u, L in s, Q in s^2/V). A ramp missing, or a level that one of them does not cross, raises ModelError."""
+    t = np.asarray(t, dtype=float)
+    src = np.asarray(src, dtype=float)
+    err = np.asarray(err, dtype=float)
+    ds = np.gradient(src, t)
+    lo, hi = RAMP_SLOPE_V_PER_NS[0] * 1e9, RAMP_SLOPE_V_PER_NS[1] * 1e9
+    rows = []
+    segs = []
+    for sign in (1, -1):
+        cand = (sign * ds > lo) & (sign * ds < hi)
+        if np.count_nonzero(cand) < 10:
+            raise ModelError(f"no {'up' if sign > 0 else 'down'} ramp in the long track")
+        slope = float(np.median(sign * ds[cand]))
+        on = np.abs(sign * ds - slope) < RAMP_SLOPE_TOL * slope
+        idx = np.nonzero(on)[0]
+        segs.append(idx)
+    for u in levels:
+        eqs = []
+        for idx in segs:
+            sv = src[idx]
+            if not (sv.min() < u < sv.max()):
+                raise ModelError(f"a ramp does not cross {u:+.4f} V")
+            order = np.argsort(sv)
+            tu = float(np.interp(u, sv[order], t[idx][order]))
+            eqs.append((float(np.interp(tu, t, err)), float(np.interp(tu, t, ds))))
+        (eu, su), (ed, sd) = eqs
+        if not (su > 0 > sd):
+            raise ModelError(f"the ramps at {u:+.4f} V do not run up and down")
+        a = np.array([[su, su * su], [sd, sd * sd]])
+        lag, q = np.linalg.solve(a, [eu, ed])
+        rows.append((u, float(lag), float(q)))
+    return np.array(rows)
+
+
+def long_track(d, vdd):
+    """(start, end) of the long track that holds the ramps: the last CLK high of RAMP_TRACK_NS or more, less its
+    first 2 ns and last 0.5 ns."""
+    t = d["time"]
+    rises = gm.crossings(t, d["clk"], 0.5 * vdd, "rise")
+    falls = gm.crossings(t, d["clk"], 0.5 * vdd, "fall")
+    found = None
+    for r in rises:
+        f = falls[falls > r]
+        end = f[0] if len(f) else t[-1]
+        if end - r >= RAMP_TRACK_NS * 1e-9:
+            found = (r + 2e-9, end - 0.5e-9)
+    if found is None:
+        raise ModelError(f"no track of {RAMP_TRACK_NS:g} ns or more (the ramps)")
+    return found
+
+
+def model_track(t, v, levels, taus, tstep_ns):
+    """The model's tracking of one side (model/guash_th.sv, track_step with TRACK_PWL = 1) on the source v
+    (about VCMI) over times t, as it runs in its bench: on a grid of tstep_ns from t[0], each step takes the
+    input of the step before (guash_th_tb updates its sine on the same 10 ps grid, and the model's grid reads it
+    first: a 0.3 ns tracker then trails a sine by 5 ps more than a continuous one, tests/test_model.py),
+        vc[i] = v[i-1] + (vc[i-1] - v[i-1])*exp(-tstep/tau(v[i-1])),
+    tau the side's table (levels in V, taus in s) interpolated linearly and held at its ends. Returns (grid, v on
+    the grid, vc)."""
+    tg = np.arange(t[0], t[-1], tstep_ns * 1e-9)
+    vg = np.interp(tg, t, v)
+    a = np.exp(-tstep_ns * 1e-9 / np.interp(vg, levels, taus))
+    vc = np.empty_like(vg)
+    vc[0] = vg[0]
+    for i in range(1, len(vg)):
+        vc[i] = vg[i - 1] + (vc[i - 1] - vg[i - 1]) * a[i - 1]
+    return tg, vg, vc
+
+
+def ramp_terms(d, vdd, table, tstep_ns=0.01):
+    """The ramp correction of the model's tracking, per side: on model_dc's long track (a full-scale up and down
+    ramp of each source at the full-scale sine's steepest slope near Nyquist), the plate's lag L and even term Q
+    (updown_terms) of the transistors, less those of the model's own tracker (model_track with the lag table
+    `table`, track_table's output) on the same sources. Returns {"P": rows, "N": rows}, rows (u, dL in s,
+    dQ in s^2/V, L of the transistors in s), P for INP's plate TA, N for INN's TB."""
+    t0, t1 = long_track(d, vdd)
+    t = d["time"]
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 100:
+        raise ModelError("too few points in the long track")
+    vcm = float(np.mean(d["vcmi"][m]))
+    out = {}
+    for side, src, plate in (("P", "ips", "ta"), ("N", "ins", "tb")):
+        ts, vs = t[m], d[src][m] - vcm
+        tr = updown_terms(ts, vs, vs - (d[plate][m] - vcm))
+        lv = [table[f"TRACK_U{side}{i}"] for i in range(TRACK_POINTS)]
+        tau = [table[f"TRACK_T{side}{i}"] * 1e-9 for i in range(TRACK_POINTS)]
+        tg, vg, vc = model_track(ts, vs, lv, tau, tstep_ns)
+        mo = updown_terms(tg, vg, vg - vc)
+        out[side] = np.column_stack([tr[:, 0], tr[:, 1] - mo[:, 1], tr[:, 2] - mo[:, 2], tr[:, 1]])
+    return out
+
+
+def ramp_table(terms):
+    """The model's ramp correction tables (TRACK_RAMP = 1) from ramp_terms: the levels TRACK_RU0..8 (V) and per
+    side TRACK_LP0..8 / TRACK_LN0..8 (dL, ns) and TRACK_QP0..8 / TRACK_QN0..8 (dQ, ns^2/V). A side missing, levels
+    that differ between the sides or a term that is not finite raise ModelError."""
+    if set(terms) != {"P", "N"}:
+        raise ModelError("the ramp terms need both sides")
+    lv = np.asarray(terms["P"])[:, 0]
+    if len(lv) != TRACK_POINTS or not np.allclose(np.asarray(terms["N"])[:, 0], lv) or np.any(np.diff(lv) <= 0):
+        raise ModelError("the ramp terms' levels are not nine ascending ones, the same on both sides")
+    out = {"TRACK_RAMP": 1}
+    for i in range(TRACK_POINTS):
+        out[f"TRACK_RU{i}"] = float(lv[i])
+    for side in ("P", "N"):
+        r = np.asarray(terms[side], dtype=float)
+        if not np.all(np.isfinite(r[:, 1:3])):
+            raise ModelError(f"side {side}: a ramp term is not finite")
+        for i in range(TRACK_POINTS):
+            out[f"TRACK_L{side}{i}"] = float(r[i, 1]) * 1e9
+            out[f"TRACK_Q{side}{i}"] = float(r[i, 2]) * 1e18
+    return out
+
+
 # ---------------------------------------------------------------- step
 
 READ_NS = gm.READ_NS      # 8.5 ns after P2 rises (the settle row's read)
@@ -538,8 +669,9 @@ MODEL_SV = os.path.join(ROOT, "model", "guash_th.sv")
 TB_SV = os.path.join(ROOT, "model", "guash_th_tb.sv")
 PARAMS = ("GAIN", "VOS_MV", "K2", "K3", "TAU_NS", "SLEW_V_PER_NS", "TAU2_NS", "SLOW_FRAC", "KICK", "VOCM_MV",
           "T_HOLD_NS", "V_TRACK",
-          "TRACK_TAU_NS", "TRACK_K1", "TRACK_K2", "TRACK_K3", "TRACK_K4", "TRACK_PWL") + tuple(
-              f"TRACK_{k}{side}{i}" for side in "PN" for k in "UT" for i in range(TRACK_POINTS))
+          "TRACK_TAU_NS", "TRACK_K1", "TRACK_K2", "TRACK_K3", "TRACK_K4", "TRACK_PWL", "TRACK_RAMP") + tuple(
+              f"TRACK_{k}{side}{i}" for side in "PN" for k in "UTLQ" for i in range(TRACK_POINTS)) + tuple(
+              f"TRACK_RU{i}" for i in range(TRACK_POINTS))
 
 
 def run_model(folder, params, tb_params, tag, timeout_s=600):
@@ -553,6 +685,10 @@ def run_model(folder, params, tb_params, tag, timeout_s=600):
         missing = [k for k in PARAMS if re.match(r"TRACK_[UT][PN]\d$", k) and k not in params]
         if missing:
             raise ModelError(f"the track table lacks {', '.join(missing)}")
+    if params.get("TRACK_RAMP", 0):
+        missing = [k for k in PARAMS if re.match(r"TRACK_([LQ][PN]|RU)\d$", k) and k not in params]
+        if missing:
+            raise ModelError(f"the ramp tables lack {', '.join(missing)}")
     args = []
     for k, v in list(params.items()) + list(tb_params.items()):
         if isinstance(v, str):
@@ -750,7 +886,7 @@ def bench(env):
             raise ModelError(f"no {tool} on PATH")
     figs = {}
     run_deck(os.path.join(ROOT, "benches", "model_dc.sp"), folder, header, netlist)
-    ddc = load(os.path.join(folder, "model_dc.dat"), TRACK_COLUMNS)
+    ddc = load(os.path.join(folder, "model_dc.dat"), dict(TRACK_COLUMNS, **RAMP_COLUMNS))
     dc = dc_figures(ddc, vdd)
     figs.update(dc)
     taus = track_taus(ddc, vdd)
@@ -764,9 +900,18 @@ def bench(env):
     lags = track_lags(ddc, vdd)
     figs["track_lag_min_ns"] = min(lag for _, lag in lags) * 1e9
     figs["track_lag_max_ns"] = max(lag for _, lag in lags) * 1e9
+    table = track_table([v for v, _ in lags], [lag for _, lag in lags])
+    # the ramp correction: what the lag table's tracker leaves out on a full-scale ramp, per side
+    ramps = ramp_terms(ddc, vdd, table)
+    both = np.vstack([ramps["P"], ramps["N"]])
+    figs["track_ramp_lag_min_ns"] = float(both[:, 3].min()) * 1e9
+    figs["track_ramp_lag_max_ns"] = float(both[:, 3].max()) * 1e9
+    figs["track_ramp_dl_max_ps"] = float(np.max(np.abs(both[:, 1]))) * 1e12
+    figs["track_ramp_dq_min"] = float(both[:, 2].min()) * 1e18
+    figs["track_ramp_dq_max"] = float(both[:, 2].max()) * 1e18
     params = model_params(dc, st, {"TRACK_TAU_NS": track["track_tau_ns"],
                                    **{f"TRACK_K{k}": track[f"track_k{k}"] for k in range(1, TRACK_ORDER + 1)},
-                                   **track_table([v for v, _ in lags], [lag for _, lag in lags])})
+                                   **table, **ramp_table(ramps)})
     tail = step_stimulus(dst, vdd, sched, os.path.join(folder, "model_step_stim.txt"))
     out = run_model(folder, params, {"MODE": "stim", "STIM": "model_step_stim.txt", "OUT": "model_step_out.txt",
                                      "TAIL_NS": max(1.0, tail * 1e9)}, "model_step")

@@ -719,3 +719,183 @@ def test_track_lags_of_a_plate_that_does_not_follow_fail():
     d["ta"] = np.full_like(d["ta"], VCM)
     with pytest.raises(gmod.ModelError, match="does not follow"):
         gmod.track_lags(d, VDD)
+
+
+# ---------------------------------------------------------------- the ramp correction of the tracking
+
+RS = 0.0368 * 1e9          # V/s: the ramps' slope (the full-scale sine's steepest near Nyquist)
+
+
+def ramp_wave(t, t0, fr=0.27, down_first=False):
+    """A source about VCMI: at -fr (or +fr) until t0, a ramp at RS to the other end, a rest of 5 ns, the ramp
+    back, then rest."""
+    tr = 2 * fr / RS
+    a, b = (fr, -fr) if down_first else (-fr, fr)
+    return np.interp(t, [0, t0, t0 + tr, t0 + tr + 5 * NS, t0 + 2 * tr + 5 * NS, t[-1]], [a, a, b, b, a, a])
+
+
+def lag_l(u):
+    return (0.2 + 0.4 * u) * NS          # s
+
+
+def even_q(u):
+    return (0.5 - 1.0 * u) * 1e-18       # s^2/V
+
+
+def plate_of(t, src, lag=lag_l, q=even_q):
+    """A plate whose error behind the source is exactly lag(u)*s + q(u)*s^2 (s the source's slope)."""
+    s = np.gradient(src, t)
+    return src - lag(src) * s - q(src) * s * s
+
+
+@pytest.mark.parametrize("down_first", [False, True])
+def test_updown_terms_of_a_known_law(down_first):
+    t = np.arange(0, 50 * NS, 0.01 * NS)
+    src = ramp_wave(t, 3 * NS, down_first=down_first)
+    rows = gmod.updown_terms(t, src, src - plate_of(t, src))
+    assert len(rows) == 9
+    for u, lag, q in rows:
+        assert lag == pytest.approx(lag_l(u), rel=0.005)
+        assert q == pytest.approx(even_q(u), rel=0.02, abs=1e-21)
+
+
+def test_updown_terms_keep_the_sign_of_a_leading_plate():
+    # a plate that leads its source (the sign swapped): the lag reads negative, not as its magnitude
+    t = np.arange(0, 50 * NS, 0.01 * NS)
+    src = ramp_wave(t, 3 * NS)
+    rows = gmod.updown_terms(t, src, src - plate_of(t, src, lag=lambda u: -lag_l(u)))
+    assert all(lag == pytest.approx(-lag_l(u), rel=0.005) for u, lag, _ in rows)
+
+
+@pytest.mark.parametrize("bad", ["no down ramp", "short ramp", "flat"])
+def test_updown_terms_refuse_what_they_cannot_read(bad):
+    t = np.arange(0, 50 * NS, 0.01 * NS)
+    if bad == "no down ramp":
+        src = np.interp(t, [0, 3 * NS, 3 * NS + 0.54 / RS, t[-1]], [-0.27, -0.27, 0.27, 0.27])
+    elif bad == "short ramp":
+        src = ramp_wave(t, 3 * NS, fr=0.2)       # never reaches the +-0.25 V levels
+    else:
+        src = np.zeros_like(t)
+    with pytest.raises(gmod.ModelError):
+        gmod.updown_terms(t, src, src - plate_of(t, src))
+
+
+def ramp_record(plate_fn, table, tstep_ns=0.01):
+    """model_dc's last part: a long track (CLK high 50 ns) with the sources ramping as model_dc.sp, each plate from
+    plate_fn(t, src, side)."""
+    t = np.arange(0, 60 * NS, 0.002 * NS)
+    clk = trapezoid(t, [(-1 * NS, 2 * NS), (5 * NS, 55 * NS)], VDD)
+    vp = ramp_wave(t, 10 * NS)
+    d = {"time": t, "clk": clk, "vcmi": np.full_like(t, VCM), "ips": VCM + vp, "ins": VCM - vp}
+    d["ta"] = VCM + plate_fn(t, vp, "P")
+    d["tb"] = VCM + plate_fn(t, -vp, "N")
+    return d
+
+
+def flat_table(tp=0.3, tn=0.2):
+    out = {}
+    for i in range(9):
+        out.update({f"TRACK_UP{i}": TAB_U[i], f"TRACK_TP{i}": tp, f"TRACK_UN{i}": TAB_U[i], f"TRACK_TN{i}": tn})
+    return out
+
+
+def test_ramp_terms_of_the_model_own_tracker_are_zero_and_an_added_law_is_read():
+    table = flat_table()
+
+    def own(t, src, side, extra=False):
+        lv = [table[f"TRACK_U{side}{i}"] for i in range(9)]
+        tau = [table[f"TRACK_T{side}{i}"] * NS for i in range(9)]
+        tg, vg, vc = gmod.model_track(t, src, lv, tau, 0.01)
+        p = np.interp(t, tg, vc)
+        if extra:
+            s = np.gradient(src, t)
+            p = p - 5e-12 * s - even_q(src) * s * s       # 5 ps more lag and a known even term
+        return p
+    d = ramp_record(own, table)
+    terms = gmod.ramp_terms(d, VDD, table)
+    for side in ("P", "N"):
+        assert np.max(np.abs(terms[side][:, 1])) < 0.2e-12          # dL: the model's own tracker leaves nothing
+        assert np.max(np.abs(terms[side][:, 2])) < 0.01e-18
+        assert terms[side][4, 3] == pytest.approx(table[f"TRACK_T{side}4"] * NS + 5e-12, rel=0.01)
+    d = ramp_record(lambda t, s, side: own(t, s, side, extra=True), table)
+    terms = gmod.ramp_terms(d, VDD, table)
+    for side in ("P", "N"):
+        assert terms[side][:, 1] == pytest.approx(np.full(9, 5e-12), abs=0.2e-12)
+        assert terms[side][:, 2] == pytest.approx([even_q(u) for u in terms[side][:, 0]], abs=0.02e-18)
+    p = gmod.ramp_table(terms)
+    assert p["TRACK_RAMP"] == 1 and p["TRACK_LP3"] == pytest.approx(0.005, abs=0.0002)
+    assert p["TRACK_QN0"] == pytest.approx(even_q(-0.25) * 1e18, abs=0.02)
+
+
+def test_ramp_terms_without_a_long_track_fail():
+    d = ramp_record(lambda t, s, side: s, flat_table())
+    d["clk"] = trapezoid(d["time"], [(5 * NS, 25 * NS)], VDD)
+    with pytest.raises(gmod.ModelError, match="no track"):
+        gmod.ramp_terms(d, VDD, flat_table())
+
+
+def test_ramp_table_refuses_a_garbled_input():
+    rows = np.column_stack([TAB_U, np.zeros(9), np.zeros(9), np.full(9, 0.3e-9)])
+    with pytest.raises(gmod.ModelError):
+        gmod.ramp_table({"P": rows})
+    bad = rows.copy()
+    bad[2, 1] = float("nan")
+    with pytest.raises(gmod.ModelError):
+        gmod.ramp_table({"P": rows, "N": bad})
+    with pytest.raises(gmod.ModelError):
+        gmod.ramp_table({"P": rows, "N": rows[::-1]})
+
+
+def model_sine_samples(tmp_path, params, amp=0.02, n=32):
+    out = gmod.run_model(str(tmp_path), params, {"MODE": "sine", "OUT": "s.txt", "FIN_MHZ": 23.4375, "AMP_V": amp,
+                                                 "VCMI_V": 0.8, "T_READ_NS": 8.0, "N_WARM": 4, "N_SAMP": n}, "s")
+    x = np.array([float(ln.split()[1]) for ln in open(out)])
+    tc = np.array([10 * NS + 20 * NS * (k + 4) for k in range(n)])
+    return x, tc
+
+
+@needs_icarus
+def test_model_tracker_trails_a_sine_as_model_track_says(tmp_path):
+    # a flat 0.3 ns table: the model's samples trail the sine by 0.3 ns and the 5 ps that model_track replicates
+    p = dict(table_params(tp=[0.3] * 9, tn=[0.3] * 9), GAIN=1.0, TAU_NS=0.05)
+    x, tc = model_sine_samples(tmp_path, p)
+    w = 2 * math.pi * 23.4375e6
+    delay = gmod.sample_delay(x, tc, 23.4375e6)
+    t = np.arange(0, tc[-1] + NS, 0.002 * NS)
+    tg, vg, vc = gmod.model_track(t, 0.01 * np.sin(w * t), TAB_U, [0.3 * NS] * 9, 0.01)
+    replica = gmod.sample_delay(2 * np.interp(tc, tg, vc), tc, 23.4375e6)
+    assert delay == pytest.approx(replica, abs=0.5e-12)
+    assert delay == pytest.approx(-math.atan(w * 0.3 * NS) / w - 5e-12, abs=1e-12)
+
+
+@needs_icarus
+def test_model_ramp_correction_as_its_equation(tmp_path):
+    p = dict(table_params(tp=[0.3] * 9, tn=[0.3] * 9), GAIN=1.0, TAU_NS=0.05)
+    x0, tc = model_sine_samples(tmp_path, p)
+    q = 40.0        # ns^2/V, INP's side only, so that the sides do not cancel
+    lag = 0.05      # ns, both sides
+    r = dict(p, TRACK_RAMP=1, **{f"TRACK_RU{i}": TAB_U[i] for i in range(9)},
+             **{f"TRACK_{k}{i}": 0.0 for k in ("LP", "QP", "LN", "QN") for i in range(9)})
+    r.update({f"TRACK_QP{i}": q for i in range(9)})
+    x1, _ = model_sine_samples(tmp_path, r)
+    w = 2 * math.pi * 23.4375e6
+    sp = 0.01 * w * np.cos(w * (tc - 0.015 * NS)) * 1e-9           # the INP source's slope at the fall, V/ns
+    assert x1 - x0 == pytest.approx(-q * sp * sp, rel=0.02, abs=2e-7)
+    r.update({f"TRACK_QP{i}": 0.0 for i in range(9)})
+    r.update({f"TRACK_L{s}{i}": lag for s in "PN" for i in range(9)})
+    x2, _ = model_sine_samples(tmp_path, r)
+    shift = gmod.sample_delay(x2, tc, 23.4375e6) - gmod.sample_delay(x0, tc, 23.4375e6)
+    assert shift == pytest.approx(-lag * NS, abs=1e-12)              # more lag: the samples trail more
+
+
+@needs_icarus
+@pytest.mark.parametrize("bad", ["descending", "missing"])
+def test_model_refuses_a_garbled_ramp_table(tmp_path, bad):
+    r = dict(table_params(), TRACK_RAMP=1, **{f"TRACK_RU{i}": TAB_U[i] for i in range(9)},
+             **{f"TRACK_{k}{i}": 0.0 for k in ("LP", "QP", "LN", "QN") for i in range(9)})
+    if bad == "descending":
+        r["TRACK_RU2"], r["TRACK_RU3"] = r["TRACK_RU3"], r["TRACK_RU2"]
+    else:
+        del r["TRACK_QN5"]
+    with pytest.raises(gmod.ModelError):
+        model_step(tmp_path, r)
