@@ -15,6 +15,7 @@ Per hold (CLK falls: the end of track; the hold follows):
 |---|---|---|---|
 | sampled input | x = vcp - vcn at CLK's fall, + vstep | TRACK_TAU_NS, TRACK_K1 ... TRACK_K4 | model_dc: each side's top plate (TA, TB) after a 5 mV step in a track, at nine levels |
 | tracking | d(vc)/dt = (v - vc)/tau_side(v - VCMI); tau_side a table of nine (level, lag) points a side, linear between them and held at its ends (TRACK_PWL = 1, TRACK_UP/TP/UN/TN 0-8); the quartic tau(u) = TRACK_TAU*(1 + TRACK_K1 u + ... + TRACK_K4 u^4) stays as figures and as TRACK_PWL = 0 | as above | model_dc: each side's lag (first moment of the plate's response to the 5 mV step, from the source's ramp) at each level, as measured; the quartic by least squares over the 18 tail time constants |
+| ramp correction | each sampled plate vc - dL_side(u)*s - dQ_side(u)*s^2, s the input's slope at CLK's fall (V/ns); dL, dQ tables of nine levels a side, linear between them (TRACK_RAMP = 1, TRACK_RU0-8, TRACK_LP/QP/LN/QN0-8) | as above | model_dc's last track: each source ramps up and down over +-0.27 V a side at 0.0368 V/ns (the full-scale sine's steepest slope near Nyquist); each plate's error = L*s + Q*s^2 at each level, less the same split of the model's own tracker (10 ps grid, lag table) on the same ramps |
 | final value | vf = GAIN*(x + VOS) + K2*x^2 + K3*x^3 | GAIN, VOS_MV, K2, K3 | model_dc: held OUTP-OUTN 25 ns into a 30 ns hold, nine levels, cubic least squares |
 | hold start | T_HOLD_NS after CLK's fall, vod = V_TRACK + KICK*x | T_HOLD_NS, V_TRACK, KICK | model_step: CLK fall to P2 rise; OUTP-OUTN 1 ns before CLK falls; the start that the fitted exponentials reach back to at P2's rise |
 | settling | vod = y - s; dy/dt = (vf - y)/TAU (limited to SLEW), y(0) = v0 + s(0); s = SLOW_FRAC*(vf - v0)*exp(-t/TAU2) | TAU_NS, SLEW_V_PER_NS, TAU2_NS, SLOW_FRAC | model_step: error 4.5-7.5 ns after P2 rises (slow part), then the error less the slow part from 10 % down (main pole); fastest slope in the first 3 ns |
@@ -170,6 +171,76 @@ so the model is not compared with the circuit at these corners.
 | track lag over the levels (ns) | 0.190-0.349 | 0.118-0.193 | 0.183-0.209 |
 | sfdr_dbc, 64 samples: lag table (quartic on the same parameters) | 60.48 (59.45) | 62.19 (64.61) | 57.47 (57.50) |
 | settle_match_pct | 0.00075 | 0.000028 | 0.000042 |
+
+## What the first-order tracking leaves out near Nyquist at ss_cold
+
+The table of lags left the model 1.8 dB above the transistors at ss_cold. Three candidates were looked for on
+the transistors, in a scratch copy of benches/nyquist.sp that also saves the sources, the plates TA and TB, the
+bottom plates AIN and AIP, the mux nodes and the sampler's clocks (same stimulus, `signoff sim ... --corner
+ss_cold`, extracted core; it gave the same 54.68 dBc as build/m2_nyq). Harmonics of the 32 samples, in mV of a
+0.5 V fundamental (phase from the fundamental's):
+
+| quantity (ss_cold, 32 samples) | H3 | H5 | H7 | H9 |
+|---|---|---|---|---|
+| held samples, through the inverse of the DC fit's cubic | 0.317 | 0.921 | 0.526 | 0.124 |
+| TA - TB at CLK's fall (before the sampling edge) | 0.366 | 0.908 | 0.540 | 0.139 |
+| TA - TB 0.4 ns after CLK's fall | 0.367 | 0.908 | 0.540 | 0.138 |
+| the lag-table tracker (offline replica of the model) at CLK's fall | 0.437 | 0.748 | 0.411 | 0.085 |
+
+- (a) a signal-dependent sampling instant, and (c) the held charge injection's level dependence: ruled out. The
+  HD5 and HD7 of the held samples are already on the plates before P1E falls (0.908 against 0.921 mV of H5);
+  the bottom plate switch opens at VCMI, and the top plate switch (P1 falls 245 ps after P1E) only moves
+  charge that stays on the floating bottom plates. The DC fit leaves 26 uV (no static fifth-order term of the
+  size of the missing 0.15 mV), and with the pins at rest the plates come within 25 uV of them 6 ns into a
+  track that started from the previous level's held output, and within 2 uV at 8 ns (model_dc, ss_cold).
+- (b) the path's dynamics beyond its small-signal first moment: it is this, as a large-signal effect. A second
+  moment from the same 5 mV steps (their b2, -0.015 to +0.008 ns^2) moves H5 by under 0.01 mV; the steps show no
+  slow tail (at +0.13 V the error falls with one time constant, about 0.47 ns, to 0.004 % of the step 4.4 ns
+  after it). On the sine, and on a full-scale ramp in a long
+  track (next paragraph), the plate departs from the lag-table tracker by up to 0.9 mV for a few ns after the
+  level crosses 50-100 mV above VCMI and the departure depends on the direction of travel. By hand, that is where
+  the sampling and mux NMOS come to their threshold (VGS about 0.8 V with the body effect at 1.62 V, -40 C); no
+  device was probed.
+
+Attempts (ss_cold; transistors from the probe run above, the model on the 32 samples as before; dBc):
+
+| run | SFDR (spur) | HD3 | HD5 | HD7 | HD9 | against the transistors | kept |
+|---|---|---|---|---|---|---|---|
+| transistors | 54.68 (HD5) | 62.2 | 54.7 | 59.5 | 72.1 | - | - |
+| model, table of lags (before) | 56.50 (HD5) | 60.6 | 56.5 | 61.7 | 75.3 | +1.82 dB | replaced |
+| offline: the step's second moment added (-b2*v'') | H5 0.741 mV at the plates (0.748 before) | | | | | no change | no |
+| offline: the ramps' lag L as the table | H5 0.745, H3 0.636 mV at the plates | | | | | worse | no |
+| offline: the ramps' even term added, less the tracker's own tau*tau'*s^2 by hand | H5 1.141 mV at the plates | | | | | overshoots | no |
+| model with the ramp correction (kept) | 55.37 (HD5) | 60.5 | 55.4 | 60.2 | 71.4 | +0.69 dB | yes |
+
+The kept form: the model's own tracker is run (in scripts/guash_model.py, model_track, a replica of the
+model's 10 ps grid as its bench drives it) on the same ramps as the transistors, and only the difference of
+the two splits goes into the model: dL (-9.4 to -1.2 ps at ss_cold) and dQ (-0.47 to +0.21 ns^2/V).
+Offline, the even term with other powers of the slope (|s|^0 to |s|^4 scaled at the ramp's slope) fits the
+transistor plates no better than s^2 (rms of the differential plate error 0.094 mV with s^2, 0.301 mV without the
+correction, 0.097-0.169 mV with the other powers).
+
+Runs: `taskset -c 7 signoff sim signoff/guash.toml model --corner ss_cold --out build/m3_model` and `--corner tt
+--out build/m3_model_tt` (extracted core, schematic sampler, clock generator and self-test, this tree after `make
+netlists rtl layout`); the model on 32 samples with `python3 scripts/guash_model.py sine
+build/m3_model/spec/model/ss_cold/model_params.txt 0.7614104 32` (tt: 0.8460195, the records' VCMI means);
+transistors at tt from build/m2_nyq_tt (the circuit is unchanged since that run).
+
+| figure | ss_cold | tt |
+|---|---|---|
+| ramp lag over the levels (ns, transistors) | 0.121-0.443 | 0.135-0.250 |
+| largest dL (ps); dQ range (ns^2/V) | 9.4; -0.47 to +0.21 | 3.8; -0.066 to -0.017 |
+| sfdr_dbc, model bench (64 samples at 24.22 MHz; row sfdr, at least 50) | 55.02 | 65.31 |
+| settle_match_pct (row model_match, at most 0.1) | 0.0048 | 0.000035 |
+| SFDR on 32 samples: transistors / model, lag table / model, ramp correction | 54.68 / 56.50 / 55.37 | 65.35 / 65.55 / 65.50 |
+| HD5 on 32 samples: transistors / model, ramp correction | 54.7 / 55.4 | 78.6 / 83.1 |
+
+At tt the model reads 0.15 dB above the transistors (HD3 its worst spur on both). At ss_cold it reads 0.69 dB
+above: closer than 1.82 dB, within 3 dB, but not within 0.5 dB. The residue is the plates' HD5 (0.852 mV with the
+correction against 0.908 mV on the transistors at CLK's fall, 6 %) and the sampling event's own 0.013 mV of H5
+(held against plates); a correction measured on one ramp at one slope stands in for a memory that depends on
+the path (the sine's tracks start at the previous held sample and cross the levels at other slopes).
+The model bench's other figures did not move (GAIN, K3, settling and settle_match_pct as in the runs above).
 
 ## Against the self-test's reworked sampler (main at ef95059)
 
