@@ -212,10 +212,20 @@ Attempts (ss_cold; transistors from the probe run above, the model on the 32 sam
 | offline: the ramps' lag L as the table | H5 0.745, H3 0.636 mV at the plates | | | | | worse | no |
 | offline: the ramps' even term added, less the tracker's own tau*tau'*s^2 by hand | H5 1.141 mV at the plates | | | | | overshoots | no |
 | model with the ramp correction (kept) | 55.37 (HD5) | 60.5 | 55.4 | 60.2 | 71.4 | +0.69 dB | yes |
+| model, ramp tables from ramps at half the slope (0.0184 V/ns) | 54.99 (HD5) | 60.5 | 55.0 | 59.5 | 70.3 | +0.31 dB | no |
+| model, the mean of the two slopes' tables | 55.18 (HD5) | 60.5 | 55.2 | 59.8 | 70.9 | +0.50 dB | no |
+| offline: the tables interpolated in the slope between the two ramps | H5 0.864 mV at the plates | | | | | +0.01 mV | no |
 
 The kept form: the model's own tracker is run (in scripts/guash_model.py, model_track, a replica of the
 model's 10 ps grid as its bench drives it) on the same ramps as the transistors, and only the difference of
 the two splits goes into the model: dL (-9.4 to -1.2 ps at ss_cold) and dQ (-0.47 to +0.21 ns^2/V).
+The half-slope rows used a scratch copy of model_dc.sp with the ramps at half the slope (30 ns each, `signoff sim`
+at ss_cold, build/m3/half_ss), their tables put into the kept run's parameter file by hand. At all levels but
++0.125 V and the ramps' ends (+-0.25 V) the two slopes give the same dL within 0.4 ps and the same dQ within
+0.08 ns^2/V: on a ramp the even term does go as s^2. Reading the tables at the slope that the sine has at each
+level (interpolated between the two ramps) moves H5 by only 0.01 mV, so the half-slope tables' closer reading
+is not a better measurement of the slope law; picking them for it would fit the model to the nyquist result. Not
+kept; model_dc keeps the one ramp at the full-scale sine's slope.
 Offline, the even term with other powers of the slope (|s|^0 to |s|^4 scaled at the ramp's slope) fits the
 transistor plates no better than s^2 (rms of the differential plate error 0.094 mV with s^2, 0.301 mV without the
 correction, 0.097-0.169 mV with the other powers).
