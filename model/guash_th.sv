@@ -37,10 +37,10 @@
 // linear between them and held at their ends. The model bench measures them on a full-scale up and down ramp
 // of each source in a long track at the full-scale sine's steepest slope near Nyquist: the transistors' error
 // source - plate = L*s + Q*s^2 at each level, less the same split of this tracker's own error on the same ramps
-// (scripts/guash_model.py ramp_terms). The lag table comes from 5 mV steps at rest; crossing the levels where
-// the sampling switch's NMOS turns off (50-100 mV above VCMI at ss_cold) on a large signal leaves the plate a
-// memory of a few ns that the small steps do not show (doc/notes_model.md). s is the input's change over the
-// last grid step in track; with inputs at rest at clk's fall (the step bench) the correction is 0.
+// (scripts/guash_model.py ramp_terms). The lag table comes from 5 mV steps at rest; on a large signal, crossing
+// the levels 50-100 mV above VCMI (ss_cold; where, by hand, the sampling and mux NMOS reach their threshold)
+// leaves the plate a memory of a few ns that the small steps do not show (doc/notes_model.md). s is the input's
+// change over the last grid step in track; with inputs at rest at clk's fall (the step bench) the correction is 0.
 // The even part of tau gives the differential HD3 (first order: HD3/fundamental = TRACK_TAU*w*|K2|*a^2/4 for a
 // side's peak a) and, with sharper shapes, HD5 and above; the odd part cancels between the sides.
 // The defaults are the tt figures of the model bench, rounded (signoff sim signoff/guash.toml model --corner tt,
@@ -80,11 +80,16 @@ module guash_th #(
   // the ramp correction (TRACK_RAMP = 1): what the tracker above leaves out on a full-scale ramp, per side, at the
   // levels TRACK_RU0..8 about VCMI (V, ascending): a lag dL (ns) and an even term dQ (ns^2/V); the defaults are 0
   parameter integer TRACK_RAMP  = 0,    // 1: the sampled plates carry the ramp correction
-  parameter real TRACK_RU0 = -0.25, TRACK_RU1 = -0.1875, TRACK_RU2 = -0.125, TRACK_RU3 = -0.0625, TRACK_RU4 = 0, TRACK_RU5 = 0.0625, TRACK_RU6 = 0.125, TRACK_RU7 = 0.1875, TRACK_RU8 = 0.25,
-  parameter real TRACK_LP0 = 0.0, TRACK_LP1 = 0.0, TRACK_LP2 = 0.0, TRACK_LP3 = 0.0, TRACK_LP4 = 0.0, TRACK_LP5 = 0.0, TRACK_LP6 = 0.0, TRACK_LP7 = 0.0, TRACK_LP8 = 0.0,
-  parameter real TRACK_QP0 = 0.0, TRACK_QP1 = 0.0, TRACK_QP2 = 0.0, TRACK_QP3 = 0.0, TRACK_QP4 = 0.0, TRACK_QP5 = 0.0, TRACK_QP6 = 0.0, TRACK_QP7 = 0.0, TRACK_QP8 = 0.0,
-  parameter real TRACK_LN0 = 0.0, TRACK_LN1 = 0.0, TRACK_LN2 = 0.0, TRACK_LN3 = 0.0, TRACK_LN4 = 0.0, TRACK_LN5 = 0.0, TRACK_LN6 = 0.0, TRACK_LN7 = 0.0, TRACK_LN8 = 0.0,
-  parameter real TRACK_QN0 = 0.0, TRACK_QN1 = 0.0, TRACK_QN2 = 0.0, TRACK_QN3 = 0.0, TRACK_QN4 = 0.0, TRACK_QN5 = 0.0, TRACK_QN6 = 0.0, TRACK_QN7 = 0.0, TRACK_QN8 = 0.0,
+  parameter real TRACK_RU0 = -0.25, TRACK_RU1 = -0.1875, TRACK_RU2 = -0.125, TRACK_RU3 = -0.0625, TRACK_RU4 = 0,
+  parameter real TRACK_RU5 = 0.0625, TRACK_RU6 = 0.125, TRACK_RU7 = 0.1875, TRACK_RU8 = 0.25,
+  parameter real TRACK_LP0 = 0.0, TRACK_LP1 = 0.0, TRACK_LP2 = 0.0, TRACK_LP3 = 0.0, TRACK_LP4 = 0.0,
+  parameter real TRACK_LP5 = 0.0, TRACK_LP6 = 0.0, TRACK_LP7 = 0.0, TRACK_LP8 = 0.0,
+  parameter real TRACK_QP0 = 0.0, TRACK_QP1 = 0.0, TRACK_QP2 = 0.0, TRACK_QP3 = 0.0, TRACK_QP4 = 0.0,
+  parameter real TRACK_QP5 = 0.0, TRACK_QP6 = 0.0, TRACK_QP7 = 0.0, TRACK_QP8 = 0.0,
+  parameter real TRACK_LN0 = 0.0, TRACK_LN1 = 0.0, TRACK_LN2 = 0.0, TRACK_LN3 = 0.0, TRACK_LN4 = 0.0,
+  parameter real TRACK_LN5 = 0.0, TRACK_LN6 = 0.0, TRACK_LN7 = 0.0, TRACK_LN8 = 0.0,
+  parameter real TRACK_QN0 = 0.0, TRACK_QN1 = 0.0, TRACK_QN2 = 0.0, TRACK_QN3 = 0.0, TRACK_QN4 = 0.0,
+  parameter real TRACK_QN5 = 0.0, TRACK_QN6 = 0.0, TRACK_QN7 = 0.0, TRACK_QN8 = 0.0,
   parameter real TSTEP_NS      = 0.01    // output update grid, ns
 ) (
   input  logic clk,          // high = track (P1), low = hold (P2); samples at clk's fall
@@ -187,15 +192,33 @@ module guash_th #(
     tab_u[1][6] = TRACK_UN6; tab_t[1][6] = TRACK_TN6;
     tab_u[1][7] = TRACK_UN7; tab_t[1][7] = TRACK_TN7;
     tab_u[1][8] = TRACK_UN8; tab_t[1][8] = TRACK_TN8;
-    ramp_u[0] = TRACK_RU0; ramp_l[0][0] = TRACK_LP0; ramp_q[0][0] = TRACK_QP0; ramp_l[1][0] = TRACK_LN0; ramp_q[1][0] = TRACK_QN0;
-    ramp_u[1] = TRACK_RU1; ramp_l[0][1] = TRACK_LP1; ramp_q[0][1] = TRACK_QP1; ramp_l[1][1] = TRACK_LN1; ramp_q[1][1] = TRACK_QN1;
-    ramp_u[2] = TRACK_RU2; ramp_l[0][2] = TRACK_LP2; ramp_q[0][2] = TRACK_QP2; ramp_l[1][2] = TRACK_LN2; ramp_q[1][2] = TRACK_QN2;
-    ramp_u[3] = TRACK_RU3; ramp_l[0][3] = TRACK_LP3; ramp_q[0][3] = TRACK_QP3; ramp_l[1][3] = TRACK_LN3; ramp_q[1][3] = TRACK_QN3;
-    ramp_u[4] = TRACK_RU4; ramp_l[0][4] = TRACK_LP4; ramp_q[0][4] = TRACK_QP4; ramp_l[1][4] = TRACK_LN4; ramp_q[1][4] = TRACK_QN4;
-    ramp_u[5] = TRACK_RU5; ramp_l[0][5] = TRACK_LP5; ramp_q[0][5] = TRACK_QP5; ramp_l[1][5] = TRACK_LN5; ramp_q[1][5] = TRACK_QN5;
-    ramp_u[6] = TRACK_RU6; ramp_l[0][6] = TRACK_LP6; ramp_q[0][6] = TRACK_QP6; ramp_l[1][6] = TRACK_LN6; ramp_q[1][6] = TRACK_QN6;
-    ramp_u[7] = TRACK_RU7; ramp_l[0][7] = TRACK_LP7; ramp_q[0][7] = TRACK_QP7; ramp_l[1][7] = TRACK_LN7; ramp_q[1][7] = TRACK_QN7;
-    ramp_u[8] = TRACK_RU8; ramp_l[0][8] = TRACK_LP8; ramp_q[0][8] = TRACK_QP8; ramp_l[1][8] = TRACK_LN8; ramp_q[1][8] = TRACK_QN8;
+    ramp_u[0] = TRACK_RU0;
+    ramp_l[0][0] = TRACK_LP0; ramp_q[0][0] = TRACK_QP0;
+    ramp_l[1][0] = TRACK_LN0; ramp_q[1][0] = TRACK_QN0;
+    ramp_u[1] = TRACK_RU1;
+    ramp_l[0][1] = TRACK_LP1; ramp_q[0][1] = TRACK_QP1;
+    ramp_l[1][1] = TRACK_LN1; ramp_q[1][1] = TRACK_QN1;
+    ramp_u[2] = TRACK_RU2;
+    ramp_l[0][2] = TRACK_LP2; ramp_q[0][2] = TRACK_QP2;
+    ramp_l[1][2] = TRACK_LN2; ramp_q[1][2] = TRACK_QN2;
+    ramp_u[3] = TRACK_RU3;
+    ramp_l[0][3] = TRACK_LP3; ramp_q[0][3] = TRACK_QP3;
+    ramp_l[1][3] = TRACK_LN3; ramp_q[1][3] = TRACK_QN3;
+    ramp_u[4] = TRACK_RU4;
+    ramp_l[0][4] = TRACK_LP4; ramp_q[0][4] = TRACK_QP4;
+    ramp_l[1][4] = TRACK_LN4; ramp_q[1][4] = TRACK_QN4;
+    ramp_u[5] = TRACK_RU5;
+    ramp_l[0][5] = TRACK_LP5; ramp_q[0][5] = TRACK_QP5;
+    ramp_l[1][5] = TRACK_LN5; ramp_q[1][5] = TRACK_QN5;
+    ramp_u[6] = TRACK_RU6;
+    ramp_l[0][6] = TRACK_LP6; ramp_q[0][6] = TRACK_QP6;
+    ramp_l[1][6] = TRACK_LN6; ramp_q[1][6] = TRACK_QN6;
+    ramp_u[7] = TRACK_RU7;
+    ramp_l[0][7] = TRACK_LP7; ramp_q[0][7] = TRACK_QP7;
+    ramp_l[1][7] = TRACK_LN7; ramp_q[1][7] = TRACK_QN7;
+    ramp_u[8] = TRACK_RU8;
+    ramp_l[0][8] = TRACK_LP8; ramp_q[0][8] = TRACK_QP8;
+    ramp_l[1][8] = TRACK_LN8; ramp_q[1][8] = TRACK_QN8;
     if (TRACK_RAMP != 0)
       for (i = 1; i < NTAB; i = i + 1)
         if (!(ramp_u[i] > ramp_u[i-1]))
