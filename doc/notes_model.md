@@ -234,7 +234,8 @@ Runs: `taskset -c 7 signoff sim signoff/guash.toml model --corner ss_cold --out 
 --out build/m3_model_tt` (extracted core, schematic sampler, clock generator and self-test, this tree after `make
 netlists rtl layout`); the model on 32 samples with `python3 scripts/guash_model.py sine
 build/m3_model/spec/model/ss_cold/model_params.txt 0.7614104 32` (tt: 0.8460195, the records' VCMI means);
-transistors at tt from build/m2_nyq_tt (the circuit is unchanged since that run).
+transistors at tt rerun fresh (`signoff sim signoff/guash.toml nyquist --corner tt --out build/m3_nyq_tt`: 65.35
+dBc, the same as build/m2_nyq_tt to the printed digits).
 
 | figure | ss_cold | tt |
 |---|---|---|
@@ -251,6 +252,16 @@ correction against 0.908 mV on the transistors at CLK's fall, 6 %) and the sampl
 (held against plates); a correction measured on one ramp at one slope stands in for a memory that depends on
 the path (the sine's tracks start at the previous held sample and cross the levels at other slopes).
 The model bench's other figures did not move (GAIN, K3, settling and settle_match_pct as in the runs above).
+
+The other corners with the ramp correction (`signoff sim signoff/guash.toml model --corner ff_hot,ff_cold,ss_hot
+-j 1 --out build/m3_model_rest`), model only, no transistor nyquist run there:
+
+| figure | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|
+| ramp lag over the levels (ns, transistors) | 0.186-0.349 | 0.122-0.189 | 0.183-0.206 |
+| largest dL (ps); dQ range (ns^2/V) | 5.6; -0.122 to -0.014 | 3.2; -0.062 to -0.011 | 2.2; -0.055 to +0.012 |
+| sfdr_dbc, 64 samples: ramp correction (lag table alone, earlier run) | 60.44 (60.48) | 62.08 (62.19) | 57.49 (57.47) |
+| settle_match_pct | 0.00075 | 0.000028 | 0.000042 |
 
 ## Against the self-test's reworked sampler (main at ef95059)
 
