@@ -247,3 +247,14 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    sampling n 20 -> 70 um and the mux's input-path p 160 -> 480 um: 54.7 dBc. A 60 um n alone left HD5 at 51.1
    dBc; a 120 um sampling p broke the clock generator's power and timing budgets for no gain.
 
+43. **The model still read 1.8 dB above the transistors near Nyquist at ss_cold** with the lag table (56.5 against
+   54.7 dBc, HD5). Cause: the lags come from 5 mV steps at rest; on a large signal, crossing the levels 50-100 mV
+   above VCMI leaves the plate a memory of a few ns (up to 0.9 mV, depending on the direction of travel) that the
+   small steps do not show; the sampling instant and the hold's charge were ruled out (the missing HD5 and HD7
+   are on the plates before P1E falls). Fix: a ramp correction in the model (per side and level, a lag dL and an
+   even term dQ in the input's slope), measured by model_dc on full-scale up and down ramps at the sine's
+   steepest slope, less the model's own tracker on the same ramps: 0.69 dB above at ss_cold, 0.15 dB at tt
+   (doc/notes_model.md); the rest stays pending (model_nyquist_margin).
+44. **The model's tracker replica in the fit script ran 10 ps off the model on a sine.** Cause: the model bench
+   updates its sine on the model's own 10 ps grid, so the model reads the input one step late. Fix: the replica
+   takes the input of the step before; a test holds the model's delay against the replica within 0.5 ps.
