@@ -247,8 +247,9 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - ``make nyquist`` (ss_cold, extracted core): SFDR 44.6 dBc (HD3) before, 54.7 dBc (HD5) after; 66.5 and 65.4 dBc
        at tt. The model bench at ss_cold: track time constant 0.197-0.460 ns over the swing (0.233-0.622 ns before),
        against the 0.3 ns budget, unmet after three attempts (pending track_tau_budget); the model's SFDR near Nyquist
-       56.5 dBc against the transistors' 54.7 at ss_cold (1.8 dB above, within the 3 dB the review allows) and 65.6
-       against 65.4 dBc at tt, with the measured tracking lags as the model's table (doc/notes_model.md).
+       55.4 dBc against the transistors' 54.7 at ss_cold (0.69 dB above, within the 3 dB the review allows) and 65.5
+       against 65.4 dBc at tt, with the measured tracking lags as the model's table and a ramp correction measured
+       on full-scale ramps (56.5 and 65.6 dBc with the lags alone; doc/notes_model.md).
        Every row still met in tran at the five corners (settling at ss_cold 0.064 %, hold CM -27.0 mV at ff_hot,
        power 0.873 mW at tt; runs in doc/notes_track.md).
    * - N2

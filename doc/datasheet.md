@@ -156,11 +156,14 @@ the same bench before it, doc/notes_model.md):
 | sfdr_dbc, 64 samples at 24.2 MHz (stretch row sfdr at ss_cold) | 65.4 | 56.2 | 60.5 | 62.2 | 57.5 |
 
 The tracking term is a table per side: the sampling plate's measured lag behind the input (the first moment of
-its step response) at nine levels over +-0.25 V, interpolated linearly; at ss_cold it runs 0.12-0.46 ns.
+its step response) at nine levels over +-0.25 V, interpolated linearly; at ss_cold it runs 0.12-0.46 ns. A ramp
+correction adds what the lag leaves out on a large signal (a lag and an even term in the input's slope, per side
+and level, measured on full-scale ramps at the sine's steepest slope near Nyquist).
 
 The model against the transistors near Nyquist (`make nyquist`, whole circuit, extracted core, 1.0 Vpp at
-23.4375 MHz, 32 held samples): SFDR 54.7 dBc at ss_cold (HD5) and 65.4 dBc at tt on the transistors, 56.5 and
-65.6 dBc on the model: within 1.8 dB and 0.2 dB, the model slightly above (pending model_nyquist_margin). Before
+23.4375 MHz, 32 held samples): SFDR 54.7 dBc at ss_cold (HD5) and 65.4 dBc at tt on the transistors, 55.4 and
+65.5 dBc on the model with the ramp correction: 0.69 dB and 0.15 dB above (pending model_nyquist_margin; the
+model bench runs of doc/notes_model.md, at commit 4f073f1's model; without the correction 56.5 and 65.6 dBc). Before
 the sampler's resize the circuit read 44.6 dBc at ss_cold (HD3, the tracking of the input switches).
 
 ## Self-test
