@@ -153,7 +153,8 @@ the same bench before it, doc/notes_model.md):
 | TAU (main pole), ns | 0.374 | 0.608 | 0.516 | 0.454 | 0.399 |
 | SLEW, V/ns | 3.22 | 1.21 | 1.56 | 6.18 | 3.62 |
 | settle_match_pct (row model_match, at most 0.1) | 0.00004 | 0.0048 | 0.0008 | 0.00003 | 0.00004 |
-| sfdr_dbc, 64 samples at 24.2 MHz (stretch row sfdr at ss_cold) | 65.4 | 56.2 | 60.5 | 62.2 | 57.5 |
+| sfdr_dbc, 64 samples at 24.2 MHz (stretch row sfdr at ss_cold), lag table | 65.4 | 56.2 | 60.5 | 62.2 | 57.5 |
+| the same with the ramp correction (model bench at 4f073f1, doc/notes_model.md) | 65.3 | 55.0 | 60.4 | 62.1 | 57.5 |
 
 The tracking term is a table per side: the sampling plate's measured lag behind the input (the first moment of
 its step response) at nine levels over +-0.25 V, interpolated linearly; at ss_cold it runs 0.12-0.46 ns. A ramp
