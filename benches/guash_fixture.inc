@@ -13,10 +13,12 @@
 * +-26 mV of VCMI at every corner and crossing, the half offset and three latch sigmas. Size window: the held
 * step's nominal value is 2*Ct*VDD/Cs = 0.2246 VDD; its edges are a*fszl*VDD and a*fszh*VDD with a the
 * self-test's sampling divider (0.88 at tt, 6 x 6 um caps: the edges the latches saw at the slow, typical and
-* fast corners lay within +-3 % of their mean, selftest bench), set for 84 % and 112 % of that nominal: a good
+* fast corners lay within +-3 % of their mean, selftest bench), set for 84 % and 112 % of that nominal (the mean
+* of the edges the latches saw over the five corners; 0.212 and 0.277 before the sampling capacitors' dummy
+* switches, which lowered the edges by 1.4 and 2.3 points, doc/notes_selftest_o2.md): a good
 * part holds 89-95 % of it (finite gain and the summing nodes' parasitics), a half-dead amplifier (closed-loop
 * gain 0.78) about 73 %.
-.param fvcmi=0.47 fthl=0.35 fthh=0.87 fcml=0.41 fcmh=0.53 fszl=0.212 fszh=0.277
+.param fvcmi=0.47 fthl=0.35 fthh=0.87 fcml=0.41 fcmh=0.53 fszl=0.215 fszh=0.283
 ECM  vcm_s 0 vdd 0 {fvcmi}
 RCM  vcm_s vcmi 50
 ETHL thl_s 0 vdd 0 {fthl}

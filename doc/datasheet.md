@@ -47,7 +47,7 @@ loop brings it back, and raises PASS or FAIL, then DONE.
 | TEST | in | low: normal operation, sequencer in reset; rising: start the self-test; must start low at power-up |
 | VTHL, VTHH | in | self-test window for VCTRL: 0.35 VDD, 0.87 VDD |
 | VCML, VCMH | in | self-test window for the held output common mode: 0.41 VDD, 0.53 VDD (VCMI -+ 0.06 VDD) |
-| VSZL, VSZH | in | self-test size window references: 0.212 VDD, 0.277 VDD (edges at 84 % and 112 % of the nominal step) |
+| VSZL, VSZH | in | self-test size window references: 0.215 VDD, 0.283 VDD (edges at 84 % and 112 % of the nominal step) |
 | OUTP, OUTN | out | held output; OUTP - OUTN = +(INP - INN) sampled; load 300 fF a side |
 | PASS, FAIL, DONE | out | self-test flags, held until TEST falls; 20 fF |
 
@@ -227,11 +227,13 @@ Each is on the pending list (`signoff/pending`) with its run.
   circuit meets 1.0 mW.
 - **Clock pair skew.** 71 ps at ss_cold on the clock generator's own bench; in the circuit the sampling instant
   is P1E's fall with the bottom plates at VCMI, and a 635 ps skew moved it by 2.8 ps (make nyquist-skew).
-- **Self-test.** One CMFB capacitor open is not detected (the other still runs the loop); the sampling switches
-  move each latch's inputs by 19-39 mV (inside every judgement's margin); the held step reads 4.6-10.8 % under
-  2*Ct*VDD/Cs, and the size window is set from the measured step. VCMI and the threshold pins must be the stated
-  fractions of VDD. TEST dropped in the kick cycle (the 12th CKD edge) leaves VCTRL to recover over about three
-  cycles; TEST dropped elsewhere leaves the next three held outputs within 0.035 % (make test-exit).
+- **Self-test.** One CMFB capacitor open is not detected (the other still runs the loop); the sampled latch
+  inputs read within 2.6-7.2 mV of their live sources over the corners (19-38 mV before the dummy switches),
+  the most in the kick judgement, where VCTRL sits near VDD (inside every judgement's margin); the held step
+  reads 4.6-10.8 % under 2*Ct*VDD/Cs, and the size window is set from the measured step. VCMI and the threshold
+  pins must be the stated fractions of VDD. TEST dropped in the kick cycle (the 12th CKD edge) leaves VCTRL to
+  recover over about three cycles; TEST dropped elsewhere leaves the next three held outputs within 0.035 %
+  (make test-exit).
 - **Noise** is an estimate (above): ngspice has no periodic noise analysis.
 - **Single-fault coverage** of the sampler's switches was run at tt only, and of its logic not at all; the
   amplifier's, CMFB's and core capacitors' at tt, ss_cold and ff_hot.

@@ -218,6 +218,10 @@ commit 55e7f12 (the kick of two 6/0.5 um devices), extracted core.
   With fszl = 0.212 and fszh = 0.277 the edges the latches saw lie at 81.2-86.9 % and 108.9-115.0 % of nominal
   over the five corners (size_low_edge_pct, size_high_edge_pct): the good part clears the low edge by 31-42 mV
   at the latch and the high edge by 61-87 mV; the latch's offset sigma is about 10 mV (notes_latch.md).
+  The sampling capacitors' dummy switches (doc/notes_selftest_o2.md) lowered the edges by 1.4 and 2.3 points;
+  re-placed by the same rule, fszl = 0.215 and fszh = 0.283 put them at 80.7-87.1 % and 108.8-115.5 % (selftest
+  at the five corners, extracted core, nominal runs only): the good part clears the low edge by 30.2-42.5 mV and
+  the high edge by 62.1-86.8 mV. The mismatch runs above were not repeated on this circuit.
 - The common-mode window: VCMI -+ 0.06 VDD (97 mV at 1.62 V). The held CM sits within 26 mV of VCMI at every
   corner and crossing (the rows' +-30 mV), so the latches see 78-142 mV of margin; the NMOS-VCR-off part's CM is
   0.62 V high.

@@ -1,0 +1,145 @@
+# guash_selftest: the sampled latch inputs and the held test step (design review O2)
+
+Two figures of the design review's O2 row, printed by the selftest bench (scripts/guash_measure.py, selftest):
+
+- `sample_diff_err_mv`: each latch's input difference 20 ps before its strobe (the strobe fires in the next
+  track, on capacitors sampled at P2E's fall) against the same difference of its live sources 8.5 ns into the
+  hold, the worst over the window, common-mode, kick and recovery judgements. Asked: within 2 mV.
+- `step_vs_nominal_pct`: the held test step (OUTP - OUTN at the size hold's P2E fall less the same at the
+  common-mode hold's) against 2*Ct*VDD/Cs. Asked: within 10 %.
+
+Every figure below is from a whole-circuit run with the extracted core and the sampler, clock generator and
+self-test as schematics (`make netlists rtl layout` first), `taskset -c 5,6 signoff sim signoff/guash.toml
+selftest --corner C --samples 0 -j 2` (the nominal run at each corner; `--samples 0` leaves out the
+selftest_mismatch row's ten samples). The decompositions come from scratch copies of those run decks with more
+nodes saved (the summing nodes, TA/TB, the Ct drivers, SE) and a scratch script that reads the same instants as
+the measurement; neither is part of the product.
+
+## 1. sample_diff_err_mv
+
+### Cause (base, main at f9d0d2a, ff_hot)
+
+Each latch input's error split at four instants: the source's own move from 8.5 ns into the hold to P2E's fall
+(move), the capacitor against its source just before SE falls (track), the capacitor 0.3 ns after SE falls
+against just before (open: the sampling TG's own charge as it opens), and on to 20 ps before the strobe
+(drift). At ff_hot the open part is the error: per capacitor -7.6 mV when it samples VTHL (0.69 V), -4.5 mV at
+VCML (0.81 V), +2.2 to +5.0 mV at 1.05-1.07 V, +12.3 mV at 1.31 V, +22.2 mV at VTHH (1.72 V) and +25.3 mV at
+the kicked VCTRL (1.91 V). The n device's negative channel charge shrinks and the p device's positive charge
+grows with the level, so the charge left on a capacitor rises by about 27 mV per volt sampled, and a latch
+whose inputs sample different levels sees the difference: 12.4 mV (window, A), 17.3 mV (window, B), 32.8 mV
+(kick, A). Track error is under 1.1 mV, drift under 3 mV, move 0.2 mV or less except in the kick hold (below).
+
+The kick hold at the hot corners: VCTRL, kicked to within 0.1 V of VDD, falls 5.2-5.7 mV between 8.5 ns into
+the hold and P2E's fall at ff_hot (0.05 mV at ff_cold, 0.47 mV at ss_hot). Cause: the off p lvt devices of the
+TGs hanging on VCTRL's net (in window mode VCTRL, CAP and CBN are one net) sit at Vsg of about -0.1 V. A scratch
+DC deck at ff, 125 C, 0.97 V across each device: p lvt 1/0.35 with its source at 1.90 V leaks 173 nA (397 nA at
+1.95 V); a regular p 1/0.35 0.01 nA; the n lvt 1/0.15 0.015 nA. Six such p devices load the net: the
+common-mode and size TGs of CAP and CBN (four, guash_selftest) and the CMFB's two P1 TGs (guash_core).
+
+### Attempts
+
+Dummy switches on the four sampling capacitors (sources and drains on the capacitor), turned on three (n) and
+four (p) gates after SE falls, when the TGs have opened. Attempt 1 committed as 3499cc2; attempts 2 and 3 are
+the same circuit with the dummy widths named (attempt 3 is what guash_selftest holds).
+
+| | base (f9d0d2a) | attempt 1 (3499cc2) | attempt 2 | attempt 3 (kept) |
+|---|---|---|---|---|
+| dummies on each capacitor | none | n 0.5/0.15 lvt, p 0.5/0.35 lvt (half each switch) | n 0.7/0.15, p 0.7/0.35 | n 0.75/0.15, p 0.5/0.35 |
+| sample_diff_err_mv tt / ss_cold / ss_hot / ff_cold / ff_hot | 30.43 / 19.12 / 22.06 / 37.79 / 25.00 | 6.50 / 4.69 / 3.90 / 8.98 / 6.34 | 4.14 / 2.34 / 3.46 / 5.21 / 12.51 | 5.35 / 4.18 / 2.59 / 7.23 / 6.86 |
+| step_vs_nominal_pct (same five) | -6.85 / -4.60 / -4.85 / -9.46 / -10.79 | unchanged | unchanged | unchanged |
+| smallest latch input (size_a_mv, the smallest everywhere), mV | 41.8 / 30.1 / 40.8 / 39.5 / 36.0 | 45.9 / 33.5 / 44.2 / 44.6 / 41.3 | 47.3 / 34.6 / 45.4 / 46.2 / 43.1 | 47.2 / 34.5 / 45.3 / 46.1 / 42.9 |
+| latch_resolve_ns, slowest | 0.497 (ss_cold) | 0.475 | 0.457 | 0.457 |
+| size_low_edge_pct, ff_hot .. ss_cold | 81.15 .. 87.14 | 79.97 .. 86.18 | 79.57 .. 85.87 | 79.60 .. 85.90 |
+| size_high_edge_pct, ff_hot .. ss_cold | 108.90 .. 115.18 | 106.80 .. 113.48 | 106.14 .. 112.88 | 106.45 .. 113.11 |
+| PASS, DONE in 17 cycles at all five | yes | yes | yes | yes |
+
+The base's ss_cold and ff_hot came from one run and its tt, ss_hot and ff_cold from another, both on f9d0d2a.
+
+- Attempt 1: the open part fell from a 33 mV spread over the levels to about 5 mV at ff_hot (per capacitor -5.3
+  mV at 0.69 V, -1.6 to -3.3 at 1.05-1.07 V, -0.3 to -1.6 mV from 1.31 to 1.91 V): the p side about cancelled,
+  the n side not, since the opening n leaves more than half its charge on the capacitor. Kept until attempt 3.
+- Attempt 2, both dummies to 0.7: the low levels improved (-3.6 mV at 0.69 V) but the p dummy overshot at the
+  high ones (-10 mV at 1.72 and 1.91 V): ff_hot 12.51 mV (kick, A: VCTRL's own fall, -5.7 mV, and -5.8 mV of open
+  part). Not kept.
+- Attempt 3, n dummy 0.75 with the p dummy left at 0.5 (the n dummy's width from attempt 1's residue at 0.69 V
+  and the n charge's level dependence read from attempts 1 and 2): the open part per capacitor spans -0.6 to
+  +3.5 mV at ff_hot (0.69-1.91 V) and +0.2 to +5.6 mV at ff_cold (0.69-2.04 V). Every judgement but the kick
+  reads within 4.0 mV at every corner (window 2.8 mV, common mode 1.7 mV, recovery 4.0 mV at the worst
+  corner). Kept: the best worst case over the corners (7.23 against 8.98 mV), better than attempt 1 at four
+  corners of five.
+
+What is left, after attempt 3: the kick judgement, at every corner. At ff_hot VCTRL's own fall in the kick hold
+(move -5.6 mV, the leak above). At ff_cold the capacitors that sample VCTRL at 2.04 V, above VDD, keep +5.6 mV
+after their TGs open, against +0.2 to +3.7 mV at the other levels (the off p TG's gate at VDD leaves it at a
+positive Vsg there; not separated further). At tt, ss_cold and ss_hot CAP drifts 2.8-3.1 mV more than CAN between
+the TGs' opening and the strobe, while VCTRL, which CAP and CBN hang on through off TGs, drops about 0.5 V at the
+next P1 (a coupling not separated further). What could remove them and was not attempted (three attempts
+made): p devices on the other modes' TGs of CAP and CBN with a higher threshold (a regular p leaks 10^4 times
+less at these biases, but the size TG needs the lvt p to follow OUTP at ss_cold, doc/failures.md, 25, and the
+CMFB's two P1 TGs in the core are a third of the leak); a kick that stops further below VDD (it sets the kick
+judgement's margin, kick_b 178-323 mV).
+
+### The size window re-placed
+
+The dummies changed the charge that the size mode's capacitors keep, and the edges as the latches saw them
+moved down by 1.4 points (low) and 2.3 points (high). By the rule of benches/guash_fixture.inc (edges at 84 %
+and 112 % of the nominal step, with the sampling divider a = 0.88, so 3.92 points per 0.01 VDD), fszl 0.212 ->
+0.215 and fszh 0.277 -> 0.283. Run after the change (final table below).
+
+### Final circuit (attempt 3 and the re-placed window)
+
+Run: `taskset -c 5,6 signoff sim signoff/guash.toml selftest --corner ff_hot,ss_cold,ff_cold,tt,ss_hot --samples
+0 -j 2` on the committed circuit (extracted core).
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sample_diff_err_mv (asked 2) | 5.35 | 4.18 | 2.59 | 7.23 | 6.86 |
+| step_vs_nominal_pct (asked +-10) | -6.85 | -4.61 | -4.86 | -9.46 | -10.79 |
+| pass_ok, done_cycles | 1, 17 | 1, 17 | 1, 17 | 1, 17 | 1, 17 |
+| smallest latch input, size_a_mv | 42.5 | 30.2 | 41.0 | 41.0 | 37.8 |
+| size_b_mv (the high edge's margin) | 71.4 | 73.2 | 62.1 | 84.3 | 86.8 |
+| latch_resolve_ns (half a phase: 5) | 0.179 | 0.455 | 0.305 | 0.100 | 0.141 |
+| size_low_edge_pct / size_high_edge_pct | 82.66 / 110.85 | 87.09 / 115.51 | 83.89 / 112.23 | 81.37 / 109.54 | 80.74 / 108.78 |
+| kick_b_mv | -282.1 | -224.4 | -231.3 | -321.9 | -179.8 |
+| step_edge_after_p1e_ps | 737.8 | 1086.6 | 1053.4 | 545.3 | 613.0 |
+
+The edges' means over the corners, 83.9 % and 112.2 %, against 84.1 % and 112.0 % before the dummies; the
+smallest latch input, 30.2 mV at ss_cold, against 30.1 mV before. The window, common-mode and recovery
+judgements read within 2.8, 1.7 and 4.0 mV of their live sources at every corner; the kick judgement sets the
+figure at every corner.
+
+COVERAGE
+
+## 2. step_vs_nominal_pct
+
+### Cause (base f9d0d2a; the self-test changes above leave the figure unchanged to 0.01 point)
+
+A charge budget at AIN between the common-mode hold and the size hold (both at P2E's fall): the charge the Ct
+driver pushes, Ct*dDB, against each capacitor's charge change, with Ct, Cs and the neutralising Cn from the
+kit's MIM model at the run's capacitor corner, the extracted core's couplings (its netlist), and the node
+voltages of the run; what is left is the charge of the amplifier's input devices (gate capacitance, Miller to
+the outputs) and the switch junctions. Each line in % of STEP_NOMINAL/2*VDD (one side):
+
+| part | ff_hot (ff, 1.98 V, 125 C, MIM low) | ss_cold (ss, 1.62 V, -40 C, MIM high) |
+|---|---|---|
+| the kit's Ct/Cs at the corner against STEP_NOMINAL's | -1.58 | +0.72 |
+| the Ct drivers' swing (1979.6 of 1980 mV; 1620.0 of 1620 mV) | -0.02 | -0.00 |
+| finite loop gain: Cs and Ct at the summing node's own move (-5.8 / -4.6 mV) | -2.90 | -2.80 |
+| Cn, AIN-OUTN MIM (3.4 x 3.4 um) | +3.99 | +4.56 |
+| extracted AIN-TA coupling (26.4 fF, in parallel with Cs) | -5.25 | -4.24 |
+| the other extracted couplings at AIN | -0.25 | -0.18 |
+| remainder: the amplifier's input devices (Miller), junctions | -4.86 | -3.19 |
+| sum (side A alone; the figure averages both sides) | -10.86 | -5.12 |
+
+The Ct path is not the cause: the drivers swing fully and the step's edge comes 545-1087 ps after P1E's fall
+(final run above), after P1E has opened the bottom-plate switches.
+The causes sit in the core (its extracted Cs fringe, the amplifier's input devices, the loop gain) and in the
+kit's MIM model (the perimeter term makes Ct/Cs 1.6 % smaller at the low capacitor corner). ff_hot and ff_cold
+lose most because the ff corner runs with the low MIM: a smaller Ct/Cs and fixed parasitics that weigh more
+against the smaller Cs. No attempt was made: the core (guash_core, guash_amp, layout/) is not to change, and a
+larger Ct would only trim the step to a nominal that no longer describes the circuit.
+
+Found on the way, in STEP_NOMINAL (not changed): its capacitances use 0.19 fF per um of edge, while the kit's
+model is 2.0 fF/um2 * (W + 0.15)(L + 0.15) at the typical corner (models_capacitors.spice, sw_cap_mim_dw =
+0.15 um), that is 0.15 fF/um of edge plus 0.045 fF. With the kit's typical values 2*Ct/Cs is 0.22359 against
+STEP_NOMINAL's 0.22452, so the figure reads 0.42 point low at every corner (-10.79 % would read -10.37 %).
