@@ -108,7 +108,10 @@ smallest latch input, 30.2 mV at ss_cold, against 30.1 mV before. The window, co
 judgements read within 2.8, 1.7 and 4.0 mV of their live sources at every corner; the kick judgement sets the
 figure at every corner.
 
-COVERAGE
+Coverage on this circuit: `COVERAGE_OUT=build/cov taskset -c 5,6 bash scripts/selftest_coverage.sh --cases
+listed --corners tt,ss_cold,ff_hot --jobs 2` (schematic core, as the script runs it): the good circuit PASSes at
+the three corners; dead_amp, inverted_step, nmos_vcr_off, no_step, vctrl_at_vcmi and vctrl_at_vss FAIL at all
+three; open_ccm PASSes at all three, the miss already struck from the list (doc/design_review.rst, R3).
 
 ## 2. step_vs_nominal_pct
 
