@@ -137,12 +137,14 @@ the outputs) and the switch junctions. Each line in % of STEP_NOMINAL/2*VDD (one
 The Ct path is not the cause: the drivers swing fully and the step's edge comes 545-1087 ps after P1E's fall
 (final run above), after P1E has opened the bottom-plate switches.
 The causes sit in the core (its extracted Cs fringe, the amplifier's input devices, the loop gain) and in the
-kit's MIM model (the perimeter term makes Ct/Cs 1.6 % smaller at the low capacitor corner). ff_hot and ff_cold
-lose most because the ff corner runs with the low MIM: a smaller Ct/Cs and fixed parasitics that weigh more
-against the smaller Cs. No attempt was made: the core (guash_core, guash_amp, layout/) is not to change, and a
-larger Ct would only trim the step to a nominal that no longer describes the circuit.
+kit's MIM model (the perimeter term makes Ct/Cs 1.6 % smaller at the low capacitor corner). Side A at ff_hot
+loses 5.7 points more than at ss_cold: 2.3 from the kit's Ct/Cs (the ff corner runs with the low MIM), 1.7 from
+the amplifier's input devices, 1.0 from the fringe, which weighs more against the smaller Cs, and 0.8 from Cn,
+the loop gain and the other couplings together. No attempt was made: the core (guash_core, guash_amp, layout/)
+is not to change, and a larger Ct would only trim the step to a nominal that no longer describes the circuit.
 
 Found on the way, in STEP_NOMINAL (not changed): its capacitances use 0.19 fF per um of edge, while the kit's
 model is 2.0 fF/um2 * (W + 0.15)(L + 0.15) at the typical corner (models_capacitors.spice, sw_cap_mim_dw =
 0.15 um), that is 0.15 fF/um of edge plus 0.045 fF. With the kit's typical values 2*Ct/Cs is 0.22359 against
-STEP_NOMINAL's 0.22452, so the figure reads 0.42 point low at every corner (-10.79 % would read -10.37 %).
+STEP_NOMINAL's 0.22452, so the figure reads about 0.4 point low at every corner (ff_hot's -10.79 % would read
+-10.42 %).
