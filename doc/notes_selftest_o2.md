@@ -113,6 +113,11 @@ listed --corners tt,ss_cold,ff_hot --jobs 2` (schematic core, as the script runs
 the three corners; dead_amp, inverted_step, nmos_vcr_off, no_step, vctrl_at_vcmi and vctrl_at_vss FAIL at all
 three; open_ccm PASSes at all three, the miss already struck from the list (doc/design_review.rst, R3).
 
+Mismatch at tt (the selftest_mismatch row): `taskset -c 5,6 signoff sim signoff/guash.toml selftest --corner tt
+--samples 10 -j 2`, extracted core: PASS in 17 cycles in all ten samples; the smallest latch input 36.1 mV,
+sample_diff_err_mv 3.8-5.8 mV, the slowest decision 0.191 ns, the edges at 82.4-83.0 % and 110.5-111.0 %. The
+mismatch runs at the other corners and the crossings (make selftest-mismatch) were not repeated.
+
 ## 2. step_vs_nominal_pct
 
 ### Cause (base f9d0d2a; the self-test changes above leave the figure unchanged to 0.01 point)
