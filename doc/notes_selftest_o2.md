@@ -116,7 +116,10 @@ three; open_ccm PASSes at all three, the miss already struck from the list (doc/
 Mismatch at tt (the selftest_mismatch row): `taskset -c 5,6 signoff sim signoff/guash.toml selftest --corner tt
 --samples 10 -j 2`, extracted core: PASS in 17 cycles in all ten samples; the smallest latch input 36.1 mV,
 sample_diff_err_mv 3.8-5.8 mV, the slowest decision 0.191 ns, the edges at 82.4-83.0 % and 110.5-111.0 %. The
-mismatch runs at the other corners and the crossings (make selftest-mismatch) were not repeated.
+same at ss_cold (`--corner ss_cold --samples 10`), the corner with the least margin: PASS in 17 cycles in all
+ten; the smallest latch input 25.0 mV, sample_diff_err_mv 3.4-4.6 mV, the slowest decision 0.520 ns, the edges
+at 86.2-87.7 % and 115.0-117.1 %. The mismatch runs at the other corners and the crossings (make
+selftest-mismatch) were not repeated.
 
 ## 2. step_vs_nominal_pct
 
