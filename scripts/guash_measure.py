@@ -364,10 +364,14 @@ def selftest_figures(d, vdd):
     return out
 
 
-# The test step's nominal held size 2*Ct*VDD/Cs from the kit's MIM model (2.0 fF/um2 and 0.19 fF/um of edge):
-# Ct one 5.3 x 5.3 um unit (60.21 fF), Cs four 8 x 8 um units (536.3 fF).
-CT_FF = 2.0 * 5.3 * 5.3 + 0.19 * 4 * 5.3
-CS_FF = 4 * (2.0 * 8 * 8 + 0.19 * 4 * 8)
+# The test step's nominal held size 2*Ct*VDD/Cs from the MIM model that the benches simulate (the kit's
+# combined/continuous models_capacitors.spice: 2.0 fF/um2 * (W + 0.15)(L + 0.15) at the nominal capacitor
+# corner, sw_cap_mim_ca and sw_cap_mim_dw): Ct one 5.3 x 5.3 um unit (59.41 fF), Cs four 8 x 8 um units
+# (531.38 fF). (It read 0.19 fF per um of edge before, the separate model under libs.ref that the benches do not
+# include: 0.4 % more.)
+MIM_DW_UM = 0.15
+CT_FF = 2.0 * (5.3 + MIM_DW_UM) ** 2
+CS_FF = 4 * 2.0 * (8 + MIM_DW_UM) ** 2
 STEP_NOMINAL = 2 * CT_FF / CS_FF
 JUDGEMENTS = ("win", "cm", "size", "kick", "rec")
 

@@ -259,7 +259,7 @@ VTHL, VTHH = 0.95, 1.20  # the window's thresholds
 HELD_CM = VCM + 0.005  # the held output common mode
 OD0 = 0.004  # held OUTP - OUTN without the step (the offset), in every hold and track
 VCMH, VCML = VCM + 0.030, VCM - 0.030  # the common-mode window
-NOMINAL = gm.STEP_NOMINAL * VDD  # 2*Ct*VDD/Cs, 404.1 mV at 1.8 V
+NOMINAL = gm.STEP_NOMINAL * VDD  # 2*Ct*VDD/Cs, 402.5 mV at 1.8 V
 ASZL, ASZH = 0.86 * NOMINAL, 1.14 * NOMINAL  # a*VSZL, a*VSZH: the size window's edges at the latch inputs
 KICK_ON, KICK_OFF, KICK_V, KICK_TAU = 261.3 * NS, 281.3 * NS, 0.64, 10 * NS  # VCTRL kicked in cycle 13
 # Decision times (ns) of latch a and b in each judgement, CKS 50 % to |OXP - OXN| > VDD/2; the slowest is rec's b.
@@ -503,9 +503,9 @@ def test_selftest_held_step_of_a_half_and_a_large_step(tmp_path, ratio):
 
 
 def test_selftest_step_nominal_is_twice_ct_vdd_over_cs():
-    # the kit's MIM: 2.0 fF/um2 and 0.19 fF/um of edge; Ct 5.3 x 5.3 um, Cs four 8 x 8 um units
-    assert gm.STEP_NOMINAL * 1.8 == pytest.approx(2 * 60.208 / 536.32 * 1.8, rel=1e-9)
-    assert NOMINAL == pytest.approx(0.40414, abs=1e-5)
+    # the simulated MIM: 2.0 fF/um2 * (W + 0.15)(L + 0.15); Ct 5.3 x 5.3 um, Cs four 8 x 8 um units
+    assert gm.STEP_NOMINAL * 1.8 == pytest.approx(2 * 59.405 / 531.38 * 1.8, rel=1e-9)
+    assert NOMINAL == pytest.approx(0.40246, abs=1e-5)
 
 
 def test_selftest_size_window_edges_as_the_latches_saw_them(tmp_path):
