@@ -11,7 +11,8 @@
 * five good parts in ten mismatch samples (doc/failures.md, 22); VCTRL spans 0.40-0.59 VDD over the corners and
 * crossings. Common-mode window VCML..VCMH: VCMI +- 0.06 VDD (+-97 mV at 1.62 V) against a hold CM within
 * +-26 mV of VCMI at every corner and crossing, the half offset and three latch sigmas. Size window: the held
-* step's nominal value is 2*Ct*VDD/Cs = 0.2246 VDD; its edges are a*fszl*VDD and a*fszh*VDD with a the
+* step's nominal value is 2*Ct*VDD/Cs = 0.2236 VDD (0.2246 VDD by the MIM edge-term model they were placed
+* with, 0.4 % more); its edges are a*fszl*VDD and a*fszh*VDD with a the
 * self-test's sampling divider (0.88 at tt, 6 x 6 um caps: the edges the latches saw at the slow, typical and
 * fast corners lay within +-3 % of their mean, selftest bench), set for 84 % and 112 % of that nominal (the mean
 * of the edges the latches saw over the five corners; 0.212 and 0.277 before the sampling capacitors' dummy

@@ -44,9 +44,13 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - ``selftest`` at the five corners (extracted core, nominal runs of ``make selftest-mismatch`` at 55e7f12): the step's edge 549-1094 ps after P1E's fall
        (asked > 100 ps); the held step -4.6 to -10.8 % from 2*Ct*VDD/Cs (asked within 10 %: ff_hot misses by 0.8
        point, ff_cold -9.5 %; the size window's edges are set from the held step as measured, not from the
-       nominal); the latches' sampled input differences against their live sources' 13-37 mV (sample_diff_err_mv;
-       asked 2 mV: missed, the sampling switches' own charge when they open, common to good and broken parts and
-       inside every judgement's margin; pending selftest_sample_err).
+       nominal); the latches' sampled input differences against their live sources' 2.6-7.2 mV (sample_diff_err_mv,
+       selftest at the five corners, extracted core, commit 8a940bd; asked 2 mV: missed after three recorded
+       attempts; dummy switches on the sampling capacitors took it from 19-38 mV; the kick judgement, VCTRL near
+       VDD where the off p lvt switches on its net leak, sets the rest; pending selftest_sample_err,
+       doc/notes_selftest_o2.md). The held step's deficit traced by a charge budget at the summing node to the
+       core and the kit (doc/notes_selftest_o2.md); the nominal taken from the MIM model the benches simulate
+       since commit 47426ec (0.4 % smaller).
    * - O3 (L2)
      - The ac bench had no DC operating point: the hold-state nodes touch only capacitors, so ``.op`` judged a state
        that never occurs.

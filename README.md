@@ -106,7 +106,7 @@ the design failures met, and `doc/layout.md` describes the drawn core.
 | TEST | low: normal operation; rising: start the self-test |
 | VTHL, VTHH | self-test window for VCTRL: 0.35 VDD and 0.87 VDD |
 | VCML, VCMH | self-test window for the held output common mode: 0.41 VDD and 0.53 VDD |
-| VSZL, VSZH | self-test size window references: 0.212 VDD and 0.277 VDD (84 % and 112 % of the nominal step) |
+| VSZL, VSZH | self-test size window references: 0.215 VDD and 0.283 VDD (about 84 % and 112 % of the nominal step at the latches) |
 | OUTP, OUTN | held output; OUTP - OUTN = +(INP - INN) sampled |
 | PASS, FAIL, DONE | self-test flags, held until TEST falls |
 

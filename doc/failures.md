@@ -258,3 +258,11 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
 44. **The model's tracker replica in the fit script ran 10 ps off the model on a sine.** Cause: the model bench
    updates its sine on the model's own 10 ps grid, so the model reads the input one step late. Fix: the replica
    takes the input of the step before; a test holds the model's delay against the replica within 0.5 ps.
+45. **The latches' sampled inputs read 19-38 mV from their live sources** (selftest, five corners, extracted core;
+   design review O2 asks 2 mV). Cause: each sampling TG leaves a voltage-dependent charge on its 76 fF capacitor
+   as it opens (-7.6 mV at 0.69 V to +25.3 mV at 1.91 V at ff_hot), and a latch's two inputs sample different
+   voltages. Fix (attempt 3 of 3, doc/notes_selftest_o2.md): dummy switches on each capacitor, turned on after the
+   TGs open, n 0.75/0.15 and p 0.5/0.35 um lvt: 2.6-7.2 mV. Half-size dummies (0.5/0.5) left 3.9-9.0 mV, as the
+   opening n leaves more than half its charge on the capacitor; 0.7 um dummies overshot to 12.5 mV at ff_hot. The
+   size window re-placed by its rule (fszl 0.215, fszh 0.283). The rest is set by the kick judgement: at ff_hot
+   VCTRL falls 5.6 mV between the live read and the sample through the off p lvt switches on its net.

@@ -210,8 +210,10 @@ Every threshold is a fraction of VDD from the bench (benches/guash_fixture.inc, 
 below are from the nominal runs of `make selftest-mismatch` (`selftest` at the five corners) on the design of
 commit 55e7f12 (the kick of two 6/0.5 um devices), extracted core.
 
-- The test step: Ct = 60.2 fF a side (one 5.3 x 5.3 um MIM; kit model 2.0 fF/um2 and 0.19 fF/um of edge), driven
-  symmetrically (DA rises as DB falls), nominal 2*Ct*VDD/Cs = 0.2246 VDD differential (0.404 V at 1.8 V). The good
+- The test step: Ct = 59.4 fF a side (one 5.3 x 5.3 um MIM; the simulated kit model 2.0 fF/um2 * (W + 0.15)(L +
+  0.15); 60.2 fF by the edge-term model the windows were first placed with, 0.4 % more), driven symmetrically
+  (DA rises as DB falls), nominal 2*Ct*VDD/Cs = 0.2236 VDD differential (0.402 V at 1.8 V; 0.2246 VDD before).
+  The percentages of nominal in this section are on the old nominal; on the new one they read 0.4 % higher. The good
   part holds 89.2 % (ff_hot) to 95.4 % (ss_cold) of it: finite gain, and at the fast corners the summing nodes'
   parasitics. A half-dead amplifier (NMOS VCR off, closed-loop gain 0.78) holds about 73 %.
 - The size window: each edge is a*f*VDD, a = C/(C + parasitics) of the 6 x 6 um sampling capacitors (about 0.88).
