@@ -303,7 +303,8 @@ Single-device faults (``scripts/inject_fault.py``: each MOS's drain, gate and so
 gate's to the device's bulk so that the device is off; drain-source shorted, 1 ohm; each MIM open and shorted),
 injected into the built netlists of a copy of the design: the amplifier's, the core capacitors' and the CMFB's at
 tt (on the design of 55e7f12) and at ss_cold and ff_hot (on a7a57e5; the core's devices are the same), the
-sampler's switches' at tt only, on ae88dbf (after its resize). Detected at tt / ss_cold / ff_hot:
+sampler's switches' and test capacitors' at tt on ae88dbf (after its resize) and at ss_cold and ff_hot on f9d0d2a
+(the sampler the same; before the self-test's dummy switches). Detected at tt / ss_cold / ff_hot:
 
 ================================================== ======== ============ ============ ============
 block (faults run)                                 faults   tt           ss_cold      ff_hot
@@ -311,11 +312,15 @@ block (faults run)                                 faults   tt           ss_cold
 guash_amp (6 MOS)                                  24       23 (95.8 %)  23 (95.8 %)  24 (100 %)
 guash_core's capacitors (Cs, Cn: 4 MIM)            8        6 (75.0 %)   6 (75.0 %)   6 (75.0 %)
 guash_cmfb (10 MOS, 2 MIM)                         44       6 (13.6 %)   6 (13.6 %)   10 (22.7 %)
-guash_sampler's switches and Ct (20 MOS, 2 MIM)    84       14 (16.7 %)  not run      not run
+guash_sampler's switches and Ct (20 MOS, 2 MIM)    84       14 (16.7 %)  18 (21.4 %)  18 (21.4 %)
 ================================================== ======== ============ ============ ============
 
-No fault caught at tt escaped at ss_cold or ff_hot; at ff_hot the PMOS VCR shorted and the shorts of TG3 and TG4
-are caught as well.
+No fault of the amplifier, CMFB or core capacitors caught at tt escaped at ss_cold or ff_hot; at ff_hot the PMOS
+VCR shorted and the shorts of TG3 and TG4 are caught as well. Of the sampler's 84, 28 are caught at one corner at
+least: the INN side's sampling TG shorted (MN_SB, MP_SB) at ss_cold and ff_hot, one p device of the bottom-plate
+TGs open (MP_BA, MP_BB: drain, gate or source) at ff_hot, and one device of the flip TGs open (MP_FA, MN_FB) at
+ss_cold, where the other device of the pair is the weaker; the flip TGs shorted (MN_FA, MP_FA, MN_FB, MP_FB) are
+caught at tt only (not traced).
 
 Every case gave a result (no simulation failed). The misses, by cause (each fault's result is in
 ``build/coverage/results.md`` of the run; ``make coverage`` runs them again):
@@ -333,8 +338,8 @@ Every case gave a result (no simulation failed). The misses, by cause (each faul
   The other capacitor runs the loop (as open_ccm above); a shorted TG3 or TG4 holds one capacitor's control plate
   at VCMI, which in track ties VCTRL towards VCMI only through the other switch: VCTRL still leaves the window
   when kicked (it floats in hold) and comes back.
-- **The INN side's sampling TG shorted** (MN_SB, MP_SB drain to source: 2 misses). The INP side's (MN_SA, MP_SA)
-  are caught; why the two sides differ was not traced.
+- **The INN side's sampling TG shorted** (MN_SB, MP_SB drain to source: 2 misses at tt). The INP side's (MN_SA,
+  MP_SA) are caught at tt, and both sides' at ss_cold and ff_hot; why the two sides differ at tt was not traced.
 - **The neutralising capacitors open** (CNA, CNB: 2 misses): they cancel part of the gain error that the
   inverters' gate-drain capacitance brings (doc/failures.md, 19); at tt the held step stays inside the size window
   without one of them.
