@@ -329,7 +329,7 @@ Every case gave a result (no simulation failed). The misses, by cause (each faul
   sampling, bottom-plate, flip and VCMI-side mux TGs in the sampler: 78 misses). The other device still conducts: the
   switch is slower and its range narrower, but at tt the held step, the common mode, VCTRL's window and its
   recovery stay inside the self-test's windows. A self-test at one corner cannot see a speed fault of this kind;
-  at ss_cold and ff_hot five of them are caught in the sampler (above), the rest pass there too.
+  of the sampler's, twelve are caught at ss_cold or ff_hot (one device of each bottom-plate and flip TG, above).
 - **The normal-mode input path** (both devices of MXA_IN and MXB_IN, every fault: 16 misses). The self-test ties
   the input to VCMI, so the input-side mux devices carry nothing while it runs; a short of the VCMI-side devices
   (MXA_CM, MXB_CM) ties the input to VCMI, which is where the test puts it (4 misses). A test of the input path
