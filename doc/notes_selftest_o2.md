@@ -156,3 +156,100 @@ model is 2.0 fF/um2 * (W + 0.15)(L + 0.15) at the typical corner (models_capacit
 0.15 um), that is 0.15 fF/um of edge plus 0.045 fF. With the kit's typical values 2*Ct/Cs is 0.22359 against
 STEP_NOMINAL's 0.22452, so the figure reads about 0.4 point low at every corner (ff_hot's -10.79 % would read
 -10.42 %).
+
+## 3. The held step: attempts in the core
+
+Base: this branch at 47426ec (STEP_NOMINAL from the kit's MIM model), `make netlists rtl layout`, then
+`taskset -c 5,6,7 signoff sim signoff/guash.toml tran ac selftest --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3
+--samples 0` (extracted core; sampler, clock generator and self-test as schematics). The attempts ran the same
+command in scratch copies of the tree with the one change named below (both XCNA/XCNB in xschem/guash_core.sch
+and CN_W/CN_L in layout/guash_core.tcl, kept equal), after `make netlists rtl layout` there, and
+`taskset -c 5,6,7 signoff run signoff/guash_core.toml` in the same copy (DRC, LVS, extraction, the core's gain
+row; the lock check had no ../shared/lock to compare with there and was not applicable).
+
+### Attempt 1: Cn 3.4 -> 3.7 um
+
+Cn's model capacitance 25.2 -> 29.6 fF (2.0 fF/um2 * (W + 0.15)^2). The core's sign-off: PASS (DRC, LVS,
+extraction; core_gain 32.19-34.81 dB). The extracted AIN-OUTN coupling beside XCNA grows 1.84 -> 2.06 fF; AIN-TA
+stays 26.42 fF.
+
+### Attempt 2: where the 26.4 fF of AIN-TA comes from (no change drawn)
+
+The extracted core (the base run's netlists/guash_core.spice) holds AIN-TA 26.42 fF. A scratch
+Magic run extracted one kit cell alone, the 8 x 8 um cap_mim_m3_1 that `make layout` generates for the Cs units,
+with the same commands as the sign-off's extraction (`extract do local`, `ext2spice cthresh 0`, no
+resistance): beside the device (w=8 l=8) it gives 6.23 fF from the top plate to the bottom plate, 5.87 fF of it
+with the cell's via3/metal4 strip (the generator's bottom-plate contact, 1.2 um beside the top plate's metal4)
+removed. So of the 26.42 fF:
+
+| part | fF | % of nominal at ff_hot (one side, the budget's 0.2 point per fF) |
+|---|---|---|
+| the four A units' own edge: the extractor's fringe of the kit cell, from the top plate's edge to the bottom plate that extends 0.2 um beyond it | 4 x 5.87 = 23.5 | -4.7 |
+| the generator's via3/metal4 strip of each unit, beside the top plate | 4 x 0.36 = 1.4 | -0.3 |
+| wiring: the difference (the four A top-plate taps in metal4 cross the TA line in metal3); not separated further | 1.5 | -0.3 |
+
+The coupling is the Cs units' own edge, not routing. The kit's model already carries an edge term for the
+same cell (sw_cap_mim_dw = 0.15 um: about 4.8 fF a unit); whether the extractor's fringe counts the same field
+a second time was not settled here. What a drawing could remove without moving anything else: the wiring
+share (at most 1.5 fF, +0.3 point) and the generator strip only by drawing the MIM by hand instead of with the
+kit's generator (1.4 fF, +0.3 point). The units' own edge stays while Cs is four 8 x 8 um units a side, which the
+schematic and STEP_NOMINAL's CS_FF both fix (fewer, larger units would have less edge, but change Cs and its
+common-centroid order). Not drawn: even both parts together (+0.6 point at most) are less than attempt 3 moves.
+
+### Attempt 3: Cn 3.4 -> 3.6 um
+
+Attempt 1 put the cross-coupled inner loop at ss_cold too close to 1 (figures below), so Cn was backed off to 3.6 um
+(28.1 fF). The core's sign-off: PASS (DRC, LVS, extraction; core_gain 32.19-34.81 dB).
+
+### Figures (five corners: tt / ss_cold / ss_hot / ff_cold / ff_hot)
+
+| figure (row, limit) | base, Cn 3.4 | attempt 3, Cn 3.6 | attempt 1, Cn 3.7 |
+|---|---|---|---|
+| step_vs_nominal_pct (asked +-10) | -6.46 / -4.21 / -4.46 / -9.08 / -10.42 | -5.96 / -3.71 / -3.95 / -8.61 / **-9.96** | -5.70 / -3.45 / -3.69 / -8.36 / -9.72 |
+| pass_ok, done_cycles (selftest_pass, selftest_time) | 1, 17 at all five | 1, 17 at all five | 1, 17 at all five |
+| size_a_mv, the smallest latch input (>= 15) | 42.5 / 30.2 / 41.0 / 41.0 / 37.8 | 44.5 / 31.9 / 42.8 / 43.1 / 39.9 | 45.5 / 32.8 / 43.7 / 44.2 / 40.9 |
+| size_b_mv | 71.4 / 73.2 / 62.1 / 84.3 / 86.8 | 69.4 / 71.5 / 60.3 / 82.2 / 84.8 | 68.4 / 70.6 / 59.3 / 81.1 / 83.7 |
+| sample_diff_err_mv | 5.35 / 4.18 / 2.59 / 7.23 / 6.86 | 5.37 / 4.18 / 2.60 / 7.22 / 6.93 | 5.38 / 4.18 / 2.60 / 7.21 / 6.95 |
+| size_low_edge_pct / size_high_edge_pct, ff_hot .. ss_cold | 81.08 .. 87.46 / 109.2 .. 116.0 | 81.08 .. 87.49 / 109.2 .. 116.0 | 81.08 .. 87.50 / 109.2 .. 116.0 |
+| vctrl_drift_pct (selftest_settled, 1) | 0.075 at ff_hot, worst | 0.075 | 0.074 |
+| tran gain_err_pct (gain_error, 6) | 2.56 / 1.28 / 2.02 / 3.76 / 4.65 | 2.04 / 0.75 / 1.50 / 3.26 / 4.17 | 1.77 / 0.47 / 1.23 / 2.99 / 3.92 |
+| tran settle_err_pct (held_tt, settle, 0.2) | 0.00037 / 0.0638 / 0.0032 / 0.00003 / 0.00004 | 0.00035 / 0.0679 / 0.0035 / 0.00001 / 0.00005 | 0.00036 / 0.0701 / 0.0036 / 0.00001 / 0.00004 |
+| tran power_mw at tt (power, 1) | 0.873 | 0.873 | 0.873 |
+| ac gain_db (ol_gain_*, 30; the spread goal) | 34.54 / 34.81 / 33.88 / 34.39 / 32.17 | unchanged to 0.01 dB | unchanged to 0.01 dB |
+| ac pm_deg (phase_margin, 60) | 86.6 / 85.4 / 86.8 / 87.3 / 88.0 | 86.3 / 85.5 / 86.6 / 87.0 / 87.7 | 86.2 / 86.3 / 86.6 / 86.8 / 87.6 |
+| ac cm_pm_deg (cm_phase_margin, 45) | 95.3 worst (ss_cold) | 95.7 | 95.8 |
+| ac cm_track_pm_deg (cm_track_phase_margin, 45) | 78.0 worst (ss_cold) | 78.1 | 78.2 |
+| ac a0_check_db (a0_crosscheck, 1) | 0.31 / 0.11 / 0.66 / 0.21 / **0.956** | 0.31 / 0.11 / 0.67 / 0.21 / **0.969** | 0.31 / 0.11 / 0.68 / 0.22 / **0.976** |
+| ac beta (DC loop gain at TA/TB over A0) | 0.87 / **1.75** / 1.27 / 0.59 / 0.56 | 1.16 / **3.67** / 1.92 / 0.71 / 0.64 | 1.40 / **8.53** / 2.62 / 0.80 / 0.69 |
+| inner loop gain at ss_cold, estimated | 0.70 | 0.86 | 0.94 |
+
+The inner loop's estimate: beta rises as 1/(1 - g) with the cross-coupled inner loop's gain g, the rest of the
+loop (A0 and the capacitive feedback) being unchanged (gain_db moved by under 0.01 dB). Taking g = 0.70 for the
+base at ss_cold (failure note 19), g = 1 - 0.525/beta. 1/beta at ss_cold falls on a straight line with Cn's model
+capacitance (0.571, 0.273, 0.117 at 25.2, 28.1, 29.6 fF; slope -0.102 per fF in both intervals) and reaches 0,
+the inner loop at 1, near 30.8 fF: a 3.77 um unit. Each 0.1 um of Cn's side moves the step by 0.23-0.25 point and
+the inner loop's distance from 1 (0.30 at the base) by about 0.08.
+
+Rows an attempt could move that were not run: offset at tt (30 samples; Cn changes the amplifier's
+input-referred charge), startup (settle_cycles, alive_gain, alive_cm), the model rows (the model is fitted to
+the extracted core: settle_match_pct, sfdr), the selftest_mismatch samples and the crossings.
+
+### Outcome: no attempt landed
+
+- Attempt 1 (3.7 um) brings the step within 10 % at every corner (-9.72 % at ff_hot, 0.28 point of margin) and
+  every tran/ac row holds, with the gain error lower everywhere, but the inner loop at ss_cold reaches about
+  0.94 (beta 8.5, from 1.75): 0.07 um of Cn from a loop gain of 1. Not clearly below 1.
+- Attempt 3 (3.6 um) holds every tran/ac row and the self-test (PASS, DONE 17, smallest latch input 31.9 mV),
+  with the step at -9.96 % at ff_hot: within 10 % by 0.04 point. The inner loop at ss_cold rises from about 0.70 to
+  0.86 (beta 3.67, twice the base), 0.17 um of Cn from 1, and a0_crosscheck's margin at ff_hot falls from 0.044
+  to 0.031 dB. Not landed: the step passes by less than a mismatch sample or a small model change could move it
+  (the selftest mismatch samples were not run), bought with half the inner loop's distance from 1.
+- The corners pull Cn apart: the step's deficit is largest at ff_hot (the input devices' Miller charge, -4.9
+  points, and the kit's low MIM corner), while the over-cancellation is at ss_cold, where the input devices'
+  gate-drain capacitance is smallest. A fixed MIM cannot serve both. What could, not attempted: a neutralising
+  capacitance that follows the input devices over the corners (a cross-coupled copy of part of the inverters'
+  gate-drain overlap, a MOS device from each summing node to the other output, in place of part of the MIM), so
+  that Cn tracks Cgd rather than being set for ss_cold; and the 0.6 point of attempt 2 (the wiring share and the
+  generator strip of the Cs units' AIN-TA coupling).
+
+The circuit is unchanged (Cn 3.4 um): the step stays at -10.42 % at ff_hot, -9.08 % at ff_cold.
