@@ -230,26 +230,31 @@ capacitance (0.571, 0.273, 0.117 at 25.2, 28.1, 29.6 fF; slope -0.102 per fF in 
 the inner loop at 1, near 30.8 fF: a 3.77 um unit. Each 0.1 um of Cn's side moves the step by 0.23-0.25 point and
 the inner loop's distance from 1 (0.30 at the base) by about 0.08.
 
-Rows an attempt could move that were not run: offset at tt (30 samples; Cn changes the amplifier's
-input-referred charge), startup (settle_cycles, alive_gain, alive_cm), the model rows (the model is fitted to
-the extracted core: settle_match_pct, sfdr), the selftest_mismatch samples and the crossings.
+Offset at tt (offset_sigma, at most 3 mV; `taskset -c 5,6,7 signoff sim signoff/guash.toml offset --corner tt
+-j 3`, 30 samples, extracted core): base 2.787 mV, attempt 3 2.886 mV (not run for attempt 1). Rows an attempt
+could move that were not run: startup (settle_cycles, alive_gain, alive_cm), the model rows (the model is fitted
+to the extracted core: settle_match_pct, sfdr), the selftest_mismatch samples at tt and the crossings.
 
 ### Outcome: no attempt landed
 
 - Attempt 1 (3.7 um) brings the step within 10 % at every corner (-9.72 % at ff_hot, 0.28 point of margin) and
-  every tran/ac row holds, with the gain error lower everywhere, but the inner loop at ss_cold reaches about
-  0.94 (beta 8.5, from 1.75): 0.07 um of Cn from a loop gain of 1. Not clearly below 1.
+  every tran/ac row holds, with the gain error lower everywhere (a0_crosscheck at ff_hot 0.976 dB of 1), but
+  the inner loop at ss_cold reaches about 0.94 (beta 8.5, from 1.75): 0.07 um of Cn from a loop gain of 1. Not
+  clearly below 1; its offset and mismatch runs were not made.
 - Attempt 3 (3.6 um) holds every tran/ac row and the self-test (PASS, DONE 17, smallest latch input 31.9 mV),
   with the step at -9.96 % at ff_hot: within 10 % by 0.04 point. The inner loop at ss_cold rises from about 0.70 to
   0.86 (beta 3.67, twice the base), 0.17 um of Cn from 1, and a0_crosscheck's margin at ff_hot falls from 0.044
-  to 0.031 dB. Not landed: the step passes by less than a mismatch sample or a small model change could move it
-  (the selftest mismatch samples were not run), bought with half the inner loop's distance from 1.
+  to 0.031 dB and offset_sigma's at tt from 0.21 to 0.11 mV. Over ten mismatch samples at ff_hot (`taskset -c
+  5,6,7 signoff sim signoff/guash.toml selftest --corner ff_hot --samples 10 -j 3`, extracted core) the step
+  reads -9.94 to -10.01 %: sample 4 misses 10 % (-10.0096 %); PASS in 17 cycles in all ten, the smallest latch
+  input 33.9 mV. Not landed: the step does not hold over mismatch, and what it gains is bought with half the
+  inner loop's distance from 1.
 - The corners pull Cn apart: the step's deficit is largest at ff_hot (the input devices' Miller charge, -4.9
   points, and the kit's low MIM corner), while the over-cancellation is at ss_cold, where the input devices'
-  gate-drain capacitance is smallest. A fixed MIM cannot serve both. What could, not attempted: a neutralising
-  capacitance that follows the input devices over the corners (a cross-coupled copy of part of the inverters'
-  gate-drain overlap, a MOS device from each summing node to the other output, in place of part of the MIM), so
-  that Cn tracks Cgd rather than being set for ss_cold; and the 0.6 point of attempt 2 (the wiring share and the
-  generator strip of the Cs units' AIN-TA coupling).
+  gate-drain capacitance is smallest (the schematic's note beside XCNA/XCNB). A fixed MIM cannot serve both.
+  What could, not attempted: a neutralising capacitance that follows the input devices over the corners (a
+  cross-coupled copy of part of the inverters' gate-drain overlap, a MOS device from each summing node to the
+  other output, in place of part of the MIM), so that Cn tracks Cgd rather than being set for ss_cold; and the
+  0.6 point of attempt 2 (the wiring share and the generator strip of the Cs units' AIN-TA coupling).
 
 The circuit is unchanged (Cn 3.4 um): the step stays at -10.42 % at ff_hot, -9.08 % at ff_cold.
