@@ -179,7 +179,7 @@ The extracted core (the base run's netlists/guash_core.spice) holds AIN-TA 26.42
 Magic run extracted one kit cell alone, the 8 x 8 um cap_mim_m3_1 that `make layout` generates for the Cs units,
 with the same commands as the sign-off's extraction (`extract do local`, `ext2spice cthresh 0`, no
 resistance): beside the device (w=8 l=8) it gives 6.23 fF from the top plate to the bottom plate, 5.87 fF of it
-with the cell's via3/metal4 strip (the generator's bottom-plate contact, 1.2 um beside the top plate's metal4)
+with the cell's via3/metal4 strip (the generator's bottom-plate contact, 1.2 um from the top plate's edge)
 removed. So of the 26.42 fF:
 
 | part | fF | % of nominal at ff_hot (one side, the budget's 0.2 point per fF) |
@@ -194,7 +194,9 @@ a second time was not settled here. What a drawing could remove without moving a
 share (at most 1.5 fF, +0.3 point) and the generator strip only by drawing the MIM by hand instead of with the
 kit's generator (1.4 fF, +0.3 point). The units' own edge stays while Cs is four 8 x 8 um units a side, which the
 schematic and STEP_NOMINAL's CS_FF both fix (fewer, larger units would have less edge, but change Cs and its
-common-centroid order). Not drawn: even both parts together (+0.6 point at most) are less than attempt 3 moves.
+common-centroid order). Not drawn in this round: the two parts together give at most +0.6 point (ff_hot near
+-9.8 % with Cn left at 3.4 um and the inner loop untouched), and need the wiring share located first and the
+Cs units drawn outside the kit's generator.
 
 ### Attempt 3: Cn 3.4 -> 3.6 um
 
@@ -255,6 +257,7 @@ to the extracted core: settle_match_pct, sfdr), the selftest_mismatch samples at
   What could, not attempted: a neutralising capacitance that follows the input devices over the corners (a
   cross-coupled copy of part of the inverters' gate-drain overlap, a MOS device from each summing node to the
   other output, in place of part of the MIM), so that Cn tracks Cgd rather than being set for ss_cold; and the
-  0.6 point of attempt 2 (the wiring share and the generator strip of the Cs units' AIN-TA coupling).
+  0.6 point at most of attempt 2 (the wiring share and the generator strip of the Cs units' AIN-TA coupling),
+  which alone would leave ff_hot near -9.8 %, with no margin to speak of.
 
 The circuit is unchanged (Cn 3.4 um): the step stays at -10.42 % at ff_hot, -9.08 % at ff_cold.
