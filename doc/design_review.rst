@@ -42,9 +42,10 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - guash_sampler re-latches TSTEP at P2's rise and drives Ct with TSTQ and not P1E (and its symmetric twin DB);
        guash_selftest samples on P2E and fires the latches in the next track.
      - ``selftest`` at the five corners (extracted core, nominal runs of ``make selftest-mismatch`` at 55e7f12): the step's edge 549-1094 ps after P1E's fall
-       (asked > 100 ps); the held step -4.6 to -10.8 % from 2*Ct*VDD/Cs (asked within 10 %: ff_hot misses by 0.8
-       point, ff_cold -9.5 %; the size window's edges are set from the held step as measured, not from the
-       nominal); the latches' sampled input differences against their live sources' 2.6-7.2 mV (sample_diff_err_mv,
+       (asked > 100 ps); the held step -4.2 to -10.42 % from 2*Ct*VDD/Cs (asked within 10 %: ff_hot misses by 0.42
+       point, ff_cold -9.08 %; three recorded attempts in the core, none kept: a larger Cn brings the step in but
+       the cross-coupled inner loop near 1 at ss_cold, doc/failures.md 46; pending selftest_step_nominal; the size
+       window's edges are set from the held step as measured, not from the nominal); the latches' sampled input differences against their live sources' 2.6-7.2 mV (sample_diff_err_mv,
        selftest at the five corners, extracted core, commit 8a940bd; asked 2 mV: missed after three recorded
        attempts; dummy switches on the sampling capacitors took it from 19-38 mV; the kick judgement, VCTRL near
        VDD where the off p lvt switches on its net leak, sets the rest; pending selftest_sample_err,

@@ -266,3 +266,11 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    opening n leaves more than half its charge on the capacitor; 0.7 um dummies overshot to 12.5 mV at ff_hot. The
    size window re-placed by its rule (fszl 0.215, fszh 0.283). The rest is set by the kick judgement: at ff_hot
    VCTRL falls 5.6 mV between the live read and the sample through the off p lvt switches on its net.
+46. **A larger neutralising Cn brought the held test step within 10 % but the inner loop near 1 at ss_cold**
+   (`tran ac selftest`, five corners, extracted core, scratch copies; doc/notes_selftest_o2.md, 3). Cn 3.4 -> 3.7 um
+   put the step at -9.72 % at ff_hot (from -10.42 %), but ac's beta at ss_cold rose from 1.75 to 8.53 (the
+   cross-coupled inner loop about 0.94); at 3.6 um the inner loop was about 0.86 and one of ten mismatch samples at
+   ff_hot read -10.01 %, with less margin on the offset (2.89 mV against 2.79) and a0_crosscheck. Cause: the step's
+   deficit is largest at ff_hot, the over-cancellation at ss_cold, so a fixed MIM cannot serve both; the extracted
+   AIN-TA coupling (26.4 fF) is mostly the Cs units' own edge (23.5 fF), not wiring. Fix: none kept (Cn 3.4 um).
+   Open: a neutralisation that tracks the input devices' Cgd over the corners.
