@@ -144,10 +144,10 @@ Every part of the specification is built. `signoff/pending`, which CI prints, li
 their reasons and best figures: the track time constant at ss_cold (0.20-0.46 ns against 0.3 ns; near Nyquist
 the circuit reads 54.7 dBc), the core's power budget, the hold common mode's +-20 mV margin, the offset goal of
 2 mV (2.79 mV; the 3 mV stretch row is met), the full-scale gain at the hot, fast crossings, the clock bench's
-pair skew (shown harmless), the model's 1.8 dB above the circuit near Nyquist at ss_cold, two self-test figures of
-the design review (the sampled latch inputs' 19-39 mV, the held step 10.8 % under nominal at ff_hot), the
-the sampler's single-fault coverage not run at ss_cold and ff_hot, the 2-core CI time not measured again, and a `tool:` row for the sign-off command's label of mixed
-runs. The self-test's coverage, with every miss and its reason, is in `doc/design_review.rst`.
+pair skew (shown harmless), the model's 0.69 dB above the circuit near Nyquist at ss_cold, two self-test figures
+of the design review (the sampled latch inputs' 2.6-7.2 mV against 2 mV, the held step 10.42 % under nominal at
+ff_hot against 10 %), each after three or more recorded attempts, and a `tool:` row for the sign-off command's
+label of mixed runs. The self-test's coverage, with every miss and its reason, is in `doc/design_review.rst`.
 
 ## CI time
 

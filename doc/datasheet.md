@@ -234,7 +234,8 @@ Each is on the pending list (`signoff/pending`) with its run.
 - **Self-test.** One CMFB capacitor open is not detected (the other still runs the loop); the sampled latch
   inputs read within 2.6-7.2 mV of their live sources over the corners (19-38 mV before the dummy switches),
   the most in the kick judgement, where VCTRL sits near VDD (inside every judgement's margin); the held step
-  reads 4.6-10.8 % under 2*Ct*VDD/Cs, and the size window is set from the measured step. VCMI and the threshold
+  reads 4.2-10.4 % under 2*Ct*VDD/Cs (the Cs units' own edge, the input devices' Miller charge and finite gain), and
+  the size window is set from the measured step. VCMI and the threshold
   pins must be the stated fractions of VDD. TEST dropped in the kick cycle (the 12th CKD edge) leaves VCTRL to
   recover over about three cycles; TEST dropped elsewhere leaves the next three held outputs within 0.035 %
   (make test-exit).
