@@ -314,6 +314,7 @@ guash_amp (6 MOS)                                  24       23 (95.8 %)  23 (95.
 guash_core's capacitors (Cs, Cn: 4 MIM)            8        6 (75.0 %)   6 (75.0 %)   6 (75.0 %)
 guash_cmfb (10 MOS, 2 MIM)                         44       6 (13.6 %)   6 (13.6 %)   10 (22.7 %)
 guash_sampler's switches and Ct (20 MOS, 2 MIM)    84       14 (16.7 %)  18 (21.4 %)  18 (21.4 %)
+guash_sampler's logic (66 MOS)                     264      94 (35.6 %)  not run      not run
 ================================================== ======== ============ ============ ============
 
 No fault of the amplifier, CMFB or core capacitors caught at tt escaped at ss_cold or ff_hot; at ff_hot the PMOS
@@ -346,4 +347,26 @@ Every case gave a result (no simulation failed). The misses, by cause (each faul
   without one of them.
 - **The PMOS VCR shorted** (MVP drain to source: 1 miss): VP sits at VDD and the NMOS VCR alone regulates the
   stack; at tt the gain and the common mode stay inside the windows.
+
+The sampler's logic (the three re-latch flops, each a master and a slave of an input TG, an inverter, a feedback
+inverter and a feedback TG; the Ct drivers' NAND gates and inverters; the TSQ gate and its buffer) at tt, on
+f9d0d2a (``scripts/selftest_coverage.sh --cases sampler --corners tt``, in two parts on two and three cores; every
+case gave a result): 94 of 264 detected. The 170 misses, by cause:
+
+- **A flop's feedback inverter or feedback TG open** (72 misses). At 50 MS/s each flop's node is rewritten every
+  cycle and holds its level on its own capacitance for a phase, so a flop without its keeper still works at speed.
+  A test at a slow clock (or of the supply current) would see it; the self-test runs at the product's clock.
+- **One device of a flop's input TG open** (36 misses). The other device still passes the level, which the
+  inverter after it restores.
+- **One side of a flop's inverter open** (12 misses): the node the inverter drives holds the level it needs in
+  the sequence, or reaches it through the keeper; the other side's opens are caught.
+- **One parallel p device of a NAND open** (15 misses: NA, NB, and the TSQ gate's TSB and TSB2): the other p
+  device pulls the output up, more slowly; a speed fault that a function test at one corner does not see.
+- **The TSQ gate's n path** (MN_TSQ drain, gate or source open: 3 misses): TSQ falls only when TEST falls, after
+  DONE; the self-test never asks it to fall (the test-exit bench does, outside the self-test).
+- **Shorts** (32 misses): 27 across flop devices, the NANDs' series n devices (2), the TSQ gate's n devices (2)
+  and its p output device (1); not traced one by one (a short across a device whose node holds the level the
+  sequence needs, or a transparent master covered by its slave, would pass).
+
+The logic at ss_cold and ff_hot (528 cases) was not run (machine time; pending selftest_coverage_corners).
 
