@@ -140,8 +140,9 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - low
      - Benches start from set states; short mismatch samples; the crossings, coverage, test exit and Nyquist runs
        outside CI.
-     - ``.ci/run`` in a clean clone at ed41aa5: 1331 s on 8 cores (README). On 2 cores last measured at 09a9bd9
-       (2064 s), before the model, logic and flow benches; not measured again (pending ci_time_2_cores).
+     - ``.ci/run`` in a clean clone with an empty HOME: 1491 s on 8 cores at 73f69bd, and 4251 s on 2 cores
+       (``taskset -c 0,1``, the other six cores busy with coverage runs) at f9d0d2a (README); both exit 0 with
+       SIGNOFF PASS for the three configurations.
    * - S1
      - Second review, case 1: the start-up row passed in a dead state.
      - high
