@@ -223,8 +223,12 @@ commit 55e7f12 (the kick of two 6/0.5 um devices), extracted core.
   The sampling capacitors' dummy switches (doc/notes_selftest_o2.md) lowered the edges by 1.4 and 2.3 points;
   re-placed by the same rule, fszl = 0.215 and fszh = 0.283 put them at 80.7-87.1 % and 108.8-115.5 % (selftest
   at the five corners, extracted core, nominal runs only): the good part clears the low edge by 30.2-42.5 mV and
-  the high edge by 62.1-86.8 mV. Of the mismatch runs above only tt's and ss_cold's ten samples were repeated
-  on this circuit (PASS in all twenty, the smallest latch input 36.1 mV at tt and 25.0 mV at ss_cold).
+  the high edge by 62.1-86.8 mV. On this circuit: tt's and ss_cold's ten samples (PASS in all twenty, the smallest latch
+  input 36.1 mV at tt and 25.0 mV at ss_cold; doc/notes_selftest_o2.md); ss_hot, ff_cold and ff_hot, nominal and
+  ten samples each (`signoff sim signoff/guash.toml selftest --corner ss_hot,ff_cold,ff_hot --samples 10`, at
+  73f69bd): PASS in all 33, the smallest latch input 31.2 mV (ff_hot), the slowest decision 0.32 ns; the seven
+  crossings, ten samples each (`signoff sim benches/crossings.toml selftest --corner ... --samples 10`, at 73f69bd):
+  PASS in all 70, the smallest latch input 24.4 mV (ss_cold_rclow, sample 8), the slowest decision 0.66 ns.
 - The common-mode window: VCMI -+ 0.06 VDD (97 mV at 1.62 V). The held CM sits within 26 mV of VCMI at every
   corner and crossing (the rows' +-30 mV), so the latches see 78-142 mV of margin; the NMOS-VCR-off part's CM is
   0.62 V high.
