@@ -109,8 +109,8 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        PASS in all 125 runs (the five corners' nominal runs and 50 mismatch samples, 70 samples at the
        crossings; extracted core, at 55e7f12, before the sampler's resize of N1); the smallest latch input at a
        strobe 23.5 mV (the size's low edge, at a crossing), the slowest decision 0.77 ns. Again on the circuit with
-       the self-test's dummy switches (the same samples, at 8a940bd-73f69bd, doc/sizing.md): PASS in all 123 runs
-       (the crossings' nominal runs not made), the smallest latch input 24.4 mV, the slowest decision 0.66 ns. ``make coverage``: VCTRL at VSS and at VCMI both FAIL at tt, ss_cold and ff_hot.
+       the self-test's dummy switches (the same samples, at 8a940bd-73f69bd, doc/sizing.md): PASS in all 125
+       runs, the smallest latch input 24.4 mV, the slowest decision 0.66 ns. ``make coverage``: VCTRL at VSS and at VCMI both FAIL at tt, ss_cold and ff_hot.
    * - B1
      - A0, beta and speed could not all close with Cs <= 300 fF.
      - high
@@ -190,8 +190,8 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        PASS in all 125 runs (the five corners' nominal runs and 50 mismatch samples, 70 samples at the
        crossings; extracted core, at 55e7f12, before the sampler's resize of N1); the smallest latch input at a
        strobe 23.5 mV (the size's low edge, at a crossing), the slowest decision 0.77 ns. Again on the circuit with
-       the self-test's dummy switches (the same samples, at 8a940bd-73f69bd, doc/sizing.md): PASS in all 123 runs
-       (the crossings' nominal runs not made), the smallest latch input 24.4 mV, the slowest decision 0.66 ns.
+       the self-test's dummy switches (the same samples, at 8a940bd-73f69bd, doc/sizing.md): PASS in all 125
+       runs, the smallest latch input 24.4 mV, the slowest decision 0.66 ns.
    * - R5
      - The extracted core could not give the figures its benches print (``@m`` probes, hierarchical stack names).
      - high

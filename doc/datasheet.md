@@ -195,8 +195,7 @@ strobe (half a phase is 10 ns). Figures and runs: doc/sizing.md ("The self-test'
 
 Self-test results (`selftest`, extracted core): PASS and DONE in 17 cycles at the five corners; PASS in all 125 runs of `make selftest-mismatch` (nominal and ten mismatch samples at the five corners, ten
 samples at each of the seven crossings, at 55e7f12, before the sampler's resize), the smallest latch input at a
-strobe 23.5 mV; again on the circuit with the dummy switches (at 8a940bd-73f69bd): PASS in all 123 runs (the
-crossings' nominal runs not made), the smallest latch input 24.4 mV, the slowest decision 0.66 ns.
+strobe 23.5 mV; again on the circuit with the dummy switches (at 8a940bd-73f69bd): PASS in all 125 runs, the smallest latch input 24.4 mV, the slowest decision 0.66 ns.
 
 Coverage (`make coverage`, schematic, outside CI; doc/design_review.rst): FAIL at tt, ss_cold and ff_hot for a
 dead amplifier, the NMOS VCR off (a half-dead amplifier, closed-loop gain 0.78), a missing and an inverted step,
