@@ -319,7 +319,7 @@ guash_amp (6 MOS)                                  24       23 (95.8 %)  23 (95.
 guash_core's capacitors (Cs, Cn: 4 MIM)            8        6 (75.0 %)   6 (75.0 %)   6 (75.0 %)
 guash_cmfb (10 MOS, 2 MIM)                         44       6 (13.6 %)   6 (13.6 %)   10 (22.7 %)
 guash_sampler's switches and Ct (20 MOS, 2 MIM)    84       14 (16.7 %)  18 (21.4 %)  18 (21.4 %)
-guash_sampler's logic (66 MOS)                     264      94 (35.6 %)  not run      not run
+guash_sampler's logic (66 MOS)                     264      94 (35.6 %)  104 (39.4 %) not run
 ================================================== ======== ============ ============ ============
 
 No fault of the amplifier, CMFB or core capacitors caught at tt escaped at ss_cold or ff_hot; at ff_hot the PMOS
@@ -373,5 +373,9 @@ case gave a result): 94 of 264 detected. The 170 misses, by cause:
   and its p output device (1); not traced one by one (a short across a device whose node holds the level the
   sequence needs, or a transparent master covered by its slave, would pass).
 
-The logic at ss_cold and ff_hot (528 cases) was not run (machine time; pending selftest_coverage_corners).
+At ss_cold (the same design and script, eight jobs): 104 of 264, 108 caught at one of the two corners at least. At
+ss_cold the n device of a flop's input TG open is caught in four of the six flop halves (the p device alone passes
+the level too slowly at -40 C and 1.62 V), and both n and p shorts of FPM4; the opens of the TSTEP flop's inverters
+FTS2 (n, drain or source) and FTM2 (p, drain or source) are caught at tt only (not traced). The logic at ff_hot
+(264 cases) was not run (machine time; pending selftest_coverage_corners).
 
