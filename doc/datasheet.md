@@ -203,9 +203,11 @@ VCTRL tied to VSS and VCTRL tied to VCMI. One CMFB capacitor open passes (the ot
 from the list, with the reason, in the review). Single-device faults (each device's terminals opened and shorted in
 turn): at tt 95.8 % of the amplifier's, 75 % of the core capacitors', 13.6 % of the CMFB's and 16.7 % of the
 sampler switches' faults end in FAIL; at ss_cold the same for the amplifier, core and CMFB, at ff_hot 100 %, 75 %
-and 22.7 % (the sampler's not run there); the misses are one half of a transmission gate open (the
-other half still conducts), the normal-mode input path (the test ties the input to VCMI), and the second CMFB
-capacitor (doc/design_review.rst).
+and 22.7 %; the sampler's switches and test capacitors 21.4 % at ss_cold and at ff_hot; the sampler's logic
+(re-latch flops, Ct drivers, TSQ gate) 35.6 % at tt and 39.4 % at ss_cold (not run at ff_hot). The misses are one
+half of a transmission gate open (the other half still conducts), the normal-mode input path (the test ties the
+input to VCMI), the second CMFB capacitor, and in the logic the flops' keepers (at 50 MS/s a flop holds its level
+dynamically) and one of two parallel devices (doc/design_review.rst).
 
 ## Noise
 
@@ -241,5 +243,5 @@ Each is on the pending list (`signoff/pending`) with its run.
   recover over about three cycles; TEST dropped elsewhere leaves the next three held outputs within 0.035 %
   (make test-exit).
 - **Noise** is an estimate (above): ngspice has no periodic noise analysis.
-- **Single-fault coverage** of the sampler's switches was run at tt only, and of its logic not at all; the
-  amplifier's, CMFB's and core capacitors' at tt, ss_cold and ff_hot.
+- **Single-fault coverage** of the sampler's logic was not run at ff_hot; every other block's at tt, ss_cold and
+  ff_hot. A self-test at the product's clock cannot see a flop's missing keeper or one of two parallel devices.
