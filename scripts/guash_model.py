@@ -400,7 +400,7 @@ RAMP_COLUMNS = {"ips": "v(ip_s)", "ins": "v(in_s)"}     # model_dc's sources (be
 RAMP_TRACK_NS = 30.0     # a CLK high this long holds the ramps (model_dc.sp's last track)
 RAMP_SLOPE_V_PER_NS = (0.01, 0.5)    # a source slope within this range is a ramp's (not a rest or an edge)
 RAMP_SLOPE_TOL = 0.1     # a ramp's points: within this share of its median slope
-RAMP_LEVELS = tuple(-0.25 + 0.0625 * i for i in range(9))   # the tables' levels about VCMI, V
+RAMP_LEVELS = tuple(-0.25 + 0.0625 * i for i in range(TRACK_POINTS))   # the tables' levels about VCMI, V
 
 
 def updown_terms(t, src, err, levels=RAMP_LEVELS):
