@@ -235,9 +235,11 @@ Each is on the pending list (`signoff/pending`) with its run.
 - **Clock pair skew.** 71 ps at ss_cold on the clock generator's own bench; in the circuit the sampling instant
   is P1E's fall with the bottom plates at VCMI, and a 635 ps skew moved it by 2.8 ps (make nyquist-skew).
 - **Self-test.** One CMFB capacitor open is not detected (the other still runs the loop); the sampled latch
-  inputs read within 2.6-7.2 mV of their live sources over the corners (19-38 mV before the dummy switches),
+  inputs read within 2.6-7.2 mV of their live sources over the corners (selftest, extracted core, at 8a940bd; 19-38 mV
+  before the dummy switches),
   the most in the kick judgement, where VCTRL sits near VDD (inside every judgement's margin); the held step
-  reads 4.2-10.4 % under 2*Ct*VDD/Cs (the Cs units' own edge, the input devices' Miller charge and finite gain), and
+  reads 4.2-10.4 % under 2*Ct*VDD/Cs (selftest at the five corners, extracted core, at 47426ec, doc/notes_selftest_o2.md;
+  the Cs units' own edge, the input devices' Miller charge and finite gain), and
   the size window is set from the measured step. VCMI and the threshold
   pins must be the stated fractions of VDD. TEST dropped in the kick cycle (the 12th CKD edge) leaves VCTRL to
   recover over about three cycles; TEST dropped elsewhere leaves the next three held outputs within 0.035 %
