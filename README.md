@@ -156,7 +156,8 @@ cores with nothing else running, exit code 0, SIGNOFF PASS for each of the three
 (signoff/guash.toml, the drawn core, the crossings). On 2 cores (`taskset -c 0,1`), in a clean clone with an
 empty HOME at commit f9d0d2a: 4251 s, exit 0, the same three verdicts, while coverage runs and other work used
 the other six cores; since f9d0d2a the self-test gained 16 small switches and the model bench's DC deck 50 ns of
-ramps, and the 2-core run was not repeated (session time). Earlier: 1331 s on 8 cores at ed41aa5. The
+ramps, and the 2-core run was not repeated (session time). Again at 4503447 (documents since 73f69bd, and the model fit's level count written as its table size): exit 0,
+the same three verdicts, 1402 s on 8 cores. Earlier: 1331 s on 8 cores at ed41aa5. The
 longest parts are the `model` command bench (about 4 minutes a corner: the DC transfer, step and tracking decks
 and the model), `startup` (3.45 us of whole-circuit time at each corner), the 30 offset and 10 self-test
 mismatch samples, and the planted gain faults, which redraw and re-extract the core. Both runs are inside the
