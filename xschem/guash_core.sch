@@ -5,21 +5,28 @@ V {}
 S {}
 E {}
 T {guash_core: the drawn core of GUASH, one leaf for LVS: the amplifier (xamp), its common-mode loop (xcmfb)
-and the two sampling capacitors. The sampler's switches stay outside (guash_sampler).
+and the sampling capacitors, each side in two halves. The sampler's switches stay outside (guash_sampler).
 Polarity: INP is sampled on CSA, whose summing-node plate is AIN; AIN drives OUTP (guash_amp), and in hold
-the flip switch returns CSA's switched plate TA to OUTP. Likewise INN -> CSB (AIP) -> OUTN -> TB.
+the flip switches return CSA's switched plates TA1 (and TA2 in the track-and-hold configuration) to OUTP.
+Likewise INN -> CSB (AIP) -> OUTN -> TB1, TB2.
 VCTRL is the common-mode loop's state on the CMFB side; VCTRLG is the VCR gates. The level above joins them
 (guash_th); the ac bench breaks the track-phase common-mode loop there. VP and VN are the stack nodes, labelled
 in the layout so that benches read the VCR drops from node voltages on the extracted core too.} -560 -760 0 0 0.25 0.25 {}
-T {CSA, CSB: four 8 x 8 um cap_mim_m3_1 units a side (0.54 pF), drawn as one common-centroid row of 8 units in a dummy ring: kT/C 89 uV rms differential, well under
-the 7-bit LSB (7.8 mV); beta = Cs/(Cs + Cin + Cp) sets the gain error with A0. Top plate (c0, capm) on the
-summing node, so the met3 plate's parasitic to the substrate sits on the driven plate TA/TB.} -560 260 0 0 0.2 0.2 {}
+T {Cs = CSA1 + CSA2 (AIN side) and CSB1 + CSB2 (AIP side): four 8 x 8 um cap_mim_m3_1 units a side (0.54 pF), each
+side split into two equal halves of two units, drawn as one common-centroid row of 8 units (A1 B1 A2 B2 B2 A2 B1 A1)
+in a dummy ring: kT/C 89 uV rms differential, well under the 7-bit LSB (7.8 mV); beta = Cs/(Cs + Cin + Cp) sets the
+gain error with A0. Cf = CSA1/CSB1 (plates TA1/TB1) always flips to its output in hold; Cd = CSA2/CSB2 (TA2/TB2)
+flips too in the track-and-hold configuration, and goes to the DAC level (VRP, VCMI or VRN) in the residue
+amplifier's: Cd = Cf gives OUTP - OUTN = 2*(INP - INN) - D*VR. The switches are in guash_sampler. Top plate
+(c0, capm) on the summing node, so the met3 plate's parasitic to the substrate sits on the driven plates.} -560 400 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -520 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -520 -540 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -520 -520 0 0 {name=p3 lab=AIP}
 C {devices/iopin.sym} -520 -500 0 0 {name=p4 lab=AIN}
-C {devices/iopin.sym} -520 -480 0 0 {name=p5 lab=TA}
-C {devices/iopin.sym} -520 -460 0 0 {name=p6 lab=TB}
+C {devices/iopin.sym} -520 -480 0 0 {name=p5 lab=TA1}
+C {devices/iopin.sym} -520 -470 0 0 {name=p5a lab=TA2}
+C {devices/iopin.sym} -520 -460 0 0 {name=p6 lab=TB1}
+C {devices/iopin.sym} -520 -450 0 0 {name=p6a lab=TB2}
 C {devices/iopin.sym} -520 -440 0 0 {name=p7 lab=OUTP}
 C {devices/iopin.sym} -520 -420 0 0 {name=p8 lab=OUTN}
 C {devices/ipin.sym} -520 -400 0 0 {name=p9 lab=VCMI}
@@ -52,12 +59,18 @@ C {devices/lab_pin.sym} -100 -20 0 0 {name=l16 lab=P2B}
 C {devices/lab_pin.sym} 100 -140 0 0 {name=l17 lab=OUTP}
 C {devices/lab_pin.sym} 100 -120 0 0 {name=l18 lab=OUTN}
 C {devices/lab_pin.sym} 100 -100 0 0 {name=l19 lab=VCTRL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=XCSA W=8 L=8 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=XCSA1 W=8 L=8 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 120 0 0 {name=l20 lab=AIN}
-C {devices/lab_pin.sym} 300 180 0 0 {name=l21 lab=TA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 150 0 0 {name=XCSB W=8 L=8 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 180 0 0 {name=l21 lab=TA1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=XCSA2 W=8 L=8 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 270 0 0 {name=l20a lab=AIN}
+C {devices/lab_pin.sym} 300 330 0 0 {name=l21a lab=TA2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 150 0 0 {name=XCSB1 W=8 L=8 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 120 0 0 {name=l22 lab=AIP}
-C {devices/lab_pin.sym} 450 180 0 0 {name=l23 lab=TB}
+C {devices/lab_pin.sym} 450 180 0 0 {name=l23 lab=TB1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 300 0 0 {name=XCSB2 W=8 L=8 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 270 0 0 {name=l22a lab=AIP}
+C {devices/lab_pin.sym} 450 330 0 0 {name=l23a lab=TB2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=XCNA W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 120 0 0 {name=l24 lab=AIN}
 C {devices/lab_pin.sym} 600 180 0 0 {name=l25 lab=OUTN}
