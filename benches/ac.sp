@@ -52,7 +52,7 @@ VTE test_s 0 0
 
 xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ckd guash_clkgen
 xsmp  vdd 0 inp inn vcmi aip ain tas tbs outp outn p1 p1b p1e p1eb p2 p2b tsel tstep guash_sampler
-xcore vdd 0 aip ain ta tb outp outn vcmi vctrl vctrlg vp vn p1 p1b p2 p2b guash_core
+xcore vdd 0 aip ain ta ta tb tb outp outn vcmi vctrl vctrlg vp vn p1 p1b p2 p2b guash_core
 xst   vdd 0 vctrl vthl vthh vcml vcmh vszl vszh outp outn p2e p1 tsel selcm selsz strben kick qa qan qb qbn
 + guash_selftest
 * the sequencer's input load on CKD and on the latch outputs

@@ -28,7 +28,7 @@ BP1B p1b 0 V = {vdd} - v(p1)
 BP2B p2b 0 V = {vdd} - v(p2)
 
 * the core (VCTRL and VCTRLG joined)
-xcore vdd 0 aip ain ta tb outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
+xcore vdd 0 aip ain ta ta tb tb outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
 CLP outp 0 300f
 CLN outn 0 300f
 

@@ -24,7 +24,7 @@ VSST   vdd vdd_st 0
 VSSEQ  vdd vdd_seq 0
 xclk  vdd_clk 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ckd guash_clkgen
 xsmp  vdd_smp 0 inp inn vcmi aip ain ta tb outp outn p1 p1b p1e p1eb p2 p2b tsel tstep guash_sampler
-xcore vdd_core 0 aip ain ta tb outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
+xcore vdd_core 0 aip ain ta ta tb tb outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
 xst   vdd_st 0 vctrl vthl vthh vcml vcmh vszl vszh outp outn p2e p1 tsel selcm selsz strben kick qa qan qb qbn
 + guash_selftest
 xseq  vdd_seq 0 ckd test qa qan qb qbn tsel tstep strben selcm selsz kick pass fail done guash_seq

@@ -11,7 +11,7 @@
 .subckt guash_th VDD VSS INP INN VCMI CLK TEST VTHL VTHH VCML VCMH VSZL VSZH OUTP OUTN PASS FAIL DONE
 xclk  VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CKD guash_clkgen
 xsmp  VDD VSS INP INN VCMI AIP AIN TA TB OUTP OUTN P1 P1B P1E P1EB P2 P2B TSEL TSTEP guash_sampler
-xcore VDD VSS AIP AIN TA TB OUTP OUTN VCMI VCTRL VCTRL VP VN P1 P1B P2 P2B guash_core
+xcore VDD VSS AIP AIN TA TA TB TB OUTP OUTN VCMI VCTRL VCTRL VP VN P1 P1B P2 P2B guash_core
 xst   VDD VSS VCTRL VTHL VTHH VCML VCMH VSZL VSZH OUTP OUTN P2E P1 TSEL SELCM SELSZ STRBEN KICK QA QAN QB QBN
 + guash_selftest
 xseq  VDD VSS CKD TEST QA QAN QB QBN TSEL TSTEP STRBEN SELCM SELSZ KICK PASS FAIL DONE guash_seq
