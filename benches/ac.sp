@@ -51,8 +51,14 @@ RSB strb_s strben 50
 VTE test_s 0 0
 
 xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ckd guash_clkgen
-xsmp  vdd 0 inp inn vcmi aip ain tas tbs outp outn p1 p1b p1e p1eb p2 p2b tsel tstep guash_sampler
+* Each side's two Cs halves are joined on both sides of the probe (TA1 = TA2 = tas / ta): with MODE low both halves
+* flip to their output in hold and sample together in track, so the joint is what the circuit does there.
+xsmp  vdd 0 inp inn vcmi vrp vrn aip ain tas tas tbs tbs outp outn p1 p1b p1e p1eb p2 p2b tsel tstep mode dp dn mdc
++ guash_sampler
 xcore vdd 0 aip ain ta ta tb tb outp outn vcmi vctrl vctrlg vp vn p1 p1b p2 p2b guash_core
+xsadc vdd 0 inp inn vcmi vtp vtn p1 p1b p1e p1eb p2 p2b mdc dp dn guash_subadc
+CDP dp 0 20f
+CDN dn 0 20f
 xst   vdd 0 vctrl vthl vthh vcml vcmh vszl vszh outp outn p2e p1 tsel selcm selsz strben kick qa qan qb qbn
 + guash_selftest
 * the sequencer's input load on CKD and on the latch outputs

@@ -35,6 +35,22 @@ RSZL szl_s vszl 50
 ESZH szh_s 0 vdd 0 {fszh}
 RSZH szh_s vszh 50
 
+* The residue-amplifier mode's references (architecture, "New ports"): the DAC references VRP, VRN = VCMI +- 0.25 V
+* and the sub-ADC's thresholds VTP, VTN = VCMI +- 62.5 mV (+-VR/4 differential), each an ideal source through
+* 50 ohm. MODE (static) from the deck's parameter mode: 0 = track-and-hold (every bench of the T/H's rows),
+* 1 = residue amplifier. All follow the supply (a start-up ramp), at their values once it is up.
+.param mode=0
+BRP vrp_s 0 V=({fvcmi}+0.25/{vdd})*V(vdd)
+RRP vrp_s vrp 50
+BRN vrn_s 0 V=({fvcmi}-0.25/{vdd})*V(vdd)
+RRN vrn_s vrn 50
+BTP vtp_s 0 V=({fvcmi}+0.0625/{vdd})*V(vdd)
+RTP vtp_s vtp 50
+BTN vtn_s 0 V=({fvcmi}-0.0625/{vdd})*V(vdd)
+RTN vtn_s vtn 50
+EMD md_s 0 vdd 0 {mode}
+RMD md_s mode 50
+
 * Signals through 50 ohm.
 RCK ck_s clk 50
 RIP ip_s inp 50

@@ -64,13 +64,13 @@ VIN in_s 0 PWL(0n {vcm-fs} 15n {vcm-fs} 15.1n {vcm+fs} 35n {vcm+fs} 35.1n {vcm-f
 VTS test_s 0 0
 
 .ic v(xth.vctrl)={0.6*vdd}
-.save v(clk) v(xth.p2) v(xth.p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(xth.ta) v(xth.tb) v(ip_s) v(in_s)
+.save v(clk) v(xth.p2) v(xth.p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(xth.ta1) v(xth.tb1) v(ip_s) v(in_s)
 .control
 set num_threads=1
 tran 10p 752n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata model_dc.dat v(clk) v(xth.p2) v(xth.p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(xth.ta) v(xth.tb) v(ip_s) v(in_s)
+wrdata model_dc.dat v(clk) v(xth.p2) v(xth.p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(xth.ta1) v(xth.tb1) v(ip_s) v(in_s)
 .endc
 .end

@@ -14,10 +14,13 @@ VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc
 
 .param cske=0 cskp=0
-.subckt guash_th_skew VDD VSS INP INN VCMI CLK TEST VTHL VTHH VCML VCMH VSZL VSZH OUTP OUTN PASS FAIL DONE
+.subckt guash_th_skew VDD VSS INP INN VCMI VRP VRN VTP VTN MODE CLK TEST VTHL VTHH VCML VCMH VSZL VSZH OUTP OUTN DP DN
++ PASS FAIL DONE
 xclk  VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CKD guash_clkgen
-xsmp  VDD VSS INP INN VCMI AIP AIN TA TB OUTP OUTN P1 P1B P1E P1EB P2 P2B TSEL TSTEP guash_sampler
-xcore VDD VSS AIP AIN TA TA TB TB OUTP OUTN VCMI VCTRL VCTRL VP VN P1 P1B P2 P2B guash_core
+xsmp  VDD VSS INP INN VCMI VRP VRN AIP AIN TA1 TA2 TB1 TB2 OUTP OUTN P1 P1B P1E P1EB P2 P2B TSEL TSTEP MODE DP DN MDC
++ guash_sampler
+xcore VDD VSS AIP AIN TA1 TA2 TB1 TB2 OUTP OUTN VCMI VCTRL VCTRL VP VN P1 P1B P2 P2B guash_core
+xsadc VDD VSS INP INN VCMI VTP VTN P1 P1B P1E P1EB P2 P2B MDC DP DN guash_subadc
 xst   VDD VSS VCTRL VTHL VTHH VCML VCMH VSZL VSZH OUTP OUTN P2E P1 TSEL SELCM SELSZ STRBEN KICK QA QAN QB QBN
 + guash_selftest
 xseq  VDD VSS CKD TEST QA QAN QB QBN TSEL TSTEP STRBEN SELCM SELSZ KICK PASS FAIL DONE guash_seq
@@ -26,7 +29,10 @@ CSKE P1EB VSS {cske}
 CSKP P1B VSS {cskp}
 .ends guash_th_skew
 
-xth vdd 0 inp inn vcmi clk test vthl vthh vcml vcmh vszl vszh outp outn pass fail done guash_th_skew
+xth vdd 0 inp inn vcmi vrp vrn vtp vtn mode clk test vthl vthh vcml vcmh vszl vszh outp outn dp dn pass fail done
++ guash_th_skew
+CDP dp 0 20f
+CDN dn 0 20f
 CFP pass 0 20f
 CFF fail 0 20f
 CFD done 0 20f

@@ -10,7 +10,7 @@
 * Power split (architecture, "Power budget"): the blocks are instantiated one by one, as in guash_th, each
 * on its own zero-volt source from the bench supply (VDD, whose current stays the total): the core (the
 * amplifier's stack; the CMFB's wells), the clock generator (with the switches' gate charge), the sampler
-* (the test capacitor's driver), the self-test (idle) and the sequencer's pin buffers. The measurement prints
+* (the test capacitor's driver and the DAC switches' logic), the sub-ADC (idle with MODE low), the self-test (idle) and the sequencer's pin buffers. The measurement prints
 * each block's power over the same 10 regular cycles as power_mw, and the stack current. The connections are
 * guash_th's (spice/guash_th.spice), with VCTRL and VCTRLG joined as there: keep them in step.
 
@@ -22,13 +22,18 @@ VSCLK  vdd vdd_clk 0
 VSSMP  vdd vdd_smp 0
 VSST   vdd vdd_st 0
 VSSEQ  vdd vdd_seq 0
+VSADC  vdd vdd_adc 0
 xclk  vdd_clk 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ckd guash_clkgen
-xsmp  vdd_smp 0 inp inn vcmi aip ain ta tb outp outn p1 p1b p1e p1eb p2 p2b tsel tstep guash_sampler
-xcore vdd_core 0 aip ain ta ta tb tb outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
+xsmp  vdd_smp 0 inp inn vcmi vrp vrn aip ain ta1 ta2 tb1 tb2 outp outn p1 p1b p1e p1eb p2 p2b tsel tstep mode dp dn mdc
++ guash_sampler
+xcore vdd_core 0 aip ain ta1 ta2 tb1 tb2 outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
+xsadc vdd_adc 0 inp inn vcmi vtp vtn p1 p1b p1e p1eb p2 p2b mdc dp dn guash_subadc
 xst   vdd_st 0 vctrl vthl vthh vcml vcmh vszl vszh outp outn p2e p1 tsel selcm selsz strben kick qa qan qb qbn
 + guash_selftest
 xseq  vdd_seq 0 ckd test qa qan qb qbn tsel tstep strben selcm selsz kick pass fail done guash_seq
-* a digital input on each flag (as benches/guash_th.inc)
+* a digital input on each flag and decision pin (as benches/guash_th.inc)
+CDP dp 0 20f
+CDN dn 0 20f
 CFP pass 0 20f
 CFF fail 0 20f
 CFD done 0 20f
@@ -51,12 +56,12 @@ VTS test_s 0 0
 
 .ic v(vctrl)={0.6*vdd}
 .save v(p2) v(p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(vctrl) i(VDD)
-+ v(vp) v(vn) i(vscore) i(vsclk) i(vssmp) i(vsst) i(vsseq)
++ v(vp) v(vn) i(vscore) i(vsclk) i(vssmp) i(vsadc) i(vsst) i(vsseq)
 .control
 tran 10p 410n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata tran.dat v(p2) v(p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(vctrl) i(VDD) v(vp) v(vn) i(vscore) i(vsclk) i(vssmp) i(vsst) i(vsseq)
+wrdata tran.dat v(p2) v(p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(vctrl) i(VDD) v(vp) v(vn) i(vscore) i(vsclk) i(vssmp) i(vsadc) i(vsst) i(vsseq)
 .endc
 .end

@@ -12,9 +12,20 @@ Definitions (the datasheet's):
             settle_err_pct = worst |read - final| / |final|; gain = final / sampled input, signed;
             gain_err_pct = worst |1 - gain|; power_mw = supply power over 10 regular cycles; power_core_mw,
             power_clk_mw = the core's and the clock generator's share from its own zero-volt
-            source over the same cycles (they must add up to power_mw within 1 %; the sampler, self-test and
-            sequencer in uW: power_smp_uw, power_st_uw, power_seq_uw); stack_ua = the core's mean
+            source over the same cycles (they must add up to power_mw within 1 %; the sampler, sub-ADC, self-test
+            and sequencer in uW: power_smp_uw, power_adc_uw, power_st_uw, power_seq_uw); stack_ua = the core's mean
             supply current (the amplifier's stack; the CMFB draws only well leakage from VDD).
+  tran_mdac the residue-amplifier mode (MODE high): at each regular hold from the fifth on, the sampled input v
+            (INP - INN at P1E's last fall before the hold), the residue r = OUTP - OUTN read 8.5 ns after P2 rises, and
+            the D that the pins report there (DP - DN, each a clean logic level or the figure fails). G, the DAC
+            step S and an offset c are fitted by least squares to r = G*v - S*D + c; inl_pct = the worst |r - fit|
+            in % of the residue's 1.0 V differential full scale; gain = G; dac_ratio = S / (G*VR/2), VR = 0.5 V;
+            settle_err_pct = worst |read - final| / |final| of the two stretched holds' inputs (each final read 60 ns
+            after P2 rises, each read at the last regular hold that sampled the same input); ocm_err_mv = the held
+            common mode less VCMI with the largest magnitude over the reads; d_mismatch = how many reads' D differ
+            from the ideal decision at +-VR/4 (a design figure: near a threshold the comparators' offset may flip
+            it); d_after_p2_ns = the latest DP or DN rise after P2 rises (negative: before), dac_after_p2_ns = the
+            latest rise of the DAC switches' control (DRP, DRN), over the holds with D != 0; power as tran.
   startup   VCTRL at each hold's end (P2 falling), cycles counted from the end of the supply ramp. The final
             value is the mean of cycles 100-119 and must agree with cycles 80-99 within 0.1 %; settle_cycles
             is the first cycle after which VCTRL never leaves +-1 % of it. Then the circuit must be alive:
@@ -163,7 +174,7 @@ READ_NS = 8.5
 FINAL_NS = 60.0
 
 
-BLOCKS = ("core", "clk", "smp", "st", "seq")
+BLOCKS = ("core", "clk", "smp", "adc", "st", "seq")
 SPLIT_AGREE = 0.01
 
 
@@ -248,6 +259,119 @@ def tran_figures(d, vdd):
         "vcr_p_drop_mv": (vdd - value_at(t, d["vp"], t_read)) * 1e3,
         "vcr_n_drop_mv": value_at(t, d["vn"], t_read) * 1e3,
         "slew_v_per_ns": float(np.max(slope[early])) * 1e-9 if np.any(early) else float("nan"),
+        **power,
+    }
+
+
+# ---------------------------------------------------------------- tran_mdac
+
+VR = 0.5           # V, the DAC's differential reference VRP - VRN (bench)
+MDAC_FS = 1.0      # V, the residue's differential full scale (+-VR)
+MDAC_FIRST = 4     # the first regular hold read (the ones before let VCTRL settle from its start value)
+
+
+def logic_level(v, vdd, what):
+    """0 or 1 for a clean logic level (within 10 % of a rail); anything else cannot be a decision."""
+    if v < 0.1 * vdd:
+        return 0
+    if v > 0.9 * vdd:
+        return 1
+    raise MeasureError(f"{what} reads {v:.3f} V, not a logic level")
+
+
+def mdac_fit(v, dcode, r):
+    """Least-squares fit of r = G*v - S*D + c; returns G, S, c and the residuals."""
+    v, dcode, r = (np.asarray(x, dtype=float) for x in (v, dcode, r))
+    if len(r) < 5:
+        raise MeasureError(f"only {len(r)} residues to fit")
+    if len(set(dcode.tolist())) < 2:
+        raise MeasureError("the residues span one decision only: the DAC step cannot be fitted")
+    a = np.column_stack([v, -dcode, np.ones_like(v)])
+    (g, step, c), *_ = np.linalg.lstsq(a, r, rcond=None)
+    return float(g), float(step), float(c), r - a @ np.array([g, step, c])
+
+
+def rise_after(t, v, level, t0, t1):
+    """The first rise of v through `level` in (t0, t1), or None."""
+    x = crossings(t, v, level, "rise")
+    x = x[(x > t0) & (x < t1)]
+    return float(x[0]) if len(x) else None
+
+
+def mdac_figures(d, vdd):
+    """Figures of the tran_mdac bench from its record d (tran's columns and dp, dn, drp, drn)."""
+    t = d["time"]
+    hs = holds(t, d["p2"], vdd)
+    durations = [f - r for r, _, f in hs]
+    stretched = [i for i, dur in enumerate(durations) if dur > (FINAL_NS + 2) * 1e-9]
+    if len(stretched) != 2 or stretched[1] != stretched[0] + 1:
+        raise MeasureError(f"need two stretched holds back to back, found {len(stretched)}")
+    c = stretched[0]
+    regular = list(range(MDAC_FIRST, c))
+    if len(regular) < 10:
+        raise MeasureError(f"need at least ten regular holds to read, found {len(regular)}")
+    p1e_falls = crossings(t, d["p1e"], 0.5 * vdd, "fall")
+    od = d["outp"] - d["outn"]
+    vin = d["inp"] - d["inn"]
+    ocm = (d["outp"] + d["outn"]) / 2 - d["vcmi"]
+
+    def sampled_input(i):
+        before = p1e_falls[p1e_falls < hs[i][0]]
+        if len(before) == 0:
+            raise MeasureError(f"no P1E fall before hold {i}")
+        return value_at(t, vin, before[-1])
+
+    vs, ds, rs, cms, late_d, late_dac, mism = [], [], [], [], [], [], 0
+    for i in regular:
+        tr = hs[i][0] + READ_NS * 1e-9
+        if hs[i][1] < tr:
+            raise MeasureError(f"hold {i} ends before its read")
+        v = sampled_input(i)
+        dp = logic_level(value_at(t, d["dp"], tr), vdd, f"DP at hold {i}")
+        dn = logic_level(value_at(t, d["dn"], tr), vdd, f"DN at hold {i}")
+        if dp and dn:
+            raise MeasureError(f"DP and DN both high at hold {i}")
+        dc = dp - dn
+        ideal = 1 if v > VR / 4 else (-1 if v < -VR / 4 else 0)
+        mism += dc != ideal
+        vs.append(v); ds.append(dc); rs.append(value_at(t, od, tr)); cms.append(value_at(t, ocm, tr))
+        if dc:
+            pin = d["dp"] if dc > 0 else d["dn"]
+            ctl = d["drp"] if dc > 0 else d["drn"]
+            before = p1e_falls[p1e_falls < hs[i][0]][-1]
+            td = rise_after(t, pin, 0.5 * vdd, before - 0.5e-9, tr)
+            tc = rise_after(t, ctl, 0.5 * vdd, before - 0.5e-9, tr)
+            if td is None or tc is None:
+                raise MeasureError(f"hold {i}: D = {dc} is read but its pin or DAC control never rose")
+            late_d.append(td - hs[i][0]); late_dac.append(tc - hs[i][0])
+    g, step, off, res = mdac_fit(vs, ds, rs)
+    if g == 0:
+        raise MeasureError("fitted gain is zero")
+    # settling: each stretched hold's input against the last regular read of the same input
+    settle = []
+    for j in (c, c + 1):
+        vj = sampled_input(j)
+        fin = value_at(t, od, hs[j][0] + FINAL_NS * 1e-9)
+        if hs[j][1] < hs[j][0] + FINAL_NS * 1e-9:
+            raise MeasureError("a stretched hold ends before its final read")
+        same = [k for k, i in enumerate(regular) if abs(vs[k] - vj) < 1e-3]
+        if not same or fin == 0:
+            raise MeasureError(f"no regular read of the stretched hold's input {vj:.4f} V")
+        settle.append(abs(rs[same[-1]] - fin) / abs(fin) * 100)
+    a = regular[-10]
+    power = power_split(t, d, vdd, hs[a][0], hs[regular[-1]][0])
+    return {
+        "inl_pct": float(np.max(np.abs(res))) / MDAC_FS * 100,
+        "gain": g,
+        "dac_ratio": step / (g * VR / 2),
+        "dac_step_mv": step * 1e3,
+        "offset_mv": off * 1e3,
+        "settle_err_pct": max(settle),
+        "ocm_err_mv": max(cms, key=abs) * 1e3,
+        "d_mismatch": mism,
+        "d_after_p2_ns": max(late_d) * 1e9,
+        "dac_after_p2_ns": max(late_dac) * 1e9,
+        "vctrl_mv": value_at(t, d["vctrl"], hs[regular[-1]][0] + READ_NS * 1e-9) * 1e3,
         **power,
     }
 
@@ -654,7 +778,12 @@ COLUMNS = {
     "tran": {"p2": "v(p2)", "p1e": "v(p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
              "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(vctrl)", "idd": "i(vdd)",
              "vp": "v(vp)", "vn": "v(vn)", "i_core": "i(vscore)", "i_clk": "i(vsclk)", "i_smp": "i(vssmp)",
-             "i_st": "i(vsst)", "i_seq": "i(vsseq)"},
+             "i_adc": "i(vsadc)", "i_st": "i(vsst)", "i_seq": "i(vsseq)"},
+    "tran_mdac": {"p2": "v(p2)", "p1e": "v(p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
+                  "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(vctrl)", "idd": "i(vdd)", "vp": "v(vp)",
+                  "vn": "v(vn)", "dp": "v(dp)", "dn": "v(dn)", "drp": "v(xsmp.drp)", "drn": "v(xsmp.drn)",
+                  "i_core": "i(vscore)", "i_clk": "i(vsclk)", "i_smp": "i(vssmp)", "i_adc": "i(vsadc)",
+                  "i_st": "i(vsst)", "i_seq": "i(vsseq)"},
     "startup": {"p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
                 "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(xth.vctrl)"},
     "selftest": {"test": "v(test)", "done": "v(done)", "pass": "v(pass)", "fail": "v(fail)",
@@ -696,6 +825,8 @@ def load(bench, path):
 def figures(bench, d, vdd, **kw):
     if bench == "tran":
         return tran_figures(d, vdd)
+    if bench == "tran_mdac":
+        return mdac_figures(d, vdd)
     if bench == "startup":
         return startup_figures(d, vdd, kw["ramp_end"])
     if bench == "selftest":

@@ -123,7 +123,7 @@ COLUMNS = {"clk": "v(clk)", "p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(o
            "inp": "v(inp)", "inn": "v(inn)", "vcmi": "v(vcmi)"}
 
 
-TRACK_COLUMNS = {"ta": "v(xth.ta)", "tb": "v(xth.tb)"}
+TRACK_COLUMNS = {"ta": "v(xth.ta1)", "tb": "v(xth.tb1)"}
 
 
 def load(path, extra=None):

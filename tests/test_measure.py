@@ -28,7 +28,7 @@ def trapezoid(t, windows, high, edge=0.1 * NS):
     return v
 
 
-SPLIT = {"i(vscore)": 0.55, "i(vsclk)": 0.35, "i(vssmp)": 0.06, "i(vsst)": 0.03, "i(vsseq)": 0.01}
+SPLIT = {"i(vscore)": 0.55, "i(vsclk)": 0.35, "i(vssmp)": 0.05, "i(vsadc)": 0.01, "i(vsst)": 0.03, "i(vsseq)": 0.01}
 
 
 def tran_record(tau_pos=1.5 * NS, tau_neg=1.5 * NS, g=0.97, swap=False, idd=-100e-6, stretched=2, g_neg=None,
@@ -122,7 +122,8 @@ def test_tran_power_split_by_block(tmp_path):
     f = tran_figs(tmp_path, idd=-200e-6)  # 0.36 mW in all
     assert f["power_core_mw"] == pytest.approx(0.55 * 0.36, rel=1e-3)
     assert f["power_clk_mw"] == pytest.approx(0.35 * 0.36, rel=1e-3)
-    assert f["power_smp_uw"] == pytest.approx(0.06 * 360, rel=1e-3)
+    assert f["power_smp_uw"] == pytest.approx(0.05 * 360, rel=1e-3)
+    assert f["power_adc_uw"] == pytest.approx(0.01 * 360, rel=1e-3)
     assert f["power_st_uw"] == pytest.approx(0.03 * 360, rel=1e-3)
     assert f["power_seq_uw"] == pytest.approx(0.01 * 360, rel=1e-3)
     assert f["stack_ua"] == pytest.approx(0.55 * 200, rel=1e-3)
