@@ -1,5 +1,5 @@
-# guash_core: the drawn core of GUASH (guash_amp, guash_cmfb, the two sampling capacitors XCSA/XCSB and the two
-# neutralising capacitors XCNA/XCNB).
+# guash_core: the drawn core of GUASH (guash_amp, guash_cmfb, the sampling capacitors in halves XCSA1/XCSA2 and
+# XCSB1/XCSB2, and the two neutralising capacitors XCNA/XCNB).
 # Kit device generators only (magic::gencell), placed and wired by hand; no router.
 # Run from the project's root:  make layout
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/guash_core.tcl
@@ -16,9 +16,10 @@
 #   right  : the AIN/AIP metal4 verticals down to the Cs array, and beside them, below the amplifier's right end,
 #            XCNA (AIN/OUTN, left, mirrored) and XCNB (AIP/OUTP, right): mirror images, top plates on
 #            0.9 um metal4 stubs from the verticals, bottom plates up to their own n-side output bus.
-#   bottom : the Cs array, one row of 2*CS_N unit MIMs in common-centroid order ABBABAAB (A = XCSA: AIN/TA,
-#            B = XCSB: AIP/TB), with a ring of shorted dummy MIMs tied to VSS; all taps go up, the summing
-#            nodes on metal5 lines, the switched plates on metal3 lines.
+#   bottom : the Cs array, one row of 2*CS_N unit MIMs in common-centroid order A1 B1 A2 B2 B2 A2 B1 A1
+#            (A1 = XCSA1: AIN/TA1, A2 = XCSA2: AIN/TA2, B1 = XCSB1: AIP/TB1, B2 = XCSB2: AIP/TB2), with a ring of
+#            shorted dummy MIMs tied to VSS; all taps go up, the summing nodes on metal5 lines, the switched
+#            plates on four metal3 lines TA1 TA2 TB2 TB1 under a VSS shield.
 
 # ---------------------------------------------------------------- sizes
 # Devices: the schematics' sizes (their reasons are beside the devices in xschem/guash_amp.sch and guash_cmfb.sch);
@@ -34,8 +35,8 @@ set QG 5.2                     ;# quad: gap between the columns' capm (the two m
                                ;# two metal3 output lines run in it; capm to unrelated metal3 >= 1.34 um)
 set QV 1.6                     ;# quad: gap between the rows' capm (capm to the other row's plate >= 1.34 um)
 set CN_W 3.4; set CN_L 3.4     ;# XCNA, XCNB: neutralising MIMs, right of the amplifier beside the AIN/AIP verticals
-set CS_U 8;   set CS_N 4   ;# Cs unit MIM 8x8 um, 4 units a side (the schematic's W=8 L=8 MF=4): the fewest
-                           ;# units that give each side a common centroid in one row
+set CS_U 8;   set CS_N 4   ;# Cs unit MIM 8x8 um, 4 units a side in two halves of 2 (the schematic's W=8 L=8
+                           ;# MF=2, four times): a half of 2 is a mirror pair, the fewest with a common centroid
 set DUM_L 2.5              ;# height of the dummy strips above and below the Cs row
 set DGAP 1.2               ;# plate gap between the Cs row and the dummy strips (2.0 saved only 0.2 fF on AIN)
 set PITCH 1.9              ;# finger pitch of both inverter rows: the p finger (L 0.85: 1.43 um of diffusion) + 0.47
@@ -64,7 +65,7 @@ proc Vv3 {x y} { C m3 $x $y 0.16 0.19; C m4 $x $y 0.17 0.17; C via3 $x $y 0.16 0
 proc Vv4 {x y} { C m4 $x $y 0.6 0.6; C m5 $x $y 0.8 0.8; C via4 $x $y 0.59 0.59 }
 proc V12 {x y} { Vv1 $x $y; Vv2 $x $y }
 proc V23 {x y} { Vv2 $x $y; Vv3 $x $y; C m3 $x $y 0.25 0.3 }
-set ORDER {VDD VSS AIP AIN TA TB OUTP OUTN VCMI VCTRL VCTRLG VP VN P1 P1B P2 P2B}   ;# the schematic's port order
+set ORDER {VDD VSS AIP AIN TA1 TA2 TB1 TB2 OUTP OUTN VCMI VCTRL VCTRLG VP VN P1 P1B P2 P2B}   ;# the schematic's port order
 proc plabel {net layer x y} {
   box [um $x] [um $y] [um $x] [um $y]; label $net FreeSans 0.3 0 0 0 c $layer
   port make [expr {[lsearch $::ORDER $net] + 1}]
@@ -469,15 +470,31 @@ lassign [lindex [rects $cUD mimcapcontact] 0] e1 e2 e3 e4
 set UG 3.0                                   ;# gap between unit plates: one metal3 and one metal4 tap, ~1 um apart
 set UP [expr {$u3 - $u1 + $UG}]
 set NU [expr {2*$CS_N}]
-set CC {A B B A B A A B}
-if {$NU != 8} { error "the common-centroid order is written for 4 units a side" }
+# Order A1 B1 A2 B2 B2 A2 B1 A1 (A1 = XCSA1: AIN/TA1, A2 = XCSA2: AIN/TA2, B1 = XCSB1: AIP/TB1, B2 = XCSB2: AIP/TB2).
+# Each half is a mirror pair about the row's middle, so all four share one centroid and a linear gradient cancels
+# in Cd/Cf and in A/B; the sides alternate (ABAB BABA), so no side owns an end. Every unit is drawn alike (plate
+# taps in the same gaps), which gives each side three gaps where its switched plate runs beside the other side's
+# summing-node tap (A: gaps 0 2 5, B: 1 4 6). A quadratic gradient is not cancelled (no order of four mirror
+# pairs in one row does): A1 takes the ends, B2 the middle. With A1 at the ends the AIN line spans the whole row
+# and the AIP line two pitches less (AIN about 1.7 fF more to VSS, extracted; a tail on AIP would add it there too).
+set CC {A1 B1 A2 B2 B2 A2 B1 A1}
+if {$NU != 8} { error "the common-centroid order is written for 4 units a side, two halves of 2" }
 set yLow [expr {min($yCMbot, $yCNbot, $yMVN + [lindex [ext $cVN psubdiff] 1]) - 3.0}]
-# lines above the array (under everything else): AIP, AIN (metal5), TB, TA (metal3)
+# lines above the array (under everything else), top to bottom: AIP, AIN (metal5), a VSS shield, TB1, TB2, TA2,
+# TA1 (metal3, 1.1 um pitch, all over the array's full width).
+# The line order keeps the outputs' plates apart: in the track-and-hold, TA1 and TA2 (both on OUTP) are
+# neighbours, as are TB1 and TB2, and the only A-B neighbours are TA2 and TB2 (the DAC's plates in the residue
+# mode). It is symmetric A <-> B end for end: the VSS shield above TB1 stands for the dummy row's plates below TA1,
+# 1.35 um from either (the plates' rule: capm 1.34 um from other metal3), and it keeps the AIN line off TB1.
 set yIP5 [expr {$yLow - 1.0}]
 set yIN5 [expr {$yIP5 - 8.0}]                                  ;# AIN, AIP lines 6.4 um apart: low coupling
-set yTB  [expr {$yIN5 - 2.0}]
-set yTA  [expr {$yTB - 1.1}]
-set yDT [expr {$yTA - 1.6 - $d4}]                              ;# top dummy row origin
+set yTS  [expr {$yIN5 - 2.0}]                                  ;# VSS shield
+set yT(TB1) [expr {$yTS - 1.85}]
+set yT(TB2) [expr {$yT(TB1) - 1.1}]
+set yT(TA2) [expr {$yT(TB2) - 1.1}]
+set yT(TA1) [expr {$yT(TA2) - 1.1}]
+set yJog [expr {$yT(TA1) - 0.8}]                               ;# each bottom-plate tap goes from metal3 to metal2 here
+set yDT [expr {$yT(TA1) - 1.6 - $d4}]                          ;# top dummy row origin (its plates 1.35 um under TA1)
 set yU  [expr {$yDT + $d2 - $DGAP - $u4}]                        ;# active row origin
 set yDB [expr {$yU + $u2 - $DGAP - $d4}]                         ;# bottom dummy row origin
 set xU0 [expr {($xIN + $xIP)/2.0 - 4*$UP}]   ;# the summing-node verticals land on unit 4's middle, clear of the taps
@@ -503,34 +520,31 @@ set xAR [expr {[ux $NU] + $xDV}]
 HW m2 $xAL $xAR $yDT 0.4
 HW m2 $xAL $xAR $yDB 0.4
 VW m2 $xAL $yDB $yDT 0.4
-VW m2 $xAR $yDB $yDT 0.4
+VW m2 $xAR $yDB $yTS 0.4                       ;# the right one on up to the shield
 set xLa [expr {[ux 0] + $u1 - 1.5}]
 set xLb [expr {[ux [expr {$NU-1}]] + $u3 + 1.5}]
-HW m3 $xLa $xLb $yTA 0.5
-HW m3 $xLa $xLb $yTB 0.5
+foreach n {TA1 TA2 TB2 TB1} { HW m3 $xLa $xLb $yT($n) 0.5 }
+HW m3 $xAL $xAR $yTS 0.5; Vv2 $xAL $yTS; Vv2 $xAR $yTS
 # the summing-node lines span only their own taps and the vertical from the amplifier
 set xa {}; set xb {}
-for {set i 0} {$i < $NU} {incr i} { set xt [expr {[ux $i] + $u1 - 1.0}]; if {[lindex $CC $i] == "A"} { lappend xa $xt } else { lappend xb $xt } }
+for {set i 0} {$i < $NU} {incr i} { set xt [expr {[ux $i] + $u1 - 1.0}]; if {[string index [lindex $CC $i] 0] == "A"} { lappend xa $xt } else { lappend xb $xt } }
 lappend xa $xIN; lappend xb $xIP
 HW m5 [expr {[tcl::mathfunc::min {*}$xa] - 0.8}] [expr {[tcl::mathfunc::max {*}$xa] + 0.8}] $yIN5 1.6
 HW m5 [expr {[tcl::mathfunc::min {*}$xb] - 0.8}] [expr {[tcl::mathfunc::max {*}$xb] + 0.8}] $yIP5 1.6
 for {set i 0} {$i < $NU} {incr i} {
   set t [lindex $CC $i]; set x [ux $i]
   place $cU xcs_$i $x $yU
-  # bottom plate (metal3) out of its right side, up the gap
+  # bottom plate (metal3) out of its right side, up the gap; every unit alike: to metal2 under the lowest line,
+  # then metal2 up to the highest (so that each tap crosses the other three lines once), via2 on its own line
   set xm3 [expr {$x + $u3 + 0.9}]
   R m3 [expr {$x + $u3 - 0.2}] [expr {$yU + $u4 - 1.5}] [expr {$xm3 + 0.25}] [expr {$yU + $u4 - 0.7}]
-  # top plate (metal4) out of its left side, up the gap
+  VW m3 $xm3 [expr {$yU + $u4 - 1.5}] $yJog 0.5
+  Vv2 $xm3 $yJog; VW m2 $xm3 $yJog $yT(TB1) 0.4; Vv2 $xm3 $yT(T$t)
+  # top plate (metal4) out of its left side, up the gap to its summing-node line
   set xm4 [expr {$x + $u1 - 1.0}]
   R m4 [expr {$xm4 - 0.25}] [expr {$yU + $u4 - 1.5}] [expr {$x + $t1 + 0.5}] [expr {$yU + $u4 - 0.7}]
-  if {$t == "A"} {
-    VW m3 $xm3 [expr {$yU + $u4 - 1.5}] $yTA 0.5
-    VW m4 $xm4 [expr {$yU + $u4 - 1.5}] $yIN5 0.5; Vv4 $xm4 $yIN5
-  } else {
-    VW m3 $xm3 [expr {$yU + $u4 - 1.5}] [expr {$yTA - 0.8}] 0.5
-    Vv2 $xm3 [expr {$yTA - 0.8}]; VW m2 $xm3 [expr {$yTA - 0.8}] $yTB 0.4; Vv2 $xm3 $yTB
-    VW m4 $xm4 [expr {$yU + $u4 - 1.5}] $yIP5 0.5; Vv4 $xm4 $yIP5
-  }
+  set y5 [expr {[string index $t 0] == "A" ? $yIN5 : $yIP5}]
+  VW m4 $xm4 [expr {$yU + $u4 - 1.5}] $y5 0.5; Vv4 $xm4 $y5
 }
 # the summing nodes up to the amplifier's gate channel (metal4 verticals at the right)
 VW m4 $xIN $yIN5 $yAIN 0.5; Vv4 $xIN $yIN5; V23 $xIN $yAIN
@@ -545,8 +559,7 @@ plabel VDD  m2 $xVDDl $yVDD
 plabel VSS  m1 [expr {$XL + 0.5}] $yVSS
 plabel AIP  m2 [expr {$xb2 - 0.2}] $yAIP
 plabel AIN  m2 [expr {$xb2 - 0.2}] $yAIN
-plabel TA   m3 $xLa $yTA
-plabel TB   m3 $xLa $yTB
+foreach n {TA1 TA2 TB1 TB2} { plabel $n m3 $xLa $yT($n) }
 plabel OUTP m3 $xOP [expr {($yOP1+$yOP2)/2.0}]
 plabel OUTN m3 $xON [expr {($yON1+$yON2)/2.0}]
 plabel VCMI m3 $xNET(VCMI) [expr {[top VCMI] - 0.3}]

@@ -274,3 +274,7 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    deficit is largest at ff_hot, the over-cancellation at ss_cold, so a fixed MIM cannot serve both; the extracted
    AIN-TA coupling (26.4 fF) is mostly the Cs units' own edge (23.5 fF), not wiring. Fix: none kept (Cn 3.4 um).
    Open: a neutralisation that tracks the input devices' Cgd over the corners.
+47. **The split Cs array's first draw failed DRC** (capm.11 in Magic, 32 places; capm.2b_a in KLayout, 8). Cause:
+   to give TA1 the same neighbour below as TB1 has above (the VSS shield, 0.6 um), the top dummy row was moved up
+   to 0.6 um under TA1; a MIM's capm must keep 1.34 um from other metal3 (KLayout: 1.2 um from its bottom plate).
+   Fix: the dummy plates back 1.35 um under TA1, and the shield 1.35 um over TB1 to match (0.75 um more height).

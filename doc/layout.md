@@ -1,8 +1,8 @@
 # The drawn core (guash_core)
 
 `layout/guash_core.tcl` draws guash_core in Magic: the amplifier (guash_amp), its common-mode loop (guash_cmfb),
-both sampling capacitors and the two neutralising capacitors, with the kit's own device generators
-(`magic::gencell`), placed and wired by hand. `make layout` writes `build/layout/guash_core.mag` and `.gds`;
+the sampling capacitors (each side in two halves) and the two neutralising capacitors, with the kit's own device
+generators (`magic::gencell`), placed and wired by hand. `make layout` writes `build/layout/guash_core.mag` and `.gds`;
 `make layout-png` writes the picture below (scripts/layout_png.py, generated). Sizes are the Tcl variables at the
 top of the script and must equal the schematics' (LVS compares them); the kit generator's `w` is one finger's
 width.
@@ -11,18 +11,31 @@ width.
 
 ## Floorplan
 
-125.6 x 77.1 um, 9679 um^2 (`guash_core.area_um2`, `signoff run signoff/guash_core.toml`).
+125.6 x 82.1 um, 10314 um^2 (`guash_core.area_um2`, `signoff run signoff/guash_core.toml`); the split Cs array
+made it 4.05 um taller (from 125.6 x 78.1 um, 9805 um^2).
 
 - **Middle: the amplifier stack** VDD-MVP-VP-(MP1/MP2)-OUT-(MN1/MN2)-VN-MVN-VSS. Each inverter pair is one row
-  of 8 + 8 single fingers (n 7/0.27 um, p 5/0.85 um) in ABBA order (A = the AIN inverter, B = the AIP one) with a
+  of 8 + 8 single fingers (n 7/0.27 um, p 6/0.85 um) in ABBA order (A = the AIN inverter, B = the AIP one) with a
   shorted dummy finger at each end, on a 1.9 um pitch; the gate channel (AIN, AIP) runs between the n and p rows,
   away from the clocks. The VCRs sit at the ends of the stack.
 - **Left: the CMFB.** The clock lines P1 P1B P2 P2B enter from the left only; the five TGs (n | p a row) beside
   the net lines; CCMP/CCMN as one 2 x 2 common-centroid quad of 3.5 x 3.5 um units (A B / B A), mirror-symmetric,
   top plates on metal5 lines in the middle gap, bottom plates on metal3.
-- **Bottom: the Cs array**, one row of eight 8 x 8 um MIM units in common-centroid order ABBABAAB (A = XCSA on
-  AIN/TA, B = XCSB on AIP/TB) inside a ring of shorted dummy MIMs tied to VSS; the summing nodes on metal5, the
-  switched plates on metal3.
+- **Bottom: the Cs array**, one row of eight 8 x 8 um MIM units inside a ring of shorted dummy MIMs tied to VSS,
+  each side's Cs in two halves of two units: order **A1 B1 A2 B2 B2 A2 B1 A1** (A1 = XCSA1 on AIN/TA1, A2 = XCSA2
+  on AIN/TA2, B1 = XCSB1 on AIP/TB1, B2 = XCSB2 on AIP/TB2). Each half is a mirror pair about the row's middle, so
+  all four halves share one centroid and a linear gradient cancels in Cd/Cf and between the sides; the sides
+  alternate, so no side owns an end. A quadratic gradient is not cancelled (no order of four mirror pairs in one
+  row does). Every unit is drawn alike: its top plate leaves on metal4 from its left side to its side's metal5
+  line (AIN lower, AIP upper, as before), its bottom plate on metal3 from its right side.
+- **The switched-plate lines**, four metal3 lines over the array's full width, bottom to top **TA1 TA2 TB2 TB1**
+  on a 1.1 um pitch, and a VSS metal3 shield above TB1. Each bottom-plate tap goes from metal3 to metal2 under
+  TA1 and runs on metal2 up to TB1, with its via2 on its own line: every tap is the same wire, and crosses each of
+  the other three lines once (the A taps used to reach TA on metal3 and only the B taps jogged to metal2 under
+  it). The order keeps each output's plates together (TA1 beside TA2, TB1 beside TB2; the only A-B neighbours are
+  TA2 and TB2, the DAC's plates in the residue mode), and is symmetric A <-> B end for end: the shield, 1.35 um
+  over TB1, stands for the dummy plates 1.35 um under TA1 (capm keeps 1.34 um from other metal3), and keeps the
+  AIN line off TB1.
 - **XCNA, XCNB** (3.4 x 3.4 um) mirror images on either side of the AIN/AIP metal4 verticals below the
   amplifier's right end; each top plate on its summing node through a short metal4 stub, each bottom plate on
   its output bus. No clock line within 40 um.
@@ -32,21 +45,29 @@ width.
 
 ## Checks and extracted wiring
 
-`signoff run signoff/guash_core.toml`: DRC clean in KLayout and Magic, LVS matched (22 devices, 17 ports),
+`signoff run signoff/guash_core.toml`: DRC clean in KLayout and Magic, LVS matched (24 devices, 19 ports),
 capacitance extracted, and the core's one row (open-loop differential DC gain >= 30 dB, `core_ac` bench on the
-extracted core): 32.1-34.7 dB over the five corners; the planted fault
-(`tests/faults/layout_swapped_gates.patch`, inverter gate stubs on the wrong input bus) fails LVS. Antenna and
+extracted core): 32.19-34.81 dB over the five corners (tt 34.53, ss_cold 34.81, ss_hot 33.87, ff_cold 34.38,
+ff_hot 32.19 dB, with the split array; within 0.001 dB of the previous array: the bench joins each side's halves);
+the planted fault (`tests/faults/layout_swapped_gates.patch`, inverter gate stubs on the wrong input bus) fails LVS. Antenna and
 density rules are not run (the sign-off command's notes say so).
 
 Wiring capacitance of the extracted core (`build/signoff/guash_core/netlists/guash_core.spice`, from the run
-of the redrawn core with 3.0 um neutralising units; the 3.4 um units change only their own plates):
+of the split Cs array):
 
 | net | total | notable parts |
 |---|---|---|
-| AIP / AIN | 65.8 / 65.3 fF | own input to own output (AIP-OUTN, AIN-OUTP) 3.45 / 3.56 fF; AIP-OUTP, AIN-OUTN 1.48 / 1.56 fF, of which about 1.2 fF is the extractor's fringe between the capacitor plates |
-| OUTP / OUTN | 55.9 / 55.6 fF | OUTP-OUTN 10.8 fF (6.3 fF inside the amplifier, 4.4 fF on the CMFB side) |
-| VCTRL | 7.2 fF | |
-| TA / TB | 57.3 / 57.9 fF | |
+| AIP / AIN | 68.4 / 70.1 fF | own halves' plates (AIP-TB1, AIP-TB2 / AIN-TA1, AIN-TA2) 13.10, 13.46 / 13.19, 13.18 fF, mostly the units' own edges, in parallel with Cs; the other side's plates (AIP-TA1+TA2 / AIN-TB1+TB2) 2.04 / 2.40 fF; own input to own output (AIP-OUTN, AIN-OUTP) 3.85 / 3.97 fF; AIP-OUTP, AIN-OUTN 1.75 / 1.84 fF (an earlier run put about 1.2 fF of these in the extractor's fringe between the capacitor plates); to VSS 19.9 / 21.7 fF |
+| OUTP / OUTN | 58.4 / 58.1 fF | OUTP-OUTN 10.9 fF (6.3 fF inside the amplifier, 4.4 fF on the CMFB side, in an earlier run) |
+| VCTRL | 6.6 fF | |
+| TA1 / TA2 / TB1 / TB2 | 37.6 / 40.7 / 37.8 / 40.2 fF | neighbours TA1-TA2 8.05, TB1-TB2 7.89, TA2-TB2 8.38 fF; to VSS 14.3 / 9.2 / 13.9 / 9.1 fF (the outer lines beside the dummy plates and the shield); the other A-B pairs 0.4-0.8 fF |
+
+Before the split (one line TA, one TB; order ABBABAAB; layout of bccb312) the same extraction gave AIP / AIN 66.9 / 66.4 fF, AIN-TA 26.4 fF
+(now TA1 + TA2, 26.4 fF), AIP-TB 26.1 fF, the other side's plates 1.57 / 2.22 fF, TA / TB 57.3 / 57.9 fF. The
+halves' strays match to 0.01 fF on A and 0.36 fF on B (0.13 % of a half): the middle gap holds TB2's tap beside
+B2's own top-plate tap. AIN now has 1.7 fF more than AIP to VSS: with A1 at the row's ends the AIN metal5 line
+spans the whole row, the AIP line two pitches less, and the shield lies under the AIN line; a matching tail on the
+AIP line would add that much to AIP instead.
 
 The own input-to-output coupling adds to the inverters' gate-drain capacitance, which is why the neutralising
 units are 3.4 um rather than the schematic's 3.0 um optimum (doc/failures.md, 19).
