@@ -56,6 +56,7 @@ xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ckd guash_clkgen
 xsmp  vdd 0 inp inn vcmi vrp vrn aip ain tas tas tbs tbs outp outn p1 p1b p1e p1eb p2 p2b tsel tstep mode dp dn mdc
 + guash_sampler
 xcore vdd 0 aip ain ta ta tb tb outp outn vcmi vctrl vctrlg vp vn p1 p1b p2 p2b guash_core
+xvcr2 vdd 0 vctrlg vp vn mode guash_vcr2
 xsadc vdd 0 inp inn vcmi vtp vtn p1 p1b p1e p1eb p2 p2b mdc dp dn guash_subadc
 CDP dp 0 20f
 CDN dn 0 20f

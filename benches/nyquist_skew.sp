@@ -20,6 +20,7 @@ xclk  VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CKD guash_clkgen
 xsmp  VDD VSS INP INN VCMI VRP VRN AIP AIN TA1 TA2 TB1 TB2 OUTP OUTN P1 P1B P1E P1EB P2 P2B TSEL TSTEP MODE DP DN MDC
 + guash_sampler
 xcore VDD VSS AIP AIN TA1 TA2 TB1 TB2 OUTP OUTN VCMI VCTRL VCTRL VP VN P1 P1B P2 P2B guash_core
+xvcr2 VDD VSS VCTRL VP VN MODE guash_vcr2
 xsadc VDD VSS INP INN VCMI VTP VTN P1 P1B P1E P1EB P2 P2B MDC DP DN guash_subadc
 xst   VDD VSS VCTRL VTHL VTHH VCML VCMH VSZL VSZH OUTP OUTN P2E P1 TSEL SELCM SELSZ STRBEN KICK QA QAN QB QBN
 + guash_selftest

@@ -31,6 +31,7 @@ xclk  vdd_clk 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ckd guash_clkgen
 xsmp  vdd_smp 0 inp inn vcmi vrp vrn aip ain ta1 ta2 tb1 tb2 outp outn p1 p1b p1e p1eb p2 p2b tsel tstep mode dp dn mdc
 + guash_sampler
 xcore vdd_core 0 aip ain ta1 ta2 tb1 tb2 outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
+xvcr2 vdd_core 0 vctrl vp vn mode guash_vcr2
 xsadc vdd_adc 0 inp inn vcmi vtp vtn p1 p1b p1e p1eb p2 p2b mdc dp dn guash_subadc
 xst   vdd_st 0 vctrl vthl vthh vcml vcmh vszl vszh outp outn p2e p1 tsel selcm selsz strben kick qa qan qb qbn
 + guash_selftest
