@@ -51,11 +51,19 @@ RSB strb_s strben 50
 VTE test_s 0 0
 
 xclk  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ckd guash_clkgen
-* Each side's two Cs halves are joined on both sides of the probe (TA1 = TA2 = tas / ta): with MODE low both halves
-* flip to their output in hold and sample together in track, so the joint is what the circuit does there.
-xsmp  vdd 0 inp inn vcmi vrp vrn aip ain tas tas tbs tbs outp outn p1 p1b p1e p1eb p2 p2b tsel tstep mode dp dn mdc
+* The probes sit on the plates that flip to the outputs in hold: with MODE low both halves of each Cs (TA1 and TA2
+* join on both sides of the probe: tas / ta), with MODE high (the residue mode) Cf's alone (TA1), while Cd's plate
+* TA2 goes straight from the sampler's DAC switches to the core. The joints are bench-only resistors set by mode:
+* 1 mohm closed, 1 Tohm open (16 Mohm is 1 pF at the lowest analysed frequency, 10 kHz).
+xsmp  vdd 0 inp inn vcmi vrp vrn aip ain tas tas2 tbs tbs2 outp outn p1 p1b p1e p1eb p2 p2b tsel tstep mode dp dn mdc
 + guash_sampler
-xcore vdd 0 aip ain ta ta tb tb outp outn vcmi vctrl vctrlg vp vn p1 p1b p2 p2b guash_core
+xcore vdd 0 aip ain ta ta2 tb tb2 outp outn vcmi vctrl vctrlg vp vn p1 p1b p2 p2b guash_core
+RJA1 tas2 tas {1e-3 + mode*1e12}
+RJA2 ta2 ta {1e-3 + mode*1e12}
+RJA3 tas2 ta2 {1e-3 + (1 - mode)*1e12}
+RJB1 tbs2 tbs {1e-3 + mode*1e12}
+RJB2 tb2 tb {1e-3 + mode*1e12}
+RJB3 tbs2 tb2 {1e-3 + (1 - mode)*1e12}
 xvcr2 vdd 0 vctrlg vp vn mode guash_vcr2
 xsadc vdd 0 inp inn vcmi vtp vtn p1 p1b p1e p1eb p2 p2b mdc dp dn guash_subadc
 CDP dp 0 20f

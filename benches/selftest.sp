@@ -14,6 +14,7 @@
 VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc
 .include $ROOT/benches/guash_th.inc
+* MODE comes from the fixture's source, set by {mode}: 0 here (the T/H's rows); the residue mode's rows set 1.
 
 VCK ck_s 0 PULSE(0 {vdd} 0 100p 100p 9.9n 20n)
 VIP ip_s 0 {fvcmi*vdd}

@@ -10,6 +10,7 @@
 VDD vdd 0 PWL(0 0 1u {vdd})
 .include $ROOT/benches/guash_fixture.inc
 .include $ROOT/benches/guash_th.inc
+* MODE comes from the fixture's source, set by {mode}: 0 here (the T/H's rows); the residue mode's rows set 1.
 
 * The tester's clock and input follow the supply during the ramp.
 VCKU cku 0 PULSE(0 1 0 100p 100p 9.9n 20n)

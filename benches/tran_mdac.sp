@@ -14,7 +14,8 @@
 * scripts/guash_measure.py tran_mdac (post) reads tran_mdac.dat: it fits G and the DAC step S to the residues read
 * at cycles 4-15 with the D that DP/DN report (and an offset), and prints inl_pct, gain, dac_ratio,
 * settle_err_pct, ocm_err_mv, power_mw and the decision and DAC switch times after P2 rises.
-* Start: VCTRL set to 0.6 VDD, as tran. The blocks are instantiated one by one on their own zero-volt sources
+* Start: VCTRL set to 0.46 VDD, near where the residue mode (with its second VCR pair) settles at the corners
+* (0.44-0.48 VDD); the four warm-up cycles take up the rest. The blocks are instantiated one by one on their own zero-volt sources
 * (the power split of tran; connections as spice/guash_th.spice: keep them in step).
 
 VDD vdd 0 {vdd}
@@ -68,7 +69,7 @@ VIN in_s 0 PWL(
 + 295n {vcm+0.15} 295.1n {vcm+0.0615} 315n {vcm+0.0615} 315.1n {vcm-0.25} 395n {vcm-0.25} 395.1n {vcm+0.25})
 VTS test_s 0 0
 
-.ic v(vctrl)={0.6*vdd}
+.ic v(vctrl)={0.46*vdd}
 .save v(p2) v(p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(vctrl) i(VDD) v(vp) v(vn) v(dp) v(dn)
 + v(xsmp.drp) v(xsmp.drn) i(vscore) i(vsclk) i(vssmp) i(vsadc) i(vsst) i(vsseq)
 .control
