@@ -114,9 +114,11 @@ PLOT_NOTE ?= $(PLOT_RUN)
 # PLOT_FLAGS=--partial draws the corners that have a valid record and names the others in the plot (the default
 # fails on any missing corner).
 PLOT_FLAGS ?=
+# PLOT_OUT: where the PNGs go (doc, the datasheet's; a scratch folder to look at a run without touching them).
+PLOT_OUT ?= doc
 .PHONY: plots
 plots:
-	$(PYTHON) scripts/guash_plots.py $(PLOT_RUN) --model-dir $(PLOT_MODEL_RUN) --out doc --run "$(PLOT_NOTE)" $(PLOT_FLAGS)
+	$(PYTHON) scripts/guash_plots.py $(PLOT_RUN) --model-dir $(PLOT_MODEL_RUN) --out $(PLOT_OUT) --run "$(PLOT_NOTE)" $(PLOT_FLAGS)
 
 # SFDR on transistors near Nyquist (outside CI; results in doc/notes_model.md): the whole circuit with the
 # extracted core, 32 held samples of a full-scale sine at 23.4375 MHz, at the slow, cold corner and at typical.

@@ -28,7 +28,8 @@ Plots (the datasheet's definitions, the same as scripts/guash_measure.py's):
   guash_model_spectrum.png  the DFT of the model's held samples (no window: the record is coherent), in dBc
                       against the fundamental, one-sided power with DC left out, with the largest spur and the
                       SFDR marked; the SFDR must equal the bench's printed sfdr_dbc within 0.01 dB.
-Every missing, short or garbled record raises PlotError: main() prints it and exits non-zero. With --partial, a
+The plots are drawn with matplotlib (Agg backend, no display), 800 pixels wide, with the notes and the footer
+under the axes. Every missing, short or garbled record raises PlotError: main() prints it and exits non-zero. With --partial, a
 corner whose tran or ac record or post cannot be drawn is left out of its plots, which name it with its reason
 (the post's own error where it refused the record), and main() says so on stderr; the model's record is never
 optional.
@@ -39,18 +40,24 @@ import os
 import re
 import sys
 
-import numpy as np
+import io
+import textwrap
+
+import matplotlib
+matplotlib.use("Agg")
+from matplotlib.figure import Figure  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402  (matplotlib's own dependency)
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import guash_measure as gm  # noqa: E402
-import pngplot as pp  # noqa: E402
 import results_table as rt  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 # colour-blind safe set, one a corner
-COLORS = {"tt": (0, 0, 0), "ss_cold": (0, 114, 178), "ss_hot": (213, 94, 0), "ff_cold": (0, 158, 115),
-          "ff_hot": (204, 121, 167)}
-LIMIT = (200, 0, 0)
+COLORS = {"tt": "#000000", "ss_cold": "#0072b2", "ss_hot": "#d55e00", "ff_cold": "#009e73", "ff_hot": "#cc79a7"}
+LIMIT = "#c80000"
+GREY = "#808080"
 SETTLE_LIMIT_PCT = 0.2
 GAIN_ERR_LIMIT_PCT = 6.0
 OL_GAIN_MIN_DB = 30.0
@@ -170,14 +177,45 @@ def sig2(v):
     return f"{mant}e{int(exp)}"
 
 
-def notes(c, y, lines):
-    """Paragraphs under a plot, from row y; the canvas is cut 6 rows below the last (it is made tall enough)."""
-    for line in lines:
-        y = c.paragraph(20, y, line)
-    if y + 6 > c.h:
-        raise PlotError(f"the notes under the plot need {y + 6} rows, the canvas has {c.h}")
-    c.img = c.img[:y + 6]
-    c.h = y + 6
+WIDTH_IN, DPI = 8.0, 100           # 800 pixels wide
+NOTE_PT, NOTE_CHARS = 9, 118       # notes under the axes: font size and wrap width (characters)
+LINE_IN = NOTE_PT * 1.3 / 72       # one note line
+MAX_HEIGHT_IN = 7.0                # a plot whose notes need more is refused
+
+
+def figure(plot_h_in, lines):
+    """A figure WIDTH_IN wide: plot_h_in inches for the axes (their labels and title included) above the
+    paragraphs `lines`, wrapped, the last one (the footer) at the bottom. Returns (fig, inch): inch(left, bottom,
+    width, height) turns an axes rectangle in inches (bottom measured up from the top of the notes) into the
+    figure fractions that add_axes takes."""
+    wrapped = [w for line in lines for w in (textwrap.wrap(line, NOTE_CHARS) or [""])]
+    notes_h = len(wrapped) * LINE_IN + 0.2
+    h = plot_h_in + notes_h
+    if h > MAX_HEIGHT_IN:
+        raise PlotError(f"the notes under the plot need {notes_h:.2f} in, the figure may be {MAX_HEIGHT_IN:g} in tall")
+    fig = Figure(figsize=(WIDTH_IN, h), dpi=DPI)
+    fig.text(0.2 / WIDTH_IN, (notes_h - 0.1) / h, "\n".join(wrapped), ha="left", va="top", fontsize=NOTE_PT,
+             linespacing=1.3)
+
+    def inch(left, bottom, width, height):
+        return [left / WIDTH_IN, (notes_h + bottom) / h, width / WIDTH_IN, height / h]
+    return fig, inch
+
+
+def save(fig, path):
+    """PNG at DPI with no software stamp, reduced to a 64-colour palette (the curves' few colours and their
+    anti-aliased edges), so that each plot stays a small file."""
+    buf = io.BytesIO()
+    fig.savefig(buf, dpi=DPI, format="png")
+    buf.seek(0)
+    with Image.open(buf) as img:
+        img.convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE) \
+            .save(path, format="PNG", optimize=True)
+
+
+def limit_line(ax, y, text, x_text, ha="left"):
+    ax.axhline(y, color=LIMIT, ls="--", lw=1.2)
+    ax.annotate(text, (x_text, y), xytext=(0, 3), textcoords="offset points", color=LIMIT, ha=ha, va="bottom")
 
 
 def missing_lines(missing):
@@ -191,25 +229,27 @@ def plot_settling(curves, footer, path, missing=()):
     """curves: {corner: (tau_ns, err_pct, read_pct)}; missing: (what, corner, reason) of corners not drawn."""
     if not curves:
         raise PlotError("no corner to draw")
-    c = pp.Canvas(800, 700)
+    fig, inch = figure(4.1, ["Legend: the error at 8.5 ns (the settle row's figure). Below 1e-5 % (the record's "
+                             "resolution) drawn at the axis."] + missing_lines(missing) + [footer])
     xmax = math.ceil(max(float(v[0][-1]) for v in curves.values()))
-    ax = pp.Axes(c, (110, 40, 770, 370), (0, xmax), (ERR_FLOOR_PCT, 100), ylog=True)
-    ax.frame(xticks=list(range(0, xmax + 1)))
-    ax.labels("time after P2 rises (ns)", "|error| (%)", "Held output settling, worst of the +FS and -FS steps")
-    ax.hline(SETTLE_LIMIT_PCT, LIMIT)
-    ax.vline(gm.READ_NS, pp.GREY)
-    entries = []
+    ax = fig.add_axes(inch(0.9, 0.55, 6.9, 3.2))
+    ax.set_yscale("log")
+    ax.set_xlim(0, xmax)
+    ax.set_ylim(ERR_FLOOR_PCT, 100)
+    ax.set_xticks(range(0, xmax + 1))
+    ax.grid(True, which="major", color="#e0e0e0", lw=0.8)
+    ax.set_xlabel("time after P2 rises (ns)")
+    ax.set_ylabel("|error| (%)")
+    ax.set_title("Held output settling, worst of the +FS and -FS steps")
+    limit_line(ax, SETTLE_LIMIT_PCT, "0.2 % limit", xmax - 0.1, ha="right")
+    ax.axvline(gm.READ_NS, color=GREY, ls="--", lw=1.2)
+    ax.annotate("read at 8.5 ns", (gm.READ_NS, 100), xytext=(-4, -4), textcoords="offset points", color=GREY,
+                ha="right", va="top")
     for corner, (tau, err, read) in curves.items():
-        ax.plot(tau, np.maximum(err, ERR_FLOOR_PCT), COLORS[corner], width=2)
-        entries.append((f"{corner:<8s}{sig2(read)} %", COLORS[corner], None))
-    x, y = ax.px(xmax - 0.1, SETTLE_LIMIT_PCT)
-    c.text(x, y - 4, "0.2 % limit", color=LIMIT, ha="right", va="bottom")
-    x, y = ax.px(gm.READ_NS, 100)
-    c.text(x - 4, y + 4, "read at 8.5 ns", color=pp.GREY, ha="right")
-    ax.legend(entries, corner="lower left")
-    notes(c, 418, ["Legend: the error at 8.5 ns (the settle row's figure). Below 1e-5 % (the record's "
-                   "resolution) drawn at the axis."] + missing_lines(missing) + [footer])
-    c.save(path)
+        ax.plot(tau, np.maximum(err, ERR_FLOOR_PCT), color=COLORS[corner], lw=1.5,
+                label=f"{corner:<8s}{sig2(read)} %")
+    ax.legend(loc="lower left", prop={"family": "monospace", "size": 9})
+    save(fig, path)
 
 
 # ---------------------------------------------------------------- 2. gain
@@ -255,54 +295,55 @@ def worst_gain(table):
 
 def plot_gain(table, footer, path, missing=()):
     """table: {corner: (gain_err_pct or None, ol_gain_db or None)}; a corner without a figure reads "none"."""
-    c = pp.Canvas(800, 700)
     ge_worst, ol_worst, spread = worst_gain(table)
-    names = list(table)
-    xs = list(range(len(names)))
-    cats = [n.replace("_", "\n") for n in names]
-    # left: closed-loop gain error
-    a1 = pp.Axes(c, (90, 40, 380, 330), (-0.6, len(names) - 0.4), (0, 7))
-    a1.frame(xticks=xs, xlabels=cats)
-    a1.labels(None, "gain error (%)", "Closed-loop gain error")
-    a1.hline(GAIN_ERR_LIMIT_PCT, LIMIT)
-    for x, n in zip(xs, names):
-        v = table[n][0]
-        if v is None:
-            px, py = a1.px(x, 0.5)
-            c.text(px, py, "none", color=LIMIT, ha="center", va="bottom")
-            continue
-        a1.bar(x, v, 0.3, COLORS[n])
-        px, py = a1.px(x, v)
-        c.text(px, py - 4, f"{v:.2f}", ha="center", va="bottom")
-    x, y = a1.px(-0.5, GAIN_ERR_LIMIT_PCT)
-    c.text(x, y - 4, "6 % limit", color=LIMIT, va="bottom")
-    # right: open-loop gain
-    dbs = [v[1] for v in table.values() if v[1] is not None]
-    lo = min([28.0] + [math.floor(v) - 1 for v in dbs])
-    hi = max([38.0] + [math.ceil(v) + 1 for v in dbs])
-    a2 = pp.Axes(c, (480, 40, 770, 330), (-0.6, len(names) - 0.4), (lo, hi))
-    a2.frame(xticks=xs, xlabels=cats)
-    a2.labels(None, "gain (dB)", "Open-loop DC gain")
-    a2.hline(OL_GAIN_MIN_DB, LIMIT)
-    for x, n in zip(xs, names):
-        v = table[n][1]
-        if v is None:
-            px, py = a2.px(x, lo + 0.5)
-            c.text(px, py, "none", color=LIMIT, ha="center", va="bottom")
-            continue
-        a2.points([x], [v], COLORS[n], size=11)
-        px, py = a2.px(x, v)
-        c.text(px, py - 9, f"{v:.1f}", ha="center", va="bottom")
-    x, y = a2.px(-0.5, OL_GAIN_MIN_DB)
-    c.text(x, y - 4, "30 dB limit", color=LIMIT, va="bottom")
     summary = []
     if ge_worst:
         summary.append(f"Worst gain error {table[ge_worst][0]:.2f} % ({ge_worst}).")
     if ol_worst:
         summary.append(f"Lowest open-loop gain {table[ol_worst][1]:.1f} dB ({ol_worst}), spread {spread:.2f} dB "
                        f"(at most {OL_SPREAD_MAX_DB:g})" + (" over the corners drawn." if missing else "."))
-    notes(c, 384, [" ".join(summary)] + missing_lines(missing) + [footer])
-    c.save(path)
+    fig, inch = figure(3.8, [" ".join(summary)] + missing_lines(missing) + [footer])
+    names = list(table)
+    xs = list(range(len(names)))
+    cats = [n.replace("_", "\n") for n in names]
+    # left: closed-loop gain error
+    a1 = fig.add_axes(inch(0.8, 0.6, 2.9, 2.9))
+    a1.set_xlim(-0.6, len(names) - 0.4)
+    a1.set_ylim(0, 7)
+    a1.set_xticks(xs, cats)
+    a1.grid(True, axis="y", color="#e0e0e0", lw=0.8)
+    a1.set_axisbelow(True)
+    a1.set_ylabel("gain error (%)")
+    a1.set_title("Closed-loop gain error")
+    limit_line(a1, GAIN_ERR_LIMIT_PCT, "6 % limit", -0.5)
+    for x, n in zip(xs, names):
+        v = table[n][0]
+        if v is None:
+            a1.text(x, 0.5, "none", color=LIMIT, ha="center", va="bottom")
+            continue
+        a1.bar(x, v, 0.6, color=COLORS[n])
+        a1.annotate(f"{v:.2f}", (x, v), xytext=(0, 3), textcoords="offset points", ha="center", va="bottom")
+    # right: open-loop gain
+    dbs = [v[1] for v in table.values() if v[1] is not None]
+    lo = min([28.0] + [math.floor(v) - 1 for v in dbs])
+    hi = max([38.0] + [math.ceil(v) + 1 for v in dbs])
+    a2 = fig.add_axes(inch(4.8, 0.6, 2.9, 2.9))
+    a2.set_xlim(-0.6, len(names) - 0.4)
+    a2.set_ylim(lo, hi)
+    a2.set_xticks(xs, cats)
+    a2.grid(True, color="#e0e0e0", lw=0.8)
+    a2.set_axisbelow(True)
+    a2.set_ylabel("gain (dB)")
+    a2.set_title("Open-loop DC gain")
+    limit_line(a2, OL_GAIN_MIN_DB, "30 dB limit", -0.5)
+    for x, n in zip(xs, names):
+        v = table[n][1]
+        if v is None:
+            a2.text(x, lo + 0.5, "none", color=LIMIT, ha="center", va="bottom")
+            continue
+        a2.plot([x], [v], "s", color=COLORS[n], ms=8)
+        a2.annotate(f"{v:.1f}", (x, v), xytext=(0, 6), textcoords="offset points", ha="center", va="bottom")
+    save(fig, path)
 
 
 # ---------------------------------------------------------------- 3. loop gain
@@ -334,7 +375,8 @@ def plot_bode(curves, footer, path, missing=()):
     """curves: {corner: bode(...)}; missing: (what, corner, reason) of corners not drawn."""
     if not curves:
         raise PlotError("no corner to draw")
-    c = pp.Canvas(800, 700)
+    fig, inch = figure(4.1, ["Squares: unity-gain frequency. Phase margin = 180 + the phase there, less the phase "
+                             "at the lowest frequency."] + missing_lines(missing) + [footer])
     fmin = min(float(v[0][0]) for v in curves.values())
     fmax = max(float(v[0][-1]) for v in curves.values())
     xlim = (10 ** math.floor(math.log10(fmin) + 1e-9), 10 ** math.ceil(math.log10(fmax) - 1e-9))
@@ -342,25 +384,29 @@ def plot_bode(curves, footer, path, missing=()):
     phs = np.concatenate([v[2] for v in curves.values()])
     mlim = (max(10 * math.floor(mags.min() / 10), -60), 10 * math.ceil((mags.max() + 3) / 10))
     plim = (min(-180, 90 * math.floor(phs.min() / 90)), max(0, 90 * math.ceil(phs.max() / 90)))
-    a1 = pp.Axes(c, (110, 30, 770, 170), xlim, mlim, xlog=True)
-    a1.frame(yticks=pp.nice_ticks(*mlim, most=6), xlabels=[""] * len(pp.Axes._decades(xlim)))
-    a1.labels(None, "|T| (dB)", "Hold-phase differential loop gain T")
-    a1.hline(0, pp.GREY)
-    a2 = pp.Axes(c, (110, 185, 770, 350), xlim, plim, xlog=True)
-    a2.frame(yticks=list(range(int(plim[0]), int(plim[1]) + 1, 90)))
-    a2.labels("frequency (Hz)", "phase (deg)")
-    a2.hline(-180, pp.GREY)
-    entries = []
+    a2 = fig.add_axes(inch(0.9, 0.55, 6.9, 1.65))
+    a1 = fig.add_axes(inch(0.9, 2.3, 6.9, 1.45), sharex=a2)
+    for a in (a1, a2):
+        a.set_xscale("log")
+        a.set_xlim(*xlim)
+        a.grid(True, color="#e0e0e0", lw=0.8)
+    a1.tick_params(labelbottom=False)
+    a1.set_ylim(*mlim)
+    a1.set_ylabel("|T| (dB)")
+    a1.set_title("Hold-phase differential loop gain T")
+    a1.axhline(0, color=GREY, ls="--", lw=1.2)
+    a2.set_ylim(*plim)
+    a2.set_yticks(range(int(plim[0]), int(plim[1]) + 1, 90))
+    a2.set_xlabel("frequency (Hz)")
+    a2.set_ylabel("phase (deg)")
+    a2.axhline(-180, color=GREY, ls="--", lw=1.2)
     for corner, (f, mag, ph, pm, fc) in curves.items():
-        a1.plot(f, mag, COLORS[corner])
-        a2.plot(f, ph, COLORS[corner])
-        a1.points([fc], [0], COLORS[corner], size=9)
-        a2.points([fc], [float(np.interp(math.log10(fc), np.log10(f), ph))], COLORS[corner], size=9)
-        entries.append((f"{corner:<8s}PM {pm:.1f} deg at {fmt_hz(fc)}", COLORS[corner], None))
-    a2.legend(entries, corner="lower left")
-    notes(c, 400, ["Squares: unity-gain frequency. Phase margin = 180 + the phase there, less the phase at the "
-                   "lowest frequency."] + missing_lines(missing) + [footer])
-    c.save(path)
+        a1.plot(f, mag, color=COLORS[corner], lw=1.5)
+        a2.plot(f, ph, color=COLORS[corner], lw=1.5, label=f"{corner:<8s}PM {pm:.1f} deg at {fmt_hz(fc)}")
+        a1.plot([fc], [0], "s", color=COLORS[corner], ms=6)
+        a2.plot([fc], [float(np.interp(math.log10(fc), np.log10(f), ph))], "s", color=COLORS[corner], ms=6)
+    a2.legend(loc="lower left", prop={"family": "monospace", "size": 9})
+    save(fig, path)
 
 
 # ---------------------------------------------------------------- 4. model spectrum
@@ -441,27 +487,29 @@ def harmonic_of(k, j, n):
 
 def plot_spectrum(spec, n, footer, path):
     freqs, dbc, sfdr, k, j = spec
-    c = pp.Canvas(800, 700)
     floor = -20.0 * math.ceil((sfdr + 60) / 20)
-    ax = pp.Axes(c, (110, 40, 770, 370), (0, FCLK_HZ / 2e6), (floor, 10))
-    ax.frame(yticks=pp.nice_ticks(floor, 10, most=7))
-    ax.labels("frequency (MHz)", "power (dBc)", f"Model's held samples near Nyquist at ss_cold, {n}-point DFT")
+    fig, inch = figure(4.1, [f"No window (coherent record); DC left out; bins under {floor:g} dBc not drawn. "
+                             f"Stretch row: SFDR at least {SFDR_MIN_DBC:g} dBc on the model.", footer])
+    ax = fig.add_axes(inch(0.9, 0.55, 6.9, 3.2))
+    ax.set_xlim(0, FCLK_HZ / 2e6)
+    ax.set_ylim(floor, 10)
+    ax.grid(True, color="#e0e0e0", lw=0.8)
+    ax.set_axisbelow(True)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("power (dBc)")
+    ax.set_title(f"Model's held samples near Nyquist at ss_cold, {n}-point DFT")
     for i in range(1, len(dbc)):
         if not dbc[i] > floor:
             continue
-        color = (0, 0, 0) if i == k else LIMIT if i == j else (0, 114, 178)
-        ax.plot([freqs[i] / 1e6] * 2, [floor, dbc[i]], color, width=3)
-        ax.points([freqs[i] / 1e6], [dbc[i]], color, size=7)
-    ax.hline(-sfdr, LIMIT)
+        color = "#000000" if i == k else LIMIT if i == j else COLORS["ss_cold"]
+        ax.plot([freqs[i] / 1e6] * 2, [floor, dbc[i]], color=color, lw=2)
+        ax.plot([freqs[i] / 1e6], [dbc[i]], "s", color=color, ms=4)
     h = harmonic_of(k, j, n)
     what = f"harmonic {h}" if h else "not a harmonic"
-    x, y = ax.px(0.4, -sfdr)
-    c.text(x, y - 4, f"SFDR {sfdr:.1f} dB ({what}, {freqs[j] / 1e6:.2f} MHz)", color=LIMIT, va="bottom")
-    x, y = ax.px(freqs[k] / 1e6, 0)
-    c.text(x - 8, y + 4, f"input {freqs[k] / 1e6:.2f} MHz", ha="right")
-    notes(c, 420, [f"No window (coherent record); DC left out; bins under {floor:g} dBc not drawn. Stretch row: "
-                   f"SFDR at least {SFDR_MIN_DBC:g} dBc on the model.", footer])
-    c.save(path)
+    limit_line(ax, -sfdr, f"SFDR {sfdr:.1f} dB ({what}, {freqs[j] / 1e6:.2f} MHz)", 0.4)
+    ax.annotate(f"input {freqs[k] / 1e6:.2f} MHz", (freqs[k] / 1e6, 0), xytext=(-6, -4), textcoords="offset points",
+                ha="right", va="top")
+    save(fig, path)
 
 
 # ---------------------------------------------------------------- main

@@ -1,11 +1,10 @@
-"""Tests of the datasheet plots' numbers (scripts/guash_plots.py) and of the PNG writer (scripts/pngplot.py), on
-synthetic records with known answers. The pictures themselves are not tested."""
+"""Tests of the datasheet plots' numbers (scripts/guash_plots.py) on synthetic records with known answers, and
+that the four PNGs are written (matplotlib, Agg). The pictures themselves are looked at, not tested."""
 import math
 import os
 import shutil
 import struct
 import sys
-import zlib
 
 import numpy as np
 import pytest
@@ -15,7 +14,6 @@ sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 sys.path.insert(0, HERE)
 import guash_measure as gm  # noqa: E402
 import guash_plots as gp  # noqa: E402
-import pngplot as pp  # noqa: E402
 from test_measure import NS, VDD, ac_record, single_pole, tran_record, write  # noqa: E402
 
 
@@ -301,52 +299,28 @@ def test_missing_model_samples_fail(tmp_path):
         gp.read_samples(str(tmp_path / "model_sine.txt"))
 
 
-# ------------------------------------------------------------------ PNG writer
+# ------------------------------------------------------------------ PNG files
 
-def decode_png(data):
-    """(width, height, pixels) of an 8-bit RGB PNG with filter 0 rows, checking each chunk's CRC."""
-    assert data[:8] == b"\x89PNG\r\n\x1a\n"
-    pos, idat, w = 8, b"", None
-    while pos < len(data):
-        n, tag = struct.unpack(">I4s", data[pos:pos + 8])
-        body = data[pos + 8:pos + 8 + n]
-        assert struct.unpack(">I", data[pos + 8 + n:pos + 12 + n])[0] == zlib.crc32(tag + body) & 0xFFFFFFFF
-        if tag == b"IHDR":
-            w, h, depth, ctype = struct.unpack(">IIBB", body[:10])
-            assert (depth, ctype) == (8, 2)
-        elif tag == b"IDAT":
-            idat += body
-        pos += 12 + n
-    raw = np.frombuffer(zlib.decompress(idat), dtype=np.uint8).reshape(h, w * 3 + 1)
-    assert np.all(raw[:, 0] == 0)
-    return w, h, raw[:, 1:].reshape(h, w, 3)
+def png_size(data):
+    """(width, height) from a PNG's header; anything that is not a PNG fails the test."""
+    assert data[:8] == b"\x89PNG\r\n\x1a\n" and data[12:16] == b"IHDR"
+    return struct.unpack(">II", data[16:24])
 
 
-def test_png_round_trip_keeps_every_pixel():
-    rng = np.random.default_rng(1)
-    img = rng.integers(0, 256, size=(7, 11, 3), dtype=np.uint8)
-    w, h, back = decode_png(pp.png_bytes(img))
-    assert (w, h) == (11, 7)
-    assert np.array_equal(back, img)
-    assert pp.read_png_size(pp.png_bytes(img)) == (11, 7)
+def test_notes_too_long_for_the_figure_fail(tmp_path):
+    missing = [("tran", c, "x " * 400) for c in gp.CORNERS]
+    curve = (np.linspace(0, 9, 10), np.linspace(100, 0.01, 10), 0.01)
+    with pytest.raises(gp.PlotError, match="notes under the plot"):
+        gp.plot_settling({"tt": curve}, "footer", str(tmp_path / "s.png"), missing)
+    gp.plot_settling({"tt": curve}, "footer", str(tmp_path / "s.png"), missing[:1])
+    assert png_size((tmp_path / "s.png").read_bytes())[0] == 800
 
 
-def test_png_of_a_wrong_array_fails():
-    with pytest.raises(ValueError):
-        pp.png_bytes(np.zeros((4, 4), dtype=np.uint8))
-    with pytest.raises(ValueError):
-        pp.png_bytes(np.zeros((4, 4, 3), dtype=float))
-
-
-def test_text_without_a_glyph_fails():
-    with pytest.raises(ValueError, match="no glyph"):
-        pp.text_mask("phase \u00b0")
-
-
-def test_axis_maps_decades_and_ends():
-    ax = pp.Axes(pp.Canvas(100, 100), (10, 10, 90, 90), (1e3, 1e7), (-10, 30), xlog=True)
-    x, y = ax.px([1e3, 1e5, 1e7], [-10, 10, 30])
-    assert np.allclose(x, [10, 50, 90]) and np.allclose(y, [90, 50, 10])
+def test_plot_with_no_corner_fails(tmp_path):
+    with pytest.raises(gp.PlotError, match="no corner"):
+        gp.plot_settling({}, "footer", str(tmp_path / "s.png"))
+    with pytest.raises(gp.PlotError, match="no corner"):
+        gp.plot_bode({}, "footer", str(tmp_path / "b.png"))
 
 
 # ------------------------------------------------------------------ whole run folder
@@ -392,7 +366,7 @@ def test_main_writes_four_small_plots(tmp_path):
     assert names == ["guash_gain.png", "guash_loop_bode.png", "guash_model_spectrum.png", "guash_settling.png"]
     for n in names:
         data = (out / n).read_bytes()
-        w, h = pp.read_png_size(data)
+        w, h = png_size(data)
         assert w <= 800 and h <= 560 and len(data) < 100_000   # about 800 x 500, notes included
 
 

@@ -135,7 +135,7 @@ benches at the locked corners and mismatch samples, holds each figure to the spe
 faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list. The project also needs ngspice (with d_cosim and Icarus's ivlng), xschem
 with the SKY130 kit under PDK_ROOT, Magic (the core is drawn and extracted), Icarus Verilog, OpenROAD and Yosys
-with the stock OpenROAD flow scripts in FLOW_HOME (the sequencer's flow), and Python 3 with NumPy and pytest
+with the stock OpenROAD flow scripts in FLOW_HOME (the sequencer's flow), and Python 3 with NumPy, matplotlib and pytest
 (`.ci/run` installs the Python packages).
 
 ## Not met

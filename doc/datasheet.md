@@ -118,8 +118,9 @@ mismatch samples at sf) passed. The sequencer's routed block (sky130hd, stock Op
 
 ## Curves
 
-Made by `make plots` (`scripts/guash_plots.py`) from the records of the run named in each plot's footer (`.ci/run`
-at 73f69bd, clean clone).
+Made by `make plots` (`scripts/guash_plots.py`, drawn with matplotlib) from the records of the run named in each
+plot's footer (`.ci/run` at 73f69bd, clean clone; these four PNGs were drawn then by the earlier hand-written
+PNG writer, and `make plots` redraws them with matplotlib from a whole run's records).
 
 ![Held-output settling at each corner](guash_settling.png)
 
