@@ -132,3 +132,32 @@ nyquist: netlists rtl layout
 nyquist-skew: netlists rtl layout
 	signoff sim signoff/guash.toml nyquist_skew --corner ss_cold --at cske=0,300f -j 2 --out build/nyquist_skew_e
 	signoff sim signoff/guash.toml nyquist_skew --corner ss_cold --at cskp=300f --out build/nyquist_skew_p
+
+# The three targets below run on the extracted core; REVIEW_FLAGS=--schematic runs the core's schematic (the
+# figures in doc/ name which). Their runs go under REVIEW_OUT.
+REVIEW_FLAGS ?=
+REVIEW_OUT ?= build
+comma := ,
+
+# The core's inner loop in the non-overlap gap (design review, repair 1; also the row inner_loop_gain, in both
+# modes): the five corners and the slow-fast crossing at 1.62 V, -40 C, outside CI (results in doc/sizing.md).
+.PHONY: inner-loop
+inner-loop: netlists rtl layout
+	signoff sim signoff/guash.toml inner_loop --corner $(CORNERS) --at mode=0,1 -j 2 --out $(REVIEW_OUT)/inner_loop $(REVIEW_FLAGS)
+	signoff sim benches/crossings.toml inner_loop --corner sf_cold_lv --at mode=0,1 -j 2 --out $(REVIEW_OUT)/inner_loop_x \
+	  $(REVIEW_FLAGS)
+
+# Leaving the self-test in its kick cycle (design review, repair 5; outside CI, results in doc/datasheet.md):
+# TEST falls at the end of the kick cycle; the cycles until the held gain and common mode are back.
+.PHONY: kick-exit
+kick-exit: netlists rtl layout
+	signoff sim signoff/guash.toml kick_exit --corner $(CORNERS) -j 2 --out $(REVIEW_OUT)/kick_exit $(REVIEW_FLAGS)
+
+# The input's common mode (design review, repair 4; outside CI, results in doc/datasheet.md): the input's CM
+# swept about VCMI at the slow, typical and fast corners; the transfer and the range from the sweep's runs.
+INCM_CORNERS := ss_cold,tt,ff_hot
+.PHONY: input-cm
+input-cm: netlists rtl layout
+	signoff sim signoff/guash.toml input_cm --corner $(INCM_CORNERS) -j 2 --out $(REVIEW_OUT)/input_cm \
+	  --at dcm=-150m,-100m,-50m,0,50m,100m,150m $(REVIEW_FLAGS)
+	$(PYTHON) scripts/guash_review.py input_cm_sweep $(REVIEW_OUT)/input_cm/spec $(subst $(comma), ,$(INCM_CORNERS))

@@ -8,7 +8,9 @@ the run that covers it. The findings come from five rounds:
 - the review of the revised plan after the first circuit (R1-R5);
 - the second review of the first circuit (S1);
 - the review of the first circuit at the corners (C1-C7);
-- the review of the drawn core (N1, N2), whose findings on the sampler and the clocks came with the model's work.
+- the review of the drawn core (N1, N2), whose findings on the sampler and the clocks came with the model's work;
+- the repairs review (RR1-RR6, its repairs by number; the figures of this round are from the core's schematic,
+  its drawn layout being redrawn).
 
 Severity: **high**, a row or the product's function fails or a fault ships unseen; **medium**, a margin or a
 budget is missed, or a check can judge the wrong state; **low**, the documents or the benches' form.
@@ -272,6 +274,19 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        635 ps moved the sampling instant by 2.8 ps and the SFDR by +0.03 dB; P1/P1B -44 -> +282 ps by -0.1 ps and
        +0.04 dB. In the whole circuit the pairs sit at +12 / -44 ps (the clock bench's equal, assumed loads read 72 /
        71 ps). Pending clk_pair_skew keeps the clock bench's figure.
+   * - RR1
+     - Repair 1: the cross-coupled inner loop (XCNA, XCNB) in the non-overlap gap, where every switch on the summing
+       nodes is open, was estimated (0.70 at ss_cold, from the hold's beta), never measured; at 1 the amplifier
+       latches in the gap.
+     - high
+     - Measured on the core's ports: ``benches/inner_loop.sp`` (op in the gap state from a transient, a
+       differential injection through 1 fF into the summing nodes, loop active against outputs AC-grounded: L = 1 -
+       v0/v1) and its post (``scripts/guash_review.py inner_loop``, tests on a closed-form loop in ngspice); own row
+       inner_loop_gain (at most 0.8, both modes). The core is not changed here.
+     - ``signoff sim signoff/guash.toml inner_loop --corner <five> --at mode=0,1 --schematic`` and at sf_cold_lv
+       (``benches/crossings.toml``), schematic: L = 0.99 (tt), **1.75** (ss_cold), **1.37** (ss_hot), 0.52 (ff_cold),
+       0.39 (ff_hot), **1.20** (sf_cold_lv); the row is missed (pending inner_loop_gain, doc/failures.md 47,
+       doc/sizing.md). No latch in a 10 ns stopped gap; the gap lasts 0.37-0.74 ns. Not run on the extracted core.
 
 Self-test coverage run
 ----------------------

@@ -274,3 +274,10 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    deficit is largest at ff_hot, the over-cancellation at ss_cold, so a fixed MIM cannot serve both; the extracted
    AIN-TA coupling (26.4 fF) is mostly the Cs units' own edge (23.5 fF), not wiring. Fix: none kept (Cn 3.4 um).
    Open: a neutralisation that tracks the input devices' Cgd over the corners.
+47. **The cross-coupled inner loop exceeds 1 in the non-overlap gap** (`inner_loop`, schematic, five corners and
+   sf_cold_lv, doc/sizing.md): L = 1.75 at ss_cold, 1.37 at ss_hot, 1.20 at sf_cold_lv, 0.99 at tt, against the
+   row's 0.8 (0.52 and 0.39 at ff_cold and ff_hot). Cause: the neutralising Cn (3.4 um, over-cancelling the
+   input devices' Cgd by 10-15 fF except at ff) meets, in the gap, summing nodes that have lost Cs's load (TA
+   floats), at an inverter gain of 50. The earlier 0.70 was an estimate for the hold. No latch was seen in a 10 ns
+   stopped gap, and the gap lasts 0.37-0.74 ns. Fix: not made (the core is not redesigned in this round); the
+   scratch runs put the balance near a 2.6 um side at tt, and the held test step (46) pulls the other way.

@@ -132,7 +132,50 @@ The gain spread is 2.65 dB (goal 3 dB). The power row (1 mW at tt) is met; the c
 against the architecture's 0.40 mW budget (pending `power_budget_amp`): the spread and the slow crossings'
 settling were bought with current. The loop gain that `ac` reads at TA/TB exceeds A0 at the slow corners
 (T/A0 = 1.9 at ss_cold, 0.9 at tt, 0.58 at ff_hot): there the neutralising pair over-cancels Cgd and the
-cross-coupled inner loop has a gain of about 0.7, below 1 at every corner and crossing (doc/layout.md).
+cross-coupled inner loop has a gain of about 0.7 in the hold (an estimate from beta, doc/notes_selftest_o2.md). In
+the non-overlap gap, where the summing nodes lose Cs's load, the same loop is measured in "The inner loop in the
+gap" below: above 1 at the slow corners.
+
+## The inner loop in the gap (inner_loop, schematic)
+
+In the non-overlap gap (P1 and P2 low) every switch on the summing nodes is open, and the neutralising MIMs
+close a positive-feedback loop AIN -> OUTP -> XCNB -> AIP -> OUTN -> XCNA -> AIN. `benches/inner_loop.sp`
+measures it on the core's ports: a transient with ideal phases settles a hold of zero input, the op is taken in
+the gap state from the transient's values (bench-only fixtures on AIP, AIN, TA, TB and VCTRL, checked within
+2 mV: 0.005-0.09 mV), and two AC runs inject a differential signal into the summing nodes through 1 fF each,
+with the loop active (v1) and with OUTP/OUTN AC-grounded by 1 mF (v0): L = 1 - v0/v1, the loop's
+differential-mode gain (the round trip is L^2; both reach 1 together). `scripts/guash_review.py inner_loop`
+prints the largest |L| over 1 kHz-10 GHz; the diagnostics are the amplifier's gain in the gap, each summing
+node's capacitance with the outputs grounded (2 fF/|v0|), and the net capacitance to the opposite output that
+L implies (L times that capacitance over the gain: XCNA less the inverter's own Cgd).
+
+Run: `signoff sim signoff/guash.toml inner_loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at mode=0,1 -j 1
+--schematic --out build/h_rep_inner` and `signoff sim benches/crossings.toml inner_loop --corner sf_cold_lv
+--at mode=0,1 -j 1 --schematic --out build/h_rep_inner_x` (branch repairs, the core's schematic: its drawn
+layout was being redrawn; `make inner-loop REVIEW_FLAGS=--schematic` runs the same). Mode 1 reads the same as
+mode 0 to six digits: the deck's `mode` does nothing until the sampler has its MODE pin.
+
+| corner | L (largest, real) | gain in the gap | summing node | net cross C |
+|---|---|---|---|---|
+| tt | **0.988** | 34.5 dB | 524 fF | 9.7 fF |
+| ss_cold | **1.748** | 34.8 dB | 465 fF | 14.8 fF |
+| ss_hot | **1.369** | 33.9 dB | 528 fF | 14.7 fF |
+| ff_cold | 0.523 | 34.4 dB | 521 fF | 5.2 fF |
+| ff_hot | 0.388 | 32.2 dB | 520 fF | 5.0 fF |
+| sf, 1.62 V, -40 C | **1.199** | 34.2 dB | 422 fF | 9.8 fF |
+
+L is real and positive (positive feedback) and flat from 1 kHz to about 1 MHz, where the largest |L| sits; it
+falls above the outputs' pole. The row `inner_loop_gain` (at most 0.8, both modes) is missed at tt, ss_cold,
+ss_hot and the sf crossing (pending, doc/failures.md 47). The estimate of 0.70 at ss_cold in
+doc/notes_selftest_o2.md was of the hold, from ac's beta; in the gap each summing node carries only its gates,
+Cn, Ct and Cs in series with the floating TA, and the net cross capacitance is largest where the input devices'
+Cgd is smallest (ss). Check of the method: the deck on `tests/cases/inner_known_loop.sp`'s closed-form loop reads
+0.700 for 0.70, and in scratch copies of the schematic at tt, Cn's side 3.0 and 2.0 um (from 3.4) gave L = 0.447
+and -0.656 (net cross C 4.3 and -6.3 fF): L follows Cn - Cgd, which balances near a 2.6 um side at tt.
+The deck's transient also stops the clock in the gap for 10 ns: OUTP - OUTN moved by -0.21 mV at ss_cold and
++1.5 mV at tt from a held zero (no latch seen), while the gap's common mode moved by +88 mV and -124 mV (the
+summing nodes float); in operation the gap lasts 0.37-0.74 ns (50 % points, doc/notes_clkgen.md). Not run: the extracted core
+(being redrawn), mismatch samples, the other crossings.
 
 ## The crossings (extracted)
 
