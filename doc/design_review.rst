@@ -287,6 +287,17 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        (``benches/crossings.toml``), schematic: L = 0.99 (tt), **1.75** (ss_cold), **1.37** (ss_hot), 0.52 (ff_cold),
        0.39 (ff_hot), **1.20** (sf_cold_lv); the row is missed (pending inner_loop_gain, doc/failures.md 47,
        doc/sizing.md). No latch in a 10 ns stopped gap; the gap lasts 0.37-0.74 ns. Not run on the extracted core.
+   * - RR5
+     - Repair 5: leaving TEST in the kick cycle; the datasheet's "VCTRL recovers over about three cycles" named no
+       run and said nothing of the held samples.
+     - low
+     - ``benches/kick_exit.sp`` (the self-test bench's set state, TEST dropped at the end of the kick cycle,
+       alternating +-FS inputs after it) and its post (``scripts/guash_review.py kick_exit``): per hold after TEST
+       falls, the held gain error, the common mode - VCMI and VCTRL, and the counts until each stays within the
+       rows and settled. ``make kick-exit``; no row.
+     - ``kick_exit`` at the five corners, schematic: gain within 6 % after 1-2 holds, within 0.1 % of settled after
+       2-3; common mode within +-30 mV after 3-5 (ss_cold: its settled +31.6 mV on the schematic is outside with no
+       kick too), within 2 mV of settled after 4-6; VCTRL within 1 % after 3-4. The datasheet gives the table.
 
 Self-test coverage run
 ----------------------

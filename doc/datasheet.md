@@ -242,9 +242,27 @@ Each is on the pending list (`signoff/pending`) with its run.
   reads 4.2-10.4 % under 2*Ct*VDD/Cs (selftest at the five corners, extracted core, at 47426ec, doc/notes_selftest_o2.md;
   the Cs units' own edge, the input devices' Miller charge and finite gain), and
   the size window is set from the measured step. VCMI and the threshold
-  pins must be the stated fractions of VDD. TEST dropped in the kick cycle (the 12th CKD edge) leaves VCTRL to
-  recover over about three cycles; TEST dropped elsewhere leaves the next three held outputs within 0.035 %
-  (make test-exit).
+  pins must be the stated fractions of VDD. TEST dropped at the end of the kick cycle (the 12th CKD edge, VCTRL
+  at VDD for the whole cycle) costs held samples: counted in holds after TEST falls (the first hold's sample
+  was taken with the input still on VCMI), the held gain is within the 6 % row after 1-2 holds and within 0.1 %
+  of its settled value after 2-3; the held common mode is within +-30 mV of VCMI after 3-5 holds and within
+  2 mV of its settled value after 4-6; VCTRL within 1 % after 3-4 (table below; `make kick-exit`); TEST dropped
+  elsewhere leaves the next three held outputs within 0.035 % (make test-exit).
+
+  | holds after TEST falls until | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | gain error within 6 % | 1 | 2 | 1 | 1 | 2 |
+  | gain within 0.1 % of its settled value | 3 | 3 | 2 | 3 | 3 |
+  | common mode within +-30 mV of VCMI | 3 | (a) | 3 | 4 | 5 |
+  | common mode within 2 mV of its settled value | 5 | 4 | 4 | 5 | 6 |
+  | VCTRL within 1 % of its settled value | 3 | 3 | 3 | 4 | 4 |
+
+  Run: `signoff sim signoff/guash.toml kick_exit --corner tt --schematic --out build/h_rep_kick_dbg` and
+  `... --corner ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 1 --out build/h_rep_kick` (branch repairs, the
+  core's schematic while its layout was redrawn; `benches/kick_exit.sp`, `scripts/guash_review.py kick_exit`,
+  24 holds of alternating +-FS inputs after TEST falls at 409 ns; not run on the extracted core). (a) At ss_cold
+  the settled common mode is +31.6 mV on the schematic, outside +-30 mV with no kick too (the `tran` bench reads
+  +31.7 mV on the schematic, +19.6 mV on the extracted core); it is there from the 5th hold on.
 - **Noise** is an estimate (above): ngspice has no periodic noise analysis.
 - **Single-fault coverage** of the sampler's logic was not run at ff_hot; every other block's at tt, ss_cold and
   ff_hot. A self-test at the product's clock cannot see a flop's missing keeper or one of two parallel devices.
