@@ -243,8 +243,8 @@ Each is on the pending list (`signoff/pending`) with its run.
   the Cs units' own edge, the input devices' Miller charge and finite gain), and
   the size window is set from the measured step. VCMI and the threshold
   pins must be the stated fractions of VDD. TEST dropped at the end of the kick cycle (the 12th CKD edge, VCTRL
-  at VDD for the whole cycle) costs held samples: counted in holds after TEST falls (the first hold's sample
-  was taken with the input still on VCMI), the held gain is within the 6 % row after 1-2 holds and within 0.1 %
+  at VDD for the whole cycle) costs held samples: counted in holds after TEST falls (the first reads 43-66 %
+  low, its common mode 0.6-0.8 V below VCMI), the held gain is within the 6 % row after 1-2 holds and within 0.1 %
   of its settled value after 2-3; the held common mode is within +-30 mV of VCMI after 3-5 holds and within
   2 mV of its settled value after 4-6; VCTRL within 1 % after 3-4 (table below; `make kick-exit`); TEST dropped
   elsewhere leaves the next three held outputs within 0.035 % (make test-exit).
