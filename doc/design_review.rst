@@ -298,6 +298,17 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - ``kick_exit`` at the five corners, schematic: gain within 6 % after 1-2 holds, within 0.1 % of settled after
        2-3; common mode within +-30 mV after 3-5 (ss_cold: its settled +31.6 mV on the schematic is outside with no
        kick too), within 2 mV of settled after 4-6; VCTRL within 1 % after 3-4. The datasheet gives the table.
+   * - RR6
+     - Repair 6: the datasheet's plots were drawn by a hand-written PNG writer with its own font
+       (``scripts/pngplot.py``), code to maintain and test that a plotting library does.
+     - low
+     - ``scripts/guash_plots.py`` draws the same four plots with matplotlib (Agg), same curves, axes, labels and
+       footers; ``pngplot.py`` removed; ``.ci/run`` installs matplotlib; ``make plots`` takes PLOT_OUT.
+     - ``tests/test_plots.py`` (the plots' numbers against known records, four PNGs written and under 100 kB, a
+       plot with no corner or with notes too long refused); the four PNGs redrawn from a schematic run's records
+       (``build/h_rep_plots``, tran and ac at the five corners) into a scratch folder and looked at. The committed
+       PNGs are still those of the clean-clone run at 73f69bd (the older writer): ``make plots`` on a whole run's
+       records redraws them.
 
 Self-test coverage run
 ----------------------
