@@ -159,5 +159,5 @@ INCM_CORNERS := ss_cold,tt,ff_hot
 .PHONY: input-cm
 input-cm: netlists rtl layout
 	signoff sim signoff/guash.toml input_cm --corner $(INCM_CORNERS) -j 2 --out $(REVIEW_OUT)/input_cm \
-	  --at dcm=-150m,-100m,-50m,0,50m,100m,150m $(REVIEW_FLAGS)
+	  --at dcm=-150m,-75m,0,75m,150m $(REVIEW_FLAGS)
 	$(PYTHON) scripts/guash_review.py input_cm_sweep $(REVIEW_OUT)/input_cm/spec $(subst $(comma), ,$(INCM_CORNERS))

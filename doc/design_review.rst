@@ -287,6 +287,18 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        (``benches/crossings.toml``), schematic: L = 0.99 (tt), **1.75** (ss_cold), **1.37** (ss_hot), 0.52 (ff_cold),
        0.39 (ff_hot), **1.20** (sf_cold_lv); the row is missed (pending inner_loop_gain, doc/failures.md 47,
        doc/sizing.md). No latch in a 10 ns stopped gap; the gap lasts 0.37-0.74 ns. Not run on the extracted core.
+   * - RR4
+     - Repair 4: a flip-around track-and-hold passes the input's common mode to the held output; the datasheet gave
+       no transfer and no input common-mode range.
+     - medium
+     - ``benches/input_cm.sp`` (alternating +-FS about VCMI + dcm, 16 cycles) and its posts
+       (``scripts/guash_review.py input_cm`` and ``input_cm_sweep``: the transfer by a least-squares line, the range
+       for +-30 mV by linear interpolation); ``make input-cm``; a paragraph under the pins in the datasheet. No
+       row.
+     - ``input_cm`` at ss_cold, tt and ff_hot, dcm -150..+150 mV in 75 mV steps, schematic: transfer 0.99, 0.99,
+       0.97; held CM within +-30 mV for an input CM of -63..-2 mV (ss_cold), -47..+14 mV (tt), -7..+54 mV
+       (ff_hot), -7..-2 mV at all three (the held CM's own offset at zero input CM, +31.6 / +15.2 / -23.5 mV on
+       the schematic, takes most of the window). Gain error 6.6 % at ff_hot with +150 mV.
    * - RR5
      - Repair 5: leaving TEST in the kick cycle; the datasheet's "VCTRL recovers over about three cycles" named no
        run and said nothing of the held samples.

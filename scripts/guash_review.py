@@ -40,8 +40,8 @@ Definitions:
               gain_err_pct = signed mean gain error.
   input_cm_sweep  at each corner, the runs of a sweep (RUN_DIR/input_cm/CORNER_dcm_*/post.log, one dcm each): the
               transfer d(ocm)/d(in_cm) by a least-squares line, and the input common-mode range (less VCMI) that
-              keeps the held common mode within +-30 mV, by linear interpolation between the runs; an end that the
-              sweep does not reach reads as beyond its last point.
+              keeps the held common mode within +-30 mV, the held CM taken linear between the runs (the stretch
+              nearest zero input CM); an end that the sweep does not reach reads as beyond its last point.
 """
 import glob
 import os
@@ -207,22 +207,33 @@ def input_cm_figures(d, vdd):
 
 
 def cm_range(x, y, limit=CM_ROW_MV):
-    """(low, high): the input CM (x, sorted) between which the held CM (y) stays within +-limit, by linear
-    interpolation, on the stretch that holds the run nearest zero input CM among those inside; None at an end
-    that the sweep does not reach. A sweep with no run inside fails."""
+    """(low, high): the input CM between which the held CM stays within +-limit, with the held CM (y) linear
+    between the runs (x, sorted): of the stretches where it is inside, the one nearest zero input CM. None at an end
+    that the sweep does not reach. A sweep whose line never enters the window fails."""
     x, y = np.asarray(x, float), np.asarray(y, float)
-    inside = np.nonzero(np.abs(y) <= limit)[0]
-    if len(inside) == 0:
+    spans = []
+    for xa, xb, ya, yb in zip(x[:-1], x[1:], y[:-1], y[1:]):
+        lo, hi = xa, xb                       # the part of the segment where -limit <= y <= limit
+        for bound, keep_above in ((-limit, True), (limit, False)):
+            if ya == yb:
+                if (ya < bound) == keep_above and ya != bound:
+                    lo, hi = 1.0, 0.0         # the whole segment is outside
+                continue
+            xc = xa + (bound - ya) * (xb - xa) / (yb - ya)
+            rising = yb > ya
+            if rising == keep_above:
+                lo = max(lo, xc)
+            else:
+                hi = min(hi, xc)
+        if lo <= hi:
+            if spans and abs(spans[-1][1] - lo) < 1e-12:
+                spans[-1][1] = hi             # joins the stretch before
+            else:
+                spans.append([lo, hi])
+    if not spans:
         raise MeasureError(f"the held common mode is outside +-{limit:g} mV at every input CM of the sweep")
-    i0 = int(inside[np.argmin(np.abs(x[inside]))])
-
-    def edge(idx):
-        for a, b in zip(idx[:-1], idx[1:]):
-            if abs(y[b]) > limit:
-                lim = limit if y[b] > 0 else -limit
-                return float(x[a] + (lim - y[a]) * (x[b] - x[a]) / (y[b] - y[a]))
-        return None
-    return edge(list(range(i0, -1, -1))), edge(list(range(i0, len(x))))
+    low, high = min(spans, key=lambda sp: 0.0 if sp[0] <= 0 <= sp[1] else min(abs(sp[0]), abs(sp[1])))
+    return (None if low == x[0] else float(low)), (None if high == x[-1] else float(high))
 
 
 def input_cm_sweep(run_dir, corner):

@@ -261,6 +261,19 @@ def test_cm_range_open_ends_an_outside_centre_and_never_inside():
         gr.cm_range(x, 100 + 0.1 * x)
 
 
+def test_cm_range_between_two_runs_that_are_both_outside():
+    x = np.array([-150.0, -75, 0, 75, 150])
+    low, high = gr.cm_range(x, 40 + x)             # -110, -35, 40, ...: the window is crossed between -75 and 0
+    assert (low, high) == pytest.approx((-70.0, -10.0))
+
+
+def test_cm_range_picks_the_stretch_nearest_zero():
+    x = np.array([-150.0, -100, -50, 0, 50, 100, 150])
+    y = np.array([0.0, 50, 50, 50, 50, 10, 0])     # inside at both ends only: the nearer stretch is the upper
+    low, high = gr.cm_range(x, y)
+    assert low == pytest.approx(50 + 50 * 20 / 40) and high is None
+
+
 def sweep_dir(tmp_path, corner, pts, garble=None):
     for i, (x, y) in enumerate(pts):
         folder = tmp_path / "spec" / "input_cm" / f"{corner}_dcm_{x / 1000:g}"

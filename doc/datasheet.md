@@ -54,6 +54,18 @@ loop brings it back, and raises PASS or FAIL, then DONE.
 All reference pins are fractions of VDD (one resistor string can supply them). Each draws only the charge of
 the self-test's sampling capacitors (76 fF) during TEST.
 
+Input common mode. The flip-around hold carries the input's common mode onto the held output: the held common
+mode moves by 0.99 (tt), 0.99 (ss_cold) and 0.97 (ff_hot) of the input's common-mode offset from VCMI, on top of
+its own offset at zero (+15.2, +31.6 and -23.5 mV). The held common mode stays within +-30 mV of VCMI for an
+input common mode of -47 to +14 mV about VCMI at tt, -63 to -2 mV at ss_cold and -7 to +54 mV at ff_hot: at all
+three, only -7 to -2 mV. Drive INP and INN about VCMI itself (the next stage's common-mode range sets what a
+held offset costs). The gain error stays within 6 % over +-150 mV except at ff_hot with +150 mV (6.6 %). Run:
+`signoff sim signoff/guash.toml input_cm --corner tt,ss_cold,ff_hot --schematic -j 1 --out build/h_rep_incm
+--at dcm=-150m,-75m,0,75m,150m`, then `scripts/guash_review.py input_cm_sweep build/h_rep_incm/spec tt ss_cold
+ff_hot` (`make input-cm REVIEW_FLAGS=--schematic`; branch repairs, the core's schematic while its layout was
+redrawn, whose own held common mode at ss_cold, +31.6 mV, is above the extracted core's +19.6 mV; the held CM
+taken linear between the runs, 75 mV apart; not run on the extracted core nor at the other corners).
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
