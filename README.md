@@ -126,6 +126,9 @@ the design failures met, and `doc/layout.md` describes the drawn core.
   amplifier, the CMFB and the sampler (outside CI; doc/design_review.rst).
 - `make test-exit` drops TEST at six points of a period (outside CI), `make nyquist` runs a full-scale sine near
   Nyquist on the transistors (outside CI; doc/notes_model.md).
+- `make inner-loop`, `make kick-exit` and `make input-cm` (outside CI; `REVIEW_FLAGS=--schematic` for the core's
+  schematic) run the core's inner loop in the non-overlap gap (doc/sizing.md), leaving TEST in the kick cycle and
+  the input's common mode (doc/datasheet.md).
 - `make logic` runs the sequencer's self-checking bench around the model and its reset test; `make flow` takes
   the sequencer through the stock OpenROAD flow (both also command benches of signoff/guash.toml).
 - `make plots` redraws the datasheet's curves from a run's records (`PLOT_RUN=build/signoff/guash/spec`).
