@@ -8,7 +8,9 @@ the run that covers it. The findings come from five rounds:
 - the review of the revised plan after the first circuit (R1-R5);
 - the second review of the first circuit (S1);
 - the review of the first circuit at the corners (C1-C7);
-- the review of the drawn core (N1, N2), whose findings on the sampler and the clocks came with the model's work.
+- the review of the drawn core (N1, N2), whose findings on the sampler and the clocks came with the model's work;
+- the repairs review (RR1-RR6, its repairs by number; the figures of this round are from the core's schematic,
+  its drawn layout being redrawn).
 
 Severity: **high**, a row or the product's function fails or a fault ships unseen; **medium**, a margin or a
 budget is missed, or a check can judge the wrong state; **low**, the documents or the benches' form.
@@ -272,6 +274,53 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        635 ps moved the sampling instant by 2.8 ps and the SFDR by +0.03 dB; P1/P1B -44 -> +282 ps by -0.1 ps and
        +0.04 dB. In the whole circuit the pairs sit at +12 / -44 ps (the clock bench's equal, assumed loads read 72 /
        71 ps). Pending clk_pair_skew keeps the clock bench's figure.
+   * - RR1
+     - Repair 1: the cross-coupled inner loop (XCNA, XCNB) in the non-overlap gap, where every switch on the summing
+       nodes is open, was estimated (0.70 at ss_cold, from the hold's beta), never measured; at 1 the amplifier
+       latches in the gap.
+     - high
+     - Measured on the core's ports: ``benches/inner_loop.sp`` (op in the gap state from a transient, a
+       differential injection through 1 fF into the summing nodes, loop active against outputs AC-grounded: L = 1 -
+       v0/v1) and its post (``scripts/guash_review.py inner_loop``, tests on a closed-form loop in ngspice); own row
+       inner_loop_gain (at most 0.8, both modes). The core is not changed here.
+     - ``signoff sim signoff/guash.toml inner_loop --corner <five> --at mode=0,1 --schematic`` and at sf_cold_lv
+       (``benches/crossings.toml``), schematic: L = 0.99 (tt), **1.75** (ss_cold), **1.37** (ss_hot), 0.52 (ff_cold),
+       0.39 (ff_hot), **1.20** (sf_cold_lv); the row is missed (pending inner_loop_gain, doc/failures.md 48,
+       doc/sizing.md). No latch in a 10 ns stopped gap; the gap lasts 0.37-0.74 ns. Not run on the extracted core.
+   * - RR4
+     - Repair 4: a flip-around track-and-hold passes the input's common mode to the held output; the datasheet gave
+       no transfer and no input common-mode range.
+     - medium
+     - ``benches/input_cm.sp`` (alternating +-FS about VCMI + dcm, 16 cycles) and its posts
+       (``scripts/guash_review.py input_cm`` and ``input_cm_sweep``: the transfer by a least-squares line, the range
+       for +-30 mV by linear interpolation); ``make input-cm``; a paragraph under the pins in the datasheet. No
+       row.
+     - ``input_cm`` at ss_cold, tt and ff_hot, dcm -150..+150 mV in 75 mV steps, schematic: transfer 0.99, 0.99,
+       0.97; held CM within +-30 mV for an input CM of -63..-2 mV (ss_cold), -47..+14 mV (tt), -7..+54 mV
+       (ff_hot), -7..-2 mV at all three (the held CM's own offset at zero input CM, +31.6 / +15.2 / -23.5 mV on
+       the schematic, takes most of the window). Gain error 6.6 % at ff_hot with +150 mV.
+   * - RR5
+     - Repair 5: leaving TEST in the kick cycle; the datasheet's "VCTRL recovers over about three cycles" named no
+       run and said nothing of the held samples.
+     - low
+     - ``benches/kick_exit.sp`` (the self-test bench's set state, TEST dropped at the end of the kick cycle,
+       alternating +-FS inputs after it) and its post (``scripts/guash_review.py kick_exit``): per hold after TEST
+       falls, the held gain error, the common mode - VCMI and VCTRL, and the counts until each stays within the
+       rows and settled. ``make kick-exit``; no row.
+     - ``kick_exit`` at the five corners, schematic: gain within 6 % after 1-2 holds, within 0.1 % of settled after
+       2-3; common mode within +-30 mV after 3-5 (ss_cold: its settled +31.6 mV on the schematic is outside with no
+       kick too), within 2 mV of settled after 4-6; VCTRL within 1 % after 3-4. The datasheet gives the table.
+   * - RR6
+     - Repair 6: the datasheet's plots were drawn by a hand-written PNG writer with its own font
+       (``scripts/pngplot.py``), code to maintain and test that a plotting library does.
+     - low
+     - ``scripts/guash_plots.py`` draws the same four plots with matplotlib (Agg), same curves, axes, labels and
+       footers; ``pngplot.py`` removed; ``.ci/run`` installs matplotlib; ``make plots`` takes PLOT_OUT.
+     - ``tests/test_plots.py`` (the plots' numbers against known records, four PNGs written and under 100 kB, a
+       plot with no corner or with notes too long refused); the four PNGs redrawn from a schematic run's records
+       (``build/h_rep_plots``, tran and ac at the five corners) into a scratch folder and looked at. The committed
+       PNGs are still those of the clean-clone run at 73f69bd (the older writer): ``make plots`` on a whole run's
+       records redraws them.
 
 Self-test coverage run
 ----------------------

@@ -54,6 +54,18 @@ loop brings it back, and raises PASS or FAIL, then DONE.
 All reference pins are fractions of VDD (one resistor string can supply them). Each draws only the charge of
 the self-test's sampling capacitors (76 fF) during TEST.
 
+Input common mode. The flip-around hold carries the input's common mode onto the held output: the held common
+mode moves by 0.99 (tt), 0.99 (ss_cold) and 0.97 (ff_hot) of the input's common-mode offset from VCMI, on top of
+its own offset at zero (+15.2, +31.6 and -23.5 mV). The held common mode stays within +-30 mV of VCMI for an
+input common mode of -47 to +14 mV about VCMI at tt, -63 to -2 mV at ss_cold and -7 to +54 mV at ff_hot: at all
+three, only -7 to -2 mV. Drive INP and INN about VCMI itself (the next stage's common-mode range sets what a
+held offset costs). The gain error stays within 6 % over +-150 mV except at ff_hot with +150 mV (6.6 %). Run:
+`signoff sim signoff/guash.toml input_cm --corner tt,ss_cold,ff_hot --schematic -j 1 --out build/h_rep_incm
+--at dcm=-150m,-75m,0,75m,150m`, then `scripts/guash_review.py input_cm_sweep build/h_rep_incm/spec tt ss_cold
+ff_hot` (`make input-cm REVIEW_FLAGS=--schematic`; branch repairs, the core's schematic while its layout was
+redrawn, whose own held common mode at ss_cold, +31.6 mV, is above the extracted core's +19.6 mV; the held CM
+taken linear between the runs, 75 mV apart; not run on the extracted core nor at the other corners).
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
@@ -118,8 +130,9 @@ mismatch samples at sf) passed. The sequencer's routed block (sky130hd, stock Op
 
 ## Curves
 
-Made by `make plots` (`scripts/guash_plots.py`) from the records of the run named in each plot's footer (`.ci/run`
-at 73f69bd, clean clone).
+Made by `make plots` (`scripts/guash_plots.py`, drawn with matplotlib) from the records of the run named in each
+plot's footer (`.ci/run` at 73f69bd, clean clone; these four PNGs were drawn then by the earlier hand-written
+PNG writer, and `make plots` redraws them with matplotlib from a whole run's records).
 
 ![Held-output settling at each corner](guash_settling.png)
 
@@ -241,9 +254,27 @@ Each is on the pending list (`signoff/pending`) with its run.
   reads 4.2-10.4 % under 2*Ct*VDD/Cs (selftest at the five corners, extracted core, at 47426ec, doc/notes_selftest_o2.md;
   the Cs units' own edge, the input devices' Miller charge and finite gain), and
   the size window is set from the measured step. VCMI and the threshold
-  pins must be the stated fractions of VDD. TEST dropped in the kick cycle (the 12th CKD edge) leaves VCTRL to
-  recover over about three cycles; TEST dropped elsewhere leaves the next three held outputs within 0.035 %
-  (make test-exit).
+  pins must be the stated fractions of VDD. TEST dropped at the end of the kick cycle (the 12th CKD edge, VCTRL
+  at VDD for the whole cycle) costs held samples: counted in holds after TEST falls (the first reads 43-66 %
+  low, its common mode 0.6-0.8 V below VCMI), the held gain is within the 6 % row after 1-2 holds and within 0.1 %
+  of its settled value after 2-3; the held common mode is within +-30 mV of VCMI after 3-5 holds and within
+  2 mV of its settled value after 4-6; VCTRL within 1 % after 3-4 (table below; `make kick-exit`); TEST dropped
+  elsewhere leaves the next three held outputs within 0.035 % (make test-exit).
+
+  | holds after TEST falls until | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | gain error within 6 % | 1 | 2 | 1 | 1 | 2 |
+  | gain within 0.1 % of its settled value | 3 | 3 | 2 | 3 | 3 |
+  | common mode within +-30 mV of VCMI | 3 | (a) | 3 | 4 | 5 |
+  | common mode within 2 mV of its settled value | 5 | 4 | 4 | 5 | 6 |
+  | VCTRL within 1 % of its settled value | 3 | 3 | 3 | 4 | 4 |
+
+  Run: `signoff sim signoff/guash.toml kick_exit --corner tt --schematic --out build/h_rep_kick_dbg` and
+  `... --corner ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 1 --out build/h_rep_kick` (branch repairs, the
+  core's schematic while its layout was redrawn; `benches/kick_exit.sp`, `scripts/guash_review.py kick_exit`,
+  24 holds of alternating +-FS inputs after TEST falls at 409 ns; not run on the extracted core). (a) At ss_cold
+  the settled common mode is +31.6 mV on the schematic, outside +-30 mV with no kick too (the `tran` bench reads
+  +31.7 mV on the schematic, +19.6 mV on the extracted core); it is there from the 5th hold on.
 - **Noise** is an estimate (above): ngspice has no periodic noise analysis.
 - **Single-fault coverage** of the sampler's logic was not run at ff_hot; every other block's at tt, ss_cold and
   ff_hot. A self-test at the product's clock cannot see a flop's missing keeper or one of two parallel devices.

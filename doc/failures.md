@@ -278,3 +278,10 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    to give TA1 the same neighbour below as TB1 has above (the VSS shield, 0.6 um), the top dummy row was moved up
    to 0.6 um under TA1; a MIM's capm must keep 1.34 um from other metal3 (KLayout: 1.2 um from its bottom plate).
    Fix: the dummy plates back 1.35 um under TA1, and the shield 1.35 um over TB1 to match (0.75 um more height).
+48. **The cross-coupled inner loop exceeds 1 in the non-overlap gap** (`inner_loop`, schematic, five corners and
+   sf_cold_lv, doc/sizing.md): L = 1.75 at ss_cold, 1.37 at ss_hot, 1.20 at sf_cold_lv, 0.99 at tt, against the
+   row's 0.8 (0.52 and 0.39 at ff_cold and ff_hot). Cause: the neutralising Cn (3.4 um, over-cancelling the
+   input devices' Cgd by 10-15 fF except at ff) meets, in the gap, summing nodes that have lost Cs's load (TA
+   floats), at an inverter gain of 50. The earlier 0.70 was an estimate for the hold. No latch was seen in a 10 ns
+   stopped gap, and the gap lasts 0.37-0.74 ns. Fix: not made (the core is not redesigned in this round); the
+   scratch runs put the balance near a 2.6 um side at tt, and the held test step (46) pulls the other way.
