@@ -274,3 +274,26 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    deficit is largest at ff_hot, the over-cancellation at ss_cold, so a fixed MIM cannot serve both; the extracted
    AIN-TA coupling (26.4 fF) is mostly the Cs units' own edge (23.5 fF), not wiring. Fix: none kept (Cn 3.4 um).
    Open: a neutralisation that tracks the input devices' Cgd over the corners.
+47. **Sub-ADC: a late decision reached DP at the start of the next track** (subadc bench, tt, first cut; a
+   comparator fired after the deadline in hold 6 and DP pulsed high for 0.4 ns after P2 fell). Cause: the
+   deadline window WIN was P2B delayed by a symmetric chain, so it reopened 0.6 ns after P2 fell, before P1E
+   rose and CK fell to reset the comparator: the domino's stack saw WIN and the late SET together. Fix: an
+   asymmetric chain; WIN falls through short devices (the deadline, 0.37-0.82 ns after P2 rises) and reopens
+   through 0.42/1.5 um devices about 2 ns after P2 falls, 0.9 ns (tt) after CK has fallen (doc/notes_subadc.md).
+48. **Sub-ADC: the deadline came 1.0 ns after P2 rose at tt** (first asymmetric chain), at the 1 ns limit with
+   slower corners to come. Cause: the slow devices' gates (0.42/1.5 um) load the fast path's nodes, and the fast
+   devices were 0.42/0.5. Fix: fast devices 0.42/0.15: 0.54 ns at tt, 0.37-0.82 ns over the five corners.
+49. **Sub-ADC: even full-scale decisions came after P2 rose** (0.68 ns after P1E fell at tt, P2 0.57 ns).
+   Cause: CK was NOR(P1E, not EN) and two inverters: the NOR's series p pulls up only once P1E is far down its
+   0.5 ns edge, and the output NOR (EN gating) added a series p. Fix: CK = not NAND(P1EB, ENL) (a series n that
+   trips early on P1EB's rise) and a plain output inverter, EN gating moved to the window and the domino's
+   precharge: full-scale decisions 0.39-0.88 ns after P1E falls, within 0.05 ns of P2's rise at every corner.
+50. **Sub-ADC: EN rising in a hold fired the comparators on stale samples** (first function run: with EN low
+   through the track the cells had not tracked; the upper comparator fired on a held +FS while the input was
+   -FS). Only the deadline kept it out there; had EN risen before the deadline, a stale D would have been
+   applied. Fix: EN latched while P1E is high, so an EN change acts at the next track.
+51. **Sub-ADC: the sampling cells tracked up to 27 % slower than the main path at ss_cold** (subadc_tau; 4-14 %
+   at tt) with the switches scaled by k alone. Cause: the scaled n devices are narrow (2.6-5.5 um against the
+   main path's 8-10 um fingers), and at ss_cold such an n conducts up to 35 % less per um (bottom replica at
+   VCMI); the cell's MIM also sits higher in the cap corner than four 8 x 8 um units. Fix: n devices 25-55 %
+   above k: cell/main 0.98-1.01 at tt, 1.05-1.11 at ss_cold.
