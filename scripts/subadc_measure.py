@@ -2,6 +2,8 @@
 """Figures of the sub-ADC's function run (benches/subadc.sp): decision times, return to zero, the deadline,
 EN low and power, from $SIGNOFF_DIR/subadc.dat (ngspice wrdata, wr_singlescale, wr_vecnames); the supply from
 $SIGNOFF_VDD. The trip points are the deck's own (bisection): this script does not print them.
+`python3 scripts/subadc_measure.py plot SPEC_DIR OUT.png [FOOTER]` draws the decision-timing plot from a run of
+the five corners (plot_decisions).
 
 The run has seven holds (P1E falling starts each; P2's rise and fall bound the valid window) and, per hold,
 the expected outputs (DP, DN) of EXPECT:
@@ -33,6 +35,7 @@ Definitions (50 % of VDD for every time):
   clk_power_uw         the clock generator's power over the same three periods, with the block's loads.
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -197,7 +200,51 @@ def figures(d, vdd):
     return out
 
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+COLORS = {"tt": (0, 0, 0), "ss_cold": (0, 114, 178), "ss_hot": (213, 94, 0), "ff_cold": (0, 158, 115),
+          "ff_hot": (204, 121, 167)}
+
+
+def plot_decisions(spec_dir, out, footer):
+    """doc/guash_subadc_timing.png: in hold 2 (upper trip + 2 mV), DP (solid) and the deadline window WIN
+    (dashed), both in units of VDD, against the time after P2 rises (50 %), one colour a corner; the legend gives
+    dec_p_vs_p2_ns and deadline_ns as figures() reads them from the same record."""
+    import pngplot as pp
+    c = pp.Canvas(800, 560)
+    ax = pp.Axes(c, (90, 40, 770, 330), (-0.5, 2.5), (-0.05, 1.05))
+    ax.frame(xticks=[-0.5, 0, 0.5, 1.0, 1.5, 2.0, 2.5], yticks=[0, 0.5, 1])
+    ax.labels("time after P2 rises (ns)", "level / VDD", "Sub-ADC: 2 mV decision (DP, solid) and deadline (WIN, dashed)")
+    ax.vline(1.0, (200, 0, 0))
+    entries = []
+    for corner in CORNERS:
+        folder = os.path.join(spec_dir, "subadc", corner)
+        run = open(os.path.join(folder, "run.sp")).read()
+        vdd = float(re.search(r"^\.param vdd=([0-9.]+)", run, re.M).group(1))
+        d = read_wrdata(os.path.join(folder, "subadc.dat"), COLUMNS)
+        f = figures(d, vdd)
+        t0 = schedule(d["time"], d, vdd)[1][1]
+        x = 1e9 * (d["time"] - t0)
+        m = (x > -0.5) & (x < 2.5)
+        ax.plot(x[m], d["v(dp)"][m] / vdd, COLORS[corner])
+        ax.plot(x[m], d["v(xdut.win)"][m] / vdd, COLORS[corner], dash=(6, 4))
+        entries.append((f"{corner:<8s}DP {f['dec_p_vs_p2_ns']:+.2f}  WIN {f['deadline_ns']:.2f} ns",
+                        COLORS[corner], None))
+    ax.legend(entries, corner="lower right")
+    y = 400
+    for line in ["Upper comparator, input 2 mV past its trip point, after a -FS hold; red line: DP/DN valid from "
+                 "1 ns after P2 rises. A decision after WIN falls is not passed.", footer]:
+        y = c.paragraph(20, y, line)
+    c.img = c.img[:y + 6]
+    c.save(out)
+
+
 def main(argv):
+    if len(argv) >= 2 and argv[1] == "plot":
+        if len(argv) < 4:
+            print(f"usage: {argv[0]} plot SPEC_DIR OUT.png [FOOTER]", file=sys.stderr)
+            return 2
+        plot_decisions(argv[2], argv[3], argv[4] if len(argv) > 4 else "")
+        return 0
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -118,6 +118,13 @@ Mismatch, 30 samples at tt (`mdac_thresholds`, `mdac_thresholds_low`): upper tri
 sampling-instant difference, which this static bench does not see. In every sample func_ok, rtz_ok, late_ok
 and en_low_ok are 1; the 2 mV decisions come 0.07-0.19 ns after P2 rises, the deadline 0.51-0.57 ns.
 
+![decision timing](guash_subadc_timing.png)
+
+`doc/guash_subadc_timing.png` (`python3 scripts/subadc_measure.py plot build/h_subadc/spec
+doc/guash_subadc_timing.png "..."` after the five-corner run): DP of the 2 mV hold and the window WIN against the
+time after P2 rises. WIN dips to about 0.8 VDD when a decision discharges the domino (the stack's top device
+couples onto it, and WIN's high level is held by the chain's weak 0.42/1.5 p); its n devices stay on.
+
 ## Not yet shown
 
 - The sampling-instant difference against the Cs plates near Nyquist (subadc_dyn, whole circuit, not built
