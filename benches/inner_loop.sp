@@ -19,16 +19,20 @@
 * v0 the summing nodes' differential response (AIN - AIP) of each, the loop gain is L = 1 - v0/v1
 * (scripts/guash_review.py inner_loop). Diagnostics: the amplifier's gain in the gap (ag) and, from v0, each
 * summing node's capacitance to AC ground with the outputs grounded (2 * 1 fF / |v0|).
-* mode: 0 = track-and-hold, 1 = residue amplifier. For now it does nothing: the core's split plates are joined
-* (ta ta tb tb) and the sampler has no MODE pin yet; the lead wires it to MODE (VMODE below).
+* mode: 0 = track-and-hold, 1 = residue amplifier (the fixture's MODE source): with MODE high the second VCR pair
+* raises the stack current and the summing-node dummies are on. The halves' plates TA1, TA2 (TB1, TB2) float
+* apart in the gap, each with its own fixture. DP and DN are held low (D = 0: no sub-ADC in this deck).
 
 VDD vdd 0 {vdd}
 .include $ROOT/benches/guash_fixture.inc
 .param mode=0
-VMODE mode 0 {mode*vdd}
 
-xsmp  vdd 0 inp inn vcmi aip ain ta tb outp outn p1 p1b p1e p1eb p2 p2b tsel tstep guash_sampler
-xcore vdd 0 aip ain ta ta tb tb outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
+xsmp  vdd 0 inp inn vcmi vrp vrn aip ain ta ta2 tb tb2 outp outn p1 p1b p1e p1eb p2 p2b tsel tstep mode dp dn mdc
++ guash_sampler
+xcore vdd 0 aip ain ta ta2 tb tb2 outp outn vcmi vctrl vctrl vp vn p1 p1b p2 p2b guash_core
+xvcr2 vdd 0 vctrl vp vn mode guash_vcr2
+VDPL dp 0 0
+VDNL dn 0 0
 xst   vdd 0 vctrl vthl vthh vcml vcmh vszl vszh outp outn p2e p1 tsel selcm selsz strben kick qa qan qb qbn
 + guash_selftest
 * the sequencer's input load on the latch outputs
@@ -96,18 +100,26 @@ SFTA fta2 ta swf 0 fixsw
 VFTB ftb 0 0
 LFTB ftb ftb2 1e9
 SFTB ftb2 tb swf 0 fixsw
+VFTA2 fta2x 0 0
+LFTA2 fta2x fta2y 1e9
+SFTA2 fta2y ta2 swf 0 fixsw
+VFTB2 ftb2x 0 0
+LFTB2 ftb2x ftb2y 1e9
+SFTB2 ftb2y tb2 swf 0 fixsw
 VFC fc 0 0
 LFC fc fc2 1e9
 SFC fc2 vctrl swf 0 fixsw
 
 .ic v(vctrl)={0.6*vdd}
-.save v(aip) v(ain) v(ta) v(tb) v(vctrl) v(outp) v(outn) v(vcmi) v(p2)
+.save v(aip) v(ain) v(ta) v(tb) v(ta2) v(tb2) v(vctrl) v(outp) v(outn) v(vcmi) v(p2)
 .control
 tran 20p 370n
 meas tran aip_t find v(aip) at=358.5n
 meas tran ain_t find v(ain) at=358.5n
 meas tran ta_t find v(ta) at=358.5n
 meas tran tb_t find v(tb) at=358.5n
+meas tran ta2_t find v(ta2) at=358.5n
+meas tran tb2_t find v(tb2) at=358.5n
 meas tran vctrl_t find v(vctrl) at=358.5n
 meas tran outp_t find v(outp) at=358.5n
 meas tran outn_t find v(outn) at=358.5n
@@ -126,6 +138,8 @@ alter vfa dc = $&aip_t
 alter vfn dc = $&ain_t
 alter vfta dc = $&ta_t
 alter vftb dc = $&tb_t
+alter vfta2 dc = $&ta2_t
+alter vftb2 dc = $&tb2_t
 alter vfc dc = $&vctrl_t
 alter vswf dc = 1
 alter vgap dc = 1
@@ -137,7 +151,8 @@ let e4 = abs(v(tb) - tran1.tb_t)
 let e5 = abs(v(vctrl) - tran1.vctrl_t)
 let e6 = abs(v(outp) - tran1.outp_t)
 let e7 = abs(v(outn) - tran1.outn_t)
-let op_err_mv = 1000 * max(max(max(e1, e2), max(e3, e4)), max(max(e5, e6), e7))
+let e8 = max(abs(v(ta2) - tran1.ta2_t), abs(v(tb2) - tran1.tb2_t))
+let op_err_mv = 1000 * max(max(max(e1, e2), max(e3, e4)), max(max(e5, e6), max(e7, e8)))
 print op_err_mv
 print v(aip) v(ain) v(ta) v(tb) v(vctrl) v(outp) v(outn)
 * run 1: the loop active
