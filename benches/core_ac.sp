@@ -22,8 +22,11 @@ RCM vcm_s vcmi 50
 VP1G p1g 0 PULSE(0 1 0.5n 100p 100p 9.3n 20n)
 VP2G p2g 0 PULSE(0 1 10.5n 100p 100p 9.3n 20n)
 VGT g 0 PWL(0 1 270.3n 1 270.4n 0)
-BP1 p1 0 V = {vdd} * v(p1g) * v(g)
-BP2 p2 0 V = {vdd} * (v(p2g) * v(g) + 1 - v(g))
+* VHLD (0 in the transient, 1 from the operating point on) holds the hold state at DC: the sources' own DC values
+* are their t = 0 values (P1 and P2 both low, the non-overlap gap), which is not the state the transient reached.
+VHLD hld 0 0
+BP1 p1 0 V = {vdd} * v(p1g) * v(g) * (1 - v(hld))
+BP2 p2 0 V = {vdd} * max(v(p2g) * v(g) + 1 - v(g), v(hld))
 BP1B p1b 0 V = {vdd} - v(p1)
 BP2B p2b 0 V = {vdd} - v(p2)
 
@@ -77,6 +80,7 @@ alter vfa dc = $&aip_t
 alter vfn dc = $&ain_t
 alter vfc dc = $&vctrl_t
 alter vswc dc = 1
+alter vhld dc = 1
 op
 let e1 = abs(v(aip) - tran1.aip_t)
 let e2 = abs(v(ain) - tran1.ain_t)

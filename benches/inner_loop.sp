@@ -2,7 +2,9 @@
 *
 * In the gap (P1 and P2 both low) every switch on the summing nodes is open: AIP and AIN float, TA and TB float,
 * and the neutralising MIMs close a positive-feedback loop AIN -> OUTP -> XCNB -> AIP -> OUTN -> XCNA -> AIN.
-* If its gain reached 1 the amplifier would latch in the gap. The core is a black box here (its ports only), so
+* If its gain reached 1 the amplifier would latch in the gap. The CMFB's output equaliser TG5 is on whenever P2 is low,
+* in the gaps too, and breaks that loop (with TG5 on P1, as first drawn, L read 1.5-1.75 at ss_cold).
+* The core is a black box here (its ports only), so
 * the deck runs on the schematic and on the extracted core alike.
 * 1) A transient with ideal phases (the clock generator cannot hold both phases low): 15 regular cycles, input
 * at VCMI, then the 16th hold stretched to 50 ns (310-360 ns) so that the loop is settled at t_op = 358.5 ns; the

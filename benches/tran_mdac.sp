@@ -70,13 +70,13 @@ VIN in_s 0 PWL(
 VTS test_s 0 0
 
 .ic v(vctrl)={0.46*vdd}
-.save v(p2) v(p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(vctrl) i(VDD) v(vp) v(vn) v(dp) v(dn)
+.save v(p2) v(p1e) v(outp) v(outn) v(inp) v(inn) v(ip_s) v(in_s) v(vcmi) v(vctrl) i(VDD) v(vp) v(vn) v(dp) v(dn)
 + v(xsmp.drp) v(xsmp.drn) i(vscore) i(vsclk) i(vssmp) i(vsadc) i(vsst) i(vsseq)
 .control
 tran 10p 485n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata tran_mdac.dat v(p2) v(p1e) v(outp) v(outn) v(inp) v(inn) v(vcmi) v(vctrl) i(VDD) v(vp) v(vn) v(dp) v(dn) v(xsmp.drp) v(xsmp.drn) i(vscore) i(vsclk) i(vssmp) i(vsadc) i(vsst) i(vsseq)
+wrdata tran_mdac.dat v(p2) v(p1e) v(outp) v(outn) v(inp) v(inn) v(ip_s) v(in_s) v(vcmi) v(vctrl) i(VDD) v(vp) v(vn) v(dp) v(dn) v(xsmp.drp) v(xsmp.drn) i(vscore) i(vsclk) i(vssmp) i(vsadc) i(vsst) i(vsseq)
 .endc
 .end

@@ -376,7 +376,7 @@ proc tgrow {name cn cp y netL netR ckn ckp} {
 }
 # rows bottom to top; TG1/TG2 (to VCTRL) in the middle, beside the VCTRL line
 set rows {
-  tg5 cT5N cT5P OUTP OUTN P1 P1B
+  tg5 cT5N cT5P OUTP OUTN P2B P2
   tg4 cTN  cTP  BN   VCMI P2 P2B
   tg2 cTN  cTP  BN   VCTRL P1 P1B
   tg1 cTN  cTP  BP   VCTRL P1 P1B

@@ -16,7 +16,8 @@ Definitions (the datasheet's):
             and sequencer in uW: power_smp_uw, power_adc_uw, power_st_uw, power_seq_uw); stack_ua = the core's mean
             supply current (the amplifier's stack; the CMFB draws only well leakage from VDD).
   tran_mdac the residue-amplifier mode (MODE high): at each regular hold from the fifth on, the sampled input v
-            (INP - INN at P1E's last fall before the hold), the residue r = OUTP - OUTN read 8.5 ns after P2 rises, and
+            (the bench's source difference ahead of its 50 ohm, at P1E's last fall before the hold: the pins
+            themselves carry the sampling switches' kicks at that instant), the residue r = OUTP - OUTN read 8.5 ns after P2 rises, and
             the D that the pins report there (DP - DN, each a clean logic level or the figure fails). G, the DAC
             step S and an offset c are fitted by least squares to r = G*v - S*D + c; inl_pct = the worst |r - fit|
             in % of the residue's 1.0 V differential full scale; gain = G; dac_ratio = S / (G*VR/2), VR = 0.5 V;
@@ -312,7 +313,7 @@ def mdac_figures(d, vdd):
         raise MeasureError(f"need at least ten regular holds to read, found {len(regular)}")
     p1e_falls = crossings(t, d["p1e"], 0.5 * vdd, "fall")
     od = d["outp"] - d["outn"]
-    vin = d["inp"] - d["inn"]
+    vin = d["ip_s"] - d["in_s"]   # the bench's signal, ahead of its 50 ohm: the pins carry the samplers' kicks
     ocm = (d["outp"] + d["outn"]) / 2 - d["vcmi"]
 
     def sampled_input(i):
@@ -780,8 +781,8 @@ COLUMNS = {
              "vp": "v(vp)", "vn": "v(vn)", "i_core": "i(vscore)", "i_clk": "i(vsclk)", "i_smp": "i(vssmp)",
              "i_adc": "i(vsadc)", "i_st": "i(vsst)", "i_seq": "i(vsseq)"},
     "tran_mdac": {"p2": "v(p2)", "p1e": "v(p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",
-                  "inn": "v(inn)", "vcmi": "v(vcmi)", "vctrl": "v(vctrl)", "idd": "i(vdd)", "vp": "v(vp)",
-                  "vn": "v(vn)", "dp": "v(dp)", "dn": "v(dn)", "drp": "v(xsmp.drp)", "drn": "v(xsmp.drn)",
+                  "inn": "v(inn)", "ip_s": "v(ip_s)", "in_s": "v(in_s)", "vcmi": "v(vcmi)", "vctrl": "v(vctrl)",
+                  "idd": "i(vdd)", "vp": "v(vp)", "vn": "v(vn)", "dp": "v(dp)", "dn": "v(dn)", "drp": "v(xsmp.drp)", "drn": "v(xsmp.drn)",
                   "i_core": "i(vscore)", "i_clk": "i(vsclk)", "i_smp": "i(vssmp)", "i_adc": "i(vsadc)",
                   "i_st": "i(vsst)", "i_seq": "i(vsseq)"},
     "startup": {"p2": "v(xth.p2)", "p1e": "v(xth.p1e)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(inp)",

@@ -54,10 +54,13 @@ def mdac_record(g=1.92, step=0.48, off=0.0, tau=1.0 * NS, bump=None, ocm=None, d
             dn[w] = VDD
     if swap:
         od = -od
+    # the pins' kick at P1E's fall (the measurement must read the source, not the pins)
+    kick = 0.01 * vin * np.exp(-((t[:, None] - np.array([a for _, a in tracks])[None, :]) / (0.2 * NS)) ** 2).sum(axis=1)
     idd = -100e-6
     cols = {
         "v(p2)": p2, "v(p1e)": p1e, "v(outp)": VCM + cm + od / 2, "v(outn)": VCM + cm - od / 2,
-        "v(inp)": VCM + vin / 2, "v(inn)": VCM - vin / 2, "v(vcmi)": np.full_like(t, VCM),
+        "v(inp)": VCM + vin / 2 + kick, "v(inn)": VCM - vin / 2 - kick,
+        "v(ip_s)": VCM + vin / 2, "v(in_s)": VCM - vin / 2, "v(vcmi)": np.full_like(t, VCM),
         "v(vctrl)": np.full_like(t, 1.0), "i(VDD)": np.full_like(t, idd),
         "v(vp)": np.full_like(t, VDD - 0.1), "v(vn)": np.full_like(t, 0.08), "v(dp)": dp, "v(dn)": dn,
         "v(xsmp.drp)": np.roll(dp, 15), "v(xsmp.drn)": np.roll(dn, 15),

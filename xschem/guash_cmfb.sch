@@ -7,7 +7,7 @@ E {}
 T {guash_cmfb: the common-mode loop. VCTRL is a state with memory (the VCR gates plus, in track, the two CCM);
 no switch ties it to a fixed voltage.
 Hold (P2): each CCM sits between its output and VCMI (TG3, TG4): it stores Vo_hold - VCMI.
-Track (P1): the CCM control plates join VCTRL (TG1, TG2) while TG5 equalises the outputs, so charge sharing gives
+Track (P1): the CCM control plates join VCTRL (TG1, TG2) while TG5 (on whenever P2 is low) equalises the outputs, so charge sharing gives
   VCTRL(n+1) = (Cg*VCTRL(n) + 2*CCM*(VCMI + Vo_track - Vo_hold)) / (Cg + 2*CCM)      [Cg: VCR gates, ~0.2 pF]
 Fixed point: VCTRL - VCMI = Vo_track - Vo_hold. With the inputs at VCMI in track, Vo_track - VCMI equals
 (1 + A*beta) times the hold error Vo_hold - VCMI, so the hold common mode lands within (VCTRL - VCMI)/(A*beta) of VCMI.
@@ -75,16 +75,20 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l33 lab=BN}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=P2B}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l35 lab=VCMI}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l36 lab=VDD}
-T {TG5 (P1): equalises OUTP and OUTN in track, so the control plates see only the common mode and every hold
-starts from the same point (no memory of the last sample). 2/0.15 n lvt + 4/0.35 p lvt: ~1 kohm, tau ~0.4 ns on 0.35 pF.} 400 -320 0 0 0.2 0.2 {}
+T {TG5 (not P2): equalises OUTP and OUTN whenever P2 is low, in track and in both non-overlap gaps, so the control
+plates see only the common mode and every hold starts from the same point (no memory of the last sample).
+2/0.15 n lvt + 4/0.35 p lvt: ~1 kohm, tau ~0.4 ns on 0.35 pF. In the gaps the summing nodes float with every
+flip switch open, and the neutralising pair (XCNA, XCNB) closes a positive loop AIN -> OUTP -> AIP -> OUTN -> AIN
+whose gain reached 1.5-1.75 at ss_cold on P1 (inner_loop, schematic): the equalised outputs break it (0.13 at
+ss_cold). It opens with P2's rise, as the flip switches close.} 400 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN_TG5 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l37 lab=OUTP}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l38 lab=P1}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l38 lab=P2B}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l39 lab=OUTN}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -100 0 0 {name=MP_TG5 W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l41 lab=OUTP}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l42 lab=P1B}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l42 lab=P2}
 C {devices/lab_pin.sym} 520 -70 0 0 {name=l43 lab=OUTN}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l44 lab=VDD}
 C {devices/iopin.sym} -680 -440 0 0 {name=p1 lab=VDD}
