@@ -30,46 +30,40 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l2b lab=G2N}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l2c lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l2d lab=VSS}
 T {MVN2 = MVN (11/0.3, 2 fingers).} 80 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -150 0 0 {name=MN_GP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -150 0 0 {name=MN_GP W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -180 0 0 {name=l3a lab=VCTRL}
 C {devices/lab_pin.sym} -320 -150 0 0 {name=l3b lab=MODE}
 C {devices/lab_pin.sym} -280 -120 0 0 {name=l3c lab=G2P}
 C {devices/lab_pin.sym} -280 -150 0 0 {name=l3d lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -150 0 0 {name=MP_GP W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -180 -180 0 0 {name=l4a lab=VCTRL}
-C {devices/lab_pin.sym} -220 -150 0 0 {name=l4b lab=MODEB}
-C {devices/lab_pin.sym} -180 -120 0 0 {name=l4c lab=G2P}
-C {devices/lab_pin.sym} -180 -150 0 0 {name=l4d lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -150 0 0 {name=MP_UP W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 -180 0 0 {name=l5a lab=VDD}
-C {devices/lab_pin.sym} -120 -150 0 0 {name=l5b lab=MODE}
-C {devices/lab_pin.sym} -80 -120 0 0 {name=l5c lab=G2P}
-C {devices/lab_pin.sym} -80 -150 0 0 {name=l5d lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 150 0 0 {name=MN_GN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -280 120 0 0 {name=l6a lab=VCTRL}
-C {devices/lab_pin.sym} -320 150 0 0 {name=l6b lab=MODE}
-C {devices/lab_pin.sym} -280 180 0 0 {name=l6c lab=G2N}
-C {devices/lab_pin.sym} -280 150 0 0 {name=l6d lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 150 0 0 {name=MP_GN W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -180 120 0 0 {name=l7a lab=VCTRL}
-C {devices/lab_pin.sym} -220 150 0 0 {name=l7b lab=MODEB}
-C {devices/lab_pin.sym} -180 180 0 0 {name=l7c lab=G2N}
-C {devices/lab_pin.sym} -180 150 0 0 {name=l7d lab=VDD}
+C {devices/lab_pin.sym} -80 -180 0 0 {name=l4a lab=VDD}
+C {devices/lab_pin.sym} -120 -150 0 0 {name=l4b lab=MODE}
+C {devices/lab_pin.sym} -80 -120 0 0 {name=l4c lab=G2P}
+C {devices/lab_pin.sym} -80 -150 0 0 {name=l4d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -300 150 0 0 {name=MN_GN W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 120 0 0 {name=l5a lab=VCTRL}
+C {devices/lab_pin.sym} -320 150 0 0 {name=l5b lab=MODE}
+C {devices/lab_pin.sym} -280 180 0 0 {name=l5c lab=G2N}
+C {devices/lab_pin.sym} -280 150 0 0 {name=l5d lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -100 150 0 0 {name=MN_DN W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 120 0 0 {name=l8a lab=G2N}
-C {devices/lab_pin.sym} -120 150 0 0 {name=l8b lab=MODEB}
-C {devices/lab_pin.sym} -80 180 0 0 {name=l8c lab=VSS}
-C {devices/lab_pin.sym} -80 150 0 0 {name=l8d lab=VSS}
-T {Gate TGs 1/0.15 n lvt + 1/0.35 p lvt (as the CMFB's): MODE is static, so they only need to pass VCTRL's
-slow changes; their junctions add about 2 fF to VCTRL in either mode. MP_UP, MN_DN 1/0.15 hold the
-gates at the rails with MODE low.} -560 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -80 120 0 0 {name=l6a lab=G2N}
+C {devices/lab_pin.sym} -120 150 0 0 {name=l6b lab=MODEB}
+C {devices/lab_pin.sym} -80 180 0 0 {name=l6c lab=VSS}
+C {devices/lab_pin.sym} -80 150 0 0 {name=l6d lab=VSS}
+T {Gate switches: one regular-Vt n 1/0.15 each (MN_GP, MN_GN), gate MODE: with MODE high it passes VCTRL (0.6-1.0 V
+in the residue mode over the corners and crossings, Vgs >= 1.0 V) to the pair's gates, and MODE is static, so only
+VCTRL's slow changes pass (~10 kohm into the 0.13 pF gate of MVP2: 1.3 ns). Regular Vt, not lvt, and no p: VCTRL
+is a charge-shared state node, and an off lvt TG with the rail on its far side leaked enough at ff_hot to pull
+VCTRL up 37 mV in the T/H mode and the held common mode down from -23 to -70 mV (tran, schematic). With MODE low
+MN_GP sits at Vgs = -VCTRL (hard off) and MN_GN at Vgs = 0 with VCTRL across it (nA). MP_UP, MN_DN 1/0.15 hold
+the gates at the rails with MODE low.} -560 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 450 0 0 {name=MP_MI W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -280 420 0 0 {name=l9a lab=VDD}
-C {devices/lab_pin.sym} -320 450 0 0 {name=l9b lab=MODE}
-C {devices/lab_pin.sym} -280 480 0 0 {name=l9c lab=MODEB}
-C {devices/lab_pin.sym} -280 450 0 0 {name=l9d lab=VDD}
+C {devices/lab_pin.sym} -280 420 0 0 {name=l7a lab=VDD}
+C {devices/lab_pin.sym} -320 450 0 0 {name=l7b lab=MODE}
+C {devices/lab_pin.sym} -280 480 0 0 {name=l7c lab=MODEB}
+C {devices/lab_pin.sym} -280 450 0 0 {name=l7d lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -300 530 0 0 {name=MN_MI W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -280 500 0 0 {name=l10a lab=MODEB}
-C {devices/lab_pin.sym} -320 530 0 0 {name=l10b lab=MODE}
-C {devices/lab_pin.sym} -280 560 0 0 {name=l10c lab=VSS}
-C {devices/lab_pin.sym} -280 530 0 0 {name=l10d lab=VSS}
+C {devices/lab_pin.sym} -280 500 0 0 {name=l8a lab=MODEB}
+C {devices/lab_pin.sym} -320 530 0 0 {name=l8b lab=MODE}
+C {devices/lab_pin.sym} -280 560 0 0 {name=l8c lab=VSS}
+C {devices/lab_pin.sym} -280 530 0 0 {name=l8d lab=VSS}
