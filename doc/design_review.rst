@@ -9,8 +9,9 @@ the run that covers it. The findings come from five rounds:
 - the second review of the first circuit (S1);
 - the review of the first circuit at the corners (C1-C7);
 - the review of the drawn core (N1, N2), whose findings on the sampler and the clocks came with the model's work;
-- the repairs review (RR1-RR6, its repairs by number; the figures of this round are from the core's schematic,
-  its drawn layout being redrawn).
+- the repairs review (RR1-RR7, its repairs by number; the figures of its first round are from the core's
+  schematic, its drawn layout being redrawn);
+- the review of the residue-amplifier plan (M1-M5), built in the same round as the repairs.
 
 Severity: **high**, a row or the product's function fails or a fault ships unseen; **medium**, a margin or a
 budget is missed, or a check can judge the wrong state; **low**, the documents or the benches' form.
@@ -282,11 +283,14 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - Measured on the core's ports: ``benches/inner_loop.sp`` (op in the gap state from a transient, a
        differential injection through 1 fF into the summing nodes, loop active against outputs AC-grounded: L = 1 -
        v0/v1) and its post (``scripts/guash_review.py inner_loop``, tests on a closed-form loop in ngspice); own row
-       inner_loop_gain (at most 0.8, both modes). The core is not changed here.
+       inner_loop_gain (at most 0.8, both modes). Fix: the CMFB's output equaliser TG5 follows not P2 (was P1), so it
+       shorts the outputs in both non-overlap gaps too and the loop has no gain there; the core's layout changed
+       its two gate stubs (doc/failures.md 48).
      - ``signoff sim signoff/guash.toml inner_loop --corner <five> --at mode=0,1 --schematic`` and at sf_cold_lv
        (``benches/crossings.toml``), schematic: L = 0.99 (tt), **1.75** (ss_cold), **1.37** (ss_hot), 0.52 (ff_cold),
-       0.39 (ff_hot), **1.20** (sf_cold_lv); the row is missed (pending inner_loop_gain, doc/failures.md 48,
-       doc/sizing.md). No latch in a 10 ns stopped gap; the gap lasts 0.37-0.74 ns. Not run on the extracted core.
+       0.39 (ff_hot), **1.20** (sf_cold_lv) with TG5 on P1 (doc/failures.md 48, doc/sizing.md); no latch in a 10 ns
+       stopped gap (the gap lasts 0.37-0.74 ns). With TG5 on not P2: 0.13 at ss_cold (schematic); the whole run's
+       figures at the five corners in both modes (extracted core) are in the README's results table.
    * - RR4
      - Repair 4: a flip-around track-and-hold passes the input's common mode to the held output; the datasheet gave
        no transfer and no input common-mode range.
@@ -321,6 +325,53 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        (``build/h_rep_plots``, tran and ac at the five corners) into a scratch folder and looked at. The committed
        PNGs are still those of the clean-clone run at 73f69bd (the older writer): ``make plots`` on a whole run's
        records redraws them.
+   * - RR7
+     - Repair 7: doc/layout.md gave the PMOS inverter fingers as 5/0.85 um; the script draws 6/0.85 (48 um in 8).
+     - low
+     - doc/layout.md corrected with the split array's description.
+     - Read against ``layout/guash_core.tcl`` (MP_W 48, MP_NF 8) and the LVS netlist (w=6 l=0.85).
+   * - M1
+     - The residue mode's settling budget assumed 8 ns of clean exponential settling; with beta halved (Cf alone
+       in the feedback) the loop's unity frequency halves: 0.45 % of the own final value at ss_cold (tran_mdac,
+       schematic, no lever), against the goal of 0.4 %.
+     - medium
+     - A second VCR pair (guash_vcr2, copies of MVP and MVN) on the stack nodes VP, VN with MODE high, its gates at
+       the rails with MODE low (the T/H's stack unchanged); the mode's own loops and start-up as rows
+       (mdac_phase_margin, mdac_cm_phase_margin, mdac_cm_track_phase_margin, mdac_startup); settling a goal
+       (tran_mdac.settle_err_pct at most 0.4 %); the T/H's rows rerun on the same netlist with MODE low.
+     - tran_mdac, schematic, ideal stand-in sub-ADC: 0.152 % at ss_cold and 0.406 % at sf_cold_lv with the pair
+       (0.45 % without); on the extracted core with the sub-ADC (commit 9b214e5's circuit): 0.22 % at ss_cold,
+       0.04 % at ff_hot. The whole run's figures: the README's results table and doc/notes_mdac.md.
+   * - M3
+     - The residue mode's held common mode: the bottom-plate TGs' channel charge divides by Cf alone, doubling the
+       T/H's spread: +64 mV (ss_cold) and -47 mV (ff_hot), tran_mdac, schematic, against +-30 mV.
+     - high
+     - Cancelled, not centred: dummy n 12/0.15 and p 24/0.35 lvt devices with source and drain on each summing
+       node, on only in the residue configuration, their channels formed just after P1E opens. Row mdac_hold_cm
+       (+-30 mV, five corners); the T/H's rows on the same netlist (the dummies off).
+     - tran_mdac, schematic: +16 / +9 / +20 / +3 / -4 mV (ss_cold, tt, ss_hot, ff_cold, ff_hot); the sweep in
+       doc/notes_mdac.md; extracted core with the sub-ADC: -2.8 mV (ss_cold), -8.3 mV (ff_hot). The T/H's held
+       common mode on the same netlist: +18.1 mV (ss_cold), -22.5 mV (ff_hot), tran, extracted. The crossings
+       with low passives: not run for the mode.
+   * - M4
+     - A late decision applied the previous cycle's DAC level; an unresolved latch left an error up to VR.
+     - high
+     - guash_subadc: decisions return to zero in every track (DP = DN = 0: the DAC at VCMI until one comes), a
+       fixed deadline after P2 rises after which a decision is ignored, DP and DN the D applied (the DAC logic in
+       the sampler reads them). tran_mdac reads D from the pins and fits with it, so a D applied but not reported
+       shows as nonlinearity; its inputs 2 mV past each threshold come right after a sample of the opposite D,
+       and 2 mV short of each right after one past it.
+     - subadc (block, five corners): return to zero, deadline (0.37-0.82 ns after P2) and late-decision checks
+       pass (mdac_subadc_logic, mdac_deadline rows; doc/notes_subadc.md); tran_mdac on the extracted core: the
+       2 mV decisions 0.37 (ff_hot) to 0.53 ns (ss_cold) after P2 rises, the DAC switches 0.1-0.2 ns later, inl
+       0.05-0.09 %, no wrong D carried over.
+   * - M5
+     - The first benches would have broken the CI budget (a whole-circuit slow ramp for the trip points, 150 us).
+     - medium
+     - Trip points by bisection on the sub-ADC's block bench (ten two-cycle runs a comparator); one 18-cycle
+       tran_mdac; the near-Nyquist record on the whole circuit as its own bench; the whole sign-off timed.
+     - The CI time in the README (CI time), measured on the clean-clone run.
+
 
 Self-test coverage run
 ----------------------

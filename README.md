@@ -1,51 +1,65 @@
 # GUASH
 
-GUASH is a fully differential 50 MS/s track-and-hold with a production self-test, in SKY130 (1.62-1.98 V,
--40 to 125 C, no bias generator, no trim). It is the front end of a 7-bit pipelined ADC in the link monitor of
-an optical transceiver. It samples a 1.0 Vpp differential input about VCMI on 0.54 pF a side, drives 300 fF a
-side, and settles to 0.2 % of its final value within the 8.5 ns hold phase. Its amplifier is two CMOS inverters
-(nfet_01v8_lvt, pfet_01v8_lvt) between a shared PMOS and a shared NMOS voltage-controlled resistor. The
-switched-capacitor common-mode loop drives both VCR gates through VCTRL, so the inverters' trip point follows
-VCMI over corners and the gain is the inverters' gm/gds. On TEST, a SystemVerilog sequencer (run in ngspice
-through d_cosim) ties the input to VCMI and judges VCTRL against a window, the held output common mode, and a
-symmetric test step against a two-edged size window; it then kicks VCTRL to VDD for one cycle and judges that
-it leaves the window and comes back, and raises PASS or FAIL, then DONE.
+GUASH is a fully differential 50 MS/s switched-capacitor front end with a production self-test, in SKY130
+(1.62-1.98 V, -40 to 125 C, no bias generator, no trim), for the 7-bit pipelined ADC in the link monitor of an
+optical transceiver. One core serves two modes, chosen by the static pin MODE:
+
+- **MODE low: track-and-hold.** It samples a 1.0 Vpp differential input about VCMI on 0.54 pF a side, drives
+  300 fF a side, and settles to 0.2 % of its final value within the 8.5 ns hold phase:
+  OUTP - OUTN = +(INP - INN) sampled.
+- **MODE high: the pipeline's first residue amplifier**, a 1.5-bit x2 MDAC stage that samples the input directly.
+  Two comparators (the sub-ADC) decide D = DP - DN in {-1, 0, +1} at +-VR/4, and the held residue is
+  OUTP - OUTN = 2*(INP - INN) - D*VR, VR = VRP - VRN = 0.5 V. Each Cs is split into two equal halves: Cf flips to
+  its output, Cd goes to VRP, VCMI or VRN by D. Its gain G and DAC step are corrected by the pipeline's
+  calibration; the rows judge what calibration cannot remove: the residue's nonlinearity at the read, G within
+  1.8-2.0, the DAC step against G, and the held common mode.
+
+Its amplifier is two CMOS inverters (nfet_01v8_lvt, pfet_01v8_lvt) between a shared PMOS and a shared NMOS
+voltage-controlled resistor. The switched-capacitor common-mode loop drives both VCR gates through VCTRL, so the
+inverters' trip point follows VCMI over corners and the gain is the inverters' gm/gds. With MODE high a second
+VCR pair joins the first (more current for the halved feedback factor). On TEST, a SystemVerilog sequencer (run
+in ngspice through d_cosim) ties the input to VCMI and judges VCTRL against a window, the held output common
+mode, and a symmetric test step against a two-edged size window; it then kicks VCTRL to VDD for one cycle and
+judges that it leaves the window and comes back, and raises PASS or FAIL, then DONE. While the self-test runs,
+the sampler uses the track-and-hold configuration whatever MODE says.
 
 The core (amplifier, common-mode loop, sampling and neutralising capacitors) is drawn in Magic, and every bench
-of `signoff/guash.toml` simulates its extracted layout (capacitance); the sampler, clock generator and self-test
-are schematics. A real-number SystemVerilog model (`model/guash_th.sv`) takes its parameters from block runs at
-each corner; the sequencer has a self-checking bench around that model, an Icarus reset test and a routed
-layout from the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`. `signoff/pending` lists each
-figure not met, with its reason.
+of `signoff/guash.toml` simulates its extracted layout (capacitance); the sampler, sub-ADC, second VCR pair,
+clock generator and self-test are schematics. A real-number SystemVerilog model (`model/guash_th.sv`, the
+track-and-hold mode) takes its parameters from block runs at each corner; the sequencer has a self-checking
+bench around that model, an Icarus reset test and a routed layout from the kit's stock OpenROAD flow. The
+datasheet is `doc/datasheet.md`. `signoff/pending` lists each figure not met and each part not built, with its
+reason.
 
 ## Block diagram
 
 ```
-                VCMI ───────────┬──────────────────────────┬──────────────────────┐
- INP ─50Ω─► guash_sampler       │   guash_core (drawn)     │                      │
- INN ─50Ω─►  mux (INP/INN or    │  ┌────────────────────┐  │ OUTP ──────┬────────┼─► 300 fF
-             VCMI), sampling,   │  │ guash_amp          │  ├────────────┤        │
-             bottom-plate TGs,  ├─►│ 2 inverters between│  │ OUTN ──────┼────────┼─► 300 fF
-             flip TGs, Ct + its │  │ shared VCRs        │  │            │        │
-             driver, TSEL/TSTEP │  │ guash_cmfb         │  │            │        │
-             re-latched at P2   │  │ 2x2 MIM + 5 TGs    │  │  VCTRL     │        │
-                                │  │ Cs 0.54 pF, Cn     │  │   │        │        │
-              ▲  TA/TB,AIP/AIN  │  └────────────────────┘  │   │        │        │
- CLK ─50Ω─► guash_clkgen ── P1 P1E P2 P2E (+ complements), CKD │        │        │
-                                                               ▼        ▼        ▼
- VTHL VTHH VCML VCMH VSZL VSZH ─────────────────► guash_selftest (2 StrongARM latches on
-                                                    sampling capacitors, judged in track; KICK)
- TEST ─50Ω─► guash_seq (rtl/guash_seq.sv in d_cosim) ◄── QA QAN QB QBN
-                 └─► TSEL TSTEP STRBEN SELCM SELSZ KICK ──► sampler, selftest ;   PASS FAIL DONE ─► 20 fF
+ VCMI ─50Ω─────────────┬──────────────────────────┬──────────────────────────────────────────┐
+ INP ─50Ω─┬─► guash_sampler                       │ guash_core (drawn)                       │
+ INN ─50Ω─┤   input mux (or VCMI in the test),    │  guash_amp: 2 inverters between shared   │
+          │   sampling and bottom-plate TGs,      │  VCRs (stack nodes VP, VN), on VCTRL     │
+ VRP ─50Ω─┼─► flip TGs; DAC TGs on TA2/TB2 ──────►│  guash_cmfb: 2x2 MIM + 5 TGs    ── VCTRL │
+ VRN ─50Ω─┼─►  (VRP / VCMI / VRN by D);           │  Cs = Cf (TA1, TB1) + Cd (TA2, TB2), Cn  │
+ MODE ────┼─►  summing-node dummies; Ct, driver ─►│  summing nodes AIP, AIN                  ├─► OUTP, OUTN
+          │      │ MDC          ▲ DP, DN          └───────────────────┬──────────────────────┘   300 fF a side
+          │      ▼              │                    guash_vcr2: 2nd VCR pair on VP, VN (MODE high)
+          └─► guash_subadc: 2 four-input StrongARMs on sampled replicas of the input path,
+ VTP ─50Ω───► return to zero in every track, deadline in the hold ──────────────────────────► DP, DN (20 fF)
+ VTN ─50Ω───►
+ CLK ─50Ω───► guash_clkgen ──► P1 P1E P2 P2E (+ complements), CKD ──► every block
+ VTHL VTHH VCML VCMH VSZL VSZH ──► guash_selftest (2 StrongARM latches on sampling capacitors; KICK) ◄── VCTRL, OUTP, OUTN
+ TEST ─50Ω───► guash_seq (rtl/guash_seq.sv in d_cosim) ◄── QA QAN QB QBN
+                 └─► TSEL TSTEP STRBEN SELCM SELSZ KICK ──► sampler, self-test ;   PASS FAIL DONE (20 fF)
 ```
 
-Files: leaves in `xschem/` (guash_core with guash_amp and guash_cmfb, guash_sampler, guash_clkgen,
-guash_latch, guash_selftest), levels above in `spice/` (guash_th, the sequencer's wrapper guash_seq), the
-core's drawing script in `layout/`, the sequencer in `rtl/`, the model in `model/`, the sequencer's flow in
-`flow/`, benches in `benches/`, measurements, fits and plots in `scripts/` (tested in `tests/`), the sign-off
-configurations in `signoff/`, and documents in `doc/`: datasheet.md, sizing.md (the sizing, the mismatch
-budget and the crossings), failures.md, design_review.rst (with the self-test's coverage), layout.md and the
-block notes (notes_model.md, notes_seq.md, notes_flow.md, notes_clkgen.md, notes_latch.md).
+Files: leaves in `xschem/` (guash_core with guash_amp and guash_cmfb, guash_sampler, guash_subadc, guash_vcr2,
+guash_clkgen, guash_latch, guash_selftest), levels above in `spice/` (guash_th, the sequencer's wrapper
+guash_seq), the core's drawing script in `layout/`, the sequencer in `rtl/`, the model in `model/`, the
+sequencer's flow in `flow/`, benches in `benches/`, measurements, fits and plots in `scripts/` (tested in
+`tests/`), the sign-off configurations in `signoff/`, and documents in `doc/`: datasheet.md, sizing.md (the
+sizing, the mismatch budget and the crossings), notes_mdac.md (the residue mode), notes_subadc.md (its
+sub-ADC), failures.md, design_review.rst (with the self-test's coverage), layout.md and the block notes
+(notes_model.md, notes_seq.md, notes_flow.md, notes_clkgen.md, notes_latch.md).
 
 ## Results
 
@@ -102,12 +116,16 @@ the design failures met, and `doc/layout.md` describes the drawn core.
 | VDD, VSS | 1.62-1.98 V |
 | INP, INN | 1.0 Vpp differential (+-0.25 V a side) about VCMI |
 | VCMI | 0.47 VDD (bench divider through 50 ohm) |
+| MODE | static: low = track-and-hold, high = residue amplifier (takes effect at the next track) |
+| VRP, VRN | the DAC's references, VCMI + 0.25 V and VCMI - 0.25 V (VR = 0.5 V); bench: ideal source + 50 ohm each. Each half of Cd (0.27 pF) is charged from VINP to its level once a hold in the residue mode |
+| VTP, VTN | the sub-ADC's thresholds, VCMI + 62.5 mV and VCMI - 62.5 mV (+-VR/4 differential); bench: ideal source + 50 ohm each; sampled by the comparators' own cells in the residue mode, idle in the T/H mode |
 | CLK | 50 MHz, 0-VDD; high = track, low = hold |
-| TEST | low: normal operation; rising: start the self-test |
+| TEST | low: normal operation; rising: start the self-test (the T/H configuration in either mode) |
 | VTHL, VTHH | self-test window for VCTRL: 0.35 VDD and 0.87 VDD |
 | VCML, VCMH | self-test window for the held output common mode: 0.41 VDD and 0.53 VDD |
 | VSZL, VSZH | self-test size window references: 0.215 VDD and 0.283 VDD (about 84 % and 112 % of the nominal step at the latches) |
-| OUTP, OUTN | held output; OUTP - OUTN = +(INP - INN) sampled |
+| OUTP, OUTN | held output; MODE low: OUTP - OUTN = +(INP - INN) sampled; MODE high: 2*(INP - INN) - (DP - DN)*VR |
+| DP, DN | the residue mode's decision (digital, 20 fF): valid from 1 ns after P2 rises (CLK falls) to the end of the hold, 0 in every track; a decision later than the deadline (0.4-0.8 ns after P2 rises) is ignored (D = 0); they report the D applied; both 0 with MODE low |
 | PASS, FAIL, DONE | self-test flags, held until TEST falls |
 
 ## Commands
@@ -129,6 +147,9 @@ the design failures met, and `doc/layout.md` describes the drawn core.
 - `make inner-loop`, `make kick-exit` and `make input-cm` (outside CI; `REVIEW_FLAGS=--schematic` for the core's
   schematic) run the core's inner loop in the non-overlap gap (doc/sizing.md), leaving TEST in the kick cycle and
   the input's common mode (doc/datasheet.md).
+- The residue mode's benches are rows of `signoff/guash.toml`: `tran_mdac` (its held residues at the five
+  corners), `subadc` (the sub-ADC's trip points by bisection at the five corners and over 30 mismatch samples),
+  `ac` and `startup` with MODE high (`--at mode=1`), `selftest` with MODE high at tt; `inner_loop` in both modes.
 - `make logic` runs the sequencer's self-checking bench around the model and its reset test; `make flow` takes
   the sequencer through the stock OpenROAD flow (both also command benches of signoff/guash.toml).
 - `make plots` redraws the datasheet's curves from a run's records (`PLOT_RUN=build/signoff/guash/spec`).

@@ -1,6 +1,7 @@
 # GUASH datasheet
 
-Fully differential 50 MS/s track-and-hold with a production self-test, SKY130, 1.62-1.98 V, -40 to 125 C.
+Fully differential 50 MS/s track-and-hold and first residue amplifier (1.5-bit x2 MDAC, by the pin MODE) with a
+production self-test, SKY130, 1.62-1.98 V, -40 to 125 C.
 
 ## What it is
 
@@ -15,25 +16,38 @@ VCTRL, so that the inverters' trip point follows VCMI over process, supply and t
 gain is the inverters' own gm/gds. The core (amplifier, common-mode loop, sampling and neutralising
 capacitors) is a drawn, extracted leaf; the sampler, clock generator and self-test are schematics.
 
+With MODE high the same core is the pipeline's first residue amplifier, a 1.5-bit x2 MDAC stage that samples
+the input directly: each Cs is split into two equal halves, Cf flips to its output and Cd goes to VRP, VCMI or
+VRN by the sub-ADC's decision D in {-1, 0, +1} (two comparators at +-VR/4), so that
+OUTP - OUTN = 2*(INP - INN) - D*VR with VR = VRP - VRN = 0.5 V; a second VCR pair joins the first for the halved
+feedback factor. The decision is on the pins DP and DN (D = DP - DN). The interstage gain G and the DAC step are
+calibrated by the pipeline; the residue's nonlinearity, G's range, the DAC step against G and the held common
+mode are specified (the residue mode's results below).
+
 On TEST, a SystemVerilog sequencer ties the input to VCMI, judges VCTRL, the held output common mode and the
 size of a test step, then kicks VCTRL to VDD for one cycle and judges that it is out of its window and that the
-loop brings it back, and raises PASS or FAIL, then DONE.
+loop brings it back, and raises PASS or FAIL, then DONE. While it runs, the sampler uses the track-and-hold
+configuration in either mode.
 
 ## Block diagram
 
 ```
-            VCMI ──────────┬───────────────┬──────────────────────┐
- INP ─50Ω─► guash_sampler  │  ┌────────────┴────────────┐         │
- INN ─50Ω─► (mux, TGs, Ct) ├─►│ guash_core (drawn)      │  OUTP ──┼─► 300 fF
-            │  ▲ flip      │  │ guash_amp: inverters,   │  OUTN ──┼─► 300 fF
-            │  └── TA/TB ──┼─►│ shared VCRs on VCTRL;   │         │
-            │     AIP/AIN  │  │ guash_cmfb; Cs (MIM)    │ VCTRL   │
-            │                └────────────┬────────────┘   │      │
- CLK ─50Ω─► guash_clkgen ──► P1 P1E P2 P2E (+ bars), CKD    │      │
-                                                            ▼      ▼
- VTHL VTHH VCML VCMH VSZL VSZH ────────► guash_selftest (2 StrongARM latches on sampling caps; KICK)
- TEST ─50Ω─► guash_seq (SystemVerilog) ◄── QA QAN QB QBN
-                 └─► TSEL TSTEP STRBEN SELCM SELSZ KICK ──► sampler, selftest ;  PASS FAIL DONE
+ VCMI ─50Ω─────────────┬──────────────────────────┬──────────────────────────────────────────┐
+ INP ─50Ω─┬─► guash_sampler                       │ guash_core (drawn)                       │
+ INN ─50Ω─┤   input mux (or VCMI in the test),    │  guash_amp: 2 inverters between shared   │
+          │   sampling and bottom-plate TGs,      │  VCRs (stack nodes VP, VN), on VCTRL     │
+ VRP ─50Ω─┼─► flip TGs; DAC TGs on TA2/TB2 ──────►│  guash_cmfb: 2x2 MIM + 5 TGs    ── VCTRL │
+ VRN ─50Ω─┼─►  (VRP / VCMI / VRN by D);           │  Cs = Cf (TA1, TB1) + Cd (TA2, TB2), Cn  │
+ MODE ────┼─►  summing-node dummies; Ct, driver ─►│  summing nodes AIP, AIN                  ├─► OUTP, OUTN
+          │      │ MDC          ▲ DP, DN          └───────────────────┬──────────────────────┘   300 fF a side
+          │      ▼              │                    guash_vcr2: 2nd VCR pair on VP, VN (MODE high)
+          └─► guash_subadc: 2 four-input StrongARMs on sampled replicas of the input path,
+ VTP ─50Ω───► return to zero in every track, deadline in the hold ──────────────────────────► DP, DN (20 fF)
+ VTN ─50Ω───►
+ CLK ─50Ω───► guash_clkgen ──► P1 P1E P2 P2E (+ complements), CKD ──► every block
+ VTHL VTHH VCML VCMH VSZL VSZH ──► guash_selftest (2 StrongARM latches on sampling capacitors; KICK) ◄── VCTRL, OUTP, OUTN
+ TEST ─50Ω───► guash_seq (rtl/guash_seq.sv in d_cosim) ◄── QA QAN QB QBN
+                 └─► TSEL TSTEP STRBEN SELCM SELSZ KICK ──► sampler, self-test ;   PASS FAIL DONE (20 fF)
 ```
 
 ## Pins
@@ -48,7 +62,11 @@ loop brings it back, and raises PASS or FAIL, then DONE.
 | VTHL, VTHH | in | self-test window for VCTRL: 0.35 VDD, 0.87 VDD |
 | VCML, VCMH | in | self-test window for the held output common mode: 0.41 VDD, 0.53 VDD (VCMI -+ 0.06 VDD) |
 | VSZL, VSZH | in | self-test size window references: 0.215 VDD, 0.283 VDD (edges at 84 % and 112 % of the nominal step) |
-| OUTP, OUTN | out | held output; OUTP - OUTN = +(INP - INN) sampled; load 300 fF a side |
+| MODE | in | static: low = track-and-hold, high = residue amplifier; a change takes effect at the next track and moves the bias (the second VCR pair), to which VCTRL settles over several cycles (a change of MODE in operation is not characterised; start-up is, in each mode) |
+| VRP, VRN | in | the DAC's references, VCMI + 0.25 V and VCMI - 0.25 V; characterised from an ideal source through 50 ohm each. In the residue mode each draws, once a hold, the charge that takes Cd's plates (0.27 pF a side) from the sampled input to its level: up to 0.27 pF x 0.5 V = 0.13 pC a side |
+| VTP, VTN | in | the sub-ADC's thresholds, VCMI + 62.5 mV and VCMI - 62.5 mV (+-VR/4 differential), 50 ohm each; sampled in the residue mode by the comparators' own 35 fF cells, idle with MODE low |
+| OUTP, OUTN | out | held output; MODE low: OUTP - OUTN = +(INP - INN) sampled; MODE high: 2*(INP - INN) - (DP - DN)*VR, G and the DAC step as below; load 300 fF a side |
+| DP, DN | out | the residue mode's decision, D = DP - DN; valid from 1 ns after P2 rises (CLK falls) to the end of the hold, 0 in every track; a decision later than the deadline (0.4-0.8 ns after P2 rises over the corners) is ignored for that hold (D = 0); they report the D applied; both 0 with MODE low; 20 fF |
 | PASS, FAIL, DONE | out | self-test flags, held until TEST falls; 20 fF |
 
 All reference pins are fractions of VDD (one resistor string can supply them). Each draws only the charge of

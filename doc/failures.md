@@ -283,8 +283,11 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    row's 0.8 (0.52 and 0.39 at ff_cold and ff_hot). Cause: the neutralising Cn (3.4 um, over-cancelling the
    input devices' Cgd by 10-15 fF except at ff) meets, in the gap, summing nodes that have lost Cs's load (TA
    floats), at an inverter gain of 50. The earlier 0.70 was an estimate for the hold. No latch was seen in a 10 ns
-   stopped gap, and the gap lasts 0.37-0.74 ns. Fix: not made (the core is not redesigned in this round); the
-   scratch runs put the balance near a 2.6 um side at tt, and the held test step (46) pulls the other way.
+   stopped gap, and the gap lasts 0.37-0.74 ns. The scratch runs put the balance near a 2.6 um side at tt, and the
+   held test step (46) pulls the other way, so Cn stays. Fix: the CMFB's output equaliser TG5 is driven by not P2
+   instead of P1, so it also shorts the outputs in both non-overlap gaps, where the loop lives: L = 0.13 at
+   ss_cold (inner_loop, schematic; was 1.52 with the split sampler). The core's layout changed its gate stubs
+   (LVS and the core's gain row pass).
 49. **Sub-ADC: a late decision reached DP at the start of the next track** (subadc bench, tt, first cut; a
    comparator fired after the deadline in hold 6 and DP pulsed high for 0.4 ns after P2 fell). Cause: the
    deadline window WIN was P2B delayed by a symmetric chain, so it reopened 0.6 ns after P2 fell, before P1E
@@ -308,3 +311,34 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    main path's 8-10 um fingers), and at ss_cold such an n conducts up to 35 % less per um (bottom replica at
    VCMI); the cell's MIM also sits higher in the cap corner than four 8 x 8 um units. Fix: n devices 25-55 %
    above k: cell/main 0.98-1.01 at tt, 1.05-1.11 at ss_cold.
+54. **tran_mdac's first schedule read the residue while VCTRL was still settling** (schematic, first cut): cycles
+   2-3 read a held common mode of -127 mV at ff_cold and a settling error of 0.49 %, from VCTRL's start value of
+   0.6 VDD. Fix: four warm-up cycles before the first read and the start value 0.46 VDD, near where the residue
+   mode settles (0.44-0.48 VDD).
+55. **The residue mode's held common mode doubled without cancellation** (tran_mdac, schematic): +64 mV at
+   ss_cold and -47 mV at ff_hot against +-30 mV, as the review predicted (M3): the bottom-plate TGs' channel charge
+   divides by Cf alone. Fix: dummy n and p devices on each summing node, on only in the residue configuration and
+   clocked against P1E; swept to n 12 / p 24 um (+16 to -4 mV over the corners, schematic; doc/notes_mdac.md).
+   A first size, n 8 / p 15, left +42 mV at ss_cold.
+56. **The residue mode settled to 0.45 % of its own final value at ss_cold** (tran_mdac, schematic, no lever;
+   goal 0.4 %): beta halves and so does the loop's unity frequency (tau 1.7 ns). Fix: the second VCR pair on the
+   stack nodes with MODE high (guash_vcr2): 0.15 % at ss_cold, 0.41 % at the sf crossing (schematic).
+57. **The second VCR pair's gate TGs leaked into VCTRL in the T/H mode at ff_hot** (tran, schematic and
+   extracted): VCTRL rose 37 mV and the held common mode went from -23 to -70 mV, the gain error from 4.1 to
+   6.2 % (over the 6 % row). Cause: lvt TGs between VCTRL and a gate held at a rail, off with Vgs = 0 at 125 C.
+   Fix: regular-Vt n pass gates only (hard off with Vgs = -VCTRL on the p side): -22.5 mV and 4.85 % (extracted).
+58. **The sub-ADC's sampling cells kicked the input pins into the main sample at ff_hot** (tran_mdac, extracted
+   core, with the sub-ADC): the pins moved by about 1.5 % of the input 0.1 ns after P1E's 50 % point, and the DAC
+   step read 1.7 % under G*VR/2 against the source (0.983; the pins read at P1E hid it). Cause: the cells' TGs
+   open on the same P1E as the main bottom plate and send their channel charge back through the mux replicas;
+   at ff_hot Cs had not frozen its sample yet. Fix: the cells sample on P1E and P1EB delayed by two inverters,
+   and the strobe follows; dac_ratio 0.998 at ff_hot and ss_cold. tran_mdac now reads the sampled input at the
+   bench's source, ahead of the 50 ohm.
+59. **core_ac judged the non-overlap gap, not the hold, at its operating point** (once TG5 followed not P2, the
+   core's gain row read 6-12.6 dB). Cause: its clock phases are behavioural sources of pulses, whose DC values are
+   their values at t = 0, both phases low; with TG5 on P1 that state and the hold gave the same gain. Fix: a
+   bench-only DC source holds P1 low and P2 high from the operating point on, as the deck's comment said: 34.53 dB
+   at tt again.
+60. **A deck's `.if (mode == 1)` broke under the sign-off header** (ac with MODE high, first try): ngspice stopped
+   with "Undefined parameter [rrdl]" in the kit's resistor models. Fix: the probe joints that differ between the
+   modes are bench-only resistors whose value is set by `mode` (1 mohm closed, 1 Tohm open).
