@@ -161,3 +161,10 @@ input-cm: netlists rtl layout
 	signoff sim signoff/guash.toml input_cm --corner $(INCM_CORNERS) -j 2 --out $(REVIEW_OUT)/input_cm \
 	  --at dcm=-150m,-75m,0,75m,150m $(REVIEW_FLAGS)
 	$(PYTHON) scripts/guash_review.py input_cm_sweep $(REVIEW_OUT)/input_cm/spec $(subst $(comma), ,$(INCM_CORNERS))
+
+# The sub-ADC's decisions near Nyquist (design review M2; outside CI, results in doc/notes_subadc.md): the whole
+# circuit with the extracted core in the residue mode, 32 held samples of a full-scale sine at 23.4375 MHz, each
+# decision against the held input rebuilt from its residue (scripts/subadc_dyn.py), at ss_cold and ff_hot.
+.PHONY: subadc-dyn
+subadc-dyn: netlists rtl layout
+	signoff sim signoff/guash.toml subadc_dyn --corner ss_cold,ff_hot --samples 0 -j 2 --out build/subadc_dyn
