@@ -321,6 +321,21 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        (``build/h_rep_plots``, tran and ac at the five corners) into a scratch folder and looked at. The committed
        PNGs are still those of the clean-clone run at 73f69bd (the older writer): ``make plots`` on a whole run's
        records redraws them.
+   * - M2
+     - The comparators sampled a different instant from the capacitors: they read the input pins (leading the Cs
+       plates by the track's time constant) at P1's fall, 0.6-0.9 ns of skew, 45-70 mV near Nyquist plus about
+       27 mV of 3-sigma offset, against the +-62.5 mV redundancy; no bench saw it (a slow ramp reads offset only).
+     - high
+     - guash_subadc: each comparator samples input and references on its own small capacitors through a scaled
+       copy of the main input path, opened by P1E. ``benches/subadc_dyn.sp`` with ``scripts/subadc_dyn.py``: the
+       whole circuit, MODE high, 32 held samples of a full-scale sine at 23.4375 MHz; each D against the held input
+       rebuilt from its residue (fitted sine, gain and DAC step), and each comparator's sampled input against it.
+       ``make subadc-dyn``; no row (about 7 minutes a run, over CI's time).
+     - ``subadc_dyn`` at ss_cold and ff_hot (extracted core, commit cb7dacc, ``--out build/h_dyn3``): no wrong-side
+       decision at either corner (mdac_dyn_thr_mv 0; the nearest samples 12.6 and 9.5 mV past a threshold); the
+       comparators sample 168 ps (ss_cold) and 90 ps (ff_hot) after Cs, at most 12.1 mV of trip error at the
+       sine's slope, about 45 mV with the tt 3-sigma mismatch (``subadc``). Residue fit rms 1.6 / 0.9 mV.
+       doc/notes_subadc.md.
 
 Self-test coverage run
 ----------------------

@@ -125,12 +125,69 @@ doc/guash_subadc_timing.png "..."` after the five-corner run): DP of the 2 mV ho
 time after P2 rises. WIN dips to about 0.8 VDD when a decision discharges the domino (the stack's top device
 couples onto it, and WIN's high level is held by the chain's weak 0.42/1.5 p); its n devices stay on.
 
+## Near Nyquist on the whole circuit (subadc_dyn, design review M2)
+
+`benches/subadc_dyn.sp` with `scripts/subadc_dyn.py` (tests `tests/test_subadc_dyn.py`): guash_th with the
+extracted core, MODE high, a 1.0 Vpp differential sine at 23.4375 MHz (15/32 of the clock) through the fixture's
+50 ohm, 4 warm-up holds and 32 read holds. At each read (8.5 ns after P2 rises) the residue r and D = DP - DN
+(clean logic levels or the run fails); r_k = a sin(w t_k) + b cos(w t_k) - S D_k + c fitted by least squares (t_k
+= P1E's falls), G = sqrt(a^2 + b^2) / A with A the sine's amplitude fitted at the pins, and the held input
+v_k = (r_k + S D_k - c) / G. This assumes the held sine has the pins' amplitude: the track's loss (1 - cos of the
+held lag, 0.35 % at ss_cold) is neglected, 0.4 mV at a threshold. Each D is judged against +-125 mV. The deck also
+saves the sub-ADC's eight sampled nodes and its strobe CK, so the post script reads what each comparator decided
+on (input samples scaled by 125 mV over its own reference samples' difference, at CK's 10 % rise) and fits it
+against the held input: trip point on a still input, and sampling time against Cs (dt > 0: later than Cs).
+
+Run: `signoff sim signoff/guash.toml subadc_dyn --corner ss_cold,ff_hot --samples 0 -j 2 --out build/h_dyn3`
+(`make subadc-dyn`), extracted core, schematic clock generator, sampler, sub-ADC, VCR pair and self-test; branch
+dyn at commit cb7dacc. One run is about 7 minutes of one core (6.8-8.0 min of CPU a run on the shared machine,
+load 7-10 on 8 cores), so it stays outside CI (no row mdac_dyn_thr; the bench's comment in signoff/guash.toml).
+
+| figure | ss_cold | ff_hot |
+|---|---|---|
+| mdac_dyn_thr_mv (worst wrong-side distance; row would be <= 62.5) | 0 | 0 |
+| wrong_side (count of 32) | 0 | 0 |
+| min_margin_mv (smallest right-side distance) = closest_thr_mv | 12.65 | 9.51 |
+| fit_rms_mv / fit_max_mv (residue fit) | 1.61 / 3.12 | 0.87 / 1.44 |
+| gain (G) / dac_step_mv (S) / dac_ratio | 1.943 / 483.5 / 0.996 | 1.839 / 450.6 / 0.980 |
+| amp_pins_mv / held_lag_ps (held sample behind P1E's fall at the pins) | 498.4 / 571 | 498.7 / 209 |
+| n_dp / n_dn / d_dac_mismatch | 14 / 14 / 0 | 14 / 14 / 0 |
+| seen_dt_u_ps, seen_dt_l_ps (comparators' sampling time after Cs) | 168, 168 | 90, 90 |
+| seen_trip_u_mv, seen_trip_l_mv (still input) | +125.17, -125.17 | +123.71, -123.72 |
+| seen_dyn_err_mv (trip error at full-scale slope across a threshold) | 12.1 | 7.7 |
+| seen_err_mv (worst seen - held, reads within 62.5 mV of a threshold) | 12.7 | 8.5 |
+| seen_min_od_mv (smallest overdrive a comparator saw) | 0.001 | 5.1 |
+| cell_gain (reference samples' difference / 125 mV) | 1.071 | 1.269 |
+| d_after_p2_ns / dac_after_p2_ns (latest, D != 0) | 0.92 / 1.21 | 0.34 / 0.46 |
+| vctrl_span_mv (over the reads) | 0.56 | 0.87 |
+
+Every decision is on its side at both corners. The test's reach is set by where the samples fall: sample k + 16
+is sample k negated, so there are 16 distinct |v|, and the ones next to 125 mV are 137.7 and 152.3 mV (above) and
+58.6 mV (below) at ss_cold: a trip error up to 12.6 mV upward or 66 mV downward cannot show as a wrong side. The
+seen_* figures measure the mechanism directly. The comparators sample 168 ps (ss_cold) and 90 ps (ff_hot) later than
+Cs; at the sine's slope across a threshold (71 mV/ns) that moves a trip point by up to 12.1 mV, about three times
+the estimate made before the bench (under 5 mV: +-20 ps of the TG's opening and up to 11 % between the
+track time constants). With the 3-sigma mismatch at tt (-29.7 to +33.1 mV,
+above) that is about 45 mV of the 62.5 mV budget. The held lag itself (571 ps at ss_cold) is the Cs path's,
+the comparators following it at 0.40 ns.
+
+Seen on the way:
+- At ss_cold read 5 (v = +137.65 mV) the upper comparator's sampled input equals its sampled threshold to 1 uV at
+  the strobe (its 168 ps later sample cost exactly the 12.6 mV margin); it resolved the right way, DP at 0.92 ns
+  after P2 rises, 0.08 ns inside the port's "valid from 1 ns after P2", and the DAC control 1.21 ns after P2.
+  In the whole circuit P2 rises only 0.45 ns (ss_cold) and 0.25 ns (ff_hot) after P1E falls (the block bench's
+  clock generator, with the clock bench's loads, gave 0.91 ns), so even full-scale decisions come after P2 rises
+  (0.30 ns at ss_cold, 0.25 ns at ff_hot).
+- The cells gain 7 % (ss_cold) to 27 % (ff_hot) on what they sample: the sampling TG's channel charge as it opens
+  (the reference samples jump from 125 to 159 mV at ff_hot as P1E falls). It is the same on input and reference
+  samples, so the trip point holds (123.7 mV at ff_hot); a mismatch between input and reference cells turns a
+  share of it into threshold error, and the mismatch row runs at tt only, where it is smaller.
+- The fit's dac_ratio is 0.980 at ff_hot (S against G*VR/2, with G from the sine's amplitude at the pins; the row
+  mdac_dac_ratio, 0.99-1.01, is judged by tran_mdac on steps and was not compared here).
+- DRP/DRN (the D applied) matched DP/DN (the D reported) at every read.
+
 ## Not yet shown
 
-- The sampling-instant difference against the Cs plates near Nyquist (subadc_dyn, whole circuit, not built
-  yet). Estimate: the cell's TG opens at the signal's level, the Cs bottom plate at VCMI: within +-62.5 mV of
-  VCMI (a threshold) that is about +-20 ps on a 0.5 ns P1E edge, and the track time constants differ by up to
-  11 % (30-45 ps at ss_cold): under 5 mV at 78 mV/ns.
 - Kickback onto the held sample: the comparators fire after P1E has opened both the cells and the Cs bottom
   plates; the precharge's kick at the start of the track reaches INP through the mux replica and settles in the
   track (10 ns against a tau under 0.5 ns). Not measured on the whole circuit.
