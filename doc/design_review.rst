@@ -342,6 +342,21 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - tran_mdac, schematic, ideal stand-in sub-ADC: 0.152 % at ss_cold and 0.406 % at sf_cold_lv with the pair
        (0.45 % without); on the extracted core with the sub-ADC (commit 9b214e5's circuit): 0.22 % at ss_cold,
        0.04 % at ff_hot. The whole run's figures: the README's results table and doc/notes_mdac.md.
+   * - M2
+     - The comparators sampled a different instant from the capacitors: they read the input pins (leading the Cs
+       plates by the track's time constant) at P1's fall, 0.6-0.9 ns of skew, 45-70 mV near Nyquist plus about
+       27 mV of 3-sigma offset, against the +-62.5 mV redundancy; no bench saw it (a slow ramp reads offset only).
+     - high
+     - guash_subadc: each comparator samples input and references on its own small capacitors through a scaled
+       copy of the main input path, opened by P1E. ``benches/subadc_dyn.sp`` with ``scripts/subadc_dyn.py``: the
+       whole circuit, MODE high, 32 held samples of a full-scale sine at 23.4375 MHz; each D against the held input
+       rebuilt from its residue (fitted sine, gain and DAC step), and each comparator's sampled input against it.
+       ``make subadc-dyn``; no row (about 7 minutes a run, over CI's time).
+     - ``subadc_dyn`` at ss_cold and ff_hot (extracted core, commit cb7dacc, ``--out build/h_dyn3``): no wrong-side
+       decision at either corner (mdac_dyn_thr_mv 0; the nearest samples 12.6 and 9.5 mV past a threshold); the
+       comparators sample 168 ps (ss_cold) and 90 ps (ff_hot) after Cs, at most 12.1 mV of trip error at the
+       sine's slope, about 45 mV with the tt 3-sigma mismatch (``subadc``). Residue fit rms 1.6 / 0.9 mV.
+       doc/notes_subadc.md.
    * - M3
      - The residue mode's held common mode: the bottom-plate TGs' channel charge divides by Cf alone, doubling the
        T/H's spread: +64 mV (ss_cold) and -47 mV (ff_hot), tran_mdac, schematic, against +-30 mV.
