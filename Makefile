@@ -168,3 +168,9 @@ input-cm: netlists rtl layout
 .PHONY: subadc-dyn
 subadc-dyn: netlists rtl layout
 	signoff sim signoff/guash.toml subadc_dyn --corner ss_cold,ff_hot --samples 0 -j 2 --out build/subadc_dyn
+
+# The residue mode's own loops and start-up (MODE high), the rows of benches/mdac_loops.toml: ac and startup at
+# the five corners, outside CI for time; results in doc/notes_mdac.md.
+.PHONY: mdac-loops
+mdac-loops: netlists rtl layout
+	signoff sim benches/mdac_loops.toml ac startup --corner $(CORNERS) --at mode=1 -j 4 --out build/mdac_loops
