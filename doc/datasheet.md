@@ -146,6 +146,25 @@ extraction, its open-loop gain at the five corners; core 125.6 x 77.1 um, 9805 u
 configuration (settling at sf 1.62 V -40 C, hold common mode at ss with low passives, the self-test over ten
 mismatch samples at sf) passed. The sequencer's routed block (sky130hd, stock OpenROAD flow) is 51.3 um square.
 
+## The residue-amplifier mode (MODE high)
+
+| parameter | what | figure |
+|---|---|---|
+| transfer | OUTP - OUTN = G*(INP - INN) - D*S, D = DP - DN | G 1.81-1.94, S = G*VR/2 within 0.3 % (five corners) |
+| residue's nonlinearity | worst deviation of the held residues at the 8.5 ns read from the fitted G and S, % of the 1.0 V residue full scale | 0.03-0.09 % (limit 0.4 %) |
+| held common mode | less VCMI, worst over the reads | -19 to +18 mV (limit +-30 mV) |
+| settling | to the own final value at the 8.5 ns read (a goal: its linear part is one gain with G) | 0.21 % at ss_cold, under 0.05 % elsewhere (goal 0.4 %) |
+| thresholds | the sub-ADC's trip points, mean +- 3 sigma of 30 mismatch samples at tt, less +-125 mV | upper -23.1..+32.5 mV, lower -29.0..+26.3 mV (limit +-62.5 mV) |
+| decisions | DP/DN after P2 rises in the whole circuit: the latest over the reads (2 mV past a threshold) | 0.32 (ff_cold) to 0.67 ns (ss_hot); full-scale ones about 0.25-0.3 ns (subadc_dyn); the deadline 0.37-0.82 ns (subadc) |
+| near Nyquist | decisions against the held input rebuilt from the residue, 32 samples of a full-scale sine at 23.4375 MHz | no wrong-side decision at ss_cold and ff_hot (`make subadc-dyn`) |
+| power | whole circuit at tt, MODE high | 1.25 mW (the T/H: 0.91 mW) |
+
+Runs: `signoff run signoff/guash.toml` at commit 4a8ab6b's circuit (extracted core; tran_mdac, subadc with its 30
+mismatch samples), stopped before its end in this round's development (the whole clean-clone run's figures are in
+the results table above); `make subadc-dyn` (doc/notes_subadc.md). The mode's own loops and start-up:
+`make mdac-loops` (doc/notes_mdac.md). The gain G is the pipeline's to calibrate (its range 1.8-2.0 is a row);
+the smallest, 1.809 at ff_hot, is finite gain at the fast, hot corner.
+
 ## Curves
 
 Made by `make plots` (`scripts/guash_plots.py`, drawn with matplotlib) from the records of the run named in each
