@@ -6,7 +6,8 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 PYTHON   ?= python3
 
-.PHONY: all netlists layout layout-png rtl test unit signoff sizing blocks coverage crossings selftest-mismatch clean flow
+.PHONY: all netlists layout layout-png rtl test unit signoff sizing blocks coverage crossings selftest-mismatch clean flow \
+        nyquist-crossings vcmi-range
 all: netlists rtl
 	signoff sim signoff/guash.toml tran --corner tt
 
@@ -123,6 +124,31 @@ plots:
 .PHONY: nyquist
 nyquist: netlists rtl layout
 	signoff sim signoff/guash.toml nyquist --corner ss_cold,tt -j 2 --out build/nyquist
+
+# SFDR near Nyquist at the crossings (review repair 3; outside CI; results in doc/sizing.md and doc/notes_track.md):
+# the nyquist bench at the skewed and low-supply, hot crossings of benches/crossings.toml and at the slow, cold, the
+# typical and the fast, hot corners, extracted core; scripts/guash_sweeps.py prints each corner's SFDR, its
+# harmonics and the lowest. CONFIG and CROSS_CONFIG name the configurations (until guash_subadc is in the tree, a
+# development copy of each with a stand-in for it: `make nyquist-crossings CONFIG=build/dev.toml
+# CROSS_CONFIG=build/dev.toml`, doc/sizing.md).
+CONFIG ?= signoff/guash.toml
+CROSS_CONFIG ?= benches/crossings.toml
+NYQ_CROSSINGS := sf_cold_lv,fs_cold_lv,sf_hot_hv,fs_hot_hv,ff_hot_lv
+nyquist-crossings: netlists rtl layout
+	signoff sim $(CROSS_CONFIG) nyquist --corner $(NYQ_CROSSINGS) -j 2 --out build/nyquist_x
+	signoff sim $(CONFIG) nyquist --corner ss_cold,tt,ff_hot -j 2 --out build/nyquist_c
+	$(PYTHON) scripts/guash_sweeps.py nyquist build/nyquist_x/spec build/nyquist_c/spec
+
+# The VCMI range (review repair 2; outside CI; results in doc/sizing.md and the datasheet's VCMI row): the
+# track-and-hold's whole-circuit benches (MODE low) at the slow, cold and fast, hot corners with the bench
+# divider's fraction fvcmi at the ends of 0.44-0.50 VDD and at the datasheet's 0.47, extracted core;
+# scripts/guash_sweeps.py judges every row of signoff/ that these benches print at each fraction and prints the
+# widest run of fractions about 0.47 where all hold. VCMI_FRACS=0.44,0.45,0.47,0.49,0.50 for the finer step.
+VCMI_FRACS ?= 0.44,0.47,0.50
+vcmi-range: netlists rtl layout
+	signoff sim $(CONFIG) tran ac startup selftest --corner ss_cold,ff_hot --at fvcmi=$(VCMI_FRACS) -j 2 \
+	  --out build/vcmi_range
+	$(PYTHON) scripts/guash_sweeps.py range build/vcmi_range/spec fvcmi 0.47
 
 # The clock pairs' skew against the sampling instant (outside CI; results in doc/notes_track.md): the nyquist
 # bench at the slow, cold corner with bench-only loads that widen the P1E/P1EB and P1/P1B skews, against none.

@@ -828,6 +828,35 @@ def sfdr_dbc(samples, fund_bin=None):
     return 10 * math.log10(p[k] / spur[j]), k, j
 
 
+HD_FLOOR_DBC = 200.0     # a harmonic's bin at the record's numerical floor reads this
+
+
+def harmonic_bin(k, m, n):
+    """The bin where the k-th harmonic of a coherent input on bin m of an n-sample record falls (aliased)."""
+    b = (k * m) % n
+    return min(b, n - b)
+
+
+def harmonics_dbc(samples, fund_bin, orders=(2, 3, 5, 7)):
+    """Each listed harmonic of a coherent record below its fundamental on fund_bin, in dBc, from the same DFT as
+    sfdr_dbc ({order: dBc}, at most HD_FLOOR_DBC: an empty bin reads the floor). A harmonic that aliases onto the
+    fundamental or DC fails: the record cannot tell it apart."""
+    x = np.asarray(samples, dtype=float)
+    n = len(x)
+    if n < 16 or x.ndim != 1 or not np.all(np.isfinite(x)):
+        raise ModelError(f"{n} samples, or non-finite ones")
+    p = np.abs(np.fft.rfft(x - np.mean(x))) ** 2
+    if p[fund_bin] <= 0:
+        raise ModelError("no signal on the fundamental's bin")
+    out = {}
+    for k in orders:
+        b = harmonic_bin(k, fund_bin, n)
+        if b in (0, fund_bin):
+            raise ModelError(f"harmonic {k} falls on bin {b} of {n} samples")
+        out[k] = min(HD_FLOOR_DBC, 10 * math.log10(p[fund_bin] / p[b])) if p[b] > 0 else HD_FLOOR_DBC
+    return out
+
+
 def coherent_bin(n, fs_hz, near_hz):
     """The odd bin m, coprime to n, closest below near_hz: fin = m*fs/n."""
     m = int(near_hz / fs_hz * n)
@@ -942,7 +971,8 @@ NYQ_WARM = 8             # holds before the first one (VCTRL from its start valu
 def nyquist_figures(d, vdd):
     """SFDR of the whole circuit's held samples (benches/nyquist.sp): OUTP-OUTN read READ_NS after P2 rises in
     the NYQ_N holds that follow NYQ_WARM ones; the input's bin is the coherent one of NYQ_N samples. Beside it,
-    sample_delay_ps: where the held samples were taken, after the CLK fall (50 %) that ends each track."""
+    sample_delay_ps: where the held samples were taken, after the CLK fall (50 %) that ends each track; hd2_dbc,
+    hd3_dbc, hd5_dbc, hd7_dbc: those harmonics below the fundamental (aliased bins 2, 13, 11, 9 of 32)."""
     t = d["time"]
     hs = gm.holds(t, d["p2"], vdd)
     if len(hs) < NYQ_WARM + NYQ_N:
@@ -965,7 +995,9 @@ def nyquist_figures(d, vdd):
             raise ModelError(f"no CLK fall before the hold at {r * 1e9:.2f} ns")
         tc.append(before[-1])
     delay = sample_delay(x, np.array(tc), m * FCLK_HZ / NYQ_N)
+    hd = harmonics_dbc(x, m)
     return {"sfdr_dbc": s, "sfdr_spur_bin": j, "fund_mv": p[k] * 1e3, "fin_mhz": m * FCLK_HZ / NYQ_N / 1e6,
+            **{f"hd{h}_dbc": v for h, v in hd.items()},
             "sample_delay_ps": delay * 1e12,
             "vctrl_end_mv": value_at(t, d["vctrl"], hs[NYQ_WARM + NYQ_N - 1][1]) * 1e3}
 

@@ -268,6 +268,26 @@ def test_sfdr_refuses_a_record_it_cannot_read(x, fund):
         gmod.sfdr_dbc(x, fund)
 
 
+def test_harmonics_of_known_spurs_on_their_aliased_bins():
+    # 32 samples, input on bin 15: HD2 on bin 2, HD3 on 13, HD5 on 11, HD7 on 9
+    assert [gmod.harmonic_bin(k, 15, 32) for k in (2, 3, 5, 7)] == [2, 13, 11, 9]
+    hd = gmod.harmonics_dbc(sine(32, 15, [(3, 48.0), (5, 61.0)]), 15)
+    assert hd[3] == pytest.approx(48.0, abs=1e-6)
+    assert hd[5] == pytest.approx(61.0, abs=1e-6)
+    assert hd[2] == gmod.HD_FLOOR_DBC and hd[7] == gmod.HD_FLOOR_DBC
+
+
+@pytest.mark.parametrize("x, fund", [
+    (sine(32, 15)[:8], 15),                                     # too short
+    (np.zeros(32), 15),                                         # no signal
+    (np.where(np.arange(32) == 5, np.nan, sine(32, 15)), 15),   # garbled
+    (sine(32, 8), 8),                                           # HD3 of bin 8 of 32 aliases onto bin 8
+])
+def test_harmonics_refuse_a_record_they_cannot_read(x, fund):
+    with pytest.raises(gmod.ModelError):
+        gmod.harmonics_dbc(x, fund, orders=(2, 3, 4))
+
+
 def test_coherent_bin_near_nyquist():
     assert gmod.coherent_bin(32, 50e6, 25e6) == 15
     assert gmod.coherent_bin(64, 50e6, 25e6) == 31
@@ -292,6 +312,8 @@ def nyquist_record(hd3_dbc, delay=0.0):
 def test_nyquist_figures_of_known_held_samples():
     f = gmod.nyquist_figures(nyquist_record(52.0), VDD)
     assert f["sfdr_dbc"] == pytest.approx(52.0, abs=0.01)
+    assert f["hd3_dbc"] == pytest.approx(52.0, abs=0.01)
+    assert f["hd5_dbc"] > 80
     assert f["fund_mv"] == pytest.approx(490.0, rel=1e-3)
     assert f["fin_mhz"] == pytest.approx(23.4375)
 
