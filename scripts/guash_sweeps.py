@@ -5,9 +5,9 @@ own records (each run's post.log, the figures its post script printed). Nothing 
     python3 scripts/guash_sweeps.py nyquist SPEC_DIR [SPEC_DIR ...]
         make nyquist-crossings: the SFDR near Nyquist and its harmonics at each corner of the runs
         (SPEC_DIR/nyquist/CORNER/post.log), and the lowest SFDR with its corner.
-    python3 scripts/guash_sweeps.py range SPEC_DIR PARAM REF [--rows CONFIG ...]
+    python3 scripts/guash_sweeps.py range SPEC_DIR[,SPEC_DIR...] PARAM REF [--rows CONFIG ...]
         make vcmi-range: runs of the whole-circuit benches with `--at PARAM=v1,v2,...` (folders
-        SPEC_DIR/BENCH/CORNER_PARAM_V). Each row of the sign-off configurations (default signoff/guash.limits.toml
+        SPEC_DIR/BENCH/CORNER_PARAM_V, from one run or several). Each row of the sign-off configurations (default signoff/guash.limits.toml
         and signoff/guash.toml) whose figure one of the run's benches prints, at a corner that the row covers, is
         judged at each value of PARAM, worst over the corners; rows over mismatch samples and rows at a fixed
         `at` (the residue mode's) are left out. Prints each value's misses and the widest run of values about
@@ -134,26 +134,33 @@ def load_rows(configs, benches):
     return rows
 
 
-def scan_runs(spec, param):
-    """{bench: {(corner, value): folder}} of SPEC_DIR/BENCH/CORNER_PARAM_V."""
-    if not os.path.isdir(spec):
-        raise SweepError(f"no {spec}")
+def scan_runs(specs, param):
+    """{bench: {(corner, value): folder}} of SPEC_DIR/BENCH/CORNER_PARAM_V over one or more runs' spec folders;
+    the same bench, corner and value in two of them fails."""
+    if isinstance(specs, str):
+        specs = [specs]
     runs = {}
     pat = re.compile(rf"^(.+)_{re.escape(param)}_([-+0-9.eE]+)$")
-    for b in sorted(os.listdir(spec)):
-        if not os.path.isdir(os.path.join(spec, b)):
-            continue
-        for d in sorted(os.listdir(os.path.join(spec, b))):
-            m = pat.match(d)
-            if not m:
+    for spec in specs:
+        if not os.path.isdir(spec):
+            raise SweepError(f"no {spec}")
+        for b in sorted(os.listdir(spec)):
+            if not os.path.isdir(os.path.join(spec, b)):
                 continue
-            try:
-                v = float(m.group(2))
-            except ValueError:
-                raise SweepError(f"{b}/{d}: {param} is not a number")
-            runs.setdefault(b, {})[(m.group(1), v)] = os.path.join(spec, b, d)
+            for d in sorted(os.listdir(os.path.join(spec, b))):
+                m = pat.match(d)
+                if not m:
+                    continue
+                try:
+                    v = float(m.group(2))
+                except ValueError:
+                    raise SweepError(f"{b}/{d}: {param} is not a number")
+                key = (m.group(1), v)
+                if key in runs.get(b, {}):
+                    raise SweepError(f"{b} at {key[0]}, {param} = {v:g} in two runs")
+                runs.setdefault(b, {})[key] = os.path.join(spec, b, d)
     if not runs:
-        raise SweepError(f"{spec}: no run at {param}")
+        raise SweepError(f"{', '.join(specs)}: no run at {param}")
     return runs
 
 
@@ -167,9 +174,23 @@ def margin(value, lo, hi):
     return m
 
 
+def failed_everywhere(runs):
+    """{(bench, corner): reason} for each bench whose post stopped on its own check at a corner at every value
+    of the parameter: the parameter is not what fails it, and its rows there are not judged (listed apart)."""
+    out = {}
+    for b, r in runs.items():
+        for c in sorted({c for c, _ in r}):
+            fails = [post_failure(post_text(f)) for (cc, _), f in sorted(r.items()) if cc == c]
+            if fails and all(fails):
+                out[(b, c)] = fails[0]
+    return out
+
+
 def judge_range(runs, rows):
-    """{value: {row: (worst figure or None, corner, holds, reason)}}, worst over the corners a row covers. Every
-    bench must have run at the same corners and values."""
+    """({value: {row: (worst figure or None, corner, holds, reason)}}, not judged), worst over the corners a row
+    covers. Every bench must have run at the same corners and values. A bench whose post failed at a corner at
+    every value is left out there (the second item, {(bench, corner): reason}); one that failed at some values
+    only misses there."""
     keys = None
     for b, r in runs.items():
         k = set(r)
@@ -184,13 +205,14 @@ def judge_range(runs, rows):
             if (c, v) not in keys:
                 raise SweepError(f"no run at {c}, {v}")
     rows = [r for r in rows if r[1] in runs]
+    skip = failed_everywhere(runs)
     result = {}
     for v in values:
         res = {}
         for name, b, fig, lo, hi, only in rows:
             worst = None
             for c in corners:
-                if only is not None and c not in only:
+                if (only is not None and c not in only) or (b, c) in skip:
                     continue
                 folder = runs[b][(c, v)]
                 text = post_text(folder)
@@ -203,10 +225,10 @@ def judge_range(runs, rows):
                 if worst is None or m < worst[3]:
                     worst = (x, c, m >= 0, m)
             if worst is None:
-                continue            # the row covers none of these corners
+                continue            # the row covers none of these corners, or its bench failed there everywhere
             res[name] = worst if worst[0] is None else (worst[0], worst[1], worst[2], "")
         result[v] = res
-    return result
+    return result, skip
 
 
 def widest_range(result, ref):
@@ -227,8 +249,10 @@ def widest_range(result, ref):
     return values[lo], values[hi], hi - lo + 1
 
 
-def print_range(result, param, ref, out=None):
+def print_range(result, param, ref, skip=None, out=None):
     out = out or sys.stdout
+    for (b, c), why in sorted((skip or {}).items()):
+        print(f"not judged: {b} at {c}, its post failed at every {param}: {why}", file=out)
     names = sorted({n for r in result.values() for n in r})
     print(f"| row | " + " | ".join(f"{param} = {v:g}" for v in sorted(result)) + " |", file=out)
     print("|---|" + "---|" * len(result), file=out)
@@ -259,7 +283,8 @@ def print_range(result, param, ref, out=None):
 # ---------------------------------------------------------------- main
 
 def main(argv):
-    usage = (f"usage: {argv[0]} nyquist SPEC_DIR [SPEC_DIR ...] | range SPEC_DIR PARAM REF [--rows CONFIG ...]")
+    usage = (f"usage: {argv[0]} nyquist SPEC_DIR [SPEC_DIR ...] | "
+             "range SPEC_DIR[,SPEC_DIR...] PARAM REF [--rows CONFIG ...]")
     try:
         if len(argv) >= 3 and argv[1] == "nyquist":
             print_nyquist(nyquist_table(argv[2:]))
@@ -275,9 +300,10 @@ def main(argv):
                 ref = float(argv[4])
             except ValueError:
                 raise SweepError(f"the reference {argv[4]} is not a number")
-            runs = scan_runs(argv[2], argv[3])
+            runs = scan_runs(argv[2].split(","), argv[3])
             rows = load_rows(configs, set(runs))
-            return print_range(judge_range(runs, rows), argv[3], ref)
+            result, skip = judge_range(runs, rows)
+            return print_range(result, argv[3], ref, skip)
     except SweepError as e:
         print(f"guash_sweeps {argv[1]}: {e}", file=sys.stderr)
         return 1

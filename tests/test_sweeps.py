@@ -81,6 +81,10 @@ figure = "ac.gain_db"
 min = 30
 corners = ["ss_cold"]
 [[spec]]
+name = "ac_gain_all"
+figure = "ac.gain_db"
+min = 20
+[[spec]]
 name = "alive_cm"
 figure = "tran.ocm_mv"
 min = -30
@@ -127,8 +131,9 @@ def sweep(tmp_path, values=(0.44, 0.45, 0.47, 0.49, 0.50), skip=None, tran_text=
 def test_range_of_known_misses_at_both_ends(tmp_path, capsys):
     spec, rows = sweep(tmp_path)
     runs = gs.scan_runs(spec, "fvcmi")
-    r = gs.judge_range(runs, gs.load_rows([rows], set(runs)))
-    assert sorted(r[0.47]) == ["alive_cm", "ol_gain_ss_cold", "settle"]   # samples, at and other benches out
+    r, skip = gs.judge_range(runs, gs.load_rows([rows], set(runs)))
+    assert skip == {}
+    assert sorted(r[0.47]) == ["ac_gain_all", "alive_cm", "ol_gain_ss_cold", "settle"]   # samples, at and other benches out
     assert r[0.50]["settle"][:3] == (0.31, "ss_cold", False)
     assert r[0.44]["alive_cm"][:3] == (-31.0, "ff_hot", False)
     assert r[0.47]["ol_gain_ss_cold"][:3] == (34.8, "ss_cold", True)   # ff_hot's 29 dB is not this row's corner
@@ -148,7 +153,7 @@ def test_range_worst_over_corners_in_either_order(tmp_path, first, last):
     rows = tmp_path / "rows.toml"
     rows.write_text(ROWS)
     runs = gs.scan_runs(str(spec), "fvcmi")
-    r = gs.judge_range(runs, gs.load_rows([str(rows)], set(runs)))
+    r, _ = gs.judge_range(runs, gs.load_rows([str(rows)], set(runs)))
     assert r[0.5]["settle"][:3] == (0.31, "a_cold" if first == 0.31 else "z_hot", False)
     assert r[0.5]["alive_cm"][:3] == (-29.5, "z_hot" if first == 0.31 else "a_cold", True)
     assert gs.margin(-31.0, -30, 30) == pytest.approx(-1.0)
@@ -168,10 +173,37 @@ def test_range_ends_where_a_value_in_the_middle_misses():
 def test_a_post_that_stopped_on_its_check_is_a_miss(tmp_path):
     spec, rows = sweep(tmp_path, tran_text="guash_measure tran: the hold at 410 ns ends before its read\n")
     runs = gs.scan_runs(spec, "fvcmi")
-    r = gs.judge_range(runs, gs.load_rows([rows], set(runs)))
+    r, skip = gs.judge_range(runs, gs.load_rows([rows], set(runs)))
+    assert skip == {}
     x, c, holds, why = r[0.49]["settle"]
     assert x is None and not holds and "ends before its read" in why
     assert gs.widest_range(r, 0.47) == (0.45, 0.47, 2)
+
+
+def test_range_reads_benches_from_two_runs_and_refuses_one_run_twice(tmp_path):
+    spec, rows = sweep(tmp_path)
+    other = tmp_path / "other"
+    os.rename(os.path.join(spec, "ac"), other / "ac" if other.mkdir() is None else None)
+    runs = gs.scan_runs([spec, str(other)], "fvcmi")
+    assert sorted(runs) == ["ac", "tran"] and len(runs["ac"]) == 10
+    assert gs.main(["guash_sweeps.py", "range", f"{spec},{other}", "fvcmi", "0.47", "--rows", rows]) == 0
+    with pytest.raises(gs.SweepError, match="two runs"):
+        gs.scan_runs([spec, spec], "fvcmi")
+
+
+def test_a_bench_that_fails_at_every_value_is_not_judged_there(tmp_path, capsys):
+    spec, rows = sweep(tmp_path)
+    for v in (0.44, 0.45, 0.47, 0.49, 0.50):
+        post(os.path.join(spec, "ac", f"ff_hot_fvcmi_{v:g}"),
+             text="guash_measure ac: operating point differs from the transient by 66.7 mV (> 2.0 mV)\n")
+    runs = gs.scan_runs(spec, "fvcmi")
+    r, skip = gs.judge_range(runs, gs.load_rows([rows], set(runs)))
+    assert list(skip) == [("ac", "ff_hot")] and "66.7 mV" in skip[("ac", "ff_hot")]
+    assert r[0.47]["ol_gain_ss_cold"][2]          # judged at ss_cold; ff_hot is not its corner anyway
+    assert r[0.47]["ac_gain_all"][:3] == (34.8, "ss_cold", True)   # ff_hot's failed runs left out
+    assert gs.widest_range(r, 0.47) == (0.45, 0.49, 3)
+    gs.print_range(r, "fvcmi", 0.47, skip)
+    assert "not judged: ac at ff_hot" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("case", ["missing_run", "garbled", "no_figure", "no_rows", "bad_ref", "no_spec"])
