@@ -11,7 +11,9 @@ own records (each run's post.log, the figures its post script printed). Nothing 
         and signoff/guash.toml) whose figure one of the run's benches prints, at a corner that the row covers, is
         judged at each value of PARAM, worst over the corners; rows over mismatch samples and rows at a fixed
         `at` (the residue mode's) are left out. Prints each value's misses and the widest run of values about
-        REF where every row holds (range_low, range_high; range_values counts the values in it).
+        REF where every row holds (range_low, range_high; range_values counts the values in it). Where a row
+        misses at REF itself there is no such run (range_values = 0), and the run is given for the other rows
+        (range_low_others, range_high_others).
 
 A run folder or a figure that is missing, or a figure that is not a number, fails (exit 1). A run whose post
 script stopped on its own check (its post.log starts with "guash_measure BENCH:" or "guash_model BENCH:") is a
@@ -231,14 +233,14 @@ def judge_range(runs, rows):
     return result, skip
 
 
-def widest_range(result, ref):
-    """The widest run of consecutive values about ref (which must be one of them) where every row holds:
-    (low, high, count), or None where ref itself misses."""
+def widest_range(result, ref, without=()):
+    """The widest run of consecutive values about ref (which must be one of them) where every row (less those in
+    `without`) holds: (low, high, count), or None where ref itself misses."""
     values = sorted(result)
     if not any(math.isclose(ref, v, abs_tol=1e-9) for v in values):
         raise SweepError(f"the reference {ref} was not run")
     i = [k for k, v in enumerate(values) if math.isclose(ref, v, abs_tol=1e-9)][0]
-    ok = [all(r[2] for r in result[v].values()) for v in values]
+    ok = [all(r[2] for n, r in result[v].items() if n not in without) for v in values]
     if not ok[i]:
         return None
     lo = hi = i
@@ -247,6 +249,14 @@ def widest_range(result, ref):
     while hi < len(values) - 1 and ok[hi + 1]:
         hi += 1
     return values[lo], values[hi], hi - lo + 1
+
+
+def missing_at(result, ref):
+    """The rows that miss at the reference value itself (whatever the parameter, they fail)."""
+    v = [x for x in result if math.isclose(ref, x, abs_tol=1e-9)]
+    if not v:
+        raise SweepError(f"the reference {ref} was not run")
+    return sorted(n for n, r in result[v[0]].items() if not r[2])
 
 
 def print_range(result, param, ref, skip=None, out=None):
@@ -273,6 +283,12 @@ def print_range(result, param, ref, skip=None, out=None):
     if w is None:
         print(f"range: none (a row misses at the reference {param} = {ref:g})", file=out)
         print("range_values = 0", file=out)
+        bad = missing_at(result, ref)
+        w = widest_range(result, ref, without=bad)
+        print(f"without the rows that miss at the reference ({', '.join(bad)}):", file=out)
+        print(f"range_low_others = {w[0]:.6g}", file=out)
+        print(f"range_high_others = {w[1]:.6g}", file=out)
+        print(f"range_values_others = {w[2]}", file=out)
         return 0
     print(f"range_low = {w[0]:.6g}", file=out)
     print(f"range_high = {w[1]:.6g}", file=out)

@@ -166,8 +166,26 @@ def test_range_ends_where_a_value_in_the_middle_misses():
     assert gs.widest_range(r, 0.47) == (0.47, 0.49, 2)
     r[0.47] = {"a": bad}
     assert gs.widest_range(r, 0.47) is None
+    assert gs.missing_at(r, 0.47) == ["a"]
     with pytest.raises(gs.SweepError):
         gs.widest_range(r, 0.46)
+
+
+@pytest.mark.parametrize("first", ["cm", "settle"])
+def test_a_row_that_misses_at_the_reference_leaves_the_others_range(first, capsys):
+    ok = (1.0, "ss_cold", True, "")
+    bad = (9.0, "ff_hot", False, "")
+    r = {v: {} for v in (0.44, 0.45, 0.47, 0.49, 0.50)}
+    for v in r:        # "cm" misses everywhere; "settle" holds up to 0.49; written in either order
+        rows = [("cm", bad), ("settle", ok if v < 0.495 else bad)]
+        for n, x in (rows if first == "cm" else rows[::-1]):
+            r[v][n] = x
+    assert gs.widest_range(r, 0.47) is None
+    assert gs.missing_at(r, 0.47) == ["cm"]
+    assert gs.widest_range(r, 0.47, without=["cm"]) == (0.44, 0.49, 4)
+    assert gs.print_range(r, "fvcmi", 0.47) == 0
+    out = capsys.readouterr().out
+    assert "range_values = 0" in out and "range_low_others = 0.44" in out and "range_high_others = 0.49" in out
 
 
 def test_a_post_that_stopped_on_its_check_is_a_miss(tmp_path):
