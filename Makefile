@@ -143,11 +143,12 @@ nyquist-crossings: netlists rtl layout
 # track-and-hold's whole-circuit benches (MODE low) at the slow, cold and fast, hot corners with the bench
 # divider's fraction fvcmi at the ends of 0.44-0.50 VDD and at the datasheet's 0.47, extracted core;
 # scripts/guash_sweeps.py judges every row of signoff/ that these benches print at each fraction and prints the
-# widest run of fractions about 0.47 where all hold. VCMI_FRACS=0.44,0.45,0.47,0.49,0.50 for the finer step.
+# widest run of fractions about 0.47 where all hold. VCMI_FRACS=0.44,0.45,0.46,0.47,0.48,0.49,0.50 for the finer
+# step. --samples 0: the nominal runs only (the selftest_mismatch row would add ten samples at each).
 VCMI_FRACS ?= 0.44,0.47,0.50
 vcmi-range: netlists rtl layout
-	signoff sim $(CONFIG) tran ac startup selftest --corner ss_cold,ff_hot --at fvcmi=$(VCMI_FRACS) -j 2 \
-	  --out build/vcmi_range
+	signoff sim $(CONFIG) tran ac startup selftest --corner ss_cold,ff_hot --at fvcmi=$(VCMI_FRACS) --samples 0 \
+	  -j 2 --out build/vcmi_range
 	$(PYTHON) scripts/guash_sweeps.py range build/vcmi_range/spec fvcmi 0.47
 
 # The clock pairs' skew against the sampling instant (outside CI; results in doc/notes_track.md): the nyquist

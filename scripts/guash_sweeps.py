@@ -5,7 +5,7 @@ own records (each run's post.log, the figures its post script printed). Nothing 
     python3 scripts/guash_sweeps.py nyquist SPEC_DIR [SPEC_DIR ...]
         make nyquist-crossings: the SFDR near Nyquist and its harmonics at each corner of the runs
         (SPEC_DIR/nyquist/CORNER/post.log), and the lowest SFDR with its corner.
-    python3 scripts/guash_sweeps.py range SPEC_DIR[,SPEC_DIR...] PARAM REF [--rows CONFIG ...]
+    python3 scripts/guash_sweeps.py range SPEC_DIR[,SPEC_DIR...] PARAM REF [--partial] [--rows CONFIG ...]
         make vcmi-range: runs of the whole-circuit benches with `--at PARAM=v1,v2,...` (folders
         SPEC_DIR/BENCH/CORNER_PARAM_V, from one run or several). Each row of the sign-off configurations (default signoff/guash.limits.toml
         and signoff/guash.toml) whose figure one of the run's benches prints, at a corner that the row covers, is
@@ -13,7 +13,8 @@ own records (each run's post.log, the figures its post script printed). Nothing 
         `at` (the residue mode's) are left out. Prints each value's misses and the widest run of values about
         REF where every row holds (range_low, range_high; range_values counts the values in it). Where a row
         misses at REF itself there is no such run (range_values = 0), and the run is given for the other rows
-        (range_low_others, range_high_others).
+        (range_low_others, range_high_others). --partial accepts benches run at different values or corners: a
+        row not run at a value is unknown there, and the value does not count as holding.
 
 A run folder or a figure that is missing, or a figure that is not a number, fails (exit 1). A run whose post
 script stopped on its own check (its post.log starts with "guash_measure BENCH:" or "guash_model BENCH:") is a
@@ -188,24 +189,25 @@ def failed_everywhere(runs):
     return out
 
 
-def judge_range(runs, rows):
+def judge_range(runs, rows, partial=False):
     """({value: {row: (worst figure or None, corner, holds, reason)}}, not judged), worst over the corners a row
-    covers. Every bench must have run at the same corners and values. A bench whose post failed at a corner at
-    every value is left out there (the second item, {(bench, corner): reason}); one that failed at some values
-    only misses there."""
-    keys = None
-    for b, r in runs.items():
-        k = set(r)
-        if keys is None:
-            keys = k
-        elif k != keys:
-            raise SweepError(f"bench {b} ran at other corners or values than the others: {sorted(k ^ keys)}")
+    covers. Every bench must have run at the same corners and values, unless partial: then a row whose bench
+    was not run at one of its corners at a value is unknown there (None, corner, False, "not run"), and that
+    value cannot count as holding. A bench whose post failed at a corner at every value is left out there (the
+    second item, {(bench, corner): reason}); one that failed at some values only misses there."""
+    keys = set()
+    for r in runs.values():
+        keys |= set(r)
     corners = sorted({c for c, _ in keys})
     values = sorted({v for _, v in keys})
-    for c in corners:
-        for v in values:
-            if (c, v) not in keys:
-                raise SweepError(f"no run at {c}, {v}")
+    if not partial:
+        for b, r in runs.items():
+            if set(r) != keys:
+                raise SweepError(f"bench {b} did not run at {sorted(keys - set(r))} (the others did)")
+        for c in corners:
+            for v in values:
+                if (c, v) not in keys:
+                    raise SweepError(f"no run at {c}, {v}")
     rows = [r for r in rows if r[1] in runs]
     skip = failed_everywhere(runs)
     result = {}
@@ -216,6 +218,9 @@ def judge_range(runs, rows):
             for c in corners:
                 if (only is not None and c not in only) or (b, c) in skip:
                     continue
+                if (c, v) not in runs[b]:
+                    worst = (None, c, False, f"{b} not run at {c}")
+                    break
                 folder = runs[b][(c, v)]
                 text = post_text(folder)
                 fail = post_failure(text)
@@ -274,6 +279,7 @@ def print_range(result, param, ref, skip=None, out=None):
                 continue
             x, c, holds, why = result[v][n]
             cells.append(f"no figure ({why})" if x is None else f"{x:.4g} ({c}){'' if holds else ' MISS'}")
+            cells[-1] = cells[-1].replace("|", "/")
         print(f"| {n} | " + " | ".join(cells) + " |", file=out)
     for v in sorted(result):
         miss = [n for n, r in result[v].items() if not r[2]]
@@ -300,25 +306,28 @@ def print_range(result, param, ref, skip=None, out=None):
 
 def main(argv):
     usage = (f"usage: {argv[0]} nyquist SPEC_DIR [SPEC_DIR ...] | "
-             "range SPEC_DIR[,SPEC_DIR...] PARAM REF [--rows CONFIG ...]")
+             "range SPEC_DIR[,SPEC_DIR...] PARAM REF [--partial] [--rows CONFIG ...]")
     try:
         if len(argv) >= 3 and argv[1] == "nyquist":
             print_nyquist(nyquist_table(argv[2:]))
             return 0
         if len(argv) >= 5 and argv[1] == "range":
             configs = ROW_CONFIGS
-            if len(argv) > 5:
-                if argv[5] != "--rows" or len(argv) < 7:
+            rest = argv[5:]
+            partial = "--partial" in rest
+            rest = [a for a in rest if a != "--partial"]
+            if rest:
+                if rest[0] != "--rows" or len(rest) < 2:
                     print(usage, file=sys.stderr)
                     return 2
-                configs = argv[6:]
+                configs = rest[1:]
             try:
                 ref = float(argv[4])
             except ValueError:
                 raise SweepError(f"the reference {argv[4]} is not a number")
             runs = scan_runs(argv[2].split(","), argv[3])
             rows = load_rows(configs, set(runs))
-            result, skip = judge_range(runs, rows)
+            result, skip = judge_range(runs, rows, partial)
             return print_range(result, argv[3], ref, skip)
     except SweepError as e:
         print(f"guash_sweeps {argv[1]}: {e}", file=sys.stderr)
