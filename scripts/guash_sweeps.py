@@ -278,13 +278,19 @@ def print_range(result, param, ref, skip=None, out=None):
                 cells.append("-")
                 continue
             x, c, holds, why = result[v][n]
-            cells.append(f"no figure ({why})" if x is None else f"{x:.4g} ({c}){'' if holds else ' MISS'}")
+            cells.append((f"not run ({c})" if why.endswith("not run at " + c) else f"no figure ({why})")
+                         if x is None else f"{x:.4g} ({c}){'' if holds else ' MISS'}")
             cells[-1] = cells[-1].replace("|", "/")
         print(f"| {n} | " + " | ".join(cells) + " |", file=out)
     for v in sorted(result):
-        miss = [n for n, r in result[v].items() if not r[2]]
-        print(f"{param} {v:g}: " + ("every row holds" if not miss else "misses " + ", ".join(sorted(miss))),
-              file=out)
+        unrun = sorted(n for n, r in result[v].items() if r[0] is None and r[3].endswith("not run at " + r[1]))
+        miss = sorted(n for n, r in result[v].items() if not r[2] and n not in unrun)
+        words = ([] if miss else ["every row run holds"]) if unrun else ([] if miss else ["every row holds"])
+        if miss:
+            words.append("misses " + ", ".join(miss))
+        if unrun:
+            words.append("not run: " + ", ".join(unrun))
+        print(f"{param} {v:g}: " + "; ".join(words), file=out)
     w = widest_range(result, ref)
     if w is None:
         print(f"range: none (a row misses at the reference {param} = {ref:g})", file=out)

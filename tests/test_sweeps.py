@@ -224,7 +224,7 @@ def test_a_bench_that_fails_at_every_value_is_not_judged_there(tmp_path, capsys)
     assert "not judged: ac at ff_hot" in capsys.readouterr().out
 
 
-def test_partial_sweep_counts_a_run_not_made_as_unknown(tmp_path):
+def test_partial_sweep_counts_a_run_not_made_as_unknown(tmp_path, capsys):
     spec, rows = sweep(tmp_path, skip=("ac", "ss_cold_fvcmi_0.45"))
     runs = gs.scan_runs(spec, "fvcmi")
     with pytest.raises(gs.SweepError, match="did not run"):
@@ -233,6 +233,8 @@ def test_partial_sweep_counts_a_run_not_made_as_unknown(tmp_path):
     assert r[0.45]["ol_gain_ss_cold"][:3] == (None, "ss_cold", False)
     assert gs.widest_range(r, 0.47) == (0.47, 0.49, 2)
     assert gs.main(["guash_sweeps.py", "range", spec, "fvcmi", "0.47", "--partial", "--rows", rows]) == 0
+    out = capsys.readouterr().out
+    assert "fvcmi 0.45: every row run holds; not run: ac_gain_all, ol_gain_ss_cold" in out and "not run (ss_cold)" in out
 
 
 @pytest.mark.parametrize("case", ["missing_run", "garbled", "no_figure", "no_rows", "bad_ref", "no_spec"])
