@@ -8,7 +8,8 @@ the run that covers it. The findings come from five rounds:
 - the review of the revised plan after the first circuit (R1-R5);
 - the second review of the first circuit (S1);
 - the review of the first circuit at the corners (C1-C7);
-- the review of the drawn core (N1, N2), whose findings on the sampler and the clocks came with the model's work.
+- the review of the drawn core (N1, N2), whose findings on the sampler and the clocks came with the model's work;
+- the repairs review (RR1-RR6, its repairs by number).
 
 Severity: **high**, a row or the product's function fails or a fault ships unseen; **medium**, a margin or a
 budget is missed, or a check can judge the wrong state; **low**, the documents or the benches' form.
@@ -272,6 +273,36 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        635 ps moved the sampling instant by 2.8 ps and the SFDR by +0.03 dB; P1/P1B -44 -> +282 ps by -0.1 ps and
        +0.04 dB. In the whole circuit the pairs sit at +12 / -44 ps (the clock bench's equal, assumed loads read 72 /
        71 ps). Pending clk_pair_skew keeps the clock bench's figure.
+   * - RR2
+     - Repair 2: the datasheet asks VCMI = 0.47 VDD, a customer's commonest reference is VDD/2, and at 0.50 VDD the
+       settling at ss_cold was measured outside the project at about 0.31 % (row 0.2 %); no VCMI range was stated.
+     - medium
+     - ``make vcmi-range`` (tran, ac, startup, selftest at ss_cold and ff_hot with the bench divider's ``fvcmi``,
+       nominal parts) and ``scripts/guash_sweeps.py range`` (every row of signoff/ that the benches print, worst
+       over the corners, the widest run of fractions about 0.47 where all hold; tests/test_sweeps.py). The range in
+       the datasheet's VCMI row and doc/sizing.md. The circuit is not changed.
+     - ``signoff sim build/dev.toml ... --at fvcmi=...`` (stand-in for guash_subadc, tree at 64d5f5b, extracted
+       core): settling 0.381 / 0.490 % at 0.50 VDD (ss_cold / ff_hot), 0.250 / 0.280 % at 0.49, 0.152 / 0.138 % at
+       0.48; held common mode at ss_cold +35.5 mV after start-up at 0.44 VDD, +30.1 mV (tran) at 0.45, +24.4 mV at
+       0.46. Range: **0.46-0.48 VDD**, VDD/2 outside; the held common mode at ff_hot reads -68.9 mV at 0.47 VDD
+       itself (tran; -19.0 mV at 73f69bd), so that row holds nowhere at both corners on this tree (doc/failures.md
+       49). ac at ff_hot stops on its operating-point check at every fraction (65-71 mV): not judged there. Not
+       run: ac and selftest at 0.45-0.49, startup at 0.48-0.50, the crossings, mismatch.
+   * - RR3
+     - Repair 3: SFDR near Nyquist was run on the transistors at ss_cold and tt only; the reviewer measured the sf
+       crossing (1.62 V, -40 C) below 50 dBc and ff_hot lower than with the first circuit.
+     - medium
+     - ``make nyquist-crossings`` (the nyquist bench at five crossings and at ss_cold, tt, ff_hot; the post prints
+       HD2-HD7; ``scripts/guash_sweeps.py nyquist`` tabulates and names the lowest). Three attempts and two more on
+       netlist copies (doc/notes_track.md, doc/failures.md 48); the winner, the sampling TG's four p devices at 80
+       um (nf 4) from 40 um, is reported for the lead to apply, not applied here.
+     - ``signoff sim build/dev.toml nyquist --corner ...`` (extracted core, stand-in for guash_subadc): 48.12 dBc at
+       sf_cold_lv (HD3, made by the sampling TG before P1E falls), 53.00 fs_cold_lv, 62.64 sf_hot_hv, 55.17
+       fs_hot_hv, 53.63 ff_hot_lv, 54.27 ss_cold, 65.87 tt, 57.92 ff_hot (HD3 at the hot, fast corners, with HD5
+       below 76 dBc: likely the amplifier's full-scale compression, not separated by a run). With the wider sampling p: 51.48 / 51.49 / 59.12 / 57.45 dBc at
+       sf_cold_lv / ss_cold / tt / ff_hot; +24 uW of clock power at tt in tran; the clock generator's bench with
+       P1B's load raised to match misses its power, lead-plus-non-overlap and read-margin budgets. Not run with
+       it: the other crossings, ss_hot, ff_cold, the model bench, ac, startup, selftest, mismatch.
 
 Self-test coverage run
 ----------------------

@@ -214,13 +214,13 @@ def judge_range(runs, rows, partial=False):
     for v in values:
         res = {}
         for name, b, fig, lo, hi, only in rows:
-            worst = None
+            worst = unknown = None
             for c in corners:
                 if (only is not None and c not in only) or (b, c) in skip:
                     continue
                 if (c, v) not in runs[b]:
-                    worst = (None, c, False, f"{b} not run at {c}")
-                    break
+                    unknown = unknown or (None, c, False, f"{b} not run at {c}")
+                    continue
                 folder = runs[b][(c, v)]
                 text = post_text(folder)
                 fail = post_failure(text)
@@ -231,6 +231,8 @@ def judge_range(runs, rows, partial=False):
                 m = margin(x, lo, hi)
                 if worst is None or m < worst[3]:
                     worst = (x, c, m >= 0, m)
+            if unknown and (worst is None or worst[2]):
+                worst = unknown     # not run at a corner, and no miss at the others: unknown
             if worst is None:
                 continue            # the row covers none of these corners, or its bench failed there everywhere
             res[name] = worst if worst[0] is None else (worst[0], worst[1], worst[2], "")

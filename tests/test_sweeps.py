@@ -237,6 +237,19 @@ def test_partial_sweep_counts_a_run_not_made_as_unknown(tmp_path, capsys):
     assert "fvcmi 0.45: every row run holds; not run: ac_gain_all, ol_gain_ss_cold" in out and "not run (ss_cold)" in out
 
 
+@pytest.mark.parametrize("missing", ["ff_hot", "ss_cold"])
+def test_partial_sweep_keeps_a_miss_beside_a_run_not_made(tmp_path, missing):
+    # settle misses at ss_cold at 0.50; whichever corner was not run, the known miss is what the row reads
+    spec, rows = sweep(tmp_path, skip=("tran", f"{missing}_fvcmi_0.5"))
+    runs = gs.scan_runs(spec, "fvcmi")
+    r, _ = gs.judge_range(runs, gs.load_rows([rows], set(runs)), partial=True)
+    x, c, holds, why = r[0.50]["settle"]
+    if missing == "ff_hot":
+        assert (x, c, holds) == (0.31, "ss_cold", False)
+    else:
+        assert (x, c, holds) == (None, "ss_cold", False) and "not run" in why
+
+
 @pytest.mark.parametrize("case", ["missing_run", "garbled", "no_figure", "no_rows", "bad_ref", "no_spec"])
 def test_range_refuses_missing_or_garbled_records(tmp_path, case):
     kw = {}

@@ -125,7 +125,8 @@ the design failures met, and `doc/layout.md` describes the drawn core.
 - `make coverage` runs the self-test against its listed faults and every single-device fault of the
   amplifier, the CMFB and the sampler (outside CI; doc/design_review.rst).
 - `make test-exit` drops TEST at six points of a period (outside CI), `make nyquist` runs a full-scale sine near
-  Nyquist on the transistors (outside CI; doc/notes_model.md).
+  Nyquist on the transistors (outside CI; doc/notes_model.md), `make nyquist-crossings` the same at the crossings
+  and `make vcmi-range` the track-and-hold's benches over the VCMI fraction (outside CI; doc/sizing.md).
 - `make logic` runs the sequencer's self-checking bench around the model and its reset test; `make flow` takes
   the sequencer through the stock OpenROAD flow (both also command benches of signoff/guash.toml).
 - `make plots` redraws the datasheet's curves from a run's records (`PLOT_RUN=build/signoff/guash/spec`).

@@ -42,7 +42,7 @@ loop brings it back, and raises PASS or FAIL, then DONE.
 |---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V, one supply for every block |
 | INP, INN | in | 1.0 Vpp differential (+-0.25 V a side) about VCMI; characterised from 50 ohm a side, 100 ps edges |
-| VCMI | in | common-mode reference, 0.47 VDD (a divider of the supply, so that it follows a supply ramp), 50 ohm |
+| VCMI | in | common-mode reference, 0.47 VDD (a divider of the supply, so that it follows a supply ramp), 50 ohm; range 0.46-0.48 VDD (make vcmi-range, ss_cold and ff_hot, extracted core: settling misses 0.2 % from 0.49 VDD, so not VDD/2; the held common mode exceeds 30 mV at ss_cold below 0.46 VDD; at ff_hot it reads -69 mV at 0.47 VDD in the residue-mode circuit, doc/sizing.md) |
 | CLK | in | 50 MHz, 50 % duty, 0-VDD; high = track, low = hold |
 | TEST | in | low: normal operation, sequencer in reset; rising: start the self-test; must start low at power-up |
 | VTHL, VTHH | in | self-test window for VCTRL: 0.35 VDD, 0.87 VDD |
@@ -225,7 +225,13 @@ Each is on the pending list (`signoff/pending`) with its run.
 
 - **Tracking at 1.62 V, -40 C.** The input switches' time constant runs 0.20-0.46 ns over the swing at ss_cold
   against the architecture's 0.3 ns: near Nyquist the circuit reads 54.7 dBc SFDR there (65 dBc at tt). A wider
-  switch costs more clock power and timing than the SFDR it buys (doc/notes_track.md).
+  switch costs more clock power and timing than the SFDR it buys (doc/notes_track.md). At the crossings
+  (make nyquist-crossings, extracted core, the residue-mode circuit at 64d5f5b): 48.1 dBc at sf, 1.62 V, -40 C
+  (HD3 of the sampling TG's p), 53.0-62.6 dBc at the other four crossings run, 54.3 / 65.9 / 57.9 dBc at ss_cold /
+  tt / ff_hot; the sampling p at twice its width gives 51.5 dBc at sf (not applied; doc/notes_track.md).
+- **VCMI range.** Every track-and-hold row run holds for VCMI between 0.46 and 0.48 VDD at ss_cold and ff_hot,
+  except the held common mode at ff_hot, which reads -69 mV at 0.47 VDD in the residue-mode circuit; VDD/2 misses
+  the settling row (0.38 % at ss_cold, 0.49 % at ff_hot); doc/sizing.md.
 - **Offset.** 2.79 mV sigma input-referred at tt (30 mismatch samples, extracted core): the 3 mV stretch row is
   met, the 2 mV goal is not; the amplifier's offset reaches the output times 1 + Cp/Cs.
 - **Hold common mode.** Within +-30 mV of VCMI at every corner and crossing (the rows), but up to -27 mV at ff_hot

@@ -278,3 +278,24 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    to give TA1 the same neighbour below as TB1 has above (the VSS shield, 0.6 um), the top dummy row was moved up
    to 0.6 um under TA1; a MIM's capm must keep 1.34 um from other metal3 (KLayout: 1.2 um from its bottom plate).
    Fix: the dummy plates back 1.35 um under TA1, and the shield 1.35 um over TB1 to match (0.75 um more height).
+48. **The sf crossing read 48.1 dBc SFDR near Nyquist** (make nyquist-crossings, 1.62 V, -40 C, extracted core;
+   50 dBc asked; 54.3 at ss_cold, 65.9 at tt). Cause: at sf the sampling TG's lvt p carries alone above VCMI and
+   its resistance rises all the way to the top of the swing (33 ohm at VCMI, 189 ohm at +0.2 V): a track time
+   constant with a large even part, so HD3, already on the plates before P1E falls (48.6 dBc there); the static
+   transfer reads 66.9 dBc at 1.6 MHz. Attempts on netlist copies (doc/notes_track.md): the mux's input p 480 ->
+   960 um, alone 47.1 dBc and with the wider sampling p 50.2; the mux's input n 40 -> 80 um with the wider
+   sampling p 48.2 (the mux's own peak at VCMI had been cancelling part of the rise); the sampling p at 1.5 times
+   50.25. Fix (attempt A, reported to the lead, not applied here): the sampling p at twice its width (MP_SA1,
+   MP_SA2, MP_SB1, MP_SB2 80 um, nf 4): 51.5 dBc at sf_cold_lv, 51.5 at ss_cold, 59.1 at tt, 57.4 at ff_hot;
+   +24 uW of clock power at tt; on the clock generator's own bench with the P1B load raised to match it breaks
+   the power (0.408 mW at tt), lead-plus-non-overlap (1.51 ns) and read-margin (0.11 ns at ss_cold) budgets, so
+   the P1B driver must grow with it.
+49. **VCMI at VDD/2 misses the settling row, and the held common mode at ff_hot misses at 0.47 VDD** (make
+   vcmi-range, extracted core, residue-mode circuit at 64d5f5b). Settling: 0.381 % at ss_cold and 0.490 % at
+   ff_hot at 0.50 VDD, 0.250 and 0.280 % at 0.49 (row 0.2 %). Cause: a higher VCMI takes the PMOS side's headroom
+   (VDD - VCMI - abs(Vtp)): at ss_cold the PMOS VCR's drop falls from 53 to 34 mV and the stack current from 102
+   to 80 uA, and the hold settles more slowly. Below 0.46 VDD the held common mode at ss_cold leaves +-30 mV
+   (+35.5 mV after start-up at 0.44), as the NMOS side's headroom shrinks. At ff_hot the held common mode reads
+   -68.9 mV at 0.47 VDD (tran; -19.0 mV in the whole run at 73f69bd, before the residue mode), -26.7 mV at 0.44;
+   its cause was not looked for. Fix: none here (no redesign asked); the datasheet states 0.46-0.48 VDD, with the
+   ff_hot common mode named as missing there too.

@@ -189,3 +189,121 @@ Two further facts from the same runs:
 - The clock bench's skew rows (skew_p1_ps 71.2, skew_p1e_ps 72.0 at ss_cold, unchanged: the bench does not
   include the sampler) still miss 60 ps. The budget was not closed in the clock generator; the runs above show
   that the sampling does not depend on it. Only the one edge at 550 ns and only ss_cold were run.
+
+## Near Nyquist at the crossings (review repair 3)
+
+The review measured the sf crossing (1.62 V, -40 C) below 50 dBc near Nyquist. `make nyquist-crossings` runs the
+nyquist bench (32 held samples of the 1.0 Vpp sine at 23.4375 MHz) at the five crossings of
+benches/crossings.toml named below and at ss_cold, tt and ff_hot; scripts/guash_sweeps.py prints the table
+and the lowest SFDR, and the post (scripts/guash_model.py nyquist) now prints HD2-HD7 beside the SFDR. Runs on
+the tree at 64d5f5b (the residue mode's sampler: split sampling and flip TGs, DAC switches, guash_vcr2 idle with
+MODE low), extracted core (the `[[cell]]` layout entry kept), sampler, clock generator and self-test as
+schematics, with the ideal stand-in for guash_subadc (/work/standin/subadc_ideal.spice, idle with MODE low)
+through a development configuration under build/ that adds the crossings' corners (`make nyquist-crossings
+CONFIG=build/dev.toml CROSS_CONFIG=build/dev.toml`; the runs were made as `signoff sim build/dev.toml nyquist
+--corner C`, the same bench and corners). Not run: ss_cold_rclow and ff_hot_rchigh (the passives' crossings),
+ss_hot, ff_cold.
+
+| corner | SFDR (dBc) | spur | HD3 | HD5 | HD7 | sample delay (ps) |
+|---|---|---|---|---|---|---|
+| sf_cold_lv (sf, 1.62 V, -40 C) | **48.12** | HD3 | 48.1 | 61.3 | 72.3 | 202.5 |
+| fs_cold_lv (fs, 1.62 V, -40 C) | 53.00 | HD3 | 53.0 | 71.5 | 68.4 | 68.1 |
+| sf_hot_hv (sf, 1.98 V, 125 C) | 62.64 | HD3 | 62.6 | 84.3 | 100.7 | 73.8 |
+| fs_hot_hv (fs, 1.98 V, 125 C) | 55.17 | HD3 | 55.2 | 84.3 | 113.1 | 98.2 |
+| ff_hot_lv (ff, 1.62 V, 125 C) | 53.63 | HD3 | 53.6 | 76.7 | 108.2 | 67.8 |
+| ss_cold | 54.27 | HD5 | 61.3 | 54.3 | 59.0 | 72.0 |
+| tt | 65.87 | HD3 | 65.9 | 78.9 | 95.0 | 90.1 |
+| ff_hot | 57.92 | HD3 | 57.9 | 83.9 | 106.7 | 69.3 |
+
+At ss_cold and tt the residue mode's sampler reads as the T/H's did (54.68 and 65.35 dBc above). The sf
+crossing misses 50 dBc by 1.9 dB; every other corner run holds it. At the hot, fast corners (ff_hot,
+ff_hot_lv, fs_hot_hv) the spur is HD3 with HD5 below 76 dBc, which points to the amplifier's full-scale
+compression (a0_check 1.0-1.5 dB at the hot, fast crossings, doc/sizing.md) rather than the tracking; no run here
+separates the two there.
+
+Where the sf crossing's HD3 comes from (base circuit, sf_cold_lv):
+
+- **Not the static transfer.** The nyquist deck with the sine at 1/32 of the clock (1.5625 MHz, a scratch copy,
+  same reads): HD3 66.9 dBc. Near Nyquist it is 48.1 dBc, so it is dynamic.
+- **It is on the plates before the sampling edge.** A scratch copy of the nyquist_skew deck that also writes the
+  plates, the summing nodes, the mux nodes and the four clock lines: the charge on the two Cs,
+  (TA1 - AIN) - (TB1 - AIP), at each CLK fall (before P1E falls) carries HD3 48.6 dBc (held: 48.1); the pins
+  INP - INN 57.6 dBc, the mux nodes MXA - MXB 63.7 dBc. So the sampling TG (between the mux node and the plate)
+  makes it. The bottom plate opens first: P1E falls 566 ps and P1EB rises 558 ps after CLK's fall, P1 falls at
+  790 ps and P1B rises at 746 ps (50 % points, mean of the 32 reads; at tt 457 / 501 / 606 / 608 ps, the plates'
+  HD3 67.9 against 65.9 held). The edges' order rules out the top plate sampling first; the 202 ps sample
+  delay (72 ps at ss_cold) was not traced further.
+- **The switch curves** (a scratch copy of the switch bench, schematic devices, each TG at its size, gates fully
+  on, over VCMI +- 0.25 V): the sampling TG (70 n / 80 p a side) reads 14.5 ohm at -0.25 V, 33 ohm at VCMI and
+  189 ohm at +0.2 V at sf_cold_lv, rising all the way (the n gives out above VCMI and at sf the lvt p is no
+  stronger than at ss: the mux's 480 um p reads 32 ohm at +0.25 V against 28 at ss_cold); at ss_cold it peaks at
+  259 ohm at +0.15 V and falls to 166 ohm. A time constant that rises monotonically with the level has a large
+  even part, hence HD3; at ss_cold the mux's own peak at VCMI (95 ohm) partly cancels the sampling TG's, and the
+  rest shows as HD5.
+
+### Attempts at the sf crossing
+
+Each on copies of the built netlists (build/h2_X/, the sampler's netlist edited, the rest as built), run with a
+copy of the development configuration whose `schematic` points at them; extracted core. SFDR in dBc (spur);
+power_clk_mw and power_mw from `tran` at tt (whole circuit: the clock generator's supply with the real gate
+loads); track tau the switch bench's estimate, (50 ohm + mux + sampling TG at their worst sum + bottom TG at
+VCMI) * 0.54 pF, from the scratch switch curves (schematic devices; the estimate leaves out the plates' and the
+mux node's parasitics: the model bench measured 0.20-0.46 ns at ss_cold where it reads 0.29 ns).
+
+| run | change (each side; the sampler has two halves a side) | sf_cold_lv | ss_cold | tt | ff_hot | power_clk_mw / power_mw at tt | track tau est. sf_cold_lv / ss_cold / tt (ns) |
+|---|---|---|---|---|---|---|---|
+| base | sampling TG 35 n / 40 p a half | 48.12 (HD3) | 54.27 (HD5) | 65.87 (HD3) | 57.92 (HD3) | 0.127 / 0.881 | 0.190 / 0.292 / 0.114 |
+| A (winner, not applied) | sampling p 40 -> 80 um a half (XMP_SA1, SA2, SB1, SB2: W=80 nf=4) | **51.48** (HD3) | 51.49 (HD3) | 59.12 (HD3) | 57.45 (HD3) | 0.151 / 0.904 | 0.150 / 0.240 / 0.093 |
+| B | as A, and the mux's input p 480 -> 960 um (XMP_MXA_IN, MXB_IN: W=960 nf=48) | 50.22 (HD3) | not run | not run | not run | not run | 0.137 / 0.220 / 0.089 |
+| C | the mux's input p 480 -> 960 um alone | 47.07 (HD3) | not run | not run | not run | not run | 0.179 / 0.277 / 0.110 |
+| D | as A, and the mux's input n 40 -> 80 um (XMN_MXA_IN, MXB_IN: W=80 nf=8) | 48.24 (HD3) | not run | not run | not run | not run | 0.148 / 0.235 / 0.093 |
+| E | sampling p 40 -> 60 um a half (W=60 nf=3) | 50.25 (HD3) | not run | not run | not run | not run | 0.163 / 0.257 / 0.101 |
+
+Run: `signoff sim build/h2_X.toml nyquist --corner C` and `... tran --corner tt,ss_cold,sf_cold_lv` (base:
+build/dev.toml). The clock generator's own bench with the P1B load that each change adds (a scratch copy of
+benches/clkgen.sp, the P1B load 400 fF -> 760 fF for A's +160 um of lvt p gate, 580 fF for E's +80 um, 2.25
+fF/um; `signoff sim ... --schematic`, clock generator schematic):
+
+| figure (budget) | base tt / ss_cold / sf_cold_lv | A: P1B 760 fF | E: P1B 580 fF |
+|---|---|---|---|
+| clk_power_mw (<= 0.35 at tt) | 0.349 / 0.260 / 0.263 | **0.408** / 0.302 / 0.305 | **0.379** / 0.281 / 0.284 |
+| lead_plus_no_ns (<= 1.0) | 0.635 / 0.975 / 0.931 | 0.989 / **1.508** / **1.417** | 0.814 / **1.243** / **1.176** |
+| read_margin_ns (>= 0.2) | 0.883 / 0.639 / 0.718 | 0.529 / **0.107** / 0.232 | 0.704 / 0.371 / 0.473 |
+| skew_p1_ps (60, pending) | 11.9 / 71.2 / 99.5 | 317 / 500 / 513 | 165 / 282 / 301 |
+
+In the whole circuit (tran, real gate loads; base -> A): settle_err_pct 0.00043 -> 0.00040 % (tt), 0.0852 ->
+0.0872 % (ss_cold), 0.160 -> 0.168 % (sf_cold_lv; its own row in signoff/guash_crossings.toml, at most 0.2 %);
+read_margin_ns 1.246 -> 1.103 (tt), 1.203 -> 1.016 (ss_cold), 1.269 -> 1.114 (sf_cold_lv): P2 rises about 0.15
+ns later, since the non-overlap latch waits for the slower P1B; power_clk_mw 0.127 -> 0.151 (tt), 0.092 -> 0.109
+(ss_cold, sf_cold_lv); power_mw at tt 0.881 -> 0.904 (row 1.0 mW).
+
+What the attempts showed:
+
+- **A, the sampling p at twice its width, closes the sf crossing: 51.48 dBc**, and holds 50 dBc at ss_cold
+  (51.49), tt (59.12) and ff_hot (57.45). It lowers the sampling TG's top-end resistance at sf (189 -> 110 ohm
+  at +0.2 V), where the HD3 is made. It costs SFDR where the base's balance was better: at ss_cold the mux's
+  peak at VCMI and the sampling TG's above it had partly cancelled (54.27 with HD5 its spur; now HD3 at 51.49),
+  and at tt 65.87 -> 59.12. Its clock cost is on P1B: within the whole circuit small (+24 uW at tt, P2 0.15 ns
+  later, settling unchanged in the rows), but on the clock generator's own bench, whose loads are the assumed
+  worst-case gate charges, the added 360 fF breaks three budgets (power at tt 0.408 mW, lead plus non-overlap
+  1.51 ns and read margin 0.11 ns at ss_cold), as the earlier attempt 3 (P1B 555 fF) did. To keep them, the
+  clock generator's P1B driver would have to grow with it (not tried: its file is not this work's).
+- **B and C, the mux's input p wider, make it worse** (50.22 with A, 47.07 alone): the mux's resistance
+  already falls above VCMI at sf (its p carries there); by the switch curves a wider p deepens the mux's dip
+  at the ends against its peak at VCMI, the opposite of the sampling TG's rise, and it adds junction
+  capacitance on the pins and the mux nodes. Which of the two made it worse was not separated.
+- **D, the mux's input n wider with A, undoes A** (48.24): it flattens the mux's peak at VCMI (54 -> 28 ohm at
+  sf), which by the switch curves had been working against part of the sampling TG's rise.
+- **E, the sampling p at 1.5 times, reaches 50.25 dBc at sf** (0.25 dB of margin) for half of A's P1B load,
+  which still breaks the clock bench's power (0.379 mW at tt) and lead-plus-non-overlap (1.24 ns at ss_cold)
+  budgets. Not kept: too little margin at sf for the same kind of clock cost; its other corners were not run.
+
+The balance between the mux's peak and the sampling TG's rise differs from corner to corner (at ss_cold the mux
+dominates, at sf the sampling TG), so no width moves every corner the same way; the first-order estimate of
+doc/notes_track.md's attempts (each side's plate through tau(v)) ranked these runs wrongly at sf (it read 57.5
+dBc for the base) and was not used to choose. Winner for the lead to apply: A, in xschem/guash_sampler.sch the
+four sampling p devices MP_SA1, MP_SA2, MP_SB1, MP_SB2 at W = 80 um, nf = 4 (from 40 um, nf = 2), L = 0.35 um
+unchanged; with it the clock generator's P1B driver (or the clock bench's P1B load, 400 -> 760 fF, and its
+budgets) must be revisited. Not run with A: the crossings other than sf_cold_lv, ss_hot, ff_cold, the model
+bench (its measured track tau), ac, startup, selftest, offset, tran_mdac, and the layout (the sampler is a
+schematic).

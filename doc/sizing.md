@@ -163,6 +163,76 @@ holds (0.97 dB at ff_hot), and the compression is the model's cubic term to carr
 `crossing_misses`). No crossing was mended by a size change kept as an own row: the settling at the sf
 crossing was mended by the stack's sizes, which every corner row now judges.
 
+## Near Nyquist at the crossings (review repair 3)
+
+`make nyquist-crossings` (the nyquist bench, 32 held samples of the 1.0 Vpp sine at 23.4375 MHz; run as
+`signoff sim build/dev.toml nyquist --corner C`, a development configuration with the crossings' corners and the
+stand-in for guash_subadc, tree at 64d5f5b, extracted core; doc/notes_track.md has the harmonics, the
+diagnosis and the attempts). SFDR in dBc, with its spur:
+
+| sf_cold_lv | fs_cold_lv | sf_hot_hv | fs_hot_hv | ff_hot_lv | ss_cold | tt | ff_hot |
+|---|---|---|---|---|---|---|---|
+| **48.12** (HD3) | 53.00 (HD3) | 62.64 (HD3) | 55.17 (HD3) | 53.63 (HD3) | 54.27 (HD5) | 65.87 (HD3) | 57.92 (HD3) |
+
+The sf crossing (1.62 V, -40 C) misses the 50 dBc stretch figure on the transistors: its HD3 is already on the
+plates before the sampling edge, made by the sampling TG, whose lvt p carries alone above VCMI there (14.5 ohm
+at -0.25 V to 189 ohm at +0.2 V). Not run: ss_cold_rclow, ff_hot_rchigh, ss_hot, ff_cold. The sampling p at
+twice its width (attempt A: MP_SA1, MP_SA2, MP_SB1, MP_SB2 at 80 um, nf 4) gives 51.48 / 51.49 / 59.12 / 57.45
+dBc at sf_cold_lv / ss_cold / tt / ff_hot, +24 uW of clock power at tt in the whole circuit, and breaks the
+clock generator's own bench budgets with its P1B load raised to match (doc/notes_track.md; doc/failures.md, 48).
+It is reported for the lead to apply, not applied here.
+
+## The VCMI range (review repair 2)
+
+The datasheet asks VCMI = 0.47 VDD; a customer's commonest reference is VDD/2. `make vcmi-range` runs the
+track-and-hold's whole-circuit benches (MODE low) with the bench divider's fraction `fvcmi` (benches/
+guash_fixture.inc) at 0.44, 0.47 and 0.50 at ss_cold and ff_hot, nominal parts only, and scripts/guash_sweeps.py
+judges every row of signoff/guash.limits.toml and signoff/guash.toml that these benches print (worst over the
+two corners). Runs: `signoff sim build/dev.toml tran ac selftest startup --corner ss_cold,ff_hot --at
+fvcmi=...` (the development configuration with the stand-in for guash_subadc, tree at 64d5f5b, extracted core),
+tran also at 0.45, 0.46, 0.48 and 0.49, startup at the values named below; the table from `python3
+scripts/guash_sweeps.py range build/h2_vcmi_tran/spec,... fvcmi 0.47 --partial`.
+
+| fvcmi (VDD) | 0.44 | 0.45 | 0.46 | 0.47 | 0.48 | 0.49 | 0.50 |
+|---|---|---|---|---|---|---|---|
+| settle_err_pct, ss_cold / ff_hot (row settle, at most 0.2) | 0.011 / 0.186 | 0.023 / 0.138 | 0.045 / 0.092 | 0.085 / 0.108 | 0.152 / 0.138 | **0.250** / **0.280** | **0.381** / **0.490** |
+| gain_err_pct, ss_cold / ff_hot (at most 6) | 1.41 / 5.20 | 1.38 / 5.06 | 1.36 / 4.95 | 1.34 / 4.86 | 1.32 / 4.78 | 1.31 / 4.76 | 1.30 / 4.86 |
+| hold CM - VCMI in tran (mV), ss_cold / ff_hot | +35.4 / -26.7 | +30.1 / -41.3 | +24.4 / -55.2 | +18.3 / -68.9 | +11.9 / -82.6 | +4.9 / -96.3 | -3.2 / -110.1 |
+| startup: alive_ocm_mv, ss_cold / ff_hot (row startup_alive_cm, +-30) | **+35.5** / -26.6 | **+30.2** / not run | +24.6 / not run | +18.6 / **-68.9** | not run | not run | not run |
+| startup: settle_cycles (at most 20); alive_gain_err_pct (at most 6), ss_cold / ff_hot | 0; 1.42 / 0; 5.09 | 0; 1.41 / not run | 0; 1.41 / not run | 0; 1.42 / 0; 4.74 | not run | not run | not run |
+| ac at ss_cold: gain_db; pm_deg; cm_pm_deg; cm_track_pm_deg; a0_check_db | 34.90; 85.9; 94.5; 74.0; 0.11 | not run | not run | 34.81; 85.4; 95.3; 78.1; 0.11 | not run | not run | 34.67; 86.3; 96.3; 82.2; 0.11 |
+| selftest: pass_ok, done_cycles, vctrl_drift_pct, ss_cold / ff_hot | 1, 17, 0.005 / 1, 17, 0.57 | not run | not run | 1, 17, 0.010 / 1, 17, 0.068 | not run | not run | 1, 17, 0.033 / 1, 17, 0.14 |
+
+What holds where:
+
+- **Settling** sets the top: it misses 0.2 % at 0.49 VDD at both corners (0.250 % at ss_cold, 0.280 % at
+  ff_hot) and at 0.50 VDD (0.381 and 0.490 %; the review's 0.31 % at ss_cold, measured outside the project, is
+  of the same order); 0.48 VDD holds (0.152 and 0.138 %). At ss_cold a higher VCMI takes headroom from the PMOS
+  side of the stack (VDD - VCMI - abs(Vtp) = (VDD - VP) + Vov,p): the PMOS VCR's drop falls from 53 mV at 0.47
+  to 34 mV at 0.50 and the stack current from 102 to 80 uA (tran), so the hold settles more slowly.
+- **The hold common mode at ss_cold** sets the bottom: after start-up (row startup_alive_cm, +-30 mV) +35.5 mV
+  at 0.44 VDD, +30.2 mV at 0.45 (a miss by 0.2 mV), +24.6 mV at 0.46 (tran reads the same within 0.3 mV). There the
+  NMOS side's headroom (VCMI - Vtn = VN + Vov,n) shrinks: the NMOS VCR's drop falls from 127 mV at 0.47 to 84 mV
+  at 0.44.
+- **The hold common mode at ff_hot misses at 0.47 itself**: -68.9 mV in tran and after start-up (the row
+  startup_alive_cm misses at the reference), and it moves by
+  about -14 mV per 0.01 VDD, within +-30 mV only at 0.44 (-26.7 mV). The README's whole run at 73f69bd read
+  -19.0 mV at ff_hot: the residue mode's circuit (64d5f5b) moved it by about -50 mV; not looked into here. With
+  it, no fraction holds the hold common mode at both corners.
+- ac at ff_hot stops on its own check at every fraction (its operating point 65.4, 66.7, 70.9 mV from the
+  transient's, against 2 mV): its rows were not judged at ff_hot (the script lists them apart). The self-test
+  passed in 17 cycles at every fraction run; the ac rows at ss_cold hold with room at every fraction.
+
+So, on this tree: every T/H row run holds between **0.46 and 0.48 VDD** except the hold common mode at ff_hot,
+which misses at 0.47 VDD as well (so with every row, no fraction holds: the script prints range_values = 0);
+0.50 VDD (VDD/2) is outside (settling). Inside the range, tran and (at ss_cold) startup were run at each step; ac
+and the self-test were run at the ends 0.44 and 0.50 and at 0.47, where they hold with room. What would widen it, not done here: at
+the top, more PMOS-side headroom at ss_cold (a larger PMOS VCR for a smaller drop, or lower-|Vt| headroom in the
+inverter's PMOS), or a faster hold; at the bottom, more NMOS-side headroom (the NMOS VCR's drop) and a hold
+common mode centred nearer VCMI at ss_cold; and first the ff_hot common-mode shift of the residue-mode circuit.
+Not run: ac at 0.45-0.49, selftest at 0.45-0.49, startup at 0.48-0.50 and at ff_hot 0.45-0.46 (3.45 us each),
+the crossings, mismatch samples.
+
 ## Mismatch: the offset budget
 
 The offset bench holds the input at VCMI and reads the held OUTP - OUTN; its sigma over 30 fixed-seed samples at
