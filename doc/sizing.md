@@ -215,8 +215,8 @@ What holds where:
   NMOS side's headroom (VCMI - Vtn = VN + Vov,n) shrinks: the NMOS VCR's drop falls from 127 mV at 0.47 to 84 mV
   at 0.44.
 - **The hold common mode at ff_hot misses at 0.47 itself**: -68.9 mV in tran and after start-up (the row
-  startup_alive_cm misses at the reference), and it moves by
-  about -14 mV per 0.01 VDD, within +-30 mV only at 0.44 (-26.7 mV). The README's whole run at 73f69bd read
+  startup_alive_cm misses at the reference), and it moves by about -14 mV per 0.01 VDD, within +-30 mV only at
+  0.44 (-26.7 mV). The README's whole run at 73f69bd read
   -19.0 mV at ff_hot: the residue mode's circuit (64d5f5b) moved it by about -50 mV; not looked into here. With
   it, no fraction holds the hold common mode at both corners.
 - ac at ff_hot stops on its own check at every fraction (its operating point 65.4, 66.7, 70.9 mV from the
@@ -225,9 +225,9 @@ What holds where:
 
 So, on this tree: every T/H row run holds between **0.46 and 0.48 VDD** except the hold common mode at ff_hot,
 which misses at 0.47 VDD as well (so with every row, no fraction holds: the script prints range_values = 0);
-0.50 VDD (VDD/2) is outside (settling). Inside the range, tran and (at ss_cold) startup were run at each step; ac
-and the self-test were run at the ends 0.44 and 0.50 and at 0.47, where they hold with room. What would widen it, not done here: at
-the top, more PMOS-side headroom at ss_cold (a larger PMOS VCR for a smaller drop, or lower-|Vt| headroom in the
+0.50 VDD (VDD/2) is outside (settling). Inside the range tran was run at each step and startup at ss_cold at 0.46
+and 0.47; ac and the self-test were run at the ends 0.44 and 0.50 and at 0.47, where they hold with room. What
+would widen it, not done here: at the top, more PMOS-side headroom at ss_cold (a larger PMOS VCR for a smaller drop, or lower-|Vt| headroom in the
 inverter's PMOS), or a faster hold; at the bottom, more NMOS-side headroom (the NMOS VCR's drop) and a hold
 common mode centred nearer VCMI at ss_cold; and first the ff_hot common-mode shift of the residue-mode circuit.
 Not run: ac at 0.45-0.49, selftest at 0.45-0.49, startup at 0.48-0.50 and at ff_hot 0.45-0.46 (3.45 us each),
