@@ -143,13 +143,17 @@ the design failures met, and `doc/layout.md` describes the drawn core.
 - `make coverage` runs the self-test against its listed faults and every single-device fault of the
   amplifier, the CMFB and the sampler (outside CI; doc/design_review.rst).
 - `make test-exit` drops TEST at six points of a period (outside CI), `make nyquist` runs a full-scale sine near
-  Nyquist on the transistors (outside CI; doc/notes_model.md).
+  Nyquist on the transistors (outside CI; doc/notes_model.md), `make nyquist-crossings` the same at the crossings
+  and `make vcmi-range` the track-and-hold's benches over the VCMI fraction (outside CI; doc/sizing.md).
 - `make inner-loop`, `make kick-exit` and `make input-cm` (outside CI; `REVIEW_FLAGS=--schematic` for the core's
   schematic) run the core's inner loop in the non-overlap gap (doc/sizing.md), leaving TEST in the kick cycle and
   the input's common mode (doc/datasheet.md).
 - The residue mode's benches are rows of `signoff/guash.toml`: `tran_mdac` (its held residues at the five
-  corners), `subadc` (the sub-ADC's trip points by bisection at the five corners and over 30 mismatch samples),
-  `ac` and `startup` with MODE high (`--at mode=1`), `selftest` with MODE high at tt; `inner_loop` in both modes.
+  corners), `subadc` (the sub-ADC's function and deadline at the five corners) and `subadc_trip` (its trip points
+  by bisection over 30 mismatch samples), `selftest` with MODE high at tt; `inner_loop` in both modes.
+  `make mdac-loops` runs the mode's own loops and start-up (`ac`, `startup` with MODE high, the rows of
+  `benches/mdac_loops.toml`; outside CI for time) and `make subadc-dyn` its decisions near Nyquist on the whole
+  circuit (outside CI; doc/notes_subadc.md).
 - `make logic` runs the sequencer's self-checking bench around the model and its reset test; `make flow` takes
   the sequencer through the stock OpenROAD flow (both also command benches of signoff/guash.toml).
 - `make plots` redraws the datasheet's curves from a run's records (`PLOT_RUN=build/signoff/guash/spec`).
