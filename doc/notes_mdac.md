@@ -89,6 +89,27 @@ residues with the D that the pins report; inl_pct is the worst deviation in % of
 dac_ratio = S / (G*VR/2). The sampled input is the bench's source difference ahead of its 50 ohm (the pins carry
 the samplers' kicks at the sampling instant). Tests: tests/test_measure_mdac.py.
 
+## The mode's own loops and start-up (`make mdac-loops`, outside CI)
+
+With MODE high the stack current rises, so the loops and start-up are judged again with the T/H's limits: rows of
+`benches/mdac_loops.toml`, run by `make mdac-loops` outside CI for time (`signoff sim benches/mdac_loops.toml ac
+startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at mode=1 -j 3 --out build/mdac_loops`, extracted core, the
+circuit of commit 4a8ab6b):
+
+| corner | A0 (dB) | PM (deg) | CM PM hold (deg) | CM PM track (deg) | start-up (cycles) | VCTRL settled (mV) |
+|---|---|---|---|---|---|---|
+| tt | 34.50 | 89.5 | 104.1 | 91.5 | 1 | 812.5 |
+| ss_cold | 34.88 | 89.7 | 104.0 | 76.3 | 1 | 711.6 |
+| ss_hot | 33.95 | 89.9 | 104.6 | 77.2 | 1 | 806.2 |
+| ff_cold | 34.27 | 91.5 | 105.8 | 92.6 | 1 | 852.8 |
+| ff_hot | not judged | | | | 1 | 952.9 |
+
+Limits: PM at least 60, CM PMs at least 45 deg, start-up at most 20 cycles: met where judged. At ff_hot the ac
+bench's operating point with MODE high lies 3.36 mV from its transient's (its own check allows 2 mV: the output
+common mode 3.3 mV lower at DC than 40 ns into the held hold), so its loops were not judged there (pending
+mdac_loops_ff_hot); the T/H's ac at ff_hot passes the same check. The start-up bench's alive rows are the T/H's
+(a gain of +1): with MODE high its held samples are residues and those figures do not apply.
+
 ## Where the figures stand
 
 The rows' figures at the five corners come from the whole run (`signoff run signoff/guash.toml`, extracted core)
