@@ -136,7 +136,7 @@ cross-coupled inner loop has a gain of about 0.7 in the hold (an estimate from b
 the non-overlap gap, where the summing nodes lose Cs's load, the same loop is measured in "The inner loop in the
 gap" below: above 1 at the slow corners.
 
-## The inner loop in the gap (inner_loop, schematic)
+## The inner loop in the gap (inner_loop)
 
 In the non-overlap gap (P1 and P2 low) every switch on the summing nodes is open, and the neutralising MIMs
 close a positive-feedback loop AIN -> OUTP -> XCNB -> AIP -> OUTN -> XCNA -> AIN. `benches/inner_loop.sp`
@@ -176,6 +176,15 @@ The deck's transient also stops the clock in the gap for 10 ns: OUTP - OUTN move
 +1.5 mV at tt from a held zero (no latch seen), while the gap's common mode moved by +88 mV and -124 mV (the
 summing nodes float); in operation the gap lasts 0.37-0.74 ns (50 % points, doc/notes_clkgen.md). Not run: the extracted core
 (being redrawn), mismatch samples, the other crossings.
+
+**The fix: TG5 on whenever P2 is low.** The CMFB's output equaliser TG5 now follows not P2 (it followed P1), so
+it shorts the outputs in both non-overlap gaps too, and the loop has no gain there; the core's layout moved its two
+gate stubs to the P2 lines (LVS and the core's own gain row pass). `inner_loop` with it (the deck's header says
+so): 0.13 at ss_cold on the schematic (`signoff sim build/dev.toml inner_loop --corner ss_cold --schematic`,
+development config with the sampler split), and on the extracted core in the whole run at 4a8ab6b's circuit
+(`signoff run signoff/guash.toml`, stopped before its end): mode 0 / mode 1: tt 0.027 / 0.029, ss_cold 0.088 /
+0.081, ss_hot 0.056 / 0.065, ff_cold 0.0095 / 0.0097, ff_hot 0.0091 / not reached. The clean-clone run's figures
+are in the README's results table (row inner_loop_gain).
 
 ## The crossings (extracted)
 
