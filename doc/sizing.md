@@ -182,9 +182,10 @@ it shorts the outputs in both non-overlap gaps too, and the loop has no gain the
 gate stubs to the P2 lines (LVS and the core's own gain row pass). `inner_loop` with it (the deck's header says
 so): 0.13 at ss_cold on the schematic (`signoff sim build/dev.toml inner_loop --corner ss_cold --schematic`,
 development config with the sampler split), and on the extracted core in the whole run at 4a8ab6b's circuit
-(`signoff run signoff/guash.toml`, stopped before its end): mode 0 / mode 1: tt 0.027 / 0.029, ss_cold 0.088 /
-0.081, ss_hot 0.056 / 0.065, ff_cold 0.0095 / 0.0097, ff_hot 0.0091 / not reached. The clean-clone run's figures
-are in the README's results table (row inner_loop_gain).
+(`signoff run signoff/guash.toml`, stopped before its end) and in the clean-clone run at 36a0770 (the same
+figures): mode 0 / mode 1: tt 0.027 / 0.029, ss_cold 0.088 / 0.081, ss_hot 0.056 / 0.065, ff_cold 0.0095 /
+0.0097, ff_hot 0.0091 / not judged: with MODE high at ff_hot the deck's gap-state operating point lies 2.86 mV
+from its transient's, past its own 2 mV check (pending inner_loop_gain; not traced).
 
 ## The crossings (extracted)
 
