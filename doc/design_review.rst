@@ -355,8 +355,8 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - ``tests/test_plots.py`` (the plots' numbers against known records, four PNGs written and under 100 kB, a
        plot with no corner or with notes too long refused); the four PNGs redrawn from a schematic run's records
        (``build/h_rep_plots``, tran and ac at the five corners) into a scratch folder and looked at. The committed
-       PNGs are still those of the clean-clone run at 73f69bd (the older writer): ``make plots`` on a whole run's
-       records redraws them.
+       PNGs are still those of the clean-clone run at 73f69bd (the older writer): ``make plots`` on this round's
+       clean-clone run (36a0770) stops on its values.csv, where a 3-sigma row prints twice (pending plots_redraw).
    * - RR7
      - Repair 7: doc/layout.md gave the PMOS inverter fingers as 5/0.85 um; the script draws 6/0.85 (48 um in 8).
      - low
@@ -417,7 +417,10 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - medium
      - Trip points by bisection on the sub-ADC's block bench (ten two-cycle runs a comparator); one 18-cycle
        tran_mdac; the near-Nyquist record on the whole circuit as its own bench; the whole sign-off timed.
-     - The CI time in the README (CI time), measured on the clean-clone run.
+     - Clean-clone run at 36a0770: the tests and ``signoff/guash.toml`` 2906 s (2534 s of rows), about an hour with
+       the other two configurations, against 30 minutes: missed (pending ci_time). Moved outside CI for time: the
+       mode's loops and start-up (``make mdac-loops``), its near-Nyquist decisions (``make subadc-dyn``); the
+       threshold rows' mismatch samples on a bench without the function run (``subadc_trip``).
 
 
 Self-test coverage run
