@@ -112,10 +112,10 @@ mdac_loops_ff_hot); the T/H's ac at ff_hot passes the same check. The start-up b
 
 ## Where the figures stand
 
-The rows' figures at the five corners come from the whole run (`signoff run signoff/guash.toml`, extracted core)
-and are in the README's results table. Development runs on the extracted core with the sub-ADC and its delayed
-sampling clock (`signoff sim signoff/guash.toml tran_mdac --corner ss_cold,ff_hot --samples 0`, commit
-9b214e5's circuit): ss_cold inl 0.048 %, G 1.945, dac_ratio 0.998, settle 0.22 %, common mode -2.8 mV; ff_hot
-inl 0.093 %, G 1.809, dac_ratio 0.998, common mode -8.3 mV. G at ff_hot sits 0.5 % over its 1.8 limit: finite
-gain at the fast, hot corner, with the second pair's current and the dummies' capacitance each taking a few
-tenths of a percent.
+The rows' figures at the five corners come from the clean-clone run at 36a0770 (`signoff run signoff/guash.toml`
+in `.ci/run`, extracted core) and are in the README's results table: inl 0.03-0.09 %, G 1.809 (ff_hot) to
+1.945 (ss_cold), dac_ratio 0.998-1.001, held common mode -19.1 (ff_cold) to +17.9 mV (ss_hot), the sub-ADC's trip
+points -29.0 to +32.5 mV (3 sigma of 30 samples at tt), the self-test with MODE high PASS; settling 0.21 % at
+ss_cold and under 0.05 % elsewhere (tran_mdac's settle_err_pct, the stretch row mdac_settle since). G at ff_hot
+sits 0.5 % over its 1.8 limit: finite gain at the fast, hot corner, with the second pair's current and the
+dummies' capacitance each taking a few tenths of a percent.
