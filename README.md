@@ -199,7 +199,7 @@ machine): the project's tests (457 passed) and `signoff run signoff/guash.toml` 
 the rows' simulations; it ended in SIGNOFF FAIL on the two items named above the results table, and `make`
 stopped there, so the drawn core's configuration and the crossings' did not run in it. They ran on their own
 afterwards: `signoff run signoff/guash_core.toml` SIGNOFF PASS on the same core (at 9b214e5, whose core is
-36a0770's), and `signoff run signoff/guash_crossings.toml` in the same clone: CROSSVERDICT. With them the whole sign-off takes about an hour
+36a0770's), and `signoff run signoff/guash_crossings.toml` in the same clone: SIGNOFF PASS (its three rows in 544 s). With them the whole sign-off takes about an hour
 on 8 cores, against the 30 minutes asked: not met, and not profiled against the previous round's circuit. The
 residue mode adds tran_mdac at five corners, the sub-ADC's bench at five and its trip points over 30 samples, the
 self-test with MODE high and the inner loop in both modes; one `startup` run now takes 13-17 minutes of a core
