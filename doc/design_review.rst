@@ -369,7 +369,8 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
      - medium
      - A second VCR pair (guash_vcr2, copies of MVP and MVN) on the stack nodes VP, VN with MODE high, its gates at
        the rails with MODE low (the T/H's stack unchanged); the mode's own loops and start-up as rows
-       (mdac_phase_margin, mdac_cm_phase_margin, mdac_cm_track_phase_margin, mdac_startup); settling a goal
+       (mdac_phase_margin, mdac_cm_phase_margin, mdac_cm_track_phase_margin, mdac_startup, in benches/mdac_loops.toml,
+       ``make mdac-loops`` outside CI for time); settling a goal
        (tran_mdac.settle_err_pct at most 0.4 %); the T/H's rows rerun on the same netlist with MODE low.
      - tran_mdac, schematic, ideal stand-in sub-ADC: 0.152 % at ss_cold and 0.406 % at sf_cold_lv with the pair
        (0.45 % without); on the extracted core with the sub-ADC (commit 9b214e5's circuit): 0.22 % at ss_cold,

@@ -42,7 +42,8 @@ read. tran_mdac on the schematic, ideal stand-in for the sub-ADC (development ru
 The pair costs the T/H nothing with MODE low: its gates sit at the rails. Its first gate switches (lvt TGs)
 leaked into VCTRL at ff_hot in the T/H mode, which pulled the held common mode from -23 to -70 mV; regular-Vt
 n pass gates mended it (doc/failures.md). The bias changes with MODE, so the mode shows its own phase margins
-and start-up (rows mdac_phase_margin, mdac_cm_phase_margin, mdac_cm_track_phase_margin, mdac_startup).
+and start-up (rows mdac_phase_margin, mdac_cm_phase_margin, mdac_cm_track_phase_margin, mdac_startup of
+benches/mdac_loops.toml, run by `make mdac-loops` outside CI for time).
 
 ## The held common mode (design review M3): dummies, not centring
 
