@@ -300,14 +300,10 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        over the corners, the widest run of fractions about 0.47 where all hold; tests/test_sweeps.py). The range in
        the datasheet's VCMI row and doc/sizing.md. The circuit is not changed.
      - ``signoff sim build/dev.toml ... --at fvcmi=...`` (stand-in for guash_subadc, tree at 64d5f5b, extracted
-       core): settling 0.381 / 0.490 % at 0.50 VDD (ss_cold / ff_hot), 0.250 / 0.280 % at 0.49, 0.152 / 0.138 % at
-       0.48; held common mode at ss_cold +35.5 mV after start-up at 0.44 VDD, +30.1 mV (tran) at 0.45, +24.4 mV at
-       0.46. Range: **0.46-0.48 VDD**, VDD/2 outside; the held common mode at ff_hot reads -68.9 mV at 0.47 VDD
-       itself (tran; -19.0 mV at 73f69bd) on that tree, whose second VCR pair's gate switches leaked into VCTRL at
-       ff_hot (doc/failures.md 57; mended since: -22.5 mV at 0.47 VDD, whole run at 4a8ab6b's circuit); ac at ff_hot
-       stopped on its operating-point check there (65-71 mV). The sweep's ff_hot runs not repeated on the mended
-       circuit; the range's ends are set at ss_cold (doc/failures.md 62). Not run: ac and selftest at 0.45-0.49,
-       startup at 0.48-0.50, the crossings, mismatch.
+       core), ss_cold: settling 0.381 % at 0.50 VDD, 0.250 % at 0.49, 0.152 % at 0.48; held common mode +35.5 mV
+       after start-up at 0.44 VDD, +30.1 mV (tran) at 0.45, +24.4 mV at 0.46. At ff_hot on the present circuit the
+       held common mode fails +-30 mV at 0.48 VDD (about -35 mV, a review's run). Range: **0.46-0.47 VDD**, VDD/2
+       outside (doc/sizing.md, doc/failures.md 62).
    * - RR3
      - Repair 3: SFDR near Nyquist was run on the transistors at ss_cold and tt only; the reviewer measured the sf
        crossing (1.62 V, -40 C) below 50 dBc and ff_hot lower than with the first circuit.

@@ -182,8 +182,8 @@ with the stock OpenROAD flow scripts in FLOW_HOME (the sequencer's flow), and Py
 The track-and-hold's specification is built, and the residue-amplifier mode with its rows. `signoff/pending`,
 which CI prints, lists the figures not met with their reasons and best figures, and the parts not built: the
 track time constant at ss_cold (0.20-0.46 ns against 0.3 ns; near Nyquist the circuit reads 54.7 dBc), the
-core's power budget, the hold common mode's +-20 mV margin, the offset goal of 2 mV (the 3 mV stretch row is
-met), the full-scale gain at the hot, fast crossings, the clock bench's pair skew (shown harmless), the model's
+core's power budget, the hold common mode's +-20 mV margin, the offset, 3.08 mV sigma against the 3 mV stretch
+row and the 2 mV goal, the full-scale gain at the hot, fast crossings, the clock bench's pair skew (shown harmless), the model's
 0.69 dB above the circuit near Nyquist at ss_cold, two self-test figures of the design review (the sampled latch
 inputs' 2.6-7.2 mV against 2 mV, the held step 10.42 % under nominal at ff_hot against 10 %), each after three or
 more recorded attempts, and a `tool:` row for the sign-off command's label of mixed runs. For the residue mode:

@@ -56,7 +56,7 @@ configuration in either mode.
 |---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V, one supply for every block |
 | INP, INN | in | 1.0 Vpp differential (+-0.25 V a side) about VCMI; characterised from 50 ohm a side, 100 ps edges |
-| VCMI | in | common-mode reference, 0.47 VDD (a divider of the supply, so that it follows a supply ramp), 50 ohm; range 0.46-0.48 VDD (make vcmi-range, ss_cold and ff_hot, extracted core: settling misses 0.2 % from 0.49 VDD, so not VDD/2; the held common mode exceeds 30 mV at ss_cold below 0.46 VDD; its ff_hot runs were made on a circuit whose second VCR pair leaked into VCTRL, since mended: -22.5 mV at 0.47 VDD, doc/sizing.md) |
+| VCMI | in | common-mode reference, 0.47 VDD (a divider of the supply, so that it follows a supply ramp), 50 ohm; range 0.46-0.47 VDD. At 0.48 VDD the held common mode at ff_hot fails the +-30 mV row, settling misses 0.2 % from 0.49 VDD at ss_cold, and below 0.46 VDD the held common mode at ss_cold exceeds +30 mV (make vcmi-range, extracted core; doc/sizing.md) |
 | CLK | in | 50 MHz, 50 % duty, 0-VDD; high = track, low = hold |
 | TEST | in | low: normal operation, sequencer in reset; rising: start the self-test; must start low at power-up |
 | VTHL, VTHH | in | self-test window for VCTRL: 0.35 VDD, 0.87 VDD |
@@ -290,11 +290,12 @@ Each is on the pending list (`signoff/pending`) with its run.
   (make nyquist-crossings, extracted core, the residue-mode circuit at 64d5f5b): 48.1 dBc at sf, 1.62 V, -40 C
   (HD3 of the sampling TG's p), 53.0-62.6 dBc at the other four crossings run, 54.3 / 65.9 / 57.9 dBc at ss_cold /
   tt / ff_hot; the sampling p at twice its width gives 51.5 dBc at sf (not applied; doc/notes_track.md).
-- **VCMI range.** Every track-and-hold row run holds for VCMI between 0.46 and 0.48 VDD at ss_cold and ff_hot,
-  except the held common mode at ff_hot, which reads -69 mV at 0.47 VDD in the residue-mode circuit; VDD/2 misses
-  the settling row (0.38 % at ss_cold, 0.49 % at ff_hot); doc/sizing.md.
-- **Offset.** 2.79 mV sigma input-referred at tt (30 mismatch samples, extracted core): the 3 mV stretch row is
-  met, the 2 mV goal is not; the amplifier's offset reaches the output times 1 + Cp/Cs.
+- **VCMI range.** 0.46-0.47 VDD. At 0.48 VDD the held common mode at ff_hot fails the +-30 mV row, settling
+  misses 0.2 % from 0.49 VDD at ss_cold, and below 0.46 VDD the held common mode at ss_cold exceeds +30 mV
+  (doc/sizing.md).
+- **Offset.** 3.08 mV sigma input-referred at tt (30 mismatch samples, extracted core, clean-clone run at
+  36a0770): the 3 mV stretch row and the 2 mV goal are missed; the amplifier's offset reaches the output times
+  1 + Cp/Cs.
 - **Hold common mode.** Within +-30 mV of VCMI at every corner and crossing (the rows), but up to -27 mV at ff_hot
   and +26 mV at the slow crossing with low passives: the switches' charge grows with VDD.
 - **Core power.** The core draws 0.73 mW of the 0.86 mW at tt (the amplifier's budget was 0.40 mW); the whole

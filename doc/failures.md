@@ -362,5 +362,6 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    (+35.5 mV after start-up at 0.44), as the NMOS side's headroom shrinks. At ff_hot the held common mode reads
    -68.9 mV at 0.47 VDD (tran; -19.0 mV in the whole run at 73f69bd, before the residue mode), -26.7 mV at 0.44;
    its cause, found later, was the second VCR pair's leaking gate switches (57, mended in aa30843: -22.5 mV at
-   0.47 VDD). Fix: none for the range (no redesign asked); the datasheet states 0.46-0.48 VDD, both ends set at
-   ss_cold; the sweep's ff_hot runs were not repeated on the mended circuit.
+   0.47 VDD). Fix: none for the range (no redesign asked). The range stated first, 0.46-0.48 VDD, was set at
+   ss_cold alone; on the mended circuit the held common mode at ff_hot fails the row at 0.48 VDD (about -35 mV,
+   a review's run), so the range is 0.46-0.47 VDD.

@@ -246,49 +246,45 @@ fvcmi=...` (the development configuration with the stand-in for guash_subadc, tr
 tran also at 0.45, 0.46, 0.48 and 0.49, startup at the values named below; the table from `python3
 scripts/guash_sweeps.py range build/h2_vcmi_tran/spec,... fvcmi 0.47 --partial`.
 
+The ff_hot runs of this sweep were made on a circuit whose second VCR pair's gate switches leaked into VCTRL
+(doc/failures.md, 57), which is no longer the product; only its ss_cold figures stand, where the leak is nil.
+
 | fvcmi (VDD) | 0.44 | 0.45 | 0.46 | 0.47 | 0.48 | 0.49 | 0.50 |
 |---|---|---|---|---|---|---|---|
-| settle_err_pct, ss_cold / ff_hot (row settle, at most 0.2) | 0.011 / 0.186 | 0.023 / 0.138 | 0.045 / 0.092 | 0.085 / 0.108 | 0.152 / 0.138 | **0.250** / **0.280** | **0.381** / **0.490** |
-| gain_err_pct, ss_cold / ff_hot (at most 6) | 1.41 / 5.20 | 1.38 / 5.06 | 1.36 / 4.95 | 1.34 / 4.86 | 1.32 / 4.78 | 1.31 / 4.76 | 1.30 / 4.86 |
-| hold CM - VCMI in tran (mV), ss_cold / ff_hot | +35.4 / -26.7 | +30.1 / -41.3 | +24.4 / -55.2 | +18.3 / -68.9 | +11.9 / -82.6 | +4.9 / -96.3 | -3.2 / -110.1 |
-| startup: alive_ocm_mv, ss_cold / ff_hot (row startup_alive_cm, +-30) | **+35.5** / -26.6 | **+30.2** / not run | +24.6 / not run | +18.6 / **-68.9** | not run | not run | not run |
-| startup: settle_cycles (at most 20); alive_gain_err_pct (at most 6), ss_cold / ff_hot | 0; 1.42 / 0; 5.09 | 0; 1.41 / not run | 0; 1.41 / not run | 0; 1.42 / 0; 4.74 | not run | not run | not run |
+| settle_err_pct at ss_cold (row settle, at most 0.2) | 0.011 | 0.023 | 0.045 | 0.085 | 0.152 | **0.250** | **0.381** |
+| gain_err_pct at ss_cold (at most 6) | 1.41 | 1.38 | 1.36 | 1.34 | 1.32 | 1.31 | 1.30 |
+| hold CM - VCMI in tran at ss_cold (mV) | +35.4 | +30.1 | +24.4 | +18.3 | +11.9 | +4.9 | -3.2 |
+| startup at ss_cold: alive_ocm_mv (row startup_alive_cm, +-30) | **+35.5** | **+30.2** | +24.6 | +18.6 | not run | not run | not run |
+| startup at ss_cold: settle_cycles (at most 20); alive_gain_err_pct (at most 6) | 0; 1.42 | 0; 1.41 | 0; 1.41 | 0; 1.42 | not run | not run | not run |
 | ac at ss_cold: gain_db; pm_deg; cm_pm_deg; cm_track_pm_deg; a0_check_db | 34.90; 85.9; 94.5; 74.0; 0.11 | not run | not run | 34.81; 85.4; 95.3; 78.1; 0.11 | not run | not run | 34.67; 86.3; 96.3; 82.2; 0.11 |
-| selftest: pass_ok, done_cycles, vctrl_drift_pct, ss_cold / ff_hot | 1, 17, 0.005 / 1, 17, 0.57 | not run | not run | 1, 17, 0.010 / 1, 17, 0.068 | not run | not run | 1, 17, 0.033 / 1, 17, 0.14 |
+| selftest at ss_cold: pass_ok, done_cycles, vctrl_drift_pct | 1, 17, 0.005 | not run | not run | 1, 17, 0.010 | not run | not run | 1, 17, 0.033 |
+
+At ff_hot on the present circuit: the held common mode reads -22.5 mV at 0.47 VDD (the whole run at 4a8ab6b's
+circuit) and settles to about -35 mV at 0.48 VDD (a review's run: whole circuit, extracted core, MODE low,
+alternating full-scale input from 50 ohm a side, 300 fF a side), which fails the +-30 mV row. The other ff_hot
+points of the sweep were not run on it.
 
 What holds where:
 
-- **Settling** sets the top: it misses 0.2 % at 0.49 VDD at both corners (0.250 % at ss_cold, 0.280 % at
-  ff_hot) and at 0.50 VDD (0.381 and 0.490 %; the review's 0.31 % at ss_cold, measured outside the project, is
-  of the same order); 0.48 VDD holds (0.152 and 0.138 %). At ss_cold a higher VCMI takes headroom from the PMOS
-  side of the stack (VDD - VCMI - abs(Vtp) = (VDD - VP) + Vov,p): the PMOS VCR's drop falls from 53 mV at 0.47
-  to 34 mV at 0.50 and the stack current from 102 to 80 uA (tran), so the hold settles more slowly.
-- **The hold common mode at ss_cold** sets the bottom: after start-up (row startup_alive_cm, +-30 mV) +35.5 mV
+- **Settling** sets a top at ss_cold: it misses 0.2 % from 0.49 VDD (0.250 %) and at 0.50 VDD (0.381 %; the
+  review's 0.31 %, measured outside the project, is of the same order). A higher VCMI takes headroom from the
+  PMOS side of the stack (VDD - VCMI - abs(Vtp) = (VDD - VP) + Vov,p): the PMOS VCR's drop falls from 53 mV at
+  0.47 to 34 mV at 0.50 and the stack current from 102 to 80 uA (tran), so the hold settles more slowly.
+- **The held common mode at ff_hot** sets the top of the range: it fails the +-30 mV row at 0.48 VDD.
+- **The held common mode at ss_cold** sets the bottom: after start-up (row startup_alive_cm, +-30 mV) +35.5 mV
   at 0.44 VDD, +30.2 mV at 0.45 (a miss by 0.2 mV), +24.6 mV at 0.46 (tran reads the same within 0.3 mV). There the
   NMOS side's headroom (VCMI - Vtn = VN + Vov,n) shrinks: the NMOS VCR's drop falls from 127 mV at 0.47 to 84 mV
   at 0.44.
-- **The hold common mode at ff_hot misses at 0.47 itself**: -68.9 mV in tran and after start-up (the row
-  startup_alive_cm misses at the reference), and it moves by about -14 mV per 0.01 VDD, within +-30 mV only at
-  0.44 (-26.7 mV). The README's whole run at 73f69bd read
-  -19.0 mV at ff_hot: the residue mode's circuit (64d5f5b) moved it by about -50 mV. The cause was found after
-  these runs: the second VCR pair's first gate switches (lvt TGs) leaked into VCTRL at ff_hot (doc/failures.md,
-  57); with regular-Vt pass gates (aa30843) tran reads -22.5 mV at 0.47 VDD at ff_hot (the whole run at 4a8ab6b's
-  circuit). The ff_hot runs of this sweep were not repeated on the mended circuit (session time), so its ff_hot
-  columns stand for the leaking circuit; the range's two ends are set at ss_cold, where the leak is nil.
-- ac at ff_hot stops on its own check at every fraction (its operating point 65.4, 66.7, 70.9 mV from the
-  transient's, against 2 mV; the leaking circuit: on the mended one, at 0.47 VDD, the whole run's ac at ff_hot
-  passes its check): its rows were not judged at ff_hot (the script lists them apart). The self-test
-  passed in 17 cycles at every fraction run; the ac rows at ss_cold hold with room at every fraction.
+- The self-test passed in 17 cycles at every fraction run at ss_cold; the ac rows at ss_cold hold with room at
+  every fraction run.
 
-So, on this tree: every T/H row run holds between **0.46 and 0.48 VDD** except the hold common mode at ff_hot,
-which misses at 0.47 VDD as well (so with every row, no fraction holds: the script prints range_values = 0);
-0.50 VDD (VDD/2) is outside (settling). Inside the range tran was run at each step and startup at ss_cold at 0.46
-and 0.47; ac and the self-test were run at the ends 0.44 and 0.50 and at 0.47, where they hold with room. What
-would widen it, not done here: at the top, more PMOS-side headroom at ss_cold (a larger PMOS VCR for a smaller drop, or lower-|Vt| headroom in the
-inverter's PMOS), or a faster hold; at the bottom, more NMOS-side headroom (the NMOS VCR's drop) and a hold
-common mode centred nearer VCMI at ss_cold; and first the ff_hot common-mode shift of the residue-mode circuit.
-Not run: ac at 0.45-0.49, selftest at 0.45-0.49, startup at 0.48-0.50 and at ff_hot 0.45-0.46 (3.45 us each),
-the crossings, mismatch samples.
+So the range is **0.46-0.47 VDD**. At 0.48 VDD the held common mode at ff_hot fails the +-30 mV row, settling
+misses 0.2 % from 0.49 VDD at ss_cold, and below 0.46 VDD the held common mode at ss_cold exceeds +30 mV; 0.50
+VDD (VDD/2) is outside. What would widen it, not done here: at the top, a held common mode at ff_hot centred
+nearer VCMI and more PMOS-side headroom at ss_cold (a larger PMOS VCR for a smaller drop, or lower-|Vt| headroom
+in the inverter's PMOS), or a faster hold; at the bottom, more NMOS-side headroom (the NMOS VCR's drop) and a
+hold common mode centred nearer VCMI at ss_cold. Not run: ac at 0.45-0.49, selftest at 0.45-0.49, startup at
+0.48-0.50, every ff_hot point but 0.47 and 0.48 on the present circuit, the crossings, mismatch samples.
 
 ## Mismatch: the offset budget
 
