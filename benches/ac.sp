@@ -102,6 +102,18 @@ LFC fc fc2 1e9
 SFC fc2 vctrl swv 0 fixsw
 
 .ic v(vctrl)={0.6*vdd}
+* Initial guesses for the track op: the stack's nodes at the transient's values at t_trk, set by alterparam and
+* reset before that op (below). At ss, 1.98 V, -40 C the track op fails to converge from ngspice's own start
+* (gmin and source stepping both fail, and its transient op lands 441 mV away), with nodes on only the switches'
+* leakage. A nodeset only starts the iteration: the op is still checked against the transient within 2 mV.
+* Until then (the transient's start and the hold op) they are the values the loop aims at.
+.param ns_outp={fvcmi*vdd} ns_outn={fvcmi*vdd} ns_aip={fvcmi*vdd} ns_ain={fvcmi*vdd} ns_vp={vdd-0.1} ns_vn=0.1
+.nodeset v(outp)={ns_outp} v(outn)={ns_outn} v(aip)={ns_aip} v(ain)={ns_ain} v(vp)={ns_vp} v(vn)={ns_vn}
+* The sampler's three re-latch flops (TSEL, TSTEP, TSQ: master and slave) and the self-test latches' outputs,
+* bistable at DC with the clock still, start in the state the transient holds them in with TSEL and TSTEP low;
+* from ngspice's own start the hold op latched TSEL high (the self-test configuration).
+.nodeset v(xsmp.fsmb)={vdd} v(xsmp.tsqi)=0 v(xsmp.ftmb)={vdd} v(xsmp.tstq)=0 v(xsmp.fpmb)={vdd} v(xsmp.tsp)=0
++ v(qa)=0 v(qb)=0 v(qan)={vdd} v(qbn)={vdd}
 .save v(aip) v(ain) v(vctrl) v(vctrlg) v(outp) v(outn) v(ta) v(tb) v(vcmi) v(vp) v(vn) v(vdd) i(vprp) i(vprn) i(vprc)
 .control
 tran 20p 480n
@@ -187,9 +199,20 @@ save onoise_spectrum onoise_total inoise_spectrum inoise_total
 noise v(outp, outn) vprp dec 20 1k 10G
 let noise_hold_uv = 1e6 * sqrt(onoise_total^2)
 print noise_hold_uv
-* the track op: clock high, AIP and AIN free (on VCMI through the bottom-plate switches), VCTRL held
+* the track op: clock high, AIP and AIN free (on VCMI through the bottom-plate switches), VCTRL held. The
+* nodesets take the transient's values at t_trk; reset reloads the circuit with them (the sources' DC and AC
+* values return to the deck's, the fixtures open; the plots and the run's mismatch stay).
 setplot tran1
-alter vswc dc = 0
+meas tran vp_k find v(vp) at=369.5n
+meas tran vn_k find v(vn) at=369.5n
+alterparam ns_outp = $&outp_k
+alterparam ns_outn = $&outn_k
+alterparam ns_aip = $&aip_k
+alterparam ns_ain = $&ain_k
+alterparam ns_vp = $&vp_k
+alterparam ns_vn = $&vn_k
+reset
+alter vswv dc = 1
 alter vfc dc = $&vctrl_k
 alter vckt dc = 1
 op

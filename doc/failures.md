@@ -365,3 +365,12 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    0.47 VDD). Fix: none for the range (no redesign asked). The range stated first, 0.46-0.48 VDD, was set at
    ss_cold alone; on the mended circuit the held common mode at ff_hot fails the row at 0.48 VDD (about -35 mV,
    a review's run), so the range is 0.46-0.47 VDD.
+63. **ac's track operating point did not converge at ss, 1.98 V, -40 C** (the ac bench at that crossing, first
+   run for the gain spread over the whole range, extracted core): gmin and source stepping both failed and
+   ngspice's transient op landed 441 mV from the transient (the outputs 0.49 V below VCMI), so the post stopped on
+   its own 2 mV check before it printed gain_db. The same deck converged when run on two threads: from ngspice's
+   own start the Newton iteration is marginal there, with nodes held only by the switches' leakage. Fix: nodesets
+   on OUTP, OUTN, AIP, AIN, VP and VN at the transient's values at t_trk (alterparam and reset before the track
+   op); the op lies 0.04 mV from the transient. The check stays. The hold op, from ngspice's own start, had also
+   latched the sampler's TSEL flop high (the self-test configuration) at every corner: nodesets now start the
+   three re-latch flops and the self-test latches in their normal-mode states (0.03 mV less at ss_hot).
