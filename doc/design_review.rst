@@ -418,6 +418,11 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
        the other two configurations, against 30 minutes: missed (pending ci_time). Moved outside CI for time: the
        mode's loops and start-up (``make mdac-loops``), its near-Nyquist decisions (``make subadc-dyn``); the
        threshold rows' mismatch samples on a bench without the function run (``subadc_trip``).
+   * - G1
+     - Gain spread unread at slow 1.98 V and fast 1.62 V.
+     - low
+     - Seven-corner rows and spread goal in signoff/guash_crossings.toml; PMOS bodies on VDD.
+     - 3.28 dB before, 2.85 dB after (ac, extracted; doc/failures.md 64).
 
 
 Self-test coverage run
