@@ -421,8 +421,8 @@ extracted with capacitance, which every bench of ``signoff/guash.toml`` simulate
    * - G1
      - Gain spread unread at slow 1.98 V and fast 1.62 V.
      - low
-     - Seven-corner rows and spread goal in signoff/guash_crossings.toml; PMOS bodies on VDD.
-     - 3.28 dB before, 2.85 dB after (ac, extracted; doc/failures.md 64).
+     - Seven-corner rows and spread goal in signoff/guash_crossings.toml.
+     - 3.28 dB, unmet after four attempts (doc/failures.md 64); pending.
 
 
 Self-test coverage run

@@ -25,7 +25,7 @@
 # Devices: the schematics' sizes (their reasons are beside the devices in xschem/guash_amp.sch and guash_cmfb.sch);
 # a resize is a change of these numbers. The kit generator's w is the width of ONE finger.
 set MN_W 56;  set MN_L 0.27; set MN_NF 8   ;# MN1, MN2: drawn as 2*NF single fingers W/NF (7/0.27), ABBA, so NF must be even
-set MP_W 48;  set MP_L 0.85; set MP_NF 8   ;# MP1, MP2: the same (fingers 6/0.85); body VDD in their own n-well
+set MP_W 48;  set MP_L 0.85; set MP_NF 8   ;# MP1, MP2: the same (fingers 6/0.85); body VP in their own n-well
 set MVN_W 11; set MVN_L 0.3;  set MVN_NF 2 ;# NMOS VCR, one kit device (2 fingers of 5.5/0.3)
 set MVP_W 40; set MVP_L 0.38; set MVP_NF 5 ;# PMOS VCR, one kit device (5 fingers of 8/0.38)
 set TGN_W 1;  set TGN_L 0.15; set TGP_W 1;  set TGP_L 0.35   ;# TG1-TG4 (guash_cmfb): p kept small (hold CM)
@@ -189,13 +189,14 @@ for {set c 0} {$c < $NCOL} {incr c} {
   set xs [expr {$x + $nsx0}]; set xd [expr {$x + $nsx1}]
   set pxs [expr {$x + $psx0}]; set pxd [expr {$x + $psx1}]
   if {$t == "D"} {
-    # shorted dummies: n to VSS (tap rail below), p to VDD (tap rail above)
+    # shorted dummies: n to VSS (tap rail below), p to VP (tap rail above)
     VW m1 $xs [expr {$yVSS}] [expr {$yN + $nsy2}] 0.23
     VW m1 $xd [expr {$yVSS}] [expr {$yN + $nsy2}] 0.23
     R m1 [expr {$xs-0.115}] [expr {$yN+$nsy2-0.1}] [expr {$xd+0.115}] [expr {$yN+$ngy+0.115}]
     VW m1 $pxs [expr {$yP + $psy1}] $yNT 0.23
     VW m1 $pxd [expr {$yP + $psy1}] $yNT 0.23
     R m1 [expr {$pxs-0.115}] [expr {$yP+$pgy-0.115}] [expr {$pxd+0.115}] [expr {$yP+$psy1+0.1}]
+    Vv1 $pxs $yVP
     continue
   }
   set yo1 [expr {$t == "A" ? $yOP1 : $yON1}]
@@ -215,9 +216,8 @@ set xb1 [expr {[colx 1] - 0.5}]
 set xb2 [expr {[colx [expr {$NCOL-2}]] + 0.5}]
 # buses (metal2)
 HW m2 $xb1 $xb2 $yVN 0.3
-HW m2 $xb1 $xb2 $yVP 0.3
-# tap rails: VSS (p tap) under the n row, VDD (n tap) over the p row, inside the p row's own n-well: the inverter
-# PMOS bodies sit on VDD, not on their sources (VP), see xschem/guash_amp.sch
+HW m2 [colx 0] [colx [expr {$NCOL-1}]] $yVP 0.3   ;# VP reaches the dummy columns, tied to the n-tap rail
+# tap rails: VSS (p tap) under the n row, VP (n tap) over the p row, inside the p row's own n-well
 proc taprail {diff cont x1 x2 y} {
   R $diff $x1 [expr {$y-0.25}] $x2 [expr {$y+0.25}]
   R $cont [expr {$x1+0.2}] [expr {$y-0.085}] [expr {$x2-0.2}] [expr {$y+0.085}]
@@ -431,9 +431,6 @@ VW m1 $xVDDl $yTG $yVDD 0.3
 set xVDDr [expr {$xMVN + [lindex [ext $cVP nwell] 2]}]
 HW m2 $xVDDl $xVDDr $yVDD 0.3
 Vv1 $xVDDl $yVDD
-# the p row's n-tap rail (the inverter PMOS bodies) up to the VDD bus, through the left dummy column's strip
-set pxs0 [expr {[colx 0] + $psx0}]
-VW m1 $pxs0 $yNT $yVDD 0.23; Vv1 $pxs0 $yVDD
 
 # ================================================================ neutralising caps XCNA, XCNB
 # Below the amplifier's right end, one each side of the summing-node verticals, mirror images of each other:

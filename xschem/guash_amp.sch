@@ -9,9 +9,8 @@ Both VCR gates are VCTRL, the common-mode loop's state (guash_cmfb). OUTP is dri
 OUTN by the inverter on AIP (polarity table in the datasheet). Differential gain = gm/gds of one inverter;
 the VCRs are AC ground for a differential signal and set the trip point for the common mode.
 Operating point (stack bench, schematic, VCMI = 0.47 VDD, inputs at VCMI): VCTRL 0.73 V (ss_cold) .. 1.05 V
-(ff_hot); stack current 92 uA (ss_cold) .. 0.39 mA (tt) .. 0.77 mA (ff_hot), with the PMOS bodies on VP (commit
-bb32adf). Open-loop gain 32.4-35.3 dB over the five corners and the two supply crossings at the ends (ac,
-extracted core): the spread goal of 3 dB is met by the inverters' sizes and the PMOS bodies on VDD, not the VCRs.}} -560 -520 0 0 0.25 0.25 {}
+(ff_hot); stack current 92 uA (ss_cold) .. 0.39 mA (tt) .. 0.77 mA (ff_hot). Open-loop gain 32.2-34.8 dB over
+the five corners (ac, extracted core, whole run): the spread goal of 3 dB is met by the inverters' sizes, not the VCRs.}} -560 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MVP W=40 L=0.38 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {MVP 40/0.38: shared PMOS VCR, carrying both inverters' current. Drops 0.05 V (ss_cold) to 0.27 V (ff_hot);
 wide enough that the slow corners keep their headroom, narrow enough to take some of the fast, hot end's.
@@ -24,15 +23,11 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -150 0 0 {name=MP1 W=48 L=0.85 nf=8 mult
 T {MP1 48/0.85: L = 0.85 because the lvt pfet has the lower gm/gds and sets A0 at the fast, hot end. Wide so
 that it meets the wide NMOS at the trip point (VCMI) without the loop throttling the NMOS through MVN: at the sf
 crossing (1.62 V, -40 C) that keeps settling within 0.1 % (0.083 %; 28 um: 0.21 % on the schematic; 40 um:
-0.12 %, extracted; tran at that crossing). Its gate is three quarters of the summing node's load (Cgg 225 fF at tt).
-Body on VDD, not on its source VP (own n-well, tapped to VDD): the VCR's drop, largest at the fast, hot end
-(0.24 V at ff_hot, 0.05 V at ss_cold), back-biases it there, so the drain keeps more of abs(Vtp) - 0.25 V of margin
-at the top of the swing and A0 rises where it is lowest (ac, extracted: 32.17 -> 32.49 dB at ff_hot, 32.02 ->
-32.43 dB at 1.62 V 125 C; ss_cold unchanged): the spread over the whole range falls from 3.28 to 2.85 dB.}} -560 -210 0 0 0.2 0.2 {}
+0.12 %, extracted; tran at that crossing). Its gate is three quarters of the summing node's load (Cgg 225 fF at tt). Body on VP (own n-well).}} -560 -210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 -180 0 0 {name=l5 lab=VP}
 C {devices/lab_pin.sym} -220 -150 0 0 {name=l6 lab=AIN}
 C {devices/lab_pin.sym} -180 -120 0 0 {name=l7 lab=OUTP}
-C {devices/lab_pin.sym} -180 -150 0 0 {name=l8 lab=VDD}
+C {devices/lab_pin.sym} -180 -150 0 0 {name=l8 lab=VP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 0 {name=MN1 W=56 L=0.27 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {MN1 56/0.27: the fast device (f_T 2.8 GHz at ss_cold, 11 GHz at ff_hot, stack bench) carries 68-78 % of
 the gm. Short, so its gds is set by DIBL and its gm/gds (47-57) moves little with the inversion level that the
@@ -47,7 +42,7 @@ T {MP2 = MP1 (the AIP half)} 240 -200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -180 0 0 {name=l13 lab=VP}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l14 lab=AIP}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l15 lab=OUTN}
-C {devices/lab_pin.sym} 220 -150 0 0 {name=l16 lab=VDD}
+C {devices/lab_pin.sym} 220 -150 0 0 {name=l16 lab=VP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN2 W=56 L=0.27 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {MN2 = MN1 (the AIP half)} 240 20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l17 lab=OUTN}

@@ -13,9 +13,7 @@ value within an 8.5 ns hold phase at every corner, with no bias generator and no
 The amplifier is two CMOS inverters (nfet_01v8_lvt and pfet_01v8_lvt) between a shared PMOS and a shared NMOS
 voltage-controlled resistor (VCR). A switched-capacitor common-mode loop drives both VCR gates through one node,
 VCTRL, so that the inverters' trip point follows VCMI over process, supply and temperature; the differential
-gain is the inverters' own gm/gds. The PMOS inverter devices' bodies sit on VDD, so that the PMOS VCR's drop,
-largest at the fast, hot end, back-biases them there and holds the gain's spread within 3 dB over the whole
-supply and temperature range. The core (amplifier, common-mode loop, sampling and neutralising
+gain is the inverters' own gm/gds. The core (amplifier, common-mode loop, sampling and neutralising
 capacitors) is a drawn, extracted leaf; the sampler, clock generator and self-test are schematics.
 
 With MODE high the same core is the pipeline's first residue amplifier, a 1.5-bit x2 MDAC stage that samples

@@ -374,32 +374,34 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
    op); the op lies 0.04 mV from the transient. The check stays. The hold op, from ngspice's own start, had also
    latched the sampler's TSEL flop high (the self-test configuration) at every corner: nodesets now start the
    three re-latch flops and the self-test latches in their normal-mode states (0.03 mV less at ss_hot).
-64. **Open-loop gain spread 3.28 dB over the specification's whole range** (ac, extracted core, nominal parts,
-   signoff/guash_crossings.toml's corners run with `signoff sim`): 35.30 dB at ss, 1.98 V, -40 C and 32.02 dB at
-   ff, 1.62 V, 125 C against the 3 dB spread (2.64 dB at the five locked corners, which pair slow transistors only
-   with 1.62 V and fast ones only with 1.98 V). Cause: at the slow, cold end the NMOS's gm/gds rises with the drain
-   voltage that a higher supply gives it (60.4 against 56.0 at 1.62 V, amplifier alone); at the fast, hot end the
-   PMOS sits in strong inversion (gm/Id 3.6-4.6) with only abs(Vtp) - 0.25 V of drain margin at the top of the
-   swing, and its gm/gds (25.5-26.1) sets A0. Searched on an amplifier-only deck outside the project (the kit's
-   models, an ideal common-mode loop, the seven corners, some 260 size sets), then on the whole circuit:
+64. **Open-loop gain spread 3.28 dB over the specification's whole range** (ac of signoff/guash_crossings.toml,
+   extracted core, nominal parts): 35.30 dB at ss, 1.98 V, -40 C and 32.02 dB at ff, 1.62 V, 125 C against the
+   3 dB spread (2.64 dB at the five locked corners, which pair slow transistors only with 1.62 V and fast ones
+   only with 1.98 V). Cause: at the slow, cold end the NMOS's gm/gds rises with the drain voltage that a higher
+   supply gives it (60.4 against 56.0 at 1.62 V, amplifier alone); at the fast, hot end the PMOS sits in strong
+   inversion (gm/Id 3.6-4.6) with about abs(Vtp) - 0.25 V of drain margin at the top of the swing, and its gm/gds
+   (25.5-26.1) sets A0. Searched on an amplifier-only deck outside the project (the kit's models, an ideal
+   common-mode loop, the seven corners, some 260 size sets), then on the whole circuit. Attempts, none kept:
    - A: MP 48/1.2 and MN 84/0.3 (amplifier alone 2.75 dB; MP 40/1.2: 2.83 dB): settling 0.29 % at ss_cold
      (0.43 % with MP 40/1.2; 0.056 % before, schematic core) and the hold common mode -34.7 mV at ff_hot
-     (-22.6 mV before). Left out.
+     (-22.6 mV before).
    - B: MP 48/1.0 (or 56/1.0) and MN 84/0.3 (amplifier alone 2.93 and 2.85 dB): gain error 5.48 % (5.67 %) at
      ff_hot on the schematic core against 4.18 % before, the wider NMOS's gate-drain capacitance past the
-     neutralising MIMs; settling 0.128 % at ss_cold. Left out.
-   - C (kept): the PMOS inverter devices' bodies (their own n-well) on VDD instead of their sources, VP. The
-     PMOS VCR's drop, 0.24 V at ff_hot and 0.05 V at ss_cold, back-biases them most at the fast, hot end, which
-     raises abs(Vtp) there: A0 32.49 dB at ff_hot (32.17 before), 32.43 dB at ff, 1.62 V, 125 C, 35.28 dB at ss,
-     1.98 V, -40 C; spread 2.85 dB. No device size changes; the layout's n-tap rail over the PMOS row moved from
-     VP to VDD. Other figures (extracted, tran and ac): a0_check 0.78 dB at ff_hot (0.95), gain error 4.53 % at
-     ff_hot (4.85), settling 0.118 % at ss_cold (0.091), the hold common mode -27.1 mV at ff_hot (-27.0), offset
-     sigma 3.04 mV (3.08), whole power 0.868 mW at tt (0.905), SFDR near Nyquist at the sf crossing 48.11 dBc
-     (48.12).
-   The hold op of ac at ss, 1.62 V, 125 C then lay 2.02 mV from the transient against the bench's 2 mV (1.66 mV
-   before): its output common mode 2 mV lower at DC with the same AIP, AIN, VCTRL, VP and VN. The switches'
-   leakage at 125 C into OUTP and OUTN from nodes that float in the hold differs between the transient and DC:
-   holding the self-test's four sampled-input capacitors at their transient values gave 1.50 mV, but it moved
-   the hold common-mode loop's margin at the hot corners from 97 to 54 deg (their leaky switches join VCTRL), so
-   it was left out; the DC state of those nodes, where leakage settles them, is the one a long run reaches. With
-   the flops' nodesets (63) the op lies 1.99 mV from the transient there: within the check, by 0.01 mV.
+     neutralising MIMs; settling 0.128 % at ss_cold.
+   - C: the PMOS inverter devices' bodies (their own n-well) on VDD instead of VP, no size change (commit
+     f463e02; the layout's n-tap rail over the PMOS row on VDD, guash_core.toml PASS). The PMOS VCR's drop
+     (0.24 V at ff_hot, 0.05 V at ss_cold) back-biases them most at the fast, hot end: spread 2.85 dB (35.28 dB
+     at ss 1.98 V -40 C, 32.43 dB at ff 1.62 V 125 C, 32.49 dB at ff_hot), a0_check 0.78 dB at ff_hot, gain error
+     4.53 %, offset sigma 3.04 mV, SFDR at the sf crossing 48.11 dBc, whole power 0.868 mW at tt. The back-bias
+     also cut the slow corners' stack current by about 6 %: the clean-clone CI run at f463e02 failed
+     settle_sf_cold_lv (0.214 % against 0.2 %; guash.toml itself was OPEN, its locked spread 2.30 dB).
+   - D: C with the PMOS VCR at 48/0.38 (6 fingers; from 40) to give the current back (signoff sim of
+     signoff/guash_crossings.toml's tran and ac at eight corners): settling 0.174 % at the sf crossing and
+     0.090 % at ss_cold, gain error 4.57 % at ff_hot, the hold common mode -19.1 mV at ff_hot, whole power
+     0.916 mW at tt, A0 32.40 dB at ff 1.62 V 125 C and 32.45 dB at ff_hot; but at ss, 1.98 V, -40 C the ac
+     bench's track operating point no longer converged (551 mV from the transient, with the nodesets of 63, more
+     nodesets on the sub-ADC's and sampler's nodes, or a higher iteration limit and more gmin and source steps),
+     so the spread was not read there, and no time was left for a whole run.
+   The circuit stays as it was (bodies on VP, MVP 40/0.38); the spread is pending with 3.28 dB. D is the lead:
+   its track op at that corner needs a start that converges (for example the track state reached by a DC sweep
+   of the clock level from the hold op).

@@ -17,9 +17,7 @@ made it 4.05 um taller (from 125.6 x 78.1 um, 9805 um^2).
 - **Middle: the amplifier stack** VDD-MVP-VP-(MP1/MP2)-OUT-(MN1/MN2)-VN-MVN-VSS. Each inverter pair is one row
   of 8 + 8 single fingers (n 7/0.27 um, p 6/0.85 um) in ABBA order (A = the AIN inverter, B = the AIP one) with a
   shorted dummy finger at each end, on a 1.9 um pitch; the gate channel (AIN, AIP) runs between the n and p rows,
-  away from the clocks. The p row sits in its own n-well, whose tap rail above it is VDD (the PMOS bodies; the
-  p dummies tie to it and the left one's strip joins the rail to MVP's VDD bus). The VCRs sit at the ends of the
-  stack.
+  away from the clocks. The VCRs sit at the ends of the stack.
 - **Left: the CMFB.** The clock lines P1 P1B P2 P2B enter from the left only; the five TGs (n | p a row) beside
   the net lines; CCMP/CCMN as one 2 x 2 common-centroid quad of 3.5 x 3.5 um units (A B / B A), mirror-symmetric,
   top plates on metal5 lines in the middle gap, bottom plates on metal3.

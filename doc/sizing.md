@@ -85,12 +85,9 @@ the seven crossings, a few hundred size sets; then each candidate on the whole c
   margin to saturation is about |Vtp| - 0.25 V whatever its size; the full-scale A0 falls below the small-signal
   one most at the hot, fast end (a0_check_db 0.97 dB at ff_hot, the row's limit is 1 dB).
 
-## The stack at bb32adf (stack, schematic)
+## The stack now (stack, schematic)
 
-`signoff sim signoff/guash.toml stack --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic` at commit bb32adf, with
-the PMOS inverter devices' bodies still on VP (they are on VDD now: "The gain over the whole range" below). The
-stack bench no longer runs: its operating points after the transient restart the sequencer's Icarus co-simulation,
-which refuses ("This VVP simulation has already run and can not be reused"); the sizes are unchanged since.
+`signoff sim signoff/guash.toml stack --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic` at commit bb32adf (the design as it stands):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -206,9 +203,6 @@ both ends of supply and temperature; ff at 1.62 V and 125 C; the passives agains
 | ss, low R and C, 1.62 V, -40 C | 0.039 % | 2.52 % | **+26.0 mV** | 34.83 / 0.11 dB | 174 MHz / 85 deg | 95 / 81 deg | 0.25 mW |
 | ff, high R and C, 1.98 V, 125 C | 0.00003 % | 3.13 % | -15.4 mV | 32.15 / **1.02 dB** | 487 MHz / 87 deg | 97 / 89 deg | 1.78 mW |
 
-With the PMOS bodies on VDD (since; "The gain over the whole range" below) ff at 1.62 V, 125 C reads 32.43 /
-1.13 dB (ac); the other crossings were not run again.
-
 `startup` at every crossing: VCTRL within 1 % at the ramp's end (settle_cycles 0), the two held samples after
 it within 4.1 % of +1 and 26.2 mV of VCMI. Against the margins this work set (settling within 0.1 %, gain error
 within 5 %, hold common mode within +-20 mV): settling and gain error are met at every crossing (the sf
@@ -228,27 +222,21 @@ The specification's spread ("at most 3 dB across corners") covers 1.62-1.98 V an
 three processes, but the locked corners pair slow transistors only with 1.62 V and fast ones only with 1.98 V.
 signoff/guash_crossings.toml holds the open-loop gain at those five and at the two ends they leave out, ss at
 1.98 V, -40 C (high R and C) and ff at 1.62 V, 125 C (low R and C), with a spread goal of 3 dB over all seven.
-Runs: `signoff sim` of that configuration's ac bench (with its nodesets, doc/failures.md 63) at the seven
-corners, extracted core, nominal parts, MODE low; "before" on the circuit of commit 8860c5d, "now" on this one:
+Run: `signoff sim` of that configuration's ac bench (with its nodesets, doc/failures.md 63) at the seven corners,
+extracted core, nominal parts, MODE low, on this circuit (commit 167d7c5's):
 
 | corner | ss, 1.98 V, -40 C | ff, 1.62 V, 125 C | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| A0, PMOS bodies on VP (before) | 35.30 dB | 32.02 dB | 34.54 dB | 34.81 dB | 33.88 dB | 34.39 dB | 32.17 dB |
-| A0, PMOS bodies on VDD (now) | 35.28 dB | 32.43 dB | 34.57 dB | 34.79 dB | 33.97 dB | 34.41 dB | 32.49 dB |
-| a0_check_db now | 0.11 | 1.13 | 0.27 | 0.11 | 0.54 | 0.19 | 0.78 |
-| hold op against the transient now (mV; the bench's check 2) | 0.03 | 1.80 | 0.80 | 0.06 | 1.99 | 0.03 | 1.37 |
+| A0 | 35.30 dB | 32.02 dB | 34.54 dB | 34.81 dB | 33.88 dB | 34.39 dB | 32.17 dB |
 
-The spread was 3.28 dB (2.64 dB at the five locked corners) and is 2.85 dB. At the slow, cold end the NMOS's
-gm/gds rises with the drain voltage a higher supply gives it; at the fast, hot end the PMOS in strong inversion
-sets A0, with about abs(Vtp) - 0.25 V of drain margin at the top of the swing. Tied to VDD, the PMOS bodies see
-the PMOS VCR's drop as back-bias, 0.24 V at ff_hot and 0.05 V at ss_cold, so abs(Vtp) rises at the fast, hot end
-alone. Resizes with the same aim (a longer PMOS, a wider and longer NMOS) cost the slow corner's settling or the
-gain error at ff_hot (doc/failures.md, 64). The rest of the circuit with the bodies on VDD (tran, extracted):
-settling 0.118 % at ss_cold (0.091 % before; the row's 0.2 % holds, the 0.1 % margin this work set is passed), gain error 4.53 % at ff_hot (4.85 %), hold common mode -27.1 mV at
-ff_hot (-27.0 mV), offset sigma 3.04 mV over 30 samples at tt (3.08 mV), whole power 0.868 mW at tt (0.905 mW),
-SFDR near Nyquist at the sf crossing 48.11 dBc (48.12 dBc). The hold op at ss_hot lies 1.99 mV from its
-transient, 0.01 mV inside the bench's check: the switches' leakage at 125 C from nodes that float in the hold
-(doc/failures.md, 64).
+The spread is 3.28 dB against 3 dB (2.64 dB at the five locked corners): unmet, pending
+`guash_crossings:goals:*`. At the slow, cold end the NMOS's gm/gds rises with the drain voltage a higher supply
+gives it; at the fast, hot end the PMOS in strong inversion sets A0, with about abs(Vtp) - 0.25 V of drain margin
+at the top of the swing. Four recorded attempts (doc/failures.md, 64): a longer PMOS with a wider, longer NMOS
+(settling at ss_cold or the gain error at ff_hot broke); the PMOS bodies on VDD, which reached 2.85 dB but broke
+the sf crossing's settling row (0.214 %, row 0.2 %); the same with the PMOS VCR at 48 um, which mended that
+settling (0.174 %) and held the other rows run, but whose ac track operating point at ss, 1.98 V, -40 C no longer
+converged, so its spread was not read.
 
 ## Near Nyquist at the crossings (review repair 3)
 
