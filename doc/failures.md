@@ -394,7 +394,11 @@ the crossings are `signoff sim benches/crossings.toml BENCH --corner C`.
      at ss 1.98 V -40 C, 32.43 dB at ff 1.62 V 125 C, 32.49 dB at ff_hot), a0_check 0.78 dB at ff_hot, gain error
      4.53 %, offset sigma 3.04 mV, SFDR at the sf crossing 48.11 dBc, whole power 0.868 mW at tt. The back-bias
      also cut the slow corners' stack current by about 6 %: the clean-clone CI run at f463e02 failed
-     settle_sf_cold_lv (0.214 % against 0.2 %; guash.toml itself was OPEN, its locked spread 2.30 dB).
+     settle_sf_cold_lv (0.214 % against 0.2 %; guash.toml itself was OPEN, its locked spread 2.30 dB). On the way,
+     ac's hold op at ss_hot first lay 2.02 mV from its transient (2 mV check; 1.66 mV on the kept circuit): the
+     switches' leakage at 125 C from nodes that float in the hold. Holding the self-test's four sampled-input
+     capacitors at their transient values took 0.5 mV off but moved the hold common-mode loop's margin at the hot
+     corners from 97 to 54 deg, so it was not kept; the flops' nodesets (63) brought it to 1.99 mV.
    - D: C with the PMOS VCR at 48/0.38 (6 fingers; from 40) to give the current back (signoff sim of
      signoff/guash_crossings.toml's tran and ac at eight corners): settling 0.174 % at the sf crossing and
      0.090 % at ss_cold, gain error 4.57 % at ff_hot, the hold common mode -19.1 mV at ff_hot, whole power
